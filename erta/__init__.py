@@ -1,0 +1,1 @@
+"""ERTA: aged Liberty for the SG13G2 standard cells."""

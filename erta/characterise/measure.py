@@ -1,0 +1,71 @@
+"""Crossings, delay, slew and charge from simulated waveforms."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+# Output within this share of the swing of its final rail counts as settled.
+SETTLED = 0.02
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+class NotFinished(MeasureError):
+    """The output edge did not settle inside its window; the point is rerun with a longer one."""
+
+
+def crossing(time, volts, level, rising, start, stop):
+    """First time in [start, stop] at which volts crosses level in the given direction, linearly interpolated."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.size < 2 or time.size != volts.size:
+        raise MeasureError("waveform has fewer than two points or unequal lengths")
+    sign = 1.0 if rising else -1.0
+    above = sign * (volts - level) >= 0
+    inside = (time[1:] >= start) & (time[:-1] <= stop)
+    steps = np.nonzero(~above[:-1] & above[1:] & inside)[0]
+    for index in steps:
+        t0, t1, v0, v1 = time[index], time[index + 1], volts[index], volts[index + 1]
+        at = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if start <= at <= stop:
+            return float(at)
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V between {start:.4g} s and {stop:.4g} s")
+
+
+@dataclass
+class Edge:
+    delay: float
+    slew: float
+
+
+def output_edge(time, volts, vdd, rising, input_time, start, stop, thresholds, derate):
+    """Delay from the input's threshold time, and slew between the slew thresholds, of one output edge."""
+    edge = "rise" if rising else "fall"
+    lower = thresholds[f"slew_lower_threshold_pct_{edge}"] * vdd
+    upper = thresholds[f"slew_upper_threshold_pct_{edge}"] * vdd
+    middle = thresholds[f"output_threshold_pct_{edge}"] * vdd
+    final = vdd if rising else 0.0
+
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    window = (time >= start) & (time <= stop)
+    if not window.any():
+        raise MeasureError(f"no samples between {start:.4g} s and {stop:.4g} s")
+    last = volts[np.nonzero(window)[0][-1]]
+    if abs(last - final) > SETTLED * vdd:
+        raise NotFinished(f"output {edge} ends at {last:.4g} V, not within {SETTLED:.0%} of {final:g} V, by {stop:.4g} s")
+
+    first, second = (lower, upper) if rising else (upper, lower)
+    t_first = crossing(time, volts, first, rising, start, stop)
+    t_second = crossing(time, volts, second, rising, t_first, stop)
+    t_middle = crossing(time, volts, middle, rising, start, stop)
+    return Edge(t_middle - input_time, (t_second - t_first) / derate)
+
+
+def charge(time, current, start, stop):
+    """Charge carried by a current between two times, trapezoidal."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError(f"fewer than two samples between {start:.4g} s and {stop:.4g} s")
+    return float(np.trapezoid(current[inside], time[inside]))

@@ -1,0 +1,102 @@
+"""Command line of ERTA."""
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from .corners import CornerError
+from .kit import KIT, KitError
+from .liberty.model import LibertyError
+
+
+def _sample(path):
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise SystemExit(f"erta: {path}: not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SystemExit(f"erta: {path}: {error}") from None
+    if not isinstance(table.get("cells"), list) or not isinstance(table.get("corners"), list):
+        raise SystemExit(f"erta: {path}: needs lists 'cells' and 'corners'")
+    return table
+
+
+def command_characterise(arguments):
+    from .characterise.run import characterise
+    from .kit import Kit
+
+    kit = Kit(arguments.kit)
+    runs, written = characterise(arguments.corner, arguments.cells, Path(arguments.build), arguments.workers, kit)
+    left_out = [run.info.name for run in runs if run.error]
+    print(f"erta: wrote {len(written)} cell libraries at {arguments.corner}"
+          + (f"; left out: {', '.join(left_out)}" if left_out else ""))
+    return 0
+
+
+def command_merge(arguments):
+    from .characterise.library import library_name
+    from .corners import corner
+    from .liberty.merge import merge_files
+
+    place = corner(arguments.corner)
+    folder = Path(arguments.build) / "cells" / place.name
+    paths, left_out = [], []
+    for name in arguments.cells:
+        lib, miss = folder / f"{name}.lib", folder / f"{name}.miss"
+        if lib.is_file():
+            paths.append(lib)
+        elif miss.is_file():
+            left_out.append(f"{name} ({miss.read_text().strip()})")
+        else:
+            raise SystemExit(f"erta: {lib}: not characterised")
+    if not paths:
+        raise SystemExit(f"erta: no cell library to merge at {place.name}")
+    out = Path(arguments.build) / "lib" / f"{library_name(place)}.lib"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    merge_files(paths, out, library_name(place))
+    print(f"erta: wrote {out} with {len(paths)} cells")
+    for text in left_out:
+        print(f"erta: left out of {out.name}: {text}")
+    return 0
+
+
+def command_sample(arguments):
+    table = _sample(arguments.config)
+    print(" ".join(table[arguments.list]))
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="erta", description="Aged Liberty for the SG13G2 standard cells.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    one = commands.add_parser("characterise", help="characterise cells at one corner")
+    one.add_argument("--corner", required=True)
+    one.add_argument("--cells", nargs="+", required=True)
+    one.add_argument("--build", default="build")
+    one.add_argument("--workers", type=int, default=None)
+    one.add_argument("--kit", default=KIT)
+    one.set_defaults(function=command_characterise)
+
+    one = commands.add_parser("merge", help="merge per-cell libraries into one library per corner")
+    one.add_argument("--corner", required=True)
+    one.add_argument("--cells", nargs="+", required=True)
+    one.add_argument("--build", default="build")
+    one.set_defaults(function=command_merge)
+
+    one = commands.add_parser("sample", help="print the cells or corners of a sample file")
+    one.add_argument("config")
+    one.add_argument("list", choices=("cells", "corners"))
+    one.set_defaults(function=command_sample)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.function(arguments)
+    except (KitError, CornerError, LibertyError) as error:
+        print(f"erta: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,203 @@
+import json
+import os
+from pathlib import Path
+
+import pytest
+
+from erta.spice import cache
+from erta.spice.cache import FORMAT, Cache, CacheError, file_digest, kit_digests
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+CELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def inverter_netlist():
+    lines = CELLS.read_text().splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith(".subckt sg13g2_inv_1 "))
+    end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
+    return "\n".join(lines[start:end + 1])
+
+
+def record(netlist):
+    return {
+        "deck": f"* erta delay\n{netlist}\nXdut out in vdd 0 sg13g2_inv_1\n.end\n",
+        "alter": ["alter cload 5f", "alter vin pwl(0 0 1n 0 1.01n 1.2)"],
+        "measure": {"kind": "delay", "from": "in", "to": "out", "edge": "fall"},
+        "ngspice": "ngspice-45",
+        "kit": {"ihp-sg13g2/libs.tech/ngspice/.spiceinit": "0" * 64},
+        "format": FORMAT,
+    }
+
+
+def entry_path(root, key):
+    return root / key[:2] / f"{key}.json"
+
+
+def test_netlist_change_misses(tmp_path):
+    netlist = inverter_netlist()
+    assert "w=740.00n" in netlist
+    first = record(netlist)
+    second = record(netlist.replace("w=740.00n", "w=750.00n", 1))
+
+    store = Cache(tmp_path / "cache")
+    store.put(Cache.key(first), {"delay": 31.5e-12})
+
+    assert Cache.key(first) != Cache.key(second)
+    assert store.get(Cache.key(first)) == {"delay": 31.5e-12}
+    assert store.get(Cache.key(second)) is None
+
+
+def test_key_ignores_dict_order():
+    assert Cache.key({"a": 1, "b": [1, 2]}) == Cache.key({"b": [1, 2], "a": 1})
+    assert Cache.key({"a": [1, 2]}) != Cache.key({"a": [2, 1]})
+    assert len(Cache.key({})) == 64
+
+
+def test_round_trip(tmp_path):
+    store = Cache(tmp_path)
+    values = {"delay": [1.5e-11, 2.25e-11], "slew": {"rise": 3e-11}, "name": "inv_1"}
+    key = Cache.key({"deck": "x"})
+    store.put(key, values)
+    assert store.get(key) == values
+
+    stored = json.loads(entry_path(tmp_path, key).read_text())
+    assert stored == {"key": key, "format": FORMAT, "values": values}
+    assert [path.name for path in entry_path(tmp_path, key).parent.iterdir()] == [f"{key}.json"]
+
+
+def test_put_creates_root(tmp_path):
+    root = tmp_path / "missing" / "cache"
+    store = Cache(root)
+    key = Cache.key({"deck": "y"})
+    store.put(key, {"delay": 1e-11})
+    assert entry_path(root, key).is_file()
+
+
+def test_garbled_entry(tmp_path):
+    store = Cache(tmp_path)
+    key = Cache.key({"deck": "z"})
+    path = entry_path(tmp_path, key)
+    path.parent.mkdir(parents=True)
+    path.write_text('{"key": "' + key[:10])
+    with pytest.raises(CacheError, match=str(path)):
+        store.get(key)
+
+
+def test_entry_with_another_key(tmp_path):
+    store = Cache(tmp_path)
+    key = Cache.key({"deck": "first"})
+    other = Cache.key({"deck": "second"})
+    path = entry_path(tmp_path, key)
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"key": other, "format": FORMAT, "values": {"delay": 2e-11}}))
+    with pytest.raises(CacheError, match=str(path)):
+        store.get(key)
+
+
+@pytest.mark.parametrize("entry", [
+    {"format": FORMAT, "values": {}},
+    {"key": "KEY", "values": {}},
+    {"key": "KEY", "format": FORMAT},
+    {"key": "KEY", "format": FORMAT + 1, "values": {}},
+    {"key": "KEY", "format": FORMAT, "values": [1, 2]},
+    ["KEY", FORMAT, {}],
+])
+def test_malformed_entry(tmp_path, entry):
+    store = Cache(tmp_path)
+    key = Cache.key({"deck": "w"})
+    text = json.dumps(entry).replace("KEY", key)
+    path = entry_path(tmp_path, key)
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    with pytest.raises(CacheError, match=str(path)):
+        store.get(key)
+
+
+def test_not_a_number_entry(tmp_path):
+    store = Cache(tmp_path)
+    key = Cache.key({"deck": "v"})
+    path = entry_path(tmp_path, key)
+    path.parent.mkdir(parents=True)
+    path.write_text(f'{{"key": "{key}", "format": {FORMAT}, "values": {{"delay": NaN}}}}')
+    with pytest.raises(CacheError, match=str(path)):
+        store.get(key)
+
+
+@pytest.mark.parametrize("values", [
+    {"delay": float("nan")},
+    {"delay": float("inf")},
+    {"delay": object()},
+    [1e-11],
+])
+def test_put_refuses_bad_values(tmp_path, values):
+    store = Cache(tmp_path)
+    key = Cache.key({"deck": "u"})
+    with pytest.raises(CacheError):
+        store.put(key, values)
+    assert store.get(key) is None
+
+
+@pytest.mark.parametrize("key", ["", "abc", "G" * 64, "A" * 64, "0" * 63, "../" + "0" * 61])
+def test_bad_key(tmp_path, key):
+    with pytest.raises(CacheError, match="not a cache key"):
+        Cache(tmp_path).get(key)
+
+
+def test_record_must_be_json():
+    with pytest.raises(CacheError):
+        Cache.key({"deck": object()})
+
+
+def test_file_digest(tmp_path):
+    path = tmp_path / "model.lib"
+    path.write_text("* first\n")
+    first = file_digest(path)
+    assert first == file_digest(path)
+    assert len(first) == 64
+
+    path.write_text("* second, longer\n")
+    second = file_digest(path)
+    assert second != first
+
+    # Same size and mtime come from the memo, so the new contents are not read
+    stat = path.stat()
+    path.write_text("* SECOND, longer\n")
+    os.utime(path, ns=(stat.st_atime_ns, stat.st_mtime_ns))
+    assert file_digest(path) == second
+    cache._digests.clear()
+    assert file_digest(path) not in (first, second)
+
+
+def test_file_digest_missing(tmp_path):
+    with pytest.raises(CacheError, match="nothing.lib"):
+        file_digest(tmp_path / "nothing.lib")
+
+
+def test_kit_digests():
+    digests = kit_digests(PDK_ROOT)
+    assert "ihp-sg13g2/libs.tech/ngspice/.spiceinit" in digests
+    assert "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib" in digests
+    assert "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi" in digests
+    assert all(name.startswith("ihp-sg13g2/libs.tech/ngspice/") for name in digests)
+    assert all(len(digest) == 64 for digest in digests.values())
+
+
+def test_kit_digests_missing_kit(tmp_path):
+    with pytest.raises(CacheError, match="nokit"):
+        kit_digests(tmp_path / "nokit")
+
+
+def test_kit_digests_missing_spiceinit(tmp_path):
+    base = tmp_path / "ihp-sg13g2/libs.tech/ngspice"
+    (base / "models").mkdir(parents=True)
+    (base / "osdi").mkdir()
+    (base / "models/cornerMOSlv.lib").write_text("* models\n")
+    (base / "osdi/psp103.osdi").write_bytes(b"\0")
+    with pytest.raises(CacheError, match="spiceinit"):
+        kit_digests(tmp_path)
+    (base / ".spiceinit").write_text("* init\n")
+    assert sorted(kit_digests(tmp_path)) == [
+        "ihp-sg13g2/libs.tech/ngspice/.spiceinit",
+        "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
+        "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi",
+    ]

@@ -1,0 +1,54 @@
+import pytest
+
+from erta.characterise import grid
+
+# A table whose four corners all differ, on uneven axes
+SLEWS = [1.0, 2.0, 4.0]
+LOADS = [10.0, 30.0]
+VALUES = [[1.0, 3.0], [2.0, 7.0], [5.0, 11.0]]
+
+
+def test_on_grid_points():
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            assert grid.bilinear(SLEWS, LOADS, VALUES, slew, load) == pytest.approx(VALUES[i][j])
+
+
+def test_off_grid_in_both_axes():
+    # u = 0.5 between slews 1 and 2, v = 0.25 between loads 10 and 30
+    expected = 0.75 * (0.5 * 1.0 + 0.5 * 2.0) + 0.25 * (0.5 * 3.0 + 0.5 * 7.0)
+    assert grid.bilinear(SLEWS, LOADS, VALUES, 1.5, 15.0) == pytest.approx(expected)
+
+
+def test_off_grid_in_last_interval():
+    # u = 0.75 between slews 2 and 4, v = 0.5
+    expected = 0.5 * (0.25 * 2.0 + 0.75 * 5.0) + 0.5 * (0.25 * 7.0 + 0.75 * 11.0)
+    assert grid.bilinear(SLEWS, LOADS, VALUES, 3.5, 20.0) == pytest.approx(expected)
+
+
+def test_axes_not_swapped():
+    transposed = [list(row) for row in zip(*VALUES)]
+    assert grid.bilinear(SLEWS, LOADS, VALUES, 1.5, 15.0) != pytest.approx(
+        grid.bilinear(LOADS, SLEWS, transposed, 15.0, 1.5) + 1.0)
+    assert grid.bilinear(LOADS, SLEWS, transposed, 15.0, 1.5) == pytest.approx(grid.bilinear(SLEWS, LOADS, VALUES, 1.5, 15.0))
+
+
+def test_shape_mismatch_fails():
+    with pytest.raises(ValueError):
+        grid.bilinear(SLEWS, LOADS, VALUES[:2], 1.5, 15.0)
+
+
+def test_refinement_bound_edges():
+    # 2.5% of 100 ps is 2.5 ps; 1 ps floor below 40 ps
+    assert not grid.misses(100e-12, 102.49e-12)
+    assert grid.misses(100e-12, 102.51e-12)
+    assert not grid.misses(10e-12, 10.99e-12)
+    assert grid.misses(10e-12, 11.01e-12)
+
+
+def test_grow_keeps_shipped_values_and_caps():
+    axis = [float(value) for value in range(10)]
+    grown = grid.grow(axis, [0.5, 1.5, 2.5, 3.5])
+    assert len(grown) == grid.MAX_VALUES
+    assert set(axis) <= set(grown)
+    assert 0.5 in grown and 1.5 in grown and 2.5 not in grown

@@ -1,0 +1,69 @@
+import numpy as np
+import pytest
+
+from erta.characterise.measure import MeasureError, NotFinished, charge, crossing, output_edge
+
+THRESHOLDS = {f"{key}_{edge}": value for key, value in (
+    ("input_threshold_pct", 0.5), ("output_threshold_pct", 0.5),
+    ("slew_lower_threshold_pct", 0.2), ("slew_upper_threshold_pct", 0.8)) for edge in ("rise", "fall")}
+
+
+def ramp(start, length, stop=10e-9, vdd=1.0, rising=True, points=2001):
+    time = np.linspace(0, stop, points)
+    share = np.clip((time - start) / length, 0, 1)
+    return time, vdd * (share if rising else 1 - share)
+
+
+def test_crossing_interpolates_between_samples():
+    time, volts = np.array([0.0, 1.0, 2.0]), np.array([0.0, 0.4, 1.0])
+    assert crossing(time, volts, 0.7, True, 0, 2) == pytest.approx(1.5)
+
+
+def test_crossing_just_inside_window():
+    time, volts = ramp(1e-9, 2e-9)
+    assert crossing(time, volts, 0.999, True, 0, 2.999e-9 + 1e-12) == pytest.approx(2.998e-9, rel=1e-3)
+
+
+def test_crossing_just_past_window_fails():
+    time, volts = ramp(1e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        crossing(time, volts, 0.999, True, 0, 2.99e-9)
+
+
+def test_missing_crossing_fails():
+    time, volts = ramp(1e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        crossing(time, volts, 0.5, False, 0, 10e-9)
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(MeasureError):
+        crossing([0.0, 1.0, 2.0], [0.0, 1.0], 0.5, True, 0, 2)
+
+
+def test_negative_delay_is_kept():
+    # The output crosses its threshold 0.1 ns before the input reaches its own.
+    time, volts = ramp(1.0e-9, 1e-9)
+    edge = output_edge(time, volts, 1.0, True, 1.6e-9, 0.5e-9, 10e-9, THRESHOLDS, 1.0)
+    assert edge.delay == pytest.approx(-0.1e-9, abs=1e-12)
+    assert edge.slew == pytest.approx(0.6e-9, rel=1e-3)
+
+
+def test_falling_edge_and_derate():
+    time, volts = ramp(2e-9, 1e-9, rising=False)
+    edge = output_edge(time, volts, 1.0, False, 2e-9, 1e-9, 10e-9, THRESHOLDS, 0.5)
+    assert edge.delay == pytest.approx(0.5e-9, rel=1e-3)
+    assert edge.slew == pytest.approx(1.2e-9, rel=1e-3)
+
+
+def test_unsettled_edge_is_not_finished():
+    time, volts = ramp(2e-9, 20e-9)
+    with pytest.raises(NotFinished):
+        output_edge(time, volts, 1.0, True, 2e-9, 1e-9, 10e-9, THRESHOLDS, 1.0)
+
+
+def test_charge_of_constant_current():
+    time = np.linspace(0, 1e-9, 11)
+    assert charge(time, np.full(11, 2e-6), 0, 1e-9) == pytest.approx(2e-15)
+    with pytest.raises(MeasureError):
+        charge(time, np.full(11, 2e-6), 2e-9, 3e-9)

@@ -1,0 +1,68 @@
+import pytest
+
+from erta.characterise.logic import Function, FunctionError, sensitising_states
+from erta.characterise.plan import PlanError, default_sense, plan, slowest
+from erta.kit import CellInfo, Pin
+
+
+def cell(name, function, inputs, output="Y"):
+    pins = {pin: Pin(pin, "input") for pin in inputs}
+    pins[output] = Pin(output, "output", function)
+    return CellInfo(name, 1.0, "", pins)
+
+
+@pytest.mark.parametrize("name, function, inputs, count", [
+    ("sg13g2_inv_1", "!A", ["A"], 1),
+    ("sg13g2_buf_8", "A", ["A"], 1),
+    ("sg13g2_o21ai_1", "!((A1+A2)*B1)", ["A1", "A2", "B1"], 5),
+    ("sg13g2_xnor2_1", "!(A^B)", ["A", "B"], 4),
+])
+def test_state_counts(name, function, inputs, count):
+    assert len(plan(cell(name, function, inputs))) == count
+
+
+def test_xnor_senses_differ_by_side():
+    states = plan(cell("sg13g2_xnor2_1", "!(A^B)", ["A", "B"]))
+    by_side = {(state.pin, state.when): state.sense for state in states}
+    assert by_side[("A", "!B")] == "negative_unate"
+    assert by_side[("A", "B")] == "positive_unate"
+    assert default_sense([state for state in states if state.pin == "A"]) == "non_unate"
+
+
+def test_o21ai_when_and_sdf_cond():
+    states = [state for state in plan(cell("sg13g2_o21ai_1", "!((A1+A2)*B1)", ["A1", "A2", "B1"])) if state.pin == "B1"]
+    assert [state.when for state in states] == ["!A1&A2", "A1&!A2", "A1&A2"]
+    assert states[1].sdf_cond == "A1 == 1'b1 && A2 == 1'b0"
+
+
+def test_slowest_state_either_order():
+    fast, slow = [[1.0, 5.0]], [[2.0, 4.0]]
+    assert slowest([fast, slow]) == [[2.0, 5.0]]
+    assert slowest([slow, fast]) == [[2.0, 5.0]]
+
+
+def test_slowest_refuses_unequal_shapes_and_nothing():
+    with pytest.raises(PlanError):
+        slowest([[[1.0]], [[1.0, 2.0]]])
+    with pytest.raises(PlanError):
+        slowest([])
+
+
+def test_function_forms():
+    assert Function("A B")({"A": 1, "B": 1}) == 1
+    assert Function("A'+B")({"A": 1, "B": 0}) == 0
+    assert Function("A*B|C")({"A": 0, "B": 1, "C": 1}) == 1
+    assert sensitising_states(Function("A&B"), "A", ["A", "B"]) == [({"B": 1}, "positive_unate")]
+
+
+@pytest.mark.parametrize("text", ["", "A &", "(A|B", "A $ B"])
+def test_garbled_function_fails(text):
+    with pytest.raises(FunctionError):
+        Function(text)
+
+
+def test_output_without_function_fails():
+    with pytest.raises(PlanError):
+        plan(cell("sg13g2_inv_1", "", ["A"]))
+    with pytest.raises(PlanError):
+        plan(cell("sg13g2_inv_1", "!B", ["A"]))

@@ -1,0 +1,47 @@
+# ERTA
+
+ERTA characterises IHP SG13G2 standard cells with ngspice and writes Liberty
+that OpenSTA and Yosys read, fresh now and BTI-aged in a later release, for
+automotive sign-off at 125 C. Every number in a written library comes from our
+own ngspice runs on the kit's transistor netlists and models.
+
+## Use
+
+Two commands do all the set-up and the work:
+
+```
+make        # installs the Python package in .venv and writes the libraries under build/lib/
+make test   # runs every test, then `signoff run signoff/erta.toml`
+```
+
+`make SAMPLE=config/ci.toml` builds the CI sample instead of the full cell list
+in config/cells.toml, and `WORKERS=N` sets the number of ngspice workers (by
+default, every core the process may use).
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| Python 3.11 with venv | the `erta` package and its tests |
+| libngspice (ngspice 45) | every simulation, loaded once per worker through ctypes |
+| the ihp-sg13g2 kit under $PDK_ROOT | cell netlists, device models, shipped Liberty headers and grids |
+| `signoff` | the project's sign-off of every written library |
+| GNU make | the build |
+
+`signoff run signoff/erta.toml` is the sign-off. Its last line is the verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
+stands on signoff/pending, which lists every figure not yet met and every part
+of the specification not yet built.
+
+## Layout
+
+| path | contents |
+|---|---|
+| erta/liberty/ | Liberty model, parser, writer, merge and comparison |
+| erta/kit.py | kit paths, shipped headers and grids, cell pins and subckts |
+| erta/spice/ | ctypes binding to libngspice, worker pool, result cache |
+| erta/decks/ | SPICE deck templates |
+| erta/characterise/ | arc planning, measurement, grid refinement, Liberty per cell |
+| config/ | corners, the full cell list and the CI sample |
+| signoff/ | sign-off configuration, locked limits, open items |
+| doc/ | method, design review and results |
