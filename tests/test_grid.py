@@ -52,3 +52,38 @@ def test_grow_keeps_shipped_values_and_caps():
     assert len(grown) == grid.MAX_VALUES
     assert set(axis) <= set(grown)
     assert 0.5 in grown and 1.5 in grown and 2.5 not in grown
+
+
+def test_worst_first_in_both_orders():
+    assert grid.worst_first({1.0: 0.5, 2.0: 3.0, 3.0: 2.0}) == [2.0, 3.0]
+    assert grid.worst_first({3.0: 2.0, 2.0: 3.0, 1.0: 0.5}) == [2.0, 3.0]
+
+
+def test_between_point_bound_just_past_its_limit():
+    from erta.characterise.run import BOUND_PCT, BOUND_SECONDS, normalised
+    # 5% of 100 ps, and 2 ps below 40 ps
+    assert normalised(100e-12, 104.9e-12, BOUND_PCT, BOUND_SECONDS) < 1
+    assert normalised(100e-12, 105.1e-12, BOUND_PCT, BOUND_SECONDS) > 1
+    assert normalised(20e-12, 21.9e-12, BOUND_PCT, BOUND_SECONDS) < 1
+    assert normalised(20e-12, 22.1e-12, BOUND_PCT, BOUND_SECONDS) > 1
+
+
+def test_centre_misses_worst_first_in_both_orders():
+    from erta.characterise.plan import State
+    from erta.characterise.run import CellRun, centre_misses
+
+    slews, loads = [1e-11, 3e-11], [1e-15, 3e-15]
+    state = State("Y", "A", (), "negative_unate")
+
+    def cell_run(centre_fall):
+        values = {(s, c): {"delay_rise": 100e-12, "delay_fall": 100e-12, "slew_rise": 100e-12, "slew_fall": 100e-12}
+                  for s in slews for c in loads}
+        values[(2e-11, 2e-15)] = {"delay_rise": 110e-12, "delay_fall": centre_fall, "slew_rise": 100e-12, "slew_fall": 100e-12}
+        run = CellRun(None, [state], {}, slews, loads)
+        run.results[state] = values
+        return run
+
+    worse_fall = centre_misses(cell_run(130e-12), 5, 2e-12)
+    assert worse_fall[0][3].startswith("A->Y delay_fall") and worse_fall[0][0] == pytest.approx(6.0 / 1.3, rel=1e-6)
+    worse_rise = centre_misses(cell_run(101e-12), 5, 2e-12)
+    assert worse_rise[0][3].startswith("A->Y delay_rise")

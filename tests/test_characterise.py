@@ -1,0 +1,69 @@
+import pytest
+
+from erta import cli
+from erta.characterise import run
+from erta.spice.ngspice import TimestepTooSmall
+
+
+class StoppingSpice:
+    """Every transient stops with 'Timestep too small', on every rerun."""
+
+    def __init__(self):
+        self.transients = 0
+
+    def circuit(self, lines):
+        self.deck = lines
+
+    def command(self, text):
+        if text.startswith("tran"):
+            self.transients += 1
+            raise TimestepTooSmall("Timestep too small", log=["stderr Error: Timestep too small"])
+        return []
+
+    def clear(self):
+        pass
+
+    def remove_circuit(self):
+        pass
+
+    def log_tail(self, count=20):
+        return ["stderr Error: Timestep too small"]
+
+
+class InProcessPool:
+    def __init__(self, *arguments):
+        self.spice = StoppingSpice()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+    def map(self, function, jobs):
+        if function is run._simulate_version:
+            return ["ngspice-test"]
+        return [function(self.spice, job) for job in jobs]
+
+
+def test_cell_whose_point_always_stops_is_left_out(tmp_path):
+    runs, written = run.characterise("slow_1p08V_125C", ["sg13g2_inv_1"], tmp_path, workers=1,
+                                     log=lambda *text: None, pool_class=InProcessPool)
+    assert written == []
+    error = runs[0].error
+    assert "timestep too small after 3 tries" in error
+    assert "sg13g2_inv_1 A->Y at slow_1p08V_125C" in error and "slew 18.6 ps" in error
+    folder = tmp_path / "cells" / "slow_1p08V_125C"
+    assert not (folder / "sg13g2_inv_1.lib").exists()
+    assert "timestep too small" in (folder / "sg13g2_inv_1.miss").read_text()
+
+    # The merge then has nothing to write, and says so
+    with pytest.raises(SystemExit, match="no cell library"):
+        cli.main(["merge", "--corner", "slow_1p08V_125C", "--cells", "sg13g2_inv_1", "--build", str(tmp_path)])
+    assert not (tmp_path / "lib").exists()
+
+
+def test_merge_refuses_a_cell_never_characterised(tmp_path):
+    with pytest.raises(SystemExit, match="not characterised"):
+        cli.main(["merge", "--corner", "slow_1p08V_125C", "--cells", "sg13g2_inv_1", "--build", str(tmp_path)])
+    assert not (tmp_path / "lib").exists()
