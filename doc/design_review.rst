@@ -1,0 +1,102 @@
+Design review
+=============
+
+The faults below were found in the design before it was built. Each row gives
+the failing case, the fix the design carries, and the test or run that covers
+it now. Where the part is not built yet the row says so, and the part stands on
+signoff/pending.
+
+First review (DR1 to DR12)
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - fault and failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - The three_state_disable arc had no method. With the load capacitor alone, Z of sg13g2_ebufn_2 stayed at 1.08 V for 5 ns after TE_B rose, so every measure failed.
+     - high
+     - Disable delay from TE_B at its threshold until Z moves 10% of VDD under a 10 kohm pull to the other rail. Enable benches start Z at the opposite rail.
+     - Not built yet (sg13g2_ebufn_2 is not characterised).
+   * - DR2
+     - OpenSTA adds Z's own pin capacitance to the load when it looks a table up, so an sg13g2_ebufn_2 delay at 5 fF reads 12% to 33% high, and no check timed the tri-state.
+     - high
+     - Keep the kit's index convention, report the OpenSTA error at 5 fF and 20 fF, and end the timed path in an sg13g2_ebufn_2 driving a bus.
+     - Not built yet.
+   * - DR3
+     - The cache key hashed a deck that only named the netlist, so a changed netlist served stale results.
+     - high
+     - The netlist is written into the deck text, and the key also hashes every model, OSDI and .spiceinit file of the kit and the loaded libngspice.
+     - tests/test_cache.py (one source value changed in a netlist gives a miss, a garbled entry and an entry with another key are errors naming the file).
+   * - DR4
+     - A 1 Gohm resistor did not hold Z of the disabled sg13g2_ebufn_2 low in the stress deck, which doubled a stress probability.
+     - high
+     - In disabled vectors Z is held by a source, weighted by a bus probability.
+     - Not built yet (ageing).
+   * - DR5
+     - A derate fit with a free constant term returned 0.937 at age 0.
+     - medium
+     - Fit derate - 1 with no constant term, always check age 0.
+     - Not built yet (ageing).
+   * - DR6
+     - Characterising every chain cell in CI would take about 6.5 hours on two cores.
+     - high
+     - A CI sample at slow_1p08V_125C in config/ci.toml.
+     - Partly built. config/ci.toml holds the four cells of the first issue, fresh only. Its two-core time is in the results document. The seven-cell sample with an aged corner comes with the central cells and ageing.
+   * - DR7
+     - Two fault builds re-characterised the whole aged sample.
+     - high
+     - Each fault's build makes only what its check reads.
+     - Not built yet (planted faults).
+   * - DR8
+     - The NBTI-on-NMOS fault passed the delvto check, because both routes read the same shifts.
+     - high
+     - A device-type check with one mechanism switched off.
+     - Not built yet (ageing).
+   * - DR9
+     - Only timing was derated, so the scaled library's leakage missed.
+     - medium
+     - Leakage and internal power are derated and scaled too.
+     - Not built yet (ageing, power).
+   * - DR10
+     - Bilinear interpolation of a derate surface missed by 0.022 while both tables interpolated within 2.5%.
+     - high
+     - On aged corners a point is added where the derate at a centre misses its interpolation by more than 0.005.
+     - Not built yet (aged corners).
+   * - DR11
+     - A 5 ps step left 2.2% error on a 23 ps edge, while 1 ps and 2 ps steps made ngspice stop with "Timestep too small".
+     - high
+     - The step follows the fastest edge, down to 2 ps. A stopped point is rerun once with gear and once with 1.5 times the step before it is an error.
+     - tests/test_job.py (reruns and the error naming deck and point), tests/test_spice.py (a deck that stops with "Timestep too small" raises the error the reruns catch), tests/test_characterise.py (no table is written for a cell whose point fails every rerun).
+   * - DR12
+     - Memory grew by 1.25 MB a transient when plots were kept.
+     - medium
+     - ``destroy all`` after each point and ``remcirc`` between jobs.
+     - tests/test_spice.py (resident memory of a worker flat within 5 MB over 200 transients).
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan. Each holds for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - case
+     - fault
+     - where it stands
+   * - 1
+     - A configuration that covers only the CI sample leaves sg13g2_mux4_1, sg13g2_a221oi_1 and five corners without sign-off, while one that lists everything can never pass in CI.
+     - signoff/release.toml lists every cell at every shipped corner and includes the locked limits. It must end in SIGNOFF PASS on the full build before a release, and stands open on signoff/pending until it does. CI keeps signoff/erta.toml for the sample.
+   * - 2
+     - The scale check interpolates derates, while OpenSTA interpolates the scaled times and divides nothing. Between points the two differ (a 0.036 error passes unseen in the worked case).
+     - Not built yet. The rule for the scale check and for derate refinement is written into doc/ageing.rst: interpolate the scaled and the fresh time tables separately, then divide.
+   * - 3
+     - Points added to the aged grid for derate accuracy never reach the fresh grid, on which the scale operation works.
+     - Not built yet. The rule is written into doc/ageing.rst: one grid per cell and corner, settled from the fresh and the training-age runs together.

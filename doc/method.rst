@@ -1,0 +1,87 @@
+Characterisation method
+=======================
+
+Each cell is characterised at one corner from the kit's own transistor netlist.
+The cell's subckt is copied as it is from the kit's sg13g2_stdcell.spice to
+build/netlist/<corner>/<cell>.sp, and that file is both written into our decks
+and named by signoff/erta.toml, so the characteriser and ``signoff`` simulate
+the same devices. The device models come from cornerMOSlv.lib (mos_tt, mos_ss
+or mos_ff), and each worker runs with the kit's .spiceinit beside it.
+
+The header of the shipped library of the corner gives the units, the delay
+thresholds (50%), the slew thresholds (20% and 80%), slew_derate_from_library
+and the nominal conditions. The shipped cell gives its pins, function, area and
+index grid. No table value is taken from the shipped file.
+
+Arcs
+----
+
+For each output and input, every assignment of the other inputs under which the
+output follows the input is a side state, with its own sense. Each side state
+becomes one timing group with ``when`` and ``sdf_cond``. A group without
+``when`` follows them and holds, point by point, the slowest state
+(``non_unate`` where the senses differ).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - side states
+   * - sg13g2_inv_1
+     - 1
+   * - sg13g2_buf_8
+     - 1
+   * - sg13g2_xnor2_1
+     - 4
+   * - sg13g2_o21ai_1
+     - 5
+
+Testbench and measurement
+-------------------------
+
+The arc testbench (erta/decks/arc.sp) holds the side inputs at their rails,
+drives the switching input with a straight ramp whose 20% to 80% time is the
+slew index, and loads the output with a capacitor equal to the load index. One
+transient carries a rising and then a falling input edge, so it gives both
+output edges. The deck is loaded once per job, and each grid point is set with
+``alter`` on the ramp and the capacitor before its ``tran``. Plots are
+destroyed after each point and the circuit is removed after each job.
+
+Delay runs from the input's threshold to the output's threshold, and slew is
+the output's 20% to 80% time divided by the derate. Crossings are interpolated
+linearly between time points. Negative delays are kept. Input capacitance is
+the charge drawn from the input source over each edge divided by the swing, at
+the middle grid point, averaged over the side states.
+
+The largest time step is a twentieth of the fastest 20% to 80% edge in the
+transient (input or output), between 2 ps and 20 ps. A point whose output turns
+out faster than its input is run again with the smaller step. A point that
+stops with "Timestep too small" is rerun once with gear and once with 1.5 times
+the step. An output that has not settled within 2% of its rail before the next
+edge is rerun with a doubled window, at most twice. After that the point is an
+error that names the deck and the point, and the cell is left out of the
+library and listed with the reason in build/cells/<corner>/<cell>.miss.
+
+Grid refinement
+---------------
+
+We start from the cell's shipped grid (7 slews by 7 loads) and simulate every
+grid point and the centre of every grid cell. A centre whose value misses the
+bilinear interpolation of its four corners by more than 2.5% or 1 ps, whichever
+is larger, marks its grid cell. For each marked cell the four edge midpoints are
+simulated too, and the midpoint value is added to the axis along which
+interpolation misses (to the worse axis when neither misses alone). At most two
+values join an axis in one round, the shipped values always stay, and an axis
+holds at most 12 values. Refinement stops after three rounds. All tables of a
+cell share one grid, written with its own lu_table_template. A cell whose
+centres still miss 5% or 2 ps after the last round is left out and listed.
+
+Simulation and cache
+--------------------
+
+Workers are separate processes, each with its own run folder build/run/w<N>/,
+one thread, and libngspice loaded once through our own ctypes binding. Results
+are cached per point under build/cache/ by the SHA-256 of the filled deck (with
+the netlist in it), the point, the step and window rules, the measurement
+definition, the ngspice version with the digest of the loaded library, and the
+digests of the kit's model, OSDI and .spiceinit files.
