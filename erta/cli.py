@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .corners import CornerError
 from .kit import KIT, KitError
-from .liberty.model import LibertyError
+from .liberty.model import Complex, Group, LibertyError, Simple
 
 
 def _sample(path):
@@ -67,6 +67,49 @@ def command_sample(arguments):
     return 0
 
 
+def command_subset(arguments):
+    from .liberty.subset import subset_file
+
+    result = subset_file(arguments.file, arguments.cells, arguments.output)
+    print(f"erta: wrote {arguments.output} with {len(result.groups('cell'))} cells")
+    return 0
+
+
+def command_edit(arguments):
+    from .liberty.edit import edit_file, split_assignment
+
+    sets = [split_assignment(text) for text in arguments.set]
+    edit_file(arguments.file, arguments.output, sets, arguments.remove, arguments.rename)
+    print(f"erta: wrote {arguments.output}")
+    return 0
+
+
+def _count(group):
+    groups, attributes = 1, 0
+    for entry in group.entries:
+        if isinstance(entry, Group):
+            inner_groups, inner_attributes = _count(entry)
+            groups += inner_groups
+            attributes += inner_attributes
+        elif isinstance(entry, (Simple, Complex)):
+            attributes += 1
+    return groups, attributes
+
+
+def command_roundtrip(arguments):
+    from .liberty import first_difference, parse_file, parse_text, write_text
+
+    original = parse_file(arguments.file)
+    again = parse_text(write_text(original), f"{arguments.file} (written)")
+    difference = first_difference(original, again)
+    if difference:
+        print(f"erta: {arguments.file}: written text reads back differently: {difference}", file=sys.stderr)
+        return 1
+    groups, attributes = _count(original)
+    print(f"erta: {arguments.file}: round trip equal, {groups} groups, {attributes} attributes")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="erta", description="Aged Liberty for the SG13G2 standard cells.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -89,6 +132,26 @@ def main(argv=None):
     one.add_argument("config")
     one.add_argument("list", choices=("cells", "corners"))
     one.set_defaults(function=command_sample)
+
+    one = commands.add_parser("subset", help="keep some cells of a library, with its whole header")
+    one.add_argument("file")
+    one.add_argument("--cells", nargs="+", required=True)
+    one.add_argument("-o", "--output", required=True)
+    one.set_defaults(function=command_subset)
+
+    one = commands.add_parser("edit", help="set or remove simple attributes, rename the library")
+    one.add_argument("file")
+    one.add_argument("-o", "--output", required=True)
+    one.add_argument("--set", action="append", default=[], metavar="PATH=VALUE",
+                     help="for example cell(sg13g2_inv_1)/pin(A)/capacitance=0.004")
+    one.add_argument("--remove", action="append", default=[], metavar="PATH",
+                     help="for example library/default_max_transition")
+    one.add_argument("--rename", metavar="NAME")
+    one.set_defaults(function=command_edit)
+
+    one = commands.add_parser("roundtrip", help="check that a library reads back the same after writing")
+    one.add_argument("file")
+    one.set_defaults(function=command_roundtrip)
 
     arguments = parser.parse_args(argv)
     try:

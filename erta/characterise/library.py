@@ -78,7 +78,8 @@ def cell_library(corner, kit_header, comment, info, states, tables, capacitance,
             if not group_states:
                 continue
             # State-dependent groups first, then the default group with the slowest state at each point.
-            if len(group_states) > 1 or group_states[0].side:
+            # An arc with one side state gets the default group alone.
+            if len(group_states) > 1:
                 for state in group_states:
                     _timing(pin, template, related, state.sense, state.when, state.sdf_cond, tables[state])
             merged = {measure: slowest([tables[state][measure] for state in group_states]) for _, measure in TABLES}

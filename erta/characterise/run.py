@@ -17,7 +17,7 @@ from .deck import arc_deck
 from .job import RULE, ArcJob, run_job
 from .library import cell_library
 from .measure import SETTLED
-from .plan import plan
+from .plan import arcs, plan
 
 MEASURES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
 CHUNK = 24
@@ -47,6 +47,7 @@ class CellRun:
     worst_between_at: str = ""
     simulated: int = 0
     cached: int = 0
+    transients: int = 0
 
 
 def time_unit(kit_header):
@@ -132,6 +133,8 @@ def characterise(corner_name, cell_names, build=Path("build"), workers=None, kit
         written.append(lib)
         log(f"{name}: {lib} ({len(run.slews)} x {len(run.loads)} grid, worst between points "
             f"{run.worst_between:.2f} of the bound at {run.worst_between_at})")
+    log(f"{corner.name}: {sum(run.transients for run in runs)} transients for {sum(run.simulated for run in runs)} "
+        f"points simulated, {sum(run.cached for run in runs)} points from the cache")
     return runs, written
 
 
@@ -140,7 +143,8 @@ def summary(run):
         "cell": run.info.name, "states": [state.key for state in run.states],
         "slews_s": run.slews, "loads_f": run.loads, "rounds": run.rounds,
         "worst_between_share_of_bound": run.worst_between, "worst_between_at": run.worst_between_at,
-        "points_simulated": run.simulated, "points_cached": run.cached, "error": run.error,
+        "points_simulated": run.simulated, "points_cached": run.cached, "transients": run.transients,
+        "error": run.error,
     }
 
 
@@ -204,6 +208,7 @@ def simulate(runs, wanted, context):
             cache.put(key, values)
             run.results[state][point] = values
             run.simulated += 1
+            run.transients += 1 + int(values["reruns"])
 
 
 def _safe_job(sim, job):
@@ -213,8 +218,23 @@ def _safe_job(sim, job):
         return str(error)
 
 
-def table(run, state, measure, slews, loads):
-    return [[run.results[state][(s, c)][measure] for c in loads] for s in slews]
+def surfaces(run):
+    """(label, measure, states) of every table written: each state's own, and each default group's slowest."""
+    for state in run.states:
+        for measure in MEASURES:
+            yield state.key, measure, (state,)
+    for (output, pin), group in arcs(run.states).items():
+        if len(group) > 1:
+            for measure in MEASURES:
+                yield f"{pin}->{output} default", measure, tuple(group)
+
+
+def value(run, states, measure, point):
+    return max(run.results[state][point][measure] for state in states)
+
+
+def table(run, states, measure, slews, loads):
+    return [[value(run, states, measure, (s, c)) for c in loads] for s in slews]
 
 
 def normalised(simulated, interpolated, pct, seconds):
@@ -222,15 +242,14 @@ def normalised(simulated, interpolated, pct, seconds):
 
 
 def centre_misses(run, pct, seconds):
-    """[(share of bound, i, j, where)] for every centre, worst first."""
+    """[(share of bound, i, j, where)] for every centre of every written table, worst first."""
     found = []
-    for state in run.states:
-        for measure in MEASURES:
-            values = table(run, state, measure, run.slews, run.loads)
-            for s, c, i, j in grid.centres(run.slews, run.loads):
-                share = normalised(run.results[state][(s, c)][measure],
-                                   grid.bilinear(run.slews, run.loads, values, s, c), pct, seconds)
-                found.append((share, i, j, f"{state.key} {measure} slew {s * 1e12:.4g} ps load {c * 1e15:.4g} fF"))
+    for label, measure, states in surfaces(run):
+        values = table(run, states, measure, run.slews, run.loads)
+        for s, c, i, j in grid.centres(run.slews, run.loads):
+            share = normalised(value(run, states, measure, (s, c)),
+                               grid.bilinear(run.slews, run.loads, values, s, c), pct, seconds)
+            found.append((share, i, j, f"{label} {measure} slew {s * 1e12:.4g} ps load {c * 1e15:.4g} fF"))
     return sorted(found, key=lambda item: -item[0])
 
 
@@ -246,15 +265,15 @@ def axis_errors(run, i, j):
     """Worst share of the refinement bound along the slew axis and along the load axis of one grid cell."""
     sm, cm = grid.midpoint(run.slews, i), grid.midpoint(run.loads, j)
     along_slew = along_load = 0.0
-    for state in run.states:
-        results = run.results[state]
-        for measure in MEASURES:
-            for c in (run.loads[j], run.loads[j + 1]):
-                linear = (results[(run.slews[i], c)][measure] + results[(run.slews[i + 1], c)][measure]) / 2
-                along_slew = max(along_slew, normalised(results[(sm, c)][measure], linear, grid.REFINE_PCT, grid.REFINE_SECONDS))
-            for s in (run.slews[i], run.slews[i + 1]):
-                linear = (results[(s, run.loads[j])][measure] + results[(s, run.loads[j + 1])][measure]) / 2
-                along_load = max(along_load, normalised(results[(s, cm)][measure], linear, grid.REFINE_PCT, grid.REFINE_SECONDS))
+    for _, measure, states in surfaces(run):
+        def at(s, c):
+            return value(run, states, measure, (s, c))
+        for c in (run.loads[j], run.loads[j + 1]):
+            linear = (at(run.slews[i], c) + at(run.slews[i + 1], c)) / 2
+            along_slew = max(along_slew, normalised(at(sm, c), linear, grid.REFINE_PCT, grid.REFINE_SECONDS))
+        for s in (run.slews[i], run.slews[i + 1]):
+            linear = (at(s, run.loads[j]) + at(s, run.loads[j + 1])) / 2
+            along_load = max(along_load, normalised(at(s, cm), linear, grid.REFINE_PCT, grid.REFINE_SECONDS))
     return along_slew, along_load
 
 

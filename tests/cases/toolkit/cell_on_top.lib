@@ -1,0 +1,3 @@
+cell (sg13g2_inv_1) {
+  area : 5.4432;
+}
