@@ -2,7 +2,8 @@
 
 PYTHON ?= python3
 VENV := .venv
-ERTA := $(VENV)/bin/erta
+# The package runs from this folder, so that a patched copy of the project runs its own code.
+ERTA := $(VENV)/bin/python -m erta.cli
 BUILD := build
 SAMPLE ?= config/cells.toml
 WORKERS ?=
@@ -10,6 +11,7 @@ WORKERS ?=
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
+export PYTHONPATH := $(CURDIR)
 
 list = $(shell $(PYTHON) -c "import sys, tomllib; print(' '.join(tomllib.load(open(sys.argv[1], 'rb'))[sys.argv[2]]))" $(SAMPLE) $(1))
 CELLS := $(call list,cells)
@@ -22,7 +24,8 @@ all: libs
 
 install: $(VENV)/installed
 
-$(VENV)/installed: pyproject.toml
+# Made once; remove .venv to reinstall after a change of dependencies.
+$(VENV)/installed:
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'
@@ -31,9 +34,11 @@ $(VENV)/installed: pyproject.toml
 libs: $(LIBS)
 
 # One library per corner, merged from one file per cell
-$(BUILD)/lib/erta_%.lib: $(VENV)/installed $(SAMPLE) $(wildcard erta/*.py erta/*/*.py erta/decks/*.sp) config/corners.toml
+$(BUILD)/lib/erta_%.lib: $(SAMPLE) $(wildcard erta/*.py erta/*/*.py erta/decks/*.sp) config/corners.toml | $(VENV)/installed
 	$(ERTA) characterise --corner $* --cells $(CELLS) --build $(BUILD) $(if $(WORKERS),--workers $(WORKERS))
 	$(ERTA) merge --corner $* --cells $(CELLS) --build $(BUILD)
+	@# signoff judges the per-cell files as a corner of their own, on the same netlists
+	ln -sfn $* $(BUILD)/netlist/$*_cells
 
 test: pytest signoff
 
