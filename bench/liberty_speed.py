@@ -53,7 +53,9 @@ def main():
 
     lines = text.count("\n")
     print(f"file: {path} ({lines} lines, {len(text.encode())} bytes)")
-    print(f"machine: {os.cpu_count()} cores, {len(os.sched_getaffinity(0))} usable, {platform.machine()}")
+    load = ", ".join(f"{x:.1f}" for x in os.getloadavg())
+    print(f"machine: {os.cpu_count()} cores, {len(os.sched_getaffinity(0))} usable, {platform.machine()}, "
+          f"load {load}")
     print(f"python: {platform.python_implementation()} {platform.python_version()}, "
           f"liberty-parser {version('liberty-parser')}")
     print(f"repetitions: {arguments.repeat}")

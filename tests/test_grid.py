@@ -79,9 +79,10 @@ def test_centre_misses_worst_first_in_both_orders():
         values = {(s, c): {"delay_rise": 100e-12, "delay_fall": 100e-12, "slew_rise": 100e-12, "slew_fall": 100e-12}
                   for s in slews for c in loads}
         values[(2e-11, 2e-15)] = {"delay_rise": 110e-12, "delay_fall": centre_fall, "slew_rise": 100e-12, "slew_fall": 100e-12}
-        run = CellRun(None, [state], {}, slews, loads)
-        run.results[state] = values
-        return run
+        from erta.characterise.run import Bench
+        bench = Bench(state.key, [], "combinational")
+        bench.results.update(values)
+        return CellRun(None, [state], {state: bench}, slews, loads)
 
     worse_fall = centre_misses(cell_run(130e-12), 5, 2e-12)
     assert worse_fall[0][3].startswith("A->Y delay_fall") and worse_fall[0][0] == pytest.approx(6.0 / 1.3, rel=1e-6)

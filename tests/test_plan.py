@@ -66,3 +66,16 @@ def test_output_without_function_fails():
         plan(cell("sg13g2_inv_1", "", ["A"]))
     with pytest.raises(PlanError):
         plan(cell("sg13g2_inv_1", "!B", ["A"]))
+
+
+def test_three_state_states_and_senses():
+    pins = {"A": Pin("A", "input"), "TE_B": Pin("TE_B", "input"), "Z": Pin("Z", "output", "A", "TE_B")}
+    states = plan(CellInfo("sg13g2_ebufn_2", 1.0, "", pins))
+    found = {(state.pin, state.timing_type, state.edge, state.when): state.sense for state in states}
+    assert found == {
+        ("A", "combinational", "", "!TE_B"): "positive_unate",
+        ("TE_B", "three_state_enable", "fall", "!A"): "negative_unate",
+        ("TE_B", "three_state_enable", "rise", "A"): "negative_unate",
+        ("TE_B", "three_state_disable", "rise", "!A"): "positive_unate",
+        ("TE_B", "three_state_disable", "fall", "A"): "positive_unate",
+    }

@@ -5,7 +5,16 @@ import pytest
 from liberty.types import EscapedString, NameBitSelection, WithUnit
 
 from erta.cli import main
-from erta.liberty import LibertyError, parse_file
+from erta.liberty import (
+    Complex,
+    Define,
+    LibertyError,
+    Simple,
+    first_difference,
+    parse_file,
+    parse_text,
+    write_text,
+)
 from erta.liberty import second_reader
 from erta.liberty.second_reader import compare, read_second, value_agrees
 
@@ -53,6 +62,22 @@ def test_build_holds_our_libraries():
 
 # Round trip through our writer
 
+def exact_entries(group, path=""):
+    """Every entry with its exact text and quoting. first_difference sees neither
+    quoting nor digits past the sixth significant one."""
+    here = f"{path}/{group.kind}({','.join(map(str, group.args))})"
+    yield here, "group", tuple(group.args), tuple(group.args_quoted or ())
+    for entry in group.entries:
+        if isinstance(entry, Simple):
+            yield here, entry.name, entry.value, entry.quoted
+        elif isinstance(entry, Complex):
+            yield here, entry.name, tuple(entry.values), tuple(entry.quoted or ())
+        elif isinstance(entry, Define):
+            yield here, "define", tuple(entry.values), ()
+        else:
+            yield from exact_entries(entry, here)
+
+
 @pytest.mark.parametrize("path", KIT + OURS, ids=name_of)
 def test_roundtrip(capsys, path):
     code = main(["roundtrip", str(path)])
@@ -60,6 +85,23 @@ def test_roundtrip(capsys, path):
     assert code == 0, err
     assert err == ""
     assert out.startswith(f"erta: {path}: round trip equal, ") and out.count("\n") == 1
+
+    original = parse_file(path)
+    again = parse_text(write_text(original), "<written>")
+    for before, after in zip(exact_entries(original), exact_entries(again), strict=True):
+        assert before == after
+
+
+@pytest.mark.parametrize("changed", [
+    'library (x) { function : !A; v : 0.1234567; }',
+    'library (x) { function : "!A"; v : 0.1234568; }',
+    'library ("x") { function : "!A"; v : 0.1234567; }',
+])
+def test_exact_entries_see_what_first_difference_lets_pass(changed):
+    original = parse_text('library (x) { function : "!A"; v : 0.1234567; }')
+    other = parse_text(changed)
+    assert first_difference(original, other) is None
+    assert list(exact_entries(original)) != list(exact_entries(other))
 
 
 # Second reader

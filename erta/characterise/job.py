@@ -2,8 +2,10 @@
 
 from dataclasses import dataclass, field
 
+import numpy as np
+
 from ..spice.ngspice import SpiceError, TimestepTooSmall
-from .measure import MeasureError, NotFinished, charge, output_edge
+from .measure import MeasureError, NotFinished, charge, crossing, output_edge, release_edge
 
 # Time step rule: the largest step is a twentieth of the fastest edge in the
 # transient, between 2 ps and 20 ps.
@@ -13,7 +15,14 @@ STEP_MAX = 20e-12
 FIRST_EDGE = 50e-12
 # A point whose output edge did not settle is rerun with a doubled window, at most twice.
 WINDOW_RERUNS = 2
-RULE = "arc-1: step edge/20 in [2 ps, 20 ps]; reruns gear, 1.5 step; window 0.5 ns + 2 ramp + 20 ns load/max, doubled twice"
+# Disable benches pull the released output to the other rail through this resistor.
+PULL_OHMS = 10e3
+# and switches it on over this time, once the enable pin crosses its threshold.
+PULL_RISE = 1e-12
+RULE = ("arc-5: step edge/20 in [2 ps, 20 ps]; reruns gear, 1.5 step; window 0.5 ns + 2 ramp + 20 ns load/max "
+        "(disable: + 5 R C), doubled twice; energy from vvdd less end power and the load's C V2")
+
+KINDS = ("combinational", "quiet", "enable", "disable", "capacitance", "leakage")
 
 
 @dataclass
@@ -26,6 +35,9 @@ class ArcJob:
     thresholds: dict
     derate: float
     max_load: float
+    kind: str = "combinational"
+    start_level: int = 0
+    edge: str = ""
     results: list = field(default_factory=list)
 
 
@@ -36,6 +48,10 @@ def ramp(slew, thresholds, derate, edge):
 
 def step_for(edge_time):
     return min(max(edge_time / STEP_SHARE, STEP_MIN), STEP_MAX)
+
+
+def describe(point):
+    return f"slew {point['slew'] * 1e12:.4g} ps, load {point['load'] * 1e15:.4g} fF"
 
 
 def transient(sim, job, point, step):
@@ -55,34 +71,52 @@ def transient(sim, job, point, step):
             sim.command("option method=trap")
 
 
-def describe(point):
-    return f"slew {point['slew'] * 1e12:.4g} ps, load {point['load'] * 1e15:.4g} fF"
+def _source(job, rise_ramp, fall_ramp, length):
+    """PWL points of the switching input: both edges, or the one edge of a three-state or capacitance bench."""
+    high = job.vdd
+    if job.kind in ("combinational", "quiet"):
+        second = FIRST_EDGE + length
+        return [0, 0, FIRST_EDGE, 0, FIRST_EDGE + rise_ramp, high, second, high, second + fall_ramp, 0], [FIRST_EDGE, second]
+    begin, end = (0, high) if job.start_level == 0 else (high, 0)
+    edge_ramp = rise_ramp if job.start_level == 0 else fall_ramp
+    return [0, begin, FIRST_EDGE, begin, FIRST_EDGE + edge_ramp, end], [FIRST_EDGE]
+
+
+def _input_time(job, start, rise_ramp, fall_ramp, rising):
+    if rising:
+        return start + rise_ramp * job.thresholds["input_threshold_pct_rise"]
+    return start + fall_ramp * (1 - job.thresholds["input_threshold_pct_fall"])
 
 
 def run_point(sim, job, slew, load):
     rise_ramp = ramp(slew, job.thresholds, job.derate, "rise")
     fall_ramp = ramp(slew, job.thresholds, job.derate, "fall")
     settle = 0.5e-9 + 2 * max(rise_ramp, fall_ramp) + 20e-9 * load / job.max_load
+    if job.kind == "disable":
+        settle += 5 * PULL_OHMS * load
     # Edges are compared by their 20% to 80% time
     step = step_for(slew * job.derate)
     reruns = 0
     point = {"slew": slew, "load": load}
-    for attempt in range(WINDOW_RERUNS + 1):
+    for attempt in range(WINDOW_RERUNS + 3):
         length = max(rise_ramp, fall_ramp) + settle
-        second = FIRST_EDGE + length
-        point["stop"] = second + length
-        sim.command(f"alter @vin[pwl] = [ 0 0 {FIRST_EDGE:.6g} 0 {FIRST_EDGE + rise_ramp:.6g} {job.vdd:g} "
-                    f"{second:.6g} {job.vdd:g} {second + fall_ramp:.6g} 0 ]")
-        sim.command(f"alter cload = {load:.6g}")
+        pwl, starts = _source(job, rise_ramp, fall_ramp, length)
+        point["stop"] = starts[-1] + length
+        sim.command("alter @vin[pwl] = [ " + " ".join(f"{value:.6g}" for value in pwl) + " ]")
+        if job.kind != "capacitance":
+            sim.command(f"alter cload = {load:.6g}")
+        if job.kind == "disable":
+            on = _input_time(job, starts[0], rise_ramp, fall_ramp, job.start_level == 0)
+            sim.command(f"alter @vpullon[pwl] = [ 0 0 {on:.6g} 0 {on + PULL_RISE:.6g} 1 ]")
         try:
             ran = transient(sim, job, point, step)
             reruns += ran["reruns"]
-            measured = measure(sim, job, point, rise_ramp, fall_ramp, second)
+            measured = measure(sim, job, point, rise_ramp, fall_ramp, starts)
         except NotFinished:
             sim.clear()
-            if attempt == WINDOW_RERUNS:
+            if attempt >= WINDOW_RERUNS:
                 raise SpiceError("output edge did not settle after doubling the window twice",
-                                 deck=job.name, point=describe(point), log=sim.log_tail())
+                                 deck=job.name, point=describe(point), log=sim.log_tail()) from None
             settle *= 2
             reruns += 1
             continue
@@ -93,8 +127,8 @@ def run_point(sim, job, slew, load):
 
         # The step must follow the fastest edge in the transient, so a point
         # whose output turned out faster than its input runs once more.
-        fastest = min(measured["slew_rise"], measured["slew_fall"]) * job.derate
-        wanted = step_for(min(fastest, slew * job.derate))
+        slews = [value for key, value in measured.items() if key.startswith("slew_")]
+        wanted = step_for(min(slews + [slew]) * job.derate)
         if wanted < 0.99 * step:
             step = wanted
             reruns += 1
@@ -104,28 +138,86 @@ def run_point(sim, job, slew, load):
     raise SpiceError("step rule did not settle", deck=job.name, point=describe(point), log=sim.log_tail())
 
 
-def measure(sim, job, point, rise_ramp, fall_ramp, second):
-    time, output = sim.vector("time"), sim.vector("v(out)")
+def energy(time, supply, vdd, start, stop):
+    """Energy the supply delivers between two times, less the power it still draws at the end (leakage)."""
+    time, supply = np.asarray(time, float), np.asarray(supply, float)
+    power = -vdd * supply
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError(f"fewer than two samples between {start:.4g} s and {stop:.4g} s")
+    drawn = float(np.trapezoid(power[inside], time[inside]))
+    return drawn - float(power[inside][-1]) * (time[inside][-1] - time[inside][0])
+
+
+def measure(sim, job, point, rise_ramp, fall_ramp, starts):
+    time = sim.vector("time")
     current = sim.vector("vin#branch")
-    first = FIRST_EDGE
+    bounds = starts + [point["stop"]]
+
+    if job.kind == "capacitance":
+        # The switching source drives the output pin itself, with the cell's driver off.
+        return {f"charge_{'rise' if job.start_level == 0 else 'fall'}": abs(charge(time, current, bounds[0], bounds[1]))}
+
+    output = sim.vector("v(out)")
+    supply = sim.vector("vvdd#branch")
+    if job.kind == "quiet":
+        return {"energy_rise": energy(time, supply, job.vdd, bounds[0], bounds[1]),
+                "energy_fall": energy(time, supply, job.vdd, bounds[1], bounds[2]),
+                "charge_rise": abs(charge(time, current, bounds[0], bounds[1])),
+                "charge_fall": abs(charge(time, current, bounds[1], bounds[2]))}
+
+    if job.kind in ("enable", "disable"):
+        rising_input = job.start_level == 0
+        input_time = _input_time(job, bounds[0], rise_ramp, fall_ramp, rising_input)
+        rising = job.edge == "rise"
+        if job.kind == "enable":
+            edge = output_edge(time, output, job.vdd, rising, input_time, bounds[0], bounds[1], job.thresholds, job.derate)
+        else:
+            edge = release_edge(time, output, job.vdd, rising, input_time, bounds[0], bounds[1], job.thresholds, job.derate)
+        moved = abs(charge(time, current, bounds[0], bounds[1]))
+        return {f"delay_{job.edge}": edge.delay, f"slew_{job.edge}": edge.slew,
+                f"charge_{'rise' if rising_input else 'fall'}": moved}
+
     rising = job.rising_output_on_rise
-    up = output_edge(time, output, job.vdd, rising, first + rise_ramp * job.thresholds["input_threshold_pct_rise"],
-                     first, second, job.thresholds, job.derate)
-    down = output_edge(time, output, job.vdd, not rising, second + fall_ramp * (1 - job.thresholds["input_threshold_pct_fall"]),
-                       second, point["stop"], job.thresholds, job.derate)
+    up = output_edge(time, output, job.vdd, rising, _input_time(job, bounds[0], rise_ramp, fall_ramp, True),
+                     bounds[0], bounds[1], job.thresholds, job.derate)
+    down = output_edge(time, output, job.vdd, not rising, _input_time(job, bounds[1], rise_ramp, fall_ramp, False),
+                       bounds[1], bounds[2], job.thresholds, job.derate)
     by_edge = {rising: up, not rising: down}
+    energies = {rising: energy(time, supply, job.vdd, bounds[0], bounds[1]),
+                not rising: energy(time, supply, job.vdd, bounds[1], bounds[2])}
+    # The load's C V2 is drawn on the output's rising edge and belongs to switching power.
+    load_energy = point["load"] * job.vdd ** 2
     return {
         "delay_rise": by_edge[True].delay, "delay_fall": by_edge[False].delay,
         "slew_rise": by_edge[True].slew, "slew_fall": by_edge[False].slew,
-        "charge_rise": abs(charge(time, current, first, second)),
-        "charge_fall": abs(charge(time, current, second, point["stop"])),
+        "energy_rise": energies[True] - load_energy, "energy_fall": energies[False],
+        "charge_rise": abs(charge(time, current, bounds[0], bounds[1])),
+        "charge_fall": abs(charge(time, current, bounds[1], bounds[2])),
     }
+
+
+def run_leakage(sim, job):
+    """DC operating point of each input vector: job.points holds {source: volts} per vector."""
+    found = []
+    for levels in job.points:
+        for source, volts in levels.items():
+            sim.command(f"alter {source} dc = {volts:.6g}")
+        sim.command("op")
+        supply = sim.vector("vvdd#branch")
+        if supply.size != 1 or not np.isfinite(supply[0]):
+            raise SpiceError("operating point gave no supply current", deck=job.name, point=str(levels), log=sim.log_tail())
+        found.append({"leakage": float(-job.vdd * supply[0]), "output": float(sim.vector("v(out)")[0])})
+        sim.clear()
+    return found
 
 
 def run_job(sim, job):
     """Worker entry: load the deck once, run every point by alter, and drop the circuit."""
     sim.circuit(job.deck)
     try:
+        if job.kind == "leakage":
+            return run_leakage(sim, job)
         return [run_point(sim, job, slew, load) for slew, load in job.points]
     finally:
         sim.remove_circuit()

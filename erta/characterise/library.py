@@ -1,18 +1,19 @@
 """Liberty for one characterised cell at one corner, as a complete library."""
 
 from ..liberty.model import Complex, Group, Simple, make_table
-from .plan import arcs, default_sense, slowest
+from .plan import arcs, default_sense
 
 TABLES = (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
           ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall"))
+POWER = (("rise_power", "energy_rise"), ("fall_power", "energy_fall"))
 
 
 def library_name(corner):
     return f"erta_{corner.name}"
 
 
-def template_name(cell, slews, loads):
-    return f"erta_{cell}_{len(slews)}x{len(loads)}"
+def template_name(cell, slews, loads, kind="delay"):
+    return f"erta_{cell}_{kind}_{len(slews)}x{len(loads)}" if loads else f"erta_{cell}_{kind}_{len(slews)}"
 
 
 def header(corner, kit_header, comment):
@@ -33,19 +34,58 @@ def header(corner, kit_header, comment):
     return library
 
 
-def cell_library(corner, kit_header, comment, info, states, tables, capacitance, slews, loads):
-    """tables: {state: {measure: rows}} in library units; capacitance: {pin: (rise, fall)} in library units."""
+def _numbers(values):
+    return [", ".join(format(value, ".6g") for value in values)]
+
+
+def _template(library, kind, name, variables, axes):
+    template = library.add(Group(kind, [name]))
+    for number, variable in enumerate(variables, 1):
+        template.add(Simple(f"variable_{number}", variable))
+    for number, axis in enumerate(axes, 1):
+        template.add(Complex(f"index_{number}", _numbers(axis), [True]))
+    return template
+
+
+def _scaled(rows, unit):
+    return [[value / unit for value in row] for row in rows]
+
+
+def _slowest(tables):
+    return [[max(table[i][j] for table in tables) for j in range(len(tables[0][0]))] for i in range(len(tables[0]))]
+
+
+def _mean(tables):
+    return [[sum(table[i][j] for table in tables) / len(tables) for j in range(len(tables[0][0]))]
+            for i in range(len(tables[0]))]
+
+
+def cell_library(corner, kit_header, comment, info, states, figures, slews, loads, units):
+    """figures holds SI values: tables {state: {measure: rows}}, capacitance {pin: (rise, fall)},
+    output_capacitance {pin: (rise, fall)}, quiet {pin: {edge: [energy per slew]}}, leakage [(when, watts)]."""
     library = header(corner, kit_header, comment)
-    template = library.add(Group("lu_table_template", [template_name(info.name, slews, loads)]))
-    template.add(Simple("variable_1", "input_net_transition"))
-    template.add(Simple("variable_2", "total_output_net_capacitance"))
-    template.add(Complex("index_1", [", ".join(format(value, ".6g") for value in slews)], [True]))
-    template.add(Complex("index_2", [", ".join(format(value, ".6g") for value in loads)], [True]))
+    delay = _template(library, "lu_table_template", template_name(info.name, slews, loads),
+                      ("input_net_transition", "total_output_net_capacitance"), (slews, loads))
+    power = _template(library, "power_lut_template", template_name(info.name, slews, loads, "power"),
+                      ("input_transition_time", "total_output_net_capacitance"), (slews, loads))
+    passive = None
+    if figures["quiet"]:
+        passive = _template(library, "power_lut_template", template_name(info.name, slews, [], "passive"),
+                            ("input_transition_time",), (slews,))
 
     cell = library.add(Group("cell", [info.name]))
     cell.add(Simple("area", info.area))
     if info.footprint:
         cell.add(Simple("cell_footprint", info.footprint, True))
+
+    # Leakage in every input state
+    leakage = figures["leakage"]
+    cell.add(Simple("cell_leakage_power", sum(watts for _, watts in leakage) / len(leakage) / units["power"]))
+    for when, watts in leakage:
+        group = cell.add(Group("leakage_power", []))
+        group.add(Simple("value", watts / units["power"]))
+        group.add(Simple("when", when, True))
+
     for name, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
         pg = cell.add(Group("pg_pin", [name]))
         pg.add(Simple("voltage_name", name))
@@ -56,46 +96,78 @@ def cell_library(corner, kit_header, comment, info, states, tables, capacitance,
         pin.add(Simple("direction", "input"))
         pin.add(Simple("related_power_pin", "VDD", True))
         pin.add(Simple("related_ground_pin", "VSS", True))
-        rise, fall = capacitance[name]
-        pin.add(Simple("capacitance", (rise + fall) / 2))
-        pin.add(Simple("rise_capacitance", rise))
-        pin.add(Simple("fall_capacitance", fall))
+        _capacitance(pin, figures["capacitance"][name], units)
+        if name in figures["quiet"]:
+            group = pin.add(Group("internal_power", []))
+            for kind, measure in POWER:
+                edge = measure.removeprefix("energy_")
+                group.add(make_table(kind, passive.name, slews, None,
+                                     [[value / units["energy"] for value in figures["quiet"][name][edge]]]))
 
     grouped = arcs(states)
+    tables = figures["tables"]
     for name in info.outputs:
         source = info.pins[name]
         pin = cell.add(Group("pin", [name]))
         pin.add(Simple("direction", "output"))
         pin.add(Simple("function", source.function, True))
+        if source.three_state:
+            pin.add(Simple("three_state", source.three_state, True))
         pin.add(Simple("related_power_pin", "VDD", True))
         pin.add(Simple("related_ground_pin", "VSS", True))
+        if name in figures["output_capacitance"]:
+            _capacitance(pin, figures["output_capacitance"][name], units)
         if source.max_capacitance is not None:
             pin.add(Simple("max_capacitance", source.max_capacitance))
         if source.min_capacitance is not None:
             pin.add(Simple("min_capacitance", source.min_capacitance))
-        for related in info.inputs:
-            group_states = grouped.get((name, related), [])
-            if not group_states:
+
+        for (output, related, timing_type), group_states in grouped.items():
+            if output != name:
                 continue
-            # State-dependent groups first, then the default group with the slowest state at each point.
-            # An arc with one side state gets the default group alone.
-            if len(group_states) > 1:
-                for state in group_states:
-                    _timing(pin, template, related, state.sense, state.when, state.sdf_cond, tables[state])
-            merged = {measure: slowest([tables[state][measure] for state in group_states]) for _, measure in TABLES}
-            _timing(pin, template, related, default_sense(group_states), None, None, merged)
+            if timing_type == "combinational":
+                # State-dependent groups first, then the default group with the slowest state at each point.
+                # An arc with one side state gets the default group alone.
+                if len(group_states) > 1:
+                    for state in group_states:
+                        _timing(pin, delay, related, state.sense, timing_type, state.when, state.sdf_cond,
+                                {measure: _scaled(tables[state][measure], units["time"]) for _, measure in TABLES})
+            merged = {}
+            for _, measure in TABLES:
+                having = [tables[state][measure] for state in group_states if measure in state.measures]
+                if having:
+                    merged[measure] = _scaled(_slowest(having), units["time"])
+            _timing(pin, delay, related, default_sense(group_states), timing_type, None, None, merged)
+
+        # Internal energy of each arc, the mean over its side states
+        for (output, related, timing_type), group_states in grouped.items():
+            if output != name or timing_type != "combinational":
+                continue
+            group = pin.add(Group("internal_power", []))
+            group.add(Simple("related_pin", related, True))
+            for kind, measure in POWER:
+                rows = _mean([tables[state][measure] for state in group_states])
+                group.add(make_table(kind, power.name, slews, loads, _scaled(rows, units["energy"])))
     return library
 
 
-def _timing(pin, template, related, sense, when, sdf_cond, table):
+def _capacitance(pin, figure, units):
+    rise, fall = figure
+    pin.add(Simple("capacitance", (rise + fall) / 2 / units["capacitance"]))
+    pin.add(Simple("rise_capacitance", rise / units["capacitance"]))
+    pin.add(Simple("fall_capacitance", fall / units["capacitance"]))
+
+
+def _timing(pin, template, related, sense, timing_type, when, sdf_cond, tables):
     timing = pin.add(Group("timing", []))
     timing.add(Simple("related_pin", related, True))
     timing.add(Simple("timing_sense", sense))
-    timing.add(Simple("timing_type", "combinational"))
+    timing.add(Simple("timing_type", timing_type))
     if when:
         timing.add(Simple("when", when, True))
         timing.add(Simple("sdf_cond", sdf_cond, True))
     index_1 = [float(value) for value in template.complex("index_1")[0][0].split(",")]
     index_2 = [float(value) for value in template.complex("index_2")[0][0].split(",")]
     for kind, measure in TABLES:
-        timing.add(make_table(kind, template.name, index_1, index_2, table[measure]))
+        if measure in tables:
+            timing.add(make_table(kind, template.name, index_1, index_2, tables[measure]))

@@ -6,6 +6,8 @@ import numpy as np
 
 # Output within this share of the swing of its final rail counts as settled.
 SETTLED = 0.02
+# A released three-state output counts as disabled once it has moved this share of VDD.
+RELEASE_SHARE = 0.1
 
 
 class MeasureError(RuntimeError):
@@ -69,3 +71,22 @@ def charge(time, current, start, stop):
     if inside.sum() < 2:
         raise MeasureError(f"fewer than two samples between {start:.4g} s and {stop:.4g} s")
     return float(np.trapezoid(current[inside], time[inside]))
+
+
+def release_edge(time, volts, vdd, rising, input_time, start, stop, thresholds, derate):
+    """A three-state output let go and pulled to the other rail: delay until it has moved 10% of VDD
+    from its driven level, and slew between the slew thresholds."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    before = time <= start
+    if not before.any():
+        raise MeasureError(f"no samples before {start:.4g} s to take the driven level from")
+    driven = float(volts[np.nonzero(before)[0][-1]])
+    moved = driven + (RELEASE_SHARE * vdd if rising else -RELEASE_SHARE * vdd)
+    edge = "rise" if rising else "fall"
+    lower = thresholds[f"slew_lower_threshold_pct_{edge}"] * vdd
+    upper = thresholds[f"slew_upper_threshold_pct_{edge}"] * vdd
+    first, second = (lower, upper) if rising else (upper, lower)
+    t_moved = crossing(time, volts, moved, rising, start, stop)
+    t_first = crossing(time, volts, first, rising, start, stop)
+    t_second = crossing(time, volts, second, rising, t_first, stop)
+    return Edge(t_moved - input_time, (t_second - t_first) / derate)

@@ -1,8 +1,6 @@
 """Characterise cells at one corner: netlists, jobs on the pool, refinement, tables and Liberty."""
 
 import json
-import os
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,18 +11,19 @@ from ..spice import cache as cache_module
 from ..spice.ngspice import SpiceError
 from ..spice.pool import Pool, core_count
 from . import grid
-from .deck import arc_deck
-from .job import RULE, ArcJob, run_job
+from .deck import arc_deck, leakage_deck
+from .job import PULL_OHMS, RULE, ArcJob, run_job
 from .library import cell_library
-from .measure import SETTLED
+from .logic import Function, vectors, when_text
+from .measure import RELEASE_SHARE, SETTLED
 from .plan import arcs, plan
 
-MEASURES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
 CHUNK = 24
 # Between grid points a table must hold 5% or 2 ps (the arc bound of the sign-off limits).
 BOUND_PCT = 5.0
 BOUND_SECONDS = 2e-12
 OPTIONS = "reltol=1e-4"
+KIND_OF = {"combinational": "combinational", "three_state_enable": "enable", "three_state_disable": "disable"}
 
 UNITS = {"1ns": 1e-9, "1ps": 1e-12, "pf": 1e-12, "ff": 1e-15}
 
@@ -33,14 +32,29 @@ class CharacteriseError(RuntimeError):
     pass
 
 
+@dataclass(eq=False)
+class Bench:
+    """One deck and what it measures; results are keyed by point."""
+    label: str
+    deck: list
+    kind: str
+    rising: bool = False
+    start_level: int = 0
+    edge: str = ""
+    results: dict = field(default_factory=dict)
+
+
 @dataclass
 class CellRun:
     info: object
     states: list
-    decks: dict
+    benches: dict
     slews: list
     loads: list
-    results: dict = field(default_factory=dict)
+    quiet: dict = field(default_factory=dict)
+    capacitance_benches: list = field(default_factory=list)
+    leakage_bench: Bench | None = None
+    leakage_vectors: list = field(default_factory=list)
     error: str = ""
     rounds: list = field(default_factory=list)
     worst_between: float = 0.0
@@ -48,6 +62,11 @@ class CellRun:
     simulated: int = 0
     cached: int = 0
     transients: int = 0
+    output_capacitance: dict = field(default_factory=dict)
+
+    @property
+    def results(self):
+        return {state: self.benches[state].results for state in self.states}
 
 
 def time_unit(kit_header):
@@ -65,6 +84,14 @@ def cap_unit(kit_header):
     return float(scale) * UNITS[name]
 
 
+def power_unit(kit_header):
+    unit = str(kit_header.attributes["leakage_power_unit"]).strip('"').lower()
+    scales = {"1pw": 1e-12, "1nw": 1e-9, "1uw": 1e-6}
+    if unit not in scales:
+        raise CharacteriseError(f"leakage_power_unit {unit!r} is not one we read")
+    return scales[unit]
+
+
 def _simulate_version(sim, _):
     """ngspice's version and the digest of the library this worker loaded, for the cache key."""
     with open("/proc/self/maps") as maps:
@@ -72,6 +99,54 @@ def _simulate_version(sim, _):
     if not paths:
         raise CharacteriseError("the worker has no libngspice mapped")
     return f"{sim.version()} {cache_module.file_digest(paths[0])}"
+
+
+def make_run(info, corner, kit, netlist, ports, seconds, farads):
+    states = plan(info)
+    benches = {}
+    for state in states:
+        kind = KIND_OF[state.timing_type]
+        deck = arc_deck(info.name, corner, kit, netlist, ports, state.pin, state.output, state.levels, OPTIONS,
+                        kind, state.edge)
+        # Three-state benches move the pin from the level that disables (enable) or enables (disable).
+        start = 0
+        if kind != "combinational":
+            disabled = Function(info.pins[state.output].three_state)
+            off_level = next(level for level in (0, 1) if disabled({**state.levels, state.pin: level}))
+            start = off_level if kind == "enable" else 1 - off_level
+        benches[state] = Bench(state.key, deck, kind, state.sense == "positive_unate", start, state.edge)
+    run = CellRun(info, states, benches, [value * seconds for value in info.slews], [value * farads for value in info.loads])
+
+    # Input pins that switch no output: their own energy
+    for output in info.outputs:
+        function = Function(info.pins[output].function)
+        disabled = Function(info.pins[output].three_state) if info.pins[output].three_state else None
+        for pin in info.inputs:
+            others = [name for name in info.inputs if name != pin]
+            for side in vectors(others):
+                levels = [{**side, pin: level} for level in (0, 1)]
+                if disabled and any(disabled(each) for each in levels):
+                    continue
+                if function(levels[0]) == function(levels[1]):
+                    deck = arc_deck(info.name, corner, kit, netlist, ports, pin, output, side, OPTIONS, "quiet")
+                    run.quiet.setdefault(pin, []).append(Bench(f"{pin} quiet when {when_text(side)}", deck, "quiet"))
+
+    # Three-state outputs: capacitance with the driver off, over the other inputs
+    for output in info.outputs:
+        if not info.pins[output].three_state:
+            continue
+        disabled = Function(info.pins[output].three_state)
+        for side in vectors(info.inputs):
+            if disabled(side):
+                deck = arc_deck(info.name, corner, kit, netlist, ports, output, output, side, OPTIONS, "capacitance")
+                for level in (0, 1):
+                    run.capacitance_benches.append(
+                        Bench(f"{output} capacitance when {when_text(side)} from {level}", deck, "capacitance", start_level=level))
+
+    run.leakage_vectors = list(vectors(info.inputs))
+    run.leakage_bench = Bench("leakage", leakage_deck(info.name, corner, kit, netlist, ports, info.inputs, info.outputs,
+                                                      OPTIONS), "leakage")
+    return run
 
 
 def characterise(corner_name, cell_names, build=Path("build"), workers=None, kit=None, corners_file=None,
@@ -82,6 +157,7 @@ def characterise(corner_name, cell_names, build=Path("build"), workers=None, kit
     kit_header = kit.header(corner)
     infos = [kit.cell(corner, name) for name in cell_names]
     seconds, farads = time_unit(kit_header), cap_unit(kit_header)
+    watts = power_unit(kit_header)
 
     # Netlists: the kit's subckt as it is, the same file that sign-off simulates
     netlist_folder = build / "netlist" / corner.name
@@ -90,13 +166,7 @@ def characterise(corner_name, cell_names, build=Path("build"), workers=None, kit
     for info in infos:
         path = netlist_folder / f"{info.name}.sp"
         path.write_text(kit.subckt(info.name))
-        netlist = path.read_text()
-        ports = kit.subckt_ports(info.name)
-        states = plan(info)
-        decks = {state: arc_deck(info.name, corner, kit, netlist, ports, state.pin, state.output, state.levels, OPTIONS)
-                 for state in states}
-        runs.append(CellRun(info, states, decks, [value * seconds for value in info.slews],
-                            [value * farads for value in info.loads]))
+        runs.append(make_run(info, corner, kit, path.read_text(), kit.subckt_ports(info.name), seconds, farads))
 
     cache = cache_module.Cache(build / "cache")
     digests = cache_module.kit_digests(kit.pdk_root)
@@ -105,7 +175,9 @@ def characterise(corner_name, cell_names, build=Path("build"), workers=None, kit
         version = pool.map(_simulate_version, [None])[0]
         context = {"version": version, "digests": digests, "cache": cache, "pool": pool, "log": log, "workers": workers,
                    "corner": corner, "thresholds": kit_header.thresholds, "derate": kit_header.slew_derate}
+        output_capacitance(runs, context)
         refine(runs, context)
+        side_benches(runs, context)
 
     written = []
     out_folder = build / "cells" / corner.name
@@ -120,15 +192,25 @@ def characterise(corner_name, cell_names, build=Path("build"), workers=None, kit
             miss.write_text(run.error + "\n")
             log(f"{name}: left out: {run.error}")
             continue
-        tables = {state: {measure: [[run.results[state][(s, c)][measure] / seconds for c in run.loads] for s in run.slews]
-                          for measure in MEASURES} for state in run.states}
-        capacitance = input_capacitance(run, corner.vdd, farads)
+        figures = {
+            "tables": {state: {measure: [[run.benches[state].results[(s, c)][measure] for c in run.loads] for s in run.slews]
+                               for measure in state.measures + energy_measures(state)} for state in run.states},
+            "capacitance": input_capacitance(run, corner.vdd),
+            "output_capacitance": run.output_capacitance,
+            "quiet": quiet_energies(run),
+            "leakage": [(when_text(levels), run.leakage_bench.results[vector_key(levels)]["leakage"])
+                        for levels in run.leakage_vectors],
+        }
+        units = {"time": seconds, "capacitance": farads, "energy": farads, "power": watts}
         comment = (f"ERTA characterisation of {name} at {corner.name} ({corner.section}, {corner.vdd:g} V, "
                    f"{corner.temperature:g} C) with ngspice on the kit's plain netlist. Fresh, no ageing.")
+        if run.capacitance_benches:
+            comment += (f" Three-state disable delay runs from the enable pin at its threshold until the output has moved "
+                        f"{RELEASE_SHARE:.0%} of VDD under a {PULL_OHMS / 1e3:g} kohm pull to the other rail.")
         if corner.extrapolated:
             comment += " The device models are extrapolated past the kit's highest corner temperature."
-        library = cell_library(corner, kit_header, comment, run.info, run.states, tables, capacitance,
-                               [s / seconds for s in run.slews], [c / farads for c in run.loads])
+        library = cell_library(corner, kit_header, comment, run.info, run.states, figures,
+                               [value / seconds for value in run.slews], [value / farads for value in run.loads], units)
         write_file(library, lib)
         written.append(lib)
         log(f"{name}: {lib} ({len(run.slews)} x {len(run.loads)} grid, worst between points "
@@ -138,77 +220,100 @@ def characterise(corner_name, cell_names, build=Path("build"), workers=None, kit
     return runs, written
 
 
+def energy_measures(state):
+    return ("energy_rise", "energy_fall") if state.timing_type == "combinational" else ()
+
+
+def vector_key(levels):
+    return tuple(sorted(levels.items()))
+
+
 def summary(run):
     return {
         "cell": run.info.name, "states": [state.key for state in run.states],
         "slews_s": run.slews, "loads_f": run.loads, "rounds": run.rounds,
         "worst_between_share_of_bound": run.worst_between, "worst_between_at": run.worst_between_at,
         "points_simulated": run.simulated, "points_cached": run.cached, "transients": run.transients,
-        "error": run.error,
+        "output_capacitance_f": run.output_capacitance, "error": run.error,
     }
 
 
-def input_capacitance(run, vdd, farads):
-    """Charge over swing at the middle of the grid, averaged over the states that switch the pin."""
-    slew, load = run.slews[len(run.slews) // 2], run.loads[len(run.loads) // 2]
+def middle(run):
+    return run.slews[len(run.slews) // 2], run.loads[len(run.loads) // 2]
+
+
+def input_capacitance(run, vdd):
+    """Charge over swing at the middle of the grid, averaged over every bench that moves the pin."""
+    point = middle(run)
     found = {}
     for pin in run.info.inputs:
-        states = [state for state in run.states if state.pin == pin]
-        if not states:
-            raise CharacteriseError(f"{run.info.name}: input {pin} switches no output, so its capacitance has no bench")
-        rise = sum(run.results[state][(slew, load)]["charge_rise"] for state in states) / len(states)
-        fall = sum(run.results[state][(slew, load)]["charge_fall"] for state in states) / len(states)
-        found[pin] = (rise / vdd / farads, fall / vdd / farads)
+        results = [run.benches[state].results[point] for state in run.states if state.pin == pin]
+        results += [bench.results[(point[0], run.loads[0])] for bench in run.quiet.get(pin, [])]
+        rise = [result["charge_rise"] for result in results if "charge_rise" in result]
+        fall = [result["charge_fall"] for result in results if "charge_fall" in result]
+        if not rise or not fall:
+            raise CharacteriseError(f"{run.info.name}: input {pin} has no bench that moves it both ways")
+        found[pin] = (sum(rise) / len(rise) / vdd, sum(fall) / len(fall) / vdd)
     return found
 
 
-def point_record(run, state, slew, load, context):
+def quiet_energies(run):
+    """{pin: {"rise": [J at each slew], "fall": [...]}}, averaged over the states that leave every output still."""
+    found = {}
+    for pin, benches in run.quiet.items():
+        found[pin] = {edge: [sum(bench.results[(s, run.loads[0])][f"energy_{edge}"] for bench in benches) / len(benches)
+                             for s in run.slews] for edge in ("rise", "fall")}
+    return found
+
+
+def point_record(bench, point, context):
     return {
-        "format": cache_module.FORMAT, "deck": "\n".join(run.decks[state]), "point": [slew, load], "rule": RULE,
-        "measure": {"thresholds": context["thresholds"], "derate": context["derate"], "settled": SETTLED},
+        "format": cache_module.FORMAT, "deck": "\n".join(bench.deck), "kind": bench.kind, "start": bench.start_level,
+        "edge": bench.edge, "point": point, "rule": RULE,
+        "measure": {"thresholds": context["thresholds"], "derate": context["derate"], "settled": SETTLED,
+                    "release": RELEASE_SHARE},
         "ngspice": context["version"], "kit": context["digests"],
     }
 
 
 def simulate(runs, wanted, context):
-    """wanted: {run index: set of (slew, load)}. Fills run.results for every state; a failed state marks its cell."""
+    """wanted: [(run, bench, points)]. Fills bench.results; a failed bench marks its cell."""
     cache, jobs, owners = context["cache"], [], []
     corner = context["corner"]
-    for number, points in wanted.items():
-        run = runs[number]
+    for run, bench, points in wanted:
         if run.error:
             continue
-        for state in run.states:
-            results = run.results.setdefault(state, {})
-            missing = []
-            for point in sorted(points):
-                if point in results:
-                    continue
-                key = cache.key(point_record(run, state, *point, context))
-                stored = cache.get(key)
-                if stored is not None:
-                    results[point] = stored
-                    run.cached += 1
-                else:
-                    missing.append((point, key))
-            for start in range(0, len(missing), CHUNK):
-                chunk = missing[start:start + CHUNK]
-                jobs.append(ArcJob(f"{run.info.name} {state.key} at {corner.name}", run.decks[state],
-                                   [point for point, _ in chunk], corner.vdd, state.sense == "positive_unate",
-                                   context["thresholds"], context["derate"], max(run.loads)))
-                owners.append((run, state, chunk))
+        missing = []
+        for point in points:
+            if point in bench.results:
+                continue
+            key = cache.key(point_record(bench, point if bench.kind != "leakage" else list(point), context))
+            stored = cache.get(key)
+            if stored is not None:
+                bench.results[point] = stored
+                run.cached += 1
+            else:
+                missing.append((point, key))
+        for start in range(0, len(missing), CHUNK):
+            chunk = missing[start:start + CHUNK]
+            job_points = [dict((f"vpin_{name.lower()}", corner.vdd if level else 0.0) for name, level in point)
+                          if bench.kind == "leakage" else point for point, _ in chunk]
+            jobs.append(ArcJob(f"{run.info.name} {bench.label} at {corner.name}", bench.deck, job_points, corner.vdd,
+                               bench.rising, context["thresholds"], context["derate"], max(run.loads),
+                               bench.kind, bench.start_level, bench.edge))
+            owners.append((run, bench, chunk))
     if not jobs:
         return
     context["log"](f"  {len(jobs)} jobs, {sum(len(job.points) for job in jobs)} points on {context['workers']} workers")
-    for (run, state, chunk), outcome in zip(owners, context["pool"].map(_safe_job, jobs)):
+    for (run, bench, chunk), outcome in zip(owners, context["pool"].map(_safe_job, jobs)):
         if isinstance(outcome, str):
             run.error = run.error or outcome
             continue
         for (point, key), values in zip(chunk, outcome):
             cache.put(key, values)
-            run.results[state][point] = values
+            bench.results[point] = values
             run.simulated += 1
-            run.transients += 1 + int(values["reruns"])
+            run.transients += 1 + int(values.get("reruns", 0))
 
 
 def _safe_job(sim, job):
@@ -218,19 +323,52 @@ def _safe_job(sim, job):
         return str(error)
 
 
+def output_capacitance(runs, context):
+    """Three-state outputs: charge over swing with the driver off, at the middle slew. The load
+    index then starts at 0.001 pF plus the rise capacitance, as the kit's does."""
+    wanted = [(run, bench, [(middle(run)[0], 0.0)]) for run in runs for bench in run.capacitance_benches]
+    if not wanted:
+        return
+    context["log"]("three-state output capacitance")
+    simulate(runs, wanted, context)
+    vdd = context["corner"].vdd
+    for run in runs:
+        if run.error or not run.capacitance_benches:
+            continue
+        rise = [bench.results[(middle(run)[0], 0.0)]["charge_rise"] / vdd for bench in run.capacitance_benches if bench.start_level == 0]
+        fall = [bench.results[(middle(run)[0], 0.0)]["charge_fall"] / vdd for bench in run.capacitance_benches if bench.start_level == 1]
+        outputs = [name for name in run.info.outputs if run.info.pins[name].three_state]
+        run.output_capacitance = {name: (sum(rise) / len(rise), sum(fall) / len(fall)) for name in outputs}
+        own = run.output_capacitance[outputs[0]][0]
+        shift = own - (run.loads[0] - 1e-15)
+        run.loads = [load + shift for load in run.loads]
+
+
+def side_benches(runs, context):
+    """Input pins that switch nothing, over the final slews at the first load, and leakage in every vector."""
+    wanted = []
+    for run in runs:
+        for benches in run.quiet.values():
+            wanted += [(run, bench, [(s, run.loads[0]) for s in run.slews]) for bench in benches]
+        wanted.append((run, run.leakage_bench, [vector_key(levels) for levels in run.leakage_vectors]))
+    context["log"]("input pin energy and leakage")
+    simulate(runs, wanted, context)
+
+
 def surfaces(run):
-    """(label, measure, states) of every table written: each state's own, and each default group's slowest."""
+    """(label, measure, states) of every timing table written: each state's own, and each group's slowest."""
     for state in run.states:
-        for measure in MEASURES:
+        for measure in state.measures:
             yield state.key, measure, (state,)
-    for (output, pin), group in arcs(run.states).items():
-        if len(group) > 1:
-            for measure in MEASURES:
-                yield f"{pin}->{output} default", measure, tuple(group)
+    for (output, pin, timing_type), group in arcs(run.states).items():
+        for measure in dict.fromkeys(measure for state in group for measure in state.measures):
+            having = tuple(state for state in group if measure in state.measures)
+            if len(having) > 1:
+                yield f"{pin}->{output} {timing_type}", measure, having
 
 
 def value(run, states, measure, point):
-    return max(run.results[state][point][measure] for state in states)
+    return max(run.benches[state].results[point][measure] for state in states)
 
 
 def table(run, states, measure, slews, loads):
@@ -280,14 +418,14 @@ def axis_errors(run, i, j):
 def every_point(run):
     points = {(s, c) for s in run.slews for c in run.loads}
     points |= {(s, c) for s, c, _, _ in grid.centres(run.slews, run.loads)}
-    return points
+    return sorted(points)
 
 
 def refine(runs, context):
     log = context["log"]
     for round_number in range(grid.MAX_ROUNDS + 1):
         log(f"round {round_number}: grid points and centres")
-        simulate(runs, {number: every_point(run) for number, run in enumerate(runs)}, context)
+        simulate(runs, [(run, run.benches[state], every_point(run)) for run in runs for state in run.states], context)
         growing = {}
         for number, run in enumerate(runs):
             if run.error:
@@ -301,7 +439,8 @@ def refine(runs, context):
         if not growing:
             break
         log(f"round {round_number}: edge midpoints of {sum(map(len, growing.values()))} missed grid cells")
-        simulate(runs, {number: edge_points(runs[number], cells) for number, cells in growing.items()}, context)
+        simulate(runs, [(runs[number], runs[number].benches[state], sorted(edge_points(runs[number], cells)))
+                        for number, cells in growing.items() for state in runs[number].states], context)
         for number, cells in growing.items():
             run = runs[number]
             if run.error:
@@ -311,11 +450,11 @@ def refine(runs, context):
                 along_slew, along_load = axis_errors(run, i, j)
                 # A miss that neither axis shows alone is a cross term: the worse axis takes it.
                 if along_slew > 1 or along_slew >= along_load:
-                    value = grid.midpoint(run.slews, i)
-                    slew_values[value] = max(slew_values.get(value, 0.0), along_slew)
+                    middle_value = grid.midpoint(run.slews, i)
+                    slew_values[middle_value] = max(slew_values.get(middle_value, 0.0), along_slew)
                 if along_load > 1 or along_load > along_slew:
-                    value = grid.midpoint(run.loads, j)
-                    load_values[value] = max(load_values.get(value, 0.0), along_load)
+                    middle_value = grid.midpoint(run.loads, j)
+                    load_values[middle_value] = max(load_values.get(middle_value, 0.0), along_load)
             run.slews = grid.grow(run.slews, grid.worst_first(slew_values))
             run.loads = grid.grow(run.loads, grid.worst_first(load_values))
 

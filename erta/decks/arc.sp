@@ -9,5 +9,6 @@ vvss vss 0 0
 $sides
 vin in 0 pwl(0 0 1n 0 2n $vdd)
 xdut $ports $cell
-cload out 0 1f
+$load
+$extra
 .end

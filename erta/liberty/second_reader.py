@@ -40,8 +40,6 @@ def read_second(path):
 
 def _argument_key(value) -> str:
     """One text per group argument, numbers in a fixed form."""
-    if isinstance(value, bool):
-        return str(value)
     if isinstance(value, (int, float)):
         return repr(float(value))
     text = value.value if type(value).__name__ == "EscapedString" else str(value)
@@ -156,7 +154,8 @@ def _compare_table(where, ours, second_group, report):
         for column, (x, y) in enumerate(zip(mine, other)):
             report.table_entries += 1
             if x != y:
-                report.differences.append((f"{where}[{row_number}][{column}]", f"{x!r} in ours, {y!r} in liberty-parser"))
+                report.differences.append(
+                    (f"{where}[{row_number}][{column}]", f"{x!r} in ours, {y!r} in liberty-parser"))
 
 
 def _compare_attribute(where, ours, second, second_group, report):
