@@ -5,7 +5,7 @@ VENV := .venv
 # The package runs from this folder, so that a patched copy of the project runs its own code.
 ERTA := $(VENV)/bin/python -m erta.cli
 BUILD := build
-SAMPLE ?= config/cells.toml
+SAMPLE ?= config/ci.toml
 WORKERS ?=
 
 export PDK_ROOT ?= /opt/pdk
@@ -18,7 +18,7 @@ CELLS := $(call list,cells)
 CORNERS := $(call list,corners)
 LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/erta_$(corner).lib)
 
-.PHONY: all install libs test pytest signoff clean
+.PHONY: all install libs test pytest signoff full clean FORCE
 
 all: libs
 
@@ -33,8 +33,13 @@ $(VENV)/installed:
 
 libs: $(LIBS)
 
+# The cells and corners of the last build, rewritten only when they change
+$(BUILD)/sample.list: FORCE
+	@mkdir -p $(BUILD)
+	@echo "$(CELLS) at $(CORNERS)" | cmp -s - $@ || echo "$(CELLS) at $(CORNERS)" > $@
+
 # One library per corner, merged from one file per cell
-$(BUILD)/lib/erta_%.lib: $(SAMPLE) $(wildcard erta/*.py erta/*/*.py erta/decks/*.sp) config/corners.toml | $(VENV)/installed
+$(BUILD)/lib/erta_%.lib: $(BUILD)/sample.list $(wildcard erta/*.py erta/*/*.py erta/decks/*.sp) config/corners.toml | $(VENV)/installed
 	$(ERTA) characterise --corner $* --cells $(CELLS) --build $(BUILD) $(if $(WORKERS),--workers $(WORKERS))
 	$(ERTA) merge --corner $* --cells $(CELLS) --build $(BUILD)
 	@# signoff judges the per-cell files as a corner of their own, on the same netlists
@@ -47,6 +52,11 @@ pytest: $(VENV)/installed
 
 signoff: $(LIBS)
 	signoff run signoff/erta.toml
+
+# The full run: every cell at every corner built so far, signed off by signoff/release.toml
+full:
+	$(MAKE) SAMPLE=config/cells.toml libs
+	signoff run signoff/release.toml
 
 clean:
 	rm -rf $(BUILD)

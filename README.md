@@ -14,9 +14,10 @@ make        # installs the Python package in .venv and writes the libraries unde
 make test   # runs every test, then `signoff run signoff/erta.toml`
 ```
 
-`make SAMPLE=config/ci.toml` builds the CI sample instead of the full cell list
-in config/cells.toml, and `WORKERS=N` sets the number of ngspice workers (by
-default, every core the process may use).
+These build and sign off the CI sample of config/ci.toml. `make full` builds
+every cell of config/cells.toml and runs `signoff run signoff/release.toml` on
+it. `WORKERS=N` sets the number of ngspice workers (by default, every core the
+process may use).
 
 ## Tools the project needs
 
