@@ -22,7 +22,7 @@ First review (DR1 to DR12)
      - The three_state_disable arc had no method. With the load capacitor alone, Z of sg13g2_ebufn_2 stayed at 1.08 V for 5 ns after TE_B rose, so every measure failed.
      - high
      - Disable delay from TE_B at its threshold until Z moves 10% of VDD under a 10 kohm pull to the other rail. Enable benches start Z at the opposite rail.
-     - Not built yet (sg13g2_ebufn_2 is not characterised).
+     - Built, with the pull switched on at the threshold (see below). tests/test_tristate.py (the enable bench starts Z within 10 mV of the opposite rail, and a bench that does not fails). The second simulation on the output-stage current is in tests/test_checks.py.
    * - DR2
      - OpenSTA adds Z's own pin capacitance to the load when it looks a table up, so an sg13g2_ebufn_2 delay at 5 fF reads 12% to 33% high, and no check timed the tri-state.
      - high
@@ -47,7 +47,7 @@ First review (DR1 to DR12)
      - Characterising every chain cell in CI would take about 6.5 hours on two cores.
      - high
      - A CI sample at slow_1p08V_125C in config/ci.toml.
-     - Partly built. config/ci.toml holds the four cells of the first issue, fresh only. Its two-core time is in the results document. The seven-cell sample with an aged corner comes with the central cells and ageing.
+     - Partly built. config/ci.toml holds the seven cells at slow_1p08V_125C, fresh only, with its transient count and two-core time. The aged corner joins it with the ageing flow.
    * - DR7
      - Two fault builds re-characterised the whole aged sample.
      - high
@@ -78,6 +78,29 @@ First review (DR1 to DR12)
      - medium
      - ``destroy all`` after each point and ``remcirc`` between jobs.
      - tests/test_spice.py (resident memory of a worker flat within 5 MB over 200 transients).
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - id
+     - fault and failing case
+     - fix and cover
+   * - B1
+     - With the 10 kohm pull of DR1 left on, the driver of sg13g2_ebufn_2 holds Z only at 0.81 V at slow_1p08V_125C, so the 80% slew threshold (0.864 V) is never crossed and every disable point failed. With the pull switched on as TE_B starts to move, the delay turned negative at slow slews (down to -1.1 ns at 2.5 ns) and missed the 2 ps bound between points by 7.9 times near zero.
+     - The pull is switched on as TE_B crosses its threshold. The delay is then positive and smooth, and the cell's tables hold the bound between points (the run in doc/results.rst).
+   * - B2
+     - A 1 Gohm resistor on the output of the leakage bench added 1.17 nW (1.08 V over 1 Gohm) to every state with the output high. ``signoff`` caught it on every cell.
+     - The leakage bench has no resistor on the output. The states where a three-state output floats are not compared by ``signoff``.
+   * - B3
+     - The default (no ``when``) arc of sg13g2_xnor2_1 holds the slowest state at each grid point, and the slowest state changes between corners of a grid cell, so its slew missed the state's simulated value by 5% at a centre while each state's own table interpolated within 2.5%.
+     - Refinement and the final check between points run on the default tables too.
+   * - B4
+     - The writer fault of the specification transposes every table, and the merge writes the tables again with the same writer, so the merged library came out right and ``signoff`` caught nothing.
+     - ``signoff`` judges the per-cell files as a corner of their own (slow_1p08V_125C_cells) beside the merged library. It caught the fault on sg13g2_inv_1, whose table is 12 by 10.
 
 Second review of the plan
 -------------------------

@@ -35,6 +35,21 @@ becomes one timing group with ``when`` and ``sdf_cond``. A group without
      - 4
    * - sg13g2_o21ai_1
      - 5
+   * - sg13g2_nand2_1, sg13g2_nor2_1
+     - 2 each
+   * - sg13g2_ebufn_2
+     - 1 combinational, 2 enable, 2 disable
+   * - sg13g2_a221oi_1
+     - 21
+   * - sg13g2_mux4_1
+     - 64
+
+A three-state output (``three_state : "TE_B"`` on Z of sg13g2_ebufn_2) gets
+its combinational arc only in the states where the driver is on, then one
+three_state_enable and one three_state_disable group on the enable pin. Each of
+those two groups takes its rise table from the state where A is 1 and its fall
+table from the state where A is 0 for enable, and the other way round for
+disable (rise is 0 to Z, fall is 1 to Z).
 
 Testbench and measurement
 -------------------------
@@ -53,6 +68,23 @@ linearly between time points. Negative delays are kept. Input capacitance is
 the charge drawn from the input source over each edge divided by the swing, at
 the middle grid point, averaged over the side states.
 
+The enable bench holds Z by an initial condition at the rail opposite to where
+A sends it, lets TE_B fall, and measures delay and slew as for a combinational
+arc. The bench fails when Z waits more than 10 mV off that rail before the edge.
+The disable bench drives Z to the level A gives and lets TE_B rise. A 10 kohm
+pull to the other rail is switched on as TE_B crosses its threshold, and the
+disable delay runs from that time until Z has moved 10% of VDD from its driven
+level. The slew is Z's 20% to 80% time under the pull. The pull is switched on
+at the threshold, not left on, because at slow_1p08V_125C the driver of
+sg13g2_ebufn_2 holds Z only at 0.81 V against a permanent 10 kohm pull, which
+never reaches the 80% threshold, and because with the pull on from the start
+the delay turned negative at slow slews and could not be interpolated within
+2 ps near zero. At heavy loads the disable delay is mostly the pull's own
+time (about 0.1 R C), which is what a 10% criterion under a resistive pull
+measures. Z's capacitance is measured with TE_B high by driving Z from a ramp
+source, for rise and fall, and the load index of the cell starts at 0.001 pF
+plus Z's rise capacitance, as the kit's does.
+
 The largest time step is a twentieth of the fastest 20% to 80% edge in the
 transient (input or output), between 2 ps and 20 ps. A point whose output turns
 out faster than its input is run again with the smaller step. A point that
@@ -61,6 +93,21 @@ the step. An output that has not settled within 2% of its rail before the next
 edge is rerun with a doubled window, at most twice. After that the point is an
 error that names the deck and the point, and the cell is left out of the
 library and listed with the reason in build/cells/<corner>/<cell>.miss.
+
+Power
+-----
+
+Leakage is the supply power at the DC operating point of every input vector,
+written as one leakage_power group per vector with its ``when`` and a
+cell_leakage_power that is their mean (equal state probabilities). Internal
+energy of an output arc is the energy drawn from VDD over each output edge of
+the arc transients, less the power still drawn at the end of the edge times
+its duration, and less the load's C V\ :sup:`2` on the rising edge, because
+OpenSTA counts that as switching power. The table is the mean over the arc's
+side states. An input that can toggle without moving any output gets
+internal_power on its own pin, over slew alone at the first load, from benches
+in those states. Its rising edge can read negative, because the gate's
+coupling returns charge to VDD, and its falling edge draws it again.
 
 Grid refinement
 ---------------

@@ -54,7 +54,13 @@ def command_merge(arguments):
         raise SystemExit(f"erta: no cell library to merge at {place.name}")
     out = Path(arguments.build) / "lib" / f"{library_name(place)}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
-    merge_files(paths, out, library_name(place))
+    cells = ", ".join(path.stem for path in paths)
+    comment = (f"ERTA library {library_name(place)}: {cells}, characterised with ngspice at {place.name} "
+               f"({place.section}, {place.vdd:g} V, {place.temperature:g} C) on the kit's plain netlists. Fresh, no ageing. "
+               f"Merged from build/cells/{place.name}/, whose files carry each cell's own notes.")
+    if place.extrapolated:
+        comment += " The device models are extrapolated past the kit's highest corner temperature."
+    merge_files(paths, out, library_name(place), comment)
     print(f"erta: wrote {out} with {len(paths)} cells")
     for text in left_out:
         print(f"erta: left out of {out.name}: {text}")

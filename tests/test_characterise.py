@@ -40,7 +40,7 @@ class InProcessPool:
     def __exit__(self, *exception):
         return False
 
-    def map(self, function, jobs):
+    def map(self, function, jobs, progress=None):
         if function is run._simulate_version:
             return ["ngspice-test"]
         return [function(self.spice, job) for job in jobs]
@@ -67,3 +67,34 @@ def test_merge_refuses_a_cell_never_characterised(tmp_path):
     with pytest.raises(SystemExit, match="not characterised"):
         cli.main(["merge", "--corner", "slow_1p08V_125C", "--cells", "sg13g2_inv_1", "--build", str(tmp_path)])
     assert not (tmp_path / "lib").exists()
+
+
+class Terminal:
+    def __init__(self, tty):
+        self.tty, self.text = tty, ""
+
+    def isatty(self):
+        return self.tty
+
+    def write(self, text):
+        self.text += text
+
+    def flush(self):
+        pass
+
+
+def test_progress_is_quiet_without_a_terminal():
+    stream = Terminal(False)
+    progress = run.Progress([24, 10], 5, "sg13g2_inv_1", stream)
+    progress(1, 2)
+    progress(2, 2)
+    assert stream.text == ""
+
+
+def test_progress_on_a_terminal():
+    stream = Terminal(True)
+    progress = run.Progress([24, 10], 5, "sg13g2_inv_1", stream)
+    progress(1, 2)
+    assert "24/34 points done, 5 from the cache" in stream.text
+    progress(2, 2)
+    assert stream.text.endswith("34/34 points done, 5 from the cache \n")

@@ -79,3 +79,16 @@ def test_three_state_states_and_senses():
         ("TE_B", "three_state_disable", "rise", "!A"): "positive_unate",
         ("TE_B", "three_state_disable", "fall", "A"): "positive_unate",
     }
+
+
+def test_state_counts_of_the_kit_cells():
+    from erta import corners
+    from erta.kit import Kit
+
+    kit, corner = Kit(), corners.corner("slow_1p08V_125C")
+    counts = {name: len(plan(kit.cell(corner, name))) for name in ("sg13g2_mux4_1", "sg13g2_a221oi_1", "sg13g2_o21ai_1",
+                                                                  "sg13g2_xnor2_1", "sg13g2_nand2_1", "sg13g2_nor2_1")}
+    assert counts == {"sg13g2_mux4_1": 64, "sg13g2_a221oi_1": 21, "sg13g2_o21ai_1": 5, "sg13g2_xnor2_1": 4,
+                      "sg13g2_nand2_1": 2, "sg13g2_nor2_1": 2}
+    # sg13g2_ebufn_2: one combinational state, two enable and two disable states
+    assert len(plan(kit.cell(corner, "sg13g2_ebufn_2"))) == 5

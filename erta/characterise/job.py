@@ -19,10 +19,14 @@ WINDOW_RERUNS = 2
 PULL_OHMS = 10e3
 # and switches it on over this time, once the enable pin crosses its threshold.
 PULL_RISE = 1e-12
+# An enable bench's output must start this close to the opposite rail.
+ENABLE_START = 10e-3
 RULE = ("arc-5: step edge/20 in [2 ps, 20 ps]; reruns gear, 1.5 step; window 0.5 ns + 2 ramp + 20 ns load/max "
         "(disable: + 5 R C), doubled twice; energy from vvdd less end power and the load's C V2")
 
 KINDS = ("combinational", "quiet", "enable", "disable", "capacitance", "leakage")
+# Changes that concern one kind of bench only, so that the others keep their cached results
+KIND_RULES = {"enable": "enable-2: starts within 10 mV of the opposite rail"}
 
 
 @dataclass
@@ -171,12 +175,21 @@ def measure(sim, job, point, rise_ramp, fall_ramp, starts):
         input_time = _input_time(job, bounds[0], rise_ramp, fall_ramp, rising_input)
         rising = job.edge == "rise"
         if job.kind == "enable":
+            # The released output must wait at the rail opposite to where it goes.
+            waiting = float(np.interp(bounds[0], time, output))
+            opposite = 0.0 if rising else job.vdd
+            if abs(waiting - opposite) > ENABLE_START:
+                raise MeasureError(f"enable bench: output waits at {waiting:.4g} V, not within "
+                                   f"{ENABLE_START * 1e3:g} mV of {opposite:g} V")
             edge = output_edge(time, output, job.vdd, rising, input_time, bounds[0], bounds[1], job.thresholds, job.derate)
         else:
             edge = release_edge(time, output, job.vdd, rising, input_time, bounds[0], bounds[1], job.thresholds, job.derate)
         moved = abs(charge(time, current, bounds[0], bounds[1]))
-        return {f"delay_{job.edge}": edge.delay, f"slew_{job.edge}": edge.slew,
-                f"charge_{'rise' if rising_input else 'fall'}": moved}
+        found = {f"delay_{job.edge}": edge.delay, f"slew_{job.edge}": edge.slew,
+                 f"charge_{'rise' if rising_input else 'fall'}": moved}
+        if job.kind == "enable":
+            found["start_offset"] = abs(waiting - opposite)
+        return found
 
     rising = job.rising_output_on_rise
     up = output_edge(time, output, job.vdd, rising, _input_time(job, bounds[0], rise_ramp, fall_ramp, True),

@@ -1,6 +1,7 @@
 """Characterise cells at one corner: netlists, jobs on the pool, refinement, tables and Liberty."""
 
 import json
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -12,7 +13,7 @@ from ..spice.ngspice import SpiceError
 from ..spice.pool import Pool, core_count
 from . import grid
 from .deck import arc_deck, leakage_deck
-from .job import PULL_OHMS, RULE, ArcJob, run_job
+from .job import KIND_RULES, PULL_OHMS, RULE, ArcJob, run_job
 from .library import cell_library
 from .logic import Function, vectors, when_text
 from .measure import RELEASE_SHARE, SETTLED
@@ -269,7 +270,7 @@ def quiet_energies(run):
 def point_record(bench, point, context):
     return {
         "format": cache_module.FORMAT, "deck": "\n".join(bench.deck), "kind": bench.kind, "start": bench.start_level,
-        "edge": bench.edge, "point": point, "rule": RULE,
+        "edge": bench.edge, "point": point, "rule": RULE + KIND_RULES.get(bench.kind, ""),
         "measure": {"thresholds": context["thresholds"], "derate": context["derate"], "settled": SETTLED,
                     "release": RELEASE_SHARE},
         "ngspice": context["version"], "kit": context["digests"],
@@ -304,8 +305,13 @@ def simulate(runs, wanted, context):
             owners.append((run, bench, chunk))
     if not jobs:
         return
-    context["log"](f"  {len(jobs)} jobs, {sum(len(job.points) for job in jobs)} points on {context['workers']} workers")
-    for (run, bench, chunk), outcome in zip(owners, context["pool"].map(_safe_job, jobs)):
+    total = sum(len(job.points) for job in jobs)
+    context["log"](f"  {len(jobs)} jobs, {total} points on {context['workers']} workers")
+    cached = sum(run.cached for run, _, _ in wanted)
+    sizes = [len(job.points) for job in jobs]
+    outcomes = context["pool"].map(_safe_job, jobs, Progress(sizes, cached, ", ".join(dict.fromkeys(
+        run.info.name for run, _, _ in owners))))
+    for (run, bench, chunk), outcome in zip(owners, outcomes):
         if isinstance(outcome, str):
             run.error = run.error or outcome
             continue
@@ -314,6 +320,24 @@ def simulate(runs, wanted, context):
             bench.results[point] = values
             run.simulated += 1
             run.transients += 1 + int(values.get("reruns", 0))
+
+
+class Progress:
+    """Points done and cached, on one terminal line; silent when stderr is not a terminal."""
+
+    def __init__(self, sizes, cached, cells, stream=None):
+        self.sizes, self.cached, self.cells = sizes, cached, cells
+        self.stream = stream or sys.stderr
+        self.shown = self.stream.isatty()
+
+    def __call__(self, finished, total):
+        if not self.shown:
+            return
+        done = sum(self.sizes[:finished])
+        self.stream.write(f"\r  {self.cells}: {done}/{sum(self.sizes)} points done, {self.cached} from the cache ")
+        if finished == total:
+            self.stream.write("\n")
+        self.stream.flush()
 
 
 def _safe_job(sim, job):

@@ -205,11 +205,13 @@ def merge(libraries: list[Group], name: str) -> Group:
     return Group("library", [name], copy.deepcopy(header + cells))
 
 
-def merge_files(paths, out_path, name) -> Group:
+def merge_files(paths, out_path, name, comment=None) -> Group:
     paths = list(paths)
     if not paths:
         raise MergeError("nothing to merge")
     libraries = [parse_file(path) for path in paths]
     merged = merge(libraries, name)
+    if comment is not None:
+        merged.set("comment", comment, True)
     write_file(merged, out_path)
     return merged

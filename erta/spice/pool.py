@@ -213,7 +213,8 @@ class Pool:
             raise
         return fresh
 
-    def map(self, function, jobs: list) -> list:
+    def map(self, function, jobs: list, progress=None) -> list:
+        """Results in job order; progress(finished, total), when given, is called as each job ends."""
         if self._closed:
             raise PoolError("the pool is closed")
 
@@ -293,6 +294,8 @@ class Pool:
 
                     worker.job = None
                     del busy[worker.index]
+                    if progress is not None:
+                        progress(len(jobs) - len(waiting) - len(busy), len(jobs))
                     if waiting and not failures:
                         dispatch(worker)
 
