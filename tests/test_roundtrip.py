@@ -22,14 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 CASES = Path(__file__).parent / "cases" / "toolkit"
 
-KIT_FILES = [
-    "sg13g2_stdcell_fast_1p32V_m40C.lib",
-    "sg13g2_stdcell_fast_1p65V_m40C.lib",
-    "sg13g2_stdcell_slow_1p08V_125C.lib",
-    "sg13g2_stdcell_slow_1p35V_125C.lib",
-    "sg13g2_stdcell_typ_1p20V_25C.lib",
-    "sg13g2_stdcell_typ_1p50V_25C.lib",
-]
+from test_liberty import KIT_FILES
 
 
 def kit_folder():
