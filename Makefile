@@ -18,7 +18,7 @@ CELLS := $(call list,cells)
 CORNERS := $(call list,corners)
 LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/erta_$(corner).lib)
 
-.PHONY: all install libs test pytest signoff full clean FORCE
+.PHONY: all install libs test pytest signoff full report bench clean FORCE
 
 all: libs
 
@@ -39,7 +39,7 @@ $(BUILD)/sample.list: FORCE
 	@echo "$(CELLS) at $(CORNERS)" | cmp -s - $@ || echo "$(CELLS) at $(CORNERS)" > $@
 
 # One library per corner, merged from one file per cell
-$(BUILD)/lib/erta_%.lib: $(BUILD)/sample.list $(wildcard erta/*.py erta/*/*.py erta/decks/*.sp) config/corners.toml | $(VENV)/installed
+$(BUILD)/lib/erta_%.lib: $(BUILD)/sample.list $(wildcard erta/*.py erta/characterise/*.py erta/liberty/*.py erta/spice/*.py erta/decks/*.sp) config/corners.toml | $(VENV)/installed
 	$(ERTA) characterise --corner $* --cells $(CELLS) --build $(BUILD) $(if $(WORKERS),--workers $(WORKERS))
 	$(ERTA) merge --corner $* --cells $(CELLS) --build $(BUILD)
 	@# signoff judges the per-cell files as a corner of their own, on the same netlists
@@ -57,6 +57,19 @@ signoff: $(LIBS)
 full:
 	$(MAKE) SAMPLE=config/cells.toml libs
 	signoff run signoff/release.toml
+
+# Error histograms against the kit, from the last sign-off run (make test first)
+report: $(VENV)/reports-installed
+	$(VENV)/bin/python -m erta.reports.histograms --signoff $(BUILD)/signoff/erta --out $(BUILD)/reports
+
+$(VENV)/reports-installed: | $(VENV)/installed
+	$(VENV)/bin/pip install --quiet -e '.[reports]'
+	touch $@
+
+# Speed of the worker pool against one ngspice -b per point, and of the Liberty parser
+bench: $(VENV)/installed
+	$(VENV)/bin/python bench/speed.py
+	$(VENV)/bin/python bench/liberty_speed.py
 
 clean:
 	rm -rf $(BUILD)

@@ -3,7 +3,7 @@
 from importlib import resources
 from string import Template
 
-from .job import FIRST_EDGE, PULL_OHMS
+from .job import PULL_OHMS
 
 
 def template(name):
@@ -42,10 +42,10 @@ def arc_deck(cell, corner, kit, netlist, ports, pin, output, side, options, kind
     elif kind == "enable":
         extra = f".ic v(out)={0 if edge == 'rise' else corner.vdd:g}"
     elif kind == "disable":
-        # The pull is switched on as the enable pin crosses its threshold (set per point), so that the
-        # driven level is a rail and the output cannot move before the delay starts.
+        # The pull is switched on as the enable pin crosses its threshold (set per point), so the
+        # output cannot move before the delay starts.
         rail = corner.vdd if edge == "rise" else 0
-        extra = (f"vpullon pullon 0 pwl(0 0 {FIRST_EDGE:g} 0 {FIRST_EDGE + 1e-12:g} 1)\n"
+        extra = ("vpullon pullon 0 pwl(0 0 1 0)\n"
                  f"bpull out 0 i=v(pullon)*(v(out)-{rail:g})/{PULL_OHMS:g}")
     text = template("arc.sp").substitute(
         **_common(cell, corner, kit, netlist, options), pin=pin,

@@ -17,7 +17,7 @@ FIRST_EDGE = 50e-12
 WINDOW_RERUNS = 2
 # Disable benches pull the released output to the other rail through this resistor.
 PULL_OHMS = 10e3
-# and switches it on over this time, once the enable pin crosses its threshold.
+# The pull is switched on over this time once the enable pin crosses its threshold.
 PULL_RISE = 1e-12
 # An enable bench's output must start this close to the opposite rail.
 ENABLE_START = 10e-3
@@ -26,7 +26,8 @@ RULE = ("arc-5: step edge/20 in [2 ps, 20 ps]; reruns gear, 1.5 step; window 0.5
 
 KINDS = ("combinational", "quiet", "enable", "disable", "capacitance", "leakage")
 # Changes that concern one kind of bench only, so that the others keep their cached results
-KIND_RULES = {"enable": "enable-2: starts within 10 mV of the opposite rail"}
+KIND_RULES = {"enable": "enable-2: starts within 10 mV of the opposite rail",
+              "disable": "disable-4: pull on at the threshold, 10% beyond the held level, slew over the excursion"}
 
 
 @dataclass
@@ -109,13 +110,15 @@ def run_point(sim, job, slew, load):
         sim.command("alter @vin[pwl] = [ " + " ".join(f"{value:.6g}" for value in pwl) + " ]")
         if job.kind != "capacitance":
             sim.command(f"alter cload = {load:.6g}")
+        held = None
         if job.kind == "disable":
+            held = held_level(sim, job)
             on = _input_time(job, starts[0], rise_ramp, fall_ramp, job.start_level == 0)
             sim.command(f"alter @vpullon[pwl] = [ 0 0 {on:.6g} 0 {on + PULL_RISE:.6g} 1 ]")
         try:
             ran = transient(sim, job, point, step)
             reruns += ran["reruns"]
-            measured = measure(sim, job, point, rise_ramp, fall_ramp, starts)
+            measured = measure(sim, job, point, rise_ramp, fall_ramp, starts, held)
         except NotFinished:
             sim.clear()
             if attempt >= WINDOW_RERUNS:
@@ -142,6 +145,15 @@ def run_point(sim, job, slew, load):
     raise SpiceError("step rule did not settle", deck=job.name, point=describe(point), log=sim.log_tail())
 
 
+def held_level(sim, job):
+    """Where the enabled driver holds its output against the pull: an operating point with the pull on."""
+    sim.command("alter @vpullon[pwl] = [ 0 1 1 1 ]")
+    sim.command("op")
+    level = float(sim.vector("v(out)")[0])
+    sim.clear()
+    return level
+
+
 def energy(time, supply, vdd, start, stop):
     """Energy the supply delivers between two times, less the power it still draws at the end (leakage)."""
     time, supply = np.asarray(time, float), np.asarray(supply, float)
@@ -153,7 +165,7 @@ def energy(time, supply, vdd, start, stop):
     return drawn - float(power[inside][-1]) * (time[inside][-1] - time[inside][0])
 
 
-def measure(sim, job, point, rise_ramp, fall_ramp, starts):
+def measure(sim, job, point, rise_ramp, fall_ramp, starts, held=None):
     time = sim.vector("time")
     current = sim.vector("vin#branch")
     bounds = starts + [point["stop"]]
@@ -183,7 +195,8 @@ def measure(sim, job, point, rise_ramp, fall_ramp, starts):
                                    f"{ENABLE_START * 1e3:g} mV of {opposite:g} V")
             edge = output_edge(time, output, job.vdd, rising, input_time, bounds[0], bounds[1], job.thresholds, job.derate)
         else:
-            edge = release_edge(time, output, job.vdd, rising, input_time, bounds[0], bounds[1], job.thresholds, job.derate)
+            edge = release_edge(time, output, job.vdd, rising, input_time, bounds[0], bounds[1], job.thresholds,
+                                job.derate, held)
         moved = abs(charge(time, current, bounds[0], bounds[1]))
         found = {f"delay_{job.edge}": edge.delay, f"slew_{job.edge}": edge.slew,
                  f"charge_{'rise' if rising_input else 'fall'}": moved}

@@ -73,20 +73,27 @@ def charge(time, current, start, stop):
     return float(np.trapezoid(current[inside], time[inside]))
 
 
-def release_edge(time, volts, vdd, rising, input_time, start, stop, thresholds, derate):
-    """A three-state output let go and pulled to the other rail: delay until it has moved 10% of VDD
-    from its driven level, and slew between the slew thresholds."""
+def release_edge(time, volts, vdd, rising, input_time, start, stop, thresholds, derate, held):
+    """A three-state output let go and pulled to the other rail. held is where the enabled driver holds the
+    output against the pull. The delay runs until the output has moved 10% of VDD beyond that level, and
+    the slew is the time between the slew thresholds taken as shares of the swing from there to the rail."""
     time, volts = np.asarray(time, float), np.asarray(volts, float)
-    before = time <= start
-    if not before.any():
-        raise MeasureError(f"no samples before {start:.4g} s to take the driven level from")
-    driven = float(volts[np.nonzero(before)[0][-1]])
-    moved = driven + (RELEASE_SHARE * vdd if rising else -RELEASE_SHARE * vdd)
+    if held is None or not np.isfinite(held):
+        raise MeasureError("no held level of the enabled driver under the pull")
+    rail = vdd if rising else 0.0
+    if (rail - held) * (1 if rising else -1) <= RELEASE_SHARE * vdd:
+        raise MeasureError(f"held level {held:.4g} V lies within {RELEASE_SHARE:.0%} of VDD of the rail it is pulled to")
+    window = (time >= start) & (time <= stop)
+    if not window.any():
+        raise MeasureError(f"no samples between {start:.4g} s and {stop:.4g} s")
+    final = volts[window][-1]
+    if abs(final - rail) > SETTLED * vdd:
+        raise NotFinished(f"released output ends at {final:.4g} V, not within {SETTLED:.0%} of {rail:g} V, by {stop:.4g} s")
+    moved = held + (RELEASE_SHARE * vdd if rising else -RELEASE_SHARE * vdd)
     edge = "rise" if rising else "fall"
-    lower = thresholds[f"slew_lower_threshold_pct_{edge}"] * vdd
-    upper = thresholds[f"slew_upper_threshold_pct_{edge}"] * vdd
-    first, second = (lower, upper) if rising else (upper, lower)
+    lower = held + thresholds[f"slew_lower_threshold_pct_{edge}"] * (rail - held)
+    upper = held + thresholds[f"slew_upper_threshold_pct_{edge}"] * (rail - held)
     t_moved = crossing(time, volts, moved, rising, start, stop)
-    t_first = crossing(time, volts, first, rising, start, stop)
-    t_second = crossing(time, volts, second, rising, t_first, stop)
+    t_first = crossing(time, volts, lower, rising, start, stop)
+    t_second = crossing(time, volts, upper, rising, t_first, stop)
     return Edge(t_moved - input_time, (t_second - t_first) / derate)

@@ -1,0 +1,199 @@
+"""Checks of the written libraries by a second route: simulations and figures that signoff does not make."""
+
+import math
+import os
+import re
+import tomllib
+from pathlib import Path
+
+from ..characterise.deck import template
+from ..characterise.run import OPTIONS
+from ..corners import CornerError, corner as find_corner
+from ..kit import Kit, KitError
+from ..liberty import LibertyError, parse_file, table_axes, table_values
+from ..spice.pool import Pool
+
+CORNER = "slow_1p08V_125C"
+# The checks run beside `make`, so they keep to two workers.
+WORKERS = 2
+ROOT = Path(__file__).resolve().parents[2]
+SAMPLE = ROOT / "config" / "ci.toml"
+
+UNITS = {"1ns": 1e-9, "1ps": 1e-12, "pf": 1e-12, "ff": 1e-15, "1pw": 1e-12, "1nw": 1e-9, "1uw": 1e-6, "1v": 1.0}
+
+
+class CheckError(RuntimeError):
+    """The check could not run: a missing file, group, tool or figure, or output it cannot read."""
+
+
+class CheckMiss(CheckError):
+    """The check ran and a figure is outside its limit."""
+
+
+def sample_corners(path=SAMPLE):
+    try:
+        return list(tomllib.loads(Path(path).read_text())["corners"])
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise CheckError(f"{path}: no corner list ({error})") from None
+
+
+def kit():
+    try:
+        return Kit(pdk_root=os.environ.get("PDK_ROOT") or "/opt/pdk")
+    except KitError as error:
+        raise CheckError(str(error)) from None
+
+
+def corner(name):
+    try:
+        return find_corner(name)
+    except CornerError as error:
+        raise CheckError(str(error)) from None
+
+
+def pool(build, workers=WORKERS):
+    used = kit()
+    return Pool(Path(build) / "checks" / "run", workers, used.spiceinit, {"PDK_ROOT": str(used.pdk_root)})
+
+
+def cell_file(build, corner_name, cell):
+    return Path(build) / "cells" / corner_name / f"{cell}.lib"
+
+
+def read_cell(path, cell):
+    """(library group, cell group) of a written per-cell library."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: library not found")
+    try:
+        library = parse_file(path)
+    except (LibertyError, OSError) as error:
+        raise CheckError(f"{path}: cannot read: {error}") from None
+    group = library.group("cell", cell)
+    if group is None:
+        raise CheckError(f"{path}: no cell {cell}")
+    return library, group
+
+
+def pin(cell, name):
+    group = cell.group("pin", name)
+    if group is None:
+        raise CheckError(f"cell {cell.name} has no pin {name}")
+    return group
+
+
+def attribute(group, name):
+    value = group.get(name)
+    if value is None:
+        raise CheckError(f"{group.kind} ({group.name}) has no {name}")
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        raise CheckError(f"{group.kind} ({group.name}) {name} is not a number: {value!r}") from None
+
+
+def timing(pin_group, related, timing_type):
+    found = [group for group in pin_group.groups("timing")
+             if str(group.get("related_pin", "")).strip('"') == related
+             and str(group.get("timing_type", "combinational")) == timing_type and group.get("when") is None]
+    if len(found) != 1:
+        raise CheckError(f"pin {pin_group.name} has {len(found)} {timing_type} groups from {related} without when, not one")
+    return found[0]
+
+
+def table(group, kind):
+    """(index_1, index_2, rows) of one table of a group."""
+    found = group.groups(kind)
+    if len(found) != 1:
+        raise CheckError(f"{group.kind} of pin {group.get('related_pin', '')} has {len(found)} {kind} tables, not one")
+    try:
+        index_1, index_2 = table_axes(found[0])
+        rows = table_values(found[0])
+    except LibertyError as error:
+        raise CheckError(f"{kind}: {error}") from None
+    if not index_2:
+        raise CheckError(f"{kind} has one axis, two are needed")
+    return index_1, index_2, rows
+
+
+def unit(library, name):
+    text = str(library.get(name, "")).strip('"').lower()
+    if text not in UNITS:
+        raise CheckError(f"library {name} {text!r} is not one we read")
+    return UNITS[text]
+
+
+def capacitance_unit(library):
+    found = library.complex("capacitive_load_unit")
+    if not found or len(found[0]) != 2:
+        raise CheckError("library has no capacitive_load_unit")
+    scale, name = found[0]
+    name = str(name).strip('"').lower()
+    if name not in UNITS:
+        raise CheckError(f"capacitive_load_unit {name!r} is not one we read")
+    return float(scale) * UNITS[name]
+
+
+def thresholds(library):
+    """Threshold shares and the slew derate, as the characterisation reads them from the header."""
+    found = {}
+    for key in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct"):
+        for edge in ("rise", "fall"):
+            found[f"{key}_{edge}"] = attribute(library, f"{key}_{edge}") / 100
+    return found, float(library.get("slew_derate_from_library", 1))
+
+
+def netlist(build, corner_name, cell):
+    path = Path(build) / "netlist" / corner_name / f"{cell}.sp"
+    if not path.is_file():
+        raise CheckError(f"{path}: netlist not found")
+    return path.read_text()
+
+
+def device(text, name):
+    """(nodes, model, parameters) of one device line of a subckt."""
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].upper() == name.upper():
+            if len(words) < 6:
+                raise CheckError(f"device {name}: line too short: {line!r}")
+            return words[1:5], words[5], " ".join(words[6:])
+    raise CheckError(f"no device {name} in the netlist")
+
+
+def ports(text, cell):
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise CheckError(f"no subckt {cell} in the netlist")
+    return match.group(1).split()
+
+
+def ratio(first, second):
+    """The larger of first / second and its inverse; both must be positive and finite."""
+    for value in (first, second):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise CheckError(f"cannot compare {first!r} with {second!r}: both must be positive and finite")
+    return max(first / second, second / first)
+
+
+def share_off(value, reference):
+    """(value - reference) / reference, for a positive, finite reference."""
+    if not (math.isfinite(value) and math.isfinite(reference) and reference > 0):
+        raise CheckError(f"cannot compare {value!r} with {reference!r}")
+    return value / reference - 1
+
+
+def report(lines, misses):
+    """Print the figures, then each miss; returns the exit status of a command-line entry."""
+    for line in lines:
+        print(line)
+    for miss in misses:
+        print(f"MISS {miss}")
+    return 1 if misses else 0
+
+
+def deck(name, used_corner, used_kit, **values):
+    """A check deck filled the way the characterisation fills its own, as a list of lines."""
+    common = dict(corner=used_corner.name, models=used_kit.models, section=used_corner.section,
+                  temperature=f"{used_corner.temperature:g}", options=OPTIONS, vdd=f"{used_corner.vdd:g}")
+    return template(name).substitute(**common, **values).split("\n")

@@ -1,0 +1,250 @@
+"""OpenSTA's delay of sg13g2_ebufn_2 from A to Z at a set load, against ngspice on our arc testbench."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..characterise import grid
+from ..characterise.deck import arc_deck
+from ..characterise.job import ArcJob, run_job
+from ..characterise.run import OPTIONS
+from ..spice.ngspice import SpiceError
+from . import (CORNER, ROOT, WORKERS, CheckError, attribute, capacitance_unit, corner, kit, netlist, pin, pool,
+               ports, read_cell, report, table, thresholds, timing, unit)
+
+CELL = "sg13g2_ebufn_2"
+LOADS = (5e-15, 20e-15)
+STA = "/usr/local/bin/sta"
+SCRIPT = ROOT / "sta" / "ebufn_load.tcl"
+NETLIST = """module erta_ebufn_load (a, te_b, z);
+  input a;
+  input te_b;
+  output z;
+  sg13g2_ebufn_2 dut (.A(a), .TE_B(te_b), .Z(z));
+endmodule
+"""
+# Numbers in the report carry six decimals.
+DIGITS = 1e-6
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+KNOWN = [
+    ("library", re.compile(r"^Library: (\S+)$")),
+    ("cell", re.compile(r"^Cell: (\S+)$")),
+    ("sense", re.compile(r"^Arc sense: (\S+)$")),
+    ("type", re.compile(r"^Arc type: (\S+)$")),
+    ("arc", re.compile(r"^A (\^|v) -> Z (\^|v)$")),
+    ("conditions", re.compile(rf"^P = {NUMBER} V = {NUMBER} T = {NUMBER}$")),
+    ("slew_axis", re.compile(rf"^-+ input_net_transition = ({NUMBER})$")),
+    ("load_axis", re.compile(rf"^\|\s+total_output_net_capacitance = ({NUMBER})$")),
+    ("index", re.compile(rf"^\|(?:\s+{NUMBER})+$")),
+    ("rule", re.compile(r"^v\s+-+$")),
+    ("row", re.compile(rf"^{NUMBER} \|(?:\s+{NUMBER})+$")),
+    ("table_value", re.compile(rf"^Table value = ({NUMBER})$")),
+    ("scale", re.compile(rf"^PVT scale factor = ({NUMBER})$")),
+    ("delay", re.compile(rf"^Delay = ({NUMBER})$")),
+    ("slew", re.compile(rf"^Slew = ({NUMBER})$")),
+    ("driver_slew", re.compile(rf"^Driver waveform slew = ({NUMBER})$")),
+    ("dots", re.compile(r"^\.+$")),
+    ("blank", re.compile(r"^$")),
+    ("section", re.compile(rf"^erta section load ({NUMBER})$")),
+    ("end", re.compile(r"^erta end$")),
+]
+
+
+@dataclass
+class Timed:
+    corner: str
+    slew: float
+    pin_capacitance: dict
+    sta: dict = field(default_factory=dict)
+    looked_up: dict = field(default_factory=dict)
+    spice: dict = field(default_factory=dict)
+    table_at_load: dict = field(default_factory=dict)
+    first_index: float = 0.0
+
+    def error(self, load, edge):
+        return self.sta[(load, edge)] / self.spice[(load, edge)] - 1
+
+
+def parse(text, loads, cell=CELL):
+    """{(load, edge): (delay, looked-up capacitance)} in library units from the script's output. Every line
+    must be one we know, every load must have its section, and every section both arcs."""
+    found, sections, load, edge, ended = {}, [], None, None, False
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.rstrip()
+        kind, match = next(((name, pattern.match(line)) for name, pattern in KNOWN if pattern.match(line)), (None, None))
+        if kind is None:
+            raise CheckError(f"OpenSTA output line {number} is not one we read: {line!r}")
+        if ended and kind != "blank":
+            raise CheckError(f"OpenSTA output line {number} comes after the end marker: {line!r}")
+        if kind == "section":
+            load, edge = float(match.group(1)), None
+            sections.append(load)
+        elif kind == "end":
+            ended = True
+        elif load is None and kind != "blank":
+            raise CheckError(f"OpenSTA output line {number} comes before any section: {line!r}")
+        elif kind == "cell" and match.group(1) != cell:
+            raise CheckError(f"OpenSTA reported cell {match.group(1)}, not {cell}")
+        elif kind == "type" and match.group(1) != "combinational":
+            raise CheckError(f"OpenSTA reported a {match.group(1)} arc, not combinational")
+        elif kind == "arc":
+            if match.group(1) != match.group(2):
+                raise CheckError(f"OpenSTA reported A {match.group(1)} -> Z {match.group(2)}; the arc is positive unate")
+            edge = "rise" if match.group(1) == "^" else "fall"
+            if (load, edge) in found:
+                raise CheckError(f"OpenSTA reported the {edge} arc twice at load {load:g}")
+            found[(load, edge)] = {}
+        elif kind in ("load_axis", "delay"):
+            if edge is None:
+                raise CheckError(f"OpenSTA output line {number} comes before its arc: {line!r}")
+            value = float(match.group(1))
+            entry = found[(load, edge)]
+            if kind == "load_axis":
+                if "looked_up" in entry and abs(entry["looked_up"] - value) > DIGITS:
+                    raise CheckError(f"OpenSTA looked the {edge} arc at load {load:g} up at two capacitances")
+                entry["looked_up"] = value
+            elif "delay" in entry:
+                raise CheckError(f"OpenSTA gave two delays for the {edge} arc at load {load:g}")
+            else:
+                entry["delay"] = value
+    if not ended:
+        raise CheckError("OpenSTA output has no end marker, so the script stopped early")
+    result = {}
+    for wanted in loads:
+        matching = [section for section in sections if abs(section - wanted) <= DIGITS]
+        if len(matching) != 1:
+            raise CheckError(f"OpenSTA output has {len(matching)} sections for load {wanted:g}, not one")
+        for edge in ("rise", "fall"):
+            entry = found.get((matching[0], edge))
+            if entry is None:
+                raise CheckError(f"OpenSTA output has no {edge} arc at load {wanted:g}")
+            if "delay" not in entry or "looked_up" not in entry:
+                raise CheckError(f"OpenSTA output has no delay or no load for the {edge} arc at load {wanted:g}")
+            result[(wanted, edge)] = (entry["delay"], entry["looked_up"])
+    if len(sections) != len(loads):
+        raise CheckError(f"OpenSTA output has {len(sections)} sections for {len(loads)} loads")
+    return result
+
+
+def run_sta(library, slew, loads, build, sta=STA, script=SCRIPT):
+    """OpenSTA's output text; slew and loads in library units."""
+    if not (shutil.which(sta) if os.sep not in str(sta) else Path(sta).is_file()):
+        raise CheckError(f"OpenSTA not found at {sta}")
+    if not Path(script).is_file():
+        raise CheckError(f"{script}: OpenSTA script not found")
+    folder = Path(build).resolve() / "checks" / "sta"
+    folder.mkdir(parents=True, exist_ok=True)
+    verilog = folder / "erta_ebufn_load.v"
+    verilog.write_text(NETLIST)
+    environment = dict(os.environ, ERTA_LIBERTY=str(Path(library).resolve()), ERTA_NETLIST=str(verilog),
+                       ERTA_SLEW=f"{slew:.6g}", ERTA_LOADS=" ".join(f"{load:.6g}" for load in loads))
+    try:
+        done = subprocess.run([str(sta), "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                              text=True, env=environment, cwd=folder)
+    except OSError as error:
+        raise CheckError(f"OpenSTA did not start: {error}") from None
+    if done.returncode != 0:
+        raise CheckError(f"OpenSTA exited with {done.returncode}: {(done.stderr or done.stdout).strip()[-500:]}")
+    if done.stderr.strip():
+        raise CheckError(f"OpenSTA wrote to stderr: {done.stderr.strip()[:500]}")
+    return done.stdout
+
+
+def spice_delays(result, library, build, loads, largest_load, workers):
+    """ngspice on the arc testbench of the characterisation, with the load as the testbench capacitor."""
+    used_kit, used_corner = kit(), corner(result.corner)
+    text = netlist(build, result.corner, CELL)
+    shares, derate = thresholds(library)
+    bench = arc_deck(CELL, used_corner, used_kit, text, ports(text, CELL), "A", "Z", {"TE_B": 0}, OPTIONS)
+    job = ArcJob(f"{CELL} A->Z when !TE_B at {result.corner}", bench, [(result.slew, load) for load in loads],
+                 used_corner.vdd, True, shares, derate, largest_load)
+    with pool(build, workers) as workers_pool:
+        measured = workers_pool.map(_arc_job, [job])[0]
+    for load, values in zip(loads, measured):
+        for edge in ("rise", "fall"):
+            result.spice[(load, edge)] = values[f"delay_{edge}"]
+
+
+def _arc_job(sim, job):
+    try:
+        return run_job(sim, job)
+    except SpiceError as error:
+        raise CheckError(str(error)) from None
+
+
+def measure(corner_name=CORNER, build="build", library=None, loads=LOADS, sta=STA, script=SCRIPT, workers=WORKERS,
+            slew_index=None):
+    merged = Path(library) if library else Path(build) / "lib" / f"erta_{corner_name}.lib"
+    parsed, cell = read_cell(merged, CELL)
+    seconds, farads = unit(parsed, "time_unit"), capacitance_unit(parsed)
+    output = pin(cell, "Z")
+    group = timing(output, "A", "combinational")
+    slews, grid_loads, rise_rows = table(group, "cell_rise")
+    fall_rows = table(group, "cell_fall")[2]
+    if slew_index is None:
+        slew_index = len(slews) // 2
+    if not 0 <= slew_index < len(slews):
+        raise CheckError(f"slew index {slew_index} is outside the grid of {len(slews)} slews")
+    slew = slews[slew_index]
+    capacitance = {edge: attribute(output, f"{edge}_capacitance") for edge in ("rise", "fall")}
+    result = Timed(corner_name, slew * seconds, {edge: value * farads for edge, value in capacitance.items()})
+
+    in_units = {load / farads: load for load in loads}
+    text = run_sta(merged, slew, list(in_units), build, sta, script)
+    for (load, edge), (delay, looked_up) in parse(text, list(in_units)).items():
+        result.sta[(in_units[load], edge)] = delay * seconds
+        result.looked_up[(in_units[load], edge)] = looked_up * farads
+    result.first_index = grid_loads[0] * farads
+    for load in loads:
+        for edge, rows in (("rise", rise_rows), ("fall", fall_rows)):
+            result.table_at_load[(load, edge)] = grid.bilinear(slews, grid_loads, rows, slew, load / farads) * seconds
+
+    spice_delays(result, parsed, build, list(loads), max(grid_loads) * farads, workers)
+    return result
+
+
+def lines(result):
+    found = [f"{CELL} A->Z at {result.corner}, input slew {result.slew * 1e12:.4g} ps; Z's own capacitance rise "
+             f"{result.pin_capacitance['rise'] * 1e15:.4g} fF, fall {result.pin_capacitance['fall'] * 1e15:.4g} fF"]
+    loads = sorted({load for load, _ in result.sta})
+    for load, edge in ((load, edge) for load in loads for edge in ("rise", "fall")):
+        outside = " (extrapolated below the first index)" if load < result.first_index else ""
+        found.append(
+            f"  set_load {load * 1e15:g} fF {edge}: OpenSTA {result.sta[(load, edge)] * 1e12:.4g} ps (looked up at "
+            f"{result.looked_up[(load, edge)] * 1e15:.4g} fF), ngspice {result.spice[(load, edge)] * 1e12:.4g} ps, "
+            f"error {result.error(load, edge):+.1%}; our table at {load * 1e15:g} fF "
+            f"{result.table_at_load[(load, edge)] * 1e12:.4g} ps{outside}")
+    added = {edge: [result.looked_up[(load, edge)] - load for load in loads] for edge in ("rise", "fall")}
+    found.append(f"  cause: OpenSTA looked the tables up at set_load plus "
+                 f"{', '.join(f'{value * 1e15:.4g}' for value in added['rise'])} fF (rise) and "
+                 f"{', '.join(f'{value * 1e15:.4g}' for value in added['fall'])} fF (fall), which is Z's own pin "
+                 f"capacitance, while our index is the testbench capacitor, with Z's own capacitance already in the "
+                 f"cell's netlist")
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m erta.checks.opensta", description=__doc__)
+    parser.add_argument("--corner", default=CORNER)
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--library", help="library to time instead of the merged one")
+    parser.add_argument("--sta", default=STA)
+    parser.add_argument("--slew-index", type=int, help="grid slew to time at, counted from 0 (the middle one if not given)")
+    arguments = parser.parse_args(argv)
+    try:
+        result = measure(arguments.corner, arguments.build, arguments.library, sta=arguments.sta,
+                         slew_index=arguments.slew_index)
+    except CheckError as error:
+        print(f"ERROR {error}", file=sys.stderr)
+        return 2
+    return report(lines(result), [])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,201 @@
+"""Input pin capacitance from an AC analysis against the library's charge over swing."""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..characterise.logic import Function, sensitising_states, vectors
+from ..spice.ngspice import SpiceError
+from . import (CORNER, WORKERS, CheckError, CheckMiss, attribute, capacitance_unit, cell_file, corner, deck, kit,
+               netlist, pin, pool, ports, read_cell, report, share_off, table)
+
+POINTS = (("sg13g2_inv_1", "A"), ("sg13g2_o21ai_1", "A1"))
+LIMIT = 0.10
+# Far below the output pole at the middle load, so that the output follows its DC transfer and the Miller
+# charge counts in full. At 100 MHz the inverter's figure is a fifth lower.
+FREQUENCY = 1e6
+# 10 mV apart at 1.08 V, which resolves the Miller peak at the switching point (433 biases move the
+# inverter's figure by less than 0.01%).
+BIASES = 109
+
+
+@dataclass
+class Capacitance:
+    cell: str
+    pin: str
+    corner: str
+    middle_load: float
+    first_load: float
+    library: dict
+    states: list = field(default_factory=list)
+    by_state: list = field(default_factory=list)
+    ac: float = 0.0
+    misses: list = field(default_factory=list)
+
+
+@dataclass
+class AcJob:
+    label: str
+    deck: list
+    biases: list
+
+
+def library_figures(path, cell_name, pin_name, corner_name):
+    """Rise and fall capacitance of the pin, and the cell's first and middle grid loads."""
+    library, cell = read_cell(path, cell_name)
+    farads = capacitance_unit(library)
+    group = pin(cell, pin_name)
+    figures = {edge: attribute(group, f"{edge}_capacitance") * farads for edge in ("rise", "fall")}
+    timings = [timing for output in cell.groups("pin") for timing in output.groups("timing")]
+    if not timings:
+        raise CheckError(f"{path}: cell {cell_name} has no timing group to take its grid from")
+    _, loads, _ = table(timings[0], "cell_rise")
+    return Capacitance(cell_name, pin_name, corner_name, loads[len(loads) // 2] * farads, loads[0] * farads, figures), cell
+
+
+def states(cell, pin_name):
+    """(side levels, load name) of every bench our charge figure averages: the arcs from the pin at the
+    middle load, and the states in which the pin switches no output at the first load."""
+    def direction(group):
+        return str(group.get("direction", "")).strip('"')
+
+    outputs = [group for group in cell.groups("pin") if direction(group) == "output"]
+    inputs = [group.name for group in cell.groups("pin") if direction(group) == "input"]
+    if pin_name not in inputs:
+        raise CheckError(f"cell {cell.name} has no input {pin_name}")
+    found = []
+    for output in outputs:
+        if output.get("three_state") is not None:
+            raise CheckError(f"cell {cell.name}: three-state outputs are not covered by this check")
+        function = Function(str(output.get("function", "")).strip('"'))
+        found += [(side, "middle") for side, _ in sensitising_states(function, pin_name, inputs)]
+        others = [name for name in inputs if name != pin_name]
+        for side in vectors(others):
+            if function({**side, pin_name: 0}) == function({**side, pin_name: 1}):
+                found.append((side, "first"))
+    return found, [output.name for output in outputs]
+
+
+def run_ac(sim, job):
+    """Worker side: the capacitance seen by vin at each DC bias, from the imaginary part of its current."""
+    sim.circuit(job.deck)
+    found = []
+    try:
+        for bias in job.biases:
+            sim.command(f"alter vin dc = {bias:.6g}")
+            sim.command(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+            sim.command(f"let capacitance = -imag(i(vin)) / (2 * pi * {FREQUENCY:g})")
+            value = sim.vector("capacitance")
+            sim.clear()
+            if value.size != 1 or not math.isfinite(value[0]):
+                raise CheckError(f"{job.label}: no capacitance at {bias:.4g} V")
+            found.append(float(value[0]))
+    except SpiceError as error:
+        raise CheckError(str(error)) from None
+    finally:
+        sim.remove_circuit()
+    return found
+
+
+def swing_mean(biases, values):
+    """Mean over the swing, so that it compares with the charge moved over the swing divided by the swing."""
+    biases, values = np.asarray(biases, float), np.asarray(values, float)
+    return float(np.trapezoid(values, biases) / (biases[-1] - biases[0]))
+
+
+def jobs_for(result, cell, build):
+    used_kit, used_corner = kit(), corner(result.corner)
+    text = netlist(build, result.corner, result.cell)
+    found, outputs = states(cell, result.pin)
+    biases = list(np.linspace(0, used_corner.vdd, BIASES))
+    jobs = []
+    for side, load in found:
+        nodes = {"VDD": "vdd", "VSS": "vss", result.pin: "in"}
+        nodes.update({name: f"side_{name.lower()}" for name in side})
+        nodes.update({name: "out" if number == 0 else f"out_{name.lower()}" for number, name in enumerate(outputs)})
+        sides = "\n".join(f"vside_{name.lower()} side_{name.lower()} 0 {used_corner.vdd if level else 0:g}"
+                          for name, level in side.items())
+        farads = result.middle_load if load == "middle" else result.first_load
+        stimulus = f"vin in 0 dc 0 ac 1\ncload out 0 {farads:.6g}"
+        side_text = ", ".join(f"{name}={level}" for name, level in side.items()) or "no side inputs"
+        lines = deck("check_cell.sp", used_corner, used_kit, cell=result.cell, netlist=text.strip(),
+                     purpose=f"input admittance of {result.pin} with {side_text}", sides=sides, stimulus=stimulus,
+                     ports=" ".join(nodes[port] for port in ports(text, result.cell)))
+        jobs.append(AcJob(f"{result.cell} {result.pin} with {side_text} at {result.corner}", lines, biases))
+        result.states.append(f"{side_text} at the {load} load ({farads * 1e15:.4g} fF)")
+    return jobs
+
+
+def judge(ac, library, limit=LIMIT):
+    """A miss for each of rise and fall capacitance that the AC figure is off by more than the limit.
+
+    Both are compared because OpenSTA takes rise_capacitance and fall_capacitance for the two input edges
+    when they are given, and capacitance is only their mean, which could hide one edge that is off.
+    """
+    misses = []
+    for edge in ("rise", "fall"):
+        off = share_off(ac, library[edge])
+        if abs(off) > limit:
+            misses.append(f"{edge}_capacitance {library[edge] * 1e15:.4g} fF, AC {ac * 1e15:.4g} fF, "
+                          f"off by {off:+.1%}, over {limit:.0%}")
+    return misses
+
+
+def measure(corner_name=CORNER, build="build", points=POINTS, workers=WORKERS, library=None):
+    results, jobs, owners = [], [], []
+    for cell_name, pin_name in points:
+        path = Path(library) if library else cell_file(build, corner_name, cell_name)
+        result, cell = library_figures(path, cell_name, pin_name, corner_name)
+        cell_jobs = jobs_for(result, cell, build)
+        jobs += cell_jobs
+        owners += [result] * len(cell_jobs)
+        results.append(result)
+    with pool(build, workers) as workers_pool:
+        answers = workers_pool.map(run_ac, jobs)
+    for result, job, values in zip(owners, jobs, answers):
+        result.by_state.append(swing_mean(job.biases, values))
+    for result in results:
+        result.ac = sum(result.by_state) / len(result.by_state)
+        result.misses = judge(result.ac, result.library)
+    return results
+
+
+def check(corner_name=CORNER, build="build", points=POINTS, workers=WORKERS):
+    results = measure(corner_name, build, points, workers)
+    misses = [f"{result.cell} {result.pin}: {miss}" for result in results for miss in result.misses]
+    if misses:
+        raise CheckMiss("; ".join(misses))
+    return results
+
+
+def lines(results):
+    found = []
+    for result in results:
+        found.append(f"{result.cell} {result.pin} at {result.corner}: AC at {FREQUENCY / 1e6:g} MHz over {BIASES} biases "
+                     f"{result.ac * 1e15:.4g} fF; library rise {result.library['rise'] * 1e15:.4g} fF "
+                     f"({share_off(result.ac, result.library['rise']):+.2%}), fall {result.library['fall'] * 1e15:.4g} fF "
+                     f"({share_off(result.ac, result.library['fall']):+.2%})")
+        for state, value in zip(result.states, result.by_state):
+            found.append(f"  {state}: {value * 1e15:.4g} fF")
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m erta.checks.pincap", description=__doc__)
+    parser.add_argument("--corner", default=CORNER)
+    parser.add_argument("--build", default="build")
+    arguments = parser.parse_args(argv)
+    try:
+        results = measure(arguments.corner, arguments.build)
+    except CheckError as error:
+        print(f"ERROR {error}", file=sys.stderr)
+        return 2
+    return report(lines(results), [f"{result.cell} {result.pin}: {miss}" for result in results for miss in result.misses])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
