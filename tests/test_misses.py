@@ -1,0 +1,38 @@
+from pathlib import Path
+
+import pytest
+
+CONFTEST = (Path(__file__).parent / "conftest.py").read_text()
+
+
+def run(pytester, monkeypatch, rows):
+    pending = pytester.path / "pending"
+    pending.write_text(rows)
+    monkeypatch.setenv("ERTA_PENDING", str(pending))
+    pytester.makeconftest(CONFTEST.replace('pytest_plugins = ["pytester"]', ""))
+    pytester.makepyfile(test_case="def test_fails():\n    assert 1 == 2\n\ndef test_passes():\n    assert True\n")
+    return pytester.runpytest_subprocess("-q")
+
+
+def test_listed_failure_is_a_miss(pytester, monkeypatch):
+    result = run(pytester, monkeypatch, "test:test_case.py::test_fails   fails on a stated figure\n")
+    result.stdout.fnmatch_lines(["*test_case.py::test_fails: fails on a stated figure*", "*1 passed, 1 missed*"])
+    assert result.ret == 0
+
+
+def test_unlisted_failure_fails(pytester, monkeypatch):
+    result = run(pytester, monkeypatch, "")
+    result.stdout.fnmatch_lines(["*1 failed, 1 passed*"])
+    assert result.ret == 1
+
+
+def test_listed_test_that_passes_fails(pytester, monkeypatch):
+    result = run(pytester, monkeypatch, "test:test_case.py::test_passes   once failed on a figure\n")
+    result.stdout.fnmatch_lines(["*passes but stands on signoff/pending*"])
+    assert result.ret == 1
+
+
+def test_row_without_reason_fails(pytester, monkeypatch):
+    result = run(pytester, monkeypatch, "test:test_case.py::test_fails\n")
+    assert result.ret != 0
+    assert "needs its reason" in result.stdout.str() + result.stderr.str()
