@@ -62,7 +62,7 @@ def _mean(tables):
 
 def cell_library(corner, kit_header, comment, info, states, figures, slews, loads, units):
     """figures holds SI values: tables {state: {measure: rows}}, capacitance {pin: (rise, fall)},
-    output_capacitance {pin: (rise, fall)}, quiet {pin: {edge: [energy per slew]}}, leakage [(when, watts)]."""
+    output_capacitance {pin: (rise, fall)}, quiet {pin: [(when, {edge: [energy per slew]})]}, leakage [(when, watts)]."""
     library = header(corner, kit_header, comment)
     delay = _template(library, "lu_table_template", template_name(info.name, slews, loads),
                       ("input_net_transition", "total_output_net_capacitance"), (slews, loads))
@@ -97,12 +97,12 @@ def cell_library(corner, kit_header, comment, info, states, figures, slews, load
         pin.add(Simple("related_power_pin", "VDD", True))
         pin.add(Simple("related_ground_pin", "VSS", True))
         _capacitance(pin, figures["capacitance"][name], units)
-        if name in figures["quiet"]:
+        for when, energies in figures["quiet"].get(name, []):
             group = pin.add(Group("internal_power", []))
+            group.add(Simple("when", when, True))
             for kind, measure in POWER:
                 edge = measure.removeprefix("energy_")
-                group.add(make_table(kind, passive.name, slews, None,
-                                     [[value / units["energy"] for value in figures["quiet"][name][edge]]]))
+                group.add(make_table(kind, passive.name, slews, None, [[value / units["energy"] for value in energies[edge]]]))
 
     grouped = arcs(states)
     tables = figures["tables"]

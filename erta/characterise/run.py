@@ -42,6 +42,7 @@ class Bench:
     rising: bool = False
     start_level: int = 0
     edge: str = ""
+    when: str = ""
     results: dict = field(default_factory=dict)
 
 
@@ -130,7 +131,8 @@ def make_run(info, corner, kit, netlist, ports, seconds, farads):
                     continue
                 if function(levels[0]) == function(levels[1]):
                     deck = arc_deck(info.name, corner, kit, netlist, ports, pin, output, side, OPTIONS, "quiet")
-                    run.quiet.setdefault(pin, []).append(Bench(f"{pin} quiet when {when_text(side)}", deck, "quiet"))
+                    run.quiet.setdefault(pin, []).append(
+                        Bench(f"{pin} quiet when {when_text(side)}", deck, "quiet", when=when_text(side)))
 
     # Three-state outputs: capacitance with the driver off, over the other inputs
     for output in info.outputs:
@@ -259,12 +261,11 @@ def input_capacitance(run, vdd):
 
 
 def quiet_energies(run):
-    """{pin: {"rise": [J at each slew], "fall": [...]}}, averaged over the states that leave every output still."""
-    found = {}
-    for pin, benches in run.quiet.items():
-        found[pin] = {edge: [sum(bench.results[(s, run.loads[0])][f"energy_{edge}"] for bench in benches) / len(benches)
-                             for s in run.slews] for edge in ("rise", "fall")}
-    return found
+    """{pin: [(when, {"rise": [J at each slew], "fall": [...]})]}, one entry for each state that leaves
+    every output still, because the energy differs a great deal between them (a mux's unselected input)."""
+    return {pin: [(bench.when, {edge: [bench.results[(s, run.loads[0])][f"energy_{edge}"] for s in run.slews]
+                                for edge in ("rise", "fall")}) for bench in benches]
+            for pin, benches in run.quiet.items()}
 
 
 def point_record(bench, point, context):
