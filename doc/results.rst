@@ -117,3 +117,147 @@ sample. The design of synth/ mapped to 20 cells (sg13g2_inv_1 7,
 sg13g2_nand2_1 6, sg13g2_o21ai_1 3, sg13g2_ebufn_2 2, sg13g2_nor2_1 1,
 sg13g2_xnor2_1 1), area 166.92, with no warning from Yosys or ABC, and the
 equivalence check of the mapped netlist against the design passed.
+
+Whole timed paths
+-----------------
+
+Run: ``python -m erta.paths --corner slow_1p08V_125C --chain ci`` and
+``--chain full`` on the libraries of the first full run at slow_1p08V_125C,
+made by the code of commit 7fbf7e5. Each chain ends in an
+sg13g2_ebufn_2 driving a bus with three disabled sg13g2_ebufn_2 and four
+sg13g2_inv_1 inputs, every stage has two or three sg13g2_inv_1 inputs of
+fanout, and the input ramp has a slew of 96.6 ps. OpenSTA times the path with
+our library, and one ngspice transient of the same netlists is the reference.
+The bound on the whole path is 10%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - input edge
+     - OpenSTA (ns)
+     - ngspice (ns)
+     - error
+   * - CI (buf_8, inv_1, nand2_1, xnor2_1, o21ai_1, nor2_1, ebufn_2)
+     - rise
+     - 1.22644
+     - 1.19806
+     - +2.37%
+   * - CI
+     - fall
+     - 1.30703
+     - 1.28202
+     - +1.95%
+   * - full (buf_8, inv_1, nand2_1, a221oi_1, xnor2_1, o21ai_1, mux4_1, nor2_1, ebufn_2)
+     - rise
+     - 1.73442
+     - 1.73205
+     - +0.14%
+   * - full
+     - fall
+     - 2.02384
+     - 1.96679
+     - +2.90%
+
+Single stages differ by up to 23% while the paths agree, and the two largest
+stage errors have causes outside our tables. The sg13g2_ebufn_2 stage reads
+20% to 23% slow in OpenSTA because OpenSTA adds Z's own capacitance (5.06 fF)
+to the bus load before it looks the table up (DR2). An sg13g2_o21ai_1 stage
+after sg13g2_xnor2_1 reads 22% slow because OpenSTA takes the input slew from
+the xnor2 arc whose ``when`` the tied constants make false (181 ps against
+105 ps in ngspice), and it does so with OpenSTA's default arcs left on, which
+OpenSTA needs here to find the path at all.
+
+OpenSTA and sg13g2_ebufn_2 (DR2)
+--------------------------------
+
+Run: ``python -m erta.checks.opensta`` on the CI sample library, A to Z at a
+slew of 329.4 ps, against our arc bench in ngspice with the same external
+capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - external load
+     - edge
+     - OpenSTA (ps)
+     - ngspice (ps)
+     - error
+   * - 5 fF
+     - rise
+     - 249.6
+     - 225.3
+     - +10.8%
+   * - 5 fF
+     - fall
+     - 243.1
+     - 223.3
+     - +8.9%
+   * - 20 fF
+     - rise
+     - 319.2
+     - 296.0
+     - +7.9%
+   * - 20 fF
+     - fall
+     - 296.8
+     - 279.4
+     - +6.2%
+
+The cause is the one DR2 names. OpenSTA looked the tables up at the load plus
+5.065 fF (rise) and 5.045 fF (fall), Z's own capacitance, while our index is
+the testbench capacitor and Z's own capacitance is already inside the
+transistor netlist. Our table read at the bare load matches ngspice within
+0.3 ps. At the fastest slew the error grows to +23.7% and +18.5% at 5 fF, and
+at the slowest it is 3% to 7%.
+
+Error against the kit's tables
+------------------------------
+
+Run: ``make report`` on the sign-off of the CI sample made by the code of
+commit a341974 (build/signoff/erta, SIGNOFF PASS), at slow_1p08V_125C. Each row of ``signoff``'s reference table is
+one entry of one of our tables against the kit's entry at the same index. The
+figures are ``|own / kit - 1|``, by arc class.
+
+.. list-table::
+   :header-rows: 1
+
+   * - class
+     - entries
+     - median
+     - 90th percentile
+   * - cell_rise
+     - 2,296
+     - 2.73%
+     - 11.53%
+   * - cell_fall
+     - 2,272
+     - 4.07%
+     - 17.99%
+   * - rise_transition
+     - 2,296
+     - 2.97%
+     - 12.21%
+   * - fall_transition
+     - 2,272
+     - 3.99%
+     - 15.55%
+
+The tails come mostly from the three_state_enable arc of sg13g2_ebufn_2 (its
+cell_fall is 32% from the kit's at the median) and from the state-dependent
+arcs, which the kit does not split by state (sg13g2_o21ai_1 B1 to Y when
+A1&!A2 reaches +53% on cell_fall against the kit's one arc for B1). The PNG
+histograms per class, split by timing sense and type, are written to
+build/reports/ and are not committed.
+
+Speed of the worker pool
+------------------------
+
+Run: ``python bench/speed.py``, 20 points of sg13g2_o21ai_1 (A1 to Y when
+!A2&B1), the pool against one ``ngspice -b`` per point on the same decks, three
+rounds with the order alternated, on a machine loaded by other runs. The pool
+made 1.63 times the points per core-second of ``ngspice -b`` at the median
+(1.50 to 2.18 over the rounds, 1.59 with the workers' start-up counted), and
+the delays of the two routes agreed exactly on every point. Time outside the
+transients was 2.4% to 2.6% of the pool's, against 30% to 33% outside the
+analysis for ``ngspice -b``, which loads the models again for every point.
