@@ -17,7 +17,8 @@ make test   # runs every test, then `signoff run signoff/erta.toml`
 These build and sign off the CI sample of config/ci.toml. `make full` builds
 every cell of config/cells.toml and runs `signoff run signoff/release.toml` on
 it. `WORKERS=N` sets the number of ngspice workers (by default, every core the
-process may use).
+process may use). `make report` draws the error histograms against the kit's
+tables from the last sign-off run, and `make bench` runs the speed benchmarks.
 
 ## Tools the project needs
 
@@ -28,6 +29,7 @@ process may use).
 | the ihp-sg13g2 kit under $PDK_ROOT | cell netlists, device models, shipped Liberty headers and grids |
 | `signoff` | the project's sign-off of every written library |
 | GNU make | the build |
+| Yosys 0.69 with ABC, OpenSTA | the mapping test and the timed paths |
 
 `signoff run signoff/erta.toml` is the sign-off. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
@@ -43,6 +45,12 @@ of the specification not yet built.
 | erta/spice/ | ctypes binding to libngspice, worker pool, result cache |
 | erta/decks/ | SPICE deck templates |
 | erta/characterise/ | arc planning, measurement, grid refinement, Liberty per cell |
+| erta/checks/ | our own checks of figures `signoff` does not re-simulate tightly |
+| erta/paths.py, sta/ | whole timed paths, OpenSTA against one ngspice transient |
+| erta/mapping.py, synth/ | mapping a small design with Yosys on every written library |
+| erta/reports/ | error histograms against the kit's tables |
+| bench/ | speed benchmarks (not tests) |
+| tests/ | pytest, with cases/ (inputs we write) and faults/ (planted faults) |
 | config/ | corners, the full cell list and the CI sample |
 | signoff/ | sign-off configuration, locked limits, open items |
 | doc/ | method, design review and results |
