@@ -22,12 +22,12 @@ First review (DR1 to DR12)
      - The three_state_disable arc had no method. With the load capacitor alone, Z of sg13g2_ebufn_2 stayed at 1.08 V for 5 ns after TE_B rose, so every measure failed.
      - high
      - Disable delay from TE_B at its threshold until Z moves 10% of VDD under a 10 kohm pull to the other rail. Enable benches start Z at the opposite rail.
-     - Built, with the pull switched on at the threshold (see below). tests/test_tristate.py (the enable bench starts Z within 10 mV of the opposite rail, and a bench that does not fails). The second simulation on the output-stage current is in tests/test_checks.py.
+     - Built, with the pull switched on at the threshold and the delay taken 10% of VDD past where the enabled driver holds Z against the pull (B1 and B5 below). tests/test_tristate.py (the enable bench starts Z within 10 mV of the opposite rail, and a bench that does not fails). The second simulation on the output-stage current (tests/test_checks.py) misses its factor of 1.5 and stands on signoff/pending as a listed miss: 1.78 (rise) and 1.77 (fall) at slew 640.8 ps, load 6.065 fF, with rise and fall in the same order.
    * - DR2
      - OpenSTA adds Z's own pin capacitance to the load when it looks a table up, so an sg13g2_ebufn_2 delay at 5 fF reads 12% to 33% high, and no check timed the tri-state.
      - high
      - Keep the kit's index convention, report the OpenSTA error at 5 fF and 20 fF, and end the timed path in an sg13g2_ebufn_2 driving a bus.
-     - Not built yet.
+     - Built. The reported error is 6% to 11% at a slew of 329.4 ps and up to 24% at the fastest slew (doc/results.rst), and the timed paths of tests/test_paths.py end in an sg13g2_ebufn_2 driving a bus, where that stage reads 20% to 23% slow while the whole path holds 10%.
    * - DR3
      - The cache key hashed a deck that only named the netlist, so a changed netlist served stale results.
      - high
@@ -101,6 +101,12 @@ Found while building
    * - B4
      - The writer fault of the specification transposes every table, and the merge writes the tables again with the same writer, so the merged library came out right and ``signoff`` caught nothing.
      - ``signoff`` judges the per-cell files as a corner of their own (slow_1p08V_125C_cells) beside the merged library. It caught the fault on sg13g2_inv_1, whose table is 12 by 10.
+   * - B5
+     - With the pull switched on at the threshold and the delay taken at a 10% move from the rail, an enabled driver of sg13g2_ebufn_2 lets Z move 0.17 V (low) and 0.27 V (high) under the pull, more than 10% of VDD, so at light loads the table measured the pull against a driver that was still on (our own second route read 6.9 to 12 times longer).
+     - The delay is taken 10% of VDD past the level where the enabled driver holds Z against the pull, found by an operating point of the same bench before each transient. With a permanent pull instead, the 1 to Z delay fell to -1.1 ns at slow slews and missed the bound between points 3.5 times.
+   * - B6
+     - One internal_power group per input pin, the mean over the states that leave the output still, read 2.93 fJ for sg13g2_mux4_1 A2 while ``signoff`` measured 0.23 fJ in its state. A2 costs 8.8 fJ when A0 is selected and nothing in the other states.
+     - Input pins get one internal_power group for each such state, with its ``when``.
 
 Second review of the plan
 -------------------------

@@ -10,9 +10,7 @@ from types import SimpleNamespace
 import numpy as np
 
 from ..characterise import job as arc
-from ..characterise.deck import arc_deck
-from ..characterise.measure import RELEASE_SHARE, MeasureError, crossing
-from ..characterise.run import OPTIONS
+from ..characterise.measure import MeasureError, crossing
 from ..spice.ngspice import SpiceError
 from . import (CORNER, WORKERS, CheckError, CheckMiss, capacitance_unit, cell_file, corner, deck, device, kit,
                netlist, pin, pool, ports, ratio, read_cell, report, table, thresholds, timing, unit)
@@ -38,7 +36,6 @@ class Release:
     table: dict
     second: dict = field(default_factory=dict)
     driven: dict = field(default_factory=dict)
-    held: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
 
 
@@ -55,7 +52,6 @@ class ProbeJob:
     load: float
     edge: str
     vdd: float = 0.0
-    held: bool = False
 
 
 def point(slews, loads):
@@ -119,15 +115,6 @@ def released_at(time, current, begin, threshold_time):
     return crossing(time, current / driven, CURRENT_SHARE, False, begin, time[-1]) - threshold_time, driven
 
 
-def moved_at(time, volts, vdd, rising, begin, threshold_time):
-    """Time from the threshold until the output has moved 10% of VDD from its level at begin, as the table
-    measures it."""
-    time, volts = np.asarray(time, float), np.asarray(volts, float)
-    driven = float(volts[np.nonzero(time <= begin)[0][-1]])
-    target = driven + (RELEASE_SHARE if rising else -RELEASE_SHARE) * vdd
-    return crossing(time, volts, target, rising, begin, time[-1]) - threshold_time
-
-
 def run_probe(sim, job):
     """Worker side: one transient, rerun with a doubled window while the current has not fallen."""
     sim.circuit(job.deck)
@@ -144,28 +131,6 @@ def run_probe(sim, job):
                 if attempt == WINDOW_RERUNS:
                     raise CheckError(f"{job.label}: no crossing after doubling the window twice") from None
                 window *= 2
-    finally:
-        sim.remove_circuit()
-
-
-def held_job(sim, job):
-    """The table's own bench with the enable pin left where it was: the pull switches on at the threshold
-    time, and we take the time at which the output has moved 10% of VDD while the driver is still on."""
-    sim.circuit(job.deck)
-    try:
-        begin = arc.FIRST_EDGE
-        sim.command(f"alter @vin[pwl] = [ 0 0 {begin:.6g} 0 {begin + 1e-9:.6g} 0 ]")
-        sim.command(f"alter cload = {job.load:.6g}")
-        on = job.threshold_time
-        sim.command(f"alter @vpullon[pwl] = [ 0 0 {on:.6g} 0 {on + arc.PULL_RISE:.6g} 1 ]")
-        where = {"slew": job.slew, "load": job.load, "stop": on + job.window}
-        arc.transient(sim, SimpleNamespace(name=job.label), where, job.step)
-        time, volts = sim.vector("time"), sim.vector("v(out)")
-        sim.clear()
-        try:
-            return moved_at(time, volts, job.vdd, job.edge == "rise", begin, on), 0.0
-        except MeasureError as error:
-            raise CheckError(f"{job.label}: {error}") from None
     finally:
         sim.remove_circuit()
 
@@ -197,9 +162,8 @@ def simulate(result, library, build, workers):
         sides = "\n".join(f"vside_{pin_name.lower()} side_{pin_name.lower()} 0 {vdd if level else 0:g}"
                           for pin_name, level in side.items())
         # Unlike the table's, this pull stays on from the start, so that the driver carries a steady current
-        # before TE_B moves. With 10 kohm that current (about 90 uA) is close to what the table's pull asks of
-        # the driver at the threshold. A pull switched on at the threshold would leave only leakage to take
-        # 10% of.
+        # before TE_B moves (about 90 uA with 10 kohm). A pull switched on at the threshold would leave only
+        # leakage to take 10% of.
         rail = "vdd" if edge == "rise" else "0"
         lines = deck("check_release.sp", used_corner, used_kit, cell=CELL, device=name, pin=ENABLE, output=OUTPUT,
                      netlist=copy, sides=sides, pwl=f"0 0 {arc.FIRST_EDGE:.6g} 0 {arc.FIRST_EDGE + rising_ramp:.6g} {vdd:g}",
@@ -210,24 +174,16 @@ def simulate(result, library, build, workers):
                              step, window, result.slew, result.load, edge))
         owners.append(("second", edge))
 
-        bench = arc_deck(CELL, used_corner, used_kit, text, cell_ports, ENABLE, OUTPUT, side, OPTIONS, "disable", edge)
-        jobs.append(ProbeJob(f"{CELL} disable {edge} bench with {ENABLE} held, at {result.corner}", bench, "v(out)",
-                             arc.FIRST_EDGE, threshold_time, step, window, result.slew, result.load, edge, vdd, True))
-        owners.append(("held", edge))
-
     with pool(build, workers) as workers_pool:
         answers = workers_pool.map(_dispatch, jobs)
-    for (kind, edge), (delay, driven) in zip(owners, answers):
-        if kind == "second":
-            result.second[edge], result.driven[edge] = delay, driven
-        else:
-            result.held[edge] = delay
+    for (_, edge), (delay, driven) in zip(owners, answers):
+        result.second[edge], result.driven[edge] = delay, driven
     return result
 
 
 def _dispatch(sim, job):
     try:
-        return held_job(sim, job) if job.held else run_probe(sim, job)
+        return run_probe(sim, job)
     except SpiceError as error:
         raise CheckError(str(error)) from None
 
@@ -279,8 +235,7 @@ def lines(result):
     for edge in ("rise", "fall"):
         found.append(f"  {edge} ({HOLDING[edge]}): table {result.table[edge] * 1e12:.4g} ps, drain current below "
                      f"{CURRENT_SHARE:.0%} of {result.driven[edge] * 1e6:.3g} uA after {result.second[edge] * 1e12:.4g} ps, "
-                     f"ratio {ratio(result.table[edge], result.second[edge]):.3g}; the table's {RELEASE_SHARE:.0%} move "
-                     f"with {ENABLE} held is reached after {result.held[edge] * 1e12:.4g} ps")
+                     f"ratio {ratio(result.table[edge], result.second[edge]):.3g}")
     return found
 
 
