@@ -470,16 +470,20 @@ def refine(runs, context):
             run = runs[number]
             if run.error:
                 continue
-            slew_values, load_values = {}, {}
+            added = {"slew": {}, "load": {}}
+            full = {"slew": len(run.slews) >= grid.MAX_VALUES, "load": len(run.loads) >= grid.MAX_VALUES}
             for i, j in cells:
-                along_slew, along_load = axis_errors(run, i, j)
-                # A miss that neither axis shows alone is a cross term: the worse axis takes it.
-                if along_slew > 1 or along_slew >= along_load:
-                    middle_value = grid.midpoint(run.slews, i)
-                    slew_values[middle_value] = max(slew_values.get(middle_value, 0.0), along_slew)
-                if along_load > 1 or along_load > along_slew:
-                    middle_value = grid.midpoint(run.loads, j)
-                    load_values[middle_value] = max(load_values.get(middle_value, 0.0), along_load)
+                errors = dict(zip(("slew", "load"), axis_errors(run, i, j)))
+                targets = [axis for axis in ("slew", "load") if errors[axis] > 1]
+                if not targets:
+                    # A cross term that neither axis shows alone: the worse axis takes it, or the other
+                    # when the worse one is full.
+                    order = sorted(errors, key=lambda axis: -errors[axis])
+                    targets = [axis for axis in order if not full[axis]][:1]
+                for axis in targets:
+                    middle_value = grid.midpoint(run.slews if axis == "slew" else run.loads, i if axis == "slew" else j)
+                    added[axis][middle_value] = max(added[axis].get(middle_value, 0.0), errors[axis])
+            slew_values, load_values = added["slew"], added["load"]
             run.slews = grid.grow(run.slews, grid.worst_first(slew_values))
             run.loads = grid.grow(run.loads, grid.worst_first(load_values))
 
