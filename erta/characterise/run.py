@@ -474,10 +474,10 @@ def refine(runs, context):
             full = {"slew": len(run.slews) >= grid.MAX_VALUES, "load": len(run.loads) >= grid.MAX_VALUES}
             for i, j in cells:
                 errors = dict(zip(("slew", "load"), axis_errors(run, i, j)))
-                targets = [axis for axis in ("slew", "load") if errors[axis] > 1]
+                targets = [axis for axis in ("slew", "load") if errors[axis] > 1 and not full[axis]]
                 if not targets:
-                    # A cross term that neither axis shows alone: the worse axis takes it, or the other
-                    # when the worse one is full.
+                    # A cross term that neither axis shows alone, or a miss along an axis that is full:
+                    # the worse axis with room takes it.
                     order = sorted(errors, key=lambda axis: -errors[axis])
                     targets = [axis for axis in order if not full[axis]][:1]
                 for axis in targets:
