@@ -1,6 +1,5 @@
 """Leakage and internal energy of sg13g2_inv_1 against figures worked from its netlist."""
 
-import argparse
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -8,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from ..spice.ngspice import SpiceError
-from . import (CORNER, WORKERS, CheckError, CheckMiss, attribute, capacitance_unit, cell_file, corner, deck, device,
-               kit, netlist, pin, pool, ports, ratio, read_cell, report, table, thresholds, unit)
+from . import (CORNER, command, WORKERS, CheckError, CheckMiss, attribute, capacitance_unit, cell_file, corner, deck, device,
+               kit, netlist, pin, pool, ports, ratio, read_cell, table, thresholds, unit)
 
 CELL = "sg13g2_inv_1"
 INPUT = "A"
@@ -212,17 +211,7 @@ def lines(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m erta.checks.power", description=__doc__)
-    parser.add_argument("--corner", default=CORNER)
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--library", help="per-cell library to read instead of the built one")
-    arguments = parser.parse_args(argv)
-    try:
-        result = measure(arguments.corner, arguments.build, arguments.library)
-    except CheckError as error:
-        print(f"ERROR {error}", file=sys.stderr)
-        return 2
-    return report(lines(result), result.misses)
+    return command("power", __doc__, measure, lines, argv)
 
 
 if __name__ == "__main__":

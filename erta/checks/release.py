@@ -1,6 +1,5 @@
 """Three-state disable delay of sg13g2_ebufn_2 against the drain current of the device that held Z."""
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass, field
@@ -12,8 +11,8 @@ import numpy as np
 from ..characterise import job as arc
 from ..characterise.measure import MeasureError, crossing
 from ..spice.ngspice import SpiceError
-from . import (CORNER, WORKERS, CheckError, CheckMiss, capacitance_unit, cell_file, corner, deck, device, kit,
-               netlist, pin, pool, ports, ratio, read_cell, report, table, thresholds, timing, unit)
+from . import (CORNER, command, WORKERS, CheckError, CheckMiss, capacitance_unit, cell_file, corner, deck, device, kit,
+               netlist, pin, pool, ports, ratio, read_cell, table, thresholds, timing, unit)
 
 CELL = "sg13g2_ebufn_2"
 OUTPUT = "Z"
@@ -240,17 +239,7 @@ def lines(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m erta.checks.release", description=__doc__)
-    parser.add_argument("--corner", default=CORNER)
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--library", help="per-cell library to read instead of the built one")
-    arguments = parser.parse_args(argv)
-    try:
-        result = measure(arguments.corner, arguments.build, arguments.library)
-    except CheckError as error:
-        print(f"ERROR {error}", file=sys.stderr)
-        return 2
-    return report(lines(result), result.misses)
+    return command("release", __doc__, measure, lines, argv)
 
 
 if __name__ == "__main__":
