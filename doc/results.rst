@@ -261,3 +261,55 @@ made 1.63 times the points per core-second of ``ngspice -b`` at the median
 the delays of the two routes agreed exactly on every point. Time outside the
 transients was 2.4% to 2.6% of the pool's, against 30% to 33% outside the
 analysis for ``ngspice -b``, which loads the models again for every point.
+
+Full run
+--------
+
+Run: ``make full`` on this machine (8 cores, shared with other runs) with the
+code of commit 500ac57, on the cache of the earlier full runs, and
+``signoff run signoff/release.toml`` on the result. The first full
+characterisation of slow_1p08V_125C (nine cells, code of commit 7fbf7e5)
+simulated 18,939 points in 30,357 transients and took 40 minutes on six
+workers. Each of the
+five other corners (the CI sample's seven cells) took between 5,668 and 6,825
+points and 8,990 to 12,039 transients, about six minutes each on eight
+workers.
+
+The sign-off ended in SIGNOFF OPEN, and every open item stands on
+signoff/pending: sg13g2_mux4_1 and sg13g2_a221oi_1 are built at
+slow_1p08V_125C only, sg13g2_ebufn_2 is left out at the five other corners
+because its three_state_enable rise table misses the bound between grid points
+(1.70 to 2.19 times), and one input pin energy of sg13g2_a221oi_1 (C1) is
+-0.04 fJ in our table against 1.69 fJ in ``signoff``'s run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cells
+     - median error against the kit (bound 25%)
+   * - slow_1p08V_125C
+     - 9
+     - 1.89%
+   * - typ_1p20V_25C
+     - 6
+     - 3.71%
+   * - fast_1p32V_m40C
+     - 6
+     - 3.84%
+   * - typ_1p50V_25C
+     - 6
+     - 3.46%
+   * - slow_1p35V_125C
+     - 6
+     - 3.22%
+   * - fast_1p65V_m40C
+     - 6
+     - 3.75%
+
+Of 3,901 arcs items 3,900 passed, and every delay and slew on and between grid
+points passed. The closest to the bound was sg13g2_mux4_1 S0 to X fall between
+grid points (when !A0&A1&A2&A3&!S1) at -4.71%, 0.94 of 5% or 2 ps, followed
+by sg13g2_nor2_1 A to Y rise at typ_1p20V_25C (+4.42% on slew, -4.20% on
+delay, on grid points). All 78 logic items and the reference check at all
+twelve judged corners passed.
