@@ -79,3 +79,41 @@ def test_step_rule_limits():
     assert arc.step_for(10e-12) == arc.STEP_MIN
     assert arc.step_for(100e-12) == pytest.approx(5e-12)
     assert arc.step_for(1e-9) == arc.STEP_MAX
+
+
+class SlowToSettleSpice(FakeSpice):
+    """A fast output edge on the first transient (a step rerun), then two that never settle, then a good one."""
+
+    def __init__(self):
+        super().__init__()
+        self.transients = 0
+
+    def command(self, text):
+        if text.startswith("tran"):
+            self.transients += 1
+        return super().command(text)
+
+    def vector(self, name):
+        if name != "v(out)":
+            return super().vector(name)
+        time = super().vector("time")
+        if self.transients in (2, 3):
+            return np.full_like(time, 0.5)
+        # A 10 ps edge after each input edge
+        source = np.interp(time, self.pwl[0::2], self.pwl[1::2])
+        return 1.0 - np.round(source)
+
+
+def test_step_rerun_leaves_both_window_doublings():
+    sim = SlowToSettleSpice()
+    result = arc.run_point(sim, make_job(), 100e-12, 1e-15)
+    assert sim.transients == 4
+    assert result["reruns"] == 3
+    assert result["step"] == pytest.approx(arc.STEP_MIN)
+
+
+def test_disable_point_needs_the_held_level():
+    job = arc.ArcJob("sg13g2_ebufn_2 disable rise", [], [(100e-12, 5e-15)], 1.0, False, THRESHOLDS, 1.0, 0.6e-12,
+                     "disable", 0, "rise")
+    with pytest.raises(SpiceError, match="held level"):
+        arc.run_point(FakeSpice(), job, 100e-12, 5e-15)

@@ -93,7 +93,8 @@ def _input_time(job, start, rise_ramp, fall_ramp, rising):
     return start + fall_ramp * (1 - job.thresholds["input_threshold_pct_fall"])
 
 
-def run_point(sim, job, slew, load):
+def run_point(sim, job, slew, load, held=None):
+    """One grid point. held is the disable bench's level of the enabled driver under the pull."""
     rise_ramp = ramp(slew, job.thresholds, job.derate, "rise")
     fall_ramp = ramp(slew, job.thresholds, job.derate, "fall")
     settle = 0.5e-9 + 2 * max(rise_ramp, fall_ramp) + 20e-9 * load / job.max_load
@@ -101,18 +102,19 @@ def run_point(sim, job, slew, load):
         settle += 5 * PULL_OHMS * load
     # Edges are compared by their 20% to 80% time
     step = step_for(slew * job.derate)
-    reruns = 0
+    if job.kind == "disable" and held is None:
+        raise SpiceError("disable bench run without the held level of its driver", deck=job.name)
+    reruns = doublings = 0
     point = {"slew": slew, "load": load}
-    for attempt in range(WINDOW_RERUNS + 3):
+    # Window doublings and step reruns are counted apart, so that one never uses up the other's allowance.
+    for _ in range(WINDOW_RERUNS + 3):
         length = max(rise_ramp, fall_ramp) + settle
         pwl, starts = _source(job, rise_ramp, fall_ramp, length)
         point["stop"] = starts[-1] + length
         sim.command("alter @vin[pwl] = [ " + " ".join(f"{value:.6g}" for value in pwl) + " ]")
         if job.kind != "capacitance":
             sim.command(f"alter cload = {load:.6g}")
-        held = None
         if job.kind == "disable":
-            held = held_level(sim, job)
             on = _input_time(job, starts[0], rise_ramp, fall_ramp, job.start_level == 0)
             sim.command(f"alter @vpullon[pwl] = [ 0 0 {on:.6g} 0 {on + PULL_RISE:.6g} 1 ]")
         try:
@@ -121,10 +123,11 @@ def run_point(sim, job, slew, load):
             measured = measure(sim, job, point, rise_ramp, fall_ramp, starts, held)
         except NotFinished:
             sim.clear()
-            if attempt >= WINDOW_RERUNS:
+            if doublings >= WINDOW_RERUNS:
                 raise SpiceError("output edge did not settle after doubling the window twice",
                                  deck=job.name, point=describe(point), log=sim.log_tail()) from None
             settle *= 2
+            doublings += 1
             reruns += 1
             continue
         except MeasureError as error:
@@ -244,6 +247,8 @@ def run_job(sim, job):
     try:
         if job.kind == "leakage":
             return run_leakage(sim, job)
-        return [run_point(sim, job, slew, load) for slew, load in job.points]
+        # The held level is a DC figure of the bench, the same at every point of the job.
+        held = held_level(sim, job) if job.kind == "disable" else None
+        return [run_point(sim, job, slew, load, held) for slew, load in job.points]
     finally:
         sim.remove_circuit()

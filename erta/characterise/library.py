@@ -1,7 +1,7 @@
 """Liberty for one characterised cell at one corner, as a complete library."""
 
 from ..liberty.model import Complex, Group, Simple, make_table
-from .plan import arcs, default_sense
+from .plan import arcs, default_sense, slowest
 
 TABLES = (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
           ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall"))
@@ -49,10 +49,6 @@ def _template(library, kind, name, variables, axes):
 
 def _scaled(rows, unit):
     return [[value / unit for value in row] for row in rows]
-
-
-def _slowest(tables):
-    return [[max(table[i][j] for table in tables) for j in range(len(tables[0][0]))] for i in range(len(tables[0]))]
 
 
 def _mean(tables):
@@ -136,7 +132,7 @@ def cell_library(corner, kit_header, comment, info, states, figures, slews, load
             for _, measure in TABLES:
                 having = [tables[state][measure] for state in group_states if measure in state.measures]
                 if having:
-                    merged[measure] = _scaled(_slowest(having), units["time"])
+                    merged[measure] = _scaled(slowest(having), units["time"])
             _timing(pin, delay, related, default_sense(group_states), timing_type, None, None, merged)
 
         # Internal energy of each arc, the mean over its side states

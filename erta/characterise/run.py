@@ -308,7 +308,7 @@ def simulate(runs, wanted, context):
         return
     total = sum(len(job.points) for job in jobs)
     context["log"](f"  {len(jobs)} jobs, {total} points on {context['workers']} workers")
-    cached = sum(run.cached for run, _, _ in wanted)
+    cached = sum({id(run): run.cached for run, _, _ in wanted}.values())
     sizes = [len(job.points) for job in jobs]
     outcomes = context["pool"].map(_safe_job, jobs, Progress(sizes, cached, ", ".join(dict.fromkeys(
         run.info.name for run, _, _ in owners))))
