@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from erta.characterise import run
 from erta.spice import cache
 from erta.spice.cache import FORMAT, Cache, CacheError, file_digest, kit_digests
 
@@ -201,3 +202,34 @@ def test_kit_digests_missing_spiceinit(tmp_path):
         "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
         "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi",
     ]
+
+
+# Measurement code in the key
+
+def test_measurement_code_covers_the_job_the_measures_and_the_decks():
+    names = {Path(path).name for path in run.MEASUREMENT_CODE}
+    assert {"job.py", "measure.py", "deck.py", "arc.sp", "leakage.sp"} <= names
+
+
+def test_measurement_code_change_misses(tmp_path):
+    copies = []
+    for path in run.MEASUREMENT_CODE:
+        copy = tmp_path / "code" / Path(path).name
+        copy.parent.mkdir(exist_ok=True)
+        copy.write_text(Path(path).read_text())
+        copies.append(copy)
+    bench = run.Bench("A rise", ["* deck", ".end"], "combinational", rising=True)
+    context = {"code": run.code_digest(copies), "thresholds": {}, "derate": 1.0, "version": "ngspice-45", "digests": {}}
+    first = Cache.key(run.point_record(bench, (1e-11, 1e-15), context))
+    store = Cache(tmp_path / "cache")
+    store.put(first, {"delay_rise": 31.5e-12})
+
+    measure = tmp_path / "code" / "measure.py"
+    text = measure.read_text()
+    assert "SETTLED = 0.02" in text
+    measure.write_text(text.replace("SETTLED = 0.02", "SETTLED = 0.025", 1))
+    context["code"] = run.code_digest(copies)
+    second = Cache.key(run.point_record(bench, (1e-11, 1e-15), context))
+    assert second != first
+    assert store.get(first) == {"delay_rise": 31.5e-12}
+    assert store.get(second) is None

@@ -21,13 +21,7 @@ PULL_OHMS = 10e3
 PULL_RISE = 1e-12
 # An enable bench's output must start this close to the opposite rail.
 ENABLE_START = 10e-3
-RULE = ("arc-5: step edge/20 in [2 ps, 20 ps]; reruns gear, 1.5 step; window 0.5 ns + 2 ramp + 20 ns load/max "
-        "(disable: + 5 R C), doubled twice; energy from vvdd less end power and the load's C V2")
-
 KINDS = ("combinational", "quiet", "enable", "disable", "capacitance", "leakage")
-# Changes that concern one kind of bench only, so that the others keep their cached results
-KIND_RULES = {"enable": "enable-2: starts within 10 mV of the opposite rail",
-              "disable": "disable-4: pull on at the threshold, 10% beyond the held level, slew over the excursion"}
 
 
 @dataclass
@@ -77,9 +71,9 @@ def transient(sim, job, point, step):
 
 
 def _source(job, rise_ramp, fall_ramp, length):
-    """PWL points of the switching input: both edges, or the one edge of a three-state or capacitance bench."""
+    """PWL points of the switching input: both edges of a combinational bench, or the one edge of any other."""
     high = job.vdd
-    if job.kind in ("combinational", "quiet"):
+    if job.kind == "combinational":
         second = FIRST_EDGE + length
         return [0, 0, FIRST_EDGE, 0, FIRST_EDGE + rise_ramp, high, second, high, second + fall_ramp, 0], [FIRST_EDGE, second]
     begin, end = (0, high) if job.start_level == 0 else (high, 0)
@@ -180,10 +174,11 @@ def measure(sim, job, point, rise_ramp, fall_ramp, starts, held=None):
     output = sim.vector("v(out)")
     supply = sim.vector("vvdd#branch")
     if job.kind == "quiet":
-        return {"energy_rise": energy(time, supply, job.vdd, bounds[0], bounds[1]),
-                "energy_fall": energy(time, supply, job.vdd, bounds[1], bounds[2]),
-                "charge_rise": abs(charge(time, current, bounds[0], bounds[1])),
-                "charge_fall": abs(charge(time, current, bounds[1], bounds[2]))}
+        # One edge from the operating point of its start vector, so that an inner node that floats there
+        # starts where leakage has settled it, not where an earlier edge left it.
+        edge = "rise" if job.start_level == 0 else "fall"
+        return {f"energy_{edge}": energy(time, supply, job.vdd, bounds[0], bounds[1]),
+                f"charge_{edge}": abs(charge(time, current, bounds[0], bounds[1]))}
 
     if job.kind in ("enable", "disable"):
         rising_input = job.start_level == 0

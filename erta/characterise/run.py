@@ -13,7 +13,7 @@ from ..spice.ngspice import SpiceError
 from ..spice.pool import Pool, core_count
 from . import grid
 from .deck import arc_deck, leakage_deck
-from .job import KIND_RULES, PULL_OHMS, RULE, ArcJob, run_job
+from .job import PULL_OHMS, ArcJob, run_job
 from .library import cell_library
 from .logic import Function, vectors, when_text
 from .measure import RELEASE_SHARE, SETTLED
@@ -131,8 +131,10 @@ def make_run(info, corner, kit, netlist, ports, seconds, farads):
                     continue
                 if function(levels[0]) == function(levels[1]):
                     deck = arc_deck(info.name, corner, kit, netlist, ports, pin, output, side, OPTIONS, "quiet")
-                    run.quiet.setdefault(pin, []).append(
-                        Bench(f"{pin} quiet when {when_text(side)}", deck, "quiet", when=when_text(side)))
+                    for level, edge in ((0, "rise"), (1, "fall")):
+                        run.quiet.setdefault(pin, []).append(
+                            Bench(f"{pin} quiet {edge} when {when_text(side)}", deck, "quiet", start_level=level,
+                                  edge=edge, when=when_text(side)))
 
     # Three-state outputs: capacitance with the driver off, over the other inputs
     for output in info.outputs:
@@ -176,7 +178,7 @@ def characterise(corner_name, cell_names, build=Path("build"), workers=None, kit
     workers = workers or core_count()
     with pool_class(build / "run", workers, kit.spiceinit, {"PDK_ROOT": str(kit.pdk_root)}) as pool:
         version = pool.map(_simulate_version, [None])[0]
-        context = {"version": version, "digests": digests, "cache": cache, "pool": pool, "log": log, "workers": workers,
+        context = {"version": version, "digests": digests, "code": code_digest(), "cache": cache, "pool": pool, "log": log, "workers": workers,
                    "corner": corner, "thresholds": kit_header.thresholds, "derate": kit_header.slew_derate}
         output_capacitance(runs, context)
         refine(runs, context)
@@ -262,16 +264,32 @@ def input_capacitance(run, vdd):
 
 def quiet_energies(run):
     """{pin: [(when, {"rise": [J at each slew], "fall": [...]})]}, one entry for each state that leaves
-    every output still, because the energy differs a great deal between them (a mux's unselected input)."""
-    return {pin: [(bench.when, {edge: [bench.results[(s, run.loads[0])][f"energy_{edge}"] for s in run.slews]
-                                for edge in ("rise", "fall")}) for bench in benches]
-            for pin, benches in run.quiet.items()}
+    every output still, because the energy differs a great deal between them (a mux's unselected input).
+    Each edge comes from its own bench."""
+    found = {}
+    for pin, benches in run.quiet.items():
+        states = {}
+        for bench in benches:
+            states.setdefault(bench.when, {})[bench.edge] = [
+                bench.results[(s, run.loads[0])][f"energy_{bench.edge}"] for s in run.slews]
+        found[pin] = list(states.items())
+    return found
+
+
+# The code that turns a point into numbers. Its text is part of every cache key, so that a change to
+# the measurement is never served from results of the old code.
+MEASUREMENT_CODE = (Path(__file__).parent / "job.py", Path(__file__).parent / "measure.py",
+                    Path(__file__).parent / "deck.py", *sorted((Path(__file__).parent.parent / "decks").glob("*.sp")))
+
+
+def code_digest(files=MEASUREMENT_CODE):
+    return {Path(path).name: cache_module.file_digest(path) for path in files}
 
 
 def point_record(bench, point, context):
     return {
         "format": cache_module.FORMAT, "deck": "\n".join(bench.deck), "kind": bench.kind, "start": bench.start_level,
-        "edge": bench.edge, "point": point, "rule": RULE + KIND_RULES.get(bench.kind, ""),
+        "edge": bench.edge, "point": point, "code": context["code"],
         "measure": {"thresholds": context["thresholds"], "derate": context["derate"], "settled": SETTLED,
                     "release": RELEASE_SHARE},
         "ngspice": context["version"], "kit": context["digests"],
