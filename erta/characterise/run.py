@@ -278,8 +278,9 @@ def quiet_energies(run):
 
 # The code that turns a point into numbers. Its text is part of every cache key, so that a change to
 # the measurement is never served from results of the old code.
-MEASUREMENT_CODE = (Path(__file__).parent / "job.py", Path(__file__).parent / "measure.py",
-                    Path(__file__).parent / "deck.py", *sorted((Path(__file__).parent.parent / "decks").glob("*.sp")))
+HERE = Path(__file__).parent
+MEASUREMENT_CODE = (HERE / "job.py", HERE / "measure.py", HERE / "deck.py",
+                    HERE.parent / "decks" / "arc.sp", HERE.parent / "decks" / "leakage.sp")
 
 
 def code_digest(files=MEASUREMENT_CODE):
