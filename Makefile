@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := .venv
 # The package runs from this folder, so that a patched copy of the project runs its own code.
 ERTA := $(VENV)/bin/python -m erta.cli
-BUILD := build
+BUILD ?= build
 SAMPLE ?= config/ci.toml
 WORKERS ?=
 

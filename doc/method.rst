@@ -106,8 +106,23 @@ its duration, and less the load's C V\ :sup:`2` on the rising edge, because
 OpenSTA counts that as switching power. The table is the mean over the arc's
 side states. An input that can toggle without moving any output gets
 internal_power on its own pin, over slew alone at the first load, from benches
-in those states. Its rising edge can read negative, because the gate's
-coupling returns charge to VDD, and its falling edge draws it again.
+in those states. Each of its two edges is a transient of its own that starts
+from the DC operating point of its start vector, as a cell that has sat in that
+state sees it and as ``signoff`` simulates it. Its rising edge can read
+negative, because the gate's coupling returns charge to VDD, and its falling
+edge draws it again.
+
+An inner node that floats in the start vector takes the level that the
+operating point gives it, which assumes that leakage has settled it. In
+sg13g2_a221oi_1 with A1, A2 and B1 high, B2 low and C1 high, the pull-up node
+between P0, P3 and P1, P4 floats, and off leakage charges it to 1.05 V at
+slow_1p08V_125C within about 10 us. When C1 falls, the node dumps its charge
+into Y through P2, and the n-well, which is tied to VDD, delivers charge for
+the whole fall. A bench that reached the state by its own earlier edge found
+the node discharged, and the full run of commit 500ac57 measured -0.04 fJ for
+rise plus fall where ``signoff`` measured 1.69 fJ (Results, Full run). A cell
+that toggles C1 faster than leakage settles the node draws less than the table
+says, so the table is the upper figure.
 
 Grid refinement
 ---------------

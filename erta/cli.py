@@ -57,7 +57,7 @@ def command_merge(arguments):
     cells = ", ".join(path.stem for path in paths)
     comment = (f"ERTA library {library_name(place)}: {cells}, characterised with ngspice at {place.name} "
                f"({place.section}, {place.vdd:g} V, {place.temperature:g} C) on the kit's plain netlists. Fresh, no ageing. "
-               f"Merged from build/cells/{place.name}/, whose files carry each cell's own notes.")
+               f"Merged from {folder}/, whose files carry each cell's own notes.")
     if place.extrapolated:
         comment += " The device models are extrapolated past the kit's highest corner temperature."
     merge_files(paths, out, library_name(place), comment)
@@ -116,50 +116,81 @@ def command_roundtrip(arguments):
     return 0
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="erta", description="Aged Liberty for the SG13G2 standard cells.")
-    commands = parser.add_subparsers(dest="command", required=True)
+def build_parser():
+    parser = argparse.ArgumentParser(
+        prog="erta", description="Liberty for the IHP SG13G2 standard cells, characterised with ngspice.",
+        epilog="make runs characterise and merge for the cells and corners of a sample file (SAMPLE=config/ci.toml "
+               "by default). Run 'erta COMMAND --help' for the options of each command.")
+    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
 
-    one = commands.add_parser("characterise", help="characterise cells at one corner")
-    one.add_argument("--corner", required=True)
-    one.add_argument("--cells", nargs="+", required=True)
-    one.add_argument("--build", default="build")
-    one.add_argument("--workers", type=int, default=None)
-    one.add_argument("--kit", default=KIT)
+    one = commands.add_parser(
+        "characterise", help="characterise cells at one corner",
+        description="Simulate every arc, capacitance, leakage state and energy of the named cells at one corner with "
+                    "ngspice on the kit's own netlists, and write one Liberty file per cell to "
+                    "BUILD/cells/CORNER/CELL.lib. A cell that fails a point or misses the bound between grid points is "
+                    "left out, with the reason in BUILD/cells/CORNER/CELL.miss.",
+        epilog="Example: erta characterise --corner slow_1p08V_125C --cells sg13g2_inv_1 sg13g2_nand2_1 --workers 4")
+    one.add_argument("--corner", required=True,
+                     help="a corner of config/corners.toml, for example slow_1p08V_125C or typ_1p20V_25C")
+    one.add_argument("--cells", nargs="+", required=True, metavar="CELL",
+                     help="kit cell names, for example sg13g2_inv_1 sg13g2_o21ai_1")
+    one.add_argument("--build", default="build",
+                     help="folder for netlists, run folders, the result cache and the written files (default: build)")
+    one.add_argument("--workers", type=int, default=None,
+                     help="ngspice worker processes, one thread each (default: every core this process may use)")
+    one.add_argument("--kit", default=KIT, help=f"the process kit under $PDK_ROOT; only {KIT} is known")
     one.set_defaults(function=command_characterise)
 
-    one = commands.add_parser("merge", help="merge per-cell libraries into one library per corner")
-    one.add_argument("--corner", required=True)
-    one.add_argument("--cells", nargs="+", required=True)
-    one.add_argument("--build", default="build")
+    one = commands.add_parser(
+        "merge", help="merge per-cell libraries into one library per corner",
+        description="Join BUILD/cells/CORNER/CELL.lib of the named cells into BUILD/lib/erta_CORNER.lib with one "
+                    "header. Cells that were left out (a .miss file) are listed and skipped. Headers that differ in "
+                    "units, thresholds, operating conditions or a template of the same name are refused.")
+    one.add_argument("--corner", required=True, help="the corner the cells were characterised at")
+    one.add_argument("--cells", nargs="+", required=True, metavar="CELL", help="the cells to merge, in this order")
+    one.add_argument("--build", default="build", help="the build folder that characterise wrote (default: build)")
     one.set_defaults(function=command_merge)
 
-    one = commands.add_parser("sample", help="print the cells or corners of a sample file")
-    one.add_argument("config")
-    one.add_argument("list", choices=("cells", "corners"))
+    one = commands.add_parser("sample", help="print the cells or corners of a sample file",
+                              description="Print one list of a sample file (cells and corners, as in config/ci.toml) "
+                                          "on one line, for make.")
+    one.add_argument("config", help="a TOML file with lists 'cells' and 'corners'")
+    one.add_argument("list", choices=("cells", "corners"), help="which list to print")
     one.set_defaults(function=command_sample)
 
-    one = commands.add_parser("subset", help="keep some cells of a library, with its whole header")
-    one.add_argument("file")
-    one.add_argument("--cells", nargs="+", required=True)
-    one.add_argument("-o", "--output", required=True)
+    one = commands.add_parser("subset", help="keep some cells of a library, with its whole header",
+                              description="Write a library that holds only the named cells of FILE and every header "
+                                          "item and template of FILE. Works on any Liberty file, the kit's included.")
+    one.add_argument("file", help="the Liberty file to read")
+    one.add_argument("--cells", nargs="+", required=True, metavar="CELL", help="the cells to keep")
+    one.add_argument("-o", "--output", required=True, help="the Liberty file to write")
     one.set_defaults(function=command_subset)
 
-    one = commands.add_parser("edit", help="set or remove simple attributes, rename the library")
-    one.add_argument("file")
-    one.add_argument("-o", "--output", required=True)
+    one = commands.add_parser("edit", help="set or remove simple attributes, rename the library",
+                              description="Change simple attributes of a Liberty file by path and write the result. "
+                                          "A path names groups by kind and name, separated by '/'.")
+    one.add_argument("file", help="the Liberty file to read")
+    one.add_argument("-o", "--output", required=True, help="the Liberty file to write")
     one.add_argument("--set", action="append", default=[], metavar="PATH=VALUE",
-                     help="for example cell(sg13g2_inv_1)/pin(A)/capacitance=0.004")
+                     help="set an existing simple attribute, for example cell(sg13g2_inv_1)/pin(A)/capacitance=0.004; "
+                          "may be given more than once")
     one.add_argument("--remove", action="append", default=[], metavar="PATH",
-                     help="for example library/default_max_transition")
-    one.add_argument("--rename", metavar="NAME")
+                     help="remove a simple attribute, for example library/default_max_transition; may be given more "
+                          "than once")
+    one.add_argument("--rename", metavar="NAME", help="the new name of the library group")
     one.set_defaults(function=command_edit)
 
-    one = commands.add_parser("roundtrip", help="check that a library reads back the same after writing")
-    one.add_argument("file")
+    one = commands.add_parser("roundtrip", help="check that a library reads back the same after writing",
+                              description="Parse FILE, write it, parse the text again and compare every group, "
+                                          "attribute and value. Exits 1 and names the first difference when they "
+                                          "differ.")
+    one.add_argument("file", help="the Liberty file to check")
     one.set_defaults(function=command_roundtrip)
+    return parser
 
-    arguments = parser.parse_args(argv)
+
+def main(argv=None):
+    arguments = build_parser().parse_args(argv)
     try:
         return arguments.function(arguments)
     except (KitError, CornerError, LibertyError) as error:

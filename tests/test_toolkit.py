@@ -1,10 +1,11 @@
+import argparse
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from erta.cli import main
+from erta.cli import build_parser, main
 from erta.liberty import Group, first_difference, parse_file, parse_text, writer
 from erta.liberty.edit import edit, find, parse_path
 from erta.liberty.subset import Refused, subset
@@ -303,3 +304,29 @@ def test_roundtrip_counts_what_it_read(capsys, tmp_path):
     assert code == 0
     assert out.endswith(": round trip equal, 2 groups, 3 attributes\n")
     assert parse_text(path.read_text()).name == "x"
+
+
+# Command line
+
+def test_every_option_of_every_command_is_explained():
+    parser = build_parser()
+    commands = next(action for action in parser._actions if isinstance(action, argparse._SubParsersAction))
+    assert set(commands.choices) == {"characterise", "merge", "sample", "subset", "edit", "roundtrip"}
+    for name, command in commands.choices.items():
+        assert command.description, name
+        for action in command._actions:
+            if not isinstance(action, argparse._HelpAction):
+                assert action.help and len(action.help.split()) >= 3, (name, action.dest)
+
+
+def test_merged_library_names_the_folder_it_was_merged_from(capsys, tmp_path):
+    corner = "slow_1p08V_125C"
+    folder = tmp_path / "my build" / "cells" / corner
+    folder.mkdir(parents=True)
+    built = Path(__file__).resolve().parent.parent / "build" / "cells" / corner / "sg13g2_inv_1.lib"
+    (folder / "sg13g2_inv_1.lib").write_text(built.read_text())
+    code, out, err = run(capsys, "merge", "--corner", corner, "--cells", "sg13g2_inv_1", "--build", tmp_path / "my build")
+    assert code == 0, err
+    comment = str(parse_file(tmp_path / "my build" / "lib" / f"erta_{corner}.lib").get("comment"))
+    assert f"Merged from {folder}/" in comment
+    assert "build/cells" not in comment.replace(str(folder), "")

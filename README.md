@@ -20,6 +20,42 @@ it. `WORKERS=N` sets the number of ngspice workers (by default, every core the
 process may use). `make report` draws the error histograms against the kit's
 tables from the last sign-off run, and `make bench` runs the speed benchmarks.
 
+## Characterising your own cells
+
+A sample file names the cells and the corners (the corners of
+config/corners.toml):
+
+```
+# mine.toml
+corners = ["slow_1p08V_125C"]
+cells = ["sg13g2_and2_1", "sg13g2_nand3_1", "sg13g2_inv_1"]
+```
+
+`make SAMPLE=mine.toml BUILD=build_mine` writes one file per cell to
+build_mine/cells/<corner>/ and the merged library
+build_mine/lib/erta_<corner>.lib. After `make install` the same is done
+without make by
+
+```
+.venv/bin/erta characterise --corner slow_1p08V_125C --cells sg13g2_and2_1 sg13g2_nand3_1 sg13g2_inv_1 --build build_mine
+.venv/bin/erta merge --corner slow_1p08V_125C --cells sg13g2_and2_1 sg13g2_nand3_1 sg13g2_inv_1 --build build_mine
+```
+
+with PDK_ROOT naming the folder that holds ihp-sg13g2, and
+`.venv/bin/erta COMMAND --help` explains every option. A cell that
+fails a point, or whose tables miss 5% or 2 ps between grid points, is left out
+of the library, and its reason is in build_mine/cells/<corner>/<cell>.miss.
+
+To sign such a library off, copy signoff/erta.toml to, say,
+signoff/mine.toml, point each corner's `lib` at build_mine, list your cells
+under `[library]` with `netlist = "build_mine/netlist/{corner}/{cell}.sp"`,
+keep the `include` of the locked limits, drop the `[[fault]]` entries, and
+run `signoff run signoff/mine.toml`. Its second corner judges the per-cell
+files on the netlists of build_mine/netlist/<corner>_cells, a link that make
+writes (`ln -s <corner> build_mine/netlist/<corner>_cells` after the two
+commands above). Rows of signoff/pending keyed `mine:`
+apply to that configuration only.
+
 ## Tools the project needs
 
 | tool | used for |
