@@ -103,8 +103,12 @@ cell_leakage_power that is their mean (equal state probabilities). Internal
 energy of an output arc is the energy drawn from VDD over each output edge of
 the arc transients, less the power still drawn at the end of the edge times
 its duration, and less the load's C V\ :sup:`2` on the rising edge, because
-OpenSTA counts that as switching power. The table is the mean over the arc's
-side states. An input that can toggle without moving any output gets
+OpenSTA counts that as switching power. An arc with several side states gets
+one internal_power group for each state, with its ``when``, and one without
+``when`` that holds their mean, because the states can differ by a factor of
+two (sg13g2_xnor2_1 B to Y: 12.59 fJ for rise plus fall when A and 6.26 fJ
+when !A at 18.6 ps and 1 fF, CI sample of commit 7f9192a). An input that can
+toggle without moving any output gets
 internal_power on its own pin, over slew alone at the first load, from benches
 in those states. Each of its two edges is a transient of its own that starts
 from the DC operating point of its start vector, as a cell that has sat in that

@@ -135,16 +135,28 @@ def cell_library(corner, kit_header, comment, info, states, figures, slews, load
                     merged[measure] = _scaled(slowest(having), units["time"])
             _timing(pin, delay, related, default_sense(group_states), timing_type, None, None, merged)
 
-        # Internal energy of each arc, the mean over its side states
+        # Internal energy of each side state, then the arc's mean over its states with no when. The states
+        # can differ by a factor of two (sg13g2_xnor2_1 B to Y), so a mean alone would fit none of them.
         for (output, related, timing_type), group_states in grouped.items():
             if output != name or timing_type != "combinational":
                 continue
-            group = pin.add(Group("internal_power", []))
-            group.add(Simple("related_pin", related, True))
-            for kind, measure in POWER:
-                rows = _mean([tables[state][measure] for state in group_states])
-                group.add(make_table(kind, power.name, slews, loads, _scaled(rows, units["energy"])))
+            if len(group_states) > 1:
+                for state in group_states:
+                    _internal_power(pin, power, related, state.when, slews, loads,
+                                    {measure: tables[state][measure] for _, measure in POWER}, units)
+            _internal_power(pin, power, related, None, slews, loads,
+                            {measure: _mean([tables[state][measure] for state in group_states]) for _, measure in POWER},
+                            units)
     return library
+
+
+def _internal_power(pin, template, related, when, slews, loads, tables, units):
+    group = pin.add(Group("internal_power", []))
+    group.add(Simple("related_pin", related, True))
+    if when:
+        group.add(Simple("when", when, True))
+    for kind, measure in POWER:
+        group.add(make_table(kind, template.name, slews, loads, _scaled(tables[measure], units["energy"])))
 
 
 def _capacitance(pin, figure, units):
