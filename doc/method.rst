@@ -107,10 +107,9 @@ OpenSTA counts that as switching power. An arc with several side states gets
 one internal_power group for each state, with its ``when``, and one without
 ``when`` that holds their mean, because the states can differ by a factor of
 two (sg13g2_xnor2_1 B to Y: 12.59 fJ for rise plus fall when A and 6.26 fJ
-when !A at 18.6 ps and 1 fF, CI sample of commit 7f9192a). An input that can
-toggle without moving any output gets
-internal_power on its own pin, over slew alone at the first load, from benches
-in those states. Each of its two edges is a transient of its own that starts
+when !A at 18.6 ps and 1 fF in the CI sample library of commit b6c7e95). An input that can
+toggle without moving any output gets internal_power on its own pin, over slew
+alone at the first load, from benches in those states. Each of its two edges is a transient of its own that starts
 from the DC operating point of its start vector, as a cell that has sat in that
 state sees it and as ``signoff`` simulates it. Its rising edge can read
 negative, because the gate's coupling returns charge to VDD, and its falling
