@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from erta.checks import CheckError, opensta, pincap, power, ratio, release, sample_corners
+from erta.checks import CheckError, opensta, pincap, power, ratio, release, sample_corners, tristate
 from erta.characterise.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,14 +24,38 @@ def released(request):
     return release.measure(request.param, BUILD)
 
 
+@pytest.fixture(scope="module")
+def two_cell_build(tmp_path_factory):
+    """A build folder with the kit's netlists of the two three-state cells of two_three_state.lib."""
+    build = tmp_path_factory.mktemp("two_cells")
+    folder = build / "netlist" / CORNER
+    folder.mkdir(parents=True)
+    for cell in ("sg13g2_ebufn_2", "sg13g2_einvn_2"):
+        (folder / f"{cell}.sp").write_text(release.kit().subckt(cell))
+    return build
+
+
+def kit_cell(cell, positive=True):
+    return tristate.TriState(cell, "Z", "A", "TE_B", 1, positive), release.kit().subckt(cell)
+
+
+def chosen_names(text, tri):
+    return {edge: (part.name, side) for edge, (part, side) in tristate.released_devices(text, tri).items()}
+
+
 def test_disable_delay_agrees_with_the_drain_current(released):
-    assert not released.misses, "\n".join(release.lines(released))
+    assert released and not release.misses(released), "\n".join(release.lines(released))
 
 
 def test_disable_delay_rise_and_fall_keep_their_order_on_the_built_library(released):
-    swapped = {"rise": released.table["fall"], "fall": released.table["rise"]}
-    assert release.order_kept(released.table, released.second), "\n".join(release.lines(released))
-    assert not release.order_kept(swapped, released.second)
+    for result in released:
+        swapped = {"rise": result.table["fall"], "fall": result.table["rise"]}
+        assert release.order_kept(result.table, result.second), "\n".join(release.lines(released))
+        assert not release.order_kept(swapped, result.second)
+
+
+def test_disable_delay_probes_the_devices_the_enable_pin_switches_off(released):
+    assert [(result.cell, result.devices) for result in released] == [("sg13g2_ebufn_2", {"rise": "XN3", "fall": "XP2"})]
 
 
 @pytest.mark.parametrize("scale", [1.51, 1 / 1.51])
@@ -74,9 +98,29 @@ def test_disable_delay_unusable_figure_fails(value):
         release.judge({"rise": value, "fall": 14 * PS}, {"rise": 20 * PS, "fall": 14 * PS})
 
 
+def test_disable_delay_runs_on_every_three_state_cell_of_the_library(two_cell_build):
+    results = release.measure(CORNER, two_cell_build, CASES / "two_three_state.lib")
+    assert [(result.cell, result.devices) for result in results] == [
+        ("sg13g2_ebufn_2", {"rise": "XN3", "fall": "XP2"}), ("sg13g2_einvn_2", {"rise": "XN2", "fall": "XP1"})]
+    for result in results:
+        assert result.slew == pytest.approx(300 * PS) and result.load == pytest.approx(6 * FF)
+        assert all(result.second[edge] > 0 and result.driven[edge] >= release.DRIVEN_MINIMUM for edge in ("rise", "fall"))
+    assert len(release.lines(results)) == 6
+
+
 def test_disable_delay_missing_library(tmp_path):
     with pytest.raises(CheckError, match="not found"):
         release.measure(CORNER, BUILD, tmp_path / "sg13g2_ebufn_2.lib")
+
+
+def test_disable_delay_build_without_libraries(tmp_path):
+    with pytest.raises(CheckError, match="no per-cell libraries"):
+        release.measure(CORNER, tmp_path)
+
+
+def test_disable_delay_library_without_a_three_state_cell():
+    with pytest.raises(CheckError, match="no cell with a three-state output"):
+        release.measure(CORNER, BUILD, CASES / "inv_without_figures.lib")
 
 
 def test_disable_delay_library_without_the_group():
@@ -94,18 +138,116 @@ def test_disable_delay_missing_netlist(tmp_path):
         release.measure(CORNER, tmp_path, BUILD / "cells" / CORNER / "sg13g2_ebufn_2.lib")
 
 
-def test_probe_goes_into_the_drain_of_each_holding_device():
-    text = (BUILD / "netlist" / CORNER / "sg13g2_ebufn_2.sp").read_text()
-    probed = release.probed(text)
-    assert "XN2 probe_xn2 net1 net4 VSS" in probed and "vprobe_xn2 Z probe_xn2 0" in probed
-    assert "XP3 probe_xp3 net1 net2 VDD" in probed and "vprobe_xp3 probe_xp3 Z 0" in probed
+# Three-state cells and the devices their enable pin switches off
+
+def test_three_state_cells_of_a_library():
+    library = tristate.read_library(CASES / "two_three_state.lib")
+    assert tristate.three_state_cells(library) == [
+        tristate.TriState("sg13g2_ebufn_2", "Z", "A", "TE_B", 1, True),
+        tristate.TriState("sg13g2_einvn_2", "Z", "A", "TE_B", 1, False)]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('function : "A";', 'function : "A&TE_B";', "one data pin"),
+    ('three_state : "TE_B";', 'three_state : "TE_B&(";', r"function 'TE_B&\(': unexpected"),
+    ('three_state : "TE_B";', 'three_state : "A";', "both the data and the enable pin"),
+    ('pin (TE_B) {', 'pin (EN) {', "not exactly A and TE_B"),
+])
+def test_three_state_pins_that_do_not_fit(tmp_path, old, new, message):
+    path = tmp_path / "changed.lib"
+    path.write_text((CASES / "two_three_state.lib").read_text().replace(old, new, 1))
+    with pytest.raises(CheckError, match=message):
+        tristate.three_state_cells(tristate.read_library(path))
+
+
+@pytest.mark.parametrize("cell, positive, rise, fall", [
+    ("sg13g2_ebufn_2", True, ("XN3", "NET4"), ("XP2", "NET2")),
+    ("sg13g2_ebufn_4", True, ("XN3", "NET22"), ("XP2", "NET24")),
+    ("sg13g2_ebufn_8", True, ("XN3", "NET23"), ("XP2", "NET24")),
+    ("sg13g2_einvn_2", False, ("XN2", "NET1"), ("XP1", "NET2")),
+    ("sg13g2_einvn_4", False, ("XN2", "NET16"), ("XP1", "NET17")),
+    ("sg13g2_einvn_8", False, ("XN2", "NET29"), ("XP1", "NET28")),
+])
+def test_devices_the_enable_pin_switches_off_in_the_kit_cells(cell, positive, rise, fall):
+    # Worked from each netlist: the stack device whose gate is TE_B or its inverse, never A or its inverse
+    tri, text = kit_cell(cell, positive)
+    assert chosen_names(text, tri) == {"rise": rise, "fall": fall}
+
+
+def test_probe_goes_between_each_chosen_device_and_the_output():
+    tri, text = kit_cell("sg13g2_ebufn_2")
+    probed = tristate.probed(text, tri, tristate.released_devices(text, tri))
+    assert "XN3 probe_xn3 net3 VSS VSS" in probed and "vprobe_xn3 net4 probe_xn3 0" in probed
+    assert "XP2 probe_xp2 TE_B VDD VDD" in probed and "vprobe_xp2 probe_xp2 net2 0" in probed
+    assert "XN2 Z net1 net4 VSS" in probed and "XP3 Z net1 net2 VDD" in probed
     assert probed.rstrip().endswith(".ends")
 
 
-def test_probe_refuses_a_device_not_on_the_output():
-    text = ".subckt sg13g2_ebufn_2 Z A TE_B VDD VSS\nXN2 net9 net1 net4 VSS sg13_lv_nmos w=1u l=130n\n.ends\n"
-    with pytest.raises(CheckError, match="drain on net9"):
-        release.probed(text)
+def test_probe_of_the_second_kit_cell():
+    tri, text = kit_cell("sg13g2_einvn_2", False)
+    probed = tristate.probed(text, tri, tristate.released_devices(text, tri))
+    assert "XN2 probe_xn2 TE VSS VSS" in probed and "vprobe_xn2 net1 probe_xn2 0" in probed
+    assert "XP1 probe_xp1 TE_B VDD VDD" in probed and "vprobe_xp1 probe_xp1 net2 0" in probed
+
+
+def test_probe_of_an_enable_device_on_the_output():
+    tri, text = kit_cell("sg13g2_ebufn_2")
+    text = text.replace("XN3 net4 net3 VSS VSS", "XN3 Z net3 net4 VSS").replace("XN2 Z net1 net4 VSS", "XN2 net4 net1 VSS VSS")
+    assert chosen_names(text, tri)["rise"] == ("XN3", "Z")
+    assert "vprobe_xn3 Z probe_xn3 0" in tristate.probed(text, tri, tristate.released_devices(text, tri))
+
+
+def test_probe_of_a_device_written_source_first():
+    tri, text = kit_cell("sg13g2_ebufn_2")
+    text = text.replace("XN3 net4 net3 VSS VSS", "XN3 VSS net3 net4 VSS")
+    assert "XN3 VSS net3 probe_xn3 VSS" in tristate.probed(text, tri, tristate.released_devices(text, tri))
+
+
+# XP2 gated by TE_B | !A: a NOR of TE_B and net1, then an inverter. XP2's own parameters follow the last line.
+GATED_BY_DATA = """XP5 nor6 TE_B VDD VDD sg13_lv_pmos w=1u l=130n
+XP6 nor5 net1 nor6 VDD sg13_lv_pmos w=1u l=130n
+XN5 nor5 TE_B VSS VSS sg13_lv_nmos w=1u l=130n
+XN6 nor5 net1 VSS VSS sg13_lv_nmos w=1u l=130n
+XP7 or5 nor5 VDD VDD sg13_lv_pmos w=1u l=130n
+XN7 or5 nor5 VSS VSS sg13_lv_nmos w=1u l=130n
+XP2 net2 or5 VDD VDD sg13_lv_pmos"""
+
+
+@pytest.mark.parametrize("old, new, message", [
+    # the pull-down ends before VSS
+    ("XN3 net4 net3 VSS VSS", "XN3 net4 net3 net5 VSS", "no pull-down stack"),
+    # the pull-up's enable device gated by A as well, through TE_B | !A
+    ("XP2 net2 TE_B VDD VDD sg13_lv_pmos", GATED_BY_DATA, r"0 devices in the fall stack \(none\)"),
+    # both devices of the pull-up follow A, so Z is driven while disabled
+    ("XP2 net2 TE_B VDD VDD", "XP2 net2 net1 VDD VDD", "not 1 and floating"),
+    # a second device beside XN3
+    ("XN1 net3 TE_B", "XN4 net4 net3 VSS VSS sg13_lv_nmos w=1u l=130n\nXN1 net3 TE_B", r"\(XN3, XN4\)"),
+    # a resistor in the stack
+    ("XN1 net3 TE_B", "R1 net4 VSS 1k\nXN1 net3 TE_B", "not a MOS device"),
+    ("sg13_lv_nmos w=640.00n", "sg13_lv_res w=640.00n", "neither nmos nor pmos"),
+    (".subckt sg13g2_ebufn_2", ".subckt nokit_ebufn_2", "no subckt sg13g2_ebufn_2"),
+])
+def test_device_choice_refuses_a_netlist_it_cannot_read(old, new, message):
+    tri, text = kit_cell("sg13g2_ebufn_2")
+    assert old in text
+    with pytest.raises(CheckError, match=message):
+        tristate.released_devices(text.replace(old, new, 1), tri)
+
+
+def test_device_choice_refuses_a_netlist_of_another_function():
+    tri, _ = kit_cell("sg13g2_ebufn_2")
+    text = release.kit().subckt("sg13g2_einvn_2").replace("sg13g2_einvn_2", "sg13g2_ebufn_2")
+    with pytest.raises(CheckError, match="not 0 and floating"):
+        tristate.released_devices(text, tri)
+
+
+def test_switch_levels_of_an_inverter_chain():
+    parts = [tristate.Device("XN0", "N1", "A", "VSS", "nmos"), tristate.Device("XP0", "N1", "A", "VDD", "pmos"),
+             tristate.Device("XN1", "N2", "N1", "VSS", "nmos"), tristate.Device("XP1", "N2", "N1", "VDD", "pmos"),
+             tristate.Device("XN2", "N3", "A", "VSS", "nmos")]
+    assert {node: level for node, level in tristate.settle(parts, {"A": 1}, "chain").items() if node.startswith("N")} == \
+        {"N1": 0, "N2": 1, "N3": 0}
+    assert tristate.settle(parts, {"A": 0}, "chain")["N3"] is None
 
 
 def test_release_time_of_a_decaying_current():

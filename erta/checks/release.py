@@ -1,5 +1,7 @@
-"""Three-state disable delay of sg13g2_ebufn_2 against the drain current of the device that held Z."""
+"""Three-state disable delay of every three-state cell against the drain current of the output-stage device
+that the enable pin switches off."""
 
+import argparse
 import math
 import sys
 from dataclasses import dataclass, field
@@ -11,15 +13,10 @@ import numpy as np
 from ..characterise import job as arc
 from ..characterise.measure import MeasureError, crossing
 from ..spice.ngspice import SpiceError
-from . import (CORNER, command, WORKERS, CheckError, CheckMiss, capacitance_unit, cell_file, corner, deck, device, kit,
-               netlist, pin, pool, ports, ratio, read_cell, table, thresholds, timing, unit)
+from . import (CORNER, WORKERS, CheckError, CheckMiss, capacitance_unit, corner, deck, kit, netlist, pin, pool,
+               ports, ratio, report, table, thresholds, timing, unit)
+from .tristate import EDGES, probed, read_library, released_devices, three_state_cells
 
-CELL = "sg13g2_ebufn_2"
-OUTPUT = "Z"
-ENABLE = "TE_B"
-# Liberty's disable rise is 0 to Z (A low), fall is 1 to Z (A high).
-SIDES = {"rise": {"A": 0}, "fall": {"A": 1}}
-HOLDING = {"rise": "XN2", "fall": "XP3"}
 FACTOR = 1.5
 CURRENT_SHARE = 0.1
 # Below this the pull does not load the driver, and 10% of it is lost in leakage.
@@ -29,10 +26,14 @@ WINDOW_RERUNS = 2
 
 @dataclass
 class Release:
+    cell: str
     corner: str
     slew: float
     load: float
     table: dict
+    enable: str = ""
+    output: str = ""
+    devices: dict = field(default_factory=dict)
     second: dict = field(default_factory=dict)
     driven: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
@@ -63,43 +64,40 @@ def point(slews, loads):
     return len(slews) // 2, 0
 
 
-def table_figures(path, corner_name):
-    library, cell = read_cell(path, CELL)
-    output = pin(cell, OUTPUT)
-    if str(output.get("function", "")).strip('"') != "A" or str(output.get("three_state", "")).strip('"') != ENABLE:
-        raise CheckError(f"{path}: pin {OUTPUT} is not function A with three_state {ENABLE}")
-    group = timing(output, ENABLE, "three_state_disable")
+def libraries(build, corner_name, library=None):
+    if library:
+        return [Path(library)]
+    folder = Path(build) / "cells" / corner_name
+    found = sorted(folder.glob("*.lib"))
+    if not found:
+        raise CheckError(f"{folder}: no per-cell libraries")
+    return found
+
+
+def table_figures(library, tri, corner_name, path):
+    cell = library.group("cell", tri.cell)
+    output = pin(cell, tri.output)
+    group = timing(output, tri.enable, "three_state_disable")
     seconds, farads = unit(library, "time_unit"), capacitance_unit(library)
     rise_axes, fall_axes = table(group, "cell_rise"), table(group, "cell_fall")
     if rise_axes[:2] != fall_axes[:2]:
-        raise CheckError(f"{path}: cell_rise and cell_fall of the disable group have different axes")
+        raise CheckError(f"{path}: {tri.cell} cell_rise and cell_fall of the disable group have different axes")
     slews, loads = rise_axes[:2]
     i, j = point(slews, loads)
     figures = {"rise": rise_axes[2][i][j] * seconds, "fall": fall_axes[2][i][j] * seconds}
-    return Release(corner_name, slews[i] * seconds, loads[j] * farads, figures), library
+    return Release(tri.cell, corner_name, slews[i] * seconds, loads[j] * farads, figures, tri.enable, tri.output)
 
 
-def probed(text):
-    """The cell's netlist with a 0 V source in the drain of each holding device. Both currents read
-    positive while the device holds Z: into the NMOS drain, out of the PMOS drain."""
-    lines = text.rstrip("\n").split("\n")
-    sources = []
-    for name in HOLDING.values():
-        nodes, model, _ = device(text, name)
-        if nodes[0].upper() != OUTPUT:
-            raise CheckError(f"device {name} of {CELL} has its drain on {nodes[0]}, not {OUTPUT}")
-        node = f"probe_{name.lower()}"
-        number = next(index for index, line in enumerate(lines) if line.split() and line.split()[0].upper() == name)
-        words = lines[number].split()
-        lines[number] = " ".join([words[0], node] + words[2:])
-        if "nmos" in model.lower():
-            sources.append(f"vprobe_{name.lower()} {OUTPUT} {node} 0")
-        elif "pmos" in model.lower():
-            sources.append(f"vprobe_{name.lower()} {node} {OUTPUT} 0")
-        else:
-            raise CheckError(f"device {name} has model {model}, neither nmos nor pmos")
-    end = max(index for index, line in enumerate(lines) if line.strip().lower().startswith(".ends"))
-    return "\n".join(lines[:end] + sources + lines[end:]) + "\n"
+def planned(paths, corner_name):
+    """[(Release, TriState, library)] for every three-state cell of the libraries."""
+    found = []
+    for path in paths:
+        library = read_library(path)
+        for tri in three_state_cells(library):
+            found.append((table_figures(library, tri, corner_name, path), tri, library))
+    if not found:
+        raise CheckError(f"{', '.join(str(path) for path in paths)}: no cell with a three-state output")
+    return found
 
 
 def released_at(time, current, begin, threshold_time):
@@ -134,50 +132,67 @@ def run_probe(sim, job):
         sim.remove_circuit()
 
 
-def simulate(result, library, build, workers):
+def probe_jobs(result, tri, library, build):
+    """The two probe runs of one cell, one per disable edge."""
     used_kit, used_corner = kit(), corner(result.corner)
-    build = Path(build).resolve()
-    text = netlist(build, result.corner, CELL)
+    text = netlist(build, result.corner, tri.cell)
+    chosen = released_devices(text, tri)
+    result.devices = {edge: part.name for edge, (part, _) in chosen.items()}
     folder = build / "checks" / result.corner
     folder.mkdir(parents=True, exist_ok=True)
-    copy = folder / f"{CELL}_probed.sp"
-    copy.write_text(probed(text))
+    copy = folder / f"{tri.cell}_probed.sp"
+    copy.write_text(probed(text, tri, chosen))
 
     shares, derate = thresholds(library)
-    rising_ramp = arc.ramp(result.slew, shares, derate, "rise")
-    threshold_time = arc.FIRST_EDGE + rising_ramp * shares["input_threshold_pct_rise"]
+    vdd = used_corner.vdd
+    rising = tri.disabled == 1
+    enable_ramp = arc.ramp(result.slew, shares, derate, "rise" if rising else "fall")
+    if rising:
+        threshold_time = arc.FIRST_EDGE + enable_ramp * shares["input_threshold_pct_rise"]
+    else:
+        threshold_time = arc.FIRST_EDGE + enable_ramp * (1 - shares["input_threshold_pct_fall"])
+    start, end = (0, vdd) if rising else (vdd, 0)
+    pwl = f"0 {start:g} {arc.FIRST_EDGE:.6g} {start:g} {arc.FIRST_EDGE + enable_ramp:.6g} {end:g}"
     # The current falls slowly at the end, so its crossing is taken at the finest step of our rule.
     step = arc.STEP_MIN
-    window = 0.5e-9 + 2 * rising_ramp + 5 * arc.PULL_OHMS * result.load
-    vdd = used_corner.vdd
-    cell_ports = ports(text, CELL)
-    nodes = {"VDD": "vdd", "VSS": "vss", ENABLE: "in", OUTPUT: "out"}
+    window = 0.5e-9 + 2 * enable_ramp + 5 * arc.PULL_OHMS * result.load
 
-    # One probe run and one run of the table's bench with TE_B held, for each edge
-    jobs, owners = [], []
-    for edge, side in SIDES.items():
-        name = HOLDING[edge]
-        nodes.update({pin_name: f"side_{pin_name.lower()}" for pin_name in side})
-        sides = "\n".join(f"vside_{pin_name.lower()} side_{pin_name.lower()} 0 {vdd if level else 0:g}"
-                          for pin_name, level in side.items())
+    nodes = {"VDD": "vdd", "VSS": "vss", tri.enable: "in", tri.output: "out", tri.data: f"side_{tri.data.lower()}"}
+    cell_ports = ports(text, tri.cell)
+    unknown = [port for port in cell_ports if port not in nodes]
+    if unknown:
+        raise CheckError(f"{tri.cell}: ports {', '.join(unknown)} are not its data, enable, output or supply pins")
+
+    jobs = []
+    for edge, (part, _) in chosen.items():
+        _, _, held = EDGES[edge]
+        level = tri.data_for(held)
+        sides = f"vside_{tri.data.lower()} side_{tri.data.lower()} 0 {vdd if level else 0:g}"
         # Unlike the table's, this pull stays on from the start, so that the driver carries a steady current
-        # before TE_B moves (about 90 uA with 10 kohm). A pull switched on at the threshold would leave only
-        # leakage to take 10% of.
+        # before the enable pin moves (about 90 uA with 10 kohm). A pull switched on at the threshold would
+        # leave only leakage to take 10% of.
         rail = "vdd" if edge == "rise" else "0"
-        lines = deck("check_release.sp", used_corner, used_kit, cell=CELL, device=name, pin=ENABLE, output=OUTPUT,
-                     netlist=copy, sides=sides, pwl=f"0 0 {arc.FIRST_EDGE:.6g} 0 {arc.FIRST_EDGE + rising_ramp:.6g} {vdd:g}",
+        lines = deck("check_release.sp", used_corner, used_kit, cell=tri.cell, device=part.name, pin=tri.enable,
+                     output=tri.output, netlist=copy, sides=sides, pwl=pwl,
                      ports=" ".join(nodes[port] for port in cell_ports), load=f"{result.load:.6g}", rail=rail,
                      pull=f"{arc.PULL_OHMS:g}")
-        label = f"{CELL} {ENABLE}->{OUTPUT} disable {edge}, {name} drain current, at {result.corner}"
-        jobs.append(ProbeJob(label, lines, f"v.xdut.vprobe_{name.lower()}#branch", arc.FIRST_EDGE, threshold_time,
-                             step, window, result.slew, result.load, edge))
-        owners.append(("second", edge))
+        label = f"{tri.cell} {tri.enable}->{tri.output} disable {edge}, {part.name} drain current, at {result.corner}"
+        jobs.append(ProbeJob(label, lines, f"v.xdut.vprobe_{part.name.lower()}#branch", arc.FIRST_EDGE,
+                             threshold_time, step, window, result.slew, result.load, edge))
+    return jobs
 
+
+def simulate(plan, build, workers):
+    build = Path(build).resolve()
+    jobs, owners = [], []
+    for result, tri, library in plan:
+        for job in probe_jobs(result, tri, library, build):
+            jobs.append(job)
+            owners.append((result, job.edge))
     with pool(build, workers) as workers_pool:
         answers = workers_pool.map(_dispatch, jobs)
-    for (_, edge), (delay, driven) in zip(owners, answers):
+    for (result, edge), (delay, driven) in zip(owners, answers):
         result.second[edge], result.driven[edge] = delay, driven
-    return result
 
 
 def _dispatch(sim, job):
@@ -214,32 +229,50 @@ def judge(table_figures, second, factor=FACTOR):
 
 
 def measure(corner_name=CORNER, build="build", library=None, workers=WORKERS):
-    path = Path(library) if library else cell_file(build, corner_name, CELL)
-    result, parsed = table_figures(path, corner_name)
-    simulate(result, parsed, build, workers)
-    result.misses = judge(result.table, result.second)
-    return result
+    """One Release per three-state cell of the library given, or of the built per-cell libraries."""
+    plan = planned(libraries(build, corner_name, library), corner_name)
+    simulate(plan, build, workers)
+    results = [result for result, _, _ in plan]
+    for result in results:
+        result.misses = judge(result.table, result.second)
+    return results
+
+
+def misses(results):
+    return [f"{result.cell}: {miss}" for result in results for miss in result.misses]
 
 
 def check(corner_name=CORNER, build="build", library=None, workers=WORKERS):
-    result = measure(corner_name, build, library, workers)
-    if result.misses:
-        raise CheckMiss("; ".join(result.misses))
-    return result
+    results = measure(corner_name, build, library, workers)
+    if misses(results):
+        raise CheckMiss("; ".join(misses(results)))
+    return results
 
 
-def lines(result):
-    found = [f"{CELL} three_state_disable {ENABLE}->{OUTPUT} at {result.corner}, slew {result.slew * 1e12:.4g} ps, "
-             f"load {result.load * 1e15:.4g} fF"]
-    for edge in ("rise", "fall"):
-        found.append(f"  {edge} ({HOLDING[edge]}): table {result.table[edge] * 1e12:.4g} ps, drain current below "
-                     f"{CURRENT_SHARE:.0%} of {result.driven[edge] * 1e6:.3g} uA after {result.second[edge] * 1e12:.4g} ps, "
-                     f"ratio {ratio(result.table[edge], result.second[edge]):.3g}")
+def lines(results):
+    found = []
+    for result in results:
+        found.append(f"{result.cell} three_state_disable {result.enable}->{result.output} at {result.corner}, "
+                     f"slew {result.slew * 1e12:.4g} ps, load {result.load * 1e15:.4g} fF")
+        for edge in ("rise", "fall"):
+            found.append(f"  {edge} ({result.devices[edge]}): table {result.table[edge] * 1e12:.4g} ps, drain current "
+                         f"below {CURRENT_SHARE:.0%} of {result.driven[edge] * 1e6:.3g} uA after "
+                         f"{result.second[edge] * 1e12:.4g} ps, ratio {ratio(result.table[edge], result.second[edge]):.3g}")
     return found
 
 
 def main(argv=None):
-    return command("release", __doc__, measure, lines, argv)
+    parser = argparse.ArgumentParser(prog="python -m erta.checks.release", description=__doc__)
+    parser.add_argument("--corner", default=CORNER)
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--library", help="per-cell or merged library to read instead of the built per-cell ones")
+    arguments = parser.parse_args(argv)
+    try:
+        results = measure(arguments.corner, arguments.build, arguments.library)
+    except CheckError as error:
+        print(f"ERROR {error}", file=sys.stderr)
+        return 2
+    return report(lines(results), misses(results))
 
 
 if __name__ == "__main__":
