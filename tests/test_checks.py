@@ -399,71 +399,108 @@ def test_short_circuit_charge_of_a_triangle():
 
 # OpenSTA at a set load
 
+EBUFN = tristate.TriState("sg13g2_ebufn_2", "Z", "A", "TE_B", 1, True)
+EINVN = tristate.TriState("sg13g2_einvn_2", "Z", "A", "TE_B", 1, False)
+
+
 @pytest.fixture(scope="module")
 def timed():
     return opensta.measure(CORNER, BUILD)
 
 
+def sta_report():
+    return (CASES / "sta_report.txt").read_text()
+
+
+def inverted(text):
+    """The report as OpenSTA writes it for a negative unate cell with the same tables."""
+    text = text.replace("Cell: sg13g2_ebufn_2", "Cell: sg13g2_einvn_2").replace("positive_unate", "negative_unate")
+    return text.replace("A ^ -> Z ^", "A v -> Z ^").replace("A v -> Z v", "A ^ -> Z v")
+
+
 def test_opensta_figure_on_the_built_library(timed):
     keys = {(load, edge) for load in opensta.LOADS for edge in ("rise", "fall")}
-    assert set(timed.sta) == set(timed.spice) == keys
-    for key in keys:
-        assert math.isfinite(timed.error(*key)) and timed.sta[key] > 0 and timed.spice[key] > 0
+    assert [(result.cell, result.data, result.output) for result in timed] == [("sg13g2_ebufn_2", "A", "Z")]
+    for result in timed:
+        assert set(result.sta) == set(result.spice) == keys
+        for key in keys:
+            assert math.isfinite(result.error(*key)) and result.sta[key] > 0 and result.spice[key] > 0
 
 
 def test_opensta_looks_up_the_load_plus_the_pin_capacitance(timed):
-    for (load, edge), looked_up in timed.looked_up.items():
-        assert looked_up == pytest.approx(load + timed.pin_capacitance[edge], abs=1e-18), opensta.lines(timed)
+    for result in timed:
+        for (load, edge), looked_up in result.looked_up.items():
+            assert looked_up == pytest.approx(load + result.pin_capacitance[edge], abs=1e-18), opensta.lines(timed)
+
+
+def test_opensta_figure_on_every_three_state_cell_of_the_library(two_cell_build):
+    timed = opensta.measure(CORNER, two_cell_build, CASES / "two_three_state.lib")
+    assert [(result.cell, result.data, result.output) for result in timed] == [
+        ("sg13g2_ebufn_2", "A", "Z"), ("sg13g2_einvn_2", "A", "Z")]
+    assert timed[1].pin_capacitance == {"rise": pytest.approx(4 * FF), "fall": pytest.approx(7 * FF)}
+    for result in timed:
+        assert len(result.spice) == 4 and all(value > 0 for value in result.spice.values())
+        for (load, edge), looked_up in result.looked_up.items():
+            assert looked_up == pytest.approx(load + result.pin_capacitance[edge], abs=1e-18)
 
 
 def test_opensta_report_parses():
-    found = opensta.parse((CASES / "sta_report.txt").read_text(), [0.005, 0.02])
+    found = opensta.parse(sta_report(), [0.005, 0.02], EBUFN)
     assert found[(0.005, "rise")] == (0.249596, 0.010065)
     assert found[(0.02, "fall")] == (0.296812, 0.025045)
 
 
+def test_opensta_report_of_a_negative_unate_cell():
+    assert opensta.parse(inverted(sta_report()), [0.005, 0.02], EINVN) == opensta.parse(sta_report(), [0.005, 0.02], EBUFN)
+
+
 def test_opensta_report_in_the_other_order():
-    text = (CASES / "sta_report.txt").read_text()
+    text = sta_report()
     first, second = text.split("erta section load 0.02\n")
     reordered = "erta section load 0.02\n" + second.replace("erta end\n", "") + first + "erta end\n"
-    assert opensta.parse(reordered, [0.005, 0.02]) == opensta.parse(text, [0.005, 0.02])
+    assert opensta.parse(reordered, [0.005, 0.02], EBUFN) == opensta.parse(text, [0.005, 0.02], EBUFN)
 
 
-def test_opensta_report_with_a_crossed_arc():
-    text = (CASES / "sta_report.txt").read_text().replace("A v -> Z v", "A v -> Z ^", 1)
-    with pytest.raises(CheckError, match="positive unate"):
-        opensta.parse(text, [0.005, 0.02])
+@pytest.mark.parametrize("text, tri, message", [
+    (sta_report().replace("A v -> Z v", "A v -> Z ^", 1), EBUFN, "the arc is positive unate"),
+    (inverted(sta_report()).replace("A ^ -> Z v", "A v -> Z v", 1), EINVN, "the arc is negative unate"),
+    (sta_report().replace("A ^ -> Z ^", "TE_B ^ -> Z ^", 1), EBUFN, "from TE_B to Z, not A to Z"),
+    (sta_report(), EINVN, "cell sg13g2_ebufn_2, not sg13g2_einvn_2"),
+    (inverted(sta_report()).replace("negative_unate", "positive_unate", 1), EINVN, "not negative_unate"),
+])
+def test_opensta_report_of_another_arc(text, tri, message):
+    with pytest.raises(CheckError, match=message):
+        opensta.parse(text, [0.005, 0.02], tri)
 
 
 def test_opensta_garbled_report():
     with pytest.raises(CheckError, match="line 16 is not one we read"):
-        opensta.parse((CASES / "sta_garbled.txt").read_text(), [0.005, 0.02])
+        opensta.parse((CASES / "sta_garbled.txt").read_text(), [0.005, 0.02], EBUFN)
 
 
 def test_opensta_report_without_a_section():
-    text = (CASES / "sta_report.txt").read_text()
-    first = text.split("erta section load 0.02\n")[0]
+    first = sta_report().split("erta section load 0.02\n")[0]
     with pytest.raises(CheckError, match="0 sections for load 0.02"):
-        opensta.parse(first + "erta end\n", [0.005, 0.02])
+        opensta.parse(first + "erta end\n", [0.005, 0.02], EBUFN)
 
 
 def test_opensta_report_without_an_arc():
-    text = (CASES / "sta_report.txt").read_text()
+    text = sta_report()
     cut = text.index("A v -> Z v")
     end = text.index("erta section load 0.02")
     with pytest.raises(CheckError, match="no fall arc at load 0.005"):
-        opensta.parse(text[:cut] + text[end:], [0.005, 0.02])
+        opensta.parse(text[:cut] + text[end:], [0.005, 0.02], EBUFN)
 
 
 def test_opensta_report_cut_short():
-    text = (CASES / "sta_report.txt").read_text()
+    text = sta_report()
     with pytest.raises(CheckError, match="no end marker"):
-        opensta.parse(text[:text.index("erta end")], [0.005, 0.02])
+        opensta.parse(text[:text.index("erta end")], [0.005, 0.02], EBUFN)
 
 
 def test_opensta_empty_report():
     with pytest.raises(CheckError):
-        opensta.parse("", [0.005, 0.02])
+        opensta.parse("", [0.005, 0.02], EBUFN)
 
 
 def test_opensta_missing_tool(tmp_path):
@@ -473,12 +510,17 @@ def test_opensta_missing_tool(tmp_path):
 
 def test_opensta_missing_script(tmp_path):
     with pytest.raises(CheckError, match="script not found"):
-        opensta.measure(CORNER, BUILD, script=tmp_path / "ebufn_load.tcl")
+        opensta.measure(CORNER, BUILD, script=tmp_path / "tristate_load.tcl")
 
 
 def test_opensta_missing_library(tmp_path):
     with pytest.raises(CheckError, match="not found"):
         opensta.measure(CORNER, tmp_path)
+
+
+def test_opensta_library_without_a_three_state_cell():
+    with pytest.raises(CheckError, match="no cell with a three-state output"):
+        opensta.measure(CORNER, BUILD, CASES / "inv_without_figures.lib")
 
 
 # Shared comparison

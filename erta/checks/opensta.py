@@ -1,4 +1,5 @@
-"""OpenSTA's delay of sg13g2_ebufn_2 from A to Z at a set load, against ngspice on our arc testbench."""
+"""OpenSTA's delay of each three-state cell from its data pin to its output at a set load, against ngspice on our
+arc testbench."""
 
 import argparse
 import os
@@ -15,17 +16,17 @@ from ..characterise.job import ArcJob, run_job
 from ..characterise.run import OPTIONS
 from ..spice.ngspice import SpiceError
 from . import (CORNER, ROOT, WORKERS, CheckError, attribute, capacitance_unit, corner, kit, netlist, pin, pool,
-               ports, read_cell, report, table, thresholds, timing, unit)
+               ports, report, table, thresholds, timing, unit)
+from .tristate import read_library, three_state_cells
 
-CELL = "sg13g2_ebufn_2"
 LOADS = (5e-15, 20e-15)
 STA = "/usr/local/bin/sta"
-SCRIPT = ROOT / "sta" / "ebufn_load.tcl"
-NETLIST = """module erta_ebufn_load (a, te_b, z);
-  input a;
-  input te_b;
-  output z;
-  sg13g2_ebufn_2 dut (.A(a), .TE_B(te_b), .Z(z));
+SCRIPT = ROOT / "sta" / "tristate_load.tcl"
+NETLIST = """module erta_tristate_load (data, enable, out);
+  input data;
+  input enable;
+  output out;
+  {cell} dut (.{data}(data), .{enable}(enable), .{output}(out));
 endmodule
 """
 # Numbers in the report carry six decimals.
@@ -37,7 +38,7 @@ KNOWN = [
     ("cell", re.compile(r"^Cell: (\S+)$")),
     ("sense", re.compile(r"^Arc sense: (\S+)$")),
     ("type", re.compile(r"^Arc type: (\S+)$")),
-    ("arc", re.compile(r"^A (\^|v) -> Z (\^|v)$")),
+    ("arc", re.compile(r"^(\S+) (\^|v) -> (\S+) (\^|v)$")),
     ("conditions", re.compile(rf"^P = {NUMBER} V = {NUMBER} T = {NUMBER}$")),
     ("slew_axis", re.compile(rf"^-+ input_net_transition = ({NUMBER})$")),
     ("load_axis", re.compile(rf"^\|\s+total_output_net_capacitance = ({NUMBER})$")),
@@ -58,6 +59,9 @@ KNOWN = [
 
 @dataclass
 class Timed:
+    cell: str
+    data: str
+    output: str
     corner: str
     slew: float
     pin_capacitance: dict
@@ -71,9 +75,10 @@ class Timed:
         return self.sta[(load, edge)] / self.spice[(load, edge)] - 1
 
 
-def parse(text, loads, cell=CELL):
-    """{(load, edge): (delay, looked-up capacitance)} in library units from the script's output. Every line
-    must be one we know, every load must have its section, and every section both arcs."""
+def parse(text, loads, tri):
+    """{(load, output edge): (delay, looked-up capacitance)} in library units from the script's output. Every
+    line must be one we know, every load must have its section, and every section both arcs."""
+    sense = "positive_unate" if tri.positive else "negative_unate"
     found, sections, load, edge, ended = {}, [], None, None, False
     for number, line in enumerate(text.splitlines(), 1):
         line = line.rstrip()
@@ -89,14 +94,19 @@ def parse(text, loads, cell=CELL):
             ended = True
         elif load is None and kind != "blank":
             raise CheckError(f"OpenSTA output line {number} comes before any section: {line!r}")
-        elif kind == "cell" and match.group(1) != cell:
-            raise CheckError(f"OpenSTA reported cell {match.group(1)}, not {cell}")
+        elif kind == "cell" and match.group(1) != tri.cell:
+            raise CheckError(f"OpenSTA reported cell {match.group(1)}, not {tri.cell}")
+        elif kind == "sense" and match.group(1) != sense:
+            raise CheckError(f"OpenSTA reported a {match.group(1)} arc, not {sense}")
         elif kind == "type" and match.group(1) != "combinational":
             raise CheckError(f"OpenSTA reported a {match.group(1)} arc, not combinational")
         elif kind == "arc":
-            if match.group(1) != match.group(2):
-                raise CheckError(f"OpenSTA reported A {match.group(1)} -> Z {match.group(2)}; the arc is positive unate")
-            edge = "rise" if match.group(1) == "^" else "fall"
+            source, source_edge, sink, sink_edge = match.groups()
+            if (source, sink) != (tri.data, tri.output):
+                raise CheckError(f"OpenSTA reported an arc from {source} to {sink}, not {tri.data} to {tri.output}")
+            if (source_edge == sink_edge) != tri.positive:
+                raise CheckError(f"OpenSTA reported {source} {source_edge} -> {sink} {sink_edge}; the arc is {sense.replace('_', ' ')}")
+            edge = "rise" if sink_edge == "^" else "fall"
             if (load, edge) in found:
                 raise CheckError(f"OpenSTA reported the {edge} arc twice at load {load:g}")
             found[(load, edge)] = {}
@@ -132,17 +142,18 @@ def parse(text, loads, cell=CELL):
     return result
 
 
-def run_sta(library, slew, loads, build, sta=STA, script=SCRIPT):
-    """OpenSTA's output text; slew and loads in library units."""
+def run_sta(library, tri, slew, loads, build, sta=STA, script=SCRIPT):
+    """OpenSTA's output text for one cell; slew and loads in library units."""
     if not (shutil.which(sta) if os.sep not in str(sta) else Path(sta).is_file()):
         raise CheckError(f"OpenSTA not found at {sta}")
     if not Path(script).is_file():
         raise CheckError(f"{script}: OpenSTA script not found")
     folder = Path(build).resolve() / "checks" / "sta"
     folder.mkdir(parents=True, exist_ok=True)
-    verilog = folder / "erta_ebufn_load.v"
-    verilog.write_text(NETLIST)
+    verilog = folder / f"erta_tristate_load_{tri.cell}.v"
+    verilog.write_text(NETLIST.format(cell=tri.cell, data=tri.data, enable=tri.enable, output=tri.output))
     environment = dict(os.environ, ERTA_LIBERTY=str(Path(library).resolve()), ERTA_NETLIST=str(verilog),
+                       ERTA_DATA=tri.data, ERTA_OUTPUT=tri.output, ERTA_ENABLED=str(tri.disabled ^ 1),
                        ERTA_SLEW=f"{slew:.6g}", ERTA_LOADS=" ".join(f"{load:.6g}" for load in loads))
     try:
         done = subprocess.run([str(sta), "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
@@ -156,19 +167,16 @@ def run_sta(library, slew, loads, build, sta=STA, script=SCRIPT):
     return done.stdout
 
 
-def spice_delays(result, library, build, loads, largest_load, workers):
+def spice_job(result, tri, library, build, loads, largest_load):
     """ngspice on the arc testbench of the characterisation, with the load as the testbench capacitor."""
     used_kit, used_corner = kit(), corner(result.corner)
-    text = netlist(build, result.corner, CELL)
+    text = netlist(build, result.corner, tri.cell)
     shares, derate = thresholds(library)
-    bench = arc_deck(CELL, used_corner, used_kit, text, ports(text, CELL), "A", "Z", {"TE_B": 0}, OPTIONS)
-    job = ArcJob(f"{CELL} A->Z when !TE_B at {result.corner}", bench, [(result.slew, load) for load in loads],
-                 used_corner.vdd, True, shares, derate, largest_load)
-    with pool(build, workers) as workers_pool:
-        measured = workers_pool.map(_arc_job, [job])[0]
-    for load, values in zip(loads, measured):
-        for edge in ("rise", "fall"):
-            result.spice[(load, edge)] = values[f"delay_{edge}"]
+    bench = arc_deck(tri.cell, used_corner, used_kit, text, ports(text, tri.cell), tri.data, tri.output,
+                     {tri.enable: tri.disabled ^ 1}, OPTIONS)
+    enabled = f"{'!' if tri.disabled else ''}{tri.enable}"
+    return ArcJob(f"{tri.cell} {tri.data}->{tri.output} when {enabled} at {result.corner}", bench,
+                  [(result.slew, load) for load in loads], used_corner.vdd, tri.positive, shares, derate, largest_load)
 
 
 def _arc_job(sim, job):
@@ -178,40 +186,60 @@ def _arc_job(sim, job):
         raise CheckError(str(error)) from None
 
 
-def measure(corner_name=CORNER, build="build", library=None, loads=LOADS, sta=STA, script=SCRIPT, workers=WORKERS,
-            slew_index=None):
-    merged = Path(library) if library else Path(build) / "lib" / f"erta_{corner_name}.lib"
-    parsed, cell = read_cell(merged, CELL)
+def timed_cell(parsed, tri, merged, corner_name, build, loads, sta, script, slew_index):
+    """Timed with OpenSTA's figures filled in, and the ngspice job that gives the rest."""
     seconds, farads = unit(parsed, "time_unit"), capacitance_unit(parsed)
-    output = pin(cell, "Z")
-    group = timing(output, "A", "combinational")
+    output = pin(parsed.group("cell", tri.cell), tri.output)
+    group = timing(output, tri.data, "combinational")
     slews, grid_loads, rise_rows = table(group, "cell_rise")
     fall_rows = table(group, "cell_fall")[2]
-    if slew_index is None:
-        slew_index = len(slews) // 2
-    if not 0 <= slew_index < len(slews):
-        raise CheckError(f"slew index {slew_index} is outside the grid of {len(slews)} slews")
-    slew = slews[slew_index]
+    index = len(slews) // 2 if slew_index is None else slew_index
+    if not 0 <= index < len(slews):
+        raise CheckError(f"slew index {index} is outside the grid of {len(slews)} slews of {tri.cell}")
+    slew = slews[index]
     capacitance = {edge: attribute(output, f"{edge}_capacitance") for edge in ("rise", "fall")}
-    result = Timed(corner_name, slew * seconds, {edge: value * farads for edge, value in capacitance.items()})
+    result = Timed(tri.cell, tri.data, tri.output, corner_name, slew * seconds,
+                   {edge: value * farads for edge, value in capacitance.items()})
 
     in_units = {load / farads: load for load in loads}
-    text = run_sta(merged, slew, list(in_units), build, sta, script)
-    for (load, edge), (delay, looked_up) in parse(text, list(in_units)).items():
+    text = run_sta(merged, tri, slew, list(in_units), build, sta, script)
+    for (load, edge), (delay, looked_up) in parse(text, list(in_units), tri).items():
         result.sta[(in_units[load], edge)] = delay * seconds
         result.looked_up[(in_units[load], edge)] = looked_up * farads
     result.first_index = grid_loads[0] * farads
     for load in loads:
         for edge, rows in (("rise", rise_rows), ("fall", fall_rows)):
             result.table_at_load[(load, edge)] = grid.bilinear(slews, grid_loads, rows, slew, load / farads) * seconds
-
-    spice_delays(result, parsed, build, list(loads), max(grid_loads) * farads, workers)
-    return result
+    return result, spice_job(result, tri, parsed, build, list(loads), max(grid_loads) * farads)
 
 
-def lines(result):
-    found = [f"{CELL} A->Z at {result.corner}, input slew {result.slew * 1e12:.4g} ps; Z's own capacitance rise "
-             f"{result.pin_capacitance['rise'] * 1e15:.4g} fF, fall {result.pin_capacitance['fall'] * 1e15:.4g} fF"]
+def measure(corner_name=CORNER, build="build", library=None, loads=LOADS, sta=STA, script=SCRIPT, workers=WORKERS,
+            slew_index=None):
+    """One Timed per three-state cell of the library given, or of the merged library of the corner."""
+    merged = Path(library) if library else Path(build) / "lib" / f"erta_{corner_name}.lib"
+    parsed = read_library(merged)
+    cells = three_state_cells(parsed)
+    if not cells:
+        raise CheckError(f"{merged}: no cell with a three-state output")
+    timed = [timed_cell(parsed, tri, merged, corner_name, build, loads, sta, script, slew_index) for tri in cells]
+
+    with pool(build, workers) as workers_pool:
+        measured = workers_pool.map(_arc_job, [job for _, job in timed])
+    for (result, _), values in zip(timed, measured):
+        for load, figures in zip(loads, values):
+            for edge in ("rise", "fall"):
+                result.spice[(load, edge)] = figures[f"delay_{edge}"]
+    return [result for result, _ in timed]
+
+
+def lines(results):
+    return [line for result in results for line in cell_lines(result)]
+
+
+def cell_lines(result):
+    pins = f"{result.cell} {result.data}->{result.output}"
+    found = [f"{pins} at {result.corner}, input slew {result.slew * 1e12:.4g} ps; {result.output}'s own capacitance "
+             f"rise {result.pin_capacitance['rise'] * 1e15:.4g} fF, fall {result.pin_capacitance['fall'] * 1e15:.4g} fF"]
     loads = sorted({load for load, _ in result.sta})
     for load, edge in ((load, edge) for load in loads for edge in ("rise", "fall")):
         outside = " (extrapolated below the first index)" if load < result.first_index else ""
@@ -223,9 +251,9 @@ def lines(result):
     added = {edge: [result.looked_up[(load, edge)] - load for load in loads] for edge in ("rise", "fall")}
     found.append(f"  cause: OpenSTA looked the tables up at set_load plus "
                  f"{', '.join(f'{value * 1e15:.4g}' for value in added['rise'])} fF (rise) and "
-                 f"{', '.join(f'{value * 1e15:.4g}' for value in added['fall'])} fF (fall), which is Z's own pin "
-                 f"capacitance, while our index is the testbench capacitor, with Z's own capacitance already in the "
-                 f"cell's netlist")
+                 f"{', '.join(f'{value * 1e15:.4g}' for value in added['fall'])} fF (fall), which is {result.output}'s "
+                 f"own pin capacitance, while our index is the testbench capacitor, with {result.output}'s own "
+                 f"capacitance already in the cell's netlist")
     return found
 
 
@@ -233,17 +261,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m erta.checks.opensta", description=__doc__)
     parser.add_argument("--corner", default=CORNER)
     parser.add_argument("--build", default="build")
-    parser.add_argument("--library", help="library to time instead of the merged one")
+    parser.add_argument("--library", help="per-cell or merged library to time instead of the built merged one")
     parser.add_argument("--sta", default=STA)
     parser.add_argument("--slew-index", type=int, help="grid slew to time at, counted from 0 (the middle one if not given)")
     arguments = parser.parse_args(argv)
     try:
-        result = measure(arguments.corner, arguments.build, arguments.library, sta=arguments.sta,
-                         slew_index=arguments.slew_index)
+        results = measure(arguments.corner, arguments.build, arguments.library, sta=arguments.sta,
+                          slew_index=arguments.slew_index)
     except CheckError as error:
         print(f"ERROR {error}", file=sys.stderr)
         return 2
-    return report(lines(result), [])
+    return report(lines(results), [])
 
 
 if __name__ == "__main__":
