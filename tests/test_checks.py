@@ -1,5 +1,6 @@
 """Second-route checks of the built libraries (make runs before the tests), and their limits."""
 
+import functools
 import math
 from pathlib import Path
 
@@ -35,8 +36,15 @@ def two_cell_build(tmp_path_factory):
     return build
 
 
-def kit_cell(cell, positive=True):
-    return tristate.TriState(cell, "Z", "A", "TE_B", 1, positive), release.kit().subckt(cell)
+@functools.cache
+def kit_three_state():
+    """{cell: TriState} from the kit's Liberty."""
+    used = release.kit()
+    return {tri.cell: tri for tri in tristate.three_state_cells(used.liberty(release.corner(CORNER)))}
+
+
+def kit_cell(cell):
+    return kit_three_state()[cell], release.kit().subckt(cell)
 
 
 def chosen_names(text, tri):
@@ -108,6 +116,13 @@ def test_disable_delay_runs_on_every_three_state_cell_of_the_library(two_cell_bu
     assert len(release.lines(results)) == 6
 
 
+@pytest.mark.parametrize("missing", [0, 1])
+def test_disable_delay_misses_name_their_cell(missing):
+    results = [release.Release(cell, CORNER, 300 * PS, 6 * FF, {}) for cell in ("sg13g2_ebufn_2", "sg13g2_einvn_2")]
+    results[missing].misses = ["disable rise: ratio 1.51 is over 1.5"]
+    assert release.misses(results) == [f"{results[missing].cell}: disable rise: ratio 1.51 is over 1.5"]
+
+
 def test_disable_delay_missing_library(tmp_path):
     with pytest.raises(CheckError, match="not found"):
         release.measure(CORNER, BUILD, tmp_path / "sg13g2_ebufn_2.lib")
@@ -160,17 +175,23 @@ def test_three_state_pins_that_do_not_fit(tmp_path, old, new, message):
         tristate.three_state_cells(tristate.read_library(path))
 
 
-@pytest.mark.parametrize("cell, positive, rise, fall", [
-    ("sg13g2_ebufn_2", True, ("XN3", "NET4"), ("XP2", "NET2")),
-    ("sg13g2_ebufn_4", True, ("XN3", "NET22"), ("XP2", "NET24")),
-    ("sg13g2_ebufn_8", True, ("XN3", "NET23"), ("XP2", "NET24")),
-    ("sg13g2_einvn_2", False, ("XN2", "NET1"), ("XP1", "NET2")),
-    ("sg13g2_einvn_4", False, ("XN2", "NET16"), ("XP1", "NET17")),
-    ("sg13g2_einvn_8", False, ("XN2", "NET29"), ("XP1", "NET28")),
+def test_three_state_cells_of_the_kit():
+    expected = [tristate.TriState(f"sg13g2_{name}_{size}", "Z", "A", "TE_B", 1, name == "ebufn")
+                for name in ("ebufn", "einvn") for size in (2, 4, 8)]
+    assert list(kit_three_state().values()) == expected
+
+
+@pytest.mark.parametrize("cell, rise, fall", [
+    ("sg13g2_ebufn_2", ("XN3", "NET4"), ("XP2", "NET2")),
+    ("sg13g2_ebufn_4", ("XN3", "NET22"), ("XP2", "NET24")),
+    ("sg13g2_ebufn_8", ("XN3", "NET23"), ("XP2", "NET24")),
+    ("sg13g2_einvn_2", ("XN2", "NET1"), ("XP1", "NET2")),
+    ("sg13g2_einvn_4", ("XN2", "NET16"), ("XP1", "NET17")),
+    ("sg13g2_einvn_8", ("XN2", "NET29"), ("XP1", "NET28")),
 ])
-def test_devices_the_enable_pin_switches_off_in_the_kit_cells(cell, positive, rise, fall):
-    # Worked from each netlist: the stack device whose gate is TE_B or its inverse, never A or its inverse
-    tri, text = kit_cell(cell, positive)
+def test_devices_the_enable_pin_switches_off_in_the_kit_cells(cell, rise, fall):
+    # In each stack, the device whose gate is TE_B or its inverse, never A or its inverse
+    tri, text = kit_cell(cell)
     assert chosen_names(text, tri) == {"rise": rise, "fall": fall}
 
 
@@ -184,7 +205,7 @@ def test_probe_goes_between_each_chosen_device_and_the_output():
 
 
 def test_probe_of_the_second_kit_cell():
-    tri, text = kit_cell("sg13g2_einvn_2", False)
+    tri, text = kit_cell("sg13g2_einvn_2")
     probed = tristate.probed(text, tri, tristate.released_devices(text, tri))
     assert "XN2 probe_xn2 TE VSS VSS" in probed and "vprobe_xn2 net1 probe_xn2 0" in probed
     assert "XP1 probe_xp1 TE_B VDD VDD" in probed and "vprobe_xp1 probe_xp1 net2 0" in probed
@@ -192,7 +213,8 @@ def test_probe_of_the_second_kit_cell():
 
 def test_probe_of_an_enable_device_on_the_output():
     tri, text = kit_cell("sg13g2_ebufn_2")
-    text = text.replace("XN3 net4 net3 VSS VSS", "XN3 Z net3 net4 VSS").replace("XN2 Z net1 net4 VSS", "XN2 net4 net1 VSS VSS")
+    text = text.replace("XN3 net4 net3 VSS VSS", "XN3 Z net3 net4 VSS")
+    text = text.replace("XN2 Z net1 net4 VSS", "XN2 net4 net1 VSS VSS")
     assert chosen_names(text, tri)["rise"] == ("XN3", "Z")
     assert "vprobe_xn3 Z probe_xn3 0" in tristate.probed(text, tri, tristate.released_devices(text, tri))
 

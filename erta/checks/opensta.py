@@ -105,7 +105,8 @@ def parse(text, loads, tri):
             if (source, sink) != (tri.data, tri.output):
                 raise CheckError(f"OpenSTA reported an arc from {source} to {sink}, not {tri.data} to {tri.output}")
             if (source_edge == sink_edge) != tri.positive:
-                raise CheckError(f"OpenSTA reported {source} {source_edge} -> {sink} {sink_edge}; the arc is {sense.replace('_', ' ')}")
+                raise CheckError(f"OpenSTA reported {source} {source_edge} -> {sink} {sink_edge}; "
+                                 f"the arc is {sense.replace('_', ' ')}")
             edge = "rise" if sink_edge == "^" else "fall"
             if (load, edge) in found:
                 raise CheckError(f"OpenSTA reported the {edge} arc twice at load {load:g}")

@@ -109,7 +109,8 @@ def subckt_span(lines, cell):
                   if [word.lower() for word in line.split()[:2]] == [".subckt", cell.lower()]), None)
     if first is None:
         raise CheckError(f"no subckt {cell} in the netlist")
-    last = next((number for number in range(first + 1, len(lines)) if lines[number].strip().lower().startswith(".ends")), None)
+    last = next((number for number in range(first + 1, len(lines))
+                 if lines[number].strip().lower().startswith(".ends")), None)
     if last is None:
         raise CheckError(f"subckt {cell} has no .ends")
     return first, last
