@@ -64,7 +64,7 @@ def test_slopes_of_the_worked_case():
     assert found(result, "B", "fall_power").value == pytest.approx(fall.value)
     assert found(result, "B", "rise_power").slew == 0.02
 
-    assert len(result.slopes) == 4 and result.libraries[0].slew_only == 2
+    assert len(result.slopes) == 4 and result.libraries[0].one_axis == 2
     assert result.misses == []
 
 
@@ -185,10 +185,13 @@ def test_no_library_given():
 
 def test_command_line(tmp_path, capsys):
     assert energy.main(["--library", str(WORKED)]) == 0
-    assert "4 tables over slew and load judged, 2 over slew only not judged" in capsys.readouterr().out
+    assert "4 tables over slew and load judged, 2 with one axis not judged" in capsys.readouterr().out
 
     assert energy.main(["--library", str(WORKED), "--library", str(edited(tmp_path, rows_with_slope(-0.2)))]) == 1
     assert "MISS energy slope over 0.1: worked_nand2 Y from A rise_power: -0.2" in capsys.readouterr().out
+
+    assert energy.main(["--library", str(WORKED), str(WORKED)]) == 0
+    assert capsys.readouterr().out.count("worked.lib: VDD 1.2 V, 4 tables") == 2
 
     assert energy.main(["--library", str(tmp_path / "absent.lib")]) == 2
     assert "ERROR" in capsys.readouterr().err

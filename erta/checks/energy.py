@@ -48,7 +48,7 @@ class Library:
     path: str
     vdd: float
     slopes: list = field(default_factory=list)
-    slew_only: int = 0
+    one_axis: int = 0
 
 
 @dataclass
@@ -75,8 +75,7 @@ def steepest_of(slopes):
 
 
 def steepest(slews, loads, rows):
-    """(dE/dC, slew, first load, last load) of the slew row whose energy moves most from the first load to the
-    last, in table units."""
+    """(dE/dC, slew, first load, last load) of the slew row whose energy moves most over the loads, in table units."""
     if len(loads) < 2:
         raise CheckError("a table over load needs two loads at least")
     for low, high in zip(loads, loads[1:]):
@@ -142,8 +141,8 @@ def library_slopes(path):
     library = read_library(path)
     try:
         volts = unit(library, "voltage_unit")
-        farads = capacitance_unit(library)
         vdd = supply(library)
+        capacitance_unit(library)
         unit(library, "time_unit")
     except CheckError as error:
         raise CheckError(f"{path}: {error}") from None
@@ -169,7 +168,7 @@ def library_slopes(path):
                         if table_group.complex("index_3"):
                             raise CheckError(f"{where}: three axes, which we do not read")
                         if not second:
-                            found.slew_only += 1
+                            found.one_axis += 1
                             continue
                         try:
                             if load_axis(table_group, templates) == 1:
@@ -209,7 +208,8 @@ def lines(result):
     found = []
     for library in result.libraries:
         found.append(f"{library.path}: VDD {library.vdd:g} V, {len(library.slopes)} tables over slew and load judged, "
-                     f"{library.slew_only} over slew only not judged; (dE/dC)/VDD^2, worst of each table:")
+                     f"{library.one_axis} with one axis not judged")
+        found.append("  (dE/dC)/VDD^2 of the steepest slew row of each table, from its first load to its last")
         found += [f"  {slope.line}" for slope in library.slopes]
     ranked = sorted(result.slopes, key=lambda slope: -abs(slope.value))[:SHOWN]
     found.append(f"Steepest of {len(result.slopes)} tables (limit {LIMIT:g} in magnitude):")
@@ -219,7 +219,7 @@ def lines(result):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m erta.checks.energy", description=__doc__)
-    parser.add_argument("--library", action="append", required=True, help="Liberty file, merged or per cell")
+    parser.add_argument("--library", action="extend", nargs="+", required=True, help="Liberty files, merged or per cell")
     arguments = parser.parse_args(argv)
     try:
         result = measure(arguments.library)
