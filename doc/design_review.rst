@@ -22,7 +22,7 @@ First review (DR1 to DR12)
      - The three_state_disable arc had no method. With the load capacitor alone, Z of sg13g2_ebufn_2 stayed at 1.08 V for 5 ns after TE_B rose, so every measure failed.
      - high
      - Disable delay from TE_B at its threshold until Z moves 10% of VDD under a 10 kohm pull to the other rail. Enable benches start Z at the opposite rail.
-     - Built, with the pull switched on at the threshold and the delay taken 10% of VDD past where the enabled driver holds Z against the pull (B1 and B5 below). tests/test_tristate.py (the enable bench starts Z within 10 mV of the opposite rail, and a bench that does not fails). The second simulation on the output-stage current (tests/test_checks.py) misses its factor of 1.5 and stands on signoff/pending as a listed miss: 1.78 (rise) and 1.77 (fall) at slew 640.8 ps, load 6.065 fF, with rise and fall in the same order.
+     - Built, with the pull switched on at the threshold and the delay taken 10% of VDD past where the enabled driver holds Z against the pull (B1 and B5 below). tests/test_tristate.py (the enable bench starts Z within 10 mV of the opposite rail, and a bench that does not fails). The second simulation on the output-stage current (tests/test_checks.py) watches the device that the enable pin switches off, found on every three-state cell from its netlist (XN3 and XP2 in sg13g2_ebufn_2, L4 below). It holds the factor of 1.5 at 1.40 (rise) and 1.01 (fall) at slew 640.8 ps, load 6.065 fF, with rise and fall in the same order.
    * - DR2
      - OpenSTA adds Z's own pin capacitance to the load when it looks a table up, so an sg13g2_ebufn_2 delay at 5 fF reads 12% to 33% high, and no check timed the tri-state.
      - high

@@ -89,12 +89,6 @@ integration, reltol 1e-3 and a larger largest step, and reaches each state by
 its own path of input changes, so some 3% between the two benches on a grid
 point is to be expected.
 
-The listed miss is our second route for the disable delay of sg13g2_ebufn_2
-(DR1): the drain current of the device that held Z falls below 10% of its
-driven value 1.78 (rise) and 1.77 (fall) times later than our table gives, at
-slew 640.8 ps and load 6.065 fF, against a bound of 1.5. Rise and fall keep
-their order.
-
 Own checks of figures that signoff does not re-simulate
 ------------------------------------------------------
 
@@ -126,8 +120,8 @@ library at slow_1p08V_125C.
      - factor 1.5
    * - three_state_disable of sg13g2_ebufn_2 at 640.8 ps and 6.065 fF (rise, fall)
      - 141.9 ps, 58.98 ps
-     - 252.1 ps, 104.2 ps, the drain current of XN2 and XP3 below 10% of its value under a 10 kohm pull
-     - factor 1.5 (missed, listed)
+     - 198.3 ps, 59.66 ps, the drain current of XN3 and XP2 (the devices TE_B switches off) below 10% of its value under a 10 kohm pull (``python -m erta.checks.release`` at commit b2b3647)
+     - factor 1.5
 
 The energy figure agrees at the point shown, which was chosen after looking
 over the grid. Elsewhere the two terms of the figure cannot be separated, and
@@ -218,9 +212,9 @@ OpenSTA needs here to find the path at all.
 OpenSTA and sg13g2_ebufn_2 (DR2)
 --------------------------------
 
-Run: ``python -m erta.checks.opensta`` on the CI sample library, A to Z at a
-slew of 329.4 ps, against our arc bench in ngspice with the same external
-capacitor.
+Run: ``python -m erta.checks.opensta --slew-index 3`` on the CI sample
+library, A to Z at a slew of 329.4 ps, against our arc bench in ngspice with
+the same external capacitor.
 
 .. list-table::
    :header-rows: 1
