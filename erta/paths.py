@@ -42,7 +42,7 @@ WINDOW_BASE = 0.5e-9
 WINDOW_PER_STAGE = 0.5e-9
 # Every node must end each window this close to its rail, as a share of VDD.
 SETTLED = 0.02
-# The transient runs this far past the last window, so that the final levels are inside it.
+# The transient runs at least this far past the last window, so that the final levels are inside it.
 TAIL = 50e-12
 
 
@@ -252,6 +252,17 @@ def starts(chain):
     return {"rise": FIRST_EDGE, "fall": FIRST_EDGE + window(chain)}
 
 
+def stop_time(last_breakpoint, earliest):
+    """The first time from earliest on that lies a whole number of steps and a quarter after the last breakpoint."""
+    # After the input's last breakpoint ngspice runs on a grid of whole and half steps from it (it restarts at a
+    # tenth of the step and doubles it), and a stop on that grid was reached 2e-22 s short by a sum of some 1,500
+    # steps, past the 100 ulps that ngspice takes as the end. The sliver step left over cannot converge on
+    # vvss#branch (C/dt of every capacitor), hence "Timestep too small"; a quarter step off the grid, the last
+    # step is cut to land on the stop exactly.
+    steps = math.ceil((earliest - last_breakpoint) / STEP - 0.25)
+    return last_breakpoint + (steps + 0.25) * STEP
+
+
 def _measures(chain):
     vdd, begin = chain.vdd, starts(chain)
     ends = {"rise": begin["fall"], "fall": begin["fall"] + window(chain)}
@@ -309,16 +320,18 @@ def deck(chain, corner, kit, netlists):
         nodes = {**rails, "A": BUS, "Y": f"open_bus_load{number}"}
         instances.append(_instance(f"bus_load{number}", RECEIVER, ports[RECEIVER], nodes))
 
+    # Times as ngspice reads them from the deck
     begin = starts(chain)
-    points = [0, 0, begin["rise"], 0, begin["rise"] + ramp(chain, "rise"), chain.vdd,
-              begin["fall"], chain.vdd, begin["fall"] + ramp(chain, "fall"), 0]
-    stop = begin["fall"] + window(chain) + TAIL
+    points = [float(f"{value:.6g}") for value in (
+        0, 0, begin["rise"], 0, begin["rise"] + ramp(chain, "rise"), chain.vdd,
+        begin["fall"], chain.vdd, begin["fall"] + ramp(chain, "fall"), 0)]
+    stop = stop_time(points[-2], begin["fall"] + window(chain) + TAIL)
     return template("path.sp").substitute(
         chain=chain.name, corner=corner.name, stages=len(chain.hops), drivers=IDLE_DRIVERS + 1,
         models=kit.models, section=corner.section, temperature=f"{corner.temperature:g}", options=OPTIONS,
         includes="\n".join(includes), vdd=f"{chain.vdd:g}", input=INPUT,
         pwl=" ".join(f"{value:.6g}" for value in points), instances="\n".join(instances),
-        step=f"{STEP:.6g}", stop=f"{stop:.6g}", measures="\n".join(_measures(chain)))
+        step=f"{STEP:.6g}", stop=f"{stop:.9g}", measures="\n".join(_measures(chain)))
 
 
 # Timings, in ns
@@ -427,6 +440,7 @@ def _route(points):
 
 MEASURE = re.compile(r"^(?P<name>erta_\w+)\s*=\s*(?P<value>\S+)")
 FAILED = re.compile(r"(error|failed|aborted|timestep too small)", re.IGNORECASE)
+ABORTED = re.compile(r"(aborted|timestep too small)", re.IGNORECASE)
 
 
 def _expected_measures(chain):
@@ -441,12 +455,21 @@ def _expected_measures(chain):
 
 def parse_spice(text, chain):
     """Path and stage delays for both input edges from the ngspice run of the path deck."""
-    values = {}
+    # An aborted transient is named ahead of the measures that failed for it, which print first
+    failures = []
     for line in text.splitlines():
         stripped = line.strip()
         harmless = stripped.startswith("Circuit:") or any(pattern.search(stripped) for pattern, _ in HARMLESS_STDERR)
         if FAILED.search(stripped) and not harmless:
-            raise PathError(f"ngspice: {stripped}")
+            failures.append(stripped)
+    if failures:
+        first = next((line for line in failures if ABORTED.search(line)), failures[0])
+        more = f" ({len(failures) - 1} more failure lines in the log)" if len(failures) > 1 else ""
+        raise PathError(f"ngspice: {first}{more}")
+
+    values = {}
+    for line in text.splitlines():
+        stripped = line.strip()
         if not stripped.lower().startswith("erta_") or stripped == "erta_done":
             continue
         match = MEASURE.match(stripped)

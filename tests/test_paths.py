@@ -1,5 +1,6 @@
 """Whole paths: OpenSTA on the built library against ngspice, and the parsing and comparison behind it."""
 
+import math
 from pathlib import Path
 
 import pytest
@@ -14,17 +15,35 @@ CORNER = "slow_1p08V_125C"
 CI_OUTPUTS = (("X", False), ("Y", True), ("Y", True), ("Y", False), ("Y", True), ("Y", True), ("Z", False))
 
 
-def ci_chain():
-    stages = paths.CHAINS["ci"]
+# The chain of five kit cells outside the CI sample, timed on build_user (see test_user_chain_*)
+USER_STAGES = (
+    paths.Stage("sg13g2_and2_1", "A", {"B": 1}, 2),
+    paths.Stage("sg13g2_inv_2", "A", {}, 3),
+    paths.Stage("sg13g2_or2_1", "A", {"B": 0}, 2),
+    paths.Stage("sg13g2_nand3_1", "A", {"B": 1, "C": 1}, 2),
+    paths.Stage("sg13g2_einvn_2", "A", {"TE_B": 0}, 0),
+)
+USER_OUTPUTS = (("X", False), ("Y", True), ("X", False), ("Y", True), ("Z", True))
+
+
+def made_chain(name, stages, outputs):
     hops = []
-    for number, (stage, (output, inverting)) in enumerate(zip(stages, CI_OUTPUTS), 1):
+    for number, (stage, (output, inverting)) in enumerate(zip(stages, outputs), 1):
         source = paths.INPUT if number == 1 else hops[-1].net
         net = paths.BUS if number == len(stages) else f"n{number}"
         hops.append(paths.Hop(number, stage, output, inverting, source, net))
     thresholds = {f"{key}_{edge}": value for edge in paths.EDGES for key, value in (
         ("input_threshold_pct", 0.5), ("output_threshold_pct", 0.5),
         ("slew_lower_threshold_pct", 0.2), ("slew_upper_threshold_pct", 0.8))}
-    return paths.Chain("ci", hops, 1.08, thresholds, 1.0, 1e-9)
+    return paths.Chain(name, hops, 1.08, thresholds, 1.0, 1e-9)
+
+
+def ci_chain():
+    return made_chain("ci", paths.CHAINS["ci"], CI_OUTPUTS)
+
+
+def user_chain():
+    return made_chain("user", USER_STAGES, USER_OUTPUTS)
 
 
 def sta_text():
@@ -186,3 +205,48 @@ def test_unsettled_spice_node_fails():
     text = spice_text().replace("erta_fall_end_bus   =  3.398717e-06", "erta_fall_end_bus   =  1.000000e-01")
     with pytest.raises(paths.PathError, match="bus ends the fall window"):
         paths.parse_spice(text, ci_chain())
+
+
+def test_spice_output_aborted_before_the_last_measure_fails():
+    text = spice_text().split("erta_fall_stage1")[0] + (
+        'doAnalyses: TRAN:  Timestep too small; time = 4.3e-09, timestep = 2.5e-24: trouble with node "vvss#branch"\n'
+        "\ntran simulation(s) aborted\n")
+    with pytest.raises(paths.PathError, match="Timestep too small"):
+        paths.parse_spice(text, ci_chain())
+
+
+def test_spice_run_aborted_inside_the_last_window_fails():
+    # The earlier deck of the user chain stopped at 5 ns, inside the fall window that ends at 6.05 ns:
+    # the transient aborted at the stop, the .control script went on and erta_done still printed.
+    text = (CASES / "ngspice_user_abort_early.txt").read_text()
+    assert "erta_done" in text and not any(line.startswith("erta_fall_end_bus") for line in text.splitlines())
+    with pytest.raises(paths.PathError, match=r"Timestep too small; time = 5e-09.* \(11 more failure lines"):
+        paths.parse_spice(text, user_chain())
+
+
+def test_spice_output_aborted_at_the_stop_time_fails():
+    # The earlier deck's run of the user chain: every measure printed, then the transient aborted at its stop.
+    text = (CASES / "ngspice_user_abort.txt").read_text()
+    assert "erta_done" in text and "erta_fall_end_bus" in text
+    with pytest.raises(paths.PathError, match=r"Timestep too small; time = 6.1e-09.*vvss#branch"):
+        paths.parse_spice(text, user_chain())
+
+
+def test_spice_output_of_the_user_chain_passes():
+    # The same chain in the fixed deck, which stops at 6.1015 ns
+    found = paths.parse_spice((CASES / "ngspice_user.txt").read_text(), user_chain())
+    assert found["rise"].path == pytest.approx(0.9551171)
+    assert found["fall"].path == pytest.approx(1.045629)
+
+
+# Stop time of the deck
+
+@pytest.mark.parametrize("stages", range(1, 13))
+def test_stop_lies_a_quarter_step_off_the_grid_after_the_last_breakpoint(stages):
+    window = paths.WINDOW_BASE + paths.WINDOW_PER_STAGE * stages
+    last = float(f"{paths.FIRST_EDGE + window + paths.SLEW * 1e-9 / 0.6:.6g}")
+    earliest = paths.FIRST_EDGE + 2 * window + paths.TAIL
+    stop = paths.stop_time(last, earliest)
+    steps = (stop - last) / paths.STEP
+    assert steps - math.floor(steps) == pytest.approx(0.25, abs=1e-6)
+    assert earliest <= stop < earliest + paths.STEP
