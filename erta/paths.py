@@ -1,20 +1,23 @@
 """Whole timed paths: OpenSTA on our library against one ngspice transient of the same chain."""
 
 import argparse
+import dataclasses
 import math
 import os
 import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import corners
 from .characterise.deck import template
-from .characterise.logic import Function
+from .characterise.logic import Function, FunctionError, vectors
 from .kit import Kit, KitError
 from .liberty import parse_file
+from .liberty.model import LibertyError
 from .spice.ngspice import HARMLESS_STDERR
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,12 +29,15 @@ SLEW = 0.0966
 BOUND = 0.10
 EDGES = ("rise", "fall")
 
+# The named chains load their fanouts and the bus with this inverter
 RECEIVER = "sg13g2_inv_1"
-BUS_DRIVER = "sg13g2_ebufn_2"
+# Receivers on each stage output before the bus, unless the stage says otherwise
+RECEIVERS = 2
 IDLE_DRIVERS = 3
 BUS_RECEIVERS = 4
 INPUT = "chain_in"
 BUS = "bus"
+NAME = re.compile(r"[A-Za-z_]\w*")
 
 # Transient
 OPTIONS = "reltol=1e-4"
@@ -61,14 +67,23 @@ class PathMiss(AssertionError):
 
 @dataclass(frozen=True)
 class Stage:
+    """One cell of a chain. The path pin may be left out where one input is free, and so may the
+    enable levels of a three-state cell; receivers defaults to RECEIVERS, and to 0 on the last stage."""
     cell: str
-    pin: str
+    pin: str | None = None
     sides: dict = field(default_factory=dict)
-    receivers: int = 2
+    receivers: int | None = None
 
 
-# Each stage but the last also drives its receivers (sg13g2_inv_1 inputs, outputs left open).
-# The last stage drives the bus.
+@dataclass(frozen=True)
+class Definition:
+    name: str
+    stages: tuple
+    receiver: str | None = None
+
+
+# Each stage but the last also drives its receivers (inverter inputs, outputs left open).
+# The last stage drives the bus, with idle copies of its own cell.
 CHAINS = {
     "ci": (
         Stage("sg13g2_buf_8", "A", {}, 3),
@@ -95,6 +110,22 @@ CHAINS = {
 
 # Chain resolved against the library
 
+@dataclass(frozen=True)
+class Receiver:
+    cell: str
+    input: str
+    output: str
+
+
+@dataclass(frozen=True)
+class BusDriver:
+    cell: str
+    output: str
+    data: tuple
+    enable: dict
+    idle: dict
+
+
 @dataclass
 class Hop:
     number: int
@@ -117,6 +148,8 @@ class Chain:
     thresholds: dict
     derate: float
     seconds: float
+    receiver: Receiver | None = None
+    bus: BusDriver | None = None
 
     def edges(self, edge):
         """The output edge of every hop for an input edge."""
@@ -128,14 +161,106 @@ class Chain:
         return found
 
 
-def _cell(library, name, path):
-    group = library.group("cell", name)
-    if group is None:
-        raise PathError(f"{path}: no cell {name} (make full characterises every cell)")
+def _pins(group):
     pins = {}
     for pin in group.groups("pin"):
         pins[pin.name] = {key: str(pin.get(key, "") or "").strip('"') for key in ("direction", "function", "three_state")}
     return pins
+
+
+def _cell(library, name, path):
+    group = library.group("cell", name)
+    if group is None:
+        raise PathError(f"no cell {name} in {path}; characterise it into this build first "
+                        "(python -m erta.cli characterise, then merge)")
+    return _pins(group)
+
+
+def _directions(pins):
+    inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
+    outputs = [pin for pin, info in pins.items() if info["direction"] == "output"]
+    return inputs, outputs
+
+
+def _function(text, where):
+    try:
+        return Function(text)
+    except FunctionError as error:
+        raise PathError(f"{where}: {error}") from None
+
+
+def _inverter(pins):
+    """(input, output) of a cell with one input and one output that is the input inverted, else None."""
+    inputs, outputs = _directions(pins)
+    if len(inputs) != 1 or len(outputs) != 1:
+        return None
+    info = pins[outputs[0]]
+    if info["three_state"] or not info["function"]:
+        return None
+    try:
+        function = Function(info["function"])
+        inverted = function({inputs[0]: 0}) == 1 and function({inputs[0]: 1}) == 0
+    except FunctionError:
+        return None
+    return (inputs[0], outputs[0]) if inverted else None
+
+
+def find_receiver(library, path, name=None):
+    """The named inverter, or when none is named the library's smallest, then first by name."""
+    if name:
+        try:
+            found = _inverter(_cell(library, name, path))
+        except PathError as error:
+            raise PathError(f"receiver: {error}") from None
+        if found is None:
+            raise PathError(f"receiver {name} is not an inverter: it needs one input, one output "
+                            f"and the inverse of the input as its function in {path}")
+        return Receiver(name, *found)
+    candidates = []
+    for group in library.groups("cell"):
+        found = _inverter(_pins(group))
+        if found:
+            candidates.append((float(group.get("area", 0) or 0), group.name, found))
+    if not candidates:
+        raise PathError(f"no inverter in {path}: the receivers need a cell with one input and one output "
+                        "whose function is the input inverted (characterise one, for example sg13g2_inv_1)")
+    _, cell, found = min(candidates)
+    return Receiver(cell, *found)
+
+
+def _enables(pins, output, where):
+    """Enable pins of a three-state output and its three_state function, or ((), None) for a plain output."""
+    text = pins[output]["three_state"]
+    if not text:
+        return (), None
+    state = _function(text, f"{where}: three_state of {output}")
+    inputs, _ = _directions(pins)
+    strange = [pin for pin in state.pins if pin not in inputs]
+    if strange:
+        raise PathError(f"{where}: three_state {text!r} of {output} names {', '.join(strange)}, not an input")
+    return tuple(pin for pin in inputs if pin in state.pins), state
+
+
+def find_bus_driver(library, path, name):
+    """A three-state cell's data inputs and its enable levels, found from its output's three_state function."""
+    pins = _cell(library, name, path)
+    inputs, outputs = _directions(pins)
+    if len(outputs) != 1:
+        raise PathError(f"{name}: {len(outputs)} outputs, a bus driver needs one")
+    output = outputs[0]
+    enables, state = _enables(pins, output, name)
+    if state is None:
+        raise PathError(f"{name} is not a three-state cell: its output {output} has no three_state function")
+    data = tuple(pin for pin in inputs if pin not in enables)
+    if not data:
+        raise PathError(f"{name}: every input is in the three_state function {state.text!r}, none carries data")
+    disabling = [levels for levels in vectors(enables) if state(levels)]
+    enabling = [levels for levels in vectors(enables) if not state(levels)]
+    if not disabling or not enabling:
+        raise PathError(f"{name}: three_state {state.text!r} of {output} is "
+                        f"{'never' if not disabling else 'always'} true, so {output} is never "
+                        f"{'disabled' if not disabling else 'enabled'}")
+    return BusDriver(name, output, data, enabling[0], disabling[0])
 
 
 def _units(library, path):
@@ -146,44 +271,94 @@ def _units(library, path):
     return 1e-9
 
 
-def resolve(name, stages, liberty):
-    """Check a chain against the library and find each stage's output and sense."""
+def _stage(library, path, stage, number, last):
+    """The stage with its path pin, side levels and receivers filled in, its output and its sense."""
+    where = f"stage {number} ({stage.cell})"
+    try:
+        pins = _cell(library, stage.cell, path)
+    except PathError as error:
+        raise PathError(f"stage {number}: {error}") from None
+    inputs, outputs = _directions(pins)
+    if len(outputs) != 1:
+        raise PathError(f"{where}: {len(outputs)} outputs, a chain stage needs one")
+    output = outputs[0]
+
+    sides = dict(stage.sides)
+    for pin, level in sides.items():
+        if pin not in inputs:
+            raise PathError(f"{where}: side {pin} is not an input of {stage.cell}; its inputs are {', '.join(inputs)}")
+        if type(level) is not int or level not in (0, 1):
+            raise PathError(f"{where}: side {pin}={level!r} is not 0 or 1")
+    enables, state = _enables(pins, output, where)
+
+    pin = stage.pin
+    if pin is None:
+        free = [name for name in inputs if name not in sides and name not in enables]
+        if len(free) != 1:
+            raise PathError(f"{where}: name the path pin, one of {', '.join(free or inputs)}")
+        pin = free[0]
+    if pin not in inputs:
+        raise PathError(f"{where}: path pin {pin} is not an input of {stage.cell}; its inputs are {', '.join(inputs)}")
+    if pin in sides:
+        raise PathError(f"{where}: {pin} is both the path pin and a side input")
+    if pin in enables:
+        raise PathError(f"{where}: path pin {pin} is an enable pin of {output} (three_state {state.text!r})")
+
+    # Enable levels left out are set to enable the output
+    open_enables = [name for name in enables if name not in sides]
+    for levels in vectors(open_enables) if open_enables else ():
+        if not state({**sides, **levels}):
+            sides.update(levels)
+            break
+    missing = [name for name in inputs if name != pin and name not in sides]
+    if missing:
+        raise PathError(f"{where}: no level given for the side inputs {', '.join(missing)}")
+
+    function = _function(pins[output]["function"] or "", f"{where}: function of {output}")
+    low = function({**sides, pin: 0})
+    high = function({**sides, pin: 1})
+    if low == high:
+        raise PathError(f"{where}: sides {sides} do not sensitise {pin}")
+    if state is not None and state(sides):
+        raise PathError(f"{where}: sides {sides} disable {output}")
+
+    receivers = stage.receivers
+    if receivers is None:
+        receivers = 0 if last else RECEIVERS
+    if type(receivers) is not int or receivers < 0:
+        raise PathError(f"{where}: receivers {receivers!r} is not a count")
+    if last and receivers:
+        raise PathError(f"{where}: the last stage drives the bus, which carries {BUS_RECEIVERS} receivers; "
+                        "give it no receivers of its own")
+    return Stage(stage.cell, pin, sides, receivers), output, bool(low)
+
+
+def resolve(name, stages, liberty, receiver=None):
+    """Check a chain against the library and find each stage's output and sense, the bus driver
+    (the last stage's cell) and the receiver (named, or else the library's smallest inverter)."""
+    if not NAME.fullmatch(name or ""):
+        raise PathError(f"chain name {name!r} is not a plain name (letters, digits and _)")
     if not Path(liberty).is_file():
         raise PathError(f"{liberty}: library not found (make writes it)")
-    library = parse_file(liberty)
+    try:
+        library = parse_file(liberty)
+    except LibertyError as error:
+        raise PathError(f"{liberty}: {error}") from None
     if not stages:
         raise PathError(f"chain {name} has no stages")
-    if stages[-1].cell != BUS_DRIVER:
-        raise PathError(f"chain {name} must end in {BUS_DRIVER}, not {stages[-1].cell}")
 
     hops = []
     for number, stage in enumerate(stages, 1):
-        pins = _cell(library, stage.cell, liberty)
-        inputs = {pin for pin, info in pins.items() if info["direction"] == "input"}
-        outputs = [pin for pin, info in pins.items() if info["direction"] == "output"]
-        if len(outputs) != 1:
-            raise PathError(f"{stage.cell}: {len(outputs)} outputs, a chain stage needs one")
-        if any(level not in (0, 1) for level in stage.sides.values()):
-            raise PathError(f"stage {number} ({stage.cell}): side levels {stage.sides} are not 0 or 1")
-        if inputs != {stage.pin, *stage.sides}:
-            raise PathError(f"stage {number} ({stage.cell}): path pin {stage.pin} and sides {sorted(stage.sides)} "
-                            f"do not cover the inputs {sorted(inputs)}")
-        output = outputs[0]
-        function = Function(pins[output]["function"])
-        low = function({**stage.sides, stage.pin: 0})
-        high = function({**stage.sides, stage.pin: 1})
-        if low == high:
-            raise PathError(f"stage {number} ({stage.cell}): sides {stage.sides} do not sensitise {stage.pin}")
-        if pins[output]["three_state"] and Function(pins[output]["three_state"])(stage.sides):
-            raise PathError(f"stage {number} ({stage.cell}): sides {stage.sides} disable {output}")
+        last = number == len(stages)
+        done, output, inverting = _stage(library, liberty, stage, number, last)
         source = INPUT if number == 1 else hops[-1].net
-        net = BUS if number == len(stages) else f"n{number}"
-        hops.append(Hop(number, stage, output, bool(low), source, net))
-
-    bus = _cell(library, BUS_DRIVER, liberty)
-    if not bus["Z"]["three_state"] or not Function(bus["Z"]["three_state"])({"A": 0, "TE_B": 1}):
-        raise PathError(f"{BUS_DRIVER}: Z is not disabled with TE_B high in {liberty}")
-    _cell(library, RECEIVER, liberty)
+        net = BUS if last else f"n{number}"
+        hops.append(Hop(number, done, output, inverting, source, net))
+    try:
+        bus = find_bus_driver(library, liberty, stages[-1].cell)
+    except PathError as error:
+        raise PathError(f"stage {len(stages)} drives the bus: {error}") from None
+    found = find_receiver(library, liberty, receiver)
 
     thresholds = {}
     for key in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct"):
@@ -196,12 +371,13 @@ def resolve(name, stages, liberty):
     if voltage is None:
         raise PathError(f"{liberty}: header lacks nom_voltage")
     derate = float(library.get("slew_derate_from_library", 1))
-    return Chain(name, hops, float(voltage), thresholds, derate, _units(library, liberty))
+    return Chain(name, hops, float(voltage), thresholds, derate, _units(library, liberty), found, bus)
 
 
 # Netlist for OpenSTA
 
 def verilog(chain):
+    receiver, bus = chain.receiver, chain.bus
     nets = [hop.net for hop in chain.hops[:-1]]
     lines = [f"module erta_path_{chain.name} ({INPUT}, {BUS});",
              f"  input {INPUT};", f"  output {BUS};"]
@@ -214,11 +390,13 @@ def verilog(chain):
         lines.append(f"  {hop.stage.cell} {hop.instance} ({', '.join(pins)});")
         if hop.net != BUS:
             for number in range(1, hop.stage.receivers + 1):
-                lines.append(f"  {RECEIVER} {hop.instance}_load{number} (.A({hop.net}), .Y());")
+                lines.append(f"  {receiver.cell} {hop.instance}_load{number} (.{receiver.input}({hop.net}), "
+                             f".{receiver.output}());")
+    idle = [f".{pin}(1'b0)" for pin in bus.data] + [f".{pin}(1'b{level})" for pin, level in bus.idle.items()]
     for number in range(1, IDLE_DRIVERS + 1):
-        lines.append(f"  {BUS_DRIVER} idle{number} (.A(1'b0), .TE_B(1'b1), .Z({BUS}));")
+        lines.append(f"  {bus.cell} idle{number} ({', '.join(idle)}, .{bus.output}({BUS}));")
     for number in range(1, BUS_RECEIVERS + 1):
-        lines.append(f"  {RECEIVER} bus_load{number} (.A({BUS}), .Y());")
+        lines.append(f"  {receiver.cell} bus_load{number} (.{receiver.input}({BUS}), .{receiver.output}());")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -291,7 +469,8 @@ def _measures(chain):
 
 def deck(chain, corner, kit, netlists):
     includes, ports = [], {}
-    cells = [hop.stage.cell for hop in chain.hops] + [RECEIVER, BUS_DRIVER]
+    receiver, bus = chain.receiver, chain.bus
+    cells = [hop.stage.cell for hop in chain.hops] + [receiver.cell, bus.cell]
     for cell in dict.fromkeys(cells):
         netlist = Path(netlists) / f"{cell}.sp"
         if not netlist.is_file():
@@ -311,14 +490,16 @@ def deck(chain, corner, kit, netlists):
         if hop.net != BUS:
             for number in range(1, hop.stage.receivers + 1):
                 name = f"{hop.instance}_load{number}"
-                nodes = {**rails, "A": hop.net, "Y": f"open_{name}"}
-                instances.append(_instance(name, RECEIVER, ports[RECEIVER], nodes))
+                nodes = {**rails, receiver.input: hop.net, receiver.output: f"open_{name}"}
+                instances.append(_instance(name, receiver.cell, ports[receiver.cell], nodes))
     for number in range(1, IDLE_DRIVERS + 1):
-        nodes = {**rails, "A": "vss", "TE_B": "vdd", "Z": BUS}
-        instances.append(_instance(f"idle{number}", BUS_DRIVER, ports[BUS_DRIVER], nodes))
+        nodes = {**rails, bus.output: BUS}
+        nodes.update({pin: "vss" for pin in bus.data})
+        nodes.update({pin: level[value] for pin, value in bus.idle.items()})
+        instances.append(_instance(f"idle{number}", bus.cell, ports[bus.cell], nodes))
     for number in range(1, BUS_RECEIVERS + 1):
-        nodes = {**rails, "A": BUS, "Y": f"open_bus_load{number}"}
-        instances.append(_instance(f"bus_load{number}", RECEIVER, ports[RECEIVER], nodes))
+        nodes = {**rails, receiver.input: BUS, receiver.output: f"open_bus_load{number}"}
+        instances.append(_instance(f"bus_load{number}", receiver.cell, ports[receiver.cell], nodes))
 
     # Times as ngspice reads them from the deck
     begin = starts(chain)
@@ -583,8 +764,10 @@ class Check:
     miss: PathMiss | None = None
 
 
-def check(corner_name, chain_name, build=ROOT / "build", folder=None, stages=None):
-    """Run both tools on one chain and compare. The result holds the figures and any miss."""
+def check(corner_name, chain_name, build=ROOT / "build", folder=None, stages=None, receiver=None):
+    """Run both tools on one chain and compare. The result holds the figures and any miss.
+
+    Without stages, chain_name names one of CHAINS, loaded by RECEIVER unless receiver is given."""
     corner = corners.corner(corner_name)
     kit = Kit()
     build = Path(build)
@@ -593,7 +776,8 @@ def check(corner_name, chain_name, build=ROOT / "build", folder=None, stages=Non
         if chain_name not in CHAINS:
             raise PathError(f"unknown chain {chain_name!r}; chains: {', '.join(CHAINS)}")
         stages = CHAINS[chain_name]
-    chain = resolve(chain_name, stages, liberty)
+        receiver = receiver or RECEIVER
+    chain = resolve(chain_name, stages, liberty, receiver)
     folder = Path(folder or build / "paths" / corner.name / chain_name)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -605,6 +789,83 @@ def check(corner_name, chain_name, build=ROOT / "build", folder=None, stages=Non
     except PathMiss as miss:
         result.results, result.miss = miss.results, miss
     return result
+
+
+# Chains of the user's own
+
+FILE_KEYS = {"name", "receiver", "stage"}
+STAGE_KEYS = {"cell", "pin", "sides", "receivers"}
+
+
+def _file_stage(entry, where):
+    if not isinstance(entry, dict):
+        raise PathError(f"{where} is not a table")
+    unknown = sorted(set(entry) - STAGE_KEYS)
+    if unknown:
+        raise PathError(f"{where}: unknown key {', '.join(unknown)}; a stage has {', '.join(sorted(STAGE_KEYS))}")
+    cell, pin = entry.get("cell"), entry.get("pin")
+    sides, receivers = entry.get("sides", {}), entry.get("receivers")
+    if not isinstance(cell, str) or not cell:
+        raise PathError(f"{where}: cell must be a cell name")
+    if pin is not None and not isinstance(pin, str):
+        raise PathError(f"{where}: pin must be a pin name")
+    if not isinstance(sides, dict) or any(type(level) is not int for level in sides.values()):
+        raise PathError(f"{where}: sides must be a table of pin levels, 0 or 1, such as {{ B = 1 }}")
+    if receivers is not None and type(receivers) is not int:
+        raise PathError(f"{where}: receivers must be a whole number")
+    return Stage(cell, pin, dict(sides), receivers)
+
+
+def load_chain(path):
+    """A chain from a TOML file: name and receiver (both optional) and one [[stage]] table per stage."""
+    path = Path(path)
+    try:
+        with path.open("rb") as file:
+            data = tomllib.load(file)
+    except FileNotFoundError:
+        raise PathError(f"chain file {path} not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise PathError(f"chain file {path} is not valid TOML: {error}") from None
+    except OSError as error:
+        raise PathError(f"chain file {path} cannot be read: {error}") from None
+    unknown = sorted(set(data) - FILE_KEYS)
+    if unknown:
+        raise PathError(f"{path}: unknown key {', '.join(unknown)}; a chain file has {', '.join(sorted(FILE_KEYS))}")
+    name = data.get("name", re.sub(r"\W", "_", path.stem))
+    receiver = data.get("receiver")
+    if not isinstance(name, str) or (receiver is not None and not isinstance(receiver, str)):
+        raise PathError(f"{path}: name and receiver must be strings")
+    entries = data.get("stage")
+    if not isinstance(entries, list) or not entries:
+        raise PathError(f"{path}: no stages; give one [[stage]] table per stage, from the input to the bus")
+    stages = tuple(_file_stage(entry, f"{path}: stage {number}") for number, entry in enumerate(entries, 1))
+    return Definition(name, stages, receiver)
+
+
+def parse_stage(words):
+    """A stage from the words of one --stage option: CELL [PIN] [SIDE=LEVEL ...] [receivers=N]."""
+    if not words:
+        raise PathError("--stage needs a cell")
+    cell, *rest = words
+    given = f"--stage {' '.join(words)}"
+    pin, sides, receivers = None, {}, None
+    for word in rest:
+        key, equals, value = word.partition("=")
+        if not equals:
+            if pin is not None:
+                raise PathError(f"{given}: two path pins, {pin} and {word}")
+            pin = word
+        elif key == "receivers":
+            if not value.isdigit():
+                raise PathError(f"{given}: receivers={value} is not a whole number")
+            receivers = int(value)
+        elif value not in ("0", "1") or not key:
+            raise PathError(f"{given}: {word} is not a side level such as B=1")
+        elif key in sides:
+            raise PathError(f"{given}: side {key} given twice")
+        else:
+            sides[key] = int(value)
+    return Stage(cell, pin, sides, receivers)
 
 
 def table(result):
@@ -627,20 +888,90 @@ def table(result):
     return "\n".join(lines)
 
 
+EXAMPLE = f"""\
+A chain runs from the input through each stage's path pin to a bus. Its last stage is a
+three-state cell, which drives the bus against {IDLE_DRIVERS} disabled copies of itself and {BUS_RECEIVERS} receivers.
+Every cell must be in BUILD/lib/erta_CORNER.lib, with its netlist in BUILD/netlist/CORNER.
+
+On the command line:
+  python -m erta.paths --corner slow_1p08V_125C --stage sg13g2_inv_1 receivers=4 \\
+      --stage sg13g2_o21ai_1 B1 A1=1 A2=0 --stage sg13g2_ebufn_2
+
+The same chain in a file (--chain-file chain.toml):
+  receiver = "sg13g2_inv_1"          # optional
+  [[stage]]
+  cell = "sg13g2_inv_1"              # the path pin of a one-input cell is found
+  receivers = 4                      # optional, {RECEIVERS} by default
+  [[stage]]
+  cell = "sg13g2_o21ai_1"
+  pin = "B1"
+  sides = {{ A1 = 1, A2 = 0 }}         # levels of the other inputs
+  [[stage]]
+  cell = "sg13g2_ebufn_2"            # TE_B is found from three_state
+
+Exit status: 0 inside the bound, 1 past it, 2 when the check cannot run.
+"""
+
+DESCRIPTION = f"""\
+Times a chain of cells with OpenSTA on our library and with one ngspice transient, and
+compares the whole-path delay of both tools for a rising and a falling input
+(bound {BOUND:.0%}, input slew {SLEW:g} ns)."""
+
+
+def command_line():
+    parser = argparse.ArgumentParser(
+        prog="python -m erta.paths", formatter_class=argparse.RawDescriptionHelpFormatter, epilog=EXAMPLE,
+        description=DESCRIPTION, add_help=False)
+    parser.add_argument("-h", "--help", action="help", help="Shows this help and exits.")
+    parser.add_argument("--corner", required=True,
+                        help="Corner to time, for example slow_1p08V_125C; it selects the library and the netlists.")
+    source = parser.add_mutually_exclusive_group()
+    source.add_argument("--chain", choices=sorted(CHAINS),
+                        help="A named chain: ci of the CI sample's cells, or full of cells that make full "
+                             "characterises (ci when no chain is given).")
+    source.add_argument("--chain-file", metavar="FILE",
+                        help="A TOML file of your own chain, with one [[stage]] table per stage (example below).")
+    source.add_argument("--stage", nargs="+", action="append", metavar=("CELL", "WORD"),
+                        help="One stage of your own chain as CELL [PIN] [SIDE=LEVEL ...] [receivers=N], repeated "
+                             "for each stage from the input to the bus, where the last is a three-state cell.")
+    parser.add_argument("--receiver", metavar="CELL",
+                        help="Inverter that loads every stage's fanout and the bus (default: the chain file's, "
+                             f"{RECEIVER} for a named chain, else the library's smallest inverter).")
+    parser.add_argument("--name",
+                        help="Name of a chain given by --stage or --chain-file, for its netlist and run folder "
+                             "(default: user, or the file's own name).")
+    parser.add_argument("--build", default=str(ROOT / "build"),
+                        help="Build folder with lib/ and netlist/ from erta characterise and merge (default: build).")
+    parser.add_argument("--folder",
+                        help="Folder for the run's netlist, deck and tool logs (default: BUILD/paths/CORNER/NAME).")
+    return parser
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m erta.paths",
-                                     description="Chain delay from OpenSTA on our library against ngspice.")
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--chain", default="ci", choices=sorted(CHAINS))
-    parser.add_argument("--build", default=str(ROOT / "build"))
+    parser = command_line()
     arguments = parser.parse_args(argv)
+    if arguments.name and arguments.chain:
+        parser.error("--name renames a chain given by --stage or --chain-file, not a named chain")
+
     try:
-        result = check(arguments.corner, arguments.chain, arguments.build)
+        if arguments.stage:
+            definition = Definition(arguments.name or "user", tuple(parse_stage(words) for words in arguments.stage))
+        elif arguments.chain_file:
+            definition = load_chain(arguments.chain_file)
+            if arguments.name:
+                definition = dataclasses.replace(definition, name=arguments.name)
+        else:
+            name = arguments.chain or "ci"
+            definition = Definition(name, CHAINS[name], RECEIVER)
+        result = check(arguments.corner, definition.name, arguments.build, arguments.folder, definition.stages,
+                       arguments.receiver or definition.receiver)
     except (PathError, corners.CornerError, KitError) as error:
         print(f"erta paths: {error}", file=sys.stderr)
         return 2
-    print(f"erta paths: {arguments.chain} chain at {arguments.corner}, input slew {SLEW:g} ns, "
-          f"bound {BOUND:.0%} on the whole path")
+    chain = result.chain
+    print(f"erta paths: {chain.name} chain at {arguments.corner}, {len(chain.hops)} stages into a bus of "
+          f"{chain.bus.cell} with {IDLE_DRIVERS} idle copies and {BUS_RECEIVERS} {chain.receiver.cell} receivers, "
+          f"input slew {SLEW:g} ns, bound {BOUND:.0%} on the whole path")
     print(table(result))
     if result.miss:
         print(f"erta paths: miss: {result.miss}")

@@ -7,6 +7,7 @@ import pytest
 
 from erta import corners, paths
 from erta.kit import Kit
+from erta.liberty import parse_text
 
 CASES = Path(__file__).resolve().parent / "cases" / "paths"
 CORNER = "slow_1p08V_125C"
@@ -24,6 +25,8 @@ USER_STAGES = (
     paths.Stage("sg13g2_einvn_2", "A", {"TE_B": 0}, 0),
 )
 USER_OUTPUTS = (("X", False), ("Y", True), ("X", False), ("Y", True), ("Z", True))
+
+GENERIC = CASES / "three_state_pins.lib"
 
 
 def made_chain(name, stages, outputs):
@@ -77,6 +80,60 @@ def test_chain_netlist_and_deck_hold_the_same_instances():
     assert in_verilog == in_deck
     assert len(in_deck) == 7 + 15 + paths.IDLE_DRIVERS + paths.BUS_RECEIVERS
     assert deck.startswith("* ERTA path testbench")
+
+
+# Chains of the user's own on the built library
+
+def test_chain_file_within_bound_on_built_library(tmp_path):
+    # With the stop time of the earlier deck (8.1 ns less one window, on the step grid) this
+    # chain's transient ended in "Timestep too small ... vvss#branch" at 6.1 ns.
+    definition = paths.load_chain(CASES / "chain_ci_cells.toml")
+    result = paths.check(CORNER, definition.name, folder=tmp_path, stages=definition.stages,
+                         receiver=definition.receiver)
+    figures = paths.table(result)
+    assert result.miss is None, f"{result.miss}\n{figures}"
+    assert [hop.stage.cell for hop in result.chain.hops] != [stage.cell for stage in paths.CHAINS["ci"]]
+    assert result.chain.hops[-1].stage.sides == {"TE_B": 0}
+    assert result.chain.bus == paths.BusDriver("sg13g2_ebufn_2", "Z", ("A",), {"TE_B": 0}, {"TE_B": 1})
+    for timing in (*result.sta.values(), *result.spice.values()):
+        assert sum(timing.stages) == pytest.approx(timing.path, abs=2e-3), figures
+
+
+def test_command_line_chain_within_bound_on_built_library(tmp_path, capsys):
+    code = paths.main(["--corner", CORNER, "--folder", str(tmp_path),
+                       "--stage", "sg13g2_inv_1", "receivers=4",
+                       "--stage", "sg13g2_o21ai_1", "B1", "A1=1", "A2=0",
+                       "--stage", "sg13g2_ebufn_2", "A", "TE_B=0"])
+    printed = capsys.readouterr()
+    assert code == 0, printed.out + printed.err
+    assert "erta paths: both edges inside the bound" in printed.out
+    rows = [line.split() for line in printed.out.splitlines() if line.split()[1:2] == ["path"]]
+    assert [row[0] for row in rows] == ["rise", "fall"]
+    assert all(abs(float(row[-1].rstrip("%"))) <= 10 for row in rows), printed.out
+    netlist = (tmp_path / "user.v").read_text()
+    assert "sg13g2_ebufn_2 stage3 (.A(n2), .TE_B(1'b0), .Z(bus));" in netlist
+    assert netlist.count("sg13g2_inv_1 stage1_load") == 4
+
+
+def test_command_line_chain_ending_in_a_plain_cell_fails(capsys):
+    code = paths.main(["--corner", CORNER, "--stage", "sg13g2_nand2_1", "A", "B=1", "--stage", "sg13g2_inv_1"])
+    assert code == 2
+    assert "stage 2 drives the bus: sg13g2_inv_1 is not a three-state cell" in capsys.readouterr().err
+
+
+def test_command_line_chain_of_an_unknown_cell_fails(capsys):
+    code = paths.main(["--corner", CORNER, "--stage", "sg13g2_and2_1", "A", "B=1", "--stage", "sg13g2_ebufn_2"])
+    assert code == 2
+    assert "stage 1: no cell sg13g2_and2_1 in" in capsys.readouterr().err
+
+
+def test_help_explains_every_option():
+    parser = paths.command_line()
+    for action in parser._actions:
+        assert action.help and action.help.rstrip().endswith("."), action.option_strings
+    text = parser.format_help()
+    for option in ("--corner", "--chain", "--chain-file", "--stage", "--receiver", "--name", "--build", "--folder"):
+        assert option in text
 
 
 def test_full_chain_is_sensitised_on_the_shipped_cells():
@@ -250,3 +307,177 @@ def test_stop_lies_a_quarter_step_off_the_grid_after_the_last_breakpoint(stages)
     steps = (stop - last) / paths.STEP
     assert steps - math.floor(steps) == pytest.approx(0.25, abs=1e-6)
     assert earliest <= stop < earliest + paths.STEP
+
+
+def test_deck_stops_off_the_step_grid():
+    chain = paths.resolve("generic", GENERIC_STAGES, GENERIC)
+    deck = paths.deck(chain, corners.corner(CORNER), Kit(), CASES / "netlist")
+    tran = next(line.split() for line in deck.splitlines() if line.startswith("tran "))
+    pwl = next(line for line in deck.splitlines() if line.startswith("vin "))
+    last = float(pwl.split("pwl(")[1].rstrip(")").split()[-2])
+    assert tran[1] == tran[4] == f"{paths.STEP:g}"
+    steps = (float(tran[2]) - last) / paths.STEP
+    assert steps - math.floor(steps) == pytest.approx(0.25, abs=1e-6)
+
+
+# Bus driver and receiver found from the library
+
+GENERIC_STAGES = (paths.Stage("erta_nand", "I2", {"I1": 1}, 3), paths.Stage("erta_einv_high"))
+
+
+def generic_library(text=None):
+    return parse_text(text or GENERIC.read_text(), str(GENERIC))
+
+
+@pytest.mark.parametrize("cell, driver", [
+    ("erta_einv_low", paths.BusDriver("erta_einv_low", "Q", ("D",), {"OE_N": 0}, {"OE_N": 1})),
+    ("erta_einv_high", paths.BusDriver("erta_einv_high", "Q", ("D",), {"EN": 1}, {"EN": 0})),
+])
+def test_bus_driver_enable_and_idle_levels_come_from_three_state(cell, driver):
+    assert paths.find_bus_driver(generic_library(), GENERIC, cell) == driver
+
+
+@pytest.mark.parametrize("cell", ["erta_nand", "erta_not"])
+def test_plain_cell_is_no_bus_driver(cell):
+    with pytest.raises(paths.PathError, match=f"{cell} is not a three-state cell"):
+        paths.find_bus_driver(generic_library(), GENERIC, cell)
+
+
+def test_bus_driver_that_is_never_enabled_fails():
+    text = GENERIC.read_text().replace('three_state : "!(EN)";', 'three_state : "EN | !EN";')
+    with pytest.raises(paths.PathError, match="always true, so Q is never enabled"):
+        paths.find_bus_driver(generic_library(text), GENERIC, "erta_einv_high")
+
+
+def test_receiver_is_the_smallest_inverter_in_either_order():
+    text = GENERIC.read_text()
+    assert paths.find_receiver(generic_library(text), GENERIC) == paths.Receiver("erta_not", "I", "ZN")
+    swapped = text.replace("area : 9.0720;", "area : 1.0;").replace("area : 5.4432;", "area : 9.0720;")
+    assert paths.find_receiver(generic_library(swapped), GENERIC) == paths.Receiver("erta_not_wide", "I", "ZN")
+
+
+def test_named_receiver_is_checked():
+    library = generic_library()
+    assert paths.find_receiver(library, GENERIC, "erta_not_wide") == paths.Receiver("erta_not_wide", "I", "ZN")
+    for cell in ("erta_buf", "erta_nand", "erta_einv_low"):
+        with pytest.raises(paths.PathError, match=f"receiver {cell} is not an inverter"):
+            paths.find_receiver(library, GENERIC, cell)
+
+
+def test_library_without_inverter_fails():
+    text = GENERIC.read_text().replace('function : "!(I)";', 'function : "I";')
+    with pytest.raises(paths.PathError, match="no inverter in"):
+        paths.find_receiver(generic_library(text), GENERIC)
+
+
+def test_generic_chain_netlist_and_deck_use_the_found_pins():
+    chain = paths.resolve("generic", GENERIC_STAGES, GENERIC)
+    assert chain.receiver == paths.Receiver("erta_not", "I", "ZN")
+    assert chain.hops[-1].stage == paths.Stage("erta_einv_high", "D", {"EN": 1}, 0)
+    assert [hop.inverting for hop in chain.hops] == [True, True]
+    verilog = paths.verilog(chain)
+    assert "  erta_einv_high stage2 (.D(n1), .EN(1'b1), .Q(bus));" in verilog
+    assert verilog.count("  erta_einv_high idle1 (.D(1'b0), .EN(1'b0), .Q(bus));") == 1
+    assert "  erta_not bus_load4 (.I(bus), .ZN());" in verilog
+    assert "  erta_not stage1_load3 (.I(n1), .ZN());" in verilog
+    deck = paths.deck(chain, corners.corner(CORNER), Kit(), CASES / "netlist")
+    # Ports Q EN D VDD VSS
+    assert "xidle3 bus vss vss vdd vss erta_einv_high" in deck.splitlines()
+    assert "xstage2 bus vdd n1 vdd vss erta_einv_high" in deck.splitlines()
+    assert "xbus_load1 open_bus_load1 bus vdd vss erta_not" in deck.splitlines()
+
+
+def test_active_low_bus_driver_idles_high():
+    stages = (GENERIC_STAGES[0], paths.Stage("erta_einv_low"))
+    chain = paths.resolve("generic", stages, GENERIC)
+    deck = paths.deck(chain, corners.corner(CORNER), Kit(), CASES / "netlist")
+    # Ports Q D OE_N VDD VSS
+    assert "xidle1 bus vss vdd vdd vss erta_einv_low" in deck.splitlines()
+    assert "xstage2 bus n1 vss vdd vss erta_einv_low" in deck.splitlines()
+
+
+# Stage errors
+
+@pytest.mark.parametrize("stages, message", [
+    ((paths.Stage("erta_nor", "I1", {"I2": 0}), paths.Stage("erta_einv_low")), "stage 1: no cell erta_nor in"),
+    ((paths.Stage("erta_nand", "I3", {"I1": 1}), paths.Stage("erta_einv_low")),
+     r"path pin I3 is not an input of erta_nand; its inputs are I1, I2"),
+    ((paths.Stage("erta_nand", "I1", {"A": 1}), paths.Stage("erta_einv_low")), "side A is not an input of erta_nand"),
+    ((paths.Stage("erta_nand", "I1"), paths.Stage("erta_einv_low")), "no level given for the side inputs I2"),
+    ((paths.Stage("erta_nand", "I1", {"I2": 0}), paths.Stage("erta_einv_low")),
+     r"sides \{'I2': 0\} do not sensitise I1"),
+    ((paths.Stage("erta_nand", "I1", {"I2": 2}), paths.Stage("erta_einv_low")), "side I2=2 is not 0 or 1"),
+    ((paths.Stage("erta_nand", "I1", {"I2": True}), paths.Stage("erta_einv_low")), "side I2=True is not 0 or 1"),
+    ((paths.Stage("erta_nand", sides={}), paths.Stage("erta_einv_low")), "name the path pin, one of I1, I2"),
+    ((paths.Stage("erta_not"), paths.Stage("erta_einv_low", "OE_N")), "path pin OE_N is an enable pin of Q"),
+    ((paths.Stage("erta_not"), paths.Stage("erta_einv_low", "D", {"OE_N": 1})), r"sides \{'OE_N': 1\} disable Q"),
+    ((paths.Stage("erta_not"), paths.Stage("erta_einv_low", receivers=2)), "give it no receivers of its own"),
+    ((paths.Stage("erta_not"), paths.Stage("erta_nand", "I1", {"I2": 1})),
+     "stage 2 drives the bus: erta_nand is not a three-state cell"),
+    ((paths.Stage("erta_not", receivers=-1), paths.Stage("erta_einv_low")), "receivers -1 is not a count"),
+    ((), "chain generic has no stages"),
+])
+def test_chain_errors_name_what_is_wrong(stages, message):
+    with pytest.raises(paths.PathError, match=message):
+        paths.resolve("generic", stages, GENERIC)
+
+
+def test_chain_name_must_be_plain():
+    with pytest.raises(paths.PathError, match="is not a plain name"):
+        paths.resolve("my chain", GENERIC_STAGES, GENERIC)
+
+
+def test_named_receiver_missing_from_library_fails():
+    with pytest.raises(paths.PathError, match="no cell erta_inv in"):
+        paths.resolve("generic", GENERIC_STAGES, GENERIC, "erta_inv")
+
+
+# Chain files and --stage words
+
+def test_chain_file_gives_the_stages():
+    definition = paths.load_chain(CASES / "chain_ci_cells.toml")
+    assert definition.name == "chain_ci_cells"
+    assert definition.receiver == "sg13g2_inv_1"
+    assert definition.stages[0] == paths.Stage("sg13g2_nor2_1", "B", {"A": 0}, 3)
+    assert definition.stages[2] == paths.Stage("sg13g2_buf_8", None, {}, 1)
+    assert definition.stages[-1] == paths.Stage("sg13g2_ebufn_2")
+
+
+def test_missing_chain_file_fails(tmp_path):
+    with pytest.raises(paths.PathError, match="chain file .*none.toml not found"):
+        paths.load_chain(tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[stage]\ncell = 'sg13g2_inv_1'\n", "is not valid TOML"),
+    ("[[stage]]\ncell = sg13g2_inv_1\n", "is not valid TOML"),
+    ("receiver = 'sg13g2_inv_1'\n", "no stages"),
+    ("stages = []\n", "unknown key stages"),
+    ("[[stage]]\ncell = 'sg13g2_nand2_1'\nside = { B = 1 }\n", "stage 1: unknown key side"),
+    ("[[stage]]\npin = 'A'\n", "stage 1: cell must be a cell name"),
+    ("[[stage]]\ncell = 'sg13g2_nand2_1'\nsides = { B = true }\n", "sides must be a table of pin levels"),
+    ("[[stage]]\ncell = 'sg13g2_inv_1'\nreceivers = '3'\n", "receivers must be a whole number"),
+    ("name = 7\n[[stage]]\ncell = 'sg13g2_inv_1'\n", "name and receiver must be strings"),
+])
+def test_garbled_chain_file_fails(tmp_path, text, message):
+    path = tmp_path / "chain.toml"
+    path.write_text(text)
+    with pytest.raises(paths.PathError, match=message):
+        paths.load_chain(path)
+
+
+def test_stage_words():
+    assert paths.parse_stage(["sg13g2_o21ai_1", "B1", "A1=1", "A2=0", "receivers=3"]) == \
+        paths.Stage("sg13g2_o21ai_1", "B1", {"A1": 1, "A2": 0}, 3)
+    assert paths.parse_stage(["sg13g2_ebufn_2"]) == paths.Stage("sg13g2_ebufn_2")
+
+
+@pytest.mark.parametrize("words, message", [
+    (["sg13g2_nand2_1", "A", "B"], "two path pins, A and B"),
+    (["sg13g2_nand2_1", "A", "B=high"], "B=high is not a side level"),
+    (["sg13g2_nand2_1", "A", "B=1", "B=0"], "side B given twice"),
+    (["sg13g2_nand2_1", "receivers=many"], "receivers=many is not a whole number"),
+])
+def test_bad_stage_words_fail(words, message):
+    with pytest.raises(paths.PathError, match=message):
+        paths.parse_stage(words)

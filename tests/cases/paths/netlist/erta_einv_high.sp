@@ -1,0 +1,2 @@
+.subckt erta_einv_high Q EN D VDD VSS
+.ends

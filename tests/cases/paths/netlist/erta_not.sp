@@ -1,0 +1,2 @@
+.subckt erta_not ZN I VDD VSS
+.ends
