@@ -115,6 +115,12 @@ def test_command_line_chain_within_bound_on_built_library(tmp_path, capsys):
     assert netlist.count("sg13g2_inv_1 stage1_load") == 4
 
 
+def test_short_chain_into_the_bus_within_bound_on_built_library(tmp_path):
+    words = (["sg13g2_nand2_1", "A", "B=1", "receivers=3"], ["sg13g2_inv_1"], ["sg13g2_ebufn_2"])
+    result = paths.check(CORNER, "short", folder=tmp_path, stages=tuple(paths.parse_stage(word) for word in words))
+    assert result.miss is None, f"{result.miss}\n{paths.table(result)}"
+
+
 def test_command_line_chain_ending_in_a_plain_cell_fails(capsys):
     code = paths.main(["--corner", CORNER, "--stage", "sg13g2_nand2_1", "A", "B=1", "--stage", "sg13g2_inv_1"])
     assert code == 2
