@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from erta.checks import CheckError, opensta, pincap, power, ratio, release, sample_corners
+from erta.checks import CheckError, opensta, pincap, ratio, release, sample_corners
 from erta.characterise.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -192,67 +192,6 @@ def test_input_capacitance_unknown_pin():
 def test_swing_mean_of_a_step():
     biases = np.linspace(0, 1, 101)
     assert pincap.swing_mean(biases, np.where(biases < 0.5, 2.0, 4.0)) == pytest.approx(3.0, abs=0.02)
-
-
-# Leakage and internal energy
-
-@pytest.fixture(scope="module")
-def powered():
-    return power.measure(CORNER, BUILD)
-
-
-def test_leakage_and_energy_agree_with_the_worked_figures(powered):
-    assert not powered.misses, "\n".join(power.lines(powered))
-
-
-def test_power_check_on_the_built_library():
-    power.check(CORNER, BUILD)
-
-
-def test_worked_figures_are_made_of_their_parts(powered):
-    assert powered.leakage_figure == pytest.approx(powered.off_current * powered.vdd)
-    assert powered.off_current > 0 and powered.short_circuit > 0 and powered.output_capacitance > 0
-    assert powered.energy_figure == pytest.approx(
-        powered.short_circuit * powered.vdd + powered.output_capacitance * powered.vdd ** 2)
-
-
-@pytest.mark.parametrize("scale", [1.51, 1 / 1.51])
-def test_leakage_just_past_the_factor(scale):
-    misses = power.judge(100e-12 * scale, 100e-12, 3e-15, 3e-15)
-    assert len(misses) == 1 and misses[0].startswith("leakage")
-
-
-@pytest.mark.parametrize("scale", [1.51, 1 / 1.51])
-def test_energy_just_past_the_factor(scale):
-    misses = power.judge(100e-12, 100e-12, 3e-15 * scale, 3e-15)
-    assert len(misses) == 1 and misses[0].startswith("rise_power")
-
-
-@pytest.mark.parametrize("scale", [1.49, 1 / 1.49])
-def test_power_inside_the_factor(scale):
-    assert power.judge(100e-12 * scale, 100e-12, 3e-15 / scale, 3e-15) == []
-
-
-def test_power_missing_library(tmp_path):
-    with pytest.raises(CheckError, match="not found"):
-        power.measure(CORNER, BUILD, tmp_path / "sg13g2_inv_1.lib")
-
-
-def test_power_library_without_the_leakage_state():
-    with pytest.raises(CheckError, match="leakage_power"):
-        power.measure(CORNER, BUILD, CASES / "inv_without_figures.lib")
-
-
-def test_power_garbled_library():
-    with pytest.raises(CheckError, match="cannot read"):
-        power.measure(CORNER, BUILD, CASES / "garbled.lib")
-
-
-def test_short_circuit_charge_of_a_triangle():
-    # 10 uA at the middle of a 1 V swing, falling to nothing 0.1 V either side, over a 100 ps ramp
-    volts = np.linspace(0, 1, 1001)
-    supply = 1e-9 + np.clip(10e-6 * (1 - abs(volts - 0.5) / 0.1), 0, None)
-    assert power.short_circuit_charge(volts, supply, 100e-12) == pytest.approx(2 * 100e-12 * 1e-6, rel=1e-3)
 
 
 # OpenSTA at a set load

@@ -1,217 +1,299 @@
-"""Leakage and internal energy of sg13g2_inv_1 against figures worked from its netlist."""
+"""Leakage of sg13g2_inv_1 and internal energy of output arcs against figures worked from the netlist."""
 
+import argparse
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from ..spice.ngspice import SpiceError
-from . import (CORNER, command, WORKERS, CheckError, CheckMiss, attribute, capacitance_unit, cell_file, corner, deck, device,
-               kit, netlist, pin, pool, ports, ratio, read_cell, table, thresholds, unit)
+from ..characterise.job import ramp
+from ..characterise.logic import Function, FunctionError, sensitising_states, when_text
+from . import (CORNER, WORKERS, CheckError, CheckMiss, attribute, capacitance_unit, cell_file, corner, deck, device, kit,
+               netlist, pin, pool, ratio, read_cell, report, table, thresholds, unit)
+from .charges import Cell, Job, agreement, delivered, fed, run, short_circuit_charge, stretch
 
-CELL = "sg13g2_inv_1"
-INPUT = "A"
-OUTPUT = "Y"
+LEAKAGE_CELL = "sg13g2_inv_1"
+LEAKAGE_INPUT = "A"
+LEAKAGE_OUTPUT = "Y"
 OFF_DEVICE = "XN0"
+# inv_1 as the single-stage case, and xnor2_1 Y from A, whose state with B high switches Y through the
+# inner NAND stage (net1)
+ARCS = (("sg13g2_inv_1", "A", "Y"), ("sg13g2_xnor2_1", "A", "Y"))
 FACTOR = 1.5
-FREQUENCY = 1e6
-BIASES = 109
-# DC sweep of the input for the short-circuit current, 1 mV apart at 1.08 V
-SWEEP_POINTS = 1081
+EDGES = ("rise", "fall")
 
 
 @dataclass
-class Power:
+class Leakage:
+    cell: str
     corner: str
     vdd: float
-    leakage: float
-    energy: float
-    slew: float
-    load: float
+    table: float
     off_current: float = 0.0
-    short_circuit: float = 0.0
-    output_capacitance: float = 0.0
     misses: list = field(default_factory=list)
 
     @property
-    def leakage_figure(self):
+    def figure(self):
         # With A low the output sits at VDD and the PMOS is on with no voltage across it, so the supply
         # current is the off current of the NMOS at Vgs = 0 and Vds = VDD.
         return self.off_current * self.vdd
 
-    @property
-    def energy_figure(self):
-        # Over one rise and one fall the supply gives the output node its own charge once, C VDD at VDD,
-        # and the short-circuit charge of both input edges. The load's C VDD squared is not internal.
-        return self.short_circuit * self.vdd + self.output_capacitance * self.vdd ** 2
-
 
 @dataclass
-class SpiceJob:
-    label: str
-    deck: list
-    kind: str
-    values: list = field(default_factory=list)
+class Energy:
+    cell: str
+    pin: str
+    output: str
+    corner: str
+    vdd: float
+    slews: list
+    loads: list
+    grid: dict
+    point: tuple
+    # {side state: {output edge: {part: J at each slew}}}
+    parts: dict = field(default_factory=dict)
+    misses: list = field(default_factory=list)
+
+    @property
+    def slew(self):
+        return self.slews[self.point[0]]
+
+    @property
+    def load(self):
+        return self.loads[self.point[1]]
+
+    @property
+    def table(self):
+        return {edge: self.grid[edge][self.point[0]][self.point[1]] for edge in EDGES}
+
+    def state_figure(self, state, edge):
+        return [sum(values) for values in zip(*self.parts[state][edge].values())]
+
+    def figures(self, edge):
+        """At each slew, the mean over the side states, as the table takes it."""
+        return list(np.mean([self.state_figure(state, edge) for state in self.parts], axis=0))
+
+    @property
+    def figure(self):
+        return {edge: self.figures(edge)[self.point[0]] for edge in EDGES}
+
+    def spread(self, edge):
+        """(least, greatest) library over figure over the whole grid."""
+        shares = [value / worked for row, worked in zip(self.grid[edge], self.figures(edge)) for value in row]
+        return min(shares), max(shares)
 
 
 def point(slews, loads):
     """Grid point of the energy comparison.
 
     The fastest slew, because the input then reaches its rail before the output has moved much, so the
-    two devices do not conduct together while the output charges and the energy splits into the two
-    parts of the figure. At slow slews the output's charging current flows through a device that is
-    also carrying short-circuit current, and the split no longer holds. The middle load, as for the
-    input capacitance.
+    two devices do not conduct together while the output charges and the energy splits into the parts of
+    the figure. At slow slews the output's charging current flows through a device that is also carrying
+    short-circuit current, and the split no longer holds. The middle load, as for the input capacitance.
     """
     return 0, len(loads) // 2
 
 
-def library_figures(path, corner_name, vdd):
-    library, cell = read_cell(path, CELL)
+# Leakage
+
+def leakage_table(path, corner_name, vdd):
+    library, cell = read_cell(path, LEAKAGE_CELL)
     watts = unit(library, "leakage_power_unit")
+    states = [group for group in cell.groups("leakage_power") if str(group.get("when", "")).strip('"') == f"!{LEAKAGE_INPUT}"]
+    if len(states) != 1:
+        raise CheckError(f"{path}: {len(states)} leakage_power groups when !{LEAKAGE_INPUT}, not one")
+    return Leakage(LEAKAGE_CELL, corner_name, vdd, attribute(states[0], "value") * watts)
+
+
+def measure_leakage(corner_name=CORNER, build="build", library=None):
+    used_kit, used_corner = kit(), corner(corner_name)
+    path = Path(library) if library else cell_file(build, corner_name, LEAKAGE_CELL)
+    result = leakage_table(path, corner_name, used_corner.vdd)
+    nodes, model, parameters = device(netlist(build, corner_name, LEAKAGE_CELL), OFF_DEVICE)
+    if "nmos" not in model.lower() or nodes[0] != LEAKAGE_OUTPUT or nodes[2] != "VSS":
+        raise CheckError(f"{OFF_DEVICE} of {LEAKAGE_CELL} is not the NMOS from {LEAKAGE_OUTPUT} to VSS")
+    off = deck("check_device.sp", used_corner, used_kit, cell=LEAKAGE_CELL, device=OFF_DEVICE, model=model,
+               parameters=parameters, gate="0", drain=f"{used_corner.vdd:g}")
+    job = Job(f"{OFF_DEVICE} of {LEAKAGE_CELL} off at {corner_name}", off, "op", [{}], [("drain", "vdrain#branch")])
+    with pool(build, 1) as workers_pool:
+        (found,), = workers_pool.map(run, [job])
+    result.off_current = -found["drain"]
+    result.misses = judge_leakage(result.table, result.figure)
+    return result
+
+
+def judge_leakage(value, figure, factor=FACTOR):
+    found = ratio(value, figure)
+    if found > factor:
+        return [f"leakage when !{LEAKAGE_INPUT}: library {value * 1e12:.4g} pW, worked figure {figure * 1e12:.4g} pW, "
+                f"ratio {found:.3g} is over {factor:g}"]
+    return []
+
+
+# Internal energy of an output arc
+
+def energy_table(path, corner_name, cell_name, pin_name, output_name, vdd):
+    library, cell = read_cell(path, cell_name)
     joules = capacitance_unit(library) * unit(library, "voltage_unit") ** 2
     seconds, farads = unit(library, "time_unit"), capacitance_unit(library)
-    states = [group for group in cell.groups("leakage_power") if str(group.get("when", "")).strip('"') == f"!{INPUT}"]
-    if len(states) != 1:
-        raise CheckError(f"{path}: {len(states)} leakage_power groups when !{INPUT}, not one")
-    leakage = attribute(states[0], "value") * watts
-
-    output = pin(cell, OUTPUT)
-    groups = [group for group in output.groups("internal_power") if str(group.get("related_pin", "")).strip('"') == INPUT]
+    output = pin(cell, output_name)
+    groups = [group for group in output.groups("internal_power") if str(group.get("related_pin", "")).strip('"') == pin_name]
     if len(groups) != 1:
-        raise CheckError(f"{path}: pin {OUTPUT} has {len(groups)} internal_power groups from {INPUT}, not one")
+        raise CheckError(f"{path}: pin {output_name} has {len(groups)} internal_power groups from {pin_name}, not one")
     slews, loads, rise = table(groups[0], "rise_power")
     fall_axes = table(groups[0], "fall_power")
     if fall_axes[:2] != (slews, loads):
         raise CheckError(f"{path}: rise_power and fall_power have different axes")
-    i, j = point(slews, loads)
-    energy = (rise[i][j] + fall_axes[2][i][j]) * joules
-    return Power(corner_name, vdd, leakage, energy, slews[i] * seconds, loads[j] * farads), library
-
-
-def run_spice(sim, job):
-    """Worker side: the off current, the short-circuit sweep, or the output capacitance at each bias."""
-    sim.circuit(job.deck)
+    grid = {edge: [[value * joules for value in row] for row in rows] for edge, rows in (("rise", rise), ("fall", fall_axes[2]))}
+    result = Energy(cell_name, pin_name, output_name, corner_name, vdd, [value * seconds for value in slews],
+                    [value * farads for value in loads], grid, point(slews, loads))
+    inputs = [group.name for group in cell.groups("pin") if str(group.get("direction", "")).strip('"') == "input"]
     try:
-        if job.kind == "off":
-            sim.command("op")
-            found = -sim.vector("vdrain#branch")
-            sim.clear()
-            return [float(found[0])]
-        if job.kind == "sweep":
-            low, high, count = job.values
-            sim.command(f"dc vin {low:.6g} {high:.6g} {(high - low) / (count - 1):.6g}")
-            found = (sim.vector("v(in)"), -sim.vector("vvdd#branch"))
-            sim.clear()
-            return found
-        found = []
-        for input_bias, bias in job.values:
-            sim.command(f"alter vin dc = {input_bias:.6g}")
-            sim.command(f"alter vout dc = {bias:.6g}")
-            sim.command(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
-            sim.command(f"let capacitance = -imag(i(vout)) / (2 * pi * {FREQUENCY:g})")
-            found.append(float(sim.vector("capacitance")[0]))
-            sim.clear()
-        return found
-    except SpiceError as error:
-        raise CheckError(str(error)) from None
-    finally:
-        sim.remove_circuit()
+        function = Function(str(output.get("function", "")).strip('"'))
+    except FunctionError as error:
+        raise CheckError(f"{path}: pin {output_name}: {error}") from None
+    return result, library, function, inputs
 
 
-def short_circuit_charge(volts, supply, ramp):
-    """Short-circuit charge of a rising and a falling input edge, each a straight ramp of the given full
-    length, with the output following the input (its DC transfer). The supply current less the straight
-    line between its two end values (the leakage of each state) is integrated over the swing."""
-    volts, supply = np.asarray(volts, float), np.asarray(supply, float)
-    if volts.size < 3 or volts.size != supply.size:
-        raise CheckError("the input sweep gave too few points")
-    leakage = np.interp(volts, [volts[0], volts[-1]], [supply[0], supply[-1]])
-    mean = float(np.trapezoid(supply - leakage, volts) / (volts[-1] - volts[0]))
-    return 2 * ramp * mean
+def worked(result, function, inputs, build, shares, derate, workers=WORKERS):
+    """Each side state's two edges, from the operating points of their vectors, a DC sweep and AC runs.
 
-
-def simulate(result, library, build, workers):
+    Over one edge VDD delivers the change of the charge on its own side of every capacitance that ends on
+    VDD or the n-well (the input's gate, which gives its charge back on the input's rise, and every node
+    that moves), the charge of the nodes it feeds through an on PMOS (the output on its rising edge, an
+    inner node that rises, or one held at VDD while its neighbours couple into it), and the short-circuit
+    charge. Every node starts and ends at the DC operating point of its vector. A node passed a level
+    through a device near threshold (net3 and net4 of xnor2_1 with B low) stops short of that level within
+    the bench's window, so the figure counts a little more than the bench draws on that edge.
+    """
     used_kit, used_corner = kit(), corner(result.corner)
-    text = netlist(build, result.corner, CELL)
-    cell_ports = ports(text, CELL)
-    vdd = used_corner.vdd
-    shares, derate = thresholds(library)
+    vdd = result.vdd
+    cell = Cell(result.cell, netlist(build, result.corner, result.cell))
+    missing = [name for name in inputs + [result.output] if name not in cell.ports]
+    if missing:
+        raise CheckError(f"{result.cell} has no port {', '.join(missing)}")
+    states = sensitising_states(function, result.pin, inputs)
+    if not states:
+        raise CheckError(f"{result.output} of {result.cell} does not follow {result.pin} in any state")
+    where = f"{result.cell} {result.pin}->{result.output} at {result.corner}"
 
-    nodes, model, parameters = device(text, OFF_DEVICE)
-    if "nmos" not in model.lower() or nodes[0] != OUTPUT or nodes[2] != "VSS":
-        raise CheckError(f"{OFF_DEVICE} of {CELL} is not the NMOS from {OUTPUT} to VSS")
-    off = deck("check_device.sp", used_corner, used_kit, cell=CELL, device=OFF_DEVICE, model=model,
-               parameters=parameters, gate="0", drain=f"{vdd:g}")
-
-    names = {"VDD": "vdd", "VSS": "vss", INPUT: "in", OUTPUT: "out"}
-    bench_ports = " ".join(names[port] for port in cell_ports)
-    sweep = deck("check_cell.sp", used_corner, used_kit, cell=CELL, netlist=text.strip(), sides="",
-                 purpose=f"DC sweep of {INPUT} with {OUTPUT} open", stimulus="vin in 0 0", ports=bench_ports)
-    output = deck("check_cell.sp", used_corner, used_kit, cell=CELL, netlist=text.strip(), sides="",
-                  purpose=f"admittance of {OUTPUT} with {INPUT} swinging the other way",
-                  stimulus="vin in 0 dc 0 ac -1\nvout out 0 dc 0 ac 1", ports=bench_ports)
-    biases = np.linspace(0, vdd, BIASES)
-    jobs = [SpiceJob(f"{OFF_DEVICE} of {CELL} off at {result.corner}", off, "off"),
-            SpiceJob(f"{CELL} input sweep at {result.corner}", sweep, "sweep", [0.0, vdd, SWEEP_POINTS]),
-            SpiceJob(f"{CELL} output admittance at {result.corner}", output, "output",
-                     [(vdd - bias, bias) for bias in biases])]
+    # Operating points of both vectors of each state, and the input swept for the short-circuit current
+    first, benches = [], {}
+    for side, _ in states:
+        state = when_text(side) or "no side inputs"
+        levels = [{cell.source(name): vdd * value for name, value in {**side, result.pin: level}.items()} for level in (0, 1)]
+        free = cell.free_deck(used_corner, used_kit, {name: vdd * value for name, value in {**side, result.pin: 0}.items()},
+                              f"{result.pin} switching with {state}, nodes free")
+        first += [Job(f"{where} when {state}: operating points", free, "op", levels, cell.reads()),
+                  Job(f"{where} when {state}: {result.pin} swept", free, "sweep", [levels[0]], ["vvdd"],
+                      swept=cell.source(result.pin), span=(0.0, vdd))]
+        benches[state] = side
     with pool(build, workers) as workers_pool:
-        off_current, (volts, supply), capacitances = workers_pool.map(run_spice, jobs)
+        found = workers_pool.map(run, first)
 
-    result.off_current = off_current[0]
-    # Full length of the input ramp whose 20% to 80% time is the slew index
-    span = shares["slew_upper_threshold_pct_rise"] - shares["slew_lower_threshold_pct_rise"]
-    result.short_circuit = short_circuit_charge(volts, supply, result.slew * derate / span)
-    # With the input and output swinging the other way round, the mean over the swing is the change of
-    # the output node's charge between its two states over VDD, the gate-drain overlap counted at both ends.
-    result.output_capacitance = float(np.trapezoid(capacitances, biases) / vdd)
+        # Each edge along a straight path from its start to its end state, with every node held
+        held = cell.held_deck(used_corner, used_kit, f"{result.pin} switching, every node held")
+        jobs, plans = [], []
+        for number, (state, side) in enumerate(benches.items()):
+            operating, (volts, supply) = found[2 * number:2 * number + 2]
+            for level in (0, 1):
+                start, end = operating[level], operating[1 - level]
+                fed_nodes = fed(cell, start, end, vdd, inputs)
+                edge = "rise" if function({**side, result.pin: 1 - level}) else "fall"
+                jobs.append(stretch(f"{where} when {state}: {result.output} {edge}", held, cell.levels(start),
+                                    cell.levels(end), ["vvdd", *[cell.source(name) for name in fed_nodes]]))
+                plans.append((state, edge, "rise" if level == 0 else "fall", fed_nodes, volts, supply["vvdd"]))
+        answers = workers_pool.map(run, jobs)
+
+    source = cell.source(result.pin)
+    for job, rows, (state, edge, input_edge, fed_nodes, volts, supply) in zip(jobs, answers, plans):
+        charges = delivered(job, rows)
+        parts = {"input coupling": vdd * charges["vvdd"].get(source, 0.0),
+                 "other nodes' coupling": vdd * sum(value for column, value in charges["vvdd"].items() if column != source)}
+        for name in fed_nodes:
+            parts[f"{name} fed"] = vdd * sum(charges[cell.source(name)].values())
+        count = len(result.slews)
+        parts = {name: [value] * count for name, value in parts.items()}
+        parts["short-circuit"] = [vdd * short_circuit_charge(volts, supply, ramp(slew, shares, derate, input_edge))
+                                  for slew in result.slews]
+        result.parts.setdefault(state, {})[edge] = parts
     return result
 
 
-def judge(leakage, leakage_figure, energy, energy_figure, factor=FACTOR):
+def judge(table_figures, figure, factor=FACTOR):
     misses = []
-    for name, table_value, figure, scale, shown in (("leakage when !A", leakage, leakage_figure, 1e12, "pW"),
-                                                     ("rise_power + fall_power", energy, energy_figure, 1e15, "fJ")):
-        found = ratio(table_value, figure)
+    for edge in EDGES:
+        found = agreement(table_figures[edge], figure[edge])
         if found > factor:
-            misses.append(f"{name}: library {table_value * scale:.4g} {shown}, worked figure {figure * scale:.4g} {shown}, "
-                          f"ratio {found:.3g} is over {factor:g}")
+            misses.append(f"{edge}_power: library {table_figures[edge] * 1e15:.4g} fJ, worked figure "
+                          f"{figure[edge] * 1e15:.4g} fJ, " + (f"ratio {found:.3g} is over {factor:g}"
+                                                                if found < float("inf") else "of the other sign"))
     return misses
 
 
-def measure(corner_name=CORNER, build="build", library=None, workers=WORKERS):
+def measure(corner_name=CORNER, build="build", arcs=ARCS, library=None, workers=WORKERS):
     used_corner = corner(corner_name)
-    path = Path(library) if library else cell_file(build, corner_name, CELL)
-    result, parsed = library_figures(path, corner_name, used_corner.vdd)
-    simulate(result, parsed, build, workers)
-    result.misses = judge(result.leakage, result.leakage_figure, result.energy, result.energy_figure)
-    return result
+    results = []
+    for cell_name, pin_name, output_name in arcs:
+        path = Path(library) if library else cell_file(build, corner_name, cell_name)
+        result, parsed, function, inputs = energy_table(path, corner_name, cell_name, pin_name, output_name, used_corner.vdd)
+        shares, derate = thresholds(parsed)
+        worked(result, function, inputs, build, shares, derate, workers)
+        result.misses = judge(result.table, result.figure)
+        results.append(result)
+    return results
 
 
-def check(corner_name=CORNER, build="build", library=None, workers=WORKERS):
-    result = measure(corner_name, build, library, workers)
-    if result.misses:
-        raise CheckMiss("; ".join(result.misses))
-    return result
+def check(corner_name=CORNER, build="build", arcs=ARCS, workers=WORKERS):
+    misses = measure_leakage(corner_name, build).misses
+    misses += [f"{result.cell} {result.pin}->{result.output}: {miss}"
+               for result in measure(corner_name, build, arcs, workers=workers) for miss in result.misses]
+    if misses:
+        raise CheckMiss("; ".join(misses))
 
 
-def lines(result):
-    return [
-        f"{CELL} at {result.corner}",
-        f"  leakage when !{INPUT}: library {result.leakage * 1e12:.4g} pW, {OFF_DEVICE} off current "
-        f"{result.off_current * 1e9:.4g} nA times {result.vdd:g} V = {result.leakage_figure * 1e12:.4g} pW, "
-        f"ratio {ratio(result.leakage, result.leakage_figure):.3g}",
-        f"  rise_power + fall_power at slew {result.slew * 1e12:.4g} ps, load {result.load * 1e15:.4g} fF: library "
-        f"{result.energy * 1e15:.4g} fJ, short-circuit charge {result.short_circuit * 1e15:.4g} fC times VDD plus "
-        f"output node {result.output_capacitance * 1e15:.4g} fF times VDD squared = {result.energy_figure * 1e15:.4g} fJ, "
-        f"ratio {ratio(result.energy, result.energy_figure):.3g}",
-    ]
+def leakage_lines(result):
+    return [f"{result.cell} at {result.corner}: leakage when !{LEAKAGE_INPUT}: library {result.table * 1e12:.4g} pW, "
+            f"{OFF_DEVICE} off current {result.off_current * 1e9:.4g} nA times {result.vdd:g} V = "
+            f"{result.figure * 1e12:.4g} pW, ratio {ratio(result.table, result.figure):.3g}"]
+
+
+def lines(results):
+    found = []
+    for result in results:
+        found.append(f"{result.cell} {result.pin}->{result.output} at {result.corner}, slew {result.slew * 1e12:.4g} ps, "
+                     f"load {result.load * 1e15:.4g} fF")
+        for edge in EDGES:
+            found.append(f"  {edge}_power: library {result.table[edge] * 1e15:.4g} fJ, worked figure "
+                         f"{result.figure[edge] * 1e15:.4g} fJ, apart {agreement(result.table[edge], result.figure[edge]):.3g} times; "
+                         "library over figure over the grid {:.3g} to {:.3g}".format(*result.spread(edge)))
+            for state, edges in result.parts.items():
+                parts = ", ".join(f"{name} {values[result.point[0]] * 1e15:.4g} fJ" for name, values in edges[edge].items())
+                found.append(f"    when {state}: {parts}")
+    return found
 
 
 def main(argv=None):
-    return command("power", __doc__, measure, lines, argv)
+    parser = argparse.ArgumentParser(prog="python -m erta.checks.power", description=__doc__)
+    parser.add_argument("--corner", default=CORNER, help="corner of the libraries and netlists")
+    parser.add_argument("--build", default="build", help="build folder that holds cells/ and netlist/")
+    parser.add_argument("--library", help="per-cell library to read instead of the built one, for every arc")
+    parser.add_argument("--arcs", default=",".join(":".join(arc) for arc in ARCS),
+                        help="output arcs as cell:pin:output, by comma")
+    arguments = parser.parse_args(argv)
+    try:
+        arcs = [tuple(text.split(":")) for text in arguments.arcs.split(",")]
+        if any(len(arc) != 3 for arc in arcs):
+            raise CheckError(f"--arcs {arguments.arcs!r}: each arc is cell:pin:output")
+        leakage = measure_leakage(arguments.corner, arguments.build)
+        results = measure(arguments.corner, arguments.build, arcs, arguments.library)
+    except CheckError as error:
+        print(f"ERROR {error}", file=sys.stderr)
+        return 2
+    misses = leakage.misses + [f"{result.cell} {result.pin}->{result.output}: {miss}"
+                               for result in results for miss in result.misses]
+    return report(leakage_lines(leakage) + lines(results), misses)
 
 
 if __name__ == "__main__":
