@@ -66,6 +66,14 @@ def test_output_energy_takes_the_cells_it_is_given():
     assert not results[0].misses, "\n".join(power.lines(results))
 
 
+@pytest.mark.parametrize("arc", [("sg13g2_nor2_1", "A", "Y"), ("sg13g2_o21ai_1", "A1", "Y")])
+def test_output_energy_of_an_input_behind_a_series_pmos(arc):
+    # The output's fall is a small difference of couplings near 1 fJ each, and part of the input's coupling
+    # into the node behind the PMOS that turns off returns to VDD through it.
+    results = power.measure(CORNER, BUILD, [arc])
+    assert not results[0].misses, "\n".join(power.lines(results))
+
+
 def test_output_energy_parts_of_each_edge(energies):
     inverter, xnor = energies
     rise, fall = (inverter.parts["no side inputs"][edge] for edge in ("rise", "fall"))
@@ -106,6 +114,17 @@ def test_output_energy_half_the_figure_fails(energies):
 def test_output_energy_library_off_by_two_fails(energies, scale):
     for result in energies:
         assert len(power.judge({edge: value * scale for edge, value in result.table.items()}, result.figure)) == 2
+
+
+def test_output_energy_of_each_side_state_on_its_own_group(energies):
+    inverter, xnor = energies
+    assert inverter.state_grids == {} and set(xnor.state_grids) == {"B", "!B"}
+    for state in xnor.state_grids:
+        assert power.judge(xnor.state_table(state), xnor.state_figures(state)) == [], "\n".join(power.lines(energies))
+        assert len(power.judge({edge: 2 * value for edge, value in xnor.state_table(state).items()},
+                               xnor.state_figures(state))) == 2
+    # The two states' figures differ by far more than the bound, so a group judged against the wrong state fails
+    assert power.judge(xnor.state_table("B"), xnor.state_figures("!B"))
 
 
 def test_output_energy_of_the_other_sign_fails():

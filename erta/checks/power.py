@@ -53,6 +53,8 @@ class Energy:
     point: tuple
     # {side state: {output edge: {part: J at each slew}}}
     parts: dict = field(default_factory=dict)
+    # {when: {edge: rows}} of the side states' own groups
+    state_grids: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
 
     @property
@@ -77,6 +79,12 @@ class Energy:
     @property
     def figure(self):
         return {edge: self.figures(edge)[self.point[0]] for edge in EDGES}
+
+    def state_table(self, state):
+        return {edge: self.state_grids[state][edge][self.point[0]][self.point[1]] for edge in EDGES}
+
+    def state_figures(self, state):
+        return {edge: self.state_figure(state, edge)[self.point[0]] for edge in EDGES}
 
     def spread(self, edge):
         """(least, greatest) library over figure over the whole grid."""
@@ -139,15 +147,29 @@ def energy_table(path, corner_name, cell_name, pin_name, output_name, vdd):
     seconds, farads = unit(library, "time_unit"), capacitance_unit(library)
     output = pin(cell, output_name)
     groups = [group for group in output.groups("internal_power") if str(group.get("related_pin", "")).strip('"') == pin_name]
-    if len(groups) != 1:
-        raise CheckError(f"{path}: pin {output_name} has {len(groups)} internal_power groups from {pin_name}, not one")
-    slews, loads, rise = table(groups[0], "rise_power")
-    fall_axes = table(groups[0], "fall_power")
-    if fall_axes[:2] != (slews, loads):
-        raise CheckError(f"{path}: rise_power and fall_power have different axes")
-    grid = {edge: [[value * joules for value in row] for row in rows] for edge, rows in (("rise", rise), ("fall", fall_axes[2]))}
+    defaults = [group for group in groups if group.get("when") is None]
+    if len(defaults) != 1:
+        raise CheckError(f"{path}: pin {output_name} has {len(defaults)} internal_power groups from {pin_name} "
+                         f"without when, not one")
+
+    def grid_of(group):
+        axes = table(group, "rise_power")
+        fall_axes = table(group, "fall_power")
+        if fall_axes[:2] != axes[:2]:
+            raise CheckError(f"{path}: rise_power and fall_power have different axes")
+        return axes[0], axes[1], {edge: [[value * joules for value in row] for row in rows]
+                                  for edge, rows in (("rise", axes[2]), ("fall", fall_axes[2]))}
+
+    slews, loads, grid = grid_of(defaults[0])
     result = Energy(cell_name, pin_name, output_name, corner_name, vdd, [value * seconds for value in slews],
                     [value * farads for value in loads], grid, point(slews, loads))
+    # The side states' own groups, where the library writes them beside the mean
+    for group in groups:
+        if group.get("when") is not None:
+            state_slews, state_loads, state_grid = grid_of(group)
+            if (state_slews, state_loads) != (slews, loads):
+                raise CheckError(f"{path}: internal_power from {pin_name} when {group.get('when')} has other axes")
+            result.state_grids[str(group.get("when")).strip('"')] = state_grid
     inputs = [group.name for group in cell.groups("pin") if str(group.get("direction", "")).strip('"') == "input"]
     try:
         function = Function(str(output.get("function", "")).strip('"'))
@@ -241,6 +263,13 @@ def measure(corner_name=CORNER, build="build", arcs=ARCS, library=None, workers=
         shares, derate = thresholds(parsed)
         worked(result, function, inputs, build, shares, derate, workers)
         result.misses = judge(result.table, result.figure)
+        unknown = sorted(set(result.state_grids) - set(result.parts))
+        if unknown:
+            raise CheckError(f"{path}: internal_power from {pin_name} when {', '.join(unknown)} is no side state of "
+                             f"{pin_name}")
+        for state in result.state_grids:
+            result.misses += [f"when {state}: {miss}"
+                              for miss in judge(result.state_table(state), result.state_figures(state))]
         results.append(result)
     return results
 
@@ -271,6 +300,10 @@ def lines(results):
             for state, edges in result.parts.items():
                 parts = ", ".join(f"{name} {values[result.point[0]] * 1e15:.4g} fJ" for name, values in edges[edge].items())
                 found.append(f"    when {state}: {parts}")
+                if state in result.state_grids:
+                    table_value, figure = result.state_table(state)[edge], result.state_figures(state)[edge]
+                    found.append(f"    when {state}: library {table_value * 1e15:.4g} fJ, worked figure "
+                                 f"{figure * 1e15:.4g} fJ, apart {agreement(table_value, figure):.3g} times")
     return found
 
 
