@@ -56,6 +56,36 @@ writes (`ln -s <corner> build_mine/netlist/<corner>_cells` after the two
 commands above). Rows of signoff/pending keyed `mine:`
 apply to that configuration only.
 
+## Timing a chain of your own
+
+`.venv/bin/python -m erta.paths` times a chain of written cells with OpenSTA on
+the merged library and with one ngspice transient of the same netlists, and
+compares the whole path (bound 10%). Stages run from the input to a bus, and
+the last stage must be a three-state cell, whose enable level is found from the
+library. For example
+
+```
+.venv/bin/python -m erta.paths --corner slow_1p08V_125C --build build_mine \
+    --stage sg13g2_inv_1 receivers=4 --stage sg13g2_o21ai_1 B1 A1=1 A2=0 --stage sg13g2_ebufn_2
+```
+
+The same chain can be kept in a TOML file and given with `--chain-file`:
+
+```toml
+[[stage]]
+cell = "sg13g2_inv_1"
+receivers = 4
+[[stage]]
+cell = "sg13g2_o21ai_1"
+pin = "B1"
+sides = { A1 = 1, A2 = 0 }
+[[stage]]
+cell = "sg13g2_ebufn_2"
+```
+
+Fanout and bus loads are the library's smallest inverter unless `receiver =
+"CELL"` or `--receiver` names one. `--help` lists every option.
+
 ## Tools the project needs
 
 | tool | used for |
@@ -81,7 +111,7 @@ of the specification not yet built.
 | erta/spice/ | ctypes binding to libngspice, worker pool, result cache |
 | erta/decks/ | SPICE deck templates |
 | erta/characterise/ | arc planning, measurement, grid refinement, Liberty per cell |
-| erta/checks/ | our own checks of figures `signoff` does not re-simulate tightly |
+| erta/checks/ | our own checks of figures `signoff` does not re-simulate tightly: pin capacitance, leakage and energy per edge by worked figures, the energy slope against the load, the three-state disable delay and OpenSTA's tri-state figure |
 | erta/paths.py, sta/ | whole timed paths, OpenSTA against one ngspice transient |
 | erta/mapping.py, synth/ | mapping a small design with Yosys on every written library |
 | erta/reports/ | error histograms against the kit's tables |
