@@ -107,6 +107,56 @@ Found while building
    * - B6
      - One internal_power group per input pin, the mean over the states that leave the output still, read 2.93 fJ for sg13g2_mux4_1 A2 while ``signoff`` measured 0.23 fJ in its state. A2 costs 8.8 fJ when A0 is selected and nothing in the other states.
      - Input pins get one internal_power group for each such state, with its ``when``.
+   * - B7
+     - Output internal_power held only the mean over an arc's side states. sg13g2_xnor2_1 B to Y costs 12.59 fJ for rise plus fall when A and 6.26 fJ when !A at 18.6 ps and 1 fF, so the mean (9.43 fJ) lay 1.350 times under ``signoff``'s 12.73 fJ, on its factor of 1.35 (CI sample at commit 7f9192a).
+     - Each side state gets its own internal_power group with ``when``, beside the mean without ``when``. ``signoff`` then read 12.59 against 12.73 fJ and 6.26 against 6.52 fJ (commit b6c7e95). tests/test_built.py holds the three groups of xnor2_1 B to Y, and the power check judges each state's group against that state's worked figure.
+   * - B8
+     - Counting only the nodes that rise, the worked figure for the fall of sg13g2_xnor2_1 Y with B low read 0.23 fJ against about 1.0 fJ in the bench, because net1 sits at VDD through XP1 and takes 1.13 fJ from it as Y falls and couples into it.
+     - The worked figure lets VDD feed every node that rises by more than 10% of VDD or ends within 10% of VDD (erta/checks/charges.py).
+   * - B9
+     - The worked figure for the output fall of an input behind a series PMOS misses: sg13g2_nor2_1 A to Y, 0.119 fJ in the library against 0.441 fJ (3.71 times), and sg13g2_o21ai_1 A1 to Y, 0.472 against 0.810 fJ (1.72 times), at 18.6 ps and 39 fF. Those falls are small differences of couplings near 1 fJ each, and part of the input's coupling into the node behind the PMOS that turns off returns to VDD through it, which a quasi-static figure cannot split.
+     - Open. Both cases stand in tests/test_power.py as listed misses on signoff/pending. The rise of both arcs agrees (1.03 and 1.12).
+   * - B10
+     - A whole-row energy slope is what separates a misplaced load C V\ :sup:`2` (about 1) from a correct table (0.009). Slopes between neighbouring loads reach 0.149 on a correct sg13g2_inv_1 rise_power at 2.5 ns and 1 to 3.8 fF, where the short-circuit energy really drops as the load grows.
+     - The energy check takes each slew row's slope from its first load to its last, over VDD squared, and refuses a table whose steepest row is over 0.1.
+   * - B11
+     - A short chain of sg13g2_nand2_1 (three receivers), sg13g2_inv_1 and sg13g2_ebufn_2 misses the 10% path bound on the falling input (OpenSTA 0.454 ns against ngspice 0.406 ns, +11.8%). The nand2_1 stage alone reads 17% to 21% slow. Our input capacitance is the charge over the whole swing (3.557 fF for sg13g2_inv_1 A, as ``signoff`` defines it), but an sg13g2_inv_1 input draws only 2.65 fF per volt up to its threshold, because its Miller charge comes after it switches. The kit's figure is 2.70 fF. The ebufn_2 stage adds the pessimism of DR2. (Figures from one ngspice transient of sg13g2_inv_1 alone at slow_1p08V_125C, 485.1 ps ramp, 39 fF load, integrating the input source's current.)
+     - Open. The case stands in tests/test_paths.py as a listed miss on signoff/pending. The same transient gives 3.10 fF (rise) and 2.99 fF (fall) for the charge drawn while the input ramps, which by the nand2_1 table's slope would take the path to about +7%. That changes the measurement, the full run and the capacitance's second route, and was not done here.
+
+Review of the first landing
+---------------------------
+
+These faults were found by running the landed code of commit 4e023eb. Each
+row gives the repair and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - id
+     - fault and failing case
+     - repair and cover
+   * - L1
+     - The energy of an input that leaves the output still was measured after the pin's own earlier edge, so an inner node that floats in that state started discharged. sg13g2_a221oi_1 C1 when A1&A2&B1&!B2 read -0.04 fJ for rise plus fall, where ``signoff`` measured 1.685 fJ, and sg13g2_nor2_1 B when A read -0.044 fJ against 0.330 fJ.
+     - Each edge of a quiet input is a transient of its own from the DC operating point of its start vector. nor2_1 B when A now reads 0.292 fJ against ``signoff``'s 0.330 fJ (CI sample, commit 11abce7). A second route works the energy from operating points and AC charges (erta/checks/quiet.py): on nor2_1 B when A it agrees within 0.91 to 1.06 at every slew, and tests/test_power.py fails a table at half the figure and one with the node's part taken away (a discharged start).
+   * - L2
+     - ``signoff`` and our power check judged only rise plus fall energy, so a planted fault that took the load's C V\ :sup:`2` off the falling-output energy instead of the rising one (sg13g2_inv_1 rise_power up to 0.354 pJ, fall_power down to -0.350 pJ) passed everything.
+     - The energy check (erta/checks/energy.py) judges each edge's slope against the load (B10), and the fault is the [[fault]] entry energy_on_falling_edge of signoff/erta.toml, caught with a slope of -1.009 against 0.009 for the clean sample. The power check compares rise and fall each with its own worked figure, on sg13g2_inv_1 and on the two-stage sg13g2_xnor2_1.
+   * - L3
+     - The cache key did not cover the measurement code, so a warm build served unfaulted results after a change to job.py, measure.py or a deck template.
+     - The key holds the digest of erta/characterise/job.py, measure.py, deck.py and the arc and leakage templates. tests/test_cache.py changes one line of a copy of measure.py and expects a miss.
+   * - L4
+     - The disable second route probed XN2 and XP3 of sg13g2_ebufn_2, whose gates follow A and stay on. After TE_B turned XN3 and XP2 off they went on carrying the charge that Z moves into net4 and net2, so their current reached 10% 1.78 (rise) and 1.77 (fall) times later than the table.
+     - The route probes the device that the enable pin switches off, found from the netlist on every three-state cell (XN3 and XP2 in sg13g2_ebufn_2, XN2 and XP1 in sg13g2_einvn_2). It holds 1.5 at 1.40 and 1.01 (DR1), and the OpenSTA tri-state figure runs on every three-state cell too.
+   * - L5
+     - Rows keyed ``release:`` on signoff/pending are read by ``signoff run signoff/release.toml``, not kept as the project's own, and one row per cell covered slow_1p08V_125C too, where sg13g2_mux4_1 and sg13g2_a221oi_1 are present, so a loss there would be hidden.
+     - One row per missing corner, and the header of signoff/pending says which configuration reads which rows. The a221oi_1 C1 energy row is gone (L1).
+   * - L6
+     - A chain could only be ``ci`` or ``full`` and had to end in sg13g2_ebufn_2. Timed on five kit cells never used before, the ngspice transient stopped with "Timestep too small ... trouble with node vvss#branch" at the stop time, after every measurement had printed. The stop lay on ngspice's grid of 2 ps steps from the input's last breakpoint, and the last accepted point fell 2e-22 s short of it, a step that cannot converge.
+     - Chains come from ``--stage`` words or a TOML file, with any three-state cell as the bus driver and any written inverter as the receiver. The stop lies a whole number of steps and a quarter after the last breakpoint. tests/test_paths.py times a file chain and a command-line chain, and an abort before or at the last measurement still fails.
+   * - L7
+     - The subcommands had no help for their options, the README did not say how to characterise chosen cells or sign them off, the merged library named a fixed build/cells folder, and the own checks were fixed to sg13g2_ebufn_2, sg13g2_inv_1 and sg13g2_o21ai_1.
+     - Every option is explained (tests/test_toolkit.py), the README has both steps, the merged comment names the folder it read, and the checks take the cells of the library or the test.
 
 Second review of the plan
 -------------------------
