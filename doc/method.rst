@@ -107,13 +107,14 @@ OpenSTA counts that as switching power. An arc with several side states gets
 one internal_power group for each state, with its ``when``, and one without
 ``when`` that holds their mean, because the states can differ by a factor of
 two (sg13g2_xnor2_1 B to Y: 12.59 fJ for rise plus fall when A and 6.26 fJ
-when !A at 18.6 ps and 1 fF in the CI sample library of commit b6c7e95). An input that can
-toggle without moving any output gets internal_power on its own pin, over slew
-alone at the first load, from benches in those states. Each of its two edges is a transient of its own that starts
-from the DC operating point of its start vector, as a cell that has sat in that
-state sees it and as ``signoff`` simulates it. Its rising edge can read
-negative, because the gate's coupling returns charge to VDD, and its falling
-edge draws it again.
+when !A at 18.6 ps and 1 fF in the CI sample library of commit b6c7e95).
+
+An input that can toggle without moving any output gets internal_power on its
+own pin, over slew alone at the first load, from benches in those states. Each
+of its two edges is a transient of its own that starts from the DC operating
+point of its start vector, as a cell that has sat in that state sees it and as
+``signoff`` simulates it. Its rising edge can read negative, because the gate's
+coupling returns charge to VDD, and its falling edge draws it again.
 
 An inner node that floats in the start vector takes the level that the
 operating point gives it, which assumes that leakage has settled it. In
@@ -126,6 +127,53 @@ the node discharged, and the full run of commit 500ac57 measured -0.04 fJ for
 rise plus fall where ``signoff`` measured 1.69 fJ (Results, Full run). A cell
 that toggles C1 faster than leakage settles the node draws less than the table
 says, so the table is the upper figure.
+
+Second routes for energy
+------------------------
+
+The own checks work each edge's energy from DC operating points and AC runs,
+with no transient. Every node of the cell, inner nodes included, is held by a
+DC source at its level, and an AC term at 1 MHz on one source gives, in the
+imaginary part of each source's current over 2 pi f, the charge that source
+delivers per volt on that node. The model's charges are functions of the node
+voltages, so the charge over an edge depends only on its start and end states,
+and we integrate along straight stretches between them (three paths for
+sg13g2_nor2_1 B agree to four digits). Over one edge VDD delivers the change of
+the charge on its own side of every capacitance that ends on VDD or the n-well,
+the charge of the nodes it feeds through an on PMOS (those that rise by more
+than 10% of VDD or end within 10% of VDD), and the short-circuit charge. The
+short-circuit charge is the supply current of a DC sweep of the input, less the
+line between its end values, averaged over the swing and multiplied by the
+input's ramp. The input's coupling to VDD is drawn on its fall and given back
+on its rise.
+
+For an input that leaves the outputs still (``python -m erta.checks.quiet``
+with the cell, pin, state and floating nodes), the pin moves first with the
+floating nodes held at the operating point of the start vector. The nodes keep
+their charge while it moves, and then drain through the channel that the end
+vector opens. A PMOS that passes a low level slows as the node nears one
+threshold above the node it dumps into. In weak inversion the node is left,
+after a time t, where its own time constant C/g equals t, with g from a DC
+sweep of the node and C from the AC runs. We take t from the input's threshold
+crossing to the end of the bench's window, because the table's energy ends
+there. Every slew of the table is compared, each edge within a factor of 1.5.
+
+For an output arc (``python -m erta.checks.power --arcs cell:pin:output``),
+every node starts and ends at the DC operating point of its vector. Each side
+state's own internal_power group is compared with that state's figure, and the
+group without ``when`` with the mean over the states. Rise and fall are each
+compared within 1.5 at the fastest slew and the middle load, where the input
+reaches its rail before the output has moved much. A node passed a level
+through a device near threshold (net3 and net4 of sg13g2_xnor2_1 with B low)
+stops short of it within the window, so the figure reads a little high on that
+edge.
+
+The energy check (``python -m erta.checks.energy``) needs no simulation. Once
+the load's C V\ :sup:`2` is taken out, internal energy hardly moves with the
+load, so each slew row of every output rise_power and fall_power table must
+rise or fall by less than 0.1 VDD\ :sup:`2` per unit of load from its first
+load to its last. A load's C V\ :sup:`2` booked on the wrong edge gives about
+1.
 
 Grid refinement
 ---------------
@@ -147,6 +195,8 @@ Simulation and cache
 Workers are separate processes, each with its own run folder build/run/w<N>/,
 one thread, and libngspice loaded once through our own ctypes binding. Results
 are cached per point under build/cache/ by the SHA-256 of the filled deck (with
-the netlist in it), the point, the step and window rules, the measurement
-definition, the ngspice version with the digest of the loaded library, and the
-digests of the kit's model, OSDI and .spiceinit files.
+the netlist in it), the point, the measurement thresholds, the digests of the
+code that runs and measures a point (erta/characterise/job.py, measure.py,
+deck.py and the arc and leakage templates), the ngspice version with the digest
+of the loaded library, and the digests of the kit's model, OSDI and .spiceinit
+files. Any change to that code therefore simulates every point again.
