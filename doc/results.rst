@@ -107,107 +107,48 @@ library at slow_1p08V_125C.
      - 3.557 fF from the imaginary part of the input admittance at 1 MHz, averaged over 109 DC biases
      - 10%
    * - input capacitance of sg13g2_o21ai_1 A1 (rise, fall)
-     - 3.140 fF, 3.120 fF
+     - 3.140 fF, 3.149 fF
      - 3.180 fF, the same way
      - 10%
    * - leakage of sg13g2_inv_1 with A low
      - 133.0 pW
      - 126.7 pW, the off current of its NMOS alone times VDD
      - factor 1.5
-   * - rise_power plus fall_power of sg13g2_inv_1 at 18.6 ps and 39 fF
-     - 3.456 fJ
-     - 3.447 fJ, short-circuit charge times VDD plus the output node's own capacitance times VDD squared
-     - factor 1.5
+   * - rise_power and fall_power of sg13g2_inv_1 A to Y at 18.6 ps and 39 fF
+     - 3.850 fJ, -0.394 fJ
+     - 3.848 fJ, -0.401 fJ, worked from operating points, AC charges and the short-circuit charge of a DC sweep
+     - factor 1.5 on each edge
+   * - rise_power and fall_power of sg13g2_xnor2_1 A to Y at 18.6 ps and 23.4 fF, when B and when !B
+     - 2.612 fJ, 10.20 fJ; 7.009 fJ, 1.038 fJ
+     - 2.679 fJ, 10.95 fJ; 7.790 fJ, 1.363 fJ, the same way (the mean group: 4.810 and 5.617 fJ against 5.234 and 6.155 fJ)
+     - factor 1.5 on each edge
+   * - input pin energy of sg13g2_nor2_1 B when A (floating net1), rise and fall over the 12 slews
+     - -0.409 to -0.371 fJ, 0.661 to 0.758 fJ
+     - library over figure 0.959 to 1.06 (rise), 0.911 to 0.976 (fall); net1 starts the fall at 1.039 V
+     - factor 1.5 on each edge
+   * - slope of internal energy against the load, (dE/dC)/VDD\ :sup:`2`, first to last load, every output table
+     - steepest -0.0093 (sg13g2_o21ai_1 Y from B1 when A1&A2 fall_power at 2.507 ns), 38 tables
+     - with the planted fault energy_on_falling_edge, -1.009 (sg13g2_inv_1 fall_power)
+     - 0.1
    * - three_state_disable of sg13g2_ebufn_2 at 640.8 ps and 6.065 fF (rise, fall)
      - 141.9 ps, 58.98 ps
      - 198.3 ps, 59.66 ps, the drain current of XN3 and XP2 (the devices TE_B switches off) below 10% of its value under a 10 kohm pull (``python -m erta.checks.release`` at commit b2b3647)
      - factor 1.5
 
-The energy figure agrees at the point shown, which was chosen after looking
-over the grid. Elsewhere the two terms of the figure cannot be separated, and
-library over figure runs from 0.29 (slowest slew, heaviest load) to 1.02, so
-the check catches a factor of 2 only at that point.
+Run: ``python -m erta.checks.pincap``, ``python -m erta.checks.power``,
+``python -m erta.checks.quiet`` and ``python -m erta.checks.energy --library
+build/lib/erta_slow_1p08V_125C.lib`` at commit f46348b on the CI sample library written at commit b6c7e95; the
+disable row as it says.
 
-Liberty parse and write speed
------------------------------
-
-Run: ``.venv/bin/python bench/liberty_speed.py`` on
-sg13g2_stdcell_typ_1p20V_25C.lib (33,783 lines), five repetitions, with other
-runs loading the machine.
-
-.. list-table::
-   :header-rows: 1
-
-   * - step
-     - median (s)
-   * - our parser, whole file
-     - 0.322
-   * - our writer, whole file
-     - 0.081
-   * - liberty-parser 0.0.29, whole file
-     - 0.803
-
-Our parser took 2.56 times less time than liberty-parser at the median (2.26
-in an earlier run of the same script).
-
-Mapping with Yosys
-------------------
-
-Run: tests/test_mapping.py on build/lib/erta_slow_1p08V_125C.lib of the CI
-sample. The design of synth/ mapped to 20 cells (sg13g2_inv_1 7,
-sg13g2_nand2_1 6, sg13g2_o21ai_1 3, sg13g2_ebufn_2 2, sg13g2_nor2_1 1,
-sg13g2_xnor2_1 1), area 166.92, with no warning from Yosys or ABC, and the
-equivalence check of the mapped netlist against the design passed.
-
-Whole timed paths
------------------
-
-Run: ``python -m erta.paths --corner slow_1p08V_125C --chain ci`` and
-``--chain full`` on the libraries of the first full run at slow_1p08V_125C,
-made by the code of commit 7fbf7e5. Each chain ends in an
-sg13g2_ebufn_2 driving a bus with three disabled sg13g2_ebufn_2 and four
-sg13g2_inv_1 inputs, every stage has two or three sg13g2_inv_1 inputs of
-fanout, and the input ramp has a slew of 96.6 ps. OpenSTA times the path with
-our library, and one ngspice transient of the same netlists is the reference.
-The bound on the whole path is 10%.
-
-.. list-table::
-   :header-rows: 1
-
-   * - chain
-     - input edge
-     - OpenSTA (ns)
-     - ngspice (ns)
-     - error
-   * - CI (buf_8, inv_1, nand2_1, xnor2_1, o21ai_1, nor2_1, ebufn_2)
-     - rise
-     - 1.22644
-     - 1.19806
-     - +2.37%
-   * - CI
-     - fall
-     - 1.30703
-     - 1.28202
-     - +1.95%
-   * - full (buf_8, inv_1, nand2_1, a221oi_1, xnor2_1, o21ai_1, mux4_1, nor2_1, ebufn_2)
-     - rise
-     - 1.73442
-     - 1.73205
-     - +0.14%
-   * - full
-     - fall
-     - 2.02384
-     - 1.96679
-     - +2.90%
-
-Single stages differ by up to 23% while the paths agree, and the two largest
-stage errors have causes outside our tables. The sg13g2_ebufn_2 stage reads
-20% to 23% slow in OpenSTA because OpenSTA adds Z's own capacitance (5.06 fF)
-to the bus load before it looks the table up (DR2). An sg13g2_o21ai_1 stage
-after sg13g2_xnor2_1 reads 22% slow because OpenSTA takes the input slew from
-the xnor2 arc whose ``when`` the tied constants make false (181 ps against
-105 ps in ngspice), and it does so with OpenSTA's default arcs left on, which
-OpenSTA needs here to find the path at all.
+The output energy is compared at the fastest slew and the middle load, where the
+input reaches its rail before the output has moved much, so the parts of the
+figure do not overlap. Over the whole grid, library over figure runs from 0.457
+to 1.01 for the rise of sg13g2_inv_1 and from 0.647 to 0.938 for sg13g2_xnor2_1
+(mean group), the least at the slowest slew and the heaviest load. The fall of
+sg13g2_inv_1 changes sign at another slew in the table than in the figure, so
+its ratio over the grid means little. Two output falls behind a series PMOS
+(sg13g2_nor2_1 A and sg13g2_o21ai_1 A1) miss by 3.71 and 1.72 and stand as
+listed misses (B9 of the design review).
 
 OpenSTA and sg13g2_ebufn_2 (DR2)
 --------------------------------
