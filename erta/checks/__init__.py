@@ -62,8 +62,7 @@ def cell_file(build, corner_name, cell):
     return Path(build) / "cells" / corner_name / f"{cell}.lib"
 
 
-def read_cell(path, cell):
-    """(library group, cell group) of a written per-cell library."""
+def read_library(path):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: library not found")
@@ -71,6 +70,14 @@ def read_cell(path, cell):
         library = parse_file(path)
     except (LibertyError, OSError) as error:
         raise CheckError(f"{path}: cannot read: {error}") from None
+    if library.kind != "library":
+        raise CheckError(f"{path}: top group is {library.kind}, not library")
+    return library
+
+
+def read_cell(path, cell):
+    """(library group, cell group) of a written per-cell library."""
+    library = read_library(path)
     group = library.group("cell", cell)
     if group is None:
         raise CheckError(f"{path}: no cell {cell}")

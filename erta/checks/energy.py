@@ -6,8 +6,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..liberty import LibertyError, parse_file, table_axes, table_values
-from . import CheckError, CheckMiss, attribute, capacitance_unit, report, unit
+from ..liberty import LibertyError, table_axes, table_values
+from . import CheckError, CheckMiss, attribute, capacitance_unit, read_library, report, unit
 
 # Largest |dE/dC| / VDD^2 of a slew row, from its first load to its last. Over the CI sample the steepest
 # row is below 0.01, and a load's C V^2 booked on the wrong edge gives 1.
@@ -103,19 +103,6 @@ def supply(library):
     if not (math.isfinite(value) and value > 0):
         raise CheckError(f"library VDD {value!r} is not a positive voltage")
     return value * volts
-
-
-def read_library(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: library not found")
-    try:
-        library = parse_file(path)
-    except (LibertyError, OSError) as error:
-        raise CheckError(f"{path}: cannot read: {error}") from None
-    if library.kind != "library":
-        raise CheckError(f"{path}: top group is {library.kind}, not library")
-    return library
 
 
 def unit_names(library):
