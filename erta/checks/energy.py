@@ -4,7 +4,6 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from ..liberty import LibertyError, table_axes, table_values
 from . import CheckError, CheckMiss, attribute, capacitance_unit, read_library, report, unit
