@@ -150,6 +150,43 @@ its ratio over the grid means little. Two output falls behind a series PMOS
 (sg13g2_nor2_1 A and sg13g2_o21ai_1 A1) miss by 3.71 and 1.72 and stand as
 listed misses (B9 of the design review).
 
+Chains of one's own
+-------------------
+
+Run: ``python -m erta.paths --corner slow_1p08V_125C`` with ``--chain-file
+tests/cases/paths/chain_ci_cells.toml`` and with ``--stage`` words, at commit
+6b00d71 on the CI sample library, and on five kit cells that the project had
+not used before (sg13g2_and2_1, sg13g2_inv_2, sg13g2_or2_1, sg13g2_nand3_1
+and the tri-state inverter sg13g2_einvn_2, characterised into a build of their
+own at commit 9ded57a). Before the stop time was moved off ngspice's step grid
+(design review, L6), the second chain aborted with "Timestep too small" at the
+stop time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - rise input
+     - fall input
+   * - nor2_1 B, xnor2_1 B, buf_8, nand2_1 B, ebufn_2 (chain file)
+     - +6.46%
+     - +2.00%
+   * - inv_1 (4 receivers), o21ai_1 B1, ebufn_2 (command line)
+     - +2.93%
+     - +8.77%
+   * - and2_1, inv_2, or2_1, nand3_1, einvn_2 (the new cells)
+     - -1.33%
+     - +5.03%
+   * - nand2_1 A (3 receivers), inv_1, ebufn_2
+     - +5.27%
+     - +11.76% (missed, listed)
+
+The short chain misses because our input capacitance is the charge over the
+whole swing, which overstates what a receiver draws up to its threshold (B11 of
+the design review), and because OpenSTA counts Z's own capacitance twice (DR2).
+In a short chain the two stand out, where a long chain averages them with
+stages that read fast.
+
 OpenSTA and sg13g2_ebufn_2 (DR2)
 --------------------------------
 
