@@ -158,7 +158,7 @@ tests/cases/paths/chain_ci_cells.toml`` and with ``--stage`` words, at commit
 6b00d71 on the CI sample library, and on five kit cells that the project had
 not used before (sg13g2_and2_1, sg13g2_inv_2, sg13g2_or2_1, sg13g2_nand3_1
 and the tri-state inverter sg13g2_einvn_2, characterised into a build of their
-own at commit 9ded57a). Before the stop time was moved off ngspice's step grid
+own with the code of commit 11abce7 and timed at commit 9ded57a). Before the stop time was moved off ngspice's step grid
 (design review, L6), the second chain aborted with "Timestep too small" at the
 stop time.
 
