@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from erta.checks import CheckError, opensta, pincap, ratio, release, sample_corners, tristate
+from erta.checks import CheckError, opensta, pincap, ratio, read_library, release, sample_corners, tristate
 from erta.characterise.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -156,7 +156,7 @@ def test_disable_delay_missing_netlist(tmp_path):
 # Three-state cells and the devices their enable pin switches off
 
 def test_three_state_cells_of_a_library():
-    library = tristate.read_library(CASES / "two_three_state.lib")
+    library = read_library(CASES / "two_three_state.lib")
     assert tristate.three_state_cells(library) == [
         tristate.TriState("sg13g2_ebufn_2", "Z", "A", "TE_B", 1, True),
         tristate.TriState("sg13g2_einvn_2", "Z", "A", "TE_B", 1, False)]
@@ -172,7 +172,7 @@ def test_three_state_pins_that_do_not_fit(tmp_path, old, new, message):
     path = tmp_path / "changed.lib"
     path.write_text((CASES / "two_three_state.lib").read_text().replace(old, new, 1))
     with pytest.raises(CheckError, match=message):
-        tristate.three_state_cells(tristate.read_library(path))
+        tristate.three_state_cells(read_library(path))
 
 
 def test_three_state_cells_of_the_kit():

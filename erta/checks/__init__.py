@@ -215,9 +215,17 @@ def command(program, description, measure, lines, argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--library", help="per-cell library to read instead of the built one")
     arguments = parser.parse_args(argv)
+    return outcome(lambda: measure(arguments.corner, arguments.build, arguments.library),
+                   lambda result: (lines(result), result.misses))
+
+
+def outcome(measure, printed):
+    """Exit status of a check's command line: 2 when it can't run, else that of report().
+    printed(result) gives the lines and the misses."""
     try:
-        result = measure(arguments.corner, arguments.build, arguments.library)
+        result = measure()
+        found, misses = printed(result)
     except CheckError as error:
         print(f"ERROR {error}", file=sys.stderr)
         return 2
-    return report(lines(result), result.misses)
+    return report(found, misses)

@@ -6,8 +6,7 @@ import sys
 from dataclasses import dataclass, field
 
 from ..liberty import LibertyError, table_axes, table_values
-from . import CheckError, CheckMiss, attribute, capacitance_unit, read_library, report, unit
-
+from . import CheckError, CheckMiss, attribute, capacitance_unit, outcome, read_library, unit
 # Largest |dE/dC| / VDD^2 of a slew row, from its first load to its last. Over the CI sample the steepest
 # row is below 0.01, and a load's C V^2 booked on the wrong edge gives 1.
 LIMIT = 0.1
@@ -207,12 +206,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m erta.checks.energy", description=__doc__)
     parser.add_argument("--library", action="extend", nargs="+", required=True, help="Liberty files, merged or per cell")
     arguments = parser.parse_args(argv)
-    try:
-        result = measure(arguments.library)
-    except CheckError as error:
-        print(f"ERROR {error}", file=sys.stderr)
-        return 2
-    return report(lines(result), result.misses)
+    return outcome(lambda: measure(arguments.library), lambda result: (lines(result), result.misses))
 
 
 if __name__ == "__main__":

@@ -15,9 +15,9 @@ from ..characterise.deck import arc_deck
 from ..characterise.job import ArcJob, run_job
 from ..characterise.run import OPTIONS
 from ..spice.ngspice import SpiceError
-from . import (CORNER, ROOT, WORKERS, CheckError, attribute, capacitance_unit, corner, kit, netlist, pin, pool,
-               ports, report, table, thresholds, timing, unit)
-from .tristate import read_library, three_state_cells
+from . import (CORNER, ROOT, WORKERS, CheckError, attribute, capacitance_unit, corner, kit, netlist, pin, pool, ports,
+               read_library, report, table, thresholds, timing, unit)
+from .tristate import three_state_cells
 
 LOADS = (5e-15, 20e-15)
 STA = "/usr/local/bin/sta"

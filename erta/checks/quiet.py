@@ -8,8 +8,8 @@ from pathlib import Path
 
 from ..characterise.job import ramp
 from ..liberty import LibertyError, table_axes, table_values
-from . import (CORNER, WORKERS, CheckError, CheckMiss, capacitance_unit, cell_file, corner, kit, netlist, pin, pool,
-               read_cell, report, thresholds, unit)
+from . import (CORNER, WORKERS, CheckError, CheckMiss, capacitance_unit, cell_file, corner, kit, netlist, outcome,
+               pin, pool, read_cell, thresholds, unit)
 from .charges import BEYOND_RAILS, Cell, Drain, Job, agreement, delivered, elapsed, fed, run, short_circuit_charge, stretch
 
 # sg13g2_nor2_1: with A high, net1 sits between XP0 and XP1, both off, and leakage settles it near VDD.
@@ -235,13 +235,9 @@ def main(argv=None):
     parser.add_argument("--nodes", default=",".join(NODES),
                         help="floating inner nodes by comma, which move as one (net1,net3 of sg13g2_a221oi_1)")
     arguments = parser.parse_args(argv)
-    try:
-        result = measure(arguments.corner, arguments.build, arguments.cell, arguments.pin, arguments.when,
-                         tuple(arguments.nodes.split(",")), arguments.library)
-    except CheckError as error:
-        print(f"ERROR {error}", file=sys.stderr)
-        return 2
-    return report(lines(result), result.misses)
+    return outcome(lambda: measure(arguments.corner, arguments.build, arguments.cell, arguments.pin, arguments.when,
+                                   tuple(arguments.nodes.split(",")), arguments.library),
+                   lambda result: (lines(result), result.misses))
 
 
 if __name__ == "__main__":

@@ -13,9 +13,9 @@ import numpy as np
 from ..characterise import job as arc
 from ..characterise.measure import MeasureError, crossing
 from ..spice.ngspice import SpiceError
-from . import (CORNER, WORKERS, CheckError, CheckMiss, capacitance_unit, corner, deck, kit, netlist, pin, pool,
-               ports, ratio, report, table, thresholds, timing, unit)
-from .tristate import EDGES, probed, read_library, released_devices, three_state_cells
+from . import (CORNER, WORKERS, CheckError, CheckMiss, capacitance_unit, corner, deck, kit, netlist, outcome, pin,
+               pool, ports, ratio, read_library, table, thresholds, timing, unit)
+from .tristate import EDGES, probed, released_devices, three_state_cells
 
 FACTOR = 1.5
 CURRENT_SHARE = 0.1
@@ -267,12 +267,8 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--library", help="per-cell or merged library to read instead of the built per-cell ones")
     arguments = parser.parse_args(argv)
-    try:
-        results = measure(arguments.corner, arguments.build, arguments.library)
-    except CheckError as error:
-        print(f"ERROR {error}", file=sys.stderr)
-        return 2
-    return report(lines(results), misses(results))
+    return outcome(lambda: measure(arguments.corner, arguments.build, arguments.library),
+                   lambda results: (lines(results), misses(results)))
 
 
 if __name__ == "__main__":

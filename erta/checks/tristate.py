@@ -1,10 +1,8 @@
 """Three-state cells: their pins from Liberty, and the output-stage devices that the enable pin switches off."""
 
 from dataclasses import dataclass
-from pathlib import Path
 
 from ..characterise.logic import Function, FunctionError
-from ..liberty import LibertyError, parse_file
 from . import CheckError
 
 SUPPLY = "VDD"
@@ -41,16 +39,6 @@ class Device:
     @property
     def channel(self):
         return self.drain, self.source
-
-
-def read_library(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: library not found")
-    try:
-        return parse_file(path)
-    except (LibertyError, OSError) as error:
-        raise CheckError(f"{path}: cannot read: {error}") from None
 
 
 def _text(value):
