@@ -187,6 +187,21 @@ the design review), and because OpenSTA counts Z's own capacitance twice (DR2).
 In a short chain the two stand out, where a long chain averages them with
 stages that read fast.
 
+Cells the project never used
+----------------------------
+
+Run: the five cells of the chain above (sg13g2_and2_1, sg13g2_inv_2,
+sg13g2_or2_1, sg13g2_nand3_1, sg13g2_einvn_2), characterised with the code of
+commit 11abce7, signed off with a configuration of their own written as the
+README says, and checked with our own checks at commit abb1bc0.
+``signoff run`` ended in SIGNOFF PASS (38 liberty, 10 logic, 2 reference and
+238 arcs items). The disable second route on sg13g2_einvn_2 probed XN2 (rise)
+and XP1 (fall) and read 229.5 ps and 59.66 ps against the table's 169.1 ps and
+59.69 ps (ratios 1.36 and 1.00, bound 1.5). The steepest energy slope was
+-0.0069 (sg13g2_nand3_1 Y from A). OpenSTA read sg13g2_einvn_2 A to Z 32.9%
+(rise) and 29.8% (fall) slow at 5 fF and 10.7% and 9.9% at 20 fF, for the
+cause of DR2.
+
 OpenSTA and sg13g2_ebufn_2 (DR2)
 --------------------------------
 
