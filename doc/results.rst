@@ -92,9 +92,6 @@ point is to be expected.
 Own checks of figures that signoff does not re-simulate
 ------------------------------------------------------
 
-Run: tests/test_checks.py and ``python -m erta.checks.NAME`` on the CI sample
-library at slow_1p08V_125C.
-
 .. list-table::
    :header-rows: 1
 
@@ -150,6 +147,92 @@ its ratio over the grid means little. Two output falls behind a series PMOS
 (sg13g2_nor2_1 A and sg13g2_o21ai_1 A1) miss by 3.71 and 1.72 and stand as
 listed misses (B9 of the design review).
 
+Liberty parse and write speed
+-----------------------------
+
+Run: ``.venv/bin/python bench/liberty_speed.py`` on
+sg13g2_stdcell_typ_1p20V_25C.lib (33,783 lines), five repetitions, with other
+runs loading the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - median (s)
+   * - our parser, whole file
+     - 0.322
+   * - our writer, whole file
+     - 0.081
+   * - liberty-parser 0.0.29, whole file
+     - 0.803
+
+Our parser took 2.56 times less time than liberty-parser at the median (2.26
+in an earlier run of the same script).
+
+Mapping with Yosys
+------------------
+
+Run: tests/test_mapping.py on build/lib/erta_slow_1p08V_125C.lib of the CI
+sample. The design of synth/ mapped to 20 cells (sg13g2_inv_1 7,
+sg13g2_nand2_1 6, sg13g2_o21ai_1 3, sg13g2_ebufn_2 2, sg13g2_nor2_1 1,
+sg13g2_xnor2_1 1), area 166.92, with no warning from Yosys or ABC, and the
+equivalence check of the mapped netlist against the design passed.
+
+Whole timed paths
+-----------------
+
+Run: ``python -m erta.paths --corner slow_1p08V_125C --chain ci`` and
+``--chain full`` on the libraries of the first full run at slow_1p08V_125C,
+made by the code of commit 7fbf7e5. Each chain ends in an
+sg13g2_ebufn_2 driving a bus with three disabled sg13g2_ebufn_2 and four
+sg13g2_inv_1 inputs, every stage has two or three sg13g2_inv_1 inputs of
+fanout, and the input ramp has a slew of 96.6 ps. OpenSTA times the path with
+our library, and one ngspice transient of the same netlists is the reference.
+The bound on the whole path is 10%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - input edge
+     - OpenSTA (ns)
+     - ngspice (ns)
+     - error
+   * - CI (buf_8, inv_1, nand2_1, xnor2_1, o21ai_1, nor2_1, ebufn_2)
+     - rise
+     - 1.22644
+     - 1.19806
+     - +2.37%
+   * - CI
+     - fall
+     - 1.30703
+     - 1.28202
+     - +1.95%
+   * - full (buf_8, inv_1, nand2_1, a221oi_1, xnor2_1, o21ai_1, mux4_1, nor2_1, ebufn_2)
+     - rise
+     - 1.73442
+     - 1.73205
+     - +0.14%
+   * - full
+     - fall
+     - 2.02384
+     - 1.96679
+     - +2.90%
+
+Single stages differ by up to 23% while the paths agree, and the two largest
+stage errors have causes outside our tables. The sg13g2_ebufn_2 stage reads
+20% to 23% slow in OpenSTA because OpenSTA adds Z's own capacitance (5.06 fF)
+to the bus load before it looks the table up (DR2). An sg13g2_o21ai_1 stage
+after sg13g2_xnor2_1 reads 22% slow because OpenSTA takes the input slew from
+the xnor2 arc whose ``when`` the tied constants make false (181 ps against
+105 ps in ngspice), and it does so with OpenSTA's default arcs left on, which
+OpenSTA needs here to find the path at all.
+
+With the code of this change (``python -m erta.paths --corner slow_1p08V_125C
+--chain ci`` at commit 209373d on the CI sample library written at commit
+b6c7e95) the CI chain reads 1.22681 ns against 1.19806 ns (+2.40%) for the
+rising input and 1.30732 ns against 1.28202 ns (+1.97%) for the falling one.
+
 Chains of one's own
 -------------------
 
@@ -159,8 +242,8 @@ tests/cases/paths/chain_ci_cells.toml`` and with ``--stage`` words, at commit
 not used before (sg13g2_and2_1, sg13g2_inv_2, sg13g2_or2_1, sg13g2_nand3_1
 and the tri-state inverter sg13g2_einvn_2, characterised into a build of their
 own with the code of commit 11abce7 and timed at commit 9ded57a). Before the stop time was moved off ngspice's step grid
-(design review, L6), the second chain aborted with "Timestep too small" at the
-stop time.
+(design review, L6), the chain of the new cells and the chain-file chain both
+aborted with "Timestep too small" at the stop time.
 
 .. list-table::
    :header-rows: 1
@@ -181,11 +264,11 @@ stop time.
      - +5.27%
      - +11.76% (missed, listed)
 
-The short chain misses because our input capacitance is the charge over the
-whole swing, which overstates what a receiver draws up to its threshold (B11 of
-the design review), and because OpenSTA counts Z's own capacitance twice (DR2).
-In a short chain the two stand out, where a long chain averages them with
-stages that read fast.
+In our reading the short chain misses for two causes, which were not measured
+apart. Our input capacitance is the charge over the whole swing, which
+overstates what a receiver draws up to its threshold (B11 of the design
+review), and OpenSTA counts Z's own capacitance twice (DR2). In a short chain
+the two stand out, where a long chain averages them with stages that read fast.
 
 Cells the project never used
 ----------------------------

@@ -1,8 +1,9 @@
 """Listed misses: tests that fail today and stand on signoff/pending until they pass.
 
-A row `test:<node id>  reason` in signoff/pending turns that test's failure into a
-miss, counted and printed on its own, which does not fail the run. A listed test
-that passes fails, so that its row is removed.
+A row `test:<node id>  reason` in signoff/pending turns that test's failed assertion
+into a miss, counted and printed on its own, which does not fail the run. Any other
+error of a listed test fails, and so does a listed test that passes, so that its
+row is removed.
 """
 
 import os
@@ -37,6 +38,9 @@ def pytest_runtest_makereport(item, call):
     if item.nodeid not in MISSES or report.when != "call":
         return
     if report.failed:
+        # Only a figure outside its bound is a miss: a test that could not run fails as ever.
+        if call.excinfo is None or not call.excinfo.errisinstance(AssertionError):
+            return
         report.outcome = "passed"
         report.listed_miss = MISSES[item.nodeid]
     elif report.passed:

@@ -5,12 +5,15 @@ import pytest
 CONFTEST = (Path(__file__).parent / "conftest.py").read_text()
 
 
-def run(pytester, monkeypatch, rows):
+CASE = "def test_fails():\n    assert 1 == 2\n\ndef test_passes():\n    assert True\n"
+
+
+def run(pytester, monkeypatch, rows, case=CASE):
     pending = pytester.path / "pending"
     pending.write_text(rows)
     monkeypatch.setenv("ERTA_PENDING", str(pending))
     pytester.makeconftest(CONFTEST.replace('pytest_plugins = ["pytester"]', ""))
-    pytester.makepyfile(test_case="def test_fails():\n    assert 1 == 2\n\ndef test_passes():\n    assert True\n")
+    pytester.makepyfile(test_case=case)
     return pytester.runpytest_subprocess("-q")
 
 
@@ -36,3 +39,11 @@ def test_row_without_reason_fails(pytester, monkeypatch):
     result = run(pytester, monkeypatch, "test:test_case.py::test_fails\n")
     assert result.ret != 0
     assert "needs its reason" in result.stdout.str() + result.stderr.str()
+
+
+def test_listed_test_that_cannot_run_fails(pytester, monkeypatch):
+    case = CASE + "\ndef test_cannot_run():\n    raise RuntimeError('no library')\n"
+    rows = "test:test_case.py::test_fails   fails on a stated figure\ntest:test_case.py::test_cannot_run   fails on a figure\n"
+    result = run(pytester, monkeypatch, rows, case)
+    result.stdout.fnmatch_lines(["*RuntimeError: no library*", "*1 failed, 1 passed, 1 missed*"])
+    assert result.ret == 1
