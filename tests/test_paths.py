@@ -16,7 +16,7 @@ CORNER = "slow_1p08V_125C"
 CI_OUTPUTS = (("X", False), ("Y", True), ("Y", True), ("Y", False), ("Y", True), ("Y", True), ("Z", False))
 
 
-# The chain of five kit cells outside the CI sample, timed on build_user (see test_user_chain_*)
+# The chain of five kit cells outside the CI sample, whose ngspice output is kept in tests/cases/paths/ngspice_user*.txt
 USER_STAGES = (
     paths.Stage("sg13g2_and2_1", "A", {"B": 1}, 2),
     paths.Stage("sg13g2_inv_2", "A", {}, 3),

@@ -66,7 +66,8 @@ def test_output_energy_takes_the_cells_it_is_given():
     assert not results[0].misses, "\n".join(power.lines(results))
 
 
-@pytest.mark.parametrize("arc", [("sg13g2_nor2_1", "A", "Y"), ("sg13g2_o21ai_1", "A1", "Y")])
+@pytest.mark.parametrize("arc", [("sg13g2_nor2_1", "A", "Y"), ("sg13g2_o21ai_1", "A1", "Y")],
+                         ids=["sg13g2_nor2_1-A", "sg13g2_o21ai_1-A1"])
 def test_output_energy_of_an_input_behind_a_series_pmos(arc):
     # The output's fall is a small difference of couplings near 1 fJ each, and part of the input's coupling
     # into the node behind the PMOS that turns off returns to VDD through it.
