@@ -114,13 +114,13 @@ Found while building
      - Counting only the nodes that rise, the worked figure for the fall of sg13g2_xnor2_1 Y with B low read 0.23 fJ against about 1.0 fJ in the bench, because net1 sits at VDD through XP1 and takes 1.13 fJ from it as Y falls and couples into it.
      - The worked figure lets VDD feed every node that rises by more than 10% of VDD or ends within 10% of VDD (erta/checks/charges.py).
    * - B9
-     - The worked figure for the output fall of an input behind a series PMOS misses: sg13g2_nor2_1 A to Y, 0.119 fJ in the library against 0.441 fJ (3.71 times), and sg13g2_o21ai_1 A1 to Y, 0.472 against 0.810 fJ (1.72 times), at 18.6 ps and 39 fF. Those falls are small differences of couplings near 1 fJ each, and part of the input's coupling into the node behind the PMOS that turns off returns to VDD through it, which a quasi-static figure cannot split.
-     - Open. Both cases stand in tests/test_power.py as listed misses on signoff/pending. The rise of both arcs agrees (1.03 and 1.12).
+     - The worked figure for the output fall of an input behind a series PMOS misses: sg13g2_nor2_1 A to Y, 0.119 fJ in the library against 0.441 fJ (3.71 times), and sg13g2_o21ai_1 A1 to Y, 0.472 against 0.810 fJ (1.72 times), at 18.6 ps and 39 fF. Those falls are small differences of couplings near 1 fJ each, and part of the input's coupling into the node behind the PMOS that turns off returns to VDD through it, which in our reading a quasi-static figure cannot split.
+     - Open. Both cases stand in tests/test_power.py as listed misses on signoff/pending. The rise of both arcs agrees (1.03 and 1.12). A transient of the nor2_1 A fall, run only to look for the cause and used in no figure, drew 0.114 fJ, close to the table, so it is the worked figure that misses.
    * - B10
-     - A whole-row energy slope is what separates a misplaced load C V\ :sup:`2` (about 1) from a correct table (0.009). Slopes between neighbouring loads reach 0.149 on a correct sg13g2_inv_1 rise_power at 2.5 ns and 1 to 3.8 fF, where the short-circuit energy really drops as the load grows.
+     - A whole-row energy slope is what separates a misplaced load C V\ :sup:`2` (about 1) from a correct table (0.009). Slopes between neighbouring loads reach 0.149 on a correct sg13g2_inv_1 rise_power at 2.5 ns and 1 to 3.8 fF, where the short-circuit energy really drops as the load grows (the CI sample library of commit 4e023eb, read by the check at commit bdf7213 for 0.009 and by a scratch script for the neighbouring slopes).
      - The energy check takes each slew row's slope from its first load to its last, over VDD squared, and refuses a table whose steepest row is over 0.1.
    * - B11
-     - A short chain of sg13g2_nand2_1 (three receivers), sg13g2_inv_1 and sg13g2_ebufn_2 misses the 10% path bound on the falling input (OpenSTA 0.454 ns against ngspice 0.406 ns, +11.8%). The nand2_1 stage alone reads 17% to 21% slow. Our input capacitance is the charge over the whole swing (3.557 fF for sg13g2_inv_1 A, as ``signoff`` defines it), but an sg13g2_inv_1 input draws only 2.65 fF per volt up to its threshold, because its Miller charge comes after it switches. The kit's figure is 2.70 fF. The ebufn_2 stage adds the pessimism of DR2. (Figures from one ngspice transient of sg13g2_inv_1 alone at slow_1p08V_125C, 485.1 ps ramp, 39 fF load, integrating the input source's current.)
+     - A short chain of sg13g2_nand2_1 (three receivers), sg13g2_inv_1 and sg13g2_ebufn_2 misses the 10% path bound on the falling input (OpenSTA 0.454 ns against ngspice 0.406 ns, +11.8%). The nand2_1 stage alone reads 17% to 21% slow (``python -m erta.paths`` at commit 209373d). Our input capacitance is the charge over the whole swing (3.557 fF for sg13g2_inv_1 A, as ``signoff`` defines it), but an sg13g2_inv_1 input draws only 2.65 fF per volt up to its threshold, because its Miller charge comes after it switches. The kit's figure is 2.70 fF. The ebufn_2 stage adds the pessimism of DR2. (Figures from one ngspice transient of sg13g2_inv_1 alone at slow_1p08V_125C, 485.1 ps ramp, 39 fF load, integrating the input source's current.)
      - Open. The case stands in tests/test_paths.py as a listed miss on signoff/pending. The same transient gives 3.10 fF (rise) and 2.99 fF (fall) for the charge drawn while the input ramps, which by the nand2_1 table's slope would take the path to about +7%. That changes the measurement, the full run and the capacitance's second route, and was not done here.
 
 Review of the first landing
@@ -156,7 +156,7 @@ row gives the repair and what covers it.
      - Chains come from ``--stage`` words or a TOML file, with any three-state cell as the bus driver and any written inverter as the receiver. The stop lies a whole number of steps and a quarter after the last breakpoint. tests/test_paths.py times a file chain and a command-line chain, and an abort before or at the last measurement still fails.
    * - L7
      - The subcommands had no help for their options, the README did not say how to characterise chosen cells or sign them off, the merged library named a fixed build/cells folder, and the own checks were fixed to sg13g2_ebufn_2, sg13g2_inv_1 and sg13g2_o21ai_1.
-     - Every option is explained (tests/test_toolkit.py), the README has both steps, the merged comment names the folder it read, and the checks take the cells of the library or the test.
+     - Every option is explained (tests/test_toolkit.py), the README has both steps, and the merged comment names the folder it read. The disable route and the OpenSTA figure take every three-state cell of the library, the power check the arcs it is given and the capacitance check the pins it is given. The leakage figure stays with sg13g2_inv_1, whose NMOS it is worked from.
 
 Second review of the plan
 -------------------------

@@ -120,7 +120,8 @@ An inner node that floats in the start vector takes the level that the
 operating point gives it, which assumes that leakage has settled it. In
 sg13g2_a221oi_1 with A1, A2 and B1 high, B2 low and C1 high, the pull-up node
 between P0, P3 and P1, P4 floats, and off leakage charges it to 1.05 V at
-slow_1p08V_125C within about 10 us. When C1 falls, the node dumps its charge
+slow_1p08V_125C within about 10 us (runs at the review of commit 4e023eb).
+When C1 falls, the node dumps its charge
 into Y through P2, and the n-well, which is tied to VDD, delivers charge for
 the whole fall. A bench that reached the state by its own earlier edge found
 the node discharged, and the full run of commit 500ac57 measured -0.04 fJ for
@@ -137,8 +138,7 @@ DC source at its level, and an AC term at 1 MHz on one source gives, in the
 imaginary part of each source's current over 2 pi f, the charge that source
 delivers per volt on that node. The model's charges are functions of the node
 voltages, so the charge over an edge depends only on its start and end states,
-and we integrate along straight stretches between them (three paths for
-sg13g2_nor2_1 B agree to four digits). Over one edge VDD delivers the change of
+and we integrate along straight stretches between them. Over one edge VDD delivers the change of
 the charge on its own side of every capacitance that ends on VDD or the n-well,
 the charge of the nodes it feeds through an on PMOS (those that rise by more
 than 10% of VDD or end within 10% of VDD), and the short-circuit charge. The

@@ -117,3 +117,27 @@ def test_disable_point_needs_the_held_level():
                      "disable", 0, "rise")
     with pytest.raises(SpiceError, match="held level"):
         arc.run_point(FakeSpice(), job, 100e-12, 5e-15)
+
+
+@pytest.mark.parametrize("level, edge", [(0, "rise"), (1, "fall")])
+def test_quiet_edge_is_a_transient_of_its_own_from_its_start_level(level, edge):
+    sim = FakeSpice()
+    job = arc.ArcJob("sg13g2_nor2_1 B quiet when A", [], [(100e-12, 1e-15)], 1.0, False, THRESHOLDS, 1.0, 0.3e-12,
+                     "quiet", level, edge)
+    result = arc.run_point(sim, job, 100e-12, 1e-15)
+    assert len([text for text in sim.commands if text.startswith("tran")]) == 1
+    # The source sits at its start level until the one edge, and stays at the other rail after it
+    assert sim.pwl[1] == sim.pwl[3] == float(level) and sim.pwl[-1] == float(1 - level)
+    assert len(sim.pwl) == 6
+    assert set(result) == {f"energy_{edge}", f"charge_{edge}", "step", "reruns"}
+
+
+def test_quiet_energies_join_the_two_edge_benches_of_a_state():
+    from erta.characterise import run
+    benches = [run.Bench(f"B quiet {edge} when A", [], "quiet", start_level=level, edge=edge, when="A")
+               for level, edge in ((0, "rise"), (1, "fall"))]
+    slews, load = [1e-11, 2e-11], 1e-15
+    for bench, values in zip(benches, ((-0.4e-15, -0.38e-15), (0.7e-15, 0.75e-15))):
+        bench.results = {(slew, load): {f"energy_{bench.edge}": value} for slew, value in zip(slews, values)}
+    cell = run.CellRun(None, [], {}, slews, [load], quiet={"B": benches})
+    assert run.quiet_energies(cell) == {"B": [("A", {"rise": [-0.4e-15, -0.38e-15], "fall": [0.7e-15, 0.75e-15]})]}

@@ -252,6 +252,21 @@ def test_input_energy_command_line_names_cell_pin_state_and_nodes(capsys):
     assert "sg13g2_a221oi_1.lib: library not found" in capsys.readouterr().err
 
 
+def test_input_energy_command_line_on_the_ci_case(capsys):
+    assert quiet.main(["--build", str(BUILD), "--cell", "sg13g2_nor2_1", "--pin", "B", "--when", "A",
+                       "--nodes", "net1"]) == 0
+    assert "sg13g2_nor2_1 B when A" in capsys.readouterr().out
+    assert quiet.main(["--build", str(BUILD), "--cell", "sg13g2_nor2_1", "--pin", "B", "--when", "A",
+                       "--nodes", "net9"]) == 2
+    assert "no inner node net9" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("arcs", ["sg13g2_inv_1:A", "sg13g2_inv_1:A:Y:X", "sg13g2_inv_1:B:Y"])
+def test_output_energy_command_line_with_a_garbled_arc(capsys, arcs):
+    assert power.main(["--build", str(BUILD), "--arcs", arcs]) == 2
+    assert capsys.readouterr().err.startswith("ERROR ")
+
+
 @pytest.mark.parametrize("when", ["A&&B", "!!A", "A&A", "B"])
 def test_garbled_state(when):
     with pytest.raises(CheckError, match="not a conjunction"):

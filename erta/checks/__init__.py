@@ -1,6 +1,5 @@
 """Checks of the written libraries by a second route: simulations and figures that signoff does not make."""
 
-import argparse
 import math
 import sys
 import os
@@ -206,17 +205,6 @@ def deck(name, used_corner, used_kit, **values):
     common = dict(corner=used_corner.name, models=used_kit.models, section=used_corner.section,
                   temperature=f"{used_corner.temperature:g}", options=OPTIONS, vdd=f"{used_corner.vdd:g}")
     return template(name).substitute(**common, **values).split("\n")
-
-
-def command(program, description, measure, lines, argv=None):
-    """The command line of a check that reads one cell's library: prints its lines, exits 2 when it can't run."""
-    parser = argparse.ArgumentParser(prog=f"python -m erta.checks.{program}", description=description)
-    parser.add_argument("--corner", default=CORNER)
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--library", help="per-cell library to read instead of the built one")
-    arguments = parser.parse_args(argv)
-    return outcome(lambda: measure(arguments.corner, arguments.build, arguments.library),
-                   lambda result: (lines(result), result.misses))
 
 
 def outcome(measure, printed):

@@ -1,10 +1,4 @@
-"""Charge that a cell's supply delivers over one edge, worked from operating points, DC sweeps and AC runs.
-
-Every node of the cell, inner nodes included, sits on a DC source of its own, so that an AC term on one
-source gives, in the imaginary part of each source's current, the charge that source delivers per volt
-on that node. The kit's models hold their charges as functions of the node voltages, so the charge over
-an edge depends only on its start and end states, and we integrate along a straight path between them.
-"""
+"""Charge that a cell's supply delivers over one edge, from operating points, DC sweeps and AC runs."""
 
 from dataclasses import dataclass, field
 

@@ -15,8 +15,8 @@ from ..characterise.deck import arc_deck
 from ..characterise.job import ArcJob, run_job
 from ..characterise.run import OPTIONS
 from ..spice.ngspice import SpiceError
-from . import (CORNER, ROOT, WORKERS, CheckError, attribute, capacitance_unit, corner, kit, netlist, pin, pool, ports,
-               read_library, report, table, thresholds, timing, unit)
+from . import (CORNER, ROOT, WORKERS, CheckError, attribute, capacitance_unit, corner, kit, netlist, outcome, pin,
+               pool, ports, read_library, table, thresholds, timing, unit)
 from .tristate import three_state_cells
 
 LOADS = (5e-15, 20e-15)
@@ -266,13 +266,9 @@ def main(argv=None):
     parser.add_argument("--sta", default=STA)
     parser.add_argument("--slew-index", type=int, help="grid slew to time at, counted from 0 (the middle one if not given)")
     arguments = parser.parse_args(argv)
-    try:
-        results = measure(arguments.corner, arguments.build, arguments.library, sta=arguments.sta,
-                          slew_index=arguments.slew_index)
-    except CheckError as error:
-        print(f"ERROR {error}", file=sys.stderr)
-        return 2
-    return report(lines(results), [])
+    return outcome(lambda: measure(arguments.corner, arguments.build, arguments.library, sta=arguments.sta,
+                                   slew_index=arguments.slew_index),
+                   lambda results: (lines(results), []))
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ import numpy as np
 from ..characterise.logic import Function, sensitising_states, vectors
 from ..spice.ngspice import SpiceError
 from . import (CORNER, WORKERS, CheckError, CheckMiss, attribute, capacitance_unit, cell_file, corner, deck, kit,
-               netlist, pin, pool, ports, read_cell, report, share_off, table)
+               netlist, pin, pool, ports, outcome, read_cell, share_off, table)
 
 POINTS = (("sg13g2_inv_1", "A"), ("sg13g2_o21ai_1", "A1"))
 LIMIT = 0.10
@@ -189,12 +189,9 @@ def main(argv=None):
     parser.add_argument("--corner", default=CORNER)
     parser.add_argument("--build", default="build")
     arguments = parser.parse_args(argv)
-    try:
-        results = measure(arguments.corner, arguments.build)
-    except CheckError as error:
-        print(f"ERROR {error}", file=sys.stderr)
-        return 2
-    return report(lines(results), [f"{result.cell} {result.pin}: {miss}" for result in results for miss in result.misses])
+    return outcome(lambda: measure(arguments.corner, arguments.build),
+                   lambda results: (lines(results), [f"{result.cell} {result.pin}: {miss}"
+                                                     for result in results for miss in result.misses]))
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import numpy as np
 from ..characterise.job import ramp
 from ..characterise.logic import Function, FunctionError, sensitising_states, when_text
 from . import (CORNER, WORKERS, CheckError, CheckMiss, attribute, capacitance_unit, cell_file, corner, deck, device, kit,
-               netlist, pin, pool, ratio, read_cell, report, table, thresholds, unit)
+               netlist, outcome, pin, pool, ratio, read_cell, table, thresholds, unit)
 from .charges import Cell, Job, agreement, delivered, fed, run, short_circuit_charge, stretch
 
 LEAKAGE_CELL = "sg13g2_inv_1"
@@ -315,18 +315,21 @@ def main(argv=None):
     parser.add_argument("--arcs", default=",".join(":".join(arc) for arc in ARCS),
                         help="output arcs as cell:pin:output, by comma")
     arguments = parser.parse_args(argv)
-    try:
+
+    def both():
         arcs = [tuple(text.split(":")) for text in arguments.arcs.split(",")]
         if any(len(arc) != 3 for arc in arcs):
             raise CheckError(f"--arcs {arguments.arcs!r}: each arc is cell:pin:output")
-        leakage = measure_leakage(arguments.corner, arguments.build)
-        results = measure(arguments.corner, arguments.build, arcs, arguments.library)
-    except CheckError as error:
-        print(f"ERROR {error}", file=sys.stderr)
-        return 2
-    misses = leakage.misses + [f"{result.cell} {result.pin}->{result.output}: {miss}"
-                               for result in results for miss in result.misses]
-    return report(leakage_lines(leakage) + lines(results), misses)
+        return measure_leakage(arguments.corner, arguments.build), measure(arguments.corner, arguments.build, arcs,
+                                                                           arguments.library)
+
+    def printed(found):
+        leakage, results = found
+        misses = leakage.misses + [f"{result.cell} {result.pin}->{result.output}: {miss}"
+                                   for result in results for miss in result.misses]
+        return leakage_lines(leakage) + lines(results), misses
+
+    return outcome(both, printed)
 
 
 if __name__ == "__main__":

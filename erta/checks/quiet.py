@@ -8,7 +8,7 @@ from pathlib import Path
 
 from ..characterise.job import ramp
 from ..liberty import LibertyError, table_axes, table_values
-from . import (CORNER, WORKERS, CheckError, CheckMiss, capacitance_unit, cell_file, corner, kit, netlist, outcome,
+from . import (CORNER, WORKERS, CheckError, capacitance_unit, cell_file, corner, kit, netlist, outcome,
                pin, pool, read_cell, thresholds, unit)
 from .charges import BEYOND_RAILS, Cell, Drain, Job, agreement, delivered, elapsed, fed, run, short_circuit_charge, stretch
 
@@ -200,13 +200,6 @@ def measure(corner_name=CORNER, build="build", cell=CELL, pin_name=PIN, when=WHE
     result.misses = judge(result.slews, result.table, result.figure)
     return result
 
-
-def check(corner_name=CORNER, build="build", cell=CELL, pin_name=PIN, when=WHEN, nodes=NODES, library=None,
-          workers=WORKERS):
-    result = measure(corner_name, build, cell, pin_name, when, nodes, library, workers)
-    if result.misses:
-        raise CheckMiss("; ".join(result.misses))
-    return result
 
 
 def lines(result):

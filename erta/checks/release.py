@@ -13,7 +13,7 @@ import numpy as np
 from ..characterise import job as arc
 from ..characterise.measure import MeasureError, crossing
 from ..spice.ngspice import SpiceError
-from . import (CORNER, WORKERS, CheckError, CheckMiss, capacitance_unit, corner, deck, kit, netlist, outcome, pin,
+from . import (CORNER, WORKERS, CheckError, capacitance_unit, corner, deck, kit, netlist, outcome, pin,
                pool, ports, ratio, read_library, table, thresholds, timing, unit)
 from .tristate import EDGES, probed, released_devices, three_state_cells
 
@@ -241,12 +241,6 @@ def measure(corner_name=CORNER, build="build", library=None, workers=WORKERS):
 def misses(results):
     return [f"{result.cell}: {miss}" for result in results for miss in result.misses]
 
-
-def check(corner_name=CORNER, build="build", library=None, workers=WORKERS):
-    results = measure(corner_name, build, library, workers)
-    if misses(results):
-        raise CheckMiss("; ".join(misses(results)))
-    return results
 
 
 def lines(results):
