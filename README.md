@@ -37,9 +37,9 @@ build_mine/lib/erta_<corner>.lib. After `make install` the same is done
 without make by
 
 ```
-.venv/bin/erta characterise --corner slow_1p08V_125C --build build_mine \\
+.venv/bin/erta characterise --corner slow_1p08V_125C --build build_mine \
     --cells sg13g2_and2_1 sg13g2_nand3_1 sg13g2_inv_1 sg13g2_o21ai_1 sg13g2_ebufn_2
-.venv/bin/erta merge --corner slow_1p08V_125C --build build_mine \\
+.venv/bin/erta merge --corner slow_1p08V_125C --build build_mine \
     --cells sg13g2_and2_1 sg13g2_nand3_1 sg13g2_inv_1 sg13g2_o21ai_1 sg13g2_ebufn_2
 ```
 
