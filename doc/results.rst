@@ -367,6 +367,28 @@ A1&!A2 reaches +53% on cell_fall against the kit's one arc for B1). The PNG
 histograms per class, split by timing sense and type, are written to
 build/reports/ and are not committed.
 
+Full run at slow_1p08V_125C with the quiet edges from their operating points
+----------------------------------------------------------------------------
+
+Run: ``make full WORKERS=5`` on this machine (8 cores, shared with other runs)
+with the code of commit 7f9192a, from the cache of the CI sample only. The
+characterisation of slow_1p08V_125C simulated 20,612 points in 32,030
+transients and read 5,380 from the cache, in 1 hour 57 minutes. The libraries
+were then written again from that cache by the code of commit 11903b3 (which
+adds the per-state internal_power groups and changes no measurement), and
+``signoff`` judged them with a configuration of the release's two
+slow_1p08V_125C corners alone.
+
+Every arcs item passed (2,020 of 2,020), and so did logic (18), reference (2)
+and lock. The input pin energy of sg13g2_a221oi_1 C1 when A1&A2&B1&!B2 is now
+1.45 fJ (rise plus fall at 18.6 ps) against ``signoff``'s 1.685 fJ, where it
+was -0.04 fJ. The only failures were the 15 rows of signoff/pending for the
+other corners, which that configuration does not hold. Our own second route
+(``python -m erta.checks.quiet --cell sg13g2_a221oi_1 --pin C1 --when
+'A1&A2&B1&!B2' --nodes net1,net3`` on the same library) gives library over
+figure 0.95 to 1.04 on the rise and 0.85 to 0.91 on the fall over the 11
+slews. net1 and net3 start the fall at 1.055 V.
+
 Speed of the worker pool
 ------------------------
 
