@@ -17,6 +17,15 @@ edge was faster than its input). pytest reported 486 passed and 1 listed
 miss, and ``signoff run signoff/erta.toml`` ended in SIGNOFF PASS, with the
 planted writer fault caught.
 
+With the code of this change (``bash .ci/run`` on a clean clone of commit
+6b00d71 under ``taskset -c 6,7``, empty HOME, no cache, while a full run
+loaded the other six cores) the CI took 1,632 s, of which 1,290 s to
+characterise 5,380 points in 8,046 transients. pytest reported 663 passed and
+3 listed misses, and ``signoff run signoff/erta.toml`` ended in SIGNOFF PASS
+with both planted faults caught (the transposed writer by ``signoff``'s arcs,
+the energy on the wrong edge by our energy check). The table below is that of
+commit 61ed9a2.
+
 .. list-table::
    :header-rows: 1
 
