@@ -950,7 +950,7 @@ def command_line():
 def main(argv=None):
     parser = command_line()
     arguments = parser.parse_args(argv)
-    if arguments.name and arguments.chain:
+    if arguments.name and not (arguments.stage or arguments.chain_file):
         parser.error("--name renames a chain given by --stage or --chain-file, not a named chain")
 
     try:

@@ -487,3 +487,11 @@ def test_stage_words():
 def test_bad_stage_words_fail(words, message):
     with pytest.raises(paths.PathError, match=message):
         paths.parse_stage(words)
+
+
+@pytest.mark.parametrize("words", [["--chain", "ci"], []])
+def test_name_without_a_chain_of_ones_own_is_refused(capsys, words):
+    with pytest.raises(SystemExit) as stop:
+        paths.main(["--corner", CORNER, "--name", "mine", *words])
+    assert stop.value.code == 2
+    assert "--name renames a chain given by --stage or --chain-file" in capsys.readouterr().err

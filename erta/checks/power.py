@@ -311,7 +311,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m erta.checks.power", description=__doc__)
     parser.add_argument("--corner", default=CORNER, help="corner of the libraries and netlists")
     parser.add_argument("--build", default="build", help="build folder that holds cells/ and netlist/")
-    parser.add_argument("--library", help="per-cell library to read instead of the built one, for every arc")
+    parser.add_argument("--library", help="per-cell library to read instead of the built one, for every energy arc; "
+                                           "the leakage figure always reads the built sg13g2_inv_1")
     parser.add_argument("--arcs", default=",".join(":".join(arc) for arc in ARCS),
                         help="output arcs as cell:pin:output, by comma")
     arguments = parser.parse_args(argv)
