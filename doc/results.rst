@@ -398,6 +398,16 @@ other corners, which that configuration does not hold. Our own second route
 figure 0.95 to 1.04 on the rise and 0.85 to 0.91 on the fall over the 11
 slews. net1 and net3 start the fall at 1.055 V.
 
+The five other shipped corners of the CI sample's cells were then
+characterised in the same run (5,800 to 6,295 points and 9,122 to 10,482
+transients each, with sg13g2_ebufn_2 left out at each of them as before), and
+written again from the cache by the code of commit 11903b3.
+``signoff run signoff/release.toml`` on all twelve corners ended in SIGNOFF
+OPEN: arcs 3,901 of 3,901, logic 78 of 78, reference 12 of 12 and lock
+passed, and the 30 liberty items that failed are the rows of signoff/pending
+for sg13g2_mux4_1, sg13g2_a221oi_1 and sg13g2_ebufn_2 at the five other
+corners, one row per corner.
+
 Speed of the worker pool
 ------------------------
 
