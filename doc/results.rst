@@ -399,7 +399,7 @@ figure 0.95 to 1.04 on the rise and 0.85 to 0.91 on the fall over the 11
 slews. net1 and net3 start the fall at 1.055 V.
 
 The five other shipped corners of the CI sample's cells were then
-characterised in the same run (5,800 to 6,295 points and 9,122 to 10,482
+characterised in the same run (5,800 to 6,957 points and 9,122 to 12,171
 transients each, with sg13g2_ebufn_2 left out at each of them as before), and
 written again from the cache by the code of commit 11903b3.
 ``signoff run signoff/release.toml`` on all twelve corners ended in SIGNOFF
