@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ..spice.ngspice import SpiceError, TimestepTooSmall
-from .measure import MeasureError, NotFinished, charge, crossing, output_edge, release_edge
+from .measure import MeasureError, NotFinished, charge, output_edge, release_edge
 
 # Time step rule: the largest step is a twentieth of the fastest edge in the
 # transient, between 2 ps and 20 ps.
@@ -81,6 +81,14 @@ def _source(job, rise_ramp, fall_ramp, length):
     return [0, begin, FIRST_EDGE, begin, FIRST_EDGE + edge_ramp, end], [FIRST_EDGE]
 
 
+def settle_time(rise_ramp, fall_ramp, load, max_load, kind="combinational"):
+    """Time an edge's window runs past the longer ramp, before any doubling."""
+    settle = 0.5e-9 + 2 * max(rise_ramp, fall_ramp) + 20e-9 * load / max_load
+    if kind == "disable":
+        settle += 5 * PULL_OHMS * load
+    return settle
+
+
 def _input_time(job, start, rise_ramp, fall_ramp, rising):
     if rising:
         return start + rise_ramp * job.thresholds["input_threshold_pct_rise"]
@@ -91,9 +99,7 @@ def run_point(sim, job, slew, load, held=None):
     """One grid point. held is the disable bench's level of the enabled driver under the pull."""
     rise_ramp = ramp(slew, job.thresholds, job.derate, "rise")
     fall_ramp = ramp(slew, job.thresholds, job.derate, "fall")
-    settle = 0.5e-9 + 2 * max(rise_ramp, fall_ramp) + 20e-9 * load / job.max_load
-    if job.kind == "disable":
-        settle += 5 * PULL_OHMS * load
+    settle = settle_time(rise_ramp, fall_ramp, load, job.max_load, job.kind)
     # Edges are compared by their 20% to 80% time
     step = step_for(slew * job.derate)
     if job.kind == "disable" and held is None:

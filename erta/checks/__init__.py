@@ -111,17 +111,29 @@ def timing(pin_group, related, timing_type):
 
 def table(group, kind):
     """(index_1, index_2, rows) of one table of a group."""
+    index_1, index_2, rows = _table(group, kind)
+    if not index_2:
+        raise CheckError(f"{kind} has one axis, two are needed")
+    return index_1, index_2, rows
+
+
+def slew_table(group, kind):
+    """(index_1, values) of one table over input slew alone."""
+    index_1, index_2, rows = _table(group, kind)
+    if index_2 or len(rows) != 1 or len(rows[0]) != len(index_1):
+        raise CheckError(f"{kind} is not one row over index_1")
+    return index_1, rows[0]
+
+
+def _table(group, kind):
     found = group.groups(kind)
     if len(found) != 1:
         raise CheckError(f"{group.kind} of pin {group.get('related_pin', '')} has {len(found)} {kind} tables, not one")
     try:
         index_1, index_2 = table_axes(found[0])
-        rows = table_values(found[0])
+        return index_1, index_2, table_values(found[0])
     except LibertyError as error:
         raise CheckError(f"{kind}: {error}") from None
-    if not index_2:
-        raise CheckError(f"{kind} has one axis, two are needed")
-    return index_1, index_2, rows
 
 
 def unit(library, name):

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from ..characterise.job import ramp
+from ..characterise.job import ramp, settle_time
 from ..spice.ngspice import SpiceError
 from . import CheckError, deck, ports, ratio
 
@@ -220,10 +220,9 @@ def short_circuit_charge(volts, supply, edge_ramp):
 
 def elapsed(slew, shares, derate, load, max_load, edge):
     """Time from the input's threshold crossing to the end of the characterisation's window for one input
-    edge. The window is the one run_point in erta/characterise/job.py sets, 0.5 ns + 2 ramps + 20 ns times
-    the load over the largest load, after the longer ramp."""
+    edge, with the window that the characterisation itself sets."""
     ramps = {name: ramp(slew, shares, derate, name) for name in ("rise", "fall")}
-    settle = 0.5e-9 + 2 * max(ramps.values()) + 20e-9 * load / max_load
+    settle = settle_time(ramps["rise"], ramps["fall"], load, max_load)
     share = shares["input_threshold_pct_rise"] if edge == "rise" else 1 - shares["input_threshold_pct_fall"]
     return max(ramps.values()) + settle - ramps[edge] * share
 

@@ -7,9 +7,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..characterise.job import ramp
-from ..liberty import LibertyError, table_axes, table_values
+from ..liberty import LibertyError, table_axes
 from . import (CORNER, WORKERS, CheckError, capacitance_unit, cell_file, corner, kit, netlist, outcome,
-               pin, pool, read_cell, thresholds, unit)
+               pin, pool, read_cell, slew_table, thresholds, unit)
 from .charges import BEYOND_RAILS, Cell, Drain, Job, agreement, delivered, elapsed, fed, run, short_circuit_charge, stretch
 
 # sg13g2_nor2_1: with A high, net1 sits between XP0 and XP1, both off, and leakage settles it near VDD.
@@ -54,20 +54,6 @@ def side_levels(when, cell, pin_name):
     return found
 
 
-def passive_table(group, kind):
-    found = group.groups(kind)
-    if len(found) != 1:
-        raise CheckError(f"internal_power has {len(found)} {kind} tables, not one")
-    try:
-        slews, second = table_axes(found[0])
-        rows = table_values(found[0])
-    except LibertyError as error:
-        raise CheckError(f"{kind}: {error}") from None
-    if second or len(rows) != 1 or len(rows[0]) != len(slews):
-        raise CheckError(f"{kind} is not one row over index_1")
-    return slews, rows[0]
-
-
 def library_figures(path, corner_name, cell_name, pin_name, when, nodes, vdd):
     library, cell = read_cell(path, cell_name)
     joules = capacitance_unit(library) * unit(library, "voltage_unit") ** 2
@@ -76,8 +62,8 @@ def library_figures(path, corner_name, cell_name, pin_name, when, nodes, vdd):
               if str(group.get("when", "")).strip('"') == when]
     if len(groups) != 1:
         raise CheckError(f"{path}: pin {pin_name} has {len(groups)} internal_power groups when {when}, not one")
-    slews, rise = passive_table(groups[0], "rise_power")
-    fall_slews, fall = passive_table(groups[0], "fall_power")
+    slews, rise = slew_table(groups[0], "rise_power")
+    fall_slews, fall = slew_table(groups[0], "fall_power")
     if fall_slews != slews:
         raise CheckError(f"{path}: rise_power and fall_power have different axes")
     timings = [timing for output in cell.groups("pin") for timing in output.groups("timing")]
