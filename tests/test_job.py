@@ -129,7 +129,7 @@ def test_quiet_edge_is_a_transient_of_its_own_from_its_start_level(level, edge):
     # The source sits at its start level until the one edge, and stays at the other rail after it
     assert sim.pwl[1] == sim.pwl[3] == float(level) and sim.pwl[-1] == float(1 - level)
     assert len(sim.pwl) == 6
-    assert set(result) == {f"energy_{edge}", f"charge_{edge}", "step", "reruns"}
+    assert set(result) == {f"energy_{edge}", f"charge_{edge}", "step", "reruns", "transients", "time_points"}
 
 
 def test_quiet_energies_join_the_two_edge_benches_of_a_state():

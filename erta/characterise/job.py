@@ -37,6 +37,8 @@ class ArcJob:
     kind: str = "combinational"
     start_level: int = 0
     edge: str = ""
+    # Values of points of the same bench already run, {(slew, load): values}, from which a point's step is predicted
+    known: dict = field(default_factory=dict)
     results: list = field(default_factory=list)
 
 
@@ -104,7 +106,7 @@ def run_point(sim, job, slew, load, held=None):
     step = step_for(slew * job.derate)
     if job.kind == "disable" and held is None:
         raise SpiceError("disable bench run without the held level of its driver", deck=job.name)
-    reruns = doublings = 0
+    reruns = doublings = transients = time_points = 0
     point = {"slew": slew, "load": load}
     # Window doublings and step reruns are counted apart, so that one never uses up the other's allowance.
     for _ in range(WINDOW_RERUNS + 3):
@@ -120,6 +122,8 @@ def run_point(sim, job, slew, load, held=None):
         try:
             ran = transient(sim, job, point, step)
             reruns += ran["reruns"]
+            transients += 1 + ran["reruns"]
+            time_points += len(sim.vector("time"))
             measured = measure(sim, job, point, rise_ramp, fall_ramp, starts, held)
         except NotFinished:
             sim.clear()
@@ -143,7 +147,7 @@ def run_point(sim, job, slew, load, held=None):
             step = wanted
             reruns += 1
             continue
-        measured.update(step=ran["step"], reruns=reruns)
+        measured.update(step=ran["step"], reruns=reruns, transients=transients, time_points=time_points)
         return measured
     raise SpiceError("step rule did not settle", deck=job.name, point=describe(point), log=sim.log_tail())
 

@@ -64,6 +64,7 @@ class CellRun:
     simulated: int = 0
     cached: int = 0
     transients: int = 0
+    time_points: int = 0
     output_capacitance: dict = field(default_factory=dict)
 
     @property
@@ -239,6 +240,7 @@ def summary(run):
         "slews_s": run.slews, "loads_f": run.loads, "rounds": run.rounds,
         "worst_between_share_of_bound": run.worst_between, "worst_between_at": run.worst_between_at,
         "points_simulated": run.simulated, "points_cached": run.cached, "transients": run.transients,
+        "time_points": run.time_points,
         "output_capacitance_f": run.output_capacitance, "error": run.error,
     }
 
@@ -321,7 +323,7 @@ def simulate(runs, wanted, context):
                           if bench.kind == "leakage" else point for point, _ in chunk]
             jobs.append(ArcJob(f"{run.info.name} {bench.label} at {corner.name}", bench.deck, job_points, corner.vdd,
                                bench.rising, context["thresholds"], context["derate"], max(run.loads),
-                               bench.kind, bench.start_level, bench.edge))
+                               bench.kind, bench.start_level, bench.edge, dict(bench.results)))
             owners.append((run, bench, chunk))
     if not jobs:
         return
@@ -339,7 +341,8 @@ def simulate(runs, wanted, context):
             cache.put(key, values)
             bench.results[point] = values
             run.simulated += 1
-            run.transients += 1 + int(values.get("reruns", 0))
+            run.transients += values.get("transients", 1)
+            run.time_points += values.get("time_points", 0)
 
 
 class Progress:
