@@ -19,6 +19,7 @@ from .kit import Kit, KitError
 from .liberty import parse_file
 from .liberty.model import LibertyError
 from .spice.ngspice import HARMLESS_STDERR
+from .units import UnitError, Units
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "sta" / "path.tcl"
@@ -264,11 +265,14 @@ def find_bus_driver(library, path, name):
 
 
 def _units(library, path):
-    time = str(library.get("time_unit", "")).strip('"')
-    load = library.complex("capacitive_load_unit")
-    if time != "1ns" or not load or [str(value).lower() for value in load[0]] not in (["1", "pf"], ["1.0", "pf"]):
-        raise PathError(f"{path}: units {time or '(none)'} and {load or '(none)'}, not 1ns and 1 pF")
-    return 1e-9
+    # SLEW and the OpenSTA report we read are in ns and pF, so the library must be too.
+    try:
+        found = Units.read(library)
+    except UnitError as error:
+        raise PathError(f"{path}: {error}") from None
+    if (found.time, found.capacitance) != (1e-9, 1e-12):
+        raise PathError(f"{path}: units of {found.time:g} s and {found.capacitance:g} F, not 1ns and 1 pF")
+    return found.time
 
 
 def _stage(library, path, stage, number, last):

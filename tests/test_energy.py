@@ -176,6 +176,20 @@ def test_library_with_slew_only_tables():
         energy.measure([CASES / "slew_only.lib"])
 
 
+@pytest.mark.parametrize("name", ["voltage_unit", "leakage_power_unit", "time_unit"])
+def test_library_without_a_unit(tmp_path, name):
+    def drop_unit(library):
+        library.entries.remove(next(entry for entry in library.entries if getattr(entry, "name", "") == name))
+
+    with pytest.raises(CheckError, match=f"case.lib: library has no {name}"):
+        energy.measure([edited(tmp_path, change=drop_unit)])
+
+
+def test_library_with_an_unknown_unit(tmp_path):
+    with pytest.raises(CheckError, match="'1kV' is not a unit we read"):
+        energy.measure([edited(tmp_path, change=lambda library: library.set("voltage_unit", "1kV", True))])
+
+
 def test_no_library_given():
     with pytest.raises(CheckError, match="no library"):
         energy.measure([])

@@ -376,6 +376,21 @@ def test_library_without_inverter_fails():
         paths.find_receiver(generic_library(text), GENERIC)
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ('time_unit : "1ns";', 'time_unit : "1ps";', "not 1ns and 1 pF"),
+    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);", "not 1ns and 1 pF"),
+    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,nf);", "'nf' is not a unit we read"),
+    ('  time_unit : "1ns";\n', "", "no time_unit"),
+])
+def test_chain_library_in_other_units_fails(tmp_path, old, new, message):
+    text = GENERIC.read_text()
+    assert old in text
+    path = tmp_path / "units.lib"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(paths.PathError, match=message):
+        paths.resolve("generic", GENERIC_STAGES, path)
+
+
 def test_generic_chain_netlist_and_deck_use_the_found_pins():
     chain = paths.resolve("generic", GENERIC_STAGES, GENERIC)
     assert chain.receiver == paths.Receiver("erta_not", "I", "ZN")

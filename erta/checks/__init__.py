@@ -13,15 +13,13 @@ from ..corners import CornerError, corner as find_corner
 from ..kit import Kit, KitError
 from ..liberty import LibertyError, parse_file, table_axes, table_values
 from ..spice.pool import Pool
+from ..units import UnitError, Units
 
 CORNER = "slow_1p08V_125C"
 # The checks run beside `make`, so they keep to two workers.
 WORKERS = 2
 ROOT = Path(__file__).resolve().parents[2]
 SAMPLE = ROOT / "config" / "ci.toml"
-
-UNITS = {"1ns": 1e-9, "1ps": 1e-12, "pf": 1e-12, "ff": 1e-15, "1pw": 1e-12, "1nw": 1e-9, "1uw": 1e-6, "1v": 1.0}
-
 
 class CheckError(RuntimeError):
     """The check could not run: a missing file, group, tool or figure, or output it cannot read."""
@@ -136,22 +134,11 @@ def _table(group, kind):
         raise CheckError(f"{kind}: {error}") from None
 
 
-def unit(library, name):
-    text = str(library.get(name, "")).strip('"').lower()
-    if text not in UNITS:
-        raise CheckError(f"library {name} {text!r} is not one we read")
-    return UNITS[text]
-
-
-def capacitance_unit(library):
-    found = library.complex("capacitive_load_unit")
-    if not found or len(found[0]) != 2:
-        raise CheckError("library has no capacitive_load_unit")
-    scale, name = found[0]
-    name = str(name).strip('"').lower()
-    if name not in UNITS:
-        raise CheckError(f"capacitive_load_unit {name!r} is not one we read")
-    return float(scale) * UNITS[name]
+def units(library):
+    try:
+        return Units.read(library)
+    except UnitError as error:
+        raise CheckError(str(error)) from None
 
 
 def thresholds(library):

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, field
 
 from ..liberty import LibertyError, table_axes, table_values
-from . import CheckError, CheckMiss, attribute, capacitance_unit, outcome, read_library, unit
+from . import CheckError, CheckMiss, attribute, outcome, read_library, units
 # Largest |dE/dC| / VDD^2 of a slew row, from its first load to its last. Over the CI sample the steepest
 # row is below 0.01, and a load's C V^2 booked on the wrong edge gives 1.
 LIMIT = 0.1
@@ -87,9 +87,8 @@ def steepest(slews, loads, rows):
     return worst
 
 
-def supply(library):
-    """VDD in volts, from nom_voltage or else the operating conditions."""
-    volts = unit(library, "voltage_unit")
+def supply(library, volts):
+    """VDD in volts, from nom_voltage or else the operating conditions; volts is the voltage unit."""
     if library.get("nom_voltage") is not None:
         value = attribute(library, "nom_voltage")
     else:
@@ -125,17 +124,15 @@ def load_axis(table_group, templates):
 def library_slopes(path):
     library = read_library(path)
     try:
-        volts = unit(library, "voltage_unit")
-        vdd = supply(library)
-        capacitance_unit(library)
-        unit(library, "time_unit")
+        volts = units(library).voltage
+        vdd = supply(library, volts)
     except CheckError as error:
         raise CheckError(f"{path}: {error}") from None
     # Energy unit is the capacitance unit times the voltage unit squared, so dE/dC comes out in volts squared.
     scale = volts ** 2 / vdd ** 2
     templates = {group.name: group for group in library.groups("power_lut_template")}
     found = Library(str(path), vdd)
-    units = unit_names(library)
+    names = unit_names(library)
 
     for cell in library.groups("cell"):
         for pin_group in cell.groups("pin"):
@@ -163,7 +160,7 @@ def library_slopes(path):
                         except CheckError as error:
                             raise CheckError(f"{where}: {error}") from None
                         found.slopes.append(Slope(str(path), cell.name, pin_group.name, related, when, kind,
-                                                  value * scale, slew, low, high, units))
+                                                  value * scale, slew, low, high, names))
     if not found.slopes:
         raise CheckError(f"{path}: no internal_power table over slew and load")
     return found

@@ -15,8 +15,8 @@ from ..characterise.deck import arc_deck
 from ..characterise.job import ArcJob, run_job
 from ..characterise.run import OPTIONS
 from ..spice.ngspice import SpiceError
-from . import (CORNER, ROOT, WORKERS, CheckError, attribute, capacitance_unit, corner, kit, netlist, outcome, pin,
-               pool, ports, read_library, table, thresholds, timing, unit)
+from . import (CORNER, ROOT, WORKERS, CheckError, attribute, corner, kit, netlist, outcome, pin,
+               pool, ports, read_library, table, thresholds, timing, units)
 from .tristate import three_state_cells
 
 LOADS = (5e-15, 20e-15)
@@ -189,7 +189,8 @@ def _arc_job(sim, job):
 
 def timed_cell(parsed, tri, merged, corner_name, build, loads, sta, script, slew_index):
     """Timed with OpenSTA's figures filled in, and the ngspice job that gives the rest."""
-    seconds, farads = unit(parsed, "time_unit"), capacitance_unit(parsed)
+    used = units(parsed)
+    seconds, farads = used.time, used.capacitance
     output = pin(parsed.group("cell", tri.cell), tri.output)
     group = timing(output, tri.data, "combinational")
     slews, grid_loads, rise_rows = table(group, "cell_rise")

@@ -10,8 +10,8 @@ import numpy as np
 
 from ..characterise.logic import Function, sensitising_states, vectors
 from ..spice.ngspice import SpiceError
-from . import (CORNER, WORKERS, CheckError, CheckMiss, attribute, capacitance_unit, cell_file, corner, deck, kit,
-               netlist, pin, pool, ports, outcome, read_cell, share_off, table)
+from . import (CORNER, WORKERS, CheckError, CheckMiss, attribute, cell_file, corner, deck, kit,
+               netlist, pin, pool, ports, outcome, read_cell, share_off, table, units)
 
 POINTS = (("sg13g2_inv_1", "A"), ("sg13g2_o21ai_1", "A1"))
 LIMIT = 0.10
@@ -47,7 +47,7 @@ class AcJob:
 def library_figures(path, cell_name, pin_name, corner_name):
     """Rise and fall capacitance of the pin, and the cell's first and middle grid loads."""
     library, cell = read_cell(path, cell_name)
-    farads = capacitance_unit(library)
+    farads = units(library).capacitance
     group = pin(cell, pin_name)
     figures = {edge: attribute(group, f"{edge}_capacitance") * farads for edge in ("rise", "fall")}
     timings = [timing for output in cell.groups("pin") for timing in output.groups("timing")]

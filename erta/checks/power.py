@@ -9,8 +9,8 @@ import numpy as np
 
 from ..characterise.job import ramp
 from ..characterise.logic import Function, FunctionError, sensitising_states, when_text
-from . import (CORNER, WORKERS, CheckError, CheckMiss, attribute, capacitance_unit, cell_file, corner, deck, device, kit,
-               netlist, outcome, pin, pool, ratio, read_cell, table, thresholds, unit)
+from . import (CORNER, WORKERS, CheckError, CheckMiss, attribute, cell_file, corner, deck, device, kit,
+               netlist, outcome, pin, pool, ratio, read_cell, table, thresholds, units)
 from .charges import Cell, Job, agreement, delivered, fed, run, short_circuit_charge, stretch
 
 LEAKAGE_CELL = "sg13g2_inv_1"
@@ -107,7 +107,7 @@ def point(slews, loads):
 
 def leakage_table(path, corner_name, vdd):
     library, cell = read_cell(path, LEAKAGE_CELL)
-    watts = unit(library, "leakage_power_unit")
+    watts = units(library).leakage_power
     states = [group for group in cell.groups("leakage_power") if str(group.get("when", "")).strip('"') == f"!{LEAKAGE_INPUT}"]
     if len(states) != 1:
         raise CheckError(f"{path}: {len(states)} leakage_power groups when !{LEAKAGE_INPUT}, not one")
@@ -143,8 +143,8 @@ def judge_leakage(value, figure, factor=FACTOR):
 
 def energy_table(path, corner_name, cell_name, pin_name, output_name, vdd):
     library, cell = read_cell(path, cell_name)
-    joules = capacitance_unit(library) * unit(library, "voltage_unit") ** 2
-    seconds, farads = unit(library, "time_unit"), capacitance_unit(library)
+    used = units(library)
+    joules, seconds, farads = used.energy, used.time, used.capacitance
     output = pin(cell, output_name)
     groups = [group for group in output.groups("internal_power") if str(group.get("related_pin", "")).strip('"') == pin_name]
     defaults = [group for group in groups if group.get("when") is None]

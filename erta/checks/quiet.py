@@ -8,8 +8,8 @@ from pathlib import Path
 
 from ..characterise.job import ramp
 from ..liberty import LibertyError, table_axes
-from . import (CORNER, WORKERS, CheckError, capacitance_unit, cell_file, corner, kit, netlist, outcome,
-               pin, pool, read_cell, slew_table, thresholds, unit)
+from . import (CORNER, WORKERS, CheckError, cell_file, corner, kit, netlist, outcome,
+               pin, pool, read_cell, slew_table, thresholds, units)
 from .charges import BEYOND_RAILS, Cell, Drain, Job, agreement, delivered, elapsed, fed, run, short_circuit_charge, stretch
 
 # sg13g2_nor2_1: with A high, net1 sits between XP0 and XP1, both off, and leakage settles it near VDD.
@@ -56,8 +56,8 @@ def side_levels(when, cell, pin_name):
 
 def library_figures(path, corner_name, cell_name, pin_name, when, nodes, vdd):
     library, cell = read_cell(path, cell_name)
-    joules = capacitance_unit(library) * unit(library, "voltage_unit") ** 2
-    seconds, farads = unit(library, "time_unit"), capacitance_unit(library)
+    used = units(library)
+    joules, seconds, farads = used.energy, used.time, used.capacitance
     groups = [group for group in pin(cell, pin_name).groups("internal_power")
               if str(group.get("when", "")).strip('"') == when]
     if len(groups) != 1:

@@ -13,8 +13,8 @@ import numpy as np
 from ..characterise import job as arc
 from ..characterise.measure import MeasureError, crossing
 from ..spice.ngspice import SpiceError
-from . import (CORNER, WORKERS, CheckError, capacitance_unit, corner, deck, kit, netlist, outcome, pin,
-               pool, ports, ratio, read_library, table, thresholds, timing, unit)
+from . import (CORNER, WORKERS, CheckError, corner, deck, kit, netlist, outcome, pin,
+               pool, ports, ratio, read_library, table, thresholds, timing, units)
 from .tristate import EDGES, probed, released_devices, three_state_cells
 
 FACTOR = 1.5
@@ -78,7 +78,8 @@ def table_figures(library, tri, corner_name, path):
     cell = library.group("cell", tri.cell)
     output = pin(cell, tri.output)
     group = timing(output, tri.enable, "three_state_disable")
-    seconds, farads = unit(library, "time_unit"), capacitance_unit(library)
+    used = units(library)
+    seconds, farads = used.time, used.capacitance
     rise_axes, fall_axes = table(group, "cell_rise"), table(group, "cell_fall")
     if rise_axes[:2] != fall_axes[:2]:
         raise CheckError(f"{path}: {tri.cell} cell_rise and cell_fall of the disable group have different axes")

@@ -1,6 +1,7 @@
 library (energy_slew_only) {
   time_unit : "1ns";
   voltage_unit : "1V";
+  leakage_power_unit : "1pW";
   capacitive_load_unit (1, ff);
   nom_voltage : 1.2;
   power_lut_template (passive_2) {

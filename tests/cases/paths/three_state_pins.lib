@@ -5,6 +5,7 @@ library (erta_three_state_pins) {
   capacitive_load_unit (1,pf);
   time_unit : "1ns";
   voltage_unit : "1V";
+  leakage_power_unit : "1pW";
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
