@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from erta import corners as corner_table
+from erta.build import Build
 from erta.characterise import job as arc
 from erta.characterise.deck import arc_deck
 from erta.characterise.plan import plan
@@ -250,7 +251,7 @@ def main():
     parser.add_argument("--slews", type=int, default=4, help="slew index values taken, spread over the axis")
     parser.add_argument("--loads", type=int, default=5, help="load index values taken, spread over the axis")
     parser.add_argument("--rounds", type=int, default=3, help="rounds of both routes, the first route alternating")
-    parser.add_argument("--build", type=Path, default=Path("build/bench/speed"))
+    parser.add_argument("--build", type=Path, default=Build().bench / "speed")
     arguments = parser.parse_args()
     if arguments.rounds < 1:
         parser.error("--rounds must be at least 1")

@@ -5,6 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .build import DEFAULT, at
 from .corners import CornerError
 from .kit import KIT, KitError
 from .liberty.model import Complex, Group, LibertyError, Simple
@@ -35,15 +36,15 @@ def command_characterise(arguments):
 
 
 def command_merge(arguments):
-    from .characterise.library import library_name
     from .corners import corner
     from .liberty.merge import merge_files
 
     place = corner(arguments.corner)
-    folder = Path(arguments.build) / "cells" / place.name
+    layout = at(arguments.build, place.name)
+    folder = layout.cells
     paths, left_out = [], []
     for name in arguments.cells:
-        lib, miss = folder / f"{name}.lib", folder / f"{name}.miss"
+        lib, miss = layout.cell_library(name), layout.cell_miss(name)
         if lib.is_file():
             paths.append(lib)
         elif miss.is_file():
@@ -52,15 +53,15 @@ def command_merge(arguments):
             raise SystemExit(f"erta: {lib}: not characterised")
     if not paths:
         raise SystemExit(f"erta: no cell library to merge at {place.name}")
-    out = Path(arguments.build) / "lib" / f"{library_name(place)}.lib"
+    out = layout.library
     out.parent.mkdir(parents=True, exist_ok=True)
     cells = ", ".join(path.stem for path in paths)
-    comment = (f"ERTA library {library_name(place)}: {cells}, characterised with ngspice at {place.name} "
+    comment = (f"ERTA library {layout.library_name}: {cells}, characterised with ngspice at {place.name} "
                f"({place.section}, {place.vdd:g} V, {place.temperature:g} C) on the kit's plain netlists. Fresh, no ageing. "
                f"Merged from {folder}/, whose files carry each cell's own notes.")
     if place.extrapolated:
         comment += " The device models are extrapolated past the kit's highest corner temperature."
-    merge_files(paths, out, library_name(place), comment)
+    merge_files(paths, out, layout.library_name, comment)
     print(f"erta: wrote {out} with {len(paths)} cells")
     for text in left_out:
         print(f"erta: left out of {out.name}: {text}")
@@ -134,7 +135,7 @@ def build_parser():
                      help="a corner of config/corners.toml, for example slow_1p08V_125C or typ_1p20V_25C")
     one.add_argument("--cells", nargs="+", required=True, metavar="CELL",
                      help="kit cell names, for example sg13g2_inv_1 sg13g2_o21ai_1")
-    one.add_argument("--build", default="build",
+    one.add_argument("--build", default=str(DEFAULT),
                      help="folder for netlists, run folders, the result cache and the written files (default: build)")
     one.add_argument("--workers", type=int, default=None,
                      help="ngspice worker processes, one thread each (default: every core this process may use)")
@@ -148,7 +149,7 @@ def build_parser():
                     "units, thresholds, operating conditions or a template of the same name are refused.")
     one.add_argument("--corner", required=True, help="the corner the cells were characterised at")
     one.add_argument("--cells", nargs="+", required=True, metavar="CELL", help="the cells to merge, in this order")
-    one.add_argument("--build", default="build", help="the build folder that characterise wrote (default: build)")
+    one.add_argument("--build", default=str(DEFAULT), help="the build folder that characterise wrote (default: build)")
     one.set_defaults(function=command_merge)
 
     one = commands.add_parser("sample", help="print the cells or corners of a sample file",

@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import corners
+from .build import DEFAULT, at
 from .characterise.deck import template
 from .characterise.logic import Function, FunctionError, vectors
 from .kit import Kit, KitError
@@ -768,25 +769,25 @@ class Check:
     miss: PathMiss | None = None
 
 
-def check(corner_name, chain_name, build=ROOT / "build", folder=None, stages=None, receiver=None):
+def check(corner_name, chain_name, build=ROOT / DEFAULT, folder=None, stages=None, receiver=None):
     """Run both tools on one chain and compare. The result holds the figures and any miss.
 
     Without stages, chain_name names one of CHAINS, loaded by RECEIVER unless receiver is given."""
     corner = corners.corner(corner_name)
     kit = Kit()
-    build = Path(build)
-    liberty = build / "lib" / f"erta_{corner.name}.lib"
+    place = at(build, corner.name)
+    liberty = place.library
     if stages is None:
         if chain_name not in CHAINS:
             raise PathError(f"unknown chain {chain_name!r}; chains: {', '.join(CHAINS)}")
         stages = CHAINS[chain_name]
         receiver = receiver or RECEIVER
     chain = resolve(chain_name, stages, liberty, receiver)
-    folder = Path(folder or build / "paths" / corner.name / chain_name)
+    folder = Path(folder or place.path(chain_name))
     folder.mkdir(parents=True, exist_ok=True)
 
     sta = parse_sta(run_sta(chain, liberty, folder), chain)
-    spice = parse_spice(run_spice(chain, corner, kit, build / "netlist" / corner.name, folder), chain)
+    spice = parse_spice(run_spice(chain, corner, kit, place.netlists, folder), chain)
     result = Check(chain, sta, spice)
     try:
         result.results = compare({edge: sta[edge].path for edge in EDGES}, {edge: spice[edge].path for edge in EDGES})
@@ -944,7 +945,7 @@ def command_line():
     parser.add_argument("--name",
                         help="Name of a chain given by --stage or --chain-file, for its netlist and run folder "
                              "(default: user, or the file's own name).")
-    parser.add_argument("--build", default=str(ROOT / "build"),
+    parser.add_argument("--build", default=str(ROOT / DEFAULT),
                         help="Build folder with lib/ and netlist/ from erta characterise and merge (default: build).")
     parser.add_argument("--folder",
                         help="Folder for the run's netlist, deck and tool logs (default: BUILD/paths/CORNER/NAME).")

@@ -1,5 +1,6 @@
 """Liberty for one characterised cell at one corner, as a complete library."""
 
+from .. import build
 from ..liberty.model import Complex, Group, Simple, make_table
 from .plan import arcs, default_sense, slowest
 
@@ -9,7 +10,7 @@ POWER = (("rise_power", "energy_rise"), ("fall_power", "energy_fall"))
 
 
 def library_name(corner):
-    return f"erta_{corner.name}"
+    return build.library_name(corner.name)
 
 
 def template_name(cell, slews, loads, kind="delay"):

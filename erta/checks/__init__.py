@@ -7,6 +7,7 @@ import re
 import tomllib
 from pathlib import Path
 
+from ..build import Build, at
 from ..characterise.deck import template
 from ..characterise.run import OPTIONS
 from ..corners import CornerError, corner as find_corner
@@ -52,11 +53,11 @@ def corner(name):
 
 def pool(build, workers=WORKERS):
     used = kit()
-    return Pool(Path(build) / "checks" / "run", workers, used.spiceinit, {"PDK_ROOT": str(used.pdk_root)})
+    return Pool(Build(build).checks_run, workers, used.spiceinit, {"PDK_ROOT": str(used.pdk_root)})
 
 
 def cell_file(build, corner_name, cell):
-    return Path(build) / "cells" / corner_name / f"{cell}.lib"
+    return at(build, corner_name).cell_library(cell)
 
 
 def read_library(path):
@@ -151,7 +152,7 @@ def thresholds(library):
 
 
 def netlist(build, corner_name, cell):
-    path = Path(build) / "netlist" / corner_name / f"{cell}.sp"
+    path = at(build, corner_name).netlist(cell)
     if not path.is_file():
         raise CheckError(f"{path}: netlist not found")
     return path.read_text()

@@ -10,6 +10,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..build import DEFAULT, Build, at
 from ..characterise import grid
 from ..characterise.deck import arc_deck
 from ..characterise.job import ArcJob, run_job
@@ -149,7 +150,7 @@ def run_sta(library, tri, slew, loads, build, sta=STA, script=SCRIPT):
         raise CheckError(f"OpenSTA not found at {sta}")
     if not Path(script).is_file():
         raise CheckError(f"{script}: OpenSTA script not found")
-    folder = Path(build).resolve() / "checks" / "sta"
+    folder = Build(Path(build).resolve()).sta
     folder.mkdir(parents=True, exist_ok=True)
     verilog = folder / f"erta_tristate_load_{tri.cell}.v"
     verilog.write_text(NETLIST.format(cell=tri.cell, data=tri.data, enable=tri.enable, output=tri.output))
@@ -215,10 +216,10 @@ def timed_cell(parsed, tri, merged, corner_name, build, loads, sta, script, slew
     return result, spice_job(result, tri, parsed, build, list(loads), max(grid_loads) * farads)
 
 
-def measure(corner_name=CORNER, build="build", library=None, loads=LOADS, sta=STA, script=SCRIPT, workers=WORKERS,
+def measure(corner_name=CORNER, build=DEFAULT, library=None, loads=LOADS, sta=STA, script=SCRIPT, workers=WORKERS,
             slew_index=None):
     """One Timed per three-state cell of the library given, or of the merged library of the corner."""
-    merged = Path(library) if library else Path(build) / "lib" / f"erta_{corner_name}.lib"
+    merged = Path(library) if library else at(build, corner_name).library
     parsed = read_library(merged)
     cells = three_state_cells(parsed)
     if not cells:
@@ -262,7 +263,7 @@ def cell_lines(result):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m erta.checks.opensta", description=__doc__)
     parser.add_argument("--corner", default=CORNER)
-    parser.add_argument("--build", default="build")
+    parser.add_argument("--build", default=str(DEFAULT))
     parser.add_argument("--library", help="per-cell or merged library to time instead of the built merged one")
     parser.add_argument("--sta", default=STA)
     parser.add_argument("--slew-index", type=int, help="grid slew to time at, counted from 0 (the middle one if not given)")

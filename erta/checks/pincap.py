@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..build import DEFAULT
 from ..characterise.logic import Function, sensitising_states, vectors
 from ..spice.ngspice import SpiceError
 from . import (CORNER, WORKERS, CheckError, CheckMiss, attribute, cell_file, corner, deck, kit,
@@ -145,7 +146,7 @@ def judge(ac, library, limit=LIMIT):
     return misses
 
 
-def measure(corner_name=CORNER, build="build", points=POINTS, workers=WORKERS, library=None):
+def measure(corner_name=CORNER, build=DEFAULT, points=POINTS, workers=WORKERS, library=None):
     results, jobs, owners = [], [], []
     for cell_name, pin_name in points:
         path = Path(library) if library else cell_file(build, corner_name, cell_name)
@@ -164,7 +165,7 @@ def measure(corner_name=CORNER, build="build", points=POINTS, workers=WORKERS, l
     return results
 
 
-def check(corner_name=CORNER, build="build", points=POINTS, workers=WORKERS):
+def check(corner_name=CORNER, build=DEFAULT, points=POINTS, workers=WORKERS):
     results = measure(corner_name, build, points, workers)
     misses = [f"{result.cell} {result.pin}: {miss}" for result in results for miss in result.misses]
     if misses:
@@ -187,7 +188,7 @@ def lines(results):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m erta.checks.pincap", description=__doc__)
     parser.add_argument("--corner", default=CORNER)
-    parser.add_argument("--build", default="build")
+    parser.add_argument("--build", default=str(DEFAULT))
     arguments = parser.parse_args(argv)
     return outcome(lambda: measure(arguments.corner, arguments.build),
                    lambda results: (lines(results), [f"{result.cell} {result.pin}: {miss}"

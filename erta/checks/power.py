@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..build import DEFAULT
 from ..characterise.job import ramp
 from ..characterise.logic import Function, FunctionError, sensitising_states, when_text
 from . import (CORNER, WORKERS, CheckError, CheckMiss, attribute, cell_file, corner, deck, device, kit,
@@ -114,7 +115,7 @@ def leakage_table(path, corner_name, vdd):
     return Leakage(LEAKAGE_CELL, corner_name, vdd, attribute(states[0], "value") * watts)
 
 
-def measure_leakage(corner_name=CORNER, build="build", library=None):
+def measure_leakage(corner_name=CORNER, build=DEFAULT, library=None):
     used_kit, used_corner = kit(), corner(corner_name)
     path = Path(library) if library else cell_file(build, corner_name, LEAKAGE_CELL)
     result = leakage_table(path, corner_name, used_corner.vdd)
@@ -254,7 +255,7 @@ def judge(table_figures, figure, factor=FACTOR):
     return misses
 
 
-def measure(corner_name=CORNER, build="build", arcs=ARCS, library=None, workers=WORKERS):
+def measure(corner_name=CORNER, build=DEFAULT, arcs=ARCS, library=None, workers=WORKERS):
     used_corner = corner(corner_name)
     results = []
     for cell_name, pin_name, output_name in arcs:
@@ -274,7 +275,7 @@ def measure(corner_name=CORNER, build="build", arcs=ARCS, library=None, workers=
     return results
 
 
-def check(corner_name=CORNER, build="build", arcs=ARCS, workers=WORKERS):
+def check(corner_name=CORNER, build=DEFAULT, arcs=ARCS, workers=WORKERS):
     misses = measure_leakage(corner_name, build).misses
     misses += [f"{result.cell} {result.pin}->{result.output}: {miss}"
                for result in measure(corner_name, build, arcs, workers=workers) for miss in result.misses]
@@ -310,7 +311,7 @@ def lines(results):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m erta.checks.power", description=__doc__)
     parser.add_argument("--corner", default=CORNER, help="corner of the libraries and netlists")
-    parser.add_argument("--build", default="build", help="build folder that holds cells/ and netlist/")
+    parser.add_argument("--build", default=str(DEFAULT), help="build folder that holds cells/ and netlist/")
     parser.add_argument("--library", help="per-cell library to read instead of the built one, for every energy arc; "
                                            "the leakage figure always reads the built sg13g2_inv_1")
     parser.add_argument("--arcs", default=",".join(":".join(arc) for arc in ARCS),

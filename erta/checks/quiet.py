@@ -6,6 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..build import DEFAULT
 from ..characterise.job import ramp
 from ..liberty import LibertyError, table_axes
 from . import (CORNER, WORKERS, CheckError, cell_file, corner, kit, netlist, outcome,
@@ -176,7 +177,7 @@ def judge(slews, table, figure, factor=FACTOR):
     return misses
 
 
-def measure(corner_name=CORNER, build="build", cell=CELL, pin_name=PIN, when=WHEN, nodes=NODES, library=None,
+def measure(corner_name=CORNER, build=DEFAULT, cell=CELL, pin_name=PIN, when=WHEN, nodes=NODES, library=None,
             workers=WORKERS):
     used_corner = corner(corner_name)
     path = Path(library) if library else cell_file(build, corner_name, cell)
@@ -206,7 +207,7 @@ def lines(result):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m erta.checks.quiet", description=__doc__)
     parser.add_argument("--corner", default=CORNER, help="corner of the library and netlist")
-    parser.add_argument("--build", default="build", help="build folder that holds cells/ and netlist/")
+    parser.add_argument("--build", default=str(DEFAULT), help="build folder that holds cells/ and netlist/")
     parser.add_argument("--library", help="per-cell library to read instead of the built one")
     parser.add_argument("--cell", default=CELL, help="cell to check")
     parser.add_argument("--pin", default=PIN, help="input pin whose internal_power is checked")

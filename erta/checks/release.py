@@ -10,6 +10,7 @@ from types import SimpleNamespace
 
 import numpy as np
 
+from ..build import DEFAULT, at
 from ..characterise import job as arc
 from ..characterise.measure import MeasureError, crossing
 from ..spice.ngspice import SpiceError
@@ -67,7 +68,7 @@ def point(slews, loads):
 def libraries(build, corner_name, library=None):
     if library:
         return [Path(library)]
-    folder = Path(build) / "cells" / corner_name
+    folder = at(build, corner_name).cells
     found = sorted(folder.glob("*.lib"))
     if not found:
         raise CheckError(f"{folder}: no per-cell libraries")
@@ -139,7 +140,7 @@ def probe_jobs(result, tri, library, build):
     text = netlist(build, result.corner, tri.cell)
     chosen = released_devices(text, tri)
     result.devices = {edge: part.name for edge, (part, _) in chosen.items()}
-    folder = build / "checks" / result.corner
+    folder = at(build, result.corner).checks
     folder.mkdir(parents=True, exist_ok=True)
     copy = folder / f"{tri.cell}_probed.sp"
     copy.write_text(probed(text, tri, chosen))
@@ -229,7 +230,7 @@ def judge(table_figures, second, factor=FACTOR):
     return misses
 
 
-def measure(corner_name=CORNER, build="build", library=None, workers=WORKERS):
+def measure(corner_name=CORNER, build=DEFAULT, library=None, workers=WORKERS):
     """One Release per three-state cell of the library given, or of the built per-cell libraries."""
     plan = planned(libraries(build, corner_name, library), corner_name)
     simulate(plan, build, workers)
@@ -259,7 +260,7 @@ def lines(results):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m erta.checks.release", description=__doc__)
     parser.add_argument("--corner", default=CORNER)
-    parser.add_argument("--build", default="build")
+    parser.add_argument("--build", default=str(DEFAULT))
     parser.add_argument("--library", help="per-cell or merged library to read instead of the built per-cell ones")
     arguments = parser.parse_args(argv)
     return outcome(lambda: measure(arguments.corner, arguments.build, arguments.library),

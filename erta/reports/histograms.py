@@ -16,6 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..build import Build
 from ..liberty import LibertyError, parse_file
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -488,8 +489,8 @@ def build(signoff, out, config=None, kit_width=KIT_BIN_PCT, ngspice_width=NGSPIC
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m erta.reports.histograms",
                                      description="Error histograms of one sign-off run, against the kit and ngspice.")
-    parser.add_argument("--signoff", type=Path, default=Path("build/signoff/erta"), help="the run's out folder")
-    parser.add_argument("--out", type=Path, default=Path("build/reports"))
+    parser.add_argument("--signoff", type=Path, default=Build().signoff / "erta", help="the run's out folder")
+    parser.add_argument("--out", type=Path, default=Build().reports)
     parser.add_argument("--config", type=Path, help="sign-off configuration (default: signoff/<run name>.toml)")
     parser.add_argument("--kit-bin", type=float, default=KIT_BIN_PCT, help="bin width against the kit, percent")
     parser.add_argument("--ngspice-bin", type=float, default=NGSPICE_BIN_PCT,

@@ -1,0 +1,64 @@
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from erta.build import DEFAULT, Build, at, library_name, place_name
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_fresh_corner():
+    place = at("build", "slow_1p08V_125C")
+    assert place.name == "slow_1p08V_125C"
+    assert place.netlist("sg13g2_inv_1") == Path("build/netlist/slow_1p08V_125C/sg13g2_inv_1.sp")
+    assert place.cells == Path("build/cells/slow_1p08V_125C")
+    assert [place.cell_library("sg13g2_inv_1").name, place.cell_miss("sg13g2_inv_1").name,
+            place.cell_summary("sg13g2_inv_1").name] == ["sg13g2_inv_1.lib", "sg13g2_inv_1.miss", "sg13g2_inv_1.json"]
+    assert place.library == Path("build/lib/erta_slow_1p08V_125C.lib")
+    assert place.derate("sg13g2_inv_1") == Path("build/derate/slow_1p08V_125C/sg13g2_inv_1.csv")
+    assert place.checks == Path("build/checks/slow_1p08V_125C")
+    assert place.path("ci") == Path("build/paths/slow_1p08V_125C/ci")
+
+
+def test_aged_corner_is_named_after_its_fresh_corner_and_age():
+    place = at("build", "slow_1p08V_125C", "10y")
+    assert place.name == "slow_1p08V_125C_10y" == place_name("slow_1p08V_125C", "10y")
+    assert place.library_name == "erta_slow_1p08V_125C_10y" == library_name("slow_1p08V_125C", "10y")
+    assert place.netlist("sg13g2_inv_1") == Path("build/netlist/slow_1p08V_125C_10y/sg13g2_inv_1.sp")
+    assert place.library == Path("build/lib/erta_slow_1p08V_125C_10y.lib")
+    assert place.derate("sg13g2_buf_8") == Path("build/derate/slow_1p08V_125C_10y/sg13g2_buf_8.csv")
+    assert at("build", "slow_1p08V_125C", "10y") != at("build", "slow_1p08V_125C")
+
+
+def test_folders_shared_by_every_corner(tmp_path):
+    build = Build(tmp_path)
+    assert (build.cache, build.run, build.checks_run, build.sta) == (
+        tmp_path / "cache", tmp_path / "run", tmp_path / "checks" / "run", tmp_path / "checks" / "sta")
+    assert (build.signoff, build.reports, build.bench) == (tmp_path / "signoff", tmp_path / "reports", tmp_path / "bench")
+    assert Build().root == DEFAULT == Path("build")
+    assert Build("elsewhere").root == Path("elsewhere")
+
+
+def test_makefile_writes_the_merged_library_where_the_layout_has_it():
+    text = (ROOT / "Makefile").read_text()
+    rule = re.search(r"^(\$\(BUILD\)/\S+%\S*):", text, re.M)
+    assert rule, "Makefile: no pattern rule under $(BUILD)"
+    made = rule.group(1).replace("$(BUILD)", "build").replace("%", "slow_1p08V_125C")
+    assert Path(made) == at("build", "slow_1p08V_125C").library
+
+
+def test_signoff_reads_the_files_the_layout_writes():
+    config = tomllib.loads((ROOT / "signoff" / "erta.toml").read_text())
+    place = at("build", "slow_1p08V_125C")
+    pattern = config["library"]["netlist"]
+    assert Path(pattern.format(corner=place.name, cell="sg13g2_inv_1")) == place.netlist("sg13g2_inv_1")
+    libraries = [Path(path) for corner in config["corner"] for path in corner["lib"]]
+    assert place.library in libraries
+    assert place.cells / "*.lib" in libraries
+
+
+@pytest.mark.parametrize("age", ["", None])
+def test_no_age_is_the_fresh_corner(age):
+    assert at("build", "typ_1p20V_25C", age).name == "typ_1p20V_25C"
