@@ -19,11 +19,12 @@ from erta import corners as corner_table
 from erta.build import Build
 from erta.characterise import job as arc
 from erta.characterise.deck import arc_deck
-from erta.characterise.plan import plan
-from erta.characterise.run import CHUNK, OPTIONS, cap_unit, time_unit
+from erta.characterise.planning import OPTIONS, plan
+from erta.characterise.run import CHUNK
 from erta.kit import Kit
 from erta.spice.ngspice import HARMLESS_STDERR, STDOUT_ERRORS, TimestepTooSmall
 from erta.spice.pool import Pool, core_count
+from erta.units import Units
 
 CELL = "sg13g2_o21ai_1"
 CORNER = "slow_1p08V_125C"
@@ -269,7 +270,8 @@ def main():
     if state.timing_type != "combinational":
         raise BenchError(f"state {state.key} is not combinational")
 
-    seconds, farads = time_unit(header), cap_unit(header)
+    units = Units.read(kit.liberty(corner))
+    seconds, farads = units.time, units.capacitance
     slews = [value * seconds for value in spread(info.slews, arguments.slews)]
     loads = [value * farads for value in spread(info.loads, arguments.loads)]
     points = [(slew, load) for slew in slews for load in loads]

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from erta.characterise import run
+from erta.characterise.planning import Bench
 from erta.spice import cache
 from erta.spice.cache import FORMAT, Cache, CacheError, file_digest, kit_digests
 
@@ -218,7 +219,7 @@ def test_measurement_code_change_misses(tmp_path):
         copy.parent.mkdir(exist_ok=True)
         copy.write_text(Path(path).read_text())
         copies.append(copy)
-    bench = run.Bench("A rise", ["* deck", ".end"], "combinational", rising=True)
+    bench = Bench("A rise", ["* deck", ".end"], "combinational", rising=True)
     context = {"code": run.code_digest(copies), "thresholds": {}, "derate": 1.0, "version": "ngspice-45", "digests": {}}
     first = Cache.key(run.point_record(bench, (1e-11, 1e-15), context))
     store = Cache(tmp_path / "cache")

@@ -69,8 +69,8 @@ def test_between_point_bound_just_past_its_limit():
 
 
 def test_centre_misses_worst_first_in_both_orders():
-    from erta.characterise.plan import State
-    from erta.characterise.run import CellRun, centre_misses
+    from erta.characterise.planning import Bench, CellRun, State
+    from erta.characterise.run import centre_misses
 
     slews, loads = [1e-11, 3e-11], [1e-15, 3e-15]
     state = State("Y", "A", (), "negative_unate")
@@ -79,7 +79,6 @@ def test_centre_misses_worst_first_in_both_orders():
         values = {(s, c): {"delay_rise": 100e-12, "delay_fall": 100e-12, "slew_rise": 100e-12, "slew_fall": 100e-12}
                   for s in slews for c in loads}
         values[(2e-11, 2e-15)] = {"delay_rise": 110e-12, "delay_fall": centre_fall, "slew_rise": 100e-12, "slew_fall": 100e-12}
-        from erta.characterise.run import Bench
         bench = Bench(state.key, [], "combinational")
         bench.results.update(values)
         return CellRun(None, [state], {state: bench}, slews, loads)

@@ -1,7 +1,7 @@
 import pytest
 
 from erta.characterise.logic import Function, FunctionError, sensitising_states
-from erta.characterise.plan import PlanError, default_sense, plan, slowest
+from erta.characterise.planning import PlanError, default_sense, netlist_ports, plan, slowest
 from erta.kit import CellInfo, Pin
 
 
@@ -92,3 +92,34 @@ def test_state_counts_of_the_kit_cells():
                       "sg13g2_nand2_1": 2, "sg13g2_nor2_1": 2}
     # sg13g2_ebufn_2: one combinational state, two enable and two disable states
     assert len(plan(kit.cell(corner, "sg13g2_ebufn_2"))) == 5
+
+
+# Netlists as input
+
+INVERTER = ".subckt sg13g2_inv_1 Y A VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n\n.ends\n"
+
+
+def test_ports_from_the_netlists_own_subckt_line():
+    assert netlist_ports(INVERTER, "sg13g2_inv_1") == ["Y", "A", "VDD", "VSS"]
+    assert netlist_ports(INVERTER.replace("Y A VDD", "A Y VDD"), "sg13g2_inv_1") == ["A", "Y", "VDD", "VSS"]
+    assert netlist_ports(INVERTER.replace(" VDD VSS\n", "\n+ VDD\n+ VSS\n", 1), "sg13g2_inv_1") == ["Y", "A", "VDD", "VSS"]
+    assert netlist_ports(INVERTER.upper().replace("SG13G2", "sg13g2"), "sg13g2_inv_1") == ["Y", "A", "VDD", "VSS"]
+
+
+def test_ports_of_the_kit_netlists_agree_with_the_kit():
+    from erta.kit import Kit
+
+    kit = Kit()
+    for name in ("sg13g2_inv_1", "sg13g2_mux4_1", "sg13g2_ebufn_2"):
+        assert netlist_ports(kit.subckt(name), name) == kit.subckt_ports(name)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no .subckt sg13g2_inv_1"),
+    (INVERTER.replace("sg13g2_inv_1", "sg13g2_inv_2"), "no .subckt sg13g2_inv_1"),
+    (".subckt sg13g2_inv_1\n.ends\n", "names no ports"),
+    (INVERTER.replace(" VSS\n", " VSS params: w=1u\n", 1), "parameters"),
+])
+def test_netlist_without_a_readable_subckt_line_fails(text, message):
+    with pytest.raises(PlanError, match=message):
+        netlist_ports(text, "sg13g2_inv_1")

@@ -3,10 +3,11 @@ import pytest
 
 from erta import corners
 from erta.characterise import job as arc
-from erta.characterise.run import make_run
+from erta.characterise.planning import plan_cell
 from erta.kit import Kit
 from erta.spice.ngspice import SpiceError
 from erta.spice.pool import Pool
+from erta.units import Units
 
 from test_job import THRESHOLDS
 
@@ -14,7 +15,7 @@ from test_job import THRESHOLDS
 def enable_benches():
     kit, corner = Kit(), corners.corner("slow_1p08V_125C")
     info = kit.cell(corner, "sg13g2_ebufn_2")
-    run = make_run(info, corner, kit, kit.subckt(info.name), kit.subckt_ports(info.name), 1e-9, 1e-12)
+    run = plan_cell(info, corner, kit, kit.subckt(info.name), Units.read(kit.liberty(corner)))
     header = kit.header(corner)
     jobs = [arc.ArcJob(bench.label, bench.deck, [(100e-12, 5e-15)], corner.vdd, bench.rising, header.thresholds,
                        header.slew_derate, max(run.loads), bench.kind, bench.start_level, bench.edge)

@@ -2,7 +2,7 @@
 
 from .. import build
 from ..liberty.model import Complex, Group, Simple, make_table
-from .plan import arcs, default_sense, slowest
+from .planning import arcs, default_sense, slowest
 
 TABLES = (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
           ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall"))

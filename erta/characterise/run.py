@@ -2,7 +2,6 @@
 
 import json
 import sys
-from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import corners as corner_table
@@ -12,87 +11,21 @@ from ..spice import cache as cache_module
 from ..spice.ngspice import SpiceError
 from ..spice.pool import Pool, core_count
 from . import grid
-from .deck import arc_deck, leakage_deck
+from ..units import Units
 from .job import PULL_OHMS, ArcJob, run_job
 from .library import cell_library
-from .logic import Function, vectors, when_text
+from .logic import when_text
 from .measure import RELEASE_SHARE, SETTLED
-from .plan import arcs, plan
+from .planning import arcs, plan_cell, vector_key
 
 CHUNK = 24
 # Between grid points a table must hold 5% or 2 ps (the arc bound of the sign-off limits).
 BOUND_PCT = 5.0
 BOUND_SECONDS = 2e-12
-OPTIONS = "reltol=1e-4"
-KIND_OF = {"combinational": "combinational", "three_state_enable": "enable", "three_state_disable": "disable"}
-
-UNITS = {"1ns": 1e-9, "1ps": 1e-12, "pf": 1e-12, "ff": 1e-15}
 
 
 class CharacteriseError(RuntimeError):
     pass
-
-
-@dataclass(eq=False)
-class Bench:
-    """One deck and what it measures; results are keyed by point."""
-    label: str
-    deck: list
-    kind: str
-    rising: bool = False
-    start_level: int = 0
-    edge: str = ""
-    when: str = ""
-    results: dict = field(default_factory=dict)
-
-
-@dataclass
-class CellRun:
-    info: object
-    states: list
-    benches: dict
-    slews: list
-    loads: list
-    quiet: dict = field(default_factory=dict)
-    capacitance_benches: list = field(default_factory=list)
-    leakage_bench: Bench | None = None
-    leakage_vectors: list = field(default_factory=list)
-    error: str = ""
-    rounds: list = field(default_factory=list)
-    worst_between: float = 0.0
-    worst_between_at: str = ""
-    simulated: int = 0
-    cached: int = 0
-    transients: int = 0
-    time_points: int = 0
-    output_capacitance: dict = field(default_factory=dict)
-
-    @property
-    def results(self):
-        return {state: self.benches[state].results for state in self.states}
-
-
-def time_unit(kit_header):
-    unit = str(kit_header.attributes["time_unit"]).strip('"').lower()
-    if unit not in UNITS:
-        raise CharacteriseError(f"time_unit {unit!r} is not one we read")
-    return UNITS[unit]
-
-
-def cap_unit(kit_header):
-    scale, name = kit_header.capacitive_load_unit
-    name = str(name).strip('"').lower()
-    if name not in UNITS:
-        raise CharacteriseError(f"capacitive_load_unit {name!r} is not one we read")
-    return float(scale) * UNITS[name]
-
-
-def power_unit(kit_header):
-    unit = str(kit_header.attributes["leakage_power_unit"]).strip('"').lower()
-    scales = {"1pw": 1e-12, "1nw": 1e-9, "1uw": 1e-6}
-    if unit not in scales:
-        raise CharacteriseError(f"leakage_power_unit {unit!r} is not one we read")
-    return scales[unit]
 
 
 def _simulate_version(sim, _):
@@ -104,57 +37,6 @@ def _simulate_version(sim, _):
     return f"{sim.version()} {cache_module.file_digest(paths[0])}"
 
 
-def make_run(info, corner, kit, netlist, ports, seconds, farads):
-    states = plan(info)
-    benches = {}
-    for state in states:
-        kind = KIND_OF[state.timing_type]
-        deck = arc_deck(info.name, corner, kit, netlist, ports, state.pin, state.output, state.levels, OPTIONS,
-                        kind, state.edge)
-        # Three-state benches move the pin from the level that disables (enable) or enables (disable).
-        start = 0
-        if kind != "combinational":
-            disabled = Function(info.pins[state.output].three_state)
-            off_level = next(level for level in (0, 1) if disabled({**state.levels, state.pin: level}))
-            start = off_level if kind == "enable" else 1 - off_level
-        benches[state] = Bench(state.key, deck, kind, state.sense == "positive_unate", start, state.edge)
-    run = CellRun(info, states, benches, [value * seconds for value in info.slews], [value * farads for value in info.loads])
-
-    # Input pins that switch no output: their own energy
-    for output in info.outputs:
-        function = Function(info.pins[output].function)
-        disabled = Function(info.pins[output].three_state) if info.pins[output].three_state else None
-        for pin in info.inputs:
-            others = [name for name in info.inputs if name != pin]
-            for side in vectors(others):
-                levels = [{**side, pin: level} for level in (0, 1)]
-                if disabled and any(disabled(each) for each in levels):
-                    continue
-                if function(levels[0]) == function(levels[1]):
-                    deck = arc_deck(info.name, corner, kit, netlist, ports, pin, output, side, OPTIONS, "quiet")
-                    for level, edge in ((0, "rise"), (1, "fall")):
-                        run.quiet.setdefault(pin, []).append(
-                            Bench(f"{pin} quiet {edge} when {when_text(side)}", deck, "quiet", start_level=level,
-                                  edge=edge, when=when_text(side)))
-
-    # Three-state outputs: capacitance with the driver off, over the other inputs
-    for output in info.outputs:
-        if not info.pins[output].three_state:
-            continue
-        disabled = Function(info.pins[output].three_state)
-        for side in vectors(info.inputs):
-            if disabled(side):
-                deck = arc_deck(info.name, corner, kit, netlist, ports, output, output, side, OPTIONS, "capacitance")
-                for level in (0, 1):
-                    run.capacitance_benches.append(
-                        Bench(f"{output} capacitance when {when_text(side)} from {level}", deck, "capacitance", start_level=level))
-
-    run.leakage_vectors = list(vectors(info.inputs))
-    run.leakage_bench = Bench("leakage", leakage_deck(info.name, corner, kit, netlist, ports, info.inputs, info.outputs,
-                                                      OPTIONS), "leakage")
-    return run
-
-
 def characterise(corner_name, cell_names, build=Path("build"), workers=None, kit=None, corners_file=None,
                  log=print, pool_class=Pool):
     build = Path(build)
@@ -162,8 +44,8 @@ def characterise(corner_name, cell_names, build=Path("build"), workers=None, kit
     corner = corner_table.corner(corner_name, corners_file or corner_table.DEFAULT_TABLE)
     kit_header = kit.header(corner)
     infos = [kit.cell(corner, name) for name in cell_names]
-    seconds, farads = time_unit(kit_header), cap_unit(kit_header)
-    watts = power_unit(kit_header)
+    units = Units.read(kit.liberty(corner))
+    seconds, farads, watts = units.time, units.capacitance, units.leakage_power
 
     # Netlists: the kit's subckt as it is, the same file that sign-off simulates
     netlist_folder = build / "netlist" / corner.name
@@ -172,7 +54,7 @@ def characterise(corner_name, cell_names, build=Path("build"), workers=None, kit
     for info in infos:
         path = netlist_folder / f"{info.name}.sp"
         path.write_text(kit.subckt(info.name))
-        runs.append(make_run(info, corner, kit, path.read_text(), kit.subckt_ports(info.name), seconds, farads))
+        runs.append(plan_cell(info, corner, kit, path.read_text(), units))
 
     cache = cache_module.Cache(build / "cache")
     digests = cache_module.kit_digests(kit.pdk_root)
@@ -193,7 +75,7 @@ def characterise(corner_name, cell_names, build=Path("build"), workers=None, kit
         lib, miss, report = (out_folder / f"{name}{suffix}" for suffix in (".lib", ".miss", ".json"))
         for stale in (lib, miss):
             stale.unlink(missing_ok=True)
-        report.write_text(json.dumps(summary(run), indent=1) + "\n")
+        report.write_text(json.dumps(run.summary(), indent=1) + "\n")
         if run.error:
             miss.write_text(run.error + "\n")
             log(f"{name}: left out: {run.error}")
@@ -207,7 +89,7 @@ def characterise(corner_name, cell_names, build=Path("build"), workers=None, kit
             "leakage": [(when_text(levels), run.leakage_bench.results[vector_key(levels)]["leakage"])
                         for levels in run.leakage_vectors],
         }
-        units = {"time": seconds, "capacitance": farads, "energy": farads, "power": watts}
+        scales = {"time": seconds, "capacitance": farads, "energy": units.energy, "power": watts}
         comment = (f"ERTA characterisation of {name} at {corner.name} ({corner.section}, {corner.vdd:g} V, "
                    f"{corner.temperature:g} C) with ngspice on the kit's plain netlist. Fresh, no ageing.")
         if run.capacitance_benches:
@@ -216,7 +98,7 @@ def characterise(corner_name, cell_names, build=Path("build"), workers=None, kit
         if corner.extrapolated:
             comment += " The device models are extrapolated past the kit's highest corner temperature."
         library = cell_library(corner, kit_header, comment, run.info, run.states, figures,
-                               [value / seconds for value in run.slews], [value / farads for value in run.loads], units)
+                               [value / seconds for value in run.slews], [value / farads for value in run.loads], scales)
         write_file(library, lib)
         written.append(lib)
         log(f"{name}: {lib} ({len(run.slews)} x {len(run.loads)} grid, worst between points "
@@ -230,28 +112,9 @@ def energy_measures(state):
     return ("energy_rise", "energy_fall") if state.timing_type == "combinational" else ()
 
 
-def vector_key(levels):
-    return tuple(sorted(levels.items()))
-
-
-def summary(run):
-    return {
-        "cell": run.info.name, "states": [state.key for state in run.states],
-        "slews_s": run.slews, "loads_f": run.loads, "rounds": run.rounds,
-        "worst_between_share_of_bound": run.worst_between, "worst_between_at": run.worst_between_at,
-        "points_simulated": run.simulated, "points_cached": run.cached, "transients": run.transients,
-        "time_points": run.time_points,
-        "output_capacitance_f": run.output_capacitance, "error": run.error,
-    }
-
-
-def middle(run):
-    return run.slews[len(run.slews) // 2], run.loads[len(run.loads) // 2]
-
-
 def input_capacitance(run, vdd):
     """Charge over swing at the middle of the grid, averaged over every bench that moves the pin."""
-    point = middle(run)
+    point = run.middle
     found = {}
     for pin in run.info.inputs:
         results = [run.benches[state].results[point] for state in run.states if state.pin == pin]
@@ -373,7 +236,7 @@ def _safe_job(sim, job):
 def output_capacitance(runs, context):
     """Three-state outputs: charge over swing with the driver off, at the middle slew. The load
     index then starts at 0.001 pF plus the rise capacitance, as the kit's does."""
-    wanted = [(run, bench, [(middle(run)[0], 0.0)]) for run in runs for bench in run.capacitance_benches]
+    wanted = [(run, bench, [(run.middle[0], 0.0)]) for run in runs for bench in run.capacitance_benches]
     if not wanted:
         return
     context["log"]("three-state output capacitance")
@@ -382,8 +245,8 @@ def output_capacitance(runs, context):
     for run in runs:
         if run.error or not run.capacitance_benches:
             continue
-        rise = [bench.results[(middle(run)[0], 0.0)]["charge_rise"] / vdd for bench in run.capacitance_benches if bench.start_level == 0]
-        fall = [bench.results[(middle(run)[0], 0.0)]["charge_fall"] / vdd for bench in run.capacitance_benches if bench.start_level == 1]
+        rise = [bench.results[(run.middle[0], 0.0)]["charge_rise"] / vdd for bench in run.capacitance_benches if bench.start_level == 0]
+        fall = [bench.results[(run.middle[0], 0.0)]["charge_fall"] / vdd for bench in run.capacitance_benches if bench.start_level == 1]
         outputs = [name for name in run.info.outputs if run.info.pins[name].three_state]
         run.output_capacitance = {name: (sum(rise) / len(rise), sum(fall) / len(fall)) for name in outputs}
         own = run.output_capacitance[outputs[0]][0]
@@ -397,7 +260,7 @@ def side_benches(runs, context):
     for run in runs:
         for benches in run.quiet.values():
             wanted += [(run, bench, [(s, run.loads[0]) for s in run.slews]) for bench in benches]
-        wanted.append((run, run.leakage_bench, [vector_key(levels) for levels in run.leakage_vectors]))
+        wanted.append((run, run.leakage_bench, run.leakage_points))
     context["log"]("input pin energy and leakage")
     simulate(runs, wanted, context)
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from ..build import Build, at
 from ..characterise.deck import template
-from ..characterise.run import OPTIONS
+from ..characterise.planning import OPTIONS
 from ..corners import CornerError, corner as find_corner
 from ..kit import Kit, KitError
 from ..liberty import LibertyError, parse_file, table_axes, table_values

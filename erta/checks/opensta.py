@@ -14,7 +14,7 @@ from ..build import DEFAULT, Build, at
 from ..characterise import grid
 from ..characterise.deck import arc_deck
 from ..characterise.job import ArcJob, run_job
-from ..characterise.run import OPTIONS
+from ..characterise.planning import OPTIONS
 from ..spice.ngspice import SpiceError
 from . import (CORNER, ROOT, WORKERS, CheckError, attribute, corner, kit, netlist, outcome, pin,
                pool, ports, read_library, table, thresholds, timing, units)

@@ -1,0 +1,261 @@
+"""Planning: the side states of every arc, and every bench a cell needs at one corner."""
+
+from dataclasses import dataclass, field
+
+from .deck import arc_deck, leakage_deck
+from .logic import Function, sdf_text, sensitising_states, vectors, when_text
+
+OPTIONS = "reltol=1e-4"
+KIND_OF = {"combinational": "combinational", "three_state_enable": "enable", "three_state_disable": "disable"}
+
+
+class PlanError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class State:
+    output: str
+    pin: str
+    side: tuple
+    sense: str
+    timing_type: str = "combinational"
+    edge: str = ""
+
+    @property
+    def levels(self):
+        return dict(self.side)
+
+    @property
+    def when(self):
+        return when_text(self.levels)
+
+    @property
+    def sdf_cond(self):
+        return sdf_text(self.levels)
+
+    @property
+    def key(self):
+        kind = "" if self.timing_type == "combinational" else f" {self.timing_type} {self.edge}"
+        return f"{self.pin}->{self.output}{kind}" + (f" when {self.when}" if self.side else "")
+
+    @property
+    def measures(self):
+        if self.timing_type == "combinational":
+            return ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
+        return (f"delay_{self.edge}", f"slew_{self.edge}")
+
+    @property
+    def group(self):
+        return (self.output, self.pin, self.timing_type)
+
+
+def plan(info):
+    """The states of a cell in pin order: combinational arcs, then three-state enable and disable arcs."""
+    states = []
+    for output in info.outputs:
+        source = info.pins[output]
+        if not source.function:
+            raise PlanError(f"{info.name}: output {output} has no function")
+        function = Function(source.function)
+        disabled = Function(source.three_state) if source.three_state else None
+        used = set(function.pins) | set(disabled.pins if disabled else ())
+        unknown = used - set(info.inputs)
+        if unknown:
+            raise PlanError(f"{info.name}: {output} names {', '.join(sorted(unknown))}, which are not inputs")
+
+        for pin in info.inputs:
+            for side, sense in sensitising_states(function, pin, info.inputs):
+                # The output follows only while its driver is on, whatever the pin does.
+                if disabled and any(disabled({**side, pin: level}) for level in (0, 1)):
+                    continue
+                states.append(State(output, pin, tuple(side.items()), sense))
+
+        if disabled:
+            for pin in info.inputs:
+                others = [name for name in info.inputs if name != pin]
+                for side in vectors(others):
+                    off = [level for level in (0, 1) if disabled({**side, pin: level})]
+                    if len(off) != 1:
+                        continue
+                    driven = function({**side, pin: 1 - off[0]})
+                    rising_pin_enables = off[0] == 0
+                    # Liberty: enable tables are 0/1 as Z leaves for the driven level; disable tables are
+                    # rise for 0 to Z and fall for 1 to Z.
+                    states.append(State(output, pin, tuple(side.items()),
+                                        "positive_unate" if rising_pin_enables else "negative_unate",
+                                        "three_state_enable", "rise" if driven else "fall"))
+                    states.append(State(output, pin, tuple(side.items()),
+                                        "negative_unate" if rising_pin_enables else "positive_unate",
+                                        "three_state_disable", "fall" if driven else "rise"))
+    if not states:
+        raise PlanError(f"{info.name}: no input reaches an output")
+    return states
+
+
+def arcs(states):
+    """{(output, pin, timing_type): [states]} in plan order."""
+    grouped = {}
+    for state in states:
+        grouped.setdefault(state.group, []).append(state)
+    return grouped
+
+
+def default_sense(states):
+    senses = {state.sense for state in states}
+    return senses.pop() if len(senses) == 1 else "non_unate"
+
+
+def slowest(tables):
+    """Point by point the greatest of several equal-shaped tables (lists of rows)."""
+    if not tables:
+        raise PlanError("no tables to take the slowest of")
+    shape = (len(tables[0]), len(tables[0][0]))
+    if any((len(table), len(table[0])) != shape for table in tables):
+        raise PlanError("tables of unequal shape")
+    return [[max(table[i][j] for table in tables) for j in range(shape[1])] for i in range(shape[0])]
+
+
+# Benches of one cell
+
+@dataclass(eq=False)
+class Bench:
+    """One deck and what it measures; results are keyed by point."""
+    label: str
+    deck: list
+    kind: str
+    rising: bool = False
+    start_level: int = 0
+    edge: str = ""
+    when: str = ""
+    results: dict = field(default_factory=dict)
+
+
+@dataclass
+class CellRun:
+    info: object
+    states: list
+    benches: dict
+    slews: list
+    loads: list
+    quiet: dict = field(default_factory=dict)
+    capacitance_benches: list = field(default_factory=list)
+    leakage_bench: Bench | None = None
+    leakage_vectors: list = field(default_factory=list)
+    error: str = ""
+    rounds: list = field(default_factory=list)
+    worst_between: float = 0.0
+    worst_between_at: str = ""
+    simulated: int = 0
+    cached: int = 0
+    transients: int = 0
+    time_points: int = 0
+    output_capacitance: dict = field(default_factory=dict)
+
+    @property
+    def results(self):
+        return {state: self.benches[state].results for state in self.states}
+
+    @property
+    def middle(self):
+        return self.slews[len(self.slews) // 2], self.loads[len(self.loads) // 2]
+
+    @property
+    def leakage_points(self):
+        return [vector_key(levels) for levels in self.leakage_vectors]
+
+    def summary(self):
+        return {
+            "cell": self.info.name, "states": [state.key for state in self.states],
+            "slews_s": self.slews, "loads_f": self.loads, "rounds": self.rounds,
+            "worst_between_share_of_bound": self.worst_between, "worst_between_at": self.worst_between_at,
+            "points_simulated": self.simulated, "points_cached": self.cached, "transients": self.transients,
+            "time_points": self.time_points,
+            "output_capacitance_f": self.output_capacitance, "error": self.error,
+        }
+
+
+def vector_key(levels):
+    return tuple(sorted(levels.items()))
+
+
+def netlist_ports(text, cell):
+    """The ports of a cell's .subckt line in a netlist, continuation lines included."""
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            ports = words[2:]
+            for more in lines[number + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            if not ports:
+                raise PlanError(f"{cell}: the .subckt line names no ports")
+            if any("=" in port or port.lower() == "params:" for port in ports):
+                raise PlanError(f"{cell}: the .subckt line carries parameters, which we do not read")
+            return ports
+    raise PlanError(f"{cell}: the netlist has no .subckt {cell}")
+
+
+def plan_cell(info, corner, kit, netlist, units):
+    """Every bench of one cell at one corner, on the netlist text given."""
+    ports = netlist_ports(netlist, info.name)
+    states = plan(info)
+    benches = {}
+    for state in states:
+        kind = KIND_OF[state.timing_type]
+        deck = arc_deck(info.name, corner, kit, netlist, ports, state.pin, state.output, state.levels, OPTIONS,
+                        kind, state.edge)
+        # Three-state benches move the pin from the level that disables (enable) or enables (disable).
+        start = 0
+        if kind != "combinational":
+            disabled = Function(info.pins[state.output].three_state)
+            off_level = next(level for level in (0, 1) if disabled({**state.levels, state.pin: level}))
+            start = off_level if kind == "enable" else 1 - off_level
+        benches[state] = Bench(state.key, deck, kind, state.sense == "positive_unate", start, state.edge)
+    run = CellRun(info, states, benches, [value * units.time for value in info.slews],
+                  [value * units.capacitance for value in info.loads])
+    run.quiet = quiet_benches(info, corner, kit, netlist, ports)
+    run.capacitance_benches = capacitance_benches(info, corner, kit, netlist, ports)
+    run.leakage_vectors = list(vectors(info.inputs))
+    run.leakage_bench = Bench("leakage", leakage_deck(info.name, corner, kit, netlist, ports, info.inputs, info.outputs,
+                                                      OPTIONS), "leakage")
+    return run
+
+
+def quiet_benches(info, corner, kit, netlist, ports):
+    """{pin: [Bench]}: each input in every side state that leaves its output still, one bench per edge."""
+    found = {}
+    for output in info.outputs:
+        function = Function(info.pins[output].function)
+        disabled = Function(info.pins[output].three_state) if info.pins[output].three_state else None
+        for pin in info.inputs:
+            others = [name for name in info.inputs if name != pin]
+            for side in vectors(others):
+                levels = [{**side, pin: level} for level in (0, 1)]
+                if disabled and any(disabled(each) for each in levels):
+                    continue
+                if function(levels[0]) == function(levels[1]):
+                    deck = arc_deck(info.name, corner, kit, netlist, ports, pin, output, side, OPTIONS, "quiet")
+                    for level, edge in ((0, "rise"), (1, "fall")):
+                        found.setdefault(pin, []).append(
+                            Bench(f"{pin} quiet {edge} when {when_text(side)}", deck, "quiet", start_level=level,
+                                  edge=edge, when=when_text(side)))
+    return found
+
+
+def capacitance_benches(info, corner, kit, netlist, ports):
+    """Three-state outputs driven with the driver off, in every vector that disables them, from each rail."""
+    found = []
+    for output in info.outputs:
+        if not info.pins[output].three_state:
+            continue
+        disabled = Function(info.pins[output].three_state)
+        for side in vectors(info.inputs):
+            if disabled(side):
+                deck = arc_deck(info.name, corner, kit, netlist, ports, output, output, side, OPTIONS, "capacitance")
+                for level in (0, 1):
+                    found.append(Bench(f"{output} capacitance when {when_text(side)} from {level}", deck,
+                                       "capacitance", start_level=level))
+    return found
