@@ -20,7 +20,7 @@ from erta.build import Build
 from erta.characterise import job as arc
 from erta.characterise.deck import arc_deck
 from erta.characterise.planning import OPTIONS, plan
-from erta.characterise.run import CHUNK
+from erta.characterise.simulation import CHUNK
 from erta.kit import Kit
 from erta.spice.ngspice import HARMLESS_STDERR, STDOUT_ERRORS, TimestepTooSmall
 from erta.spice.pool import Pool, core_count

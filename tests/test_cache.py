@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from erta.characterise import run
+from erta.characterise import simulation
 from erta.characterise.planning import Bench
 from erta.spice import cache
 from erta.spice.cache import FORMAT, Cache, CacheError, file_digest, kit_digests
@@ -208,20 +208,21 @@ def test_kit_digests_missing_spiceinit(tmp_path):
 # Measurement code in the key
 
 def test_measurement_code_covers_the_job_the_measures_and_the_decks():
-    names = {Path(path).name for path in run.MEASUREMENT_CODE}
+    names = {Path(path).name for path in simulation.MEASUREMENT_CODE}
     assert {"job.py", "measure.py", "deck.py", "arc.sp", "leakage.sp"} <= names
 
 
 def test_measurement_code_change_misses(tmp_path):
     copies = []
-    for path in run.MEASUREMENT_CODE:
+    for path in simulation.MEASUREMENT_CODE:
         copy = tmp_path / "code" / Path(path).name
         copy.parent.mkdir(exist_ok=True)
         copy.write_text(Path(path).read_text())
         copies.append(copy)
     bench = Bench("A rise", ["* deck", ".end"], "combinational", rising=True)
-    context = {"code": run.code_digest(copies), "thresholds": {}, "derate": 1.0, "version": "ngspice-45", "digests": {}}
-    first = Cache.key(run.point_record(bench, (1e-11, 1e-15), context))
+    session = simulation.Session(version="ngspice-45", digests={}, code=simulation.code_digest(copies), cache=None,
+                                 pool=None, log=print, workers=1, corner=None, thresholds={}, derate=1.0)
+    first = Cache.key(simulation.point_record(bench, (1e-11, 1e-15), session))
     store = Cache(tmp_path / "cache")
     store.put(first, {"delay_rise": 31.5e-12})
 
@@ -229,8 +230,25 @@ def test_measurement_code_change_misses(tmp_path):
     text = measure.read_text()
     assert "SETTLED = 0.02" in text
     measure.write_text(text.replace("SETTLED = 0.02", "SETTLED = 0.025", 1))
-    context["code"] = run.code_digest(copies)
-    second = Cache.key(run.point_record(bench, (1e-11, 1e-15), context))
+    session.code = simulation.code_digest(copies)
+    second = Cache.key(simulation.point_record(bench, (1e-11, 1e-15), session))
     assert second != first
     assert store.get(first) == {"delay_rise": 31.5e-12}
     assert store.get(second) is None
+
+
+def test_point_record_holds_the_fields_of_earlier_caches():
+    # A cache written before the session was typed must still hit, so the record keeps every field and value.
+    from erta.characterise.measure import RELEASE_SHARE, SETTLED
+
+    bench = Bench("A rise", ["* deck", ".end"], "disable", rising=True, start_level=1, edge="fall")
+    session = simulation.Session(version="ngspice-45 " + "a" * 64, digests={"ihp-sg13g2/x": "b" * 64},
+                                 code={"job.py": "c" * 64}, cache=None, pool=None, log=print, workers=2, corner=None,
+                                 thresholds={"input_threshold_pct_rise": 0.5}, derate=1.0)
+    assert simulation.point_record(bench, (1e-11, 1e-15), session) == {
+        "format": FORMAT, "deck": "* deck\n.end", "kind": "disable", "start": 1, "edge": "fall", "point": (1e-11, 1e-15),
+        "code": {"job.py": "c" * 64},
+        "measure": {"thresholds": {"input_threshold_pct_rise": 0.5}, "derate": 1.0, "settled": SETTLED,
+                    "release": RELEASE_SHARE},
+        "ngspice": "ngspice-45 " + "a" * 64, "kit": {"ihp-sg13g2/x": "b" * 64},
+    }

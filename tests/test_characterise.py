@@ -1,7 +1,7 @@
 import pytest
 
 from erta import cli
-from erta.characterise import run
+from erta.characterise import run, simulation
 from erta.spice.ngspice import TimestepTooSmall
 
 
@@ -41,7 +41,7 @@ class InProcessPool:
         return False
 
     def map(self, function, jobs, progress=None):
-        if function is run._simulate_version:
+        if function is simulation.worker_version:
             return ["ngspice-test"]
         return [function(self.spice, job) for job in jobs]
 
@@ -85,7 +85,7 @@ class Terminal:
 
 def test_progress_is_quiet_without_a_terminal():
     stream = Terminal(False)
-    progress = run.Progress([24, 10], 5, "sg13g2_inv_1", stream)
+    progress = simulation.Progress([24, 10], 5, "sg13g2_inv_1", stream)
     progress(1, 2)
     progress(2, 2)
     assert stream.text == ""
@@ -93,8 +93,9 @@ def test_progress_is_quiet_without_a_terminal():
 
 def test_progress_on_a_terminal():
     stream = Terminal(True)
-    progress = run.Progress([24, 10], 5, "sg13g2_inv_1", stream)
+    progress = simulation.Progress([24, 10], 5, "sg13g2_inv_1", stream)
     progress(1, 2)
     assert "24/34 points done, 5 from the cache" in stream.text
     progress(2, 2)
     assert stream.text.endswith("34/34 points done, 5 from the cache \n")
+

@@ -1,24 +1,22 @@
 """Characterise cells at one corner: netlists, jobs on the pool, refinement, tables and Liberty."""
 
 import json
-import sys
 from pathlib import Path
 
 from .. import corners as corner_table
 from ..kit import Kit
 from ..liberty.writer import write_file
-from ..spice import cache as cache_module
-from ..spice.ngspice import SpiceError
+from ..spice.cache import Cache
 from ..spice.pool import Pool, core_count
-from . import grid
+from . import grid, simulation
 from ..units import Units
-from .job import PULL_OHMS, ArcJob, run_job
+from .job import PULL_OHMS
 from .library import cell_library
 from .logic import when_text
-from .measure import RELEASE_SHARE, SETTLED
+from .measure import RELEASE_SHARE
 from .planning import arcs, plan_cell, vector_key
+from .simulation import simulate
 
-CHUNK = 24
 # Between grid points a table must hold 5% or 2 ps (the arc bound of the sign-off limits).
 BOUND_PCT = 5.0
 BOUND_SECONDS = 2e-12
@@ -26,15 +24,6 @@ BOUND_SECONDS = 2e-12
 
 class CharacteriseError(RuntimeError):
     pass
-
-
-def _simulate_version(sim, _):
-    """ngspice's version and the digest of the library this worker loaded, for the cache key."""
-    with open("/proc/self/maps") as maps:
-        paths = sorted({line.split()[-1] for line in maps if "libngspice" in line})
-    if not paths:
-        raise CharacteriseError("the worker has no libngspice mapped")
-    return f"{sim.version()} {cache_module.file_digest(paths[0])}"
 
 
 def characterise(corner_name, cell_names, build=Path("build"), workers=None, kit=None, corners_file=None,
@@ -56,16 +45,12 @@ def characterise(corner_name, cell_names, build=Path("build"), workers=None, kit
         path.write_text(kit.subckt(info.name))
         runs.append(plan_cell(info, corner, kit, path.read_text(), units))
 
-    cache = cache_module.Cache(build / "cache")
-    digests = cache_module.kit_digests(kit.pdk_root)
     workers = workers or core_count()
     with pool_class(build / "run", workers, kit.spiceinit, {"PDK_ROOT": str(kit.pdk_root)}) as pool:
-        version = pool.map(_simulate_version, [None])[0]
-        context = {"version": version, "digests": digests, "code": code_digest(), "cache": cache, "pool": pool, "log": log, "workers": workers,
-                   "corner": corner, "thresholds": kit_header.thresholds, "derate": kit_header.slew_derate}
-        output_capacitance(runs, context)
-        refine(runs, context)
-        side_benches(runs, context)
+        session = simulation.start(pool, workers, Cache(build / "cache"), kit, kit_header, corner, log)
+        simulation.output_capacitance(runs, session)
+        refine(runs, session)
+        simulation.side_benches(runs, session)
 
     written = []
     out_folder = build / "cells" / corner.name
@@ -141,130 +126,6 @@ def quiet_energies(run):
     return found
 
 
-# The code that turns a point into numbers. Its text is part of every cache key, so that a change to
-# the measurement is never served from results of the old code.
-HERE = Path(__file__).parent
-MEASUREMENT_CODE = (HERE / "job.py", HERE / "measure.py", HERE / "deck.py",
-                    HERE.parent / "decks" / "arc.sp", HERE.parent / "decks" / "leakage.sp")
-
-
-def code_digest(files=MEASUREMENT_CODE):
-    return {Path(path).name: cache_module.file_digest(path) for path in files}
-
-
-def point_record(bench, point, context):
-    return {
-        "format": cache_module.FORMAT, "deck": "\n".join(bench.deck), "kind": bench.kind, "start": bench.start_level,
-        "edge": bench.edge, "point": point, "code": context["code"],
-        "measure": {"thresholds": context["thresholds"], "derate": context["derate"], "settled": SETTLED,
-                    "release": RELEASE_SHARE},
-        "ngspice": context["version"], "kit": context["digests"],
-    }
-
-
-def simulate(runs, wanted, context):
-    """wanted: [(run, bench, points)]. Fills bench.results; a failed bench marks its cell."""
-    cache, jobs, owners = context["cache"], [], []
-    corner = context["corner"]
-    for run, bench, points in wanted:
-        if run.error:
-            continue
-        missing = []
-        for point in points:
-            if point in bench.results:
-                continue
-            key = cache.key(point_record(bench, point if bench.kind != "leakage" else list(point), context))
-            stored = cache.get(key)
-            if stored is not None:
-                bench.results[point] = stored
-                run.cached += 1
-            else:
-                missing.append((point, key))
-        for start in range(0, len(missing), CHUNK):
-            chunk = missing[start:start + CHUNK]
-            job_points = [dict((f"vpin_{name.lower()}", corner.vdd if level else 0.0) for name, level in point)
-                          if bench.kind == "leakage" else point for point, _ in chunk]
-            jobs.append(ArcJob(f"{run.info.name} {bench.label} at {corner.name}", bench.deck, job_points, corner.vdd,
-                               bench.rising, context["thresholds"], context["derate"], max(run.loads),
-                               bench.kind, bench.start_level, bench.edge, dict(bench.results)))
-            owners.append((run, bench, chunk))
-    if not jobs:
-        return
-    total = sum(len(job.points) for job in jobs)
-    context["log"](f"  {len(jobs)} jobs, {total} points on {context['workers']} workers")
-    cached = sum({id(run): run.cached for run, _, _ in wanted}.values())
-    sizes = [len(job.points) for job in jobs]
-    outcomes = context["pool"].map(_safe_job, jobs, Progress(sizes, cached, ", ".join(dict.fromkeys(
-        run.info.name for run, _, _ in owners))))
-    for (run, bench, chunk), outcome in zip(owners, outcomes):
-        if isinstance(outcome, str):
-            run.error = run.error or outcome
-            continue
-        for (point, key), values in zip(chunk, outcome):
-            cache.put(key, values)
-            bench.results[point] = values
-            run.simulated += 1
-            run.transients += values.get("transients", 1)
-            run.time_points += values.get("time_points", 0)
-
-
-class Progress:
-    """Points done and cached, on one terminal line; silent when stderr is not a terminal."""
-
-    def __init__(self, sizes, cached, cells, stream=None):
-        self.sizes, self.cached, self.cells = sizes, cached, cells
-        self.stream = stream or sys.stderr
-        self.shown = self.stream.isatty()
-
-    def __call__(self, finished, total):
-        if not self.shown:
-            return
-        done = sum(self.sizes[:finished])
-        self.stream.write(f"\r  {self.cells}: {done}/{sum(self.sizes)} points done, {self.cached} from the cache ")
-        if finished == total:
-            self.stream.write("\n")
-        self.stream.flush()
-
-
-def _safe_job(sim, job):
-    try:
-        return run_job(sim, job)
-    except SpiceError as error:
-        return str(error)
-
-
-def output_capacitance(runs, context):
-    """Three-state outputs: charge over swing with the driver off, at the middle slew. The load
-    index then starts at 0.001 pF plus the rise capacitance, as the kit's does."""
-    wanted = [(run, bench, [(run.middle[0], 0.0)]) for run in runs for bench in run.capacitance_benches]
-    if not wanted:
-        return
-    context["log"]("three-state output capacitance")
-    simulate(runs, wanted, context)
-    vdd = context["corner"].vdd
-    for run in runs:
-        if run.error or not run.capacitance_benches:
-            continue
-        rise = [bench.results[(run.middle[0], 0.0)]["charge_rise"] / vdd for bench in run.capacitance_benches if bench.start_level == 0]
-        fall = [bench.results[(run.middle[0], 0.0)]["charge_fall"] / vdd for bench in run.capacitance_benches if bench.start_level == 1]
-        outputs = [name for name in run.info.outputs if run.info.pins[name].three_state]
-        run.output_capacitance = {name: (sum(rise) / len(rise), sum(fall) / len(fall)) for name in outputs}
-        own = run.output_capacitance[outputs[0]][0]
-        shift = own - (run.loads[0] - 1e-15)
-        run.loads = [load + shift for load in run.loads]
-
-
-def side_benches(runs, context):
-    """Input pins that switch nothing, over the final slews at the first load, and leakage in every vector."""
-    wanted = []
-    for run in runs:
-        for benches in run.quiet.values():
-            wanted += [(run, bench, [(s, run.loads[0]) for s in run.slews]) for bench in benches]
-        wanted.append((run, run.leakage_bench, run.leakage_points))
-    context["log"]("input pin energy and leakage")
-    simulate(runs, wanted, context)
-
-
 def surfaces(run):
     """(label, measure, states) of every timing table written: each state's own, and each group's slowest."""
     for state in run.states:
@@ -331,11 +192,11 @@ def every_point(run):
     return sorted(points)
 
 
-def refine(runs, context):
-    log = context["log"]
+def refine(runs, session):
+    log = session.log
     for round_number in range(grid.MAX_ROUNDS + 1):
         log(f"round {round_number}: grid points and centres")
-        simulate(runs, [(run, run.benches[state], every_point(run)) for run in runs for state in run.states], context)
+        simulate(runs, [(run, run.benches[state], every_point(run)) for run in runs for state in run.states], session)
         growing = {}
         for number, run in enumerate(runs):
             if run.error:
@@ -350,7 +211,7 @@ def refine(runs, context):
             break
         log(f"round {round_number}: edge midpoints of {sum(map(len, growing.values()))} missed grid cells")
         simulate(runs, [(runs[number], runs[number].benches[state], sorted(edge_points(runs[number], cells)))
-                        for number, cells in growing.items() for state in runs[number].states], context)
+                        for number, cells in growing.items() for state in runs[number].states], session)
         for number, cells in growing.items():
             run = runs[number]
             if run.error:

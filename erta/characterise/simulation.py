@@ -1,0 +1,174 @@
+"""Simulation: benches on the worker pool, through the result cache."""
+
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+from ..corners import Corner
+from ..spice import cache as cache_module
+from ..spice.ngspice import SpiceError
+from .job import ArcJob, run_job
+from .measure import RELEASE_SHARE, SETTLED
+
+# Points of one bench in one job
+CHUNK = 24
+
+# The code that turns a point into numbers. Its text is part of every cache key, so that a change to
+# the measurement is never served from results of the old code.
+HERE = Path(__file__).parent
+MEASUREMENT_CODE = (HERE / "job.py", HERE / "measure.py", HERE / "deck.py",
+                    HERE.parent / "decks" / "arc.sp", HERE.parent / "decks" / "leakage.sp")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Session:
+    """What every point of one characterisation shares: the pool, the cache and what goes into each key."""
+    version: str
+    digests: dict
+    code: dict
+    cache: cache_module.Cache | None
+    pool: object
+    log: Callable
+    workers: int
+    corner: Corner | None
+    thresholds: dict
+    derate: float
+
+
+def start(pool, workers, cache, kit, kit_header, corner, log):
+    return Session(version=pool.map(worker_version, [None])[0], digests=cache_module.kit_digests(kit.pdk_root),
+                   code=code_digest(), cache=cache, pool=pool, log=log, workers=workers, corner=corner,
+                   thresholds=kit_header.thresholds, derate=kit_header.slew_derate)
+
+
+def worker_version(sim, _):
+    """ngspice's version and the digest of the library this worker loaded, for the cache key."""
+    with open("/proc/self/maps") as maps:
+        paths = sorted({line.split()[-1] for line in maps if "libngspice" in line})
+    if not paths:
+        raise SimulationError("the worker has no libngspice mapped")
+    return f"{sim.version()} {cache_module.file_digest(paths[0])}"
+
+
+def code_digest(files=MEASUREMENT_CODE):
+    return {Path(path).name: cache_module.file_digest(path) for path in files}
+
+
+def point_record(bench, point, session):
+    return {
+        "format": cache_module.FORMAT, "deck": "\n".join(bench.deck), "kind": bench.kind, "start": bench.start_level,
+        "edge": bench.edge, "point": point, "code": session.code,
+        "measure": {"thresholds": session.thresholds, "derate": session.derate, "settled": SETTLED,
+                    "release": RELEASE_SHARE},
+        "ngspice": session.version, "kit": session.digests,
+    }
+
+
+def simulate(runs, wanted, session):
+    """wanted: [(run, bench, points)]. Fills bench.results; a failed bench marks its cell."""
+    cache, corner, jobs, owners = session.cache, session.corner, [], []
+    for run, bench, points in wanted:
+        if run.error:
+            continue
+        missing = []
+        for point in points:
+            if point in bench.results:
+                continue
+            key = cache.key(point_record(bench, point if bench.kind != "leakage" else list(point), session))
+            stored = cache.get(key)
+            if stored is not None:
+                bench.results[point] = stored
+                run.cached += 1
+            else:
+                missing.append((point, key))
+        for first in range(0, len(missing), CHUNK):
+            chunk = missing[first:first + CHUNK]
+            job_points = [dict((f"vpin_{name.lower()}", corner.vdd if level else 0.0) for name, level in point)
+                          if bench.kind == "leakage" else point for point, _ in chunk]
+            jobs.append(ArcJob(f"{run.info.name} {bench.label} at {corner.name}", bench.deck, job_points, corner.vdd,
+                               bench.rising, session.thresholds, session.derate, max(run.loads),
+                               bench.kind, bench.start_level, bench.edge, dict(bench.results)))
+            owners.append((run, bench, chunk))
+    if not jobs:
+        return
+    total = sum(len(job.points) for job in jobs)
+    session.log(f"  {len(jobs)} jobs, {total} points on {session.workers} workers")
+    cached = sum({id(run): run.cached for run, _, _ in wanted}.values())
+    sizes = [len(job.points) for job in jobs]
+    outcomes = session.pool.map(_safe_job, jobs, Progress(sizes, cached, ", ".join(dict.fromkeys(
+        run.info.name for run, _, _ in owners))))
+    for (run, bench, chunk), outcome in zip(owners, outcomes):
+        if isinstance(outcome, str):
+            run.error = run.error or outcome
+            continue
+        for (point, key), values in zip(chunk, outcome):
+            cache.put(key, values)
+            bench.results[point] = values
+            run.simulated += 1
+            run.transients += values.get("transients", 1)
+            run.time_points += values.get("time_points", 0)
+
+
+class Progress:
+    """Points done and cached, on one terminal line; silent when stderr is not a terminal."""
+
+    def __init__(self, sizes, cached, cells, stream=None):
+        self.sizes, self.cached, self.cells = sizes, cached, cells
+        self.stream = stream or sys.stderr
+        self.shown = self.stream.isatty()
+
+    def __call__(self, finished, total):
+        if not self.shown:
+            return
+        done = sum(self.sizes[:finished])
+        self.stream.write(f"\r  {self.cells}: {done}/{sum(self.sizes)} points done, {self.cached} from the cache ")
+        if finished == total:
+            self.stream.write("\n")
+        self.stream.flush()
+
+
+def _safe_job(sim, job):
+    try:
+        return run_job(sim, job)
+    except SpiceError as error:
+        return str(error)
+
+
+# Benches around the timing grid
+
+def output_capacitance(runs, session):
+    """Three-state outputs: charge over swing with the driver off, at the middle slew. The load
+    index then starts at 0.001 pF plus the rise capacitance, as the kit's does."""
+    wanted = [(run, bench, [(run.middle[0], 0.0)]) for run in runs for bench in run.capacitance_benches]
+    if not wanted:
+        return
+    session.log("three-state output capacitance")
+    simulate(runs, wanted, session)
+    vdd = session.corner.vdd
+    for run in runs:
+        if run.error or not run.capacitance_benches:
+            continue
+        point = (run.middle[0], 0.0)
+        rise = [bench.results[point]["charge_rise"] / vdd for bench in run.capacitance_benches if bench.start_level == 0]
+        fall = [bench.results[point]["charge_fall"] / vdd for bench in run.capacitance_benches if bench.start_level == 1]
+        outputs = [name for name in run.info.outputs if run.info.pins[name].three_state]
+        run.output_capacitance = {name: (sum(rise) / len(rise), sum(fall) / len(fall)) for name in outputs}
+        own = run.output_capacitance[outputs[0]][0]
+        shift = own - (run.loads[0] - 1e-15)
+        run.loads = [load + shift for load in run.loads]
+
+
+def side_benches(runs, session):
+    """Input pins that switch nothing, over the final slews at the first load, and leakage in every vector."""
+    wanted = []
+    for run in runs:
+        for benches in run.quiet.values():
+            wanted += [(run, bench, [(s, run.loads[0]) for s in run.slews]) for bench in benches]
+        wanted.append((run, run.leakage_bench, run.leakage_points))
+    session.log("input pin energy and leakage")
+    simulate(runs, wanted, session)
