@@ -1,6 +1,6 @@
 import pytest
 
-from erta.characterise import grid
+from erta.characterise import grid, refinement
 
 # A table whose four corners all differ, on uneven axes
 SLEWS = [1.0, 2.0, 4.0]
@@ -40,37 +40,36 @@ def test_shape_mismatch_fails():
 
 def test_refinement_bound_edges():
     # 2.5% of 100 ps is 2.5 ps; 1 ps floor below 40 ps
-    assert not grid.misses(100e-12, 102.49e-12)
-    assert grid.misses(100e-12, 102.51e-12)
-    assert not grid.misses(10e-12, 10.99e-12)
-    assert grid.misses(10e-12, 11.01e-12)
+    assert not refinement.misses(100e-12, 102.49e-12)
+    assert refinement.misses(100e-12, 102.51e-12)
+    assert not refinement.misses(10e-12, 10.99e-12)
+    assert refinement.misses(10e-12, 11.01e-12)
 
 
 def test_grow_keeps_shipped_values_and_caps():
     axis = [float(value) for value in range(10)]
-    grown = grid.grow(axis, [0.5, 1.5, 2.5, 3.5])
-    assert len(grown) == grid.MAX_VALUES
+    grown = grid.grow(axis, [0.5, 1.5, 2.5, 3.5], refinement.MAX_VALUES)
+    assert len(grown) == refinement.MAX_VALUES == 12
     assert set(axis) <= set(grown)
     assert 0.5 in grown and 1.5 in grown and 2.5 not in grown
 
 
 def test_worst_first_in_both_orders():
-    assert grid.worst_first({1.0: 0.5, 2.0: 3.0, 3.0: 2.0}) == [2.0, 3.0]
-    assert grid.worst_first({3.0: 2.0, 2.0: 3.0, 1.0: 0.5}) == [2.0, 3.0]
+    assert grid.worst_first({1.0: 0.5, 2.0: 3.0, 3.0: 2.0}, refinement.PER_ROUND) == [2.0, 3.0]
+    assert grid.worst_first({3.0: 2.0, 2.0: 3.0, 1.0: 0.5}, refinement.PER_ROUND) == [2.0, 3.0]
 
 
 def test_between_point_bound_just_past_its_limit():
-    from erta.characterise.run import BOUND_PCT, BOUND_SECONDS, normalised
     # 5% of 100 ps, and 2 ps below 40 ps
-    assert normalised(100e-12, 104.9e-12, BOUND_PCT, BOUND_SECONDS) < 1
-    assert normalised(100e-12, 105.1e-12, BOUND_PCT, BOUND_SECONDS) > 1
-    assert normalised(20e-12, 21.9e-12, BOUND_PCT, BOUND_SECONDS) < 1
-    assert normalised(20e-12, 22.1e-12, BOUND_PCT, BOUND_SECONDS) > 1
+    final = refinement.FINAL
+    assert final.share(100e-12, 104.9e-12) < 1
+    assert final.share(100e-12, 105.1e-12) > 1
+    assert final.share(20e-12, 21.9e-12) < 1
+    assert final.share(20e-12, 22.1e-12) > 1
 
 
 def test_centre_misses_worst_first_in_both_orders():
     from erta.characterise.planning import Bench, CellRun, State
-    from erta.characterise.run import centre_misses
 
     slews, loads = [1e-11, 3e-11], [1e-15, 3e-15]
     state = State("Y", "A", (), "negative_unate")
@@ -83,7 +82,7 @@ def test_centre_misses_worst_first_in_both_orders():
         bench.results.update(values)
         return CellRun(None, [state], {state: bench}, slews, loads)
 
-    worse_fall = centre_misses(cell_run(130e-12), 5, 2e-12)
+    worse_fall = refinement.centre_misses(cell_run(130e-12), refinement.FINAL)
     assert worse_fall[0][3].startswith("A->Y delay_fall") and worse_fall[0][0] == pytest.approx(6.0 / 1.3, rel=1e-6)
-    worse_rise = centre_misses(cell_run(101e-12), 5, 2e-12)
+    worse_rise = refinement.centre_misses(cell_run(101e-12), refinement.FINAL)
     assert worse_rise[0][3].startswith("A->Y delay_rise")

@@ -1,17 +1,8 @@
-"""Bilinear interpolation on a table, as OpenSTA does between points, and the refinement rule."""
+"""Grid geometry: bilinear interpolation as OpenSTA does between points, centres and midpoints, growing an axis."""
 
 from bisect import bisect_right
 
 import numpy as np
-
-# A centre whose value misses the interpolation by more than half the bound
-# (5% or 2 ps between points) gains points.
-REFINE_PCT = 2.5
-REFINE_SECONDS = 1e-12
-MAX_ROUNDS = 3
-MAX_VALUES = 12
-# Values added to one axis in one round, so that later rounds still have room
-PER_ROUND = 2
 
 
 def _interval(axis, x):
@@ -33,11 +24,6 @@ def bilinear(index_1, index_2, values, x, y):
                  + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
 
 
-def misses(simulated, interpolated):
-    """Whether an interpolated value lies further from the simulated one than the refinement bound."""
-    return abs(interpolated - simulated) > max(REFINE_PCT / 100 * abs(simulated), REFINE_SECONDS)
-
-
 def centres(index_1, index_2):
     return [((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2, i, j)
             for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
@@ -47,11 +33,11 @@ def midpoint(axis, i):
     return (axis[i] + axis[i + 1]) / 2
 
 
-def grow(axis, added):
-    """The axis with the added values, worst first, up to MAX_VALUES in all. Existing values always stay."""
+def grow(axis, added, limit):
+    """The axis with the added values, worst first, up to limit values in all. Existing values always stay."""
     values = sorted(set(axis))
     for value in added:
-        if len(values) >= MAX_VALUES:
+        if len(values) >= limit:
             break
         if all(abs(value - old) > 1e-6 * max(abs(value), 1e-18) for old in values):
             values.append(value)
@@ -59,6 +45,6 @@ def grow(axis, added):
     return values
 
 
-def worst_first(errors):
-    """The values of {value: error} with the greatest errors, at most PER_ROUND of them."""
-    return [value for value, _ in sorted(errors.items(), key=lambda item: -item[1])][:PER_ROUND]
+def worst_first(errors, count):
+    """The values of {value: error} with the greatest errors, at most count of them."""
+    return [value for value, _ in sorted(errors.items(), key=lambda item: -item[1])][:count]

@@ -8,18 +8,14 @@ from ..kit import Kit
 from ..liberty.writer import write_file
 from ..spice.cache import Cache
 from ..spice.pool import Pool, core_count
-from . import grid, simulation
 from ..units import Units
+from . import simulation
 from .job import PULL_OHMS
 from .library import cell_library
 from .logic import when_text
 from .measure import RELEASE_SHARE
-from .planning import arcs, plan_cell, vector_key
-from .simulation import simulate
-
-# Between grid points a table must hold 5% or 2 ps (the arc bound of the sign-off limits).
-BOUND_PCT = 5.0
-BOUND_SECONDS = 2e-12
+from .planning import plan_cell, vector_key
+from .refinement import refine
 
 
 class CharacteriseError(RuntimeError):
@@ -124,121 +120,3 @@ def quiet_energies(run):
                 bench.results[(s, run.loads[0])][f"energy_{bench.edge}"] for s in run.slews]
         found[pin] = list(states.items())
     return found
-
-
-def surfaces(run):
-    """(label, measure, states) of every timing table written: each state's own, and each group's slowest."""
-    for state in run.states:
-        for measure in state.measures:
-            yield state.key, measure, (state,)
-    for (output, pin, timing_type), group in arcs(run.states).items():
-        for measure in dict.fromkeys(measure for state in group for measure in state.measures):
-            having = tuple(state for state in group if measure in state.measures)
-            if len(having) > 1:
-                yield f"{pin}->{output} {timing_type}", measure, having
-
-
-def value(run, states, measure, point):
-    return max(run.benches[state].results[point][measure] for state in states)
-
-
-def table(run, states, measure, slews, loads):
-    return [[value(run, states, measure, (s, c)) for c in loads] for s in slews]
-
-
-def normalised(simulated, interpolated, pct, seconds):
-    return abs(interpolated - simulated) / max(pct / 100 * abs(simulated), seconds)
-
-
-def centre_misses(run, pct, seconds):
-    """[(share of bound, i, j, where)] for every centre of every written table, worst first."""
-    found = []
-    for label, measure, states in surfaces(run):
-        values = table(run, states, measure, run.slews, run.loads)
-        for s, c, i, j in grid.centres(run.slews, run.loads):
-            share = normalised(value(run, states, measure, (s, c)),
-                               grid.bilinear(run.slews, run.loads, values, s, c), pct, seconds)
-            found.append((share, i, j, f"{label} {measure} slew {s * 1e12:.4g} ps load {c * 1e15:.4g} fF"))
-    return sorted(found, key=lambda item: -item[0])
-
-
-def edge_points(run, cells):
-    points = set()
-    for i, j in cells:
-        sm, cm = grid.midpoint(run.slews, i), grid.midpoint(run.loads, j)
-        points |= {(sm, run.loads[j]), (sm, run.loads[j + 1]), (run.slews[i], cm), (run.slews[i + 1], cm)}
-    return points
-
-
-def axis_errors(run, i, j):
-    """Worst share of the refinement bound along the slew axis and along the load axis of one grid cell."""
-    sm, cm = grid.midpoint(run.slews, i), grid.midpoint(run.loads, j)
-    along_slew = along_load = 0.0
-    for _, measure, states in surfaces(run):
-        def at(s, c):
-            return value(run, states, measure, (s, c))
-        for c in (run.loads[j], run.loads[j + 1]):
-            linear = (at(run.slews[i], c) + at(run.slews[i + 1], c)) / 2
-            along_slew = max(along_slew, normalised(at(sm, c), linear, grid.REFINE_PCT, grid.REFINE_SECONDS))
-        for s in (run.slews[i], run.slews[i + 1]):
-            linear = (at(s, run.loads[j]) + at(s, run.loads[j + 1])) / 2
-            along_load = max(along_load, normalised(at(s, cm), linear, grid.REFINE_PCT, grid.REFINE_SECONDS))
-    return along_slew, along_load
-
-
-def every_point(run):
-    points = {(s, c) for s in run.slews for c in run.loads}
-    points |= {(s, c) for s, c, _, _ in grid.centres(run.slews, run.loads)}
-    return sorted(points)
-
-
-def refine(runs, session):
-    log = session.log
-    for round_number in range(grid.MAX_ROUNDS + 1):
-        log(f"round {round_number}: grid points and centres")
-        simulate(runs, [(run, run.benches[state], every_point(run)) for run in runs for state in run.states], session)
-        growing = {}
-        for number, run in enumerate(runs):
-            if run.error:
-                continue
-            missed = centre_misses(run, grid.REFINE_PCT, grid.REFINE_SECONDS)
-            cells = list(dict.fromkeys((i, j) for share, i, j, _ in missed if share > 1))
-            run.rounds.append({"grid": [len(run.slews), len(run.loads)], "centres_missed": len(cells),
-                               "worst_share": missed[0][0] if missed else 0.0})
-            if cells and round_number < grid.MAX_ROUNDS:
-                growing[number] = cells
-        if not growing:
-            break
-        log(f"round {round_number}: edge midpoints of {sum(map(len, growing.values()))} missed grid cells")
-        simulate(runs, [(runs[number], runs[number].benches[state], sorted(edge_points(runs[number], cells)))
-                        for number, cells in growing.items() for state in runs[number].states], session)
-        for number, cells in growing.items():
-            run = runs[number]
-            if run.error:
-                continue
-            added = {"slew": {}, "load": {}}
-            full = {"slew": len(run.slews) >= grid.MAX_VALUES, "load": len(run.loads) >= grid.MAX_VALUES}
-            for i, j in cells:
-                errors = dict(zip(("slew", "load"), axis_errors(run, i, j)))
-                targets = [axis for axis in ("slew", "load") if errors[axis] > 1 and not full[axis]]
-                if not targets:
-                    # A cross term that neither axis shows alone, or a miss along an axis that is full:
-                    # the worse axis with room takes it.
-                    order = sorted(errors, key=lambda axis: -errors[axis])
-                    targets = [axis for axis in order if not full[axis]][:1]
-                for axis in targets:
-                    middle_value = grid.midpoint(run.slews if axis == "slew" else run.loads, i if axis == "slew" else j)
-                    added[axis][middle_value] = max(added[axis].get(middle_value, 0.0), errors[axis])
-            slew_values, load_values = added["slew"], added["load"]
-            run.slews = grid.grow(run.slews, grid.worst_first(slew_values))
-            run.loads = grid.grow(run.loads, grid.worst_first(load_values))
-
-    # Final check between points against the full bound
-    for run in runs:
-        if run.error:
-            continue
-        missed = centre_misses(run, BOUND_PCT, BOUND_SECONDS)
-        run.worst_between, run.worst_between_at = (missed[0][0], missed[0][3]) if missed else (0.0, "")
-        if run.worst_between > 1:
-            run.error = (f"between grid points the table misses {BOUND_PCT:g}% or {BOUND_SECONDS * 1e12:g} ps by "
-                         f"{run.worst_between:.2f} times the bound at {run.worst_between_at}, after {grid.MAX_ROUNDS} rounds")
