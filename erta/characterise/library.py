@@ -2,6 +2,8 @@
 
 from .. import build
 from ..liberty.model import Complex, Group, Simple, make_table
+from .job import PULL_OHMS
+from .measure import RELEASE_SHARE
 from .planning import arcs, default_sense, slowest
 
 TABLES = (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
@@ -9,16 +11,12 @@ TABLES = (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
 POWER = (("rise_power", "energy_rise"), ("fall_power", "energy_fall"))
 
 
-def library_name(corner):
-    return build.library_name(corner.name)
-
-
 def template_name(cell, slews, loads, kind="delay"):
     return f"erta_{cell}_{kind}_{len(slews)}x{len(loads)}" if loads else f"erta_{cell}_{kind}_{len(slews)}"
 
 
 def header(corner, kit_header, comment):
-    library = Group("library", [library_name(corner)])
+    library = Group("library", [build.library_name(corner.name)])
     library.add(Simple("comment", comment, True))
     for name, value in kit_header.attributes.items():
         quoted = name.endswith("_unit") and name != "capacitive_load_unit"
@@ -57,16 +55,30 @@ def _mean(tables):
             for i in range(len(tables[0]))]
 
 
-def cell_library(corner, kit_header, comment, info, states, figures, slews, loads, units):
-    """figures holds SI values: tables {state: {measure: rows}}, capacitance {pin: (rise, fall)},
-    output_capacitance {pin: (rise, fall)}, quiet {pin: [(when, {edge: [energy per slew]})]}, leakage [(when, watts)]."""
-    library = header(corner, kit_header, comment)
+def cell_comment(cell, corner, three_state):
+    comment = (f"ERTA characterisation of {cell} at {corner.name} ({corner.section}, {corner.vdd:g} V, "
+               f"{corner.temperature:g} C) with ngspice on the kit's plain netlist. Fresh, no ageing.")
+    if three_state:
+        comment += (f" Three-state disable delay runs from the enable pin at its threshold until the output has moved "
+                    f"{RELEASE_SHARE:.0%} of VDD under a {PULL_OHMS / 1e3:g} kohm pull to the other rail.")
+    if corner.extrapolated:
+        comment += " The device models are extrapolated past the kit's highest corner temperature."
+    return comment
+
+
+def cell_library(corner, kit_header, info, figures, units):
+    """One cell's Figures as a complete library in the units given."""
+    three_state = any(info.pins[name].three_state for name in info.outputs)
+    library = header(corner, kit_header, cell_comment(info.name, corner, three_state))
+    states = figures.states
+    slews = [value / units.time for value in figures.slews]
+    loads = [value / units.capacitance for value in figures.loads]
     delay = _template(library, "lu_table_template", template_name(info.name, slews, loads),
                       ("input_net_transition", "total_output_net_capacitance"), (slews, loads))
     power = _template(library, "power_lut_template", template_name(info.name, slews, loads, "power"),
                       ("input_transition_time", "total_output_net_capacitance"), (slews, loads))
     passive = None
-    if figures["quiet"]:
+    if figures.quiet:
         passive = _template(library, "power_lut_template", template_name(info.name, slews, [], "passive"),
                             ("input_transition_time",), (slews,))
 
@@ -76,11 +88,11 @@ def cell_library(corner, kit_header, comment, info, states, figures, slews, load
         cell.add(Simple("cell_footprint", info.footprint, True))
 
     # Leakage in every input state
-    leakage = figures["leakage"]
-    cell.add(Simple("cell_leakage_power", sum(watts for _, watts in leakage) / len(leakage) / units["power"]))
+    leakage = figures.leakage
+    cell.add(Simple("cell_leakage_power", sum(watts for _, watts in leakage) / len(leakage) / units.leakage_power))
     for when, watts in leakage:
         group = cell.add(Group("leakage_power", []))
-        group.add(Simple("value", watts / units["power"]))
+        group.add(Simple("value", watts / units.leakage_power))
         group.add(Simple("when", when, True))
 
     for name, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
@@ -93,16 +105,16 @@ def cell_library(corner, kit_header, comment, info, states, figures, slews, load
         pin.add(Simple("direction", "input"))
         pin.add(Simple("related_power_pin", "VDD", True))
         pin.add(Simple("related_ground_pin", "VSS", True))
-        _capacitance(pin, figures["capacitance"][name], units)
-        for when, energies in figures["quiet"].get(name, []):
+        _capacitance(pin, figures.capacitance[name], units)
+        for when, energies in figures.quiet.get(name, []):
             group = pin.add(Group("internal_power", []))
             group.add(Simple("when", when, True))
             for kind, measure in POWER:
                 edge = measure.removeprefix("energy_")
-                group.add(make_table(kind, passive.name, slews, None, [[value / units["energy"] for value in energies[edge]]]))
+                group.add(make_table(kind, passive.name, slews, None, [[value / units.energy for value in energies[edge]]]))
 
     grouped = arcs(states)
-    tables = figures["tables"]
+    tables = figures.tables
     for name in info.outputs:
         source = info.pins[name]
         pin = cell.add(Group("pin", [name]))
@@ -112,8 +124,8 @@ def cell_library(corner, kit_header, comment, info, states, figures, slews, load
             pin.add(Simple("three_state", source.three_state, True))
         pin.add(Simple("related_power_pin", "VDD", True))
         pin.add(Simple("related_ground_pin", "VSS", True))
-        if name in figures["output_capacitance"]:
-            _capacitance(pin, figures["output_capacitance"][name], units)
+        if name in figures.output_capacitance:
+            _capacitance(pin, figures.output_capacitance[name], units)
         if source.max_capacitance is not None:
             pin.add(Simple("max_capacitance", source.max_capacitance))
         if source.min_capacitance is not None:
@@ -128,12 +140,12 @@ def cell_library(corner, kit_header, comment, info, states, figures, slews, load
                 if len(group_states) > 1:
                     for state in group_states:
                         _timing(pin, delay, related, state.sense, timing_type, state.when, state.sdf_cond,
-                                {measure: _scaled(tables[state][measure], units["time"]) for _, measure in TABLES})
+                                {measure: _scaled(tables[state][measure], units.time) for _, measure in TABLES})
             merged = {}
             for _, measure in TABLES:
                 having = [tables[state][measure] for state in group_states if measure in state.measures]
                 if having:
-                    merged[measure] = _scaled(slowest(having), units["time"])
+                    merged[measure] = _scaled(slowest(having), units.time)
             _timing(pin, delay, related, default_sense(group_states), timing_type, None, None, merged)
 
         # Internal energy of each side state, then the arc's mean over its states with no when. The states
@@ -157,14 +169,14 @@ def _internal_power(pin, template, related, when, slews, loads, tables, units):
     if when:
         group.add(Simple("when", when, True))
     for kind, measure in POWER:
-        group.add(make_table(kind, template.name, slews, loads, _scaled(tables[measure], units["energy"])))
+        group.add(make_table(kind, template.name, slews, loads, _scaled(tables[measure], units.energy)))
 
 
 def _capacitance(pin, figure, units):
     rise, fall = figure
-    pin.add(Simple("capacitance", (rise + fall) / 2 / units["capacitance"]))
-    pin.add(Simple("rise_capacitance", rise / units["capacitance"]))
-    pin.add(Simple("fall_capacitance", fall / units["capacitance"]))
+    pin.add(Simple("capacitance", (rise + fall) / 2 / units.capacitance))
+    pin.add(Simple("rise_capacitance", rise / units.capacitance))
+    pin.add(Simple("fall_capacitance", fall / units.capacitance))
 
 
 def _timing(pin, template, related, sense, timing_type, when, sdf_cond, tables):
