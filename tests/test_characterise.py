@@ -99,3 +99,32 @@ def test_progress_on_a_terminal():
     progress(2, 2)
     assert stream.text.endswith("34/34 points done, 5 from the cache \n")
 
+
+def test_given_netlist_is_written_and_simulated(tmp_path):
+    from erta.kit import Kit
+
+    # The same devices with the ports in another order and a line of its own
+    kit_text = Kit().subckt("sg13g2_inv_1")
+    assert kit_text.startswith(".subckt sg13g2_inv_1 Y A VDD VSS\n")
+    given = "* erta test netlist\n" + kit_text.replace("sg13g2_inv_1 Y A VDD VSS", "sg13g2_inv_1 A Y VDD VSS", 1)
+    pool = {}
+
+    def keep(*arguments):
+        pool["used"] = InProcessPool(*arguments)
+        return pool["used"]
+
+    runs, _ = run.characterise("slow_1p08V_125C", ["sg13g2_inv_1"], tmp_path, workers=1, log=lambda *text: None,
+                               pool_class=keep, netlists={"sg13g2_inv_1": given})
+    assert (tmp_path / "netlist" / "slow_1p08V_125C" / "sg13g2_inv_1.sp").read_text() == given
+    deck = "\n".join(pool["used"].spice.deck)
+    assert given.strip() in deck
+    assert "xdut in out vdd vss sg13g2_inv_1" in deck
+    assert "timestep too small" in runs[0].error
+
+
+def test_netlists_without_a_cell_fail(tmp_path):
+    from erta.characterise.planning import PlanError
+
+    with pytest.raises(PlanError, match="no netlist given for sg13g2_inv_1"):
+        run.characterise("slow_1p08V_125C", ["sg13g2_inv_1"], tmp_path, workers=1, log=lambda *text: None,
+                         pool_class=InProcessPool, netlists={"sg13g2_nand2_1": "* nand2\n"})

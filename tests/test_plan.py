@@ -1,7 +1,7 @@
 import pytest
 
 from erta.characterise.logic import Function, FunctionError, sensitising_states
-from erta.characterise.planning import PlanError, default_sense, netlist_ports, plan, slowest
+from erta.characterise.planning import PlanError, default_sense, netlist_ports, netlist_texts, plan, slowest
 from erta.kit import CellInfo, Pin
 
 
@@ -123,3 +123,20 @@ def test_ports_of_the_kit_netlists_agree_with_the_kit():
 def test_netlist_without_a_readable_subckt_line_fails(text, message):
     with pytest.raises(PlanError, match=message):
         netlist_ports(text, "sg13g2_inv_1")
+
+
+class NoKit:
+    def subckt(self, name):
+        return f".subckt {name} Y A VDD VSS\n.ends\n"
+
+
+def test_netlist_texts_given_or_from_the_kit():
+    cells = ["sg13g2_inv_1", "sg13g2_nand2_1"]
+    assert netlist_texts(NoKit(), cells) == {name: NoKit().subckt(name) for name in cells}
+    given = {"sg13g2_nand2_1": "* aged nand2\n", "sg13g2_inv_1": "* aged inv\n", "sg13g2_buf_8": "* unused\n"}
+    assert netlist_texts(NoKit(), cells, given) == {"sg13g2_inv_1": "* aged inv\n", "sg13g2_nand2_1": "* aged nand2\n"}
+
+
+def test_netlist_texts_missing_a_cell_fails():
+    with pytest.raises(PlanError, match="no netlist given for sg13g2_nand2_1"):
+        netlist_texts(NoKit(), ["sg13g2_inv_1", "sg13g2_nand2_1"], {"sg13g2_inv_1": INVERTER})

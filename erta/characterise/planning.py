@@ -198,6 +198,16 @@ def netlist_ports(text, cell):
     raise PlanError(f"{cell}: the netlist has no .subckt {cell}")
 
 
+def netlist_texts(kit, cells, given=None):
+    """{cell: netlist text}: the texts given, which must hold every cell, or else the kit's own subckts."""
+    if given is None:
+        return {cell: kit.subckt(cell) for cell in cells}
+    missing = [cell for cell in cells if cell not in given]
+    if missing:
+        raise PlanError(f"no netlist given for {', '.join(missing)}")
+    return {cell: given[cell] for cell in cells}
+
+
 def plan_cell(info, corner, kit, netlist, units):
     """Every bench of one cell at one corner, on the netlist text given."""
     ports = netlist_ports(netlist, info.name)

@@ -12,12 +12,13 @@ from ..units import Units
 from . import simulation
 from .figures import cell_figures
 from .library import cell_library
-from .planning import plan_cell
+from .planning import netlist_texts, plan_cell
 from .refinement import refine
 
 
 def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None, corners_file=None,
-                 log=print, pool_class=Pool):
+                 log=print, pool_class=Pool, netlists=None):
+    """netlists: {cell: netlist text} for every cell, or None for the kit's own subckts."""
     kit = kit or Kit()
     corner = corner_table.corner(corner_name, corners_file or corner_table.DEFAULT_TABLE)
     place = at(build, corner.name)
@@ -25,12 +26,13 @@ def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None,
     units = Units.read(kit.liberty(corner))
     infos = [kit.cell(corner, name) for name in cell_names]
 
-    # Netlists: the kit's subckt as it is, the same file that sign-off simulates
+    # Netlists: the same files that sign-off simulates
+    texts = netlist_texts(kit, cell_names, netlists)
     place.netlists.mkdir(parents=True, exist_ok=True)
     runs = []
     for info in infos:
         path = place.netlist(info.name)
-        path.write_text(kit.subckt(info.name))
+        path.write_text(texts[info.name])
         runs.append(plan_cell(info, corner, kit, path.read_text(), units))
 
     # Simulation and refinement
