@@ -10,10 +10,13 @@ from ..spice.cache import Cache
 from ..spice.pool import Pool, core_count
 from ..units import Units
 from . import simulation
-from .figures import cell_figures
+from .figures import cell_figures, quiet_energies
 from .library import cell_library
-from .planning import netlist_texts, plan_cell
+from .planning import Bench, CellRun, netlist_texts, plan_cell
 from .refinement import refine
+
+# tests/test_job.py still takes Bench, CellRun and quiet_energies from here.
+__all__ = ["characterise", "Bench", "CellRun", "quiet_energies"]
 
 
 def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None, corners_file=None,
