@@ -15,6 +15,10 @@ def library_name(corner, age=None):
     return f"erta_{place_name(corner, age)}"
 
 
+def netlist_file(folder, cell):
+    return Path(folder) / f"{cell}.sp"
+
+
 @dataclass(frozen=True)
 class Build:
     root: Path = DEFAULT
@@ -78,7 +82,7 @@ class Place:
         return self.build.root / "netlist" / self.name
 
     def netlist(self, cell):
-        return self.netlists / f"{cell}.sp"
+        return netlist_file(self.netlists, cell)
 
     @property
     def cells(self):

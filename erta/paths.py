@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import corners
-from .build import DEFAULT, at
+from .build import DEFAULT, at, netlist_file
 from .characterise.deck import template
 from .characterise.logic import Function, FunctionError, vectors
 from .kit import Kit, KitError
@@ -477,7 +477,7 @@ def deck(chain, corner, kit, netlists):
     receiver, bus = chain.receiver, chain.bus
     cells = [hop.stage.cell for hop in chain.hops] + [receiver.cell, bus.cell]
     for cell in dict.fromkeys(cells):
-        netlist = Path(netlists) / f"{cell}.sp"
+        netlist = netlist_file(netlists, cell)
         if not netlist.is_file():
             raise PathError(f"{netlist}: netlist not found (make writes it)")
         name, ports[cell] = _ports(netlist)
