@@ -7,19 +7,25 @@ from erta.spice.ngspice import SpiceError, TimestepTooSmall
 THRESHOLDS = {f"{key}_{edge}": value for key, value in (
     ("input_threshold_pct", 0.5), ("output_threshold_pct", 0.5),
     ("slew_lower_threshold_pct", 0.2), ("slew_upper_threshold_pct", 0.8)) for edge in ("rise", "fall")}
+NO_LEAKAGE = {0: 0.0, 1: 0.0}
 
 
 class FakeSpice:
-    """Stands in for libngspice: an inverter-like output that follows the input ramp 100 ps late."""
+    """Stands in for libngspice: an inverter-like output that follows the input 100 ps late, with an edge
+    of its own length (0 follows the input ramp), and a supply that draws a constant current."""
 
-    def __init__(self, stops=0):
-        self.stops, self.commands, self.pwl = stops, [], None
+    def __init__(self, stops=0, edge=0.0, supply=-1e-9):
+        self.stops, self.edge, self.supply = stops, edge, supply
+        self.commands, self.pwl, self.analysis = [], None, ""
 
     def command(self, text):
         self.commands.append(text)
         if text.startswith("alter @vin[pwl]"):
             self.pwl = [float(value) for value in text.split("[", 2)[2].strip(" ]").split()]
+        if text == "op":
+            self.analysis = "op"
         if text.startswith("tran"):
+            self.analysis = "tran"
             self.stop = float(text.split()[2])
             if self.stops:
                 self.stops -= 1
@@ -27,12 +33,20 @@ class FakeSpice:
         return []
 
     def vector(self, name):
+        if self.analysis == "op":
+            return np.array([self.supply if name == "vvdd#branch" else 1.0 - self.pwl[1]])
         time = np.linspace(0, self.stop, 20001)
         source = np.interp(time, self.pwl[0::2], self.pwl[1::2])
         if name == "time":
             return time
         if name == "v(out)":
-            return 1.0 - np.interp(time - 100e-12, time, source)
+            if not self.edge:
+                return 1.0 - np.interp(time - 100e-12, time, source)
+            start = self.pwl[2] + (self.pwl[4] - self.pwl[2]) / 2 + 100e-12 - self.edge / 0.6 / 2
+            moved = np.clip((time - start) / (self.edge / 0.6), 0, 1)
+            return 1.0 - moved if self.pwl[-1] > self.pwl[1] else moved
+        if name == "vvdd#branch":
+            return np.full_like(time, self.supply)
         return np.gradient(source, time) * 1e-15
 
     def clear(self):
@@ -42,35 +56,74 @@ class FakeSpice:
         return ["stderr Error: Timestep too small"]
 
 
-def make_job():
-    return arc.ArcJob("sg13g2_inv_1 A->Y at slow_1p08V_125C", [], [(100e-12, 1e-15)], 1.0, False, THRESHOLDS, 1.0, 0.3e-12)
+def make_job(step=0.0, kind="combinational", level=0, edge=""):
+    return arc.ArcJob("sg13g2_inv_1 A->Y at slow_1p08V_125C", [], [(100e-12, 1e-15)], 1.0, False, THRESHOLDS, 1.0,
+                      0.3e-12, kind, level, edge, step=step)
 
 
 def trans(sim):
-    return [text for text in sim.commands if text.startswith("tran") or text.startswith("option method=gear")]
+    return [text for text in sim.commands if text.startswith("tran")]
 
 
-def test_point_without_stops():
+def steps(sim):
+    return [float(text.split()[1]) for text in trans(sim)]
+
+
+def test_each_input_edge_is_a_transient_of_its_own_from_its_start_level():
     sim = FakeSpice()
-    result = arc.run_point(sim, make_job(), 100e-12, 1e-15)
+    result = arc.run_point(sim, make_job(step=5e-12), 100e-12, 1e-15, leakage=NO_LEAKAGE)
+    starts = [text for text in sim.commands if text.startswith("alter @vin[pwl]") and "1e-9" not in text]
+    assert len(trans(sim)) == 2 and len(starts) == 2
+    assert starts[0].split()[5] == "0" and starts[1].split()[5] == "1"
     assert result["delay_fall"] == pytest.approx(100e-12, rel=0.02)
     assert result["delay_rise"] == pytest.approx(100e-12, rel=0.02)
-    assert result["reruns"] == 0
+    assert result["reruns"] == 0 and result["transients"] == 2
+
+
+def test_output_edge_transient_ends_where_the_output_settles():
+    sim = FakeSpice()
+    arc.run_point(sim, make_job(step=5e-12), 100e-12, 1e-15, leakage=NO_LEAKAGE)
+    conditions = [text for text in sim.commands if text.startswith("stop when")]
+    assert conditions == ["stop when v(out) < 0.01", "stop when v(out) > 0.99"]
+    # Every condition is deleted before the next transient
+    assert sim.commands.count("delete all") == 2
+
+
+def test_combinational_bench_needs_the_leakage_of_its_end_vectors():
+    with pytest.raises(SpiceError, match="supply power of its end vectors"):
+        arc.run_point(FakeSpice(), make_job(), 100e-12, 1e-15)
+
+
+def test_end_leakage_is_the_operating_point_at_each_input_level():
+    sim = FakeSpice(supply=-2e-9)
+    assert arc.end_leakage(sim, make_job()) == {0: pytest.approx(2e-9), 1: pytest.approx(2e-9)}
+    assert [text for text in sim.commands if text.startswith("alter")] == [
+        "alter @vin[pwl] = [ 0 0 1e-9 0 ]", "alter @vin[pwl] = [ 0 1 1e-9 1 ]"]
+
+
+def test_supply_at_its_leakage_gives_no_internal_energy():
+    # A rising output is charged to within SETTLED of VDD, so the rest of the load's charge is added back
+    # and the load's C V2 taken off: SETTLED C V2 - C V2 with no current above leakage.
+    sim = FakeSpice(supply=-1e-9)
+    result = arc.run_point(sim, make_job(step=5e-12), 100e-12, 1e-15, leakage={0: 1e-9, 1: 1e-9})
+    assert result["energy_fall"] == pytest.approx(0.0, abs=1e-24)
+    assert result["energy_rise"] == pytest.approx(1e-15 * (arc.SETTLED - 1), rel=1e-9)
 
 
 def test_stopped_point_is_rerun_with_gear_then_a_longer_step():
     sim = FakeSpice(stops=2)
-    result = arc.run_point(sim, make_job(), 100e-12, 1e-15)
-    steps = [float(text.split()[1]) for text in sim.commands if text.startswith("tran")]
+    result = arc.run_point(sim, make_job(step=5e-12), 100e-12, 1e-15, leakage=NO_LEAKAGE)
     assert "option method=gear" in sim.commands
-    assert steps[2] == pytest.approx(1.5 * steps[0])
-    assert result["reruns"] == 2
+    assert steps(sim)[2] == pytest.approx(1.5 * steps(sim)[0])
+    assert result["reruns"] == 2 and result["transients"] == 4
+    # The stop condition of each try is deleted, the failed ones too
+    assert sim.commands.count("delete all") == 4
 
 
 def test_point_that_stops_every_time_names_deck_and_point():
     sim = FakeSpice(stops=3)
     with pytest.raises(SpiceError) as error:
-        arc.run_point(sim, make_job(), 100e-12, 1e-15)
+        arc.run_point(sim, make_job(), 100e-12, 1e-15, leakage=NO_LEAKAGE)
     text = str(error.value)
     assert "sg13g2_inv_1 A->Y" in text and "slew 100 ps" in text and "load 1 fF" in text
 
@@ -81,8 +134,52 @@ def test_step_rule_limits():
     assert arc.step_for(1e-9) == arc.STEP_MAX
 
 
+def test_first_point_without_a_neighbour_runs_the_largest_step_then_the_one_its_edge_asks_for():
+    sim = FakeSpice(edge=100e-12)
+    result = arc.run_point(sim, make_job(), 100e-12, 1e-15, leakage=NO_LEAKAGE)
+    assert steps(sim) == [arc.STEP_MAX, pytest.approx(5e-12), arc.STEP_MAX, pytest.approx(5e-12)]
+    assert result["reruns"] == 2
+
+
+@pytest.mark.parametrize("edge, reruns", [(200e-12, 0), (198e-12, 1)])
+def test_step_is_run_again_only_below_half_the_one_that_ran(edge, reruns):
+    # The neighbour predicts a 400 ps edge, so a 20 ps step runs; an edge of 200 ps asks for exactly half.
+    known = {(100e-12, 1e-15): {"slew_rise": 400e-12, "slew_fall": 400e-12}}
+    sim = FakeSpice(edge=edge)
+    result = arc.run_point(sim, make_job(), 100e-12, 2e-15, leakage=NO_LEAKAGE, known=known)
+    assert steps(sim)[0] == pytest.approx(20e-12)
+    assert result["reruns"] == 2 * reruns
+
+
+def test_fixed_step_is_never_changed():
+    sim = FakeSpice(edge=20e-12)
+    arc.run_point(sim, make_job(step=10e-12), 100e-12, 1e-15, leakage=NO_LEAKAGE)
+    assert steps(sim) == [pytest.approx(10e-12)] * 2
+
+
+def test_prediction_along_the_load_axis_of_the_nearest_slew():
+    known = {(10e-12, 1e-15): {"slew_rise": 10e-12}, (10e-12, 3e-15): {"slew_rise": 30e-12},
+             (100e-12, 1e-15): {"slew_rise": 50e-12}, (100e-12, 3e-15): {"slew_rise": 90e-12}}
+    # Between two loads, and past the last two, of the row nearer in slew
+    assert arc.predicted_time(known, 20e-12, 2e-15, "slew_rise") == pytest.approx(20e-12)
+    assert arc.predicted_time(known, 20e-12, 5e-15, "slew_rise") == pytest.approx(50e-12)
+    assert arc.predicted_time(known, 80e-12, 2e-15, "slew_rise") == pytest.approx(70e-12)
+    # Before the first load it is carried back, never below a quarter of the row's least
+    assert arc.predicted_time(known, 20e-12, 0.5e-15, "slew_rise") == pytest.approx(5e-12)
+    assert arc.predicted_time(known, 20e-12, 0.1e-15, "slew_rise") == pytest.approx(2.5e-12)
+    assert arc.predicted_time(known, 20e-12, 2e-15, "slew_fall") == 0.0
+    assert arc.predicted_time({}, 20e-12, 2e-15, "slew_rise") == 0.0
+
+
+def test_prediction_takes_the_nearer_row_in_either_order():
+    rows = [((10e-12, 1e-15), {"slew_rise": 10e-12}), ((1000e-12, 1e-15), {"slew_rise": 300e-12})]
+    for order in (rows, rows[::-1]):
+        assert arc.predicted_time(dict(order), 20e-12, 1e-15, "slew_rise") == pytest.approx(10e-12)
+        assert arc.predicted_time(dict(order), 500e-12, 1e-15, "slew_rise") == pytest.approx(300e-12)
+
+
 class SlowToSettleSpice(FakeSpice):
-    """A fast output edge on the first transient (a step rerun), then two that never settle, then a good one."""
+    """Two transients that never settle, then good ones."""
 
     def __init__(self):
         super().__init__()
@@ -94,22 +191,31 @@ class SlowToSettleSpice(FakeSpice):
         return super().command(text)
 
     def vector(self, name):
-        if name != "v(out)":
+        if name != "v(out)" or self.analysis == "op":
             return super().vector(name)
         time = super().vector("time")
-        if self.transients in (2, 3):
+        if self.transients in (1, 2):
             return np.full_like(time, 0.5)
-        # A 10 ps edge after each input edge
-        source = np.interp(time, self.pwl[0::2], self.pwl[1::2])
-        return 1.0 - np.round(source)
+        return super().vector(name)
 
 
-def test_step_rerun_leaves_both_window_doublings():
+def test_window_doubles_twice_then_succeeds():
     sim = SlowToSettleSpice()
-    result = arc.run_point(sim, make_job(), 100e-12, 1e-15)
-    assert sim.transients == 4
-    assert result["reruns"] == 3
-    assert result["step"] == pytest.approx(arc.STEP_MIN)
+    result = arc.run_point(sim, make_job(step=5e-12), 100e-12, 1e-15, leakage=NO_LEAKAGE)
+    stops = [float(text.split()[2]) for text in trans(sim)]
+    assert stops[1] - arc.FIRST_EDGE > stops[0] - arc.FIRST_EDGE
+    assert result["reruns"] == 2 and result["transients"] == 4
+
+
+def test_window_that_never_settles_fails():
+    class Never(SlowToSettleSpice):
+        def vector(self, name):
+            if name == "v(out)" and self.analysis == "tran":
+                return np.full_like(FakeSpice.vector(self, "time"), 0.5)
+            return super().vector(name)
+
+    with pytest.raises(SpiceError, match="did not settle after doubling the window twice"):
+        arc.run_point(Never(), make_job(step=5e-12), 100e-12, 1e-15, leakage=NO_LEAKAGE)
 
 
 def test_disable_point_needs_the_held_level():
@@ -124,12 +230,28 @@ def test_quiet_edge_is_a_transient_of_its_own_from_its_start_level(level, edge):
     sim = FakeSpice()
     job = arc.ArcJob("sg13g2_nor2_1 B quiet when A", [], [(100e-12, 1e-15)], 1.0, False, THRESHOLDS, 1.0, 0.3e-12,
                      "quiet", level, edge)
-    result = arc.run_point(sim, job, 100e-12, 1e-15)
-    assert len([text for text in sim.commands if text.startswith("tran")]) == 1
+    result = arc.run_point(sim, job, 100e-12, 1e-15, leakage={0: 1e-9, 1: 1e-9})
+    assert len(trans(sim)) == 1
+    assert not [text for text in sim.commands if text.startswith("stop when")]
     # The source sits at its start level until the one edge, and stays at the other rail after it
     assert sim.pwl[1] == sim.pwl[3] == float(level) and sim.pwl[-1] == float(1 - level)
     assert len(sim.pwl) == 6
     assert set(result) == {f"energy_{edge}", f"charge_{edge}", "step", "reruns", "transients", "time_points"}
+
+
+@pytest.mark.parametrize("end, settled", [(0.0099, True), (0.0101, False)])
+def test_quiet_bench_settles_on_the_supply_current(end, settled):
+    # The supply's excess over leakage peaks at 1 and ends at the given share of it
+    time = np.linspace(0, 1e-9, 101)
+    power = np.where(time < 0.5e-9, 1.0, end) + 1e-9
+    assert arc.supply_settled(time, -power, 1.0, 0.0, 1e-9) is np.bool_(settled)
+
+
+def test_quiet_energy_takes_the_leakage_of_the_end_vector():
+    # Constant supply current: all of it is leakage of the end vector, and none of the start's counts
+    job = make_job(kind="quiet", level=0, edge="rise")
+    result = arc.run_point(FakeSpice(supply=-3e-9), job, 100e-12, 1e-15, leakage={0: 1e-9, 1: 3e-9})
+    assert result["energy_rise"] == pytest.approx(0.0, abs=1e-24)
 
 
 def test_quiet_energies_join_the_two_edge_benches_of_a_state():

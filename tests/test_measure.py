@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from erta.characterise.measure import MeasureError, NotFinished, charge, crossing, output_edge
+from erta.characterise.measure import SETTLED, MeasureError, NotFinished, charge, crossing, integral, output_edge, settled_time
 
 THRESHOLDS = {f"{key}_{edge}": value for key, value in (
     ("input_threshold_pct", 0.5), ("output_threshold_pct", 0.5),
@@ -67,3 +67,30 @@ def test_charge_of_constant_current():
     assert charge(time, np.full(11, 2e-6), 0, 1e-9) == pytest.approx(2e-15)
     with pytest.raises(MeasureError):
         charge(time, np.full(11, 2e-6), 2e-9, 3e-9)
+
+
+def test_integral_bounds_fall_between_samples():
+    # A constant current between bounds that lie off the samples, on grids of three spacings
+    for count in (3, 11, 101):
+        time = np.linspace(0, 1, count)
+        assert integral(time, np.full(count, 2.0), 0.15, 0.85) == pytest.approx(1.4, rel=1e-12)
+
+
+def test_integral_outside_the_waveform_or_garbled_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        integral(time, time, 0.5e-9, 1.1e-9)
+    with pytest.raises(MeasureError):
+        integral(time, time[:-1], 0, 1e-9)
+    with pytest.raises(MeasureError):
+        integral(time, time, 0.6e-9, 0.5e-9)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_settled_time_is_the_crossing_into_the_band(rising):
+    time = np.linspace(0, 1e-9, 1001)
+    volts = np.clip(time / 0.5e-9, 0, 1)
+    volts = volts if rising else 1 - volts
+    assert settled_time(time, volts, 1.0, rising, 0, 1e-9) == pytest.approx((1 - SETTLED) * 0.5e-9, rel=1e-6)
+    with pytest.raises(MeasureError):
+        settled_time(time, volts, 1.0, not rising, 0, 1e-9)

@@ -79,6 +79,22 @@ def run_inverter(folder):
     return vectors, sim.version()
 
 
+def run_until_settled(folder):
+    """The inverter's output falls after 1 ns; a stop condition ends the transient there, and a second
+    transient after `delete all` runs its whole window again."""
+    sim = start(folder)
+    sim.circuit(inverter_deck())
+    sim.command("stop when v(out) < 0.012")
+    sim.command("tran 10p 5n")
+    stopped = (sim.vector("time")[-1], sim.vector("out")[-1])
+    sim.command("delete all")
+    sim.clear()
+    sim.command("tran 10p 5n")
+    whole = sim.vector("time")[-1]
+    sim.clear()
+    return stopped, whole
+
+
 def run_unknown_subcircuit(folder):
     sim = start(folder)
     sim.circuit(case_deck("unknown_subcircuit.cir"))
@@ -199,6 +215,18 @@ def test_inverter_transient(tmp_path):
     assert out[-1] > 1.15
     assert 1.03e-9 < crossing(time, out, 0.6, 1e-9) < 1.2e-9
     assert re.fullmatch(r"ngspice-\d+", version)
+
+
+def test_stop_condition_ends_the_transient_early(tmp_path):
+    (end, last), whole = in_child(run_until_settled, str(tmp_path))
+    assert 1e-9 < end < 2e-9 and last < 0.012
+    assert whole == pytest.approx(5e-9)
+
+
+def test_stop_lines_are_harmless_only_while_a_condition_is_set():
+    line = "stderr 1 : condition met: stop  when v(out) < 0.0108"
+    assert ngspice._is_error(line)
+    assert not ngspice._is_error(line, ngspice.STOPPED)
 
 
 def test_unknown_subcircuit(tmp_path):

@@ -5,10 +5,10 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ..spice.ngspice import SpiceError, TimestepTooSmall
-from .measure import MeasureError, NotFinished, charge, output_edge, release_edge
+from .measure import SETTLED, MeasureError, NotFinished, charge, integral, output_edge, release_edge, settled_time
 
-# Time step rule: the largest step is a twentieth of the fastest edge in the
-# transient, between 2 ps and 20 ps.
+# Time step rule: the largest step is a twentieth of the output edge's 20% to 80%
+# time, between 2 ps and 20 ps.
 STEP_SHARE = 20
 STEP_MIN = 2e-12
 STEP_MAX = 20e-12
@@ -39,6 +39,8 @@ class ArcJob:
     edge: str = ""
     # Values of points of the same bench already run, {(slew, load): values}, from which a point's step is predicted
     known: dict = field(default_factory=dict)
+    # A step that every transient of the job takes, instead of the step rule
+    step: float = 0.0
     results: list = field(default_factory=list)
 
 
@@ -55,12 +57,15 @@ def describe(point):
     return f"slew {point['slew'] * 1e12:.4g} ps, load {point['load'] * 1e15:.4g} fF"
 
 
-def transient(sim, job, point, step):
-    """Run one transient with the counted reruns of the step rule. Returns the step that ran."""
+def transient(sim, job, point, step, until=""):
+    """Run one transient with the counted reruns of the step rule. Returns the step that ran.
+    until is a condition on which ngspice ends the transient early."""
     attempts = [("trap", step), ("gear", step), ("trap", 1.5 * step)]
     for number, (method, size) in enumerate(attempts):
         try:
             sim.command(f"option method={method}")
+            if until:
+                sim.command(f"stop when {until}")
             sim.command(f"tran {size:.6g} {point['stop']:.6g} 0 {size:.6g}")
             return {"method": method, "step": size, "reruns": number}
         except TimestepTooSmall:
@@ -69,22 +74,20 @@ def transient(sim, job, point, step):
                 raise SpiceError(f"timestep too small after {len(attempts)} tries (trap, gear, 1.5 times the step)",
                                  deck=job.name, point=describe(point), log=sim.log_tail())
         finally:
+            if until:
+                sim.command("delete all")
             sim.command("option method=trap")
 
 
-def _source(job, rise_ramp, fall_ramp, length):
-    """PWL points of the switching input: both edges of a combinational bench, or the one edge of any other."""
-    high = job.vdd
-    if job.kind == "combinational":
-        second = FIRST_EDGE + length
-        return [0, 0, FIRST_EDGE, 0, FIRST_EDGE + rise_ramp, high, second, high, second + fall_ramp, 0], [FIRST_EDGE, second]
-    begin, end = (0, high) if job.start_level == 0 else (high, 0)
-    edge_ramp = rise_ramp if job.start_level == 0 else fall_ramp
-    return [0, begin, FIRST_EDGE, begin, FIRST_EDGE + edge_ramp, end], [FIRST_EDGE]
+def _source(job, level, edge_ramp):
+    """PWL points of the switching input: one edge from the given start level."""
+    begin, end = (0, job.vdd) if level == 0 else (job.vdd, 0)
+    return [0, begin, FIRST_EDGE, begin, FIRST_EDGE + edge_ramp, end]
 
 
 def settle_time(rise_ramp, fall_ramp, load, max_load, kind="combinational"):
-    """Time an edge's window runs past the longer ramp, before any doubling."""
+    """Longest time an edge's window runs past the longer ramp, before any doubling. Benches with an output
+    edge end earlier, where the output has settled."""
     settle = 0.5e-9 + 2 * max(rise_ramp, fall_ramp) + 20e-9 * load / max_load
     if kind == "disable":
         settle += 5 * PULL_OHMS * load
@@ -97,38 +100,84 @@ def _input_time(job, start, rise_ramp, fall_ramp, rising):
     return start + fall_ramp * (1 - job.thresholds["input_threshold_pct_fall"])
 
 
-def run_point(sim, job, slew, load, held=None):
-    """One grid point. held is the disable bench's level of the enabled driver under the pull."""
+def output_rising(job, level):
+    """Direction of the output edge that an input edge from the given level makes, None for a still output."""
+    if job.kind == "combinational":
+        return job.rising_output_on_rise == (level == 0)
+    if job.kind in ("enable", "disable"):
+        return job.edge == "rise"
+    return None
+
+
+def predicted_time(known, slew, load, name):
+    """20% to 80% time of an output edge at a point, from the points of the bench already run: along the
+    load axis of the nearest slew that has run, interpolated, or carried on from the two nearest loads.
+    Zero when nothing has run."""
+    rows = {}
+    for (known_slew, known_load), values in known.items():
+        if name in values:
+            rows.setdefault(known_slew, {})[known_load] = values[name]
+    if not rows:
+        return 0.0
+    nearest = min(rows, key=lambda value: (abs(np.log(value / slew)), value))
+    row = sorted(rows[nearest].items())
+    loads = np.array([item[0] for item in row])
+    times = np.array([item[1] for item in row])
+    if len(row) == 1 or loads[0] <= load <= loads[-1]:
+        return float(np.interp(load, loads, times))
+    pair = slice(0, 2) if load < loads[0] else slice(-2, None)
+    (first, second), (early, late) = loads[pair], times[pair]
+    carried = early + (late - early) * (load - first) / (second - first)
+    # Carried on to lighter loads it must not reach zero
+    return float(max(carried, min(times) / 4)) if load < loads[0] else float(max(carried, late))
+
+
+def first_step(job, slew, load, rising, known):
+    """Maximum step of a point's first transient: the one the job fixes, else a twentieth of the output edge
+    predicted from the neighbouring points. With no neighbour the largest step runs first, because a
+    rerun at the step the edge then asks for costs less than a whole transient at too fine a step."""
+    if job.step:
+        return job.step
+    if rising is None:
+        return step_for(slew * job.derate)
+    predicted = predicted_time(known, slew, load, f"slew_{'rise' if rising else 'fall'}")
+    return step_for(predicted * job.derate) if predicted > 0 else STEP_MAX
+
+
+def run_edge(sim, job, slew, load, level, held=None, leakage=None, known=None):
+    """One input edge from the DC operating point of the vector it starts in, in a transient of its own.
+    A transient with an output edge ends where the output has settled."""
     rise_ramp = ramp(slew, job.thresholds, job.derate, "rise")
     fall_ramp = ramp(slew, job.thresholds, job.derate, "fall")
+    edge_ramp = rise_ramp if level == 0 else fall_ramp
     settle = settle_time(rise_ramp, fall_ramp, load, job.max_load, job.kind)
-    # Edges are compared by their 20% to 80% time
-    step = step_for(slew * job.derate)
-    if job.kind == "disable" and held is None:
-        raise SpiceError("disable bench run without the held level of its driver", deck=job.name)
+    rising = output_rising(job, level)
+    until = ""
+    if rising is not None and job.kind != "capacitance":
+        until = f"v(out) > {(1 - SETTLED) * job.vdd:.6g}" if rising else f"v(out) < {SETTLED * job.vdd:.6g}"
+    step = first_step(job, slew, load, rising, known or {})
     reruns = doublings = transients = time_points = 0
     point = {"slew": slew, "load": load}
     # Window doublings and step reruns are counted apart, so that one never uses up the other's allowance.
     for _ in range(WINDOW_RERUNS + 3):
-        length = max(rise_ramp, fall_ramp) + settle
-        pwl, starts = _source(job, rise_ramp, fall_ramp, length)
-        point["stop"] = starts[-1] + length
+        pwl = _source(job, level, edge_ramp)
+        point["stop"] = FIRST_EDGE + max(rise_ramp, fall_ramp) + settle
         sim.command("alter @vin[pwl] = [ " + " ".join(f"{value:.6g}" for value in pwl) + " ]")
         if job.kind != "capacitance":
             sim.command(f"alter cload = {load:.6g}")
         if job.kind == "disable":
-            on = _input_time(job, starts[0], rise_ramp, fall_ramp, job.start_level == 0)
+            on = _input_time(job, FIRST_EDGE, rise_ramp, fall_ramp, level == 0)
             sim.command(f"alter @vpullon[pwl] = [ 0 0 {on:.6g} 0 {on + PULL_RISE:.6g} 1 ]")
         try:
-            ran = transient(sim, job, point, step)
+            ran = transient(sim, job, point, step, until)
             reruns += ran["reruns"]
             transients += 1 + ran["reruns"]
             time_points += len(sim.vector("time"))
-            measured = measure(sim, job, point, rise_ramp, fall_ramp, starts, held)
+            measured = measure(sim, job, point, level, rise_ramp, fall_ramp, held, leakage)
         except NotFinished:
             sim.clear()
             if doublings >= WINDOW_RERUNS:
-                raise SpiceError("output edge did not settle after doubling the window twice",
+                raise SpiceError("the edge did not settle after doubling the window twice",
                                  deck=job.name, point=describe(point), log=sim.log_tail()) from None
             settle *= 2
             doublings += 1
@@ -139,17 +188,37 @@ def run_point(sim, job, slew, load, held=None):
             raise SpiceError(f"measurement failed: {error}", deck=job.name, point=describe(point), log=sim.log_tail()) from None
         sim.clear()
 
-        # The step must follow the fastest edge in the transient, so a point
-        # whose output turned out faster than its input runs once more.
-        slews = [value for key, value in measured.items() if key.startswith("slew_")]
-        wanted = step_for(min(slews + [slew]) * job.derate)
-        if wanted < 0.99 * step:
-            step = wanted
-            reruns += 1
-            continue
+        # The step follows the output edge. A point whose output edge needs less than half the step that
+        # ran is run again, because smaller changes of the step move a delay by under 0.1%.
+        if rising is not None and not job.step:
+            wanted = step_for(measured[f"slew_{'rise' if rising else 'fall'}"] * job.derate)
+            if wanted < step / 2:
+                step = wanted
+                reruns += 1
+                continue
         measured.update(step=ran["step"], reruns=reruns, transients=transients, time_points=time_points)
         return measured
     raise SpiceError("step rule did not settle", deck=job.name, point=describe(point), log=sim.log_tail())
+
+
+def run_point(sim, job, slew, load, held=None, leakage=None, known=None):
+    """One grid point: each input edge that the bench makes, in a transient of its own. held is the disable
+    bench's level of the enabled driver under the pull, leakage the supply power at DC in the vector each
+    edge ends in, by the input's end level."""
+    if job.kind == "disable" and held is None:
+        raise SpiceError("disable bench run without the held level of its driver", deck=job.name)
+    if job.kind in ("combinational", "quiet") and leakage is None:
+        raise SpiceError("bench run without the supply power of its end vectors", deck=job.name)
+    levels = (0, 1) if job.kind == "combinational" else (job.start_level,)
+    found = {}
+    for level in levels:
+        for name, value in run_edge(sim, job, slew, load, level, held, leakage, known).items():
+            if name in found and name in ("reruns", "transients", "time_points"):
+                value += found[name]
+            elif name in found and name == "step":
+                value = min(value, found[name])
+            found[name] = value
+    return found
 
 
 def held_level(sim, job):
@@ -161,74 +230,86 @@ def held_level(sim, job):
     return level
 
 
-def energy(time, supply, vdd, start, stop):
-    """Energy the supply delivers between two times, less the power it still draws at the end (leakage)."""
+def energy(time, supply, vdd, start, stop, leakage):
+    """Energy the supply delivers between two times, less the leakage power of the vector the edge ends in."""
+    return -vdd * integral(time, supply, start, stop) - leakage * (stop - start)
+
+
+def supply_settled(time, supply, vdd, start, leakage):
+    """A still output's bench has settled when the supply power at the end is back within SETTLED of the
+    largest excursion from the end vector's leakage."""
     time, supply = np.asarray(time, float), np.asarray(supply, float)
-    power = -vdd * supply
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 2:
-        raise MeasureError(f"fewer than two samples between {start:.4g} s and {stop:.4g} s")
-    drawn = float(np.trapezoid(power[inside], time[inside]))
-    return drawn - float(power[inside][-1]) * (time[inside][-1] - time[inside][0])
+    excess = np.abs(-vdd * supply[time >= start] - leakage)
+    if excess.size < 2:
+        raise MeasureError(f"fewer than two samples after {start:.4g} s")
+    return excess[-1] <= SETTLED * excess.max()
 
 
-def measure(sim, job, point, rise_ramp, fall_ramp, starts, held=None):
+def measure(sim, job, point, level, rise_ramp, fall_ramp, held=None, leakage=None):
+    """Figures of one input edge from the given start level, up to the end of its transient."""
     time = sim.vector("time")
     current = sim.vector("vin#branch")
-    bounds = starts + [point["stop"]]
+    start, stop = FIRST_EDGE, float(time[-1])
+    rising_input = level == 0
+    input_edge = "rise" if rising_input else "fall"
+    moved = abs(charge(time, current, start, stop))
 
     if job.kind == "capacitance":
         # The switching source drives the output pin itself, with the cell's driver off.
-        return {f"charge_{'rise' if job.start_level == 0 else 'fall'}": abs(charge(time, current, bounds[0], bounds[1]))}
+        return {f"charge_{input_edge}": moved}
 
     output = sim.vector("v(out)")
-    supply = sim.vector("vvdd#branch")
+    input_time = _input_time(job, start, rise_ramp, fall_ramp, rising_input)
     if job.kind == "quiet":
-        # One edge from the operating point of its start vector, so that an inner node that floats there
-        # starts where leakage has settled it, not where an earlier edge left it.
-        edge = "rise" if job.start_level == 0 else "fall"
-        return {f"energy_{edge}": energy(time, supply, job.vdd, bounds[0], bounds[1]),
-                f"charge_{edge}": abs(charge(time, current, bounds[0], bounds[1]))}
+        supply = sim.vector("vvdd#branch")
+        end_leakage = leakage[1 - level]
+        if not supply_settled(time, supply, job.vdd, input_time, end_leakage):
+            raise NotFinished(f"supply current has not settled by {stop:.4g} s")
+        return {f"energy_{input_edge}": energy(time, supply, job.vdd, start, stop, end_leakage),
+                f"charge_{input_edge}": moved}
 
-    if job.kind in ("enable", "disable"):
-        rising_input = job.start_level == 0
-        input_time = _input_time(job, bounds[0], rise_ramp, fall_ramp, rising_input)
-        rising = job.edge == "rise"
-        if job.kind == "enable":
-            # The released output must wait at the rail opposite to where it goes.
-            waiting = float(np.interp(bounds[0], time, output))
-            opposite = 0.0 if rising else job.vdd
-            if abs(waiting - opposite) > ENABLE_START:
-                raise MeasureError(f"enable bench: output waits at {waiting:.4g} V, not within "
-                                   f"{ENABLE_START * 1e3:g} mV of {opposite:g} V")
-            edge = output_edge(time, output, job.vdd, rising, input_time, bounds[0], bounds[1], job.thresholds, job.derate)
-        else:
-            edge = release_edge(time, output, job.vdd, rising, input_time, bounds[0], bounds[1], job.thresholds,
-                                job.derate, held)
-        moved = abs(charge(time, current, bounds[0], bounds[1]))
-        found = {f"delay_{job.edge}": edge.delay, f"slew_{job.edge}": edge.slew,
-                 f"charge_{'rise' if rising_input else 'fall'}": moved}
-        if job.kind == "enable":
-            found["start_offset"] = abs(waiting - opposite)
-        return found
+    rising = output_rising(job, level)
+    edge = "rise" if rising else "fall"
+    if job.kind == "enable":
+        # The released output must wait at the rail opposite to where it goes.
+        waiting = float(np.interp(start, time, output))
+        opposite = 0.0 if rising else job.vdd
+        if abs(waiting - opposite) > ENABLE_START:
+            raise MeasureError(f"enable bench: output waits at {waiting:.4g} V, not within "
+                               f"{ENABLE_START * 1e3:g} mV of {opposite:g} V")
+        found = output_edge(time, output, job.vdd, rising, input_time, start, stop, job.thresholds, job.derate)
+        return {f"delay_{edge}": found.delay, f"slew_{edge}": found.slew, f"charge_{input_edge}": moved,
+                "start_offset": abs(waiting - opposite)}
+    if job.kind == "disable":
+        found = release_edge(time, output, job.vdd, rising, input_time, start, stop, job.thresholds, job.derate,
+                             held)
+        return {f"delay_{edge}": found.delay, f"slew_{edge}": found.slew, f"charge_{input_edge}": moved}
 
-    rising = job.rising_output_on_rise
-    up = output_edge(time, output, job.vdd, rising, _input_time(job, bounds[0], rise_ramp, fall_ramp, True),
-                     bounds[0], bounds[1], job.thresholds, job.derate)
-    down = output_edge(time, output, job.vdd, not rising, _input_time(job, bounds[1], rise_ramp, fall_ramp, False),
-                       bounds[1], bounds[2], job.thresholds, job.derate)
-    by_edge = {rising: up, not rising: down}
-    energies = {rising: energy(time, supply, job.vdd, bounds[0], bounds[1]),
-                not rising: energy(time, supply, job.vdd, bounds[1], bounds[2])}
-    # The load's C V2 is drawn on the output's rising edge and belongs to switching power.
-    load_energy = point["load"] * job.vdd ** 2
-    return {
-        "delay_rise": by_edge[True].delay, "delay_fall": by_edge[False].delay,
-        "slew_rise": by_edge[True].slew, "slew_fall": by_edge[False].slew,
-        "energy_rise": energies[True] - load_energy, "energy_fall": energies[False],
-        "charge_rise": abs(charge(time, current, bounds[0], bounds[1])),
-        "charge_fall": abs(charge(time, current, bounds[1], bounds[2])),
-    }
+    found = output_edge(time, output, job.vdd, rising, input_time, start, stop, job.thresholds, job.derate)
+    # Energy and input charge end where the output has settled, a time that does not move with the step.
+    # A rising output has then still to draw SETTLED of the load's charge from VDD, and the load's whole
+    # C V2 belongs to switching power.
+    settled = settled_time(time, output, job.vdd, rising, input_time + found.delay, stop)
+    drawn = energy(time, sim.vector("vvdd#branch"), job.vdd, start, settled, leakage[1 - level])
+    if rising:
+        drawn += point["load"] * SETTLED * job.vdd ** 2 - point["load"] * job.vdd ** 2
+    return {f"delay_{edge}": found.delay, f"slew_{edge}": found.slew, f"energy_{edge}": drawn,
+            f"charge_{input_edge}": abs(charge(time, current, start, settled))}
+
+
+def end_leakage(sim, job):
+    """Supply power at DC with the switching input held low and high: {level: W}."""
+    found = {}
+    for level in (0, 1):
+        volts = job.vdd if level else 0.0
+        sim.command(f"alter @vin[pwl] = [ 0 {volts:.6g} 1e-9 {volts:.6g} ]")
+        sim.command("op")
+        supply = sim.vector("vvdd#branch")
+        if supply.size != 1 or not np.isfinite(supply[0]):
+            raise SpiceError("operating point gave no supply current", deck=job.name, log=sim.log_tail())
+        found[level] = float(-job.vdd * supply[0])
+        sim.clear()
+    return found
 
 
 def run_leakage(sim, job):
@@ -252,8 +333,13 @@ def run_job(sim, job):
     try:
         if job.kind == "leakage":
             return run_leakage(sim, job)
-        # The held level is a DC figure of the bench, the same at every point of the job.
+        # The held level and the leakage are DC figures of the bench, the same at every point of the job.
         held = held_level(sim, job) if job.kind == "disable" else None
-        return [run_point(sim, job, slew, load, held) for slew, load in job.points]
+        leakage = end_leakage(sim, job) if job.kind in ("combinational", "quiet") else None
+        known, found = dict(job.known), []
+        for slew, load in job.points:
+            found.append(run_point(sim, job, slew, load, held, leakage, known))
+            known[(slew, load)] = found[-1]
+        return found
     finally:
         sim.remove_circuit()

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 # Output within this share of the swing of its final rail counts as settled.
-SETTLED = 0.02
+SETTLED = 0.01
 # A released three-state output counts as disabled once it has moved this share of VDD.
 RELEASE_SHARE = 0.1
 
@@ -64,13 +64,27 @@ def output_edge(time, volts, vdd, rising, input_time, start, stop, thresholds, d
     return Edge(t_middle - input_time, (t_second - t_first) / derate)
 
 
+def integral(time, values, start, stop):
+    """Trapezoidal integral between two times, each bound interpolated between its samples so that the
+    figure does not move with the time points."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time.size < 2 or time.size != values.size:
+        raise MeasureError("waveform has fewer than two points or unequal lengths")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"{start:.4g} s to {stop:.4g} s is not inside the waveform's {time[0]:.4g} s to {time[-1]:.4g} s")
+    running = np.concatenate(([0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(time))))
+    return float(np.interp(stop, time, running) - np.interp(start, time, running))
+
+
 def charge(time, current, start, stop):
-    """Charge carried by a current between two times, trapezoidal."""
-    time, current = np.asarray(time, float), np.asarray(current, float)
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 2:
-        raise MeasureError(f"fewer than two samples between {start:.4g} s and {stop:.4g} s")
-    return float(np.trapezoid(current[inside], time[inside]))
+    """Charge carried by a current between two times."""
+    return integral(time, current, start, stop)
+
+
+def settled_time(time, volts, vdd, rising, start, stop):
+    """First time after start at which the output comes within SETTLED of the rail it goes to."""
+    level = (1 - SETTLED) * vdd if rising else SETTLED * vdd
+    return crossing(time, volts, level, rising, start, stop)
 
 
 def release_edge(time, volts, vdd, rising, input_time, start, stop, thresholds, derate, held):

@@ -42,6 +42,13 @@ STDOUT_ERRORS = (
 
 TIMESTEP_TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
 
+# A transient ended by a `stop when` condition reports it on stderr
+STOPPED = (
+    re.compile(r"^\d+ : condition met: stop +when "),
+    re.compile(r"^doAnalyses: pause requested$"),
+    re.compile(r"^tran simulation interrupted$"),
+)
+
 # remcirc without a circuit only warns
 NO_CIRCUIT = (
     re.compile(r"^Warning: there is no circuit loaded\.$"),
@@ -135,6 +142,7 @@ class NgSpice:
         self._log = deque(maxlen=LOG_LINES)
         self._capture = None
         self._version = None
+        self._stopping = False
 
         try:
             self._lib = ctypes.CDLL(self.library)
@@ -250,7 +258,12 @@ class NgSpice:
         self._check("loading the circuit", status, printed)
 
     def command(self, text: str) -> list[str]:
-        return self._run(text)
+        words = text.split()
+        if words[:2] == ["stop", "when"]:
+            self._stopping = True
+        elif words[:2] == ["delete", "all"]:
+            self._stopping = False
+        return self._run(text, STOPPED if self._stopping and words[:1] == ["tran"] else ())
 
     def vector(self, name: str) -> numpy.ndarray:
         self._alive()
