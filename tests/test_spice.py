@@ -84,11 +84,13 @@ def run_until_settled(folder):
     transient after `delete all` runs its whole window again."""
     sim = start(folder)
     sim.circuit(inverter_deck())
-    sim.command("stop when v(out) < 0.012")
-    sim.command("tran 10p 5n")
-    stopped = (sim.vector("time")[-1], sim.vector("out")[-1])
-    sim.command("delete all")
-    sim.clear()
+    # ngspice numbers its conditions, and from 10 on it writes no space before the colon
+    for _ in range(11):
+        sim.command("stop when v(out) < 0.012")
+        sim.command("tran 10p 5n")
+        stopped = (sim.vector("time")[-1], sim.vector("out")[-1])
+        sim.command("delete all")
+        sim.clear()
     sim.command("tran 10p 5n")
     whole = sim.vector("time")[-1]
     sim.clear()
@@ -223,8 +225,9 @@ def test_stop_condition_ends_the_transient_early(tmp_path):
     assert whole == pytest.approx(5e-9)
 
 
-def test_stop_lines_are_harmless_only_while_a_condition_is_set():
-    line = "stderr 1 : condition met: stop  when v(out) < 0.0108"
+@pytest.mark.parametrize("line", ["stderr 1 : condition met: stop  when v(out) < 0.0108",
+                                  "stderr 10: condition met: stop  when v(out) > 1.0692"])
+def test_stop_lines_are_harmless_only_while_a_condition_is_set(line):
     assert ngspice._is_error(line)
     assert not ngspice._is_error(line, ngspice.STOPPED)
 

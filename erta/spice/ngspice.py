@@ -44,7 +44,7 @@ TIMESTEP_TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
 
 # A transient ended by a `stop when` condition reports it on stderr
 STOPPED = (
-    re.compile(r"^\d+ : condition met: stop +when "),
+    re.compile(r"^\d+ ?: condition met: stop +when "),
     re.compile(r"^doAnalyses: pause requested$"),
     re.compile(r"^tran simulation interrupted$"),
 )
