@@ -158,6 +158,49 @@ row gives the repair and what covers it.
      - The subcommands had no help for their options, the README did not say how to characterise chosen cells or sign them off, the merged library named a fixed build/cells folder, and the own checks were fixed to sg13g2_ebufn_2, sg13g2_inv_1 and sg13g2_o21ai_1.
      - Every option is explained (tests/test_toolkit.py), the README has both steps, and the merged comment names the folder it read. The disable route and the OpenSTA figure take every three-state cell of the library, the power check the arcs it is given and the capacitance check the pins it is given. The leakage figure stays with sg13g2_inv_1, whose NMOS it is worked from.
 
+Review of the cost and ageing changes (DR13 to DR17)
+----------------------------------------------------
+
+After the first landing the plan changed to cut the cost of a corner: each
+edge from its operating point, a step predicted from the neighbouring point, a
+window that ends at settling, grouped side states and per-table grids. These
+faults were found in that plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - fault and failing case
+     - severity
+     - fix
+     - covered by
+   * - DR13
+     - Groups of side states formed on each run's own probe differ between corners and ages, and OpenSTA pairs timing groups across corner libraries by ``when`` and ``sdf_cond``.
+     - high
+     - A cell's groups are settled once over every corner and age, and every library of the cell writes the same list in one order.
+     - Not built yet (grouped side states).
+   * - DR14
+     - A window that ends when the output is within 1% of VDD leaves the driver's tail current in the leakage term. For sg13g2_inv_1 at slow_1p08V_125C, 18.6 ps and 300 fF the tail is 2.4 uA against 135 pW of leakage, and the internal rise energy comes out near -19 fJ. A test of energy against the step cannot see it, because the error does not depend on the step.
+     - high
+     - Leakage comes from the DC operating point of the vector the edge ends in, and a rising output gets C (VDD - V\ :sub:`end`) VDD back. The energy ends at the settling time interpolated between time points. Benches of quiet inputs settle on the supply current.
+     - Built. tests/test_window.py runs one heavy-load point each of sg13g2_inv_1 (300 fF) and sg13g2_buf_8 (2.4 pF) against a window twenty times longer, within 2%, and an energy of sg13g2_inv_1 at a 2 ps and a 10 ps step, within 1%. tests/test_job.py holds the leakage of the end vector and the charge added back on a rising output.
+   * - DR15
+     - The device-type check fails a correct netlist at slow slews, because a weaker device that is turning off moves the switching threshold.
+     - medium
+     - The check is made at one named point, the fastest slew and a middle load.
+     - Not built yet (ageing).
+   * - DR16
+     - The 0.01 bound on a derate had no error budget, and fresh and aged runs that choose their steps apart add up to 0.0035.
+     - high
+     - A point runs at one step shared by the fresh, aged, training and check netlists of the cell and corner.
+     - Not built yet (ageing). A job can already take a fixed step for all its transients.
+   * - DR17
+     - A 30-minute rule for putting sg13g2_mux4_1 and sg13g2_a221oi_1 into the CI sample leaves no room for the aged corner and the scale check.
+     - high
+     - The join is decided on the projected whole CI at or under 50 minutes on two cores.
+     - Not built yet (decided after the corner's cost is cut).
+
 Second review of the plan
 -------------------------
 

@@ -56,11 +56,26 @@ Testbench and measurement
 
 The arc testbench (erta/decks/arc.sp) holds the side inputs at their rails,
 drives the switching input with a straight ramp whose 20% to 80% time is the
-slew index, and loads the output with a capacitor equal to the load index. One
-transient carries a rising and then a falling input edge, so it gives both
-output edges. The deck is loaded once per job, and each grid point is set with
-``alter`` on the ramp and the capacitor before its ``tran``. Plots are
-destroyed after each point and the circuit is removed after each job.
+slew index, and loads the output with a capacitor equal to the load index.
+Every input edge is a transient of its own that starts from the DC operating
+point of its start vector, as a cell that has sat in that state sees it and as
+``signoff`` simulates it, so a grid point takes two transients. An edge that
+followed its opposite edge in the same transient inherited the inner nodes'
+history: on sg13g2_o21ai_1 B1 to Y rise (A1&!A2, 174 ps, 3.8 fF) the node
+between the A1 and A2 pull-ups was still at 0.38 V after 1.3 ns against 0.20 V
+at DC, and the slew read 82.53 ps where ``signoff`` read 85.07 ps. The deck is
+loaded once per job, and each grid point is set with ``alter`` on the ramp and
+the capacitor before its ``tran``. Plots are destroyed after each point and the
+circuit is removed after each job.
+
+A transient with an output edge ends where the output has come within 1% of
+VDD of its rail: a ``stop when`` condition on v(out) makes ngspice end the
+analysis at the first time point past that level. The fixed window of earlier
+builds (0.5 ns, twice the ramp and 20 ns times the share of the largest load)
+spent 62% (sg13g2_a221oi_1) to 76% (sg13g2_mux4_1) of its simulated time after
+the output had settled, and ngspice's CPU is proportional to the time points.
+That window is now only the limit of the transient, and an output that has not
+settled by then is rerun with the window doubled, at most twice.
 
 Delay runs from the input's threshold to the output's threshold, and slew is
 the output's 20% to 80% time divided by the derate. Crossings are interpolated
@@ -85,14 +100,18 @@ measures. Z's capacitance is measured with TE_B high by driving Z from a ramp
 source, for rise and fall, and the load index of the cell starts at 0.001 pF
 plus Z's rise capacitance, as the kit's does.
 
-The largest time step is a twentieth of the fastest 20% to 80% edge in the
-transient (input or output), between 2 ps and 20 ps. A point whose output turns
-out faster than its input is run again with the smaller step. A point that
-stops with "Timestep too small" is rerun once with gear and once with 1.5 times
-the step. An output that has not settled within 2% of its rail before the next
-edge is rerun with a doubled window, at most twice. After that the point is an
-error that names the deck and the point, and the cell is left out of the
-library and listed with the reason in build/cells/<corner>/<cell>.miss.
+The largest time step is a twentieth of the output edge's 20% to 80% time,
+between 2 ps and 20 ps. The input needs no resolving, because its threshold time
+is computed from the ramp. The edge is predicted from the points of the same
+bench that have already run: along the load axis of the nearest slew that has
+run, interpolated between two loads or carried on from the two nearest ones.
+A point whose edge asks for less than half the step that ran is run again with
+that step, because smaller changes of the step moved delays by at most 0.07%
+and slews by 0.32% (measured at review). With no neighbour the largest step
+runs first. A point that stops with "Timestep too small" is rerun once with
+gear and once with 1.5 times the step. After that the point is an error that
+names the deck and the point, and the cell is left out of the library and
+listed with the reason in build/cells/<corner>/<cell>.miss.
 
 Power
 -----
@@ -100,10 +119,21 @@ Power
 Leakage is the supply power at the DC operating point of every input vector,
 written as one leakage_power group per vector with its ``when`` and a
 cell_leakage_power that is their mean (equal state probabilities). Internal
-energy of an output arc is the energy drawn from VDD over each output edge of
-the arc transients, less the power still drawn at the end of the edge times
-its duration, and less the load's C V\ :sup:`2` on the rising edge, because
-OpenSTA counts that as switching power. An arc with several side states gets
+energy of an output arc is the energy drawn from VDD from the start of the
+input ramp until the output has settled, less the leakage of the vector the
+edge ends in times that time, and less the load's C V\ :sup:`2` on the rising
+edge, because OpenSTA counts that as switching power. The leakage comes from a
+DC operating point of the bench with the input at its end level, once per job.
+It must not come from the supply current at the end of the transient, because
+1% from the rail the driver still delivers its tail current: 2.4 uA for
+sg13g2_inv_1 at 300 fF against 135 pW of leakage, which made the internal rise
+energy about -19 fJ (design review, DR14). A rising output has still to draw
+the last 1% of the load's charge, so C (VDD - V\ :sub:`end`) VDD is added
+back. The settling time is interpolated between time points, so the energy
+does not move with the step: on sg13g2_inv_1 at 18.6 ps and 300 fF a 10 ps
+step moved it by 0.07% (rise) and 0.6% (fall) from a 2 ps step, and against a
+window twenty times longer it stood within 1% for sg13g2_inv_1 and for
+sg13g2_buf_8 at 2.4 pF (tests/test_window.py). An arc with several side states gets
 one internal_power group for each state, with its ``when``, and one without
 ``when`` that holds their mean, because the states can differ by a factor of
 two (sg13g2_xnor2_1 B to Y: 12.59 fJ for rise plus fall when A and 6.26 fJ
@@ -114,7 +144,10 @@ own pin, over slew alone at the first load, from benches in those states. Each
 of its two edges is a transient of its own that starts from the DC operating
 point of its start vector, as a cell that has sat in that state sees it and as
 ``signoff`` simulates it. Its rising edge can read negative, because the gate's
-coupling returns charge to VDD, and its falling edge draws it again.
+coupling returns charge to VDD, and its falling edge draws it again. Its output
+does not move, so its transient runs the whole window and must end with the
+supply power back within 1% of its largest excursion from the end vector's
+leakage, or the window is doubled.
 
 An inner node that floats in the start vector takes the level that the
 operating point gives it, which assumes that leakage has settled it. In

@@ -84,7 +84,7 @@ def test_output_edge_transient_ends_where_the_output_settles():
     sim = FakeSpice()
     arc.run_point(sim, make_job(step=5e-12), 100e-12, 1e-15, leakage=NO_LEAKAGE)
     conditions = [text for text in sim.commands if text.startswith("stop when")]
-    assert conditions == ["stop when v(out) < 0.01", "stop when v(out) > 0.99"]
+    assert conditions == ["stop when v(out) > -0.01 when v(out) < 0.01", "stop when v(out) > 0.99 when v(out) < 1.01"]
     # Every condition is deleted before the next transient
     assert sim.commands.count("delete all") == 2
 

@@ -153,8 +153,14 @@ def run_edge(sim, job, slew, load, level, held=None, leakage=None, known=None):
     settle = settle_time(rise_ramp, fall_ramp, load, job.max_load, job.kind)
     rising = output_rising(job, level)
     until = ""
-    if rising is not None and job.kind != "capacitance":
-        until = f"v(out) > {(1 - SETTLED) * job.vdd:.6g}" if rising else f"v(out) < {SETTLED * job.vdd:.6g}"
+    # The released output of a disable bench is left to its fixed window: with a condition set, ngspice
+    # ended the sg13g2_ebufn_2 release under the pull with "Too many iterations without convergence".
+    if rising is not None and job.kind != "disable":
+        # Inside the band on both sides, because an output can overshoot its rail on a coarse first step
+        low, high = (1 - SETTLED) * job.vdd, (1 + SETTLED) * job.vdd
+        if not rising:
+            low, high = -SETTLED * job.vdd, SETTLED * job.vdd
+        until = f"v(out) > {low:.6g} when v(out) < {high:.6g}"
     step = first_step(job, slew, load, rising, known or {})
     reruns = doublings = transients = time_points = 0
     point = {"slew": slew, "load": load}
