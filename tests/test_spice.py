@@ -232,6 +232,15 @@ def test_stop_lines_are_harmless_only_while_a_condition_is_set(line):
     assert not ngspice._is_error(line, ngspice.STOPPED)
 
 
+@pytest.mark.parametrize("lines, failures", [
+    (["stderr 3 : condition met: stop  when v(out) < 0.0108", "stderr doAnalyses: Too many iterations without convergence"], 0),
+    (["stderr doAnalyses: Too many iterations without convergence", "stderr 3 : condition met: stop  when v(out) < 0.0108"], 1),
+    (["stderr doAnalyses: Too many iterations without convergence"], 1),
+])
+def test_convergence_failure_is_a_pause_only_after_a_met_condition(lines, failures):
+    assert len(ngspice._pause_failures(lines)) == failures
+
+
 def test_unknown_subcircuit(tmp_path):
     with pytest.raises(SpiceError) as caught:
         in_child(run_unknown_subcircuit, str(tmp_path))

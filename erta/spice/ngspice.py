@@ -43,11 +43,16 @@ STDOUT_ERRORS = (
 TIMESTEP_TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
 
 # A transient ended by a `stop when` condition reports it on stderr
+CONDITION_MET = re.compile(r"^\d+ ?: condition met: stop +when ")
 STOPPED = (
-    re.compile(r"^\d+ ?: condition met: stop +when "),
+    CONDITION_MET,
     re.compile(r"^doAnalyses: pause requested$"),
     re.compile(r"^tran simulation interrupted$"),
 )
+# Sometimes ngspice reports the pause after a met condition as a convergence failure. The plot then
+# still holds only accepted time points, the last of them inside the condition, so the line is harmless
+# there and an error anywhere else.
+PAUSED_AS_FAILURE = re.compile(r"^doAnalyses: Too many iterations without convergence$")
 
 # remcirc without a circuit only warns
 NO_CIRCUIT = (
@@ -113,6 +118,17 @@ def _is_harmless(line, extra=()):
         if pattern.search(text):
             return True
     return any(pattern.search(text) for pattern in extra)
+
+
+def _pause_failures(lines):
+    """Convergence failures of a stopped transient that no met condition came before."""
+    met, found = False, []
+    for line in lines:
+        text = line[len("stderr "):].strip() if line.startswith("stderr ") else ""
+        met = met or bool(CONDITION_MET.search(text))
+        if PAUSED_AS_FAILURE.search(text) and not met:
+            found.append(line)
+    return found
 
 
 def _is_error(line, extra=()):
@@ -263,7 +279,11 @@ class NgSpice:
             self._stopping = True
         elif words[:2] == ["delete", "all"]:
             self._stopping = False
-        return self._run(text, STOPPED if self._stopping and words[:1] == ["tran"] else ())
+        if not (self._stopping and words[:1] == ["tran"]):
+            return self._run(text)
+        lines = self._run(text, STOPPED + (PAUSED_AS_FAILURE,))
+        self._check(repr(text), 0, _pause_failures(lines))
+        return lines
 
     def vector(self, name: str) -> numpy.ndarray:
         self._alive()
