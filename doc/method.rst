@@ -75,7 +75,16 @@ builds (0.5 ns, twice the ramp and 20 ns times the share of the largest load)
 spent 62% (sg13g2_a221oi_1) to 76% (sg13g2_mux4_1) of its simulated time after
 the output had settled, and ngspice's CPU is proportional to the time points.
 That window is now only the limit of the transient, and an output that has not
-settled by then is rerun with the window doubled, at most twice.
+settled by then is rerun with the window doubled, at most twice. The condition
+asks for the band on both sides of the rail, because on a coarse first step an
+output can overshoot its rail. ngspice sometimes reports the pause after a met
+condition as "Too many iterations without convergence". Two runs reran each
+such transient without the condition: the CI sample with the code of commit
+c7f7c73 (11 cases, the disable bench on its fixed window) and sg13g2_ebufn_2
+with the disable bench stopped too (11 cases, all on the disable bench). Every
+stopped plot was identical, point for point, to the start of the unstopped one.
+So the line counts as the pause when it follows a met condition, and it is an
+error anywhere else.
 
 Delay runs from the input's threshold to the output's threshold, and slew is
 the output's 20% to 80% time divided by the derate. Crossings are interpolated

@@ -226,8 +226,8 @@ def test_measurement_code_change_misses(tmp_path):
 
     measure = tmp_path / "code" / "measure.py"
     text = measure.read_text()
-    assert "SETTLED = 0.02" in text
-    measure.write_text(text.replace("SETTLED = 0.02", "SETTLED = 0.025", 1))
+    assert "SETTLED = 0.01" in text
+    measure.write_text(text.replace("SETTLED = 0.01", "SETTLED = 0.015", 1))
     context["code"] = run.code_digest(copies)
     second = Cache.key(run.point_record(bench, (1e-11, 1e-15), context))
     assert second != first

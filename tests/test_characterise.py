@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from erta import cli
@@ -19,6 +20,10 @@ class StoppingSpice:
             self.transients += 1
             raise TimestepTooSmall("Timestep too small", log=["stderr Error: Timestep too small"])
         return []
+
+    def vector(self, name):
+        # The operating points before the transients converge
+        return np.array([-1e-9])
 
     def clear(self):
         pass

@@ -69,6 +69,7 @@ def transient(sim, job, point, step, until=""):
             sim.command(f"tran {size:.6g} {point['stop']:.6g} 0 {size:.6g}")
             return {"method": method, "step": size, "reruns": number}
         except TimestepTooSmall:
+            point["lost"] = point.get("lost", 0) + _length(sim)
             sim.clear()
             if number == len(attempts) - 1:
                 raise SpiceError(f"timestep too small after {len(attempts)} tries (trap, gear, 1.5 times the step)",
@@ -77,6 +78,14 @@ def transient(sim, job, point, step, until=""):
             if until:
                 sim.command("delete all")
             sim.command("option method=trap")
+
+
+def _length(sim):
+    """Time points of a transient that failed, counted in the cost of its point."""
+    try:
+        return len(sim.vector("time"))
+    except SpiceError:
+        return 0
 
 
 def _source(job, level, edge_ramp):
@@ -153,9 +162,7 @@ def run_edge(sim, job, slew, load, level, held=None, leakage=None, known=None):
     settle = settle_time(rise_ramp, fall_ramp, load, job.max_load, job.kind)
     rising = output_rising(job, level)
     until = ""
-    # The released output of a disable bench is left to its fixed window: with a condition set, ngspice
-    # ended the sg13g2_ebufn_2 release under the pull with "Too many iterations without convergence".
-    if rising is not None and job.kind != "disable":
+    if rising is not None:
         # Inside the band on both sides, because an output can overshoot its rail on a coarse first step
         low, high = (1 - SETTLED) * job.vdd, (1 + SETTLED) * job.vdd
         if not rising:
@@ -202,7 +209,8 @@ def run_edge(sim, job, slew, load, level, held=None, leakage=None, known=None):
                 step = wanted
                 reruns += 1
                 continue
-        measured.update(step=ran["step"], reruns=reruns, transients=transients, time_points=time_points)
+        measured.update(step=ran["step"], reruns=reruns, transients=transients,
+                        time_points=time_points + point.get("lost", 0))
         return measured
     raise SpiceError("step rule did not settle", deck=job.name, point=describe(point), log=sim.log_tail())
 
@@ -328,7 +336,8 @@ def run_leakage(sim, job):
         supply = sim.vector("vvdd#branch")
         if supply.size != 1 or not np.isfinite(supply[0]):
             raise SpiceError("operating point gave no supply current", deck=job.name, point=str(levels), log=sim.log_tail())
-        found.append({"leakage": float(-job.vdd * supply[0]), "output": float(sim.vector("v(out)")[0])})
+        found.append({"leakage": float(-job.vdd * supply[0]), "output": float(sim.vector("v(out)")[0]),
+                      "transients": 0, "time_points": 0})
         sim.clear()
     return found
 
