@@ -42,7 +42,7 @@ class FakeSpice:
         if name == "v(out)":
             if not self.edge:
                 return 1.0 - np.interp(time - 100e-12, time, source)
-            start = self.pwl[2] + (self.pwl[4] - self.pwl[2]) / 2 + 100e-12 - self.edge / 0.6 / 2
+            start = self.pwl[2] + (self.pwl[-2] - self.pwl[2]) / 2 + 100e-12 - self.edge / 0.6 / 2
             moved = np.clip((time - start) / (self.edge / 0.6), 0, 1)
             return 1.0 - moved if self.pwl[-1] > self.pwl[1] else moved
         if name == "vvdd#branch":
@@ -80,11 +80,23 @@ def test_each_input_edge_is_a_transient_of_its_own_from_its_start_level():
     assert result["reruns"] == 0 and result["transients"] == 2
 
 
+def test_input_ramp_is_straight_and_cut_into_segments():
+    sim = FakeSpice()
+    arc.run_point(sim, make_job(kind="quiet", level=0, edge="rise"), 100e-12, 1e-15, leakage={0: 1e-9, 1: 1e-9})
+    times, volts = np.array(sim.pwl[2::2]), np.array(sim.pwl[3::2])
+    assert len(times) == arc.RAMP_SEGMENTS + 1 and np.all(np.diff(times) > 0)
+    assert volts[0] == 0.0 and volts[-1] == 1.0
+    # Every corner lies on the line from the first to the last, whose 20% to 80% time is the slew
+    assert np.allclose(volts, (times - times[0]) / (times[-1] - times[0]), atol=1e-6)
+    assert (times[-1] - times[0]) * 0.6 == pytest.approx(100e-12, rel=1e-5)
+
+
 def test_output_edge_transient_ends_where_the_output_settles():
     sim = FakeSpice()
     arc.run_point(sim, make_job(step=5e-12), 100e-12, 1e-15, leakage=NO_LEAKAGE)
     conditions = [text for text in sim.commands if text.startswith("stop when")]
-    assert conditions == ["stop when v(out) > -0.01 when v(out) < 0.01", "stop when v(out) > 0.99 when v(out) < 1.01"]
+    assert conditions == ["stop when v(in) > 0.9999 when v(out) > -0.01 when v(out) < 0.01",
+                          "stop when v(in) < 0.0001 when v(out) > 0.99 when v(out) < 1.01"]
     # Every condition is deleted before the next transient
     assert sim.commands.count("delete all") == 2
 
@@ -235,7 +247,7 @@ def test_quiet_edge_is_a_transient_of_its_own_from_its_start_level(level, edge):
     assert not [text for text in sim.commands if text.startswith("stop when")]
     # The source sits at its start level until the one edge, and stays at the other rail after it
     assert sim.pwl[1] == sim.pwl[3] == float(level) and sim.pwl[-1] == float(1 - level)
-    assert len(sim.pwl) == 6
+    assert len(sim.pwl) == 2 * (arc.RAMP_SEGMENTS + 2)
     assert set(result) == {f"energy_{edge}", f"charge_{edge}", "step", "reruns", "transients", "time_points"}
 
 
@@ -263,3 +275,23 @@ def test_quiet_energies_join_the_two_edge_benches_of_a_state():
         bench.results = {(slew, load): {f"energy_{bench.edge}": value} for slew, value in zip(slews, values)}
     cell = run.CellRun(None, [], {}, slews, [load], quiet={"B": benches})
     assert run.quiet_energies(cell) == {"B": [("A", {"rise": [-0.4e-15, -0.38e-15], "fall": [0.7e-15, 0.75e-15]})]}
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_remaining_charge_carries_the_tail_on_to_the_rail(rising):
+    # The output's last 10% at 2 fF of charge per volt from VDD (the load on a rising output, the cell's own
+    # capacitance to VDD on a falling one), 3 fF being the load
+    time = np.linspace(0, 1e-9, 1001)
+    share = 0.9 + 0.099 * time / 1e-9
+    output = share if rising else 1 - share
+    supply = np.full_like(time, -2e-15 * 0.099 / 1e-9)
+    left = arc.remaining_charge(time, output, supply, 1.0, rising, 0.0, 1e-9, 0.0, 3e-15)
+    assert left == pytest.approx(2e-15 * 0.001, rel=1e-6)
+
+
+@pytest.mark.parametrize("rising, expected", [(True, 3e-15 * 0.002), (False, 0.0)])
+def test_remaining_charge_of_a_tail_too_short_to_read(rising, expected):
+    time = np.linspace(0, 1e-9, 11)
+    output = np.full_like(time, 0.998 if rising else 0.002)
+    supply = np.zeros_like(time)
+    assert arc.remaining_charge(time, output, supply, 1.0, rising, 0.5e-9, 1e-9, 0.0, 3e-15) == pytest.approx(expected)

@@ -5,7 +5,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ..spice.ngspice import SpiceError, TimestepTooSmall
-from .measure import SETTLED, MeasureError, NotFinished, charge, integral, output_edge, release_edge, settled_time
+from .measure import (SETTLED, MeasureError, NotFinished, charge, crossing, integral, output_edge, release_edge,
+                      settled_time)
 
 # Time step rule: the largest step is a twentieth of the output edge's 20% to 80%
 # time, between 2 ps and 20 ps.
@@ -13,12 +14,15 @@ STEP_SHARE = 20
 STEP_MIN = 2e-12
 STEP_MAX = 20e-12
 FIRST_EDGE = 50e-12
+RAMP_SEGMENTS = 16
 # A point whose output edge did not settle is rerun with a doubled window, at most twice.
 WINDOW_RERUNS = 2
 # Disable benches pull the released output to the other rail through this resistor.
 PULL_OHMS = 10e3
 # The pull is switched on over this time once the enable pin crosses its threshold.
 PULL_RISE = 1e-12
+# The tail over which the charge still to come is read begins this share of VDD off the rail.
+TAIL = 0.1
 # An enable bench's output must start this close to the opposite rail.
 ENABLE_START = 10e-3
 KINDS = ("combinational", "quiet", "enable", "disable", "capacitance", "leakage")
@@ -89,9 +93,14 @@ def _length(sim):
 
 
 def _source(job, level, edge_ramp):
-    """PWL points of the switching input: one edge from the given start level."""
+    """PWL points of the switching input: one straight edge from the given start level, cut into
+    RAMP_SEGMENTS. ngspice shortens its step at every corner, so the ramp is resolved whatever the step
+    that the output edge asks for, and a step up to 20 ps leaves the energy within 0.2% of a 2 ps one."""
     begin, end = (0, job.vdd) if level == 0 else (job.vdd, 0)
-    return [0, begin, FIRST_EDGE, begin, FIRST_EDGE + edge_ramp, end]
+    points = [0, begin]
+    for number in range(RAMP_SEGMENTS + 1):
+        points += [FIRST_EDGE + edge_ramp * number / RAMP_SEGMENTS, begin + (end - begin) * number / RAMP_SEGMENTS]
+    return points
 
 
 def settle_time(rise_ramp, fall_ramp, load, max_load, kind="combinational"):
@@ -167,7 +176,10 @@ def run_edge(sim, job, slew, load, level, held=None, leakage=None, known=None):
         low, high = (1 - SETTLED) * job.vdd, (1 + SETTLED) * job.vdd
         if not rising:
             low, high = -SETTLED * job.vdd, SETTLED * job.vdd
-        until = f"v(out) > {low:.6g} when v(out) < {high:.6g}"
+        # Not before the input ramp has ended, because until then both networks may conduct. A condition
+        # on time is refused once an earlier transient has passed that time, so the input's level is used.
+        ramp_end = f"v(in) > {(1 - 1e-4) * job.vdd:.6g}" if level == 0 else f"v(in) < {1e-4 * job.vdd:.6g}"
+        until = f"{ramp_end} when v(out) > {low:.6g} when v(out) < {high:.6g}"
     step = first_step(job, slew, load, rising, known or {})
     reruns = doublings = transients = time_points = 0
     point = {"slew": slew, "load": load}
@@ -300,15 +312,36 @@ def measure(sim, job, point, level, rise_ramp, fall_ramp, held=None, leakage=Non
         return {f"delay_{edge}": found.delay, f"slew_{edge}": found.slew, f"charge_{input_edge}": moved}
 
     found = output_edge(time, output, job.vdd, rising, input_time, start, stop, job.thresholds, job.derate)
-    # Energy and input charge end where the output has settled, a time that does not move with the step.
-    # A rising output has then still to draw SETTLED of the load's charge from VDD, and the load's whole
-    # C V2 belongs to switching power.
-    settled = settled_time(time, output, job.vdd, rising, input_time + found.delay, stop)
-    drawn = energy(time, sim.vector("vvdd#branch"), job.vdd, start, settled, leakage[1 - level])
+    # Energy and input charge end where the output has settled and the input ramp has ended, a time that
+    # does not move with the step. The load's whole C V2 belongs to switching power.
+    # The charge still to come is read over the tail from TAIL of VDD off the rail.
+    ramp_end = start + (rise_ramp if rising_input else fall_ramp)
+    crossed = input_time + found.delay
+    settled = min(max(settled_time(time, output, job.vdd, rising, crossed, stop), ramp_end), stop)
+    tail = (1 - TAIL) * job.vdd if rising else TAIL * job.vdd
+    begin = max(crossing(time, output, tail, rising, crossed, stop), ramp_end)
+    supply = sim.vector("vvdd#branch")
+    drawn = energy(time, supply, job.vdd, start, settled, leakage[1 - level])
+    drawn += job.vdd * remaining_charge(time, output, supply, job.vdd, rising, begin, settled,
+                                        leakage[1 - level], point["load"])
     if rising:
-        drawn += point["load"] * SETTLED * job.vdd ** 2 - point["load"] * job.vdd ** 2
+        drawn -= point["load"] * job.vdd ** 2
     return {f"delay_{edge}": found.delay, f"slew_{edge}": found.slew, f"energy_{edge}": drawn,
             f"charge_{input_edge}": abs(charge(time, current, start, settled))}
+
+
+def remaining_charge(time, output, supply, vdd, rising, begin, end, leakage, load):
+    """Charge the supply has still to deliver after end, while the output covers the rest of its swing:
+    the charge per volt of the output between begin and end, times the volts left. A tail too short to
+    read takes the load alone on a rising output and nothing on a falling one, where only the cell's own
+    capacitance is left."""
+    rail = vdd if rising else 0.0
+    at_end = float(np.interp(end, time, output))
+    moved = at_end - float(np.interp(begin, time, output))
+    if end <= begin or abs(moved) < SETTLED * vdd / 2:
+        return load * (rail - at_end) if rising else 0.0
+    delivered = -integral(time, supply, begin, end) - leakage / vdd * (end - begin)
+    return delivered / moved * (rail - at_end)
 
 
 def end_leakage(sim, job):
