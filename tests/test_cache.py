@@ -228,8 +228,8 @@ def test_measurement_code_change_misses(tmp_path):
 
     measure = tmp_path / "code" / "measure.py"
     text = measure.read_text()
-    assert "SETTLED = 0.02" in text
-    measure.write_text(text.replace("SETTLED = 0.02", "SETTLED = 0.025", 1))
+    assert "SETTLED = 0.01" in text
+    measure.write_text(text.replace("SETTLED = 0.01", "SETTLED = 0.015", 1))
     session.code = simulation.code_digest(copies)
     second = Cache.key(simulation.point_record(bench, (1e-11, 1e-15), session))
     assert second != first

@@ -79,6 +79,24 @@ def run_inverter(folder):
     return vectors, sim.version()
 
 
+def run_until_settled(folder):
+    """The inverter's output falls after 1 ns; a stop condition ends the transient there, and a second
+    transient after `delete all` runs its whole window again."""
+    sim = start(folder)
+    sim.circuit(inverter_deck())
+    # ngspice numbers its conditions, and from 10 on it writes no space before the colon
+    for _ in range(11):
+        sim.command("stop when v(out) < 0.012")
+        sim.command("tran 10p 5n")
+        stopped = (sim.vector("time")[-1], sim.vector("out")[-1])
+        sim.command("delete all")
+        sim.clear()
+    sim.command("tran 10p 5n")
+    whole = sim.vector("time")[-1]
+    sim.clear()
+    return stopped, whole
+
+
 def run_unknown_subcircuit(folder):
     sim = start(folder)
     sim.circuit(case_deck("unknown_subcircuit.cir"))
@@ -199,6 +217,28 @@ def test_inverter_transient(tmp_path):
     assert out[-1] > 1.15
     assert 1.03e-9 < crossing(time, out, 0.6, 1e-9) < 1.2e-9
     assert re.fullmatch(r"ngspice-\d+", version)
+
+
+def test_stop_condition_ends_the_transient_early(tmp_path):
+    (end, last), whole = in_child(run_until_settled, str(tmp_path))
+    assert 1e-9 < end < 2e-9 and last < 0.012
+    assert whole == pytest.approx(5e-9)
+
+
+@pytest.mark.parametrize("line", ["stderr 1 : condition met: stop  when v(out) < 0.0108",
+                                  "stderr 10: condition met: stop  when v(out) > 1.0692"])
+def test_stop_lines_are_harmless_only_while_a_condition_is_set(line):
+    assert ngspice._is_error(line)
+    assert not ngspice._is_error(line, ngspice.STOPPED)
+
+
+@pytest.mark.parametrize("lines, failures", [
+    (["stderr 3 : condition met: stop  when v(out) < 0.0108", "stderr doAnalyses: Too many iterations without convergence"], 0),
+    (["stderr doAnalyses: Too many iterations without convergence", "stderr 3 : condition met: stop  when v(out) < 0.0108"], 1),
+    (["stderr doAnalyses: Too many iterations without convergence"], 1),
+])
+def test_convergence_failure_is_a_pause_only_after_a_met_condition(lines, failures):
+    assert len(ngspice._pause_failures(lines)) == failures
 
 
 def test_unknown_subcircuit(tmp_path):
