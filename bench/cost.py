@@ -8,6 +8,7 @@ import json
 import os
 import platform
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -22,7 +23,7 @@ CELLS = ("sg13g2_a221oi_1", "sg13g2_o21ai_1")
 FIGURES = (("points", "points", True), ("transients", "transients", True), ("tran commands", "tran_commands", True),
            ("operating points", "op", False), ("time points", "time_points", True),
            ("core-seconds", "core_seconds", True), ("wall seconds", "wall_seconds", True))
-# CPU that a process had used at its last analysis, which the run's own figure must hold (seconds per process)
+# Rounding allowed between a process's own CPU clock and the rusage of the run, per process
 CPU_SLACK = 0.02
 LOG_LINES = 15
 
@@ -127,6 +128,14 @@ def read_counts(folder, tree, workers):
     return counts
 
 
+def check_waited(core_seconds, counts, what):
+    """The run's own CPU must hold what its processes had used at their last analysis, or a worker's time is
+    missing from it."""
+    if core_seconds + CPU_SLACK * counts["processes"] < counts["cpu"]:
+        raise CostError(f"{what}: the run's CPU is {core_seconds:.2f} s, less than the {counts['cpu']:.2f} s its "
+                        "processes had used at their last analysis, so a worker was not waited for")
+
+
 def characterise(tree, cell, corner, workers, folder):
     """One characterisation from an empty cache as a subprocess running tree's code: its figures."""
     if folder.exists():
@@ -140,13 +149,14 @@ def characterise(tree, cell, corner, workers, folder):
     log = folder / "run.log"
     with open(log, "w") as output:
         start = time.perf_counter()
+        # A session of its own, so that an interrupted bench can end the workers with the run
         process = subprocess.Popen(command, cwd=tree, env=environment, stdin=subprocess.DEVNULL, stdout=output,
-                                   stderr=subprocess.STDOUT)
+                                   stderr=subprocess.STDOUT, start_new_session=True)
         try:
             # wait4 gives the CPU of the subprocess and of every child it waited for, the pool's workers among them
             _, status, usage = os.wait4(process.pid, 0)
         except BaseException:
-            process.kill()
+            os.killpg(process.pid, signal.SIGTERM)
             process.wait()
             raise
         process.returncode = os.waitstatus_to_exitcode(status)
@@ -159,10 +169,7 @@ def characterise(tree, cell, corner, workers, folder):
     found = read_summary(build / "cells" / corner / f"{cell}.json", cell)
     counts = read_counts(counts, tree, workers)
     core_seconds = usage.ru_utime + usage.ru_stime
-    if core_seconds + CPU_SLACK * counts["processes"] < counts["cpu"]:
-        raise CostError(f"{cell} with the code in {tree}: the run's CPU is {core_seconds:.2f} s, less than the "
-                        f"{counts['cpu']:.2f} s its processes had used at their last analysis, so a worker was "
-                        "not waited for")
+    check_waited(core_seconds, counts, f"{cell} with the code in {tree}")
     found.setdefault("transients", counts["tran"] + counts["tran-failed"])
     found.update({kind: counts[kind] for kind in shim.KINDS}, tran_commands=counts["tran"] + counts["tran-failed"],
                  time_points=counts["time_points"],

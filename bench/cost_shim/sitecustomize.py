@@ -1,5 +1,6 @@
 """Counts the ngspice analyses of every process of a characterisation run, for bench/cost.py."""
 
+import importlib.abc
 import importlib.machinery
 import importlib.util
 import os
@@ -9,6 +10,7 @@ import time
 # Folder for the counts, one file per process
 VARIABLE = "ERTA_COST_COUNTS"
 KINDS = ("tran", "tran-failed", "op", "op-failed")
+MODULE = "erta.spice.ngspice"
 
 
 class CountError(RuntimeError):
@@ -41,18 +43,19 @@ class Counts:
         self.pid = None
         self.file = None
 
-    def write(self, line):
+    def begin(self):
         # A forked child writes a file of its own
         if self.pid != os.getpid():
             self.pid = os.getpid()
             path = os.path.join(self.folder, f"{self.pid}-{os.urandom(4).hex()}.txt")
             self.file = open(path, "a", buffering=1)
             self.file.write(f"erta {self.package}\n")
-        self.file.write(line + "\n")
-        self.file.flush()
+            self.file.flush()
 
     def analysis(self, kind, points):
-        self.write(f"{kind} {points} {time.process_time():.6f}")
+        self.begin()
+        self.file.write(f"{kind} {points} {time.process_time():.6f}\n")
+        self.file.flush()
 
 
 def install(ngspice_class, folder, package):
@@ -82,7 +85,7 @@ def install(ngspice_class, folder, package):
         return result
 
     ngspice_class.command = command
-    counts.write("start")
+    counts.begin()
     return counts
 
 
@@ -104,11 +107,11 @@ def read(folder):
                 lines = file.read().splitlines()
         except (OSError, UnicodeDecodeError) as error:
             raise CountError(f"{path}: unreadable: {error}") from None
-        if not lines or not lines[0].startswith("erta ") or lines[1:2] != ["start"]:
-            raise CountError(f"{path}: does not begin with the erta package and the start line")
+        if not lines or not lines[0].startswith("erta "):
+            raise CountError(f"{path}: does not begin with the erta package")
         found["packages"].add(lines[0][len("erta "):])
         last = 0.0
-        for number, line in enumerate(lines[2:], 3):
+        for number, line in enumerate(lines[1:], 2):
             words = line.split()
             try:
                 kind, points, cpu = words[0], int(words[1]), float(words[2])
@@ -125,10 +128,44 @@ def read(folder):
     return found
 
 
+class Loader(importlib.abc.Loader):
+    """Loads erta.spice.ngspice as usual, then wraps its NgSpice."""
+
+    def __init__(self, loader, folder):
+        self.loader = loader
+        self.folder = folder
+
+    def create_module(self, spec):
+        return self.loader.create_module(spec)
+
+    def exec_module(self, module):
+        self.loader.exec_module(module)
+        package = os.path.dirname(os.path.dirname(os.path.abspath(module.__file__)))
+        install(module.NgSpice, self.folder, package)
+
+
+class Finder(importlib.abc.MetaPathFinder):
+    """Finds erta.spice.ngspice through the other finders, so that the erta of this process is the one counted.
+    erta is not imported here, so a process that never loads it (multiprocessing's resource tracker) pays
+    nothing."""
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def find_spec(self, name, path, target=None):
+        if name != MODULE:
+            return None
+        for finder in sys.meta_path:
+            if finder is self or not hasattr(finder, "find_spec"):
+                continue
+            spec = finder.find_spec(name, path, target)
+            if spec is not None:
+                spec.loader = Loader(spec.loader, self.folder)
+                return spec
+        return None
+
+
 if __name__ == "sitecustomize":
     run_hidden()
     if os.environ.get(VARIABLE):
-        import erta
-        import erta.spice.ngspice
-
-        install(erta.spice.ngspice.NgSpice, os.environ[VARIABLE], os.path.dirname(os.path.abspath(erta.__file__)))
+        sys.meta_path.insert(0, Finder(os.environ[VARIABLE]))
