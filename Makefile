@@ -68,10 +68,12 @@ $(VENV)/reports-installed: | $(VENV)/installed
 	$(VENV)/bin/pip install --quiet -e '.[reports]'
 	touch $@
 
-# Speed of the worker pool against one ngspice -b per point, and of the Liberty parser
+# Speed of the worker pool against one ngspice -b per point, of the Liberty parser, and the cost of
+# a corner against commit 4e023eb (build/bench/cost.txt)
 bench: $(VENV)/installed
-	$(VENV)/bin/python bench/speed.py
+	$(VENV)/bin/python bench/speed.py $(if $(WORKERS),--workers $(WORKERS))
 	$(VENV)/bin/python bench/liberty_speed.py
+	$(VENV)/bin/python bench/cost.py $(if $(WORKERS),--workers $(WORKERS))
 
 clean:
 	rm -rf $(BUILD)
