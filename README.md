@@ -18,7 +18,9 @@ These build and sign off the CI sample of config/ci.toml. `make full` builds
 every cell of config/cells.toml and runs `signoff run signoff/release.toml` on
 it. `WORKERS=N` sets the number of ngspice workers (by default, every core the
 process may use). `make report` draws the error histograms against the kit's
-tables from the last sign-off run, and `make bench` runs the speed benchmarks.
+tables from the last sign-off run, and `make bench` runs the speed benchmarks
+and the cost of a corner against the code of commit 4e023eb
+(build/bench/cost.txt).
 
 ## Characterising your own cells
 
@@ -117,7 +119,7 @@ of the specification not yet built.
 | erta/paths.py, sta/ | whole timed paths, OpenSTA against one ngspice transient |
 | erta/mapping.py, synth/ | mapping a small design with Yosys on every written library |
 | erta/reports/ | error histograms against the kit's tables |
-| bench/ | speed benchmarks (not tests) |
+| bench/ | speed and cost benchmarks (not tests) |
 | tests/ | pytest, with cases/ (inputs we write) and faults/ (planted faults) |
 | config/ | corners, the full cell list and the CI sample |
 | signoff/ | sign-off configuration, locked limits, open items |
