@@ -263,6 +263,9 @@ def main():
              f"this code: {this_code()} in {ROOT}",
              f"corner {arguments.corner}, {arguments.workers} workers, an empty cache for each run, "
              f"{base_name} first; ratios are this code over {base_name}",
+             "points and transients are each cell's summary; tran commands (failed ones too), operating points and "
+             "time points are counted at ngspice in every process of the run; core-seconds are the run's user and "
+             "system CPU, its workers included",
              ""]
     for cell in arguments.cells:
         figures = (results[(cell, base_name)], results[(cell, this_name)])
