@@ -246,6 +246,7 @@ def main():
         raise CostError("git is not on PATH")
     base = build / f"tree-{arguments.base}"
     commit = base_tree(base, arguments.base)
+    ours = this_code()
     base_name, this_name = arguments.base, "this code"
 
     # Each cell: the earlier code first, then ours
@@ -260,7 +261,7 @@ def main():
     lines = [f"machine: {os.cpu_count()} cores, {len(os.sched_getaffinity(0))} usable, {platform.machine()}, "
              f"load {load} at the end",
              f"{base_name}: commit {commit[:12]}, worktree {base}",
-             f"this code: {this_code()} in {ROOT}",
+             f"this code: {ours} in {ROOT}",
              f"corner {arguments.corner}, {arguments.workers} workers, an empty cache for each run, "
              f"{base_name} first; ratios are this code over {base_name}",
              "points and transients are each cell's summary; tran commands (failed ones too), operating points and "
