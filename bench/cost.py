@@ -69,7 +69,8 @@ def base_tree(folder, commit):
         subprocess.run(["git", "-C", str(ROOT), "worktree", "remove", "--force", str(folder)],
                        capture_output=True, stdin=subprocess.DEVNULL)
         shutil.rmtree(folder, ignore_errors=True)
-        git(ROOT, "worktree", "prune")
+    # make clean removes the folder but leaves git's record of the worktree
+    git(ROOT, "worktree", "prune")
     folder.parent.mkdir(parents=True, exist_ok=True)
     git(ROOT, "worktree", "add", "--detach", str(folder), full)
     return full
