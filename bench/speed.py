@@ -25,7 +25,8 @@ from erta.characterise.deck import arc_deck
 from erta.characterise.planning import OPTIONS, plan
 from erta.characterise.simulation import CHUNK
 from erta.kit import Kit
-from erta.spice.ngspice import HARMLESS_STDERR, STDOUT_ERRORS, TimestepTooSmall
+from erta.spice.ngspice import (CONDITION_MET, HARMLESS_STDERR, PAUSED_AS_FAILURE, STDOUT_ERRORS, STOPPED,
+                                 TimestepTooSmall)
 from erta.spice.pool import Pool, core_count
 from erta.units import Units
 
@@ -254,11 +255,18 @@ class RawSim:
 
 
 def log_errors(stdout, stderr):
-    """Error lines of a batch run, judged as the worker judges libngspice's output."""
+    """Error lines of a batch run, judged as the worker judges libngspice's output: the lines of a transient
+    ended by its stop condition are harmless, and so is the convergence failure that ngspice sometimes
+    reports for that pause once a condition has been met."""
     errors = [line for line in stdout.splitlines()
               if not line.startswith("Circuit: ") and any(pattern.search(line) for pattern in STDOUT_ERRORS)]
-    errors += [line.strip() for line in stderr.splitlines()
-               if line.strip() and not any(pattern.search(line.strip()) for pattern, _ in HARMLESS_STDERR)]
+    met = False
+    for line in stderr.splitlines():
+        text = line.strip()
+        met = met or bool(CONDITION_MET.search(text))
+        harmless = [pattern for pattern, _ in HARMLESS_STDERR] + list(STOPPED) + ([PAUSED_AS_FAILURE] if met else [])
+        if text and not any(pattern.search(text) for pattern in harmless):
+            errors.append(text)
     return errors
 
 

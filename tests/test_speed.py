@@ -178,6 +178,16 @@ def test_batch_log_errors():
     assert speed.log_errors("", "Warning: something else\n") == ["Warning: something else"]
 
 
+def test_batch_log_of_a_stopped_transient():
+    speed = bench()
+    met = "12: condition met: stop  when v(out) > 1.0692 when v(out) < 1.0908\n"
+    failure = "doAnalyses: Too many iterations without convergence\n"
+    assert speed.log_errors("", met + "doAnalyses: pause requested\ntran simulation interrupted\n") == []
+    assert speed.log_errors("", met + failure + "tran simulation interrupted\n") == []
+    # Before any met condition the failure is the simulator's own
+    assert speed.log_errors("", failure + met) == [failure.strip()]
+
+
 def test_spread_takes_both_ends():
     speed = bench()
     assert speed.spread(list(range(7)), 4) == [0, 2, 4, 6]
