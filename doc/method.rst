@@ -231,6 +231,11 @@ holds at most 12 values. Refinement stops after three rounds. All tables of a
 cell share one grid, written with its own lu_table_template. A cell whose
 centres still miss 5% or 2 ps after the last round is left out and listed.
 
+Both bounds, the limits and the loop are in erta/characterise/refinement.py.
+The centre test is the first entry of a list of criteria, each of which gives
+the share of its own bound at every grid-cell centre, so the ageing flow can
+add a derate criterion without touching the loop.
+
 Simulation and cache
 --------------------
 

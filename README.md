@@ -49,6 +49,10 @@ with PDK_ROOT naming the folder that holds ihp-sg13g2, and
 `.venv/bin/erta COMMAND --help` explains every option. A cell that
 fails a point, or whose tables miss 5% or 2 ps between grid points, is left out
 of the library, and its reason is in build_mine/cells/<corner>/<cell>.miss.
+From Python, `erta.characterise.run.characterise(corner, cells, build,
+netlists={cell: text})` characterises netlists of one's own (an aged one, for
+example) through the same code. Their ports are read from each text's .subckt
+line, and the text is written where `signoff` reads the netlist.
 
 To sign such a library off, copy signoff/erta.toml to, say,
 signoff/mine.toml, point each corner's `lib` at build_mine, list your cells
@@ -114,7 +118,8 @@ of the specification not yet built.
 | erta/kit.py | kit paths, shipped headers and grids, cell pins and subckts |
 | erta/spice/ | ctypes binding to libngspice, worker pool, result cache |
 | erta/decks/ | SPICE deck templates |
-| erta/characterise/ | arc planning, measurement, grid refinement, Liberty per cell |
+| erta/characterise/ | planning.py (arcs, side states and every bench of a cell), simulation.py (the session, cache keys and jobs on the pool), job.py and measure.py (one point in a worker), refinement.py (the rule, both bounds and its criteria), figures.py (the record the writer takes), library.py (Liberty per cell), run.py (the ordered steps) |
+| erta/build.py, erta/units.py | the build layout for a corner (and later an age), and the library's units, energy being the capacitance unit times the voltage unit squared |
 | erta/checks/ | our own checks of figures `signoff` does not re-simulate tightly: pin capacitance, leakage and energy per edge by worked figures, the energy slope against the load, the three-state disable delay and OpenSTA's tri-state figure |
 | erta/paths.py, sta/ | whole timed paths, OpenSTA against one ngspice transient |
 | erta/mapping.py, synth/ | mapping a small design with Yosys on every written library |
