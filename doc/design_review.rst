@@ -186,7 +186,7 @@ faults were found in that plan.
    * - DR14
      - A window that ends when the output is within 1% of VDD leaves the driver's tail current in the leakage term. For sg13g2_inv_1 at slow_1p08V_125C, 18.6 ps and 300 fF the tail is 2.4 uA against 135 pW of leakage, and the internal rise energy comes out near -19 fJ. A test of energy against the step cannot see it, because the error does not depend on the step.
      - high
-     - Leakage comes from the DC operating point of the vector the edge ends in, and a rising output gets C (VDD - V\ :sub:`end`) VDD back. The energy ends at the settling time interpolated between time points. Benches of quiet inputs settle on the supply current.
+     - Leakage comes from the DC operating point of the vector the edge ends in, and a rising output gets C (VDD - V\ :sub:`end`) VDD back. The energy ends at the settling time interpolated between time points, and the charge still to come is read from the output's tail. Benches of quiet inputs keep the fixed window with the end vector's leakage, because a floating node can drain for microseconds (B12).
      - Built. tests/test_window.py runs one heavy-load point each of sg13g2_inv_1 (300 fF) and sg13g2_buf_8 (2.4 pF) against a window twenty times longer, within 2%, and an energy of sg13g2_inv_1 at a 2 ps and a 10 ps step, within 1%. tests/test_job.py holds the leakage of the end vector and the charge added back on a rising output.
    * - DR15
      - The device-type check fails a correct netlist at slow slews, because a weaker device that is turning off moves the switching threshold.

@@ -154,9 +154,14 @@ of its two edges is a transient of its own that starts from the DC operating
 point of its start vector, as a cell that has sat in that state sees it and as
 ``signoff`` simulates it. Its rising edge can read negative, because the gate's
 coupling returns charge to VDD, and its falling edge draws it again. Its output
-does not move, so its transient runs the whole window and must end with the
-supply power back within 1% of its largest excursion from the end vector's
-leakage, or the window is doubled.
+does not move, so its transient runs the whole fixed window, and the leakage
+taken off is that of its end vector. A rule that waits for the supply current
+to settle does not serve here: in sg13g2_a221oi_1 with A1 and A2 high and B2
+and C1 low, net1 and net3 drain for microseconds after B1 rises (640.8 ps), the
+supply's excess over leakage is still 54 nW (9% of its peak) 0.1 ns after the
+ramp and 0.26 nW after 200 ns, and the energy moves from -0.60 fJ to -0.20 fJ
+over that time (one ngspice transient of 200 ns with the testbench of commit
+a73cda2).
 
 An inner node that floats in the start vector takes the level that the
 operating point gives it, which assumes that leakage has settled it. In

@@ -251,14 +251,6 @@ def test_quiet_edge_is_a_transient_of_its_own_from_its_start_level(level, edge):
     assert set(result) == {f"energy_{edge}", f"charge_{edge}", "step", "reruns", "transients", "time_points"}
 
 
-@pytest.mark.parametrize("end, settled", [(0.0099, True), (0.0101, False)])
-def test_quiet_bench_settles_on_the_supply_current(end, settled):
-    # The supply's excess over leakage peaks at 1 and ends at the given share of it
-    time = np.linspace(0, 1e-9, 101)
-    power = np.where(time < 0.5e-9, 1.0, end) + 1e-9
-    assert arc.supply_settled(time, -power, 1.0, 0.0, 1e-9) is np.bool_(settled)
-
-
 def test_quiet_energy_takes_the_leakage_of_the_end_vector():
     # Constant supply current: all of it is leakage of the end vector, and none of the start's counts
     job = make_job(kind="quiet", level=0, edge="rise")

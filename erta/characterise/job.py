@@ -261,16 +261,6 @@ def energy(time, supply, vdd, start, stop, leakage):
     return -vdd * integral(time, supply, start, stop) - leakage * (stop - start)
 
 
-def supply_settled(time, supply, vdd, start, leakage):
-    """A still output's bench has settled when the supply power at the end is back within SETTLED of the
-    largest excursion from the end vector's leakage."""
-    time, supply = np.asarray(time, float), np.asarray(supply, float)
-    excess = np.abs(-vdd * supply[time >= start] - leakage)
-    if excess.size < 2:
-        raise MeasureError(f"fewer than two samples after {start:.4g} s")
-    return excess[-1] <= SETTLED * excess.max()
-
-
 def measure(sim, job, point, level, rise_ramp, fall_ramp, held=None, leakage=None):
     """Figures of one input edge from the given start level, up to the end of its transient."""
     time = sim.vector("time")
@@ -287,11 +277,10 @@ def measure(sim, job, point, level, rise_ramp, fall_ramp, held=None, leakage=Non
     output = sim.vector("v(out)")
     input_time = _input_time(job, start, rise_ramp, fall_ramp, rising_input)
     if job.kind == "quiet":
-        supply = sim.vector("vvdd#branch")
-        end_leakage = leakage[1 - level]
-        if not supply_settled(time, supply, job.vdd, input_time, end_leakage):
-            raise NotFinished(f"supply current has not settled by {stop:.4g} s")
-        return {f"energy_{input_edge}": energy(time, supply, job.vdd, start, stop, end_leakage),
+        # The output stays still, so the window is the fixed one. An inner node left floating can drain for
+        # microseconds below threshold, which no window follows (design review B12).
+        return {f"energy_{input_edge}": energy(time, sim.vector("vvdd#branch"), job.vdd, start, stop,
+                                               leakage[1 - level]),
                 f"charge_{input_edge}": moved}
 
     rising = output_rising(job, level)
