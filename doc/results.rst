@@ -408,6 +408,73 @@ passed, and the 30 liberty items that failed are the rows of signoff/pending
 for sg13g2_mux4_1, sg13g2_a221oi_1 and sg13g2_ebufn_2 at the five other
 corners, one row per corner.
 
+Cost of a corner
+----------------
+
+Run: ``python bench/cost.py --workers 5`` (the last step of ``make bench``) at
+commit ab69620, on this machine while other runs loaded it (load 5 to 6 of 8
+cores). Each cell was characterised at slow_1p08V_125C from an empty cache,
+first with the code of commit 4e023eb in a worktree and then with this code,
+on five workers each. Time points are counted at ngspice in every process,
+failed transients included, and core-seconds are the CPU of each run with its
+workers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - sg13g2_a221oi_1, 4e023eb
+     - this code
+     - ratio
+     - sg13g2_o21ai_1, 4e023eb
+     - this code
+     - ratio
+   * - points
+     - 6,267
+     - 6,916
+     - 1.10
+     - 1,365
+     - 1,442
+     - 1.06
+   * - transients
+     - 8,559
+     - 12,555
+     - 1.47
+     - 1,926
+     - 2,734
+     - 1.42
+   * - operating points
+     - 32
+     - 856
+     - 26.8
+     - 8
+     - 176
+     - 22.0
+   * - ngspice time points
+     - 12,699,708
+     - 3,268,057
+     - 0.257
+     - 2,996,985
+     - 653,397
+     - 0.218
+   * - core-seconds
+     - 2,083
+     - 745
+     - 0.357
+     - 255
+     - 83
+     - 0.324
+
+Over both cells the time points fell to 0.250 and the core-seconds to 0.354
+of the earlier code. Every edge now has a transient of its own (two a point)
+that ngspice ends where the output has settled, at a step that follows the
+output edge, and the two operating points a job of leakage come on top. The
+points rose by 5% to 10% because the tables changed and refinement added
+other lines. The core-seconds fall less than the time points because each
+transient and operating point has a fixed cost. The goal of a fifth of the
+first full run's time points needs the fewer points of grouped side states
+and per-table grids as well.
+
 Speed of the worker pool
 ------------------------
 
