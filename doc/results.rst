@@ -468,7 +468,8 @@ workers.
 Over both cells the time points fell to 0.250 and the core-seconds to 0.354
 of the earlier code. Every edge now has a transient of its own (two a point)
 that ngspice ends where the output has settled, at a step that follows the
-output edge, and the two operating points a job of leakage come on top. The
+output edge, and each job adds two operating points for the leakage of its
+end vectors. The
 points rose by 5% to 10% because the tables changed and refinement added
 other lines. The core-seconds fall less than the time points because each
 transient and operating point has a fixed cost. The goal of a fifth of the
