@@ -8,6 +8,25 @@ clone used an empty HOME and no cache.
 CI sample at slow_1p08V_125C
 ----------------------------
 
+Run: ``bash .ci/run`` on a clean clone of commit 0458fc6, with an empty HOME
+and no cache, on 8 cores while a helper's run loaded two of them. The whole
+CI took 230 s: 24 s to install, 70 s to characterise and 132 s for the tests
+and the sign-off. It simulated 5,320 points in 9,596 transients, two a point
+(one an input edge) and the counted reruns of the step rule. pytest reported
+788 passed and 5 listed misses, and ``signoff run signoff/erta.toml`` ended in
+SIGNOFF PASS with both planted faults caught. The median error against the
+kit's tables was 3.29%, all 420 arcs items passed, and the worst delay or slew
+against ``signoff``'s own run was 0.49 of 5% or 2 ps (sg13g2_xnor2_1 B to Y
+rise slew when !A between grid points, 224.5 ps against 230.1 ps, -2.43%).
+
+The largest difference of the earlier CI sample, sg13g2_o21ai_1 B1 to Y rise
+slew when A1&!A2 at 174 ps and 3.8 fF, read 82.53 ps in our table, 85.07 ps in
+``signoff``'s run and 84.78 ps in ``signoff``'s bench converged. Now that each
+edge starts from its operating point our table gives 84.82 ps there
+(interpolated in the library of the run above).
+
+Earlier runs:
+
 Run: ``bash .ci/run`` on a clean clone of commit 61ed9a2 under
 ``taskset -c 0,1`` (two cores), empty HOME, no cache. The whole CI took 564 s:
 23 s to install, 461 s to characterise and 77 s for the tests and the
