@@ -11,8 +11,8 @@ CI sample at slow_1p08V_125C
 Run: ``bash .ci/run`` on a clean clone of commit 0458fc6, with an empty HOME
 and no cache, on 8 cores while a helper's run loaded two of them. The whole
 CI took 230 s: 24 s to install, 70 s to characterise and 132 s for the tests
-and the sign-off. It simulated 5,320 points in 9,596 transients, two a point
-(one an input edge) and the counted reruns of the step rule. pytest reported
+and the sign-off. It simulated 5,320 points in 9,596 transients, that is one for
+each input edge of a point and the counted reruns of the step rule. pytest reported
 788 passed and 5 listed misses, and ``signoff run signoff/erta.toml`` ended in
 SIGNOFF PASS with both planted faults caught. The median error against the
 kit's tables was 3.29%, all 420 arcs items passed, and the worst delay or slew
