@@ -16,9 +16,24 @@ export PYTHONPATH := $(CURDIR)
 list = $(shell $(PYTHON) -c "import sys, tomllib; print(' '.join(tomllib.load(open(sys.argv[1], 'rb'))[sys.argv[2]]))" $(SAMPLE) $(1))
 CELLS := $(call list,cells)
 CORNERS := $(call list,corners)
+ifeq ($(CELLS),)
+$(error $(SAMPLE) gives no cells)
+endif
+ifeq ($(CORNERS),)
+$(error $(SAMPLE) gives no corners)
+endif
 LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/erta_$(corner).lib)
+SOURCES := $(wildcard erta/*.py erta/characterise/*.py erta/liberty/*.py erta/spice/*.py erta/decks/*.sp) config/corners.toml
+
+# Under make -jN every job slot is one core, so each cell runs one ngspice worker unless WORKERS
+# says otherwise. A serial make gives each cell every core the process may use.
+parallel = $(filter-out -j1,$(filter -j% --jobserver%,$(MAKEFLAGS)))
+workers = $(if $(WORKERS),--workers $(WORKERS),$(if $(parallel),--workers 1))
 
 .PHONY: all install libs test pytest signoff full report bench clean FORCE
+
+# A failed characterisation leaves no file that make would take as done
+.DELETE_ON_ERROR:
 
 all: libs
 
@@ -38,9 +53,12 @@ $(BUILD)/sample.list: FORCE
 	@mkdir -p $(BUILD)
 	@echo "$(CELLS) at $(CORNERS)" | cmp -s - $@ || echo "$(CELLS) at $(CORNERS)" > $@
 
-# One library per corner, merged from one file per cell
-$(BUILD)/lib/erta_%.lib: $(BUILD)/sample.list $(wildcard erta/*.py erta/characterise/*.py erta/liberty/*.py erta/spice/*.py erta/decks/*.sp) config/corners.toml | $(VENV)/installed
-	$(ERTA) characterise --corner $* --cells $(CELLS) --build $(BUILD) $(if $(WORKERS),--workers $(WORKERS))
+# One target per cell and corner. Every run writes the cell's .json, and its .lib or its .miss.
+$(BUILD)/cells/%.json: $(SOURCES) | $(VENV)/installed
+	$(ERTA) characterise --corner $(*D) --cells $(*F) --build $(BUILD) $(workers)
+
+# One library per corner, merged from the files of its cells
+$(LIBS): $(BUILD)/lib/erta_%.lib: $(BUILD)/sample.list $(foreach cell,$(CELLS),$(BUILD)/cells/%/$(cell).json) $(SOURCES) | $(VENV)/installed
 	$(ERTA) merge --corner $* --cells $(CELLS) --build $(BUILD)
 	@# signoff judges the per-cell files as a corner of their own, on the same netlists
 	ln -sfn $* $(BUILD)/netlist/$*_cells

@@ -1,0 +1,162 @@
+"""The make targets: one per cell and corner, merged into one library per corner."""
+
+import json
+import os
+import shlex
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "make"
+SLOW, TYPICAL = "slow_1p08V_125C", "typ_1p20V_25C"
+TWO = ["sg13g2_nand2_1", "sg13g2_inv_1"]
+
+
+def make(build, *arguments, sample="two.toml", stub=True, environment=None):
+    venv = build.parent / "venv"
+    venv.mkdir(exist_ok=True)
+    (venv / "installed").touch()
+    command = ["make", "--no-print-directory", "-C", str(ROOT), f"BUILD={build}", f"VENV={venv}",
+               f"SAMPLE={CASES / sample}", *arguments]
+    if stub:
+        command.append(f"ERTA={sys.executable} {CASES / 'stub_erta.py'}")
+    return subprocess.run(command, capture_output=True, text=True, env={**os.environ, **(environment or {})})
+
+
+def calls(build):
+    log = build / "calls.log"
+    if not log.exists():
+        return []
+    found = [json.loads(line) for line in log.read_text().splitlines()]
+    log.unlink()
+    return found
+
+
+def characterised(found):
+    return sorted((call["corner"], tuple(call["cells"])) for call in found if call["command"] == "characterise")
+
+
+def merged(found):
+    return sorted((call["corner"], tuple(call["cells"])) for call in found if call["command"] == "merge")
+
+
+def built(build):
+    result = make(build, "libs")
+    assert result.returncode == 0, result.stderr
+    return calls(build)
+
+
+def recipe_lines(result, word):
+    return [shlex.split(line) for line in result.stdout.splitlines() if word in line.split()]
+
+
+def option(words, name):
+    start = words.index(name) + 1
+    end = next((index for index in range(start, len(words)) if words[index].startswith("--")), len(words))
+    return words[start:end]
+
+
+# Dry runs
+
+def test_one_cell_target_names_exactly_that_cell(tmp_path):
+    build = tmp_path / "build"
+    result = make(build, "-n", str(build / "cells" / TYPICAL / "sg13g2_inv_1.json"), stub=False)
+    assert result.returncode == 0, result.stderr
+    lines = recipe_lines(result, "characterise")
+    assert len(lines) == 1
+    assert option(lines[0], "--corner") == [TYPICAL]
+    assert option(lines[0], "--cells") == ["sg13g2_inv_1"]
+    assert "sg13g2_nand2_1" not in result.stdout and SLOW not in result.stdout
+    assert not recipe_lines(result, "merge")
+
+
+def test_library_recipe_characterises_every_cell_one_at_a_time(tmp_path):
+    build = tmp_path / "build"
+    result = make(build, "-n", str(build / "lib" / f"erta_{SLOW}.lib"), stub=False)
+    assert result.returncode == 0, result.stderr
+    lines = recipe_lines(result, "characterise")
+    assert sorted(option(words, "--cells")[0] for words in lines) == sorted(TWO)
+    assert all(len(option(words, "--cells")) == 1 and option(words, "--corner") == [SLOW] for words in lines)
+    assert [option(words, "--cells") for words in recipe_lines(result, "merge")] == [TWO]
+
+
+@pytest.mark.parametrize("flags, expected", [
+    ([], None),
+    (["-j1"], None),
+    (["-j2"], ["1"]),
+    (["-j2", "WORKERS=3"], ["3"]),
+    (["WORKERS=2"], ["2"]),
+])
+def test_workers_per_cell(tmp_path, flags, expected):
+    build = tmp_path / "build"
+    result = make(build, "-n", *flags, str(build / "cells" / SLOW / "sg13g2_inv_1.json"), stub=False)
+    assert result.returncode == 0, result.stderr
+    [words] = recipe_lines(result, "characterise")
+    assert (option(words, "--workers") if "--workers" in words else None) == expected
+
+
+@pytest.mark.parametrize("sample, says", [
+    ("missing.toml", "gives no cells"),
+    ("garbled.toml", "gives no cells"),
+    ("no_corners.toml", "gives no corners"),
+])
+def test_sample_that_cannot_be_read_fails(tmp_path, sample, says):
+    result = make(tmp_path / "build", "-n", "libs", sample=sample, stub=False)
+    assert result.returncode != 0
+    assert says in result.stderr
+
+
+# Builds with a stand-in for erta
+
+def test_each_cell_file_is_a_prerequisite_of_its_library(tmp_path):
+    build = tmp_path / "build"
+    found = built(build)
+    every = [(corner, (cell,)) for corner in (SLOW, TYPICAL) for cell in TWO]
+    assert characterised(found) == sorted(every)
+    assert merged(found) == [(SLOW, tuple(TWO)), (TYPICAL, tuple(TWO))]
+    assert built(build) == []
+
+    # A newer file of any one cell merges its corner again, and only that corner
+    library = build / "lib" / f"erta_{SLOW}.lib"
+    for cell in TWO:
+        later = library.stat().st_mtime + 10
+        os.utime(build / "cells" / SLOW / f"{cell}.json", (later, later))
+        found = built(build)
+        assert characterised(found) == []
+        assert merged(found) == [(SLOW, tuple(TWO))]
+
+
+def test_a_new_cell_is_characterised_alone_and_every_library_merged(tmp_path):
+    build = tmp_path / "build"
+    built(build)
+    result = make(build, "libs", sample="three.toml")
+    assert result.returncode == 0, result.stderr
+    found = calls(build)
+    assert characterised(found) == [(SLOW, ("sg13g2_nor2_1",)), (TYPICAL, ("sg13g2_nor2_1",))]
+    three = (*TWO, "sg13g2_nor2_1")
+    assert merged(found) == [(SLOW, three), (TYPICAL, three)]
+
+
+def test_failed_cell_leaves_no_report_and_no_library(tmp_path):
+    build = tmp_path / "build"
+    result = make(build, str(build / "lib" / f"erta_{SLOW}.lib"), environment={"STUB_FAIL": "sg13g2_inv_1"})
+    assert result.returncode != 0
+    assert not (build / "cells" / SLOW / "sg13g2_inv_1.json").exists()
+    assert not (build / "lib" / f"erta_{SLOW}.lib").exists()
+    assert merged(calls(build)) == []
+
+
+def test_parallel_make_builds_the_same(tmp_path):
+    build = tmp_path / "build"
+    result = make(build, "-j4", "libs")
+    assert result.returncode == 0, result.stderr
+    found = calls(build)
+    assert characterised(found) == sorted((corner, (cell,)) for corner in (SLOW, TYPICAL) for cell in TWO)
+    assert all(call["workers"] == 1 for call in found if call["command"] == "characterise")
+    assert merged(found) == [(SLOW, tuple(TWO)), (TYPICAL, tuple(TWO))]
+    for corner in (SLOW, TYPICAL):
+        assert (build / "cells" / corner / "sg13g2_inv_1.json").exists()
+
