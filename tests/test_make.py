@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from erta.characterise import run
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "make"
 SLOW, TYPICAL = "slow_1p08V_125C", "typ_1p20V_25C"
@@ -160,3 +162,41 @@ def test_parallel_make_builds_the_same(tmp_path):
     for corner in (SLOW, TYPICAL):
         assert (build / "cells" / corner / "sg13g2_inv_1.json").exists()
 
+
+# Run folders of processes that run at once
+
+class RecordingPool:
+    """Runs nothing: every job fails, so every cell is left out. Records its folder."""
+    folders = []
+    inner = None
+
+    def __init__(self, folder, *arguments):
+        self.folder = folder
+        RecordingPool.folders.append((folder, folder.is_dir()))
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+    def map(self, function, jobs, progress=None):
+        if function is run._simulate_version:
+            if RecordingPool.inner:
+                cell, RecordingPool.inner = RecordingPool.inner, None
+                run.characterise(SLOW, [cell], self.build, workers=1, log=lambda *text: None, pool_class=RecordingPool)
+            return ["ngspice-test"]
+        return ["stub: nothing simulated"] * len(jobs)
+
+
+def test_two_processes_at_once_run_in_folders_of_their_own(tmp_path):
+    RecordingPool.folders, RecordingPool.inner, RecordingPool.build = [], "sg13g2_nand2_1", tmp_path
+    runs, written = run.characterise(SLOW, ["sg13g2_inv_1"], tmp_path, workers=1, log=lambda *text: None,
+                                     pool_class=RecordingPool)
+    assert written == [] and runs[0].error == "stub: nothing simulated"
+    (outer, outer_there), (inner, inner_there) = RecordingPool.folders
+    assert outer != inner and outer_there and inner_there
+    assert outer.parent == inner.parent == tmp_path
+    assert not outer.exists() and not inner.exists()
+    for cell in ("sg13g2_inv_1", "sg13g2_nand2_1"):
+        assert (tmp_path / "cells" / SLOW / f"{cell}.miss").exists()

@@ -2,6 +2,7 @@
 
 import json
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -177,7 +178,9 @@ def characterise(corner_name, cell_names, build=Path("build"), workers=None, kit
     cache = cache_module.Cache(build / "cache")
     digests = cache_module.kit_digests(kit.pdk_root)
     workers = workers or core_count()
-    with pool_class(build / "run", workers, kit.spiceinit, {"PDK_ROOT": str(kit.pdk_root)}) as pool:
+    # Workers rewrite .spiceinit in their folder as they start, so each process has a folder of its own.
+    with tempfile.TemporaryDirectory(prefix="run-", dir=build) as folder, \
+            pool_class(Path(folder), workers, kit.spiceinit, {"PDK_ROOT": str(kit.pdk_root)}) as pool:
         version = pool.map(_simulate_version, [None])[0]
         context = {"version": version, "digests": digests, "code": code_digest(), "cache": cache, "pool": pool, "log": log, "workers": workers,
                    "corner": corner, "thresholds": kit_header.thresholds, "derate": kit_header.slew_derate}
