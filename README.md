@@ -16,9 +16,17 @@ make test   # runs every test, then `signoff run signoff/erta.toml`
 
 These build and sign off the CI sample of config/ci.toml. `make full` builds
 every cell of config/cells.toml and runs `signoff run signoff/release.toml` on
-it. `WORKERS=N` sets the number of ngspice workers (by default, every core the
-process may use). `make report` draws the error histograms against the kit's
-tables from the last sign-off run, and `make bench` runs the speed benchmarks.
+it. `make report` draws the error histograms against the kit's tables from the
+last sign-off run, and `make bench` runs the speed benchmarks.
+
+Each cell at each corner is a make target of its own
+(build/cells/<corner>/<cell>.json), and the corner's library is merged once all
+of its cells are done. A plain `make` characterises one cell at a time on every
+core the process may use. `make -jN` characterises N cells at once with one
+ngspice worker each, and `WORKERS=M` gives each cell M workers instead (N times
+M should stay within the cores). A cluster can run the same targets with
+make's SHELL set to its batch system's runner (srun under Slurm) and WORKERS
+set to the cores each job is given.
 
 ## Characterising your own cells
 
