@@ -41,12 +41,16 @@ def test_folders_shared_by_every_corner(tmp_path):
     assert Build("elsewhere").root == Path("elsewhere")
 
 
-def test_makefile_writes_the_merged_library_where_the_layout_has_it():
+def test_makefile_writes_the_files_where_the_layout_has_them():
     text = (ROOT / "Makefile").read_text()
-    rule = re.search(r"^(\$\(BUILD\)/\S+%\S*):", text, re.M)
-    assert rule, "Makefile: no pattern rule under $(BUILD)"
-    made = rule.group(1).replace("$(BUILD)", "build").replace("%", "slow_1p08V_125C")
-    assert Path(made) == at("build", "slow_1p08V_125C").library
+    place = at("build", "slow_1p08V_125C")
+    library = re.search(r"^\$\(LIBS\): (\$\(BUILD\)/\S+%\S*):", text, re.M)
+    cell = re.search(r"^(\$\(BUILD\)/cells/%\.json):", text, re.M)
+    assert library and cell, "Makefile: no library rule or no cell rule under $(BUILD)"
+    made = library.group(1).replace("$(BUILD)", "build").replace("%", "slow_1p08V_125C")
+    assert Path(made) == place.library
+    made = cell.group(1).replace("$(BUILD)", "build").replace("%", "slow_1p08V_125C/sg13g2_inv_1")
+    assert Path(made) == place.cell_summary("sg13g2_inv_1")
 
 
 def test_signoff_reads_the_files_the_layout_writes():

@@ -1,6 +1,8 @@
 """Characterise cells at one corner, step by step."""
 
 import json
+import tempfile
+from pathlib import Path
 
 from .. import corners as corner_table
 from ..build import DEFAULT, at
@@ -37,7 +39,10 @@ def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None,
 
     # Simulation and refinement
     workers = workers or core_count()
-    with pool_class(place.build.run, workers, kit.spiceinit, {"PDK_ROOT": str(kit.pdk_root)}) as pool:
+    # Workers rewrite .spiceinit in their folder as they start, so each process has a folder of its own.
+    place.build.run.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix="run-", dir=place.build.run) as folder, \
+            pool_class(Path(folder), workers, kit.spiceinit, {"PDK_ROOT": str(kit.pdk_root)}) as pool:
         session = simulation.start(pool, workers, Cache(place.build.cache), kit, kit_header, corner, log)
         simulation.output_capacitance(runs, session)
         refine(runs, session)
