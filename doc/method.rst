@@ -244,8 +244,12 @@ add a derate criterion without touching the loop.
 Simulation and cache
 --------------------
 
-Workers are separate processes, each with its own run folder build/run/w<N>/,
-one thread, and libngspice loaded once through our own ctypes binding. Results
+Each cell at each corner is a make target of its own, so several
+characterisations can run at once. Each of them starts its own workers in a
+folder of its own under build/run/, and the workers are separate processes,
+each with its own run folder, one thread, and libngspice loaded once through
+our own ctypes binding. The cache is shared, and an entry is written to a
+temporary file and renamed. Results
 are cached per point under build/cache/ by the SHA-256 of the filled deck (with
 the netlist in it), the point, the measurement thresholds, the digests of the
 code that runs and measures a point (erta/characterise/job.py, measure.py,
