@@ -25,6 +25,13 @@ slew when A1&!A2 at 174 ps and 3.8 fF, read 82.53 ps in our table, 85.07 ps in
 edge starts from its operating point our table gives 84.82 ps there
 (interpolated in the library of the run above).
 
+One make target per cell and corner, measured at commit e0e1ceb with the CI
+sample at slow_1p08V_125C on two cores each (``taskset``), three runs at once
+on disjoint pairs of cores: one ``erta characterise`` of all seven cells on two
+workers took 209 s, ``make -j2`` (two cells at once, one worker each) 199 s,
+and a plain ``make`` (one cell at a time on two workers) 216 s. Each simulated
+the same 5,320 points in 9,596 transients.
+
 Earlier runs:
 
 Run: ``bash .ci/run`` on a clean clone of commit 61ed9a2 under
