@@ -19,6 +19,13 @@ kit's tables was 3.29%, all 420 arcs items passed, and the worst delay or slew
 against ``signoff``'s own run was 0.49 of 5% or 2 ps (sg13g2_xnor2_1 B to Y
 rise slew when !A between grid points, 224.5 ps against 230.1 ps, -2.43%).
 
+On two cores (``taskset -c 0,1 bash .ci/run`` on a clean clone of commit
+2fdbce7, empty HOME, no cache, one make target per cell) the whole CI took
+435 s: 25 s to install, 236 s to characterise the same 5,320 points in 9,596
+transients, and 171 s for the tests and the sign-off. pytest reported 803
+passed and 5 listed misses, and the sign-off ended in SIGNOFF PASS with both
+planted faults caught.
+
 The largest difference of the earlier CI sample, sg13g2_o21ai_1 B1 to Y rise
 slew when A1&!A2 at 174 ps and 3.8 fF, read 82.53 ps in our table, 85.07 ps in
 ``signoff``'s run and 84.78 ps in ``signoff``'s bench converged. Now that each
