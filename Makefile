@@ -71,8 +71,8 @@ pytest: $(VENV)/installed
 signoff: $(LIBS)
 	signoff run signoff/erta.toml
 
-# The full run: every cell at slow_1p08V_125C and the CI sample's cells at the other
-# shipped corners, signed off by signoff/release.toml
+# The full run: every cell at every shipped corner,
+# signed off by signoff/release.toml
 full:
 	$(MAKE) SAMPLE=config/cells.toml libs
 	$(MAKE) SAMPLE=config/other_corners.toml libs

@@ -232,7 +232,10 @@ is larger, marks its grid cell. For each marked cell the four edge midpoints are
 simulated too, and the midpoint value is added to the axis along which
 interpolation misses (to the worse axis when neither misses alone). At most two
 values join an axis in one round, the shipped values always stay, and an axis
-holds at most 12 values. Refinement stops after three rounds. All tables of a
+holds at most 12 values. Refinement stops after three rounds, a budget of
+cost. A cell whose tables then still miss 5% or 2 ps between points goes on
+for up to three more rounds, with up to 20 values an axis, because the enable
+rise of sg13g2_ebufn_2 needed 13 to 15 load values at five corners. All tables of a
 cell share one grid, written with its own lu_table_template. A cell whose
 centres still miss 5% or 2 ps after the last round is left out and listed.
 

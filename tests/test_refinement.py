@@ -98,3 +98,39 @@ def test_table_that_misses_grows_and_the_final_bound_judges_it(tmp_path):
     assert len(run.slews) > len(SLEWS) and run.loads == LOADS
     assert run.rounds[0]["centres_missed"] > 0
     assert (run.error == "") == (run.worst_between <= 1)
+
+
+def sharp(point):
+    """Bends so hard near the last slew that three rounds cannot bring it within the final bound."""
+    slew, load = point
+    return {measure: 2e-11 + 1e-9 * (slew / 2e-10) ** 12 + 3e3 * load for measure in STATE.measures}
+
+
+def test_cell_that_misses_the_final_bound_refines_past_the_budget(tmp_path):
+    run = cell_run()
+    refinement.refine([run], session(tmp_path, FormulaPool(sharp)))
+    grown = len(run.rounds) - 1
+    assert grown > refinement.MAX_ROUNDS
+    assert grown <= refinement.MAX_ROUNDS + refinement.EXTRA_ROUNDS
+    assert len(run.slews) <= refinement.LIMIT_VALUES
+    assert (run.error == "") == (run.worst_between <= 1)
+
+
+def test_cell_within_the_final_bound_stops_at_the_budget(tmp_path):
+    # The added criterion misses every round, the tables themselves are exact
+    run = cell_run()
+    refinement.refine([run], session(tmp_path, FormulaPool(linear)), refinement.CRITERIA + (FirstCell(),))
+    assert len(run.rounds) == refinement.MAX_ROUNDS + 1
+
+
+def test_grows_within_the_budget_then_only_past_the_final_bound(tmp_path):
+    exact, bent = cell_run(), cell_run()
+    run_with_results(tmp_path, exact)
+    refinement.simulate([bent], [(bent, bent.benches[STATE], refinement.every_point(bent))],
+                        session(tmp_path / "bent", FormulaPool(sharp)))
+    last = refinement.MAX_ROUNDS + refinement.EXTRA_ROUNDS
+    assert refinement.grows(exact, refinement.MAX_ROUNDS - 1) and refinement.grows(bent, refinement.MAX_ROUNDS - 1)
+    assert not refinement.grows(exact, refinement.MAX_ROUNDS)
+    assert refinement.grows(bent, refinement.MAX_ROUNDS) and refinement.grows(bent, last - 1)
+    assert not refinement.grows(bent, last)
+

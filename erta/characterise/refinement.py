@@ -24,6 +24,10 @@ FINAL = Bound(5.0, 2e-12)
 REFINE = Bound(2.5, 1e-12)
 MAX_ROUNDS = 3
 MAX_VALUES = 12
+# Past that budget a cell whose tables still miss the final bound refines on, up to these limits. The
+# enable rise of sg13g2_ebufn_2 needed 13 to 15 load values at five corners.
+EXTRA_ROUNDS = 3
+LIMIT_VALUES = 20
 # Values added to one axis in one round, so that later rounds still have room
 PER_ROUND = 2
 
@@ -122,7 +126,8 @@ def worst_shares(run, criteria):
 
 def refine(runs, session, criteria=CRITERIA):
     log = session.log
-    for round_number in range(MAX_ROUNDS + 1):
+    last = MAX_ROUNDS + EXTRA_ROUNDS
+    for round_number in range(last + 1):
         log(f"round {round_number}: grid points and centres")
         simulate(runs, [(run, run.benches[state], every_point(run)) for run in runs for state in run.states], session)
         growing = {}
@@ -133,7 +138,7 @@ def refine(runs, session, criteria=CRITERIA):
             cells = list(dict.fromkeys((item.i, item.j) for item in missed if item.share > 1))
             run.rounds.append({"grid": [len(run.slews), len(run.loads)], "centres_missed": len(cells),
                                "worst_share": missed[0].share if missed else 0.0})
-            if cells and round_number < MAX_ROUNDS:
+            if cells and grows(run, round_number):
                 growing[number] = cells
         if not growing:
             break
@@ -142,7 +147,7 @@ def refine(runs, session, criteria=CRITERIA):
                         for number, cells in growing.items() for state in runs[number].states], session)
         for number, cells in growing.items():
             if not runs[number].error:
-                split(runs[number], cells)
+                split(runs[number], cells, MAX_VALUES if round_number < MAX_ROUNDS else LIMIT_VALUES)
 
     # Final check between points against the full bound
     for run in runs:
@@ -152,13 +157,26 @@ def refine(runs, session, criteria=CRITERIA):
         run.worst_between, run.worst_between_at = (missed[0].share, missed[0].where) if missed else (0.0, "")
         if run.worst_between > 1:
             run.error = (f"between grid points the table misses {FINAL.pct:g}% or {FINAL.seconds * 1e12:g} ps by "
-                         f"{run.worst_between:.2f} times the bound at {run.worst_between_at}, after {MAX_ROUNDS} rounds")
+                         f"{run.worst_between:.2f} times the bound at {run.worst_between_at}, after "
+                         f"{len(run.rounds) - 1} rounds")
 
 
-def split(run, cells):
-    """Add the midpoint of each missed grid cell to the axis along which it misses."""
+def grows(run, round_number):
+    """Within the budget every cell with a missed centre grows; past it only one whose tables miss the
+    final bound, until the last round."""
+    if round_number < MAX_ROUNDS:
+        return True
+    if round_number >= MAX_ROUNDS + EXTRA_ROUNDS:
+        return False
+    missed = centre_misses(run, FINAL)
+    return bool(missed) and missed[0].share > 1
+
+
+def split(run, cells, limit=MAX_VALUES):
+    """Add the midpoint of each missed grid cell to the axis along which it misses, an axis holding at most
+    limit values."""
     added = {"slew": {}, "load": {}}
-    full = {"slew": len(run.slews) >= MAX_VALUES, "load": len(run.loads) >= MAX_VALUES}
+    full = {"slew": len(run.slews) >= limit, "load": len(run.loads) >= limit}
     for i, j in cells:
         errors = dict(zip(("slew", "load"), axis_errors(run, i, j)))
         targets = [axis for axis in ("slew", "load") if errors[axis] > 1 and not full[axis]]
@@ -170,5 +188,5 @@ def split(run, cells):
         for axis in targets:
             middle_value = grid.midpoint(run.slews if axis == "slew" else run.loads, i if axis == "slew" else j)
             added[axis][middle_value] = max(added[axis].get(middle_value, 0.0), errors[axis])
-    run.slews = grid.grow(run.slews, grid.worst_first(added["slew"], PER_ROUND), MAX_VALUES)
-    run.loads = grid.grow(run.loads, grid.worst_first(added["load"], PER_ROUND), MAX_VALUES)
+    run.slews = grid.grow(run.slews, grid.worst_first(added["slew"], PER_ROUND), limit)
+    run.loads = grid.grow(run.loads, grid.worst_first(added["load"], PER_ROUND), limit)
