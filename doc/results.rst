@@ -409,6 +409,71 @@ A1&!A2 reaches +53% on cell_fall against the kit's one arc for B1). The PNG
 histograms per class, split by timing sense and type, are written to
 build/reports/ and are not committed.
 
+Full run with each edge from its operating point
+-------------------------------------------------
+
+Run: ``make full`` on a clone of commit b653228 on this machine (8 cores,
+shared with a helper's two-core runs and one CI run), from an empty cache,
+which characterised all nine cells at all six shipped corners in about
+105 minutes. ``signoff run signoff/release.toml`` then failed three arcs items,
+all on the three_state_enable rise of sg13g2_ebufn_2 (TE_B to Z with Z starting
+at 0 V): +6.3% on a grid point and +9.1% between points at fast_1p32V_m40C,
+and +6.5% on a grid point at slow_1p35V_125C. That cell was therefore taken out
+of those two corners, the two libraries were merged again, and the sign-off
+was run again. It ended in SIGNOFF OPEN, and the only open items are the
+four places of sg13g2_ebufn_2 left out (the two corners, each merged and per
+cell), which stand on signoff/pending with their figures. Logic passed 104 of
+104 items, the reference check 12 of 12 (median error against the kit's tables
+1.74% to 2.33% over the six corners, bound 25%), and arcs 12,033 of 12,033.
+The closest to the bound was sg13g2_mux4_1 S0 to X rise between grid points at
+fast_1p32V_m40C, 239 ps against the slowest state's 228.1 ps (+4.78%, 0.96 of
+5% or 2 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - points
+     - transients
+     - ngspice time points
+     - sg13g2_ebufn_2 grid, worst centre (share of 5% or 2 ps)
+   * - slow_1p08V_125C
+     - 25,932
+     - 47,759
+     - 13.5 M
+     - 9 x 10, 0.54
+   * - typ_1p20V_25C
+     - 27,270
+     - 49,800
+     - 14.6 M
+     - 13 x 11, 0.90
+   * - fast_1p32V_m40C
+     - 28,316
+     - 51,321
+     - 15.7 M
+     - 14 x 14, 0.87
+   * - typ_1p50V_25C
+     - 30,943
+     - 55,727
+     - 16.6 M
+     - 16 x 16, 0.87
+   * - slow_1p35V_125C
+     - 28,049
+     - 50,779
+     - 14.6 M
+     - 14 x 14, 0.90
+   * - fast_1p65V_m40C
+     - 29,812
+     - 53,562
+     - 16.1 M
+     - 16 x 16, 0.94
+
+sg13g2_mux4_1 took 12,288 to 13,696 points a corner and 7.8 M to 9.4 M time
+points. Its tables and those of sg13g2_a221oi_1 held the bound between points
+inside the budget of three rounds. sg13g2_ebufn_2 needed the rounds past the
+budget at the five corners where it was left out before: its enable rise
+reached 13 to 16 values an axis and then held the bound.
+
 Full run at slow_1p08V_125C with the quiet edges from their operating points
 ----------------------------------------------------------------------------
 
