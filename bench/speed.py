@@ -25,8 +25,7 @@ from erta.characterise.deck import arc_deck
 from erta.characterise.planning import OPTIONS, plan
 from erta.characterise.simulation import CHUNK
 from erta.kit import Kit
-from erta.spice.ngspice import (CONDITION_MET, HARMLESS_STDERR, PAUSED_AS_FAILURE, STDOUT_ERRORS, STOPPED,
-                                 TimestepTooSmall)
+from erta.spice.ngspice import TimestepTooSmall, stopped_errors
 from erta.spice.pool import Pool, core_count
 from erta.units import Units
 
@@ -255,19 +254,9 @@ class RawSim:
 
 
 def log_errors(stdout, stderr):
-    """Error lines of a batch run, judged as the worker judges libngspice's output: the lines of a transient
-    ended by its stop condition are harmless, and so is the convergence failure that ngspice sometimes
-    reports for that pause once a condition has been met."""
-    errors = [line for line in stdout.splitlines()
-              if not line.startswith("Circuit: ") and any(pattern.search(line) for pattern in STDOUT_ERRORS)]
-    met = False
-    for line in stderr.splitlines():
-        text = line.strip()
-        met = met or bool(CONDITION_MET.search(text))
-        harmless = [pattern for pattern, _ in HARMLESS_STDERR] + list(STOPPED) + ([PAUSED_AS_FAILURE] if met else [])
-        if text and not any(pattern.search(text) for pattern in harmless):
-            errors.append(text)
-    return errors
+    """Error lines of a batch run, judged as the worker judges libngspice's output, stop conditions included."""
+    lines = [f"stdout {line}" for line in stdout.splitlines()] + [f"stderr {line}" for line in stderr.splitlines()]
+    return [line.split(" ", 1)[1].strip() for line in stopped_errors(lines)]
 
 
 def replay(folder, calls):

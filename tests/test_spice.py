@@ -238,7 +238,7 @@ def test_stop_lines_are_harmless_only_while_a_condition_is_set(line):
     (["stderr doAnalyses: Too many iterations without convergence"], 1),
 ])
 def test_convergence_failure_is_a_pause_only_after_a_met_condition(lines, failures):
-    assert len(ngspice._pause_failures(lines)) == failures
+    assert len(ngspice.stopped_errors(lines)) == failures
 
 
 def test_unknown_subcircuit(tmp_path):

@@ -120,13 +120,16 @@ def _is_harmless(line, extra=()):
     return any(pattern.search(text) for pattern in extra)
 
 
-def _pause_failures(lines):
-    """Convergence failures of a stopped transient that no met condition came before."""
+def stopped_errors(lines):
+    """Error lines of output captured as "stdout ..." and "stderr ..." from a run that may hold transients
+    ended by their stop condition: a convergence failure counts as the pause once a condition is met."""
     met, found = False, []
     for line in lines:
         text = line[len("stderr "):].strip() if line.startswith("stderr ") else ""
         met = met or bool(CONDITION_MET.search(text))
-        if PAUSED_AS_FAILURE.search(text) and not met:
+        if met and PAUSED_AS_FAILURE.search(text):
+            continue
+        if _is_error(line, STOPPED):
             found.append(line)
     return found
 
@@ -282,7 +285,7 @@ class NgSpice:
         if not (self._stopping and words[:1] == ["tran"]):
             return self._run(text)
         lines = self._run(text, STOPPED + (PAUSED_AS_FAILURE,))
-        self._check(repr(text), 0, _pause_failures(lines))
+        self._check(repr(text), 0, stopped_errors(lines))
         return lines
 
     def vector(self, name: str) -> numpy.ndarray:
