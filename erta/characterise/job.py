@@ -184,8 +184,8 @@ def run_edge(sim, job, slew, load, level, held=None, leakage=None, known=None):
     reruns = doublings = transients = time_points = 0
     point = {"slew": slew, "load": load}
     # Window doublings and step reruns are counted apart, so that one never uses up the other's allowance.
+    pwl = _source(job, level, edge_ramp)
     for _ in range(WINDOW_RERUNS + 3):
-        pwl = _source(job, level, edge_ramp)
         point["stop"] = FIRST_EDGE + max(rise_ramp, fall_ramp) + settle
         sim.command("alter @vin[pwl] = [ " + " ".join(f"{value:.6g}" for value in pwl) + " ]")
         if job.kind != "capacitance":
@@ -268,7 +268,8 @@ def measure(sim, job, point, level, rise_ramp, fall_ramp, held=None, leakage=Non
     start, stop = FIRST_EDGE, float(time[-1])
     rising_input = level == 0
     input_edge = "rise" if rising_input else "fall"
-    moved = abs(charge(time, current, start, stop))
+    # A combinational bench takes the input charge to where its output settles, the others to the end
+    moved = abs(charge(time, current, start, stop)) if job.kind != "combinational" else None
 
     if job.kind == "capacitance":
         # The switching source drives the output pin itself, with the cell's driver off.
