@@ -136,13 +136,17 @@ DC operating point of the bench with the input at its end level, once per job.
 It must not come from the supply current at the end of the transient, because
 1% from the rail the driver still delivers its tail current: 2.4 uA for
 sg13g2_inv_1 at 300 fF against 135 pW of leakage, which made the internal rise
-energy about -19 fJ (design review, DR14). A rising output has still to draw
-the last 1% of the load's charge, so C (VDD - V\ :sub:`end`) VDD is added
-back. The settling time is interpolated between time points, so the energy
-does not move with the step: on sg13g2_inv_1 at 18.6 ps and 300 fF a 10 ps
-step moved it by 0.07% (rise) and 0.6% (fall) from a 2 ps step, and against a
-window twenty times longer it stood within 1% for sg13g2_inv_1 and for
-sg13g2_buf_8 at 2.4 pF (tests/test_window.py). An arc with several side states gets
+energy about -19 fJ (design review, DR14). The output has still the last 1%
+of its swing to go, and the supply charge for it is read from the output's
+tail: the charge per volt from 10% of VDD off the rail to settling, times the
+volts left. On a rising output with a heavy load that is C (VDD - V\ :sub:`end`). The settling time is interpolated
+between time points, and the input ramp is cut into 16 straight segments so
+that ngspice resolves it at any step. On sg13g2_inv_1 at 18.6 ps and 300 fF the
+fall energy then read -0.43999 fJ at a 2 ps step and -0.43998 fJ at 10 ps and
+20 ps, against -0.44084 fJ over a window twenty times longer (single points run
+with the testbench of commit 524a01f; with one segment a 20 ps step had moved
+it by 2%). tests/test_window.py holds sg13g2_inv_1 and sg13g2_buf_8 at 2.4 pF
+within 2% of the long window and within 1% between a 2 ps and a 10 ps step. An arc with several side states gets
 one internal_power group for each state, with its ``when``, and one without
 ``when`` that holds their mean, because the states can differ by a factor of
 two (sg13g2_xnor2_1 B to Y: 12.59 fJ for rise plus fall when A and 6.26 fJ
