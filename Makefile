@@ -23,14 +23,15 @@ ifeq ($(CORNERS),)
 $(error $(SAMPLE) gives no corners)
 endif
 LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/erta_$(corner).lib)
-SOURCES := $(wildcard erta/*.py erta/characterise/*.py erta/liberty/*.py erta/spice/*.py erta/decks/*.sp) config/corners.toml
+SOURCES := $(wildcard erta/*.py erta/characterise/*.py erta/liberty/*.py erta/spice/*.py erta/decks/*.sp) config/corners.toml \
+           $(wildcard config/groups.toml)
 
 # Under make -jN every job slot is one core, so each cell runs one ngspice worker unless WORKERS
 # says otherwise. A serial make gives each cell every core the process may use.
 parallel = $(filter-out -j1,$(filter -j% --jobserver%,$(MAKEFLAGS)))
 workers = $(if $(WORKERS),--workers $(WORKERS),$(if $(parallel),--workers 1))
 
-.PHONY: all install libs test pytest signoff full report bench clean FORCE
+.PHONY: all install libs test pytest signoff full groups report bench clean FORCE
 
 # A failed characterisation leaves no file that make would take as done
 .DELETE_ON_ERROR:
@@ -77,6 +78,12 @@ full:
 	$(MAKE) SAMPLE=config/cells.toml libs
 	$(MAKE) SAMPLE=config/other_corners.toml libs
 	signoff run signoff/release.toml
+
+# Side states that share a timing group, settled over every cell and corner of the full run. Every
+# library reads config/groups.toml, so that all corners of a cell write the same when strings.
+full_list = $(shell $(PYTHON) -c "import sys, tomllib; print(' '.join(dict.fromkeys(value for path in sys.argv[2:] for value in tomllib.load(open(path, 'rb'))[sys.argv[1]])))" $(1) config/cells.toml config/other_corners.toml)
+groups: | $(VENV)/installed
+	$(ERTA) groups --corners $(call full_list,corners) --cells $(call full_list,cells) --build $(BUILD) $(if $(WORKERS),--workers $(WORKERS))
 
 # Error histograms against the kit, from the last sign-off run (make test first)
 report: $(VENV)/reports-installed

@@ -179,6 +179,32 @@ def characterise(tree, cell, corner, workers, folder):
     return found
 
 
+# Earlier results of the base code
+
+def save_figures(folder, found, commit, corner, workers):
+    record = {"commit": commit, "corner": corner, "workers": workers, "figures": found}
+    (folder / "figures.json").write_text(json.dumps(record, indent=1))
+
+
+def saved_figures(folder, commit, corner, workers):
+    """The figures of an earlier run of the base code in folder, or None when there is none of this commit,
+    corner and worker count."""
+    try:
+        saved = json.loads((folder / "figures.json").read_text())
+    except FileNotFoundError:
+        return None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise CostError(f"{folder}: unreadable saved figures: {error}") from None
+    if not isinstance(saved, dict) or not isinstance(saved.get("figures"), dict):
+        raise CostError(f"{folder}: the saved figures are not a table")
+    if (saved.get("commit"), saved.get("corner"), saved.get("workers")) != (commit, corner, workers):
+        return None
+    missing = [key for _, key, _ in FIGURES if key not in saved["figures"]]
+    if missing:
+        raise CostError(f"{folder}: the saved figures lack {', '.join(missing)}")
+    return saved["figures"]
+
+
 # Report
 
 def ratio_rows(base, this):
@@ -237,6 +263,10 @@ def main():
                         help="ngspice workers of each run (default: the usable cores)")
     parser.add_argument("--build", type=Path, default=Path("build/bench/cost"))
     parser.add_argument("--report", type=Path, default=Path("build/bench/cost.txt"))
+    parser.add_argument("--reuse-base", action="store_true",
+                        help="take the base code's figures of an earlier run of the same commit and corner, "
+                             "where they were saved")
+    parser.add_argument("--only-base", action="store_true", help="run the base code alone and save its figures")
     arguments = parser.parse_args()
     if arguments.workers < 1:
         parser.error("--workers must be at least 1")
@@ -251,12 +281,25 @@ def main():
     base_name, this_name = arguments.base, "this code"
 
     # Each cell: the earlier code first, then ours
-    results = {}
+    results, reused = {}, []
     for cell in arguments.cells:
         for name, tree in ((base_name, base), (this_name, ROOT)):
-            print(f"{cell}: characterising with {name} on {arguments.workers} workers", file=sys.stderr, flush=True)
             folder = build / ("base" if tree == base else "this") / cell
+            if tree == base and arguments.reuse_base:
+                saved = saved_figures(folder, commit, arguments.corner, arguments.workers)
+                if saved is not None:
+                    results[(cell, name)] = saved
+                    reused.append(cell)
+                    continue
+            if tree == ROOT and arguments.only_base:
+                continue
+            print(f"{cell}: characterising with {name} on {arguments.workers} workers", file=sys.stderr, flush=True)
             results[(cell, name)] = characterise(tree, cell, arguments.corner, arguments.workers, folder)
+            if tree == base:
+                save_figures(folder, results[(cell, name)], commit, arguments.corner, arguments.workers)
+    if arguments.only_base:
+        print(f"{base_name}: figures saved under {build / 'base'}", file=sys.stderr)
+        return 0
 
     load = ", ".join(f"{value:.1f}" for value in os.getloadavg())
     lines = [f"machine: {os.cpu_count()} cores, {len(os.sched_getaffinity(0))} usable, {platform.machine()}, "
@@ -265,6 +308,8 @@ def main():
              f"this code: {ours} in {ROOT}",
              f"corner {arguments.corner}, {arguments.workers} workers, an empty cache for each run, "
              f"{base_name} first; ratios are this code over {base_name}",
+             f"{base_name} figures of an earlier run of this bench, from an empty cache: "
+             f"{', '.join(reused) if reused else 'none'}",
              "points and transients are each cell's summary; tran commands (failed ones too), operating points and "
              "time points are counted at ngspice in every process of the run; core-seconds are the run's user and "
              "system CPU, its workers included",

@@ -35,6 +35,24 @@ def command_characterise(arguments):
     return 0
 
 
+def command_groups(arguments):
+    from .characterise import groups
+    from .characterise.run import settle
+    from .kit import Kit
+
+    corners = list(dict.fromkeys(arguments.corners))
+    try:
+        found = settle(corners, arguments.cells, Path(arguments.build), arguments.workers, Kit(arguments.kit))
+    except groups.GroupError as error:
+        raise SystemExit(f"erta: {error}") from None
+    command = f"erta groups --corners {' '.join(corners)} --cells {' '.join(arguments.cells)}"
+    output = Path(arguments.output)
+    output.write_text(groups.text(found, corners, command) + "\n")
+    shared = sum(len(cell_groups) for _, cell_groups in found)
+    print(f"erta: wrote {output} with {shared} shared timing groups of {len(found)} cells over {len(corners)} corners")
+    return 0
+
+
 def command_merge(arguments):
     from .corners import corner
     from .liberty.merge import merge_files
@@ -141,6 +159,21 @@ def build_parser():
                      help="ngspice worker processes, one thread each (default: every core this process may use)")
     one.add_argument("--kit", default=KIT, help=f"the process kit under $PDK_ROOT; only {KIT} is known")
     one.set_defaults(function=command_characterise)
+
+    one = commands.add_parser(
+        "groups", help="settle which side states share a timing group, over every corner",
+        description="Probe every side state of the named cells at the smallest, middle and largest slew and load of "
+                    "each corner, and write the groups of states that agree within 1% or 2 ps at every probe point of "
+                    "every corner. Every characterisation reads the file, so all libraries of a cell write the same "
+                    "when and sdf_cond strings, and each run checks its own probe against it.",
+        epilog="Example: erta groups --corners slow_1p08V_125C typ_1p20V_25C --cells sg13g2_o21ai_1 --workers 4")
+    one.add_argument("--corners", nargs="+", required=True, metavar="CORNER", help="every corner that is built")
+    one.add_argument("--cells", nargs="+", required=True, metavar="CELL", help="kit cell names")
+    one.add_argument("--build", default=str(DEFAULT), help="folder for netlists, run folders and the result cache")
+    one.add_argument("--workers", type=int, default=None, help="ngspice worker processes (default: every core)")
+    one.add_argument("--kit", default=KIT, help=f"the process kit under $PDK_ROOT; only {KIT} is known")
+    one.add_argument("--output", default="config/groups.toml", help="the file to write (default: config/groups.toml)")
+    one.set_defaults(function=command_groups)
 
     one = commands.add_parser(
         "merge", help="merge per-cell libraries into one library per corner",

@@ -255,3 +255,27 @@ def test_a_forked_worker_writes_a_count_file_of_its_own(tmp_path):
     assert os.waitstatus_to_exitcode(status) == 0
     found = cost.shim.read(str(tmp_path))
     assert found["processes"] == 2 and found["tran"] == 2 and found["time_points"] == 300
+
+
+# Saved figures of the base code
+
+def test_saved_figures_are_reused_only_for_the_same_commit_corner_and_workers(tmp_path):
+    cost = bench()
+    cost.save_figures(tmp_path, figures(), "a" * 40, "slow_1p08V_125C", 4)
+    assert cost.saved_figures(tmp_path, "a" * 40, "slow_1p08V_125C", 4) == figures()
+    assert cost.saved_figures(tmp_path, "b" * 40, "slow_1p08V_125C", 4) is None
+    assert cost.saved_figures(tmp_path, "a" * 40, "typ_1p20V_25C", 4) is None
+    assert cost.saved_figures(tmp_path, "a" * 40, "slow_1p08V_125C", 5) is None
+    assert cost.saved_figures(tmp_path / "none", "a" * 40, "slow_1p08V_125C", 4) is None
+
+
+def test_garbled_or_short_saved_figures_fail(tmp_path):
+    cost = bench()
+    (tmp_path / "figures.json").write_text("{")
+    with pytest.raises(cost.CostError, match="unreadable saved figures"):
+        cost.saved_figures(tmp_path, "a" * 40, "slow_1p08V_125C", 4)
+    short = figures()
+    del short["time_points"]
+    cost.save_figures(tmp_path, short, "a" * 40, "slow_1p08V_125C", 4)
+    with pytest.raises(cost.CostError, match="lack time_points"):
+        cost.saved_figures(tmp_path, "a" * 40, "slow_1p08V_125C", 4)

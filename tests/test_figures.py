@@ -1,7 +1,8 @@
 import pytest
 
 from erta.characterise.figures import Figures, FiguresError, cell_figures
-from erta.characterise.planning import Bench, CellRun, State, vector_key
+from erta.characterise.groups import tables
+from erta.characterise.planning import Bench, CellRun, Group, State, singletons, vector_key
 from erta.kit import CellInfo, Pin
 
 VDD = 1.2
@@ -21,7 +22,8 @@ def cell_run():
                                            "Y": Pin("Y", "output", "!(A&B)")})
     bench = Bench(STATE.key, [], "combinational")
     bench.results = {(s, c): point_values(s, c) for s in SLEWS for c in LOADS}
-    run = CellRun(info, [STATE], {STATE: bench}, list(SLEWS), list(LOADS))
+    run = CellRun(info, [STATE], {STATE: bench}, list(SLEWS), list(LOADS), groups=singletons([STATE]))
+    run.tables = tables(run)
 
     # B moves the output only while A is high; with A low it is quiet
     for level, edge in ((0, "rise"), (1, "fall")):
@@ -39,10 +41,13 @@ def cell_run():
 def test_figures_of_a_run():
     figures = cell_figures(cell_run(), VDD)
     assert isinstance(figures, Figures)
-    assert figures.states == [STATE] and figures.slews == SLEWS and figures.loads == LOADS
-    rows = figures.tables[STATE]["delay_fall"]
-    assert rows == [[point_values(s, c)["delay_fall"] for c in LOADS] for s in SLEWS]
-    assert set(figures.tables[STATE]) == set(MEASURES)
+    assert figures.slews == SLEWS and len(figures.timing) == 1
+    timing = figures.timing[0]
+    assert (timing.output, timing.pin, timing.timing_type, timing.sense, timing.when) == \
+        ("Y", "A", "combinational", "negative_unate", None)
+    assert (timing.slews, timing.loads) == (SLEWS, LOADS)
+    assert timing.tables["delay_fall"] == [[point_values(s, c)["delay_fall"] for c in LOADS] for s in SLEWS]
+    assert set(timing.tables) == set(MEASURES)
     assert figures.capacitance["A"] == pytest.approx((2.4e-15 / VDD, 1.2e-15 / VDD))
     # B's only benches are its quiet ones, taken at the middle slew and the first load
     assert figures.capacitance["B"] == pytest.approx((1.2e-15 / VDD, 3.6e-15 / VDD))
@@ -71,3 +76,29 @@ def test_missing_leakage_vector_fails():
     del run.leakage_bench.results[vector_key({"A": 1, "B": 1})]
     with pytest.raises(KeyError):
         cell_figures(run, VDD)
+
+
+def test_group_writes_its_slowest_member_and_the_default_the_mean_energy_of_the_groups():
+    run = cell_run()
+    # A three-input cell: A moves Y with B high, whatever C is; B&C and B&!C agree and share a group
+    with_c, without_c = State("Y", "A", (("B", 1), ("C", 1)), "negative_unate"), \
+        State("Y", "A", (("B", 1), ("C", 0)), "negative_unate")
+    other = State("Y", "A", (("B", 0), ("C", 1)), "negative_unate")
+    run.states = [without_c, with_c, other]
+    for state, offset in ((without_c, 0.0), (with_c, 1e-13), (other, -5e-12)):
+        bench = Bench(state.key, [], "combinational")
+        bench.results = {(s, c): {measure: value + offset for measure, value in point_values(s, c).items()}
+                         for s in SLEWS for c in LOADS}
+        run.benches[state] = bench
+    run.groups = [Group((with_c, without_c)), Group((other,))]
+    run.tables = tables(run)
+    # the slowest member is chosen at the probe; here every point is one
+    assert run.tables[0].states == (with_c,)
+    timing = cell_figures(run, VDD).timing
+    assert [entry.when for entry in timing] == ["(B&!C) | (B&C)", "!B&C", None]
+    assert timing[0].sdf_cond == "(B == 1'b1 && C == 1'b0) || (B == 1'b1 && C == 1'b1)"
+    point = (SLEWS[1], LOADS[0])
+    assert timing[0].tables["delay_rise"][1][0] == pytest.approx(point_values(*point)["delay_rise"] + 1e-13)
+    assert timing[2].tables["delay_rise"][1][0] == pytest.approx(point_values(*point)["delay_rise"] + 1e-13)
+    # energy of the default: the mean of the two groups' slowest members
+    assert timing[2].tables["energy_rise"][1][0] == pytest.approx(point_values(*point)["energy_rise"] + (1e-13 - 5e-12) / 2)

@@ -69,7 +69,8 @@ def test_between_point_bound_just_past_its_limit():
 
 
 def test_centre_misses_worst_first_in_both_orders():
-    from erta.characterise.planning import Bench, CellRun, State
+    from erta.characterise.groups import tables
+    from erta.characterise.planning import Bench, CellRun, State, singletons
 
     slews, loads = [1e-11, 3e-11], [1e-15, 3e-15]
     state = State("Y", "A", (), "negative_unate")
@@ -80,9 +81,12 @@ def test_centre_misses_worst_first_in_both_orders():
         values[(2e-11, 2e-15)] = {"delay_rise": 110e-12, "delay_fall": centre_fall, "slew_rise": 100e-12, "slew_fall": 100e-12}
         bench = Bench(state.key, [], "combinational")
         bench.results.update(values)
-        return CellRun(None, [state], {state: bench}, slews, loads)
+        run = CellRun(None, [state], {state: bench}, slews, loads, groups=singletons([state]))
+        run.tables = tables(run)
+        return run
 
     worse_fall = refinement.centre_misses(cell_run(130e-12), refinement.FINAL)
-    assert worse_fall[0][3].startswith("A->Y delay_fall") and worse_fall[0][0] == pytest.approx(6.0 / 1.3, rel=1e-6)
+    assert worse_fall[0].where.startswith("A->Y combinational delay_fall")
+    assert worse_fall[0].share == pytest.approx(6.0 / 1.3, rel=1e-6)
     worse_rise = refinement.centre_misses(cell_run(101e-12), refinement.FINAL)
-    assert worse_rise[0][3].startswith("A->Y delay_rise")
+    assert worse_rise[0].where.startswith("A->Y combinational delay_rise")

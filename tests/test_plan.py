@@ -1,7 +1,8 @@
 import pytest
 
 from erta.characterise.logic import Function, FunctionError, sensitising_states
-from erta.characterise.planning import PlanError, default_sense, netlist_ports, netlist_texts, plan, slowest
+from erta.characterise.planning import (Bench, CellRun, Group, PlanError, State, default_sense, netlist_ports,
+                                        netlist_texts, plan, starting_loads)
 from erta.kit import CellInfo, Pin
 
 
@@ -35,17 +36,42 @@ def test_o21ai_when_and_sdf_cond():
     assert states[1].sdf_cond == "A1 == 1'b1 && A2 == 1'b0"
 
 
-def test_slowest_state_either_order():
-    fast, slow = [[1.0, 5.0]], [[2.0, 4.0]]
-    assert slowest([fast, slow]) == [[2.0, 5.0]]
-    assert slowest([slow, fast]) == [[2.0, 5.0]]
+def test_group_writes_its_members_in_canonical_order_whatever_the_order_given():
+    states = [state for state in plan(cell("sg13g2_o21ai_1", "!((A1+A2)*B1)", ["A1", "A2", "B1"])) if state.pin == "B1"]
+    for order in (states, states[::-1]):
+        group = Group(tuple(order))
+        assert [state.when for state in group.members] == ["!A1&A2", "A1&!A2", "A1&A2"]
+        assert group.when == "(!A1&A2) | (A1&!A2) | (A1&A2)"
+        assert group.sdf_cond == ("(A1 == 1'b0 && A2 == 1'b1) || (A1 == 1'b1 && A2 == 1'b0) || "
+                                  "(A1 == 1'b1 && A2 == 1'b1)")
+        assert group.key == "B1->Y when (!A1&A2) | (A1&!A2) | (A1&A2)"
+    alone = Group((states[1],))
+    assert (alone.when, alone.sdf_cond, alone.key) == (states[1].when, states[1].sdf_cond, states[1].key)
 
 
-def test_slowest_refuses_unequal_shapes_and_nothing():
-    with pytest.raises(PlanError):
-        slowest([[[1.0]], [[1.0, 2.0]]])
-    with pytest.raises(PlanError):
-        slowest([])
+def test_group_of_two_arcs_or_senses_fails():
+    states = plan(cell("sg13g2_xnor2_1", "!(A^B)", ["A", "B"]))
+    by_side = {(state.pin, state.when): state for state in states}
+    with pytest.raises(PlanError, match="one arc, sense and edge"):
+        Group((by_side[("A", "!B")], by_side[("A", "B")]))
+    with pytest.raises(PlanError, match="one arc, sense and edge"):
+        Group((by_side[("A", "B")], by_side[("B", "A")]))
+    with pytest.raises(PlanError, match="needs a state"):
+        Group(())
+
+
+def test_starting_loads_cut_the_first_interval():
+    assert starting_loads([1.0, 23.4, 39.0]) == pytest.approx([1.0, 3.8, 6.6, 12.2, 23.4, 39.0])
+    # A load axis whose first interval is wider (sg13g2_buf_8) is cut the same way
+    assert starting_loads([1.0, 187.2, 312.0])[1:4] == pytest.approx([24.275, 47.55, 94.1])
+
+
+def test_probe_is_the_smallest_middle_and_largest_of_the_starting_grid():
+    state = State("Y", "A", (), "negative_unate")
+    slews, loads = [1.0, 2.0, 3.0, 4.0, 5.0], [10.0, 11.0, 12.0, 13.0]
+    run = CellRun(None, [state], {state: Bench("A->Y", [], "combinational")}, slews, loads, middle_index=(2, 1))
+    assert run.middle == (3.0, 11.0)
+    assert run.probe == [(s, c) for s in (1.0, 3.0, 5.0) for c in (10.0, 11.0, 13.0)]
 
 
 def test_function_forms():

@@ -1,9 +1,9 @@
 """Figures: one cell's tables and values in SI units, taken from a finished run for the library writer."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from .logic import when_text
-from .planning import vector_key
+from .planning import arcs, default_sense, vector_key
 
 
 class FiguresError(RuntimeError):
@@ -11,13 +11,26 @@ class FiguresError(RuntimeError):
 
 
 @dataclass
-class Figures:
-    """Times in s, capacitances in F, energies in J and leakage in W. Tables are rows over slews by loads."""
-    states: list
+class Timing:
+    """One timing group on its own grid; when is None for an arc's default group. Tables are rows over
+    slews by loads: timing and, for a combinational arc, energy."""
+    output: str
+    pin: str
+    timing_type: str
+    sense: str
+    when: str | None
+    sdf_cond: str | None
     slews: list
     loads: list
-    # {state: {measure: rows}}, timing and, for combinational states, energy
     tables: dict
+
+
+@dataclass
+class Figures:
+    """Times in s, capacitances in F, energies in J and leakage in W."""
+    timing: list
+    # The starting slews, over which the quiet-input energies run
+    slews: list
     # {pin: (rise, fall)}
     capacitance: dict
     output_capacitance: dict
@@ -25,6 +38,8 @@ class Figures:
     quiet: dict
     # [(when, W)] in vector order
     leakage: list
+    # The largest spread inside each timing group of several side states, as a share of the agreement bound
+    spreads: list = field(default_factory=list)
 
 
 def energy_measures(state):
@@ -32,12 +47,33 @@ def energy_measures(state):
 
 
 def cell_figures(run, vdd):
-    tables = {state: {measure: [[run.benches[state].results[(s, c)][measure] for c in run.loads] for s in run.slews]
-                      for measure in state.measures + energy_measures(state)} for state in run.states}
     leakage = [(when_text(levels), run.leakage_bench.results[vector_key(levels)]["leakage"])
                for levels in run.leakage_vectors]
-    return Figures(list(run.states), list(run.slews), list(run.loads), tables, input_capacitance(run, vdd),
-                   dict(run.output_capacitance), quiet_energies(run), leakage)
+    spreads = [run.spreads.get(group.key, 0.0) for group in run.groups if len(group.members) > 1]
+    return Figures(timing_groups(run), list(run.slews), input_capacitance(run, vdd), dict(run.output_capacitance),
+                   quiet_energies(run), leakage, spreads)
+
+
+def timing_groups(run):
+    """A Timing for each written table. Timing takes the slowest of the table's states at each point, and
+    energy the mean of them (one state for a group's table, each group's slowest for the default)."""
+    found = []
+    senses = {arc: default_sense(states) for arc, states in arcs(run.states).items()}
+    for table in run.tables:
+        output, pin, timing_type = table.arc
+        tables = {}
+        for measure in table.measures:
+            states = table.having(measure)
+            tables[measure] = [[max(run.benches[state].results[(s, c)][measure] for state in states)
+                                for c in table.loads] for s in table.slews]
+        for measure in energy_measures(table.states[0]):
+            tables[measure] = [[sum(run.benches[state].results[(s, c)][measure] for state in table.states)
+                                / len(table.states) for c in table.loads] for s in table.slews]
+        group = table.group
+        found.append(Timing(output, pin, timing_type, group.members[0].sense if group else senses[table.arc],
+                            group.when if group else None, group.sdf_cond if group else None,
+                            list(table.slews), list(table.loads), tables))
+    return found
 
 
 def input_capacitance(run, vdd):

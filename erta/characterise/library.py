@@ -2,9 +2,9 @@
 
 from .. import build
 from ..liberty.model import Complex, Group, Simple, make_table
+from .groups import AGREE
 from .job import PULL_OHMS
 from .measure import RELEASE_SHARE
-from .planning import arcs, default_sense, slowest
 
 TABLES = (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
           ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall"))
@@ -50,14 +50,13 @@ def _scaled(rows, unit):
     return [[value / unit for value in row] for row in rows]
 
 
-def _mean(tables):
-    return [[sum(table[i][j] for table in tables) / len(tables) for j in range(len(tables[0][0]))]
-            for i in range(len(tables[0]))]
-
-
-def cell_comment(cell, corner, three_state):
+def cell_comment(cell, corner, three_state, spreads=()):
     comment = (f"ERTA characterisation of {cell} at {corner.name} ({corner.section}, {corner.vdd:g} V, "
                f"{corner.temperature:g} C) with ngspice on the kit's plain netlist. Fresh, no ageing.")
+    if spreads:
+        comment += (f" {len(spreads)} timing groups hold side states that agree within {AGREE.pct:g}% or "
+                    f"{AGREE.seconds * 1e12:g} ps at the probe, written with the tables of their slowest member "
+                    f"(largest spread {max(spreads):.2f} of that bound). The cell's summary lists them.")
     if three_state:
         comment += (f" Three-state disable delay runs from the enable pin at its threshold until the output has moved "
                     f"{RELEASE_SHARE:.0%} of VDD under a {PULL_OHMS / 1e3:g} kohm pull to the other rail.")
@@ -69,18 +68,32 @@ def cell_comment(cell, corner, three_state):
 def cell_library(corner, kit_header, info, figures, units):
     """One cell's Figures as a complete library in the units given."""
     three_state = any(info.pins[name].three_state for name in info.outputs)
-    library = header(corner, kit_header, cell_comment(info.name, corner, three_state))
-    states = figures.states
-    slews = [value / units.time for value in figures.slews]
-    loads = [value / units.capacitance for value in figures.loads]
-    delay = _template(library, "lu_table_template", template_name(info.name, slews, loads),
-                      ("input_net_transition", "total_output_net_capacitance"), (slews, loads))
-    power = _template(library, "power_lut_template", template_name(info.name, slews, loads, "power"),
-                      ("input_transition_time", "total_output_net_capacitance"), (slews, loads))
+    library = header(corner, kit_header, cell_comment(info.name, corner, three_state, figures.spreads))
+
+    # Every timing group carries its own grid; a template a shape, with the first such group's axes
+    grids = {}
+    for timing in figures.timing:
+        slews = [value / units.time for value in timing.slews]
+        loads = [value / units.capacitance for value in timing.loads]
+        grids[id(timing)] = (slews, loads)
+    delay, power = {}, {}
+    for timing in figures.timing:
+        slews, loads = grids[id(timing)]
+        shape = (len(slews), len(loads))
+        if shape not in delay:
+            delay[shape] = _template(library, "lu_table_template", template_name(info.name, slews, loads),
+                                     ("input_net_transition", "total_output_net_capacitance"), (slews, loads))
+    for timing in figures.timing:
+        slews, loads = grids[id(timing)]
+        shape = (len(slews), len(loads))
+        if timing.timing_type == "combinational" and shape not in power:
+            power[shape] = _template(library, "power_lut_template", template_name(info.name, slews, loads, "power"),
+                                     ("input_transition_time", "total_output_net_capacitance"), (slews, loads))
     passive = None
+    starting = [value / units.time for value in figures.slews]
     if figures.quiet:
-        passive = _template(library, "power_lut_template", template_name(info.name, slews, [], "passive"),
-                            ("input_transition_time",), (slews,))
+        passive = _template(library, "power_lut_template", template_name(info.name, starting, [], "passive"),
+                            ("input_transition_time",), (starting,))
 
     cell = library.add(Group("cell", [info.name]))
     cell.add(Simple("area", info.area))
@@ -111,10 +124,9 @@ def cell_library(corner, kit_header, info, figures, units):
             group.add(Simple("when", when, True))
             for kind, measure in POWER:
                 edge = measure.removeprefix("energy_")
-                group.add(make_table(kind, passive.name, slews, None, [[value / units.energy for value in energies[edge]]]))
+                group.add(make_table(kind, passive.name, starting, None,
+                                     [[value / units.energy for value in energies[edge]]]))
 
-    grouped = arcs(states)
-    tables = figures.tables
     for name in info.outputs:
         source = info.pins[name]
         pin = cell.add(Group("pin", [name]))
@@ -131,45 +143,29 @@ def cell_library(corner, kit_header, info, figures, units):
         if source.min_capacitance is not None:
             pin.add(Simple("min_capacitance", source.min_capacitance))
 
-        for (output, related, timing_type), group_states in grouped.items():
-            if output != name:
-                continue
-            if timing_type == "combinational":
-                # State-dependent groups first, then the default group with the slowest state at each point.
-                # An arc with one side state gets the default group alone.
-                if len(group_states) > 1:
-                    for state in group_states:
-                        _timing(pin, delay, related, state.sense, timing_type, state.when, state.sdf_cond,
-                                {measure: _scaled(tables[state][measure], units.time) for _, measure in TABLES})
-            merged = {}
-            for _, measure in TABLES:
-                having = [tables[state][measure] for state in group_states if measure in state.measures]
-                if having:
-                    merged[measure] = _scaled(slowest(having), units.time)
-            _timing(pin, delay, related, default_sense(group_states), timing_type, None, None, merged)
+        # Timing groups of side-state groups first, then each arc's default with the slowest at each point
+        own = [timing for timing in figures.timing if timing.output == name]
+        for timing in own:
+            slews, loads = grids[id(timing)]
+            _timing(pin, delay[(len(slews), len(loads))], timing, slews, loads, units)
 
-        # Internal energy of each side state, then the arc's mean over its states with no when. The states
-        # can differ by a factor of two (sg13g2_xnor2_1 B to Y), so a mean alone would fit none of them.
-        for (output, related, timing_type), group_states in grouped.items():
-            if output != name or timing_type != "combinational":
+        # Internal energy of each side-state group, then the arc's mean over its groups with no when. The
+        # groups can differ by a factor of two (sg13g2_xnor2_1 B to Y), so a mean alone would fit none of them.
+        for timing in own:
+            if timing.timing_type != "combinational":
                 continue
-            if len(group_states) > 1:
-                for state in group_states:
-                    _internal_power(pin, power, related, state.when, slews, loads,
-                                    {measure: tables[state][measure] for _, measure in POWER}, units)
-            _internal_power(pin, power, related, None, slews, loads,
-                            {measure: _mean([tables[state][measure] for state in group_states]) for _, measure in POWER},
-                            units)
+            slews, loads = grids[id(timing)]
+            _internal_power(pin, power[(len(slews), len(loads))], timing, slews, loads, units)
     return library
 
 
-def _internal_power(pin, template, related, when, slews, loads, tables, units):
+def _internal_power(pin, template, timing, slews, loads, units):
     group = pin.add(Group("internal_power", []))
-    group.add(Simple("related_pin", related, True))
-    if when:
-        group.add(Simple("when", when, True))
+    group.add(Simple("related_pin", timing.pin, True))
+    if timing.when:
+        group.add(Simple("when", timing.when, True))
     for kind, measure in POWER:
-        group.add(make_table(kind, template.name, slews, loads, _scaled(tables[measure], units.energy)))
+        group.add(make_table(kind, template.name, slews, loads, _scaled(timing.tables[measure], units.energy)))
 
 
 def _capacitance(pin, figure, units):
@@ -179,16 +175,14 @@ def _capacitance(pin, figure, units):
     pin.add(Simple("fall_capacitance", fall / units.capacitance))
 
 
-def _timing(pin, template, related, sense, timing_type, when, sdf_cond, tables):
-    timing = pin.add(Group("timing", []))
-    timing.add(Simple("related_pin", related, True))
-    timing.add(Simple("timing_sense", sense))
-    timing.add(Simple("timing_type", timing_type))
-    if when:
-        timing.add(Simple("when", when, True))
-        timing.add(Simple("sdf_cond", sdf_cond, True))
-    index_1 = [float(value) for value in template.complex("index_1")[0][0].split(",")]
-    index_2 = [float(value) for value in template.complex("index_2")[0][0].split(",")]
+def _timing(pin, template, timing, slews, loads, units):
+    group = pin.add(Group("timing", []))
+    group.add(Simple("related_pin", timing.pin, True))
+    group.add(Simple("timing_sense", timing.sense))
+    group.add(Simple("timing_type", timing.timing_type))
+    if timing.when:
+        group.add(Simple("when", timing.when, True))
+        group.add(Simple("sdf_cond", timing.sdf_cond, True))
     for kind, measure in TABLES:
-        if measure in tables:
-            timing.add(make_table(kind, template.name, index_1, index_2, tables[measure]))
+        if measure in timing.tables:
+            group.add(make_table(kind, template.name, slews, loads, _scaled(timing.tables[measure], units.time)))

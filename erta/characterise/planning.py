@@ -93,6 +93,78 @@ def plan(info):
     return states
 
 
+def side_order(state):
+    """Canonical order of side states: their levels as a binary number, first input most significant."""
+    return tuple(level for _, level in state.side)
+
+
+@dataclass(frozen=True)
+class Group:
+    """Side states of one arc, sense and edge that share one timing group. Members are in canonical order,
+    so every library of the cell writes the same `when` and `sdf_cond`."""
+    members: tuple
+
+    def __post_init__(self):
+        if not self.members:
+            raise PlanError("a group needs a state")
+        first = self.members[0]
+        if any((state.group, state.sense, state.edge) != (first.group, first.sense, first.edge)
+               for state in self.members):
+            raise PlanError(f"{first.key}: a group holds states of one arc, sense and edge")
+        object.__setattr__(self, "members", tuple(sorted(self.members, key=side_order)))
+
+    @property
+    def arc(self):
+        return self.members[0].group
+
+    @property
+    def when(self):
+        if len(self.members) == 1:
+            return self.members[0].when
+        return " | ".join(f"({state.when})" for state in self.members)
+
+    @property
+    def sdf_cond(self):
+        if len(self.members) == 1:
+            return self.members[0].sdf_cond
+        return " || ".join(f"({state.sdf_cond})" for state in self.members)
+
+    @property
+    def key(self):
+        first = self.members[0]
+        kind = "" if first.timing_type == "combinational" else f" {first.timing_type} {first.edge}"
+        return f"{first.pin}->{first.output}{kind}" + (f" when {self.when}" if first.side else "")
+
+
+def singletons(states):
+    return [Group((state,)) for state in states]
+
+
+@dataclass(eq=False)
+class Table:
+    """One written timing group and its own grid. A side-state group's table is its slowest member's; an
+    arc's default table (group None) holds the slowest of every group's slowest member at each point."""
+    arc: tuple
+    group: Group | None
+    states: tuple
+    slews: list
+    loads: list
+
+    @property
+    def label(self):
+        output, pin, timing_type = self.arc
+        if self.group is not None:
+            return self.group.key
+        return f"{pin}->{output} {timing_type}"
+
+    @property
+    def measures(self):
+        return tuple(dict.fromkeys(measure for state in self.states for measure in state.measures))
+
+    def having(self, measure):
+        return tuple(state for state in self.states if measure in state.measures)
+
+
 def arcs(states):
     """{(output, pin, timing_type): [states]} in plan order."""
     grouped = {}
@@ -106,14 +178,14 @@ def default_sense(states):
     return senses.pop() if len(senses) == 1 else "non_unate"
 
 
-def slowest(tables):
-    """Point by point the greatest of several equal-shaped tables (lists of rows)."""
-    if not tables:
-        raise PlanError("no tables to take the slowest of")
-    shape = (len(tables[0]), len(tables[0][0]))
-    if any((len(table), len(table[0])) != shape for table in tables):
-        raise PlanError("tables of unequal shape")
-    return [[max(table[i][j] for table in tables) for j in range(shape[1])] for i in range(shape[0])]
+# The starting grid
+
+def starting_loads(loads):
+    """The shipped loads with the first interval cut at an eighth, a quarter and a half, where the tables of
+    every cell bend (each cell of the first full run added these)."""
+    first, second = loads[0], loads[1]
+    added = [first + (second - first) / 2 ** power for power in (3, 2, 1)]
+    return sorted(set(loads) | set(added))
 
 
 # Benches of one cell
@@ -138,6 +210,12 @@ class CellRun:
     benches: dict
     slews: list
     loads: list
+    # Index of the shipped middle values in slews and loads
+    middle_index: tuple = (0, 0)
+    groups: list = field(default_factory=list)
+    tables: list = field(default_factory=list)
+    # {group key: its largest spread between members at the probe, as a share of the agreement bound}
+    spreads: dict = field(default_factory=dict)
     quiet: dict = field(default_factory=dict)
     capacitance_benches: list = field(default_factory=list)
     leakage_bench: Bench | None = None
@@ -158,7 +236,14 @@ class CellRun:
 
     @property
     def middle(self):
-        return self.slews[len(self.slews) // 2], self.loads[len(self.loads) // 2]
+        return self.slews[self.middle_index[0]], self.loads[self.middle_index[1]]
+
+    @property
+    def probe(self):
+        """The smallest, middle and largest slew and load of the starting grid."""
+        slews = sorted({self.slews[0], self.middle[0], self.slews[-1]})
+        loads = sorted({self.loads[0], self.middle[1], self.loads[-1]})
+        return [(s, c) for s in slews for c in loads]
 
     @property
     def leakage_points(self):
@@ -167,7 +252,16 @@ class CellRun:
     def summary(self):
         return {
             "cell": self.info.name, "states": [state.key for state in self.states],
-            "slews_s": self.slews, "loads_f": self.loads, "rounds": self.rounds,
+            "slews_s": self.slews, "loads_f": self.loads,
+            "probe": {"slews_s": sorted({s for s, _ in self.probe}), "loads_f": sorted({c for _, c in self.probe})},
+            "groups": [{"when": group.when, "arc": group.key.split(" when ")[0],
+                        "states": [state.key for state in group.members],
+                        "slowest": next((table.states[0].key for table in self.tables if table.group == group), None),
+                        "spread_share_of_bound": self.spreads.get(group.key, 0.0)}
+                       for group in self.groups if len(group.members) > 1],
+            "tables": [{"table": table.label, "slews_s": table.slews, "loads_f": table.loads}
+                       for table in self.tables],
+            "rounds": self.rounds,
             "worst_between_share_of_bound": self.worst_between, "worst_between_at": self.worst_between_at,
             "points_simulated": self.simulated, "points_cached": self.cached, "transients": self.transients,
             "time_points": self.time_points,
@@ -224,8 +318,10 @@ def plan_cell(info, corner, kit, netlist, units):
             off_level = next(level for level in (0, 1) if disabled({**state.levels, state.pin: level}))
             start = off_level if kind == "enable" else 1 - off_level
         benches[state] = Bench(state.key, deck, kind, state.sense == "positive_unate", start, state.edge)
+    loads = starting_loads(info.loads)
     run = CellRun(info, states, benches, [value * units.time for value in info.slews],
-                  [value * units.capacitance for value in info.loads])
+                  [value * units.capacitance for value in loads],
+                  middle_index=(len(info.slews) // 2, loads.index(info.loads[len(info.loads) // 2])))
     run.quiet = quiet_benches(info, corner, kit, netlist, ports)
     run.capacitance_benches = capacitance_benches(info, corner, kit, netlist, ports)
     run.leakage_vectors = list(vectors(info.inputs))

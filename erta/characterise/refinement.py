@@ -1,10 +1,9 @@
-"""Refinement: grow each cell's grid until every written table holds the bound between points."""
+"""Refinement: grow each written table's own grid until it holds the bound between points."""
 
 from dataclasses import dataclass
 from typing import NamedTuple
 
 from . import grid
-from .planning import arcs
 from .simulation import simulate
 
 
@@ -24,7 +23,7 @@ FINAL = Bound(5.0, 2e-12)
 REFINE = Bound(2.5, 1e-12)
 MAX_ROUNDS = 3
 MAX_VALUES = 12
-# Past that budget a cell whose tables still miss the final bound refines on, up to these limits. The
+# Past that budget a table that still misses the final bound refines on, up to these limits. The
 # enable rise of sg13g2_ebufn_2 needed 13 to 15 load values at five corners.
 EXTRA_ROUNDS = 3
 LIMIT_VALUES = 20
@@ -33,8 +32,9 @@ PER_ROUND = 2
 
 
 class Share(NamedTuple):
-    """A criterion at one grid-cell centre: its error as a share of its bound."""
+    """A criterion at one grid-cell centre of one table: its error as a share of its bound."""
     share: float
+    table: int
     i: int
     j: int
     where: str
@@ -44,34 +44,26 @@ def misses(simulated, interpolated, bound=REFINE):
     return bound.share(simulated, interpolated) > 1
 
 
-def surfaces(run):
-    """(label, measure, states) of every timing table written: each state's own, and each group's slowest."""
-    for state in run.states:
-        for measure in state.measures:
-            yield state.key, measure, (state,)
-    for (output, pin, timing_type), group in arcs(run.states).items():
-        for measure in dict.fromkeys(measure for state in group for measure in state.measures):
-            having = tuple(state for state in group if measure in state.measures)
-            if len(having) > 1:
-                yield f"{pin}->{output} {timing_type}", measure, having
-
-
 def value(run, states, measure, point):
     return max(run.benches[state].results[point][measure] for state in states)
 
 
-def table(run, states, measure, slews, loads):
-    return [[value(run, states, measure, (s, c)) for c in loads] for s in slews]
+def values(run, table, measure):
+    states = table.having(measure)
+    return [[value(run, states, measure, (s, c)) for c in table.loads] for s in table.slews]
 
 
 def centre_misses(run, bound):
     """[Share] for every centre of every written table, worst first."""
     found = []
-    for label, measure, states in surfaces(run):
-        values = table(run, states, measure, run.slews, run.loads)
-        for s, c, i, j in grid.centres(run.slews, run.loads):
-            share = bound.share(value(run, states, measure, (s, c)), grid.bilinear(run.slews, run.loads, values, s, c))
-            found.append(Share(share, i, j, f"{label} {measure} slew {s * 1e12:.4g} ps load {c * 1e15:.4g} fF"))
+    for number, table in enumerate(run.tables):
+        for measure in table.measures:
+            rows, states = values(run, table, measure), table.having(measure)
+            for s, c, i, j in grid.centres(table.slews, table.loads):
+                share = bound.share(value(run, states, measure, (s, c)),
+                                    grid.bilinear(table.slews, table.loads, rows, s, c))
+                found.append(Share(share, number, i, j, f"{table.label} {measure} slew {s * 1e12:.4g} ps "
+                                                        f"load {c * 1e15:.4g} fF"))
     return sorted(found, key=lambda item: -item.share)
 
 
@@ -85,37 +77,49 @@ class CentreTest:
         return centre_misses(run, self.bound)
 
 
-# A criterion takes a run and gives a Share at each grid-cell centre. A cell whose share is over 1 on
-# any of them is split.
+# A criterion takes a run and gives a Share at each grid-cell centre of each table. A grid cell whose
+# share is over 1 on any of them is split.
 CRITERIA = (CentreTest(REFINE),)
 
 
-def every_point(run):
-    points = {(s, c) for s in run.slews for c in run.loads}
-    points |= {(s, c) for s, c, _, _ in grid.centres(run.slews, run.loads)}
-    return sorted(points)
-
-
-def edge_points(run, cells):
-    points = set()
-    for i, j in cells:
-        sm, cm = grid.midpoint(run.slews, i), grid.midpoint(run.loads, j)
-        points |= {(sm, run.loads[j]), (sm, run.loads[j + 1]), (run.slews[i], cm), (run.slews[i + 1], cm)}
+def table_points(table):
+    points = {(s, c) for s in table.slews for c in table.loads}
+    points |= {(s, c) for s, c, _, _ in grid.centres(table.slews, table.loads)}
     return points
 
 
-def axis_errors(run, i, j):
+def wanted_points(run):
+    """[(run, bench, points)]: each state at the points and centres of every table it is part of."""
+    points = {}
+    for table in run.tables:
+        for state in table.states:
+            points.setdefault(state, set()).update(table_points(table))
+    return [(run, run.benches[state], sorted(found)) for state, found in points.items()]
+
+
+def edge_points(table, cells):
+    points = set()
+    for i, j in cells:
+        sm, cm = grid.midpoint(table.slews, i), grid.midpoint(table.loads, j)
+        points |= {(sm, table.loads[j]), (sm, table.loads[j + 1]), (table.slews[i], cm), (table.slews[i + 1], cm)}
+    return points
+
+
+def axis_errors(run, table, i, j):
     """Worst share of the refinement bound along the slew axis and along the load axis of one grid cell."""
-    sm, cm = grid.midpoint(run.slews, i), grid.midpoint(run.loads, j)
+    slews, loads = table.slews, table.loads
+    sm, cm = grid.midpoint(slews, i), grid.midpoint(loads, j)
     along_slew = along_load = 0.0
-    for _, measure, states in surfaces(run):
+    for measure in table.measures:
+        states = table.having(measure)
+
         def at(s, c):
             return value(run, states, measure, (s, c))
-        for c in (run.loads[j], run.loads[j + 1]):
-            linear = (at(run.slews[i], c) + at(run.slews[i + 1], c)) / 2
+        for c in (loads[j], loads[j + 1]):
+            linear = (at(slews[i], c) + at(slews[i + 1], c)) / 2
             along_slew = max(along_slew, REFINE.share(at(sm, c), linear))
-        for s in (run.slews[i], run.slews[i + 1]):
-            linear = (at(s, run.loads[j]) + at(s, run.loads[j + 1])) / 2
+        for s in (slews[i], slews[i + 1]):
+            linear = (at(s, loads[j]) + at(s, loads[j + 1])) / 2
             along_load = max(along_load, REFINE.share(at(s, cm), linear))
     return along_slew, along_load
 
@@ -125,29 +129,46 @@ def worst_shares(run, criteria):
 
 
 def refine(runs, session, criteria=CRITERIA):
+    """Each table grows on its own grid until its centres hold the refinement bound or its budget ends."""
     log = session.log
     last = MAX_ROUNDS + EXTRA_ROUNDS
     for round_number in range(last + 1):
         log(f"round {round_number}: grid points and centres")
-        simulate(runs, [(run, run.benches[state], every_point(run)) for run in runs for state in run.states], session)
+        simulate(runs, [item for run in runs if not run.error for item in wanted_points(run)], session)
         growing = {}
         for number, run in enumerate(runs):
             if run.error:
                 continue
             missed = worst_shares(run, criteria)
-            cells = list(dict.fromkeys((item.i, item.j) for item in missed if item.share > 1))
-            run.rounds.append({"grid": [len(run.slews), len(run.loads)], "centres_missed": len(cells),
+            cells = {}
+            for item in missed:
+                if item.share > 1:
+                    cells.setdefault(item.table, list())
+                    if (item.i, item.j) not in cells[item.table]:
+                        cells[item.table].append((item.i, item.j))
+            run.rounds.append({"grids": {table.label: [len(table.slews), len(table.loads)] for table in run.tables},
+                               "centres_missed": sum(map(len, cells.values())),
                                "worst_share": missed[0].share if missed else 0.0})
-            if cells and grows(run, round_number):
+            cells = {table: found for table, found in cells.items() if grows(run, run.tables[table], round_number)}
+            if cells:
                 growing[number] = cells
         if not growing:
             break
-        log(f"round {round_number}: edge midpoints of {sum(map(len, growing.values()))} missed grid cells")
-        simulate(runs, [(runs[number], runs[number].benches[state], sorted(edge_points(runs[number], cells)))
-                        for number, cells in growing.items() for state in runs[number].states], session)
+        log(f"round {round_number}: edge midpoints of "
+            f"{sum(len(found) for cells in growing.values() for found in cells.values())} missed grid cells")
+        wanted = []
         for number, cells in growing.items():
-            if not runs[number].error:
-                split(runs[number], cells, MAX_VALUES if round_number < MAX_ROUNDS else LIMIT_VALUES)
+            run = runs[number]
+            for table, found in cells.items():
+                points = sorted(edge_points(run.tables[table], found))
+                wanted += [(run, run.benches[state], points) for state in run.tables[table].states]
+        simulate(runs, wanted, session)
+        for number, cells in growing.items():
+            run = runs[number]
+            if run.error:
+                continue
+            for table, found in cells.items():
+                split(run, run.tables[table], found, MAX_VALUES if round_number < MAX_ROUNDS else LIMIT_VALUES)
 
     # Final check between points against the full bound
     for run in runs:
@@ -161,24 +182,32 @@ def refine(runs, session, criteria=CRITERIA):
                          f"{len(run.rounds) - 1} rounds")
 
 
-def grows(run, round_number):
-    """Within the budget every cell with a missed centre grows; past it only one whose tables miss the
-    final bound, until the last round."""
+def table_misses_final(run, table):
+    for measure in table.measures:
+        rows, states = values(run, table, measure), table.having(measure)
+        for s, c, _, _ in grid.centres(table.slews, table.loads):
+            if FINAL.share(value(run, states, measure, (s, c)), grid.bilinear(table.slews, table.loads, rows, s, c)) > 1:
+                return True
+    return False
+
+
+def grows(run, table, round_number):
+    """Within the budget every table with a missed centre grows; past it only one that misses the final
+    bound, until the last round."""
     if round_number < MAX_ROUNDS:
         return True
     if round_number >= MAX_ROUNDS + EXTRA_ROUNDS:
         return False
-    missed = centre_misses(run, FINAL)
-    return bool(missed) and missed[0].share > 1
+    return table_misses_final(run, table)
 
 
-def split(run, cells, limit=MAX_VALUES):
+def split(run, table, cells, limit=MAX_VALUES):
     """Add the midpoint of each missed grid cell to the axis along which it misses, an axis holding at most
     limit values."""
     added = {"slew": {}, "load": {}}
-    full = {"slew": len(run.slews) >= limit, "load": len(run.loads) >= limit}
+    full = {"slew": len(table.slews) >= limit, "load": len(table.loads) >= limit}
     for i, j in cells:
-        errors = dict(zip(("slew", "load"), axis_errors(run, i, j)))
+        errors = dict(zip(("slew", "load"), axis_errors(run, table, i, j)))
         targets = [axis for axis in ("slew", "load") if errors[axis] > 1 and not full[axis]]
         if not targets:
             # A cross term that neither axis shows alone, or a miss along an axis that is full:
@@ -186,7 +215,7 @@ def split(run, cells, limit=MAX_VALUES):
             order = sorted(errors, key=lambda axis: -errors[axis])
             targets = [axis for axis in order if not full[axis]][:1]
         for axis in targets:
-            middle_value = grid.midpoint(run.slews if axis == "slew" else run.loads, i if axis == "slew" else j)
+            middle_value = grid.midpoint(table.slews if axis == "slew" else table.loads, i if axis == "slew" else j)
             added[axis][middle_value] = max(added[axis].get(middle_value, 0.0), errors[axis])
-    run.slews = grid.grow(run.slews, grid.worst_first(added["slew"], PER_ROUND), limit)
-    run.loads = grid.grow(run.loads, grid.worst_first(added["load"], PER_ROUND), limit)
+    table.slews = grid.grow(table.slews, grid.worst_first(added["slew"], PER_ROUND), limit)
+    table.loads = grid.grow(table.loads, grid.worst_first(added["load"], PER_ROUND), limit)

@@ -2,6 +2,7 @@
 
 import json
 import tempfile
+from contextlib import contextmanager
 from pathlib import Path
 
 from .. import corners as corner_table
@@ -11,17 +12,15 @@ from ..liberty.writer import write_file
 from ..spice.cache import Cache
 from ..spice.pool import Pool, core_count
 from ..units import Units
-from . import simulation
+from . import groups, simulation
 from .figures import cell_figures
 from .library import cell_library
 from .planning import netlist_texts, plan_cell
 from .refinement import refine
 
 
-def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None, corners_file=None,
-                 log=print, pool_class=Pool, netlists=None):
-    """netlists: {cell: netlist text} for every cell, or None for the kit's own subckts."""
-    kit = kit or Kit()
+def planned(corner_name, cell_names, build, kit, corners_file, netlists):
+    """(corner, layout, kit header, units, runs): every cell planned at one corner, its netlist written."""
     corner = corner_table.corner(corner_name, corners_file or corner_table.DEFAULT_TABLE)
     place = at(build, corner.name)
     kit_header = kit.header(corner)
@@ -36,15 +35,30 @@ def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None,
         path = place.netlist(info.name)
         path.write_text(texts[info.name])
         runs.append(plan_cell(info, corner, kit, path.read_text(), units))
+    return corner, place, kit_header, units, runs
 
-    # Simulation and refinement
+
+@contextmanager
+def session_at(corner, place, kit, kit_header, workers, log, pool_class):
     workers = workers or core_count()
     # Workers rewrite .spiceinit in their folder as they start, so each process has a folder of its own.
     place.build.run.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix="run-", dir=place.build.run) as folder, \
             pool_class(Path(folder), workers, kit.spiceinit, {"PDK_ROOT": str(kit.pdk_root)}) as pool:
-        session = simulation.start(pool, workers, Cache(place.build.cache), kit, kit_header, corner, log)
+        yield simulation.start(pool, workers, Cache(place.build.cache), kit, kit_header, corner, log)
+
+
+def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None, corners_file=None,
+                 log=print, pool_class=Pool, netlists=None, settled=None):
+    """netlists: {cell: netlist text} for every cell, or None for the kit's own subckts. settled: the
+    settled groups ({cell: [[state key, ...]]}), or None for config/groups.toml."""
+    kit = kit or Kit()
+    corner, place, kit_header, units, runs = planned(corner_name, cell_names, build, kit, corners_file, netlists)
+
+    # Simulation and refinement
+    with session_at(corner, place, kit, kit_header, workers, log, pool_class) as session:
         simulation.output_capacitance(runs, session)
+        groups.probe(runs, session, settled)
         refine(runs, session)
         simulation.side_benches(runs, session)
 
@@ -63,8 +77,35 @@ def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None,
             continue
         write_file(cell_library(corner, kit_header, run.info, cell_figures(run, corner.vdd), units), lib)
         written.append(lib)
-        log(f"{name}: {lib} ({len(run.slews)} x {len(run.loads)} grid, worst between points "
-            f"{run.worst_between:.2f} of the bound at {run.worst_between_at})")
+        shapes = sorted({(len(table.slews), len(table.loads)) for table in run.tables})
+        log(f"{name}: {lib} ({len(run.tables)} tables on {', '.join(f'{a} x {b}' for a, b in shapes)} grids, "
+            f"worst between points {run.worst_between:.2f} of the bound at {run.worst_between_at})")
     log(f"{corner.name}: {sum(run.transients for run in runs)} transients for {sum(run.simulated for run in runs)} "
         f"points simulated, {sum(run.cached for run in runs)} points from the cache")
     return runs, written
+
+
+def settle(corner_names, cell_names, build=DEFAULT, workers=None, kit=None, corners_file=None, log=print,
+           pool_class=Pool):
+    """[(cell, [(group, spread)])]: every state of each cell probed at every corner, and the groups of
+    states that agree at all of them. A cell whose probe fails at some corner stops the settling."""
+    kit = kit or Kit()
+    probes, plans = {}, {}
+    for corner_name in corner_names:
+        corner, place, kit_header, _, runs = planned(corner_name, cell_names, build, kit, corners_file, None)
+        with session_at(corner, place, kit, kit_header, workers, log, pool_class) as session:
+            simulation.output_capacitance(runs, session)
+            simulation.simulate(runs, [(run, run.benches[state], run.probe) for run in runs for state in run.states],
+                                session)
+        for run in runs:
+            if run.error:
+                raise groups.GroupError(f"{run.info.name} at {corner.name}: {run.error}")
+            plans[run.info.name] = run.states
+            probes.setdefault(run.info.name, []).append(
+                ({state: run.benches[state].results for state in run.states}, run.probe))
+    found = []
+    for cell in cell_names:
+        formed = groups.form(plans[cell], probes[cell])
+        found.append((cell, [(group, groups.largest_spread(group, probes[cell])) for group in formed
+                             if len(group.members) > 1]))
+    return found

@@ -1,0 +1,164 @@
+import pytest
+
+from erta.characterise import groups
+from erta.characterise.planning import Bench, CellRun, Group, State, plan
+from erta.kit import CellInfo, Pin
+
+SLEWS = [1e-11, 1e-10, 1e-9]
+LOADS = [1e-15, 1e-14, 1e-13]
+INFO = CellInfo("erta_oai", 1.0, "", {"A1": Pin("A1", "input"), "A2": Pin("A2", "input"), "B1": Pin("B1", "input"),
+                                      "Y": Pin("Y", "output", "!((A1+A2)&B1)")})
+STATES = plan(INFO)
+B1 = [state for state in STATES if state.pin == "B1"]
+
+
+def results(delay, points=None):
+    points = points or [(s, c) for s in SLEWS for c in LOADS]
+    return {point: {"delay_rise": delay, "delay_fall": delay, "slew_rise": 50e-12, "slew_fall": 50e-12}
+            for point in points}
+
+
+def probes(*corners):
+    """One probe a corner: {state: delay} for the states named, the rest far apart."""
+    found = []
+    for delays in corners:
+        table = {state: results(1e-9 + number * 1e-10) for number, state in enumerate(STATES)}
+        table.update({state: results(delay) for state, delay in delays.items()})
+        found.append((table, [(s, c) for s in SLEWS for c in LOADS]))
+    return found
+
+
+# Agreement
+
+@pytest.mark.parametrize("first, second, together", [
+    (1e-9, 1.0099e-9, True),     # 1% of the slower
+    (1e-9, 1.0102e-9, False),
+    (100e-12, 101.9e-12, True),  # 2 ps is more than 1% of 100 ps
+    (100e-12, 102.1e-12, False),
+])
+def test_states_group_within_one_percent_or_two_ps(first, second, together):
+    for a, b in ((first, second), (second, first)):
+        formed = groups.form(STATES, probes({B1[0]: a, B1[1]: b}))
+        shared = [group for group in formed if len(group.members) > 1]
+        assert (shared == [Group((B1[0], B1[1]))]) == together
+
+
+def test_states_must_agree_at_every_corner_in_either_order():
+    agree, apart = {B1[0]: 1e-9, B1[1]: 1e-9}, {B1[0]: 1e-9, B1[1]: 1.1e-9}
+    for corners in ((agree, apart), (apart, agree)):
+        assert all(len(group.members) == 1 for group in groups.form(STATES, probes(*corners)))
+    assert Group((B1[0], B1[1])) in groups.form(STATES, probes(agree, agree))
+
+
+def test_every_member_must_agree_with_every_other():
+    # B1[1] sits within the bound of both others, which are not within it of each other
+    formed = groups.form(STATES, probes({B1[0]: 1e-9, B1[1]: 1.008e-9, B1[2]: 1.016e-9}))
+    assert Group((B1[0], B1[1])) in formed and Group((B1[2],)) in formed
+
+
+def test_states_of_other_arcs_or_senses_never_share():
+    xnor = CellInfo("erta_xnor", 1.0, "", {"A": Pin("A", "input"), "B": Pin("B", "input"),
+                                           "Y": Pin("Y", "output", "!(A^B)")})
+    states = plan(xnor)
+    probe = [({state: results(1e-9) for state in states}, [(SLEWS[0], LOADS[0])])]
+    assert all(len(group.members) == 1 for group in groups.form(states, probe))
+
+
+def test_spread_of_a_missing_point_fails():
+    with pytest.raises(KeyError):
+        groups.spread(results(1e-9, [(SLEWS[0], LOADS[0])]), results(1e-9), [(SLEWS[1], LOADS[0])],
+                      ("delay_rise",))
+
+
+# The settled file
+
+def test_settled_file_reads_back_the_groups(tmp_path):
+    group = Group((B1[2], B1[0]))
+    path = tmp_path / "groups.toml"
+    path.write_text(groups.text([("erta_oai", [(group, 0.42)])], ["slow_1p08V_125C"], "erta groups ...") + "\n")
+    assert "largest spread over the probe: 0.42" in path.read_text()
+    settled = groups.read(path)
+    assert settled == {"erta_oai": [[B1[0].key, B1[2].key]]}
+    found = groups.settled_groups("erta_oai", STATES, settled)
+    assert group in found and len(found) == len(STATES) - 1
+    assert {state for entry in found for state in entry.members} == set(STATES)
+
+
+def test_missing_file_settles_nothing_and_a_garbled_one_fails(tmp_path):
+    assert groups.read(tmp_path / "none.toml") == {}
+    path = tmp_path / "groups.toml"
+    path.write_text("[[group]\ncell = ")
+    with pytest.raises(groups.GroupError):
+        groups.read(path)
+    path.write_text('[[group]]\ncell = "erta_oai"\nstates = ["B1->Y when A1&A2"]\n')
+    with pytest.raises(groups.GroupError, match="two or more state keys"):
+        groups.read(path)
+
+
+def test_settled_groups_refuse_unknown_repeated_or_mixed_states():
+    with pytest.raises(groups.GroupError, match="which the plan has not"):
+        groups.settled_groups("erta_oai", STATES, {"erta_oai": [[B1[0].key, "B1->Y when !A1&!A2"]]})
+    with pytest.raises(groups.GroupError, match="stands in two settled groups"):
+        groups.settled_groups("erta_oai", STATES, {"erta_oai": [[B1[0].key, B1[1].key], [B1[1].key, B1[2].key]]})
+    a1 = next(state for state in STATES if state.pin == "A1")
+    with pytest.raises(groups.GroupError, match="one arc, sense and edge"):
+        groups.settled_groups("erta_oai", STATES, {"erta_oai": [[B1[0].key, a1.key]]})
+
+
+# Each run's probe
+
+def probed_run(delays):
+    run = CellRun(INFO, list(STATES), {state: Bench(state.key, [], "combinational") for state in STATES},
+                  list(SLEWS), list(LOADS), middle_index=(1, 1))
+    for number, state in enumerate(STATES):
+        run.benches[state].results = results(delays.get(state, 1e-9 + number * 1e-10), run.probe)
+    run.groups = groups.settled_groups(INFO.name, STATES, {INFO.name: [[state.key for state in B1]]})
+    return run
+
+
+def test_member_past_the_bound_stops_the_run_naming_its_group():
+    run = probed_run({B1[0]: 1e-9, B1[1]: 1.005e-9, B1[2]: 1.0102e-9})
+    groups.check(run)
+    assert "side states of the group B1->Y when (!A1&A2) | (A1&!A2) | (A1&A2) differ by 1.01 times" in run.error
+    assert B1[0].key in run.error and B1[2].key in run.error
+    run = probed_run({B1[0]: 1e-9, B1[1]: 1.005e-9, B1[2]: 1.0099e-9})
+    groups.check(run)
+    assert run.error == "" and run.spreads[run.groups[-1].key] == pytest.approx(9.9 / 10.099, rel=1e-3)
+
+
+def test_slowest_member_writes_the_group_in_either_order():
+    for delays in ({B1[0]: 1e-9, B1[1]: 1.005e-9, B1[2]: 1.002e-9}, {B1[0]: 1.005e-9, B1[1]: 1e-9, B1[2]: 1.002e-9}):
+        run = probed_run(delays)
+        groups.check(run)
+        run.tables = groups.tables(run)
+        slowest = max(B1, key=lambda state: delays[state])
+        # One group holds the arc, so its default is written alone, from the slowest member
+        table = next(table for table in run.tables if table.arc[1] == "B1")
+        assert table.group is None and table.states == (slowest,)
+
+
+def test_arc_of_one_group_writes_its_default_alone():
+    run = probed_run({})
+    run.tables = groups.tables(run)
+    labels = [table.label for table in run.tables]
+    assert labels == ["A1->Y combinational", "A2->Y combinational", "B1->Y combinational"]
+    assert len(run.tables[2].states) == 1
+
+
+def test_probe_stops_a_cell_whose_settled_groups_do_not_fit_its_plan():
+    class NoPool:
+        def map(self, function, jobs, progress=None):
+            raise AssertionError("nothing may run")
+
+    run = probed_run({})
+    session = type("Session", (), {"log": staticmethod(lambda *text: None), "cache": None, "corner": None})()
+    groups.probe([run], session, {INFO.name: [["B1->Y when !A1&!A2", B1[0].key]]})
+    assert "which the plan has not" in run.error
+
+
+@pytest.mark.parametrize("delays", [(1e-9, 1.004e-9, 1.0102e-9), (1.0102e-9, 1.004e-9, 1e-9)])
+def test_check_finds_the_widest_pair_wherever_it_stands(delays):
+    run = probed_run(dict(zip(B1, delays)))
+    groups.check(run)
+    assert "differ by 1.01 times" in run.error
+    assert B1[0].key in run.error and B1[2].key in run.error and B1[1].key + " and" not in run.error
