@@ -145,14 +145,34 @@ class _Check:
                     self.refuse(f"operating_conditions ({name}) {found}")
 
     def template(self, kept, kept_source, template):
-        names = self.union(lambda n: n.startswith(("variable_", "index_")), kept, template)
-        for name in names:
+        """Two templates of one name must hold the same, since every table that names either reads its
+        missing axes from the one that is kept."""
+        def refuse(what):
+            raise MergeError(f"cannot merge {self.other_source} with {kept_source}: "
+                             f"{template.kind} ({template.name}) {what}")
+
+        for name in self.union(lambda n: True, kept, template):
             a, b = _attribute(kept, name), _attribute(template, name)
             if a != b:
-                raise MergeError(
-                    f"cannot merge {self.other_source} with {kept_source}: "
-                    f"{template.kind} ({template.name}) {name} differs "
-                    f"({_show(kept, name)} in {kept_source}, {_show(template, name)} in {self.other_source})")
+                refuse(f"{name} differs ({_show(kept, name)} in {kept_source}, {_show(template, name)} in "
+                       f"{self.other_source})")
+        nested_a = [g for g in kept.entries if isinstance(g, Group)]
+        nested_b = [g for g in template.entries if isinstance(g, Group)]
+        if len(nested_a) != len(nested_b):
+            refuse("has other subgroups")
+        for x, y in zip(nested_a, nested_b):
+            found = first_difference(x, y)
+            if found:
+                refuse(found)
+
+
+def _tables(group):
+    """Every table group below group: a group with values that names a template."""
+    for entry in group.groups():
+        if entry.args and any(isinstance(e, Complex) and e.name == "values" for e in entry.entries):
+            yield entry
+        else:
+            yield from _tables(entry)
 
 
 def merge(libraries: list[Group], name: str) -> Group:
@@ -195,6 +215,12 @@ def merge(libraries: list[Group], name: str) -> Group:
                     f"cell {cell.name} is in both")
             owners[cell.name] = source
             cells.append(cell)
+
+            # Each table's template must be in the merged header
+            for table in _tables(cell):
+                if table.name != "scalar" and not any(name == table.name for _, name in templates):
+                    raise MergeError(f"cannot merge {source}: {table.kind} of cell {cell.name} names the template "
+                                     f"{table.name}, which no library defines")
 
     # Header of the first library with the added templates after its own
     header = [entry for entry in first.entries

@@ -167,21 +167,51 @@ def _numbers_in(group, entry, values=None):
         raise LibertyError(f"{group.kind} ({group.name}) {entry.name}: {problem}") from None
 
 
-def table_axes(group) -> tuple[list[float], list[float]]:
-    index_1 = _single_complex(group, "index_1")
-    if index_1 is None:
-        raise LibertyError(f"{group.kind} ({group.name}) has no index_1")
-    index_2 = _single_complex(group, "index_2")
-    first = _numbers_in(group, index_1)
-    second = _numbers_in(group, index_2) if index_2 is not None else []
-    if not first:
-        raise LibertyError(f"{group.kind} ({group.name}) has an empty index_1")
-    if index_2 is not None and not second:
-        raise LibertyError(f"{group.kind} ({group.name}) has an empty index_2")
-    return first, second
+POWER_TABLES = ("rise_power", "fall_power", "power")
 
 
-def table_values(group) -> list[list[float]]:
+def template_kind(table_kind) -> str:
+    return "power_lut_template" if table_kind in POWER_TABLES else "lu_table_template"
+
+
+def table_template(library, table) -> Group | None:
+    """The template that a table names in library, or None where the library has none of that name."""
+    return library.group(template_kind(table.kind), table.name)
+
+
+def _axis(group, template, name):
+    """One index: the table's own, else its template's, else None."""
+    for owner in (group, template):
+        if owner is None:
+            continue
+        entry = _single_complex(owner, name)
+        if entry is not None:
+            found = _numbers_in(owner, entry)
+            if not found:
+                raise LibertyError(f"{owner.kind} ({owner.name}) has an empty {name}")
+            return found
+    return None
+
+
+def table_axes(group, template=None) -> tuple[list[float], list[float]]:
+    """index_1 and index_2 of a table. Liberty lets each table give its own; an index the table leaves
+    out comes from the template, where one is given."""
+    first = _axis(group, template, "index_1")
+    if first is None:
+        where = f" or in its template {template.name}" if template is not None else ""
+        raise LibertyError(f"{group.kind} ({group.name}) has no index_1{where}")
+    second = _axis(group, template, "index_2")
+    return first, second or []
+
+
+def table_grid(group, template=None) -> tuple[list[float], list[float], list[list[float]]]:
+    """(index_1, index_2, rows) of a table, checked for shape."""
+    rows = table_values(group, template)
+    first, second = table_axes(group, template)
+    return first, second, rows
+
+
+def table_values(group, template=None) -> list[list[float]]:
     where = f"{group.kind} ({group.name})"
     values = _single_complex(group, "values")
     if values is None:
@@ -190,8 +220,8 @@ def table_values(group) -> list[list[float]]:
     if not rows or any(not row for row in rows):
         raise LibertyError(f"{where} has an empty values row")
 
-    # A table that takes its axes from the template is only checked for shape
-    if _single_complex(group, "index_1") is None:
+    # A table with no index of its own and no template given is only checked for shape
+    if _axis(group, template, "index_1") is None:
         width = len(rows[0])
         for number, row in enumerate(rows):
             if len(row) != width:
@@ -199,10 +229,20 @@ def table_values(group) -> list[list[float]]:
                     f"{where}: values row {number} has {len(row)} entries, row 0 has {width}")
         return rows
 
-    first, second = table_axes(group)
-    index_3 = _single_complex(group, "index_3")
-    if index_3 is not None:
-        third = _numbers_in(group, index_3)
+    first, second = table_axes(group, template)
+    third = _axis(group, template, "index_3")
+    if template is None and not second and third is None and len(rows) > 1:
+        # Several rows with index_1 alone take index_2 from a template we were not given, so only the
+        # row count is known.
+        width = len(rows[0])
+        if len(rows) != len(first):
+            raise LibertyError(f"{where}: values has {len(rows)} rows, index_1 has {len(first)} entries")
+        for number, row in enumerate(rows):
+            if len(row) != width:
+                raise LibertyError(
+                    f"{where}: values row {number} has {len(row)} entries, row 0 has {width}")
+        return rows
+    if third is not None:
         expected_rows, expected_columns = len(first) * len(second), len(third)
         shape = f"index_1 x index_2 x index_3 is {len(first)} x {len(second)} x {len(third)}"
     elif second:
