@@ -208,13 +208,19 @@ after a time t, where its own time constant C/g equals t, with g from a DC
 sweep of the node and C from the AC runs. We take t from the input's threshold
 crossing to the end of the bench's window, because the table's energy ends
 there. Every slew of the table is compared, each edge within a factor of 1.5.
+The state takes the pin's internal_power group whose ``when`` holds in it, or
+the group without ``when`` where none does.
 
 For an output arc (``python -m erta.checks.power --arcs cell:pin:output``),
-every node starts and ends at the DC operating point of its vector. Each side
-state's own internal_power group is compared with that state's figure, and the
-group without ``when`` with the mean over the states. Rise and fall are each
-compared within 1.5 at the fastest slew and the middle load, where the input
-reaches its rail before the output has moved much. A node passed a level
+every node starts and ends at the DC operating point of its vector. Each
+internal_power group with a ``when`` is compared with the figure of every side
+state at which its ``when`` holds, so a group that several states share must
+fit each of them, and the group without ``when`` is compared with the mean over
+the states. Rise and fall are each compared within 1.5 at the fastest slew and
+the middle load of the group without ``when``, where the input reaches its rail
+before the output has moved much. Every table is read at that point on its own
+grid, between points as OpenSTA interpolates, and a grid that does not reach
+the point fails the check. A node passed a level
 through a device near threshold (net3 and net4 of sg13g2_xnor2_1 with B low)
 stops short of it within the window, so the figure reads a little high on that
 edge.

@@ -4,7 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from erta.liberty import parse_file, table_axes, table_values
+from erta.characterise import grid
+from erta.liberty import parse_file
+from erta.liberty.model import table_grid, table_template
+from erta.liberty.when import group_for
 
 BUILD = Path(__file__).resolve().parent.parent / "build"
 CORNER = "slow_1p08V_125C"
@@ -16,14 +19,22 @@ def written():
     return files
 
 
+def grid_of(library, table):
+    return table_grid(table, table_template(library, table))
+
+
 def test_sample_holds_a_non_square_table():
-    # The planted writer fault (tests/faults/transpose_index.patch) shows only on a non-square table.
-    shapes = {}
+    # The planted writer fault (tests/faults/transpose_index.patch) shows only on a non-square table. Each
+    # table has its own axes, which need not be its template's.
+    shapes = set()
     for path in written():
         library = parse_file(path)
-        for template in library.groups("lu_table_template"):
-            shapes[template.name] = tuple(len(axis) for axis in table_axes(template))
-    assert any(rows != columns for rows, columns in shapes.values()), shapes
+        for output in library.group("cell").groups("pin"):
+            for timing in output.groups("timing"):
+                for table in timing.groups("cell_rise"):
+                    slews, loads, _ = grid_of(library, table)
+                    shapes.add((len(slews), len(loads)))
+    assert any(rows != columns for rows, columns in shapes), shapes
 
 
 def test_every_written_cell_is_in_the_merged_library():
@@ -36,13 +47,18 @@ def test_output_energy_is_written_per_side_state_and_as_their_mean():
     library = parse_file(BUILD / "cells" / CORNER / "sg13g2_xnor2_1.lib")
     output = library.group("cell", "sg13g2_xnor2_1").group("pin", "Y")
     groups = [group for group in output.groups("internal_power") if str(group.get("related_pin")).strip('"') == "B"]
-    whens = sorted(str(group.get("when", "")).strip('"') for group in groups)
-    assert whens == ["", "!A", "A"]
-    by_when = {str(group.get("when", "")).strip('"'): group for group in groups}
+    default = [group for group in groups if group.get("when") is None]
+    by_state = {level: group_for(groups, {"A": level}) for level in (0, 1)}
+    assert len(default) == 1 and None not in by_state.values() and by_state[0] is not by_state[1]
     for kind in ("rise_power", "fall_power"):
-        rows = {when: table_values(group.groups(kind)[0]) for when, group in by_when.items()}
-        for i, row in enumerate(rows[""]):
-            for j, value in enumerate(row):
-                assert value == pytest.approx((rows["A"][i][j] + rows["!A"][i][j]) / 2, rel=1e-5, abs=1e-9)
+        slews, loads, rows = grid_of(library, default[0].group(kind))
+        states = [grid_of(library, group.group(kind)) for group in by_state.values()]
+
+        # The mean at each point of its own grid, with each state read there on its own grid
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                mean = sum(grid.bilinear(*state, slew, load) for state in states) / 2
+                assert rows[i][j] == pytest.approx(mean, rel=1e-5, abs=1e-9)
+
         # The two states differ a great deal, so a mean alone fits neither
-        assert rows["A"][0][0] != pytest.approx(rows["!A"][0][0], rel=0.2)
+        assert states[1][2][0][0] != pytest.approx(states[0][2][0][0], rel=0.2)

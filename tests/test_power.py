@@ -232,7 +232,7 @@ def test_input_energy_garbled_library():
 
 
 def test_input_energy_state_not_in_the_library():
-    with pytest.raises(CheckError, match="0 internal_power groups when !A"):
+    with pytest.raises(CheckError, match="no internal_power group whose when holds at !A"):
         quiet.measure(CORNER, BUILD, when="!A")
 
 

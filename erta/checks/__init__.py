@@ -8,11 +8,14 @@ import tomllib
 from pathlib import Path
 
 from ..build import Build, at
+from ..characterise import grid
 from ..characterise.deck import template
 from ..characterise.planning import OPTIONS
 from ..corners import CornerError, corner as find_corner
 from ..kit import Kit, KitError
-from ..liberty import LibertyError, parse_file, table_axes, table_values
+from ..liberty import LibertyError, parse_file
+from ..liberty.model import table_grid, table_template
+from ..liberty.when import group_for
 from ..spice.pool import Pool
 from ..units import UnitError, Units
 
@@ -21,6 +24,7 @@ CORNER = "slow_1p08V_125C"
 WORKERS = 2
 ROOT = Path(__file__).resolve().parents[2]
 SAMPLE = ROOT / "config" / "ci.toml"
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 class CheckError(RuntimeError):
     """The check could not run: a missing file, group, tool or figure, or output it cannot read."""
@@ -108,31 +112,84 @@ def timing(pin_group, related, timing_type):
     return found[0]
 
 
-def table(group, kind):
-    """(index_1, index_2, rows) of one table of a group."""
-    index_1, index_2, rows = _table(group, kind)
+def table(group, kind, library):
+    """(index_1, index_2, rows) of one table of a group, on its own axes or else its template's."""
+    index_1, index_2, rows = _table(group, kind, library)
     if not index_2:
         raise CheckError(f"{kind} has one axis, two are needed")
     return index_1, index_2, rows
 
 
-def slew_table(group, kind):
+def slew_table(group, kind, library):
     """(index_1, values) of one table over input slew alone."""
-    index_1, index_2, rows = _table(group, kind)
+    index_1, index_2, rows = _table(group, kind, library)
     if index_2 or len(rows) != 1 or len(rows[0]) != len(index_1):
         raise CheckError(f"{kind} is not one row over index_1")
     return index_1, rows[0]
 
 
-def _table(group, kind):
+def _table(group, kind, library):
     found = group.groups(kind)
     if len(found) != 1:
         raise CheckError(f"{group.kind} of pin {group.get('related_pin', '')} has {len(found)} {kind} tables, not one")
     try:
-        index_1, index_2 = table_axes(found[0])
-        return index_1, index_2, table_values(found[0])
+        return table_grid(found[0], table_template(library, found[0]))
     except LibertyError as error:
         raise CheckError(f"{kind}: {error}") from None
+
+
+def value_at(index_1, index_2, rows, x, y, where):
+    """A table's value at (x, y), bilinear between its points as OpenSTA reads it. A point outside the
+    table's own grid fails rather than extrapolate."""
+    for axis, value, name in ((index_1, x, "index_1"), (index_2, y, "index_2")):
+        if len(axis) < 2:
+            raise CheckError(f"{where}: {name} has {len(axis)} value, two are needed")
+        slack = 1e-9 * max(abs(axis[0]), abs(axis[-1]))
+        if not axis[0] - slack <= value <= axis[-1] + slack:
+            raise CheckError(f"{where}: {value:.6g} lies outside {name}, {axis[0]:.6g} to {axis[-1]:.6g}")
+    try:
+        return grid.bilinear(index_1, index_2, rows, x, y)
+    except ValueError as error:
+        raise CheckError(f"{where}: {error}") from None
+
+
+def when_group(groups, levels, where):
+    """The group whose when holds at levels, else None. A garbled when, or two that hold, fail."""
+    try:
+        return group_for(groups, levels)
+    except LibertyError as error:
+        raise CheckError(f"{where}: {error}") from None
+
+
+def delay_tables(library, cell):
+    """(where, index_1, index_2, rows) of every delay and transition table of the cell."""
+    found = []
+    for output in cell.groups("pin"):
+        for number, group in enumerate(output.groups("timing")):
+            for kind in DELAY_TABLES:
+                for table_group in group.groups(kind):
+                    where = f"cell {cell.name} pin {output.name} timing {number} {kind}"
+                    try:
+                        found.append((where, *table_grid(table_group, table_template(library, table_group))))
+                    except LibertyError as error:
+                        raise CheckError(f"{where}: {error}") from None
+    return found
+
+
+def end_loads(library, cell):
+    """(first, largest) load of the cell's delay tables. Each table has its own load axis, but every one
+    starts and ends where the characterisation's grid does, so tables that disagree fail."""
+    ends = {}
+    for where, _, loads, _ in delay_tables(library, cell):
+        if not loads:
+            raise CheckError(f"{where} has no load axis")
+        ends.setdefault((loads[0], max(loads)), where)
+    if not ends:
+        raise CheckError(f"cell {cell.name} has no delay table to take its loads from")
+    if len(ends) > 1:
+        shown = "; ".join(f"{where} from {first:g} to {last:g}" for (first, last), where in ends.items())
+        raise CheckError(f"cell {cell.name}: load axes end in different places ({shown})")
+    return next(iter(ends))
 
 
 def units(library):

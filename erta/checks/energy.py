@@ -5,7 +5,9 @@ import math
 import sys
 from dataclasses import dataclass, field
 
-from ..liberty import LibertyError, table_axes, table_values
+from ..liberty import LibertyError
+from ..liberty.model import table_grid
+from ..liberty.when import condition
 from . import CheckError, CheckMiss, attribute, outcome, read_library, units
 # Largest |dE/dC| / VDD^2 of a slew row, from its first load to its last. Over the CI sample the steepest
 # row is below 0.01, and a load's C V^2 booked on the wrong edge gives 1.
@@ -139,15 +141,20 @@ def library_slopes(path):
             for group in pin_group.groups("internal_power"):
                 related = str(group.get("related_pin", "")).strip('"')
                 when = str(group.get("when", "")).strip('"')
+                try:
+                    condition(group)
+                except LibertyError as error:
+                    raise CheckError(f"{path}: {cell.name} {pin_group.name} from {related}: {error}") from None
                 for kind in EDGES:
                     for table_group in group.groups(kind):
                         where = f"{path}: {cell.name} {pin_group.name} from {related} {kind}"
+                        # Axes of the table's own where it gives them, else of its template
+                        template = templates.get(table_group.name)
                         try:
-                            first, second = table_axes(table_group)
-                            rows = table_values(table_group)
+                            first, second, rows = table_grid(table_group, template)
                         except LibertyError as error:
                             raise CheckError(f"{where}: {error}") from None
-                        if table_group.complex("index_3"):
+                        if table_group.complex("index_3") or (template is not None and template.complex("index_3")):
                             raise CheckError(f"{where}: three axes, which we do not read")
                         if not second:
                             found.one_axis += 1

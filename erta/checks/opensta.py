@@ -70,7 +70,8 @@ class Timed:
     looked_up: dict = field(default_factory=dict)
     spice: dict = field(default_factory=dict)
     table_at_load: dict = field(default_factory=dict)
-    first_index: float = 0.0
+    # {edge: first load of that edge's own table}
+    first_index: dict = field(default_factory=dict)
 
     def error(self, load, edge):
         return self.sta[(load, edge)] / self.spice[(load, edge)] - 1
@@ -188,18 +189,25 @@ def _arc_job(sim, job):
         raise CheckError(str(error)) from None
 
 
+def data_tables(parsed, tri, slew_index):
+    """(slew, {edge: (slews, loads, rows)}) of the data arc's delay tables, each on its own axes, in library
+    units. The slew is a grid slew of cell_rise, the middle one if no index is given."""
+    output = pin(parsed.group("cell", tri.cell), tri.output)
+    group = timing(output, tri.data, "combinational")
+    tables = {edge: table(group, f"cell_{edge}", parsed) for edge in ("rise", "fall")}
+    slews = tables["rise"][0]
+    index = len(slews) // 2 if slew_index is None else slew_index
+    if not 0 <= index < len(slews):
+        raise CheckError(f"slew index {index} is outside the grid of {len(slews)} slews of {tri.cell}")
+    return slews[index], tables
+
+
 def timed_cell(parsed, tri, merged, corner_name, build, loads, sta, script, slew_index):
     """Timed with OpenSTA's figures filled in, and the ngspice job that gives the rest."""
     used = units(parsed)
     seconds, farads = used.time, used.capacitance
     output = pin(parsed.group("cell", tri.cell), tri.output)
-    group = timing(output, tri.data, "combinational")
-    slews, grid_loads, rise_rows = table(group, "cell_rise")
-    fall_rows = table(group, "cell_fall")[2]
-    index = len(slews) // 2 if slew_index is None else slew_index
-    if not 0 <= index < len(slews):
-        raise CheckError(f"slew index {index} is outside the grid of {len(slews)} slews of {tri.cell}")
-    slew = slews[index]
+    slew, tables = data_tables(parsed, tri, slew_index)
     capacitance = {edge: attribute(output, f"{edge}_capacitance") for edge in ("rise", "fall")}
     result = Timed(tri.cell, tri.data, tri.output, corner_name, slew * seconds,
                    {edge: value * farads for edge, value in capacitance.items()})
@@ -209,11 +217,18 @@ def timed_cell(parsed, tri, merged, corner_name, build, loads, sta, script, slew
     for (load, edge), (delay, looked_up) in parse(text, list(in_units), tri).items():
         result.sta[(in_units[load], edge)] = delay * seconds
         result.looked_up[(in_units[load], edge)] = looked_up * farads
-    result.first_index = grid_loads[0] * farads
+    fill_tables(result, tables, slew, loads, farads, seconds)
+    largest = max(max(grid_loads) for _, grid_loads, _ in tables.values())
+    return result, spice_job(result, tri, parsed, build, list(loads), largest * farads)
+
+
+def fill_tables(result, tables, slew, loads, farads, seconds):
+    """Our own tables at each set load, extrapolated below the first index as OpenSTA does."""
     for load in loads:
-        for edge, rows in (("rise", rise_rows), ("fall", fall_rows)):
-            result.table_at_load[(load, edge)] = grid.bilinear(slews, grid_loads, rows, slew, load / farads) * seconds
-    return result, spice_job(result, tri, parsed, build, list(loads), max(grid_loads) * farads)
+        for edge, (slews, grid_loads, rows) in tables.items():
+            result.first_index[edge] = grid_loads[0] * farads
+            value = grid.bilinear(slews, grid_loads, rows, slew, load / farads)
+            result.table_at_load[(load, edge)] = value * seconds
 
 
 def measure(corner_name=CORNER, build=DEFAULT, library=None, loads=LOADS, sta=STA, script=SCRIPT, workers=WORKERS,
@@ -245,7 +260,7 @@ def cell_lines(result):
              f"rise {result.pin_capacitance['rise'] * 1e15:.4g} fF, fall {result.pin_capacitance['fall'] * 1e15:.4g} fF"]
     loads = sorted({load for load, _ in result.sta})
     for load, edge in ((load, edge) for load in loads for edge in ("rise", "fall")):
-        outside = " (extrapolated below the first index)" if load < result.first_index else ""
+        outside = " (extrapolated below the first index)" if load < result.first_index[edge] else ""
         found.append(
             f"  set_load {load * 1e15:g} fF {edge}: OpenSTA {result.sta[(load, edge)] * 1e12:.4g} ps (looked up at "
             f"{result.looked_up[(load, edge)] * 1e15:.4g} fF), ngspice {result.spice[(load, edge)] * 1e12:.4g} ps, "

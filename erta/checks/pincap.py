@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from ..build import DEFAULT
-from ..characterise.logic import Function, sensitising_states, vectors
+from ..characterise.logic import Function, FunctionError, sensitising_states, vectors
 from ..spice.ngspice import SpiceError
-from . import (CORNER, WORKERS, CheckError, CheckMiss, attribute, cell_file, corner, deck, kit,
-               netlist, pin, pool, ports, outcome, read_cell, share_off, table, units)
+from . import (CORNER, WORKERS, CheckError, CheckMiss, attribute, cell_file, corner, deck, end_loads, kit,
+               netlist, pin, pool, ports, outcome, read_cell, share_off, table, units, when_group)
 
 POINTS = (("sg13g2_inv_1", "A"), ("sg13g2_o21ai_1", "A1"))
 LIMIT = 0.10
@@ -29,9 +29,9 @@ class Capacitance:
     cell: str
     pin: str
     corner: str
-    middle_load: float
-    first_load: float
     library: dict
+    # [(side levels, load name, F)] of every bench, from states()
+    benches: list = field(default_factory=list)
     states: list = field(default_factory=list)
     by_state: list = field(default_factory=list)
     ac: float = 0.0
@@ -46,21 +46,20 @@ class AcJob:
 
 
 def library_figures(path, cell_name, pin_name, corner_name):
-    """Rise and fall capacitance of the pin, and the cell's first and middle grid loads."""
+    """Rise and fall capacitance of the pin, and the state and load of each bench."""
     library, cell = read_cell(path, cell_name)
     farads = units(library).capacitance
     group = pin(cell, pin_name)
     figures = {edge: attribute(group, f"{edge}_capacitance") * farads for edge in ("rise", "fall")}
-    timings = [timing for output in cell.groups("pin") for timing in output.groups("timing")]
-    if not timings:
-        raise CheckError(f"{path}: cell {cell_name} has no timing group to take its grid from")
-    _, loads, _ = table(timings[0], "cell_rise")
-    return Capacitance(cell_name, pin_name, corner_name, loads[len(loads) // 2] * farads, loads[0] * farads, figures), cell
+    result = Capacitance(cell_name, pin_name, corner_name, figures)
+    result.benches = [(side, load, farads * value) for side, load, value in states(library, cell, pin_name)]
+    return result, cell
 
 
-def states(cell, pin_name):
-    """(side levels, load name) of every bench our charge figure averages: the arcs from the pin at the
-    middle load, and the states in which the pin switches no output at the first load."""
+def states(library, cell, pin_name):
+    """(side levels, load name, load) of every bench our charge figure averages: the arcs from the pin at the
+    middle load of the timing group that holds their side state, and the states in which the pin switches no
+    output at the cell's first load, in library units."""
     def direction(group):
         return str(group.get("direction", "")).strip('"')
 
@@ -68,17 +67,33 @@ def states(cell, pin_name):
     inputs = [group.name for group in cell.groups("pin") if direction(group) == "input"]
     if pin_name not in inputs:
         raise CheckError(f"cell {cell.name} has no input {pin_name}")
+    first, _ = end_loads(library, cell)
     found = []
     for output in outputs:
         if output.get("three_state") is not None:
             raise CheckError(f"cell {cell.name}: three-state outputs are not covered by this check")
-        function = Function(str(output.get("function", "")).strip('"'))
-        found += [(side, "middle") for side, _ in sensitising_states(function, pin_name, inputs)]
+        try:
+            function = Function(str(output.get("function", "")).strip('"'))
+        except FunctionError as error:
+            raise CheckError(f"cell {cell.name} pin {output.name}: {error}") from None
+        arcs = [group for group in output.groups("timing") if str(group.get("related_pin", "")).strip('"') == pin_name
+                and str(group.get("timing_type", "combinational")) == "combinational"]
+        defaults = [group for group in arcs if group.get("when") is None]
+        where = f"cell {cell.name} pin {output.name} timing from {pin_name}"
+        for side, _ in sensitising_states(function, pin_name, inputs):
+            group = when_group(arcs, side, where)
+            if group is None:
+                if len(defaults) != 1:
+                    raise CheckError(f"{where}: {len(defaults)} groups without when and none whose when holds at "
+                                     f"{side}")
+                group = defaults[0]
+            _, loads, _ = table(group, "cell_rise", library)
+            found.append((side, "middle", loads[len(loads) // 2]))
         others = [name for name in inputs if name != pin_name]
         for side in vectors(others):
             if function({**side, pin_name: 0}) == function({**side, pin_name: 1}):
-                found.append((side, "first"))
-    return found, [output.name for output in outputs]
+                found.append((side, "first", first))
+    return found
 
 
 def run_ac(sim, job):
@@ -111,16 +126,15 @@ def swing_mean(biases, values):
 def jobs_for(result, cell, build):
     used_kit, used_corner = kit(), corner(result.corner)
     text = netlist(build, result.corner, result.cell)
-    found, outputs = states(cell, result.pin)
+    outputs = [group.name for group in cell.groups("pin") if str(group.get("direction", "")).strip('"') == "output"]
     biases = list(np.linspace(0, used_corner.vdd, BIASES))
     jobs = []
-    for side, load in found:
+    for side, load, farads in result.benches:
         nodes = {"VDD": "vdd", "VSS": "vss", result.pin: "in"}
         nodes.update({name: f"side_{name.lower()}" for name in side})
         nodes.update({name: "out" if number == 0 else f"out_{name.lower()}" for number, name in enumerate(outputs)})
         sides = "\n".join(f"vside_{name.lower()} side_{name.lower()} 0 {used_corner.vdd if level else 0:g}"
                           for name, level in side.items())
-        farads = result.middle_load if load == "middle" else result.first_load
         stimulus = f"vin in 0 dc 0 ac 1\ncload out 0 {farads:.6g}"
         side_text = ", ".join(f"{name}={level}" for name, level in side.items()) or "no side inputs"
         lines = deck("check_cell.sp", used_corner, used_kit, cell=result.cell, netlist=text.strip(),

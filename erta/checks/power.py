@@ -11,7 +11,7 @@ from ..build import DEFAULT
 from ..characterise.job import ramp
 from ..characterise.logic import Function, FunctionError, sensitising_states, when_text
 from . import (CORNER, WORKERS, CheckError, CheckMiss, attribute, cell_file, corner, deck, device, kit,
-               netlist, outcome, pin, pool, ratio, read_cell, table, thresholds, units)
+               netlist, outcome, pin, pool, ratio, read_cell, table, thresholds, units, value_at, when_group)
 from .charges import Cell, Job, agreement, delivered, fed, run, short_circuit_charge, stretch
 
 LEAKAGE_CELL = "sg13g2_inv_1"
@@ -42,33 +42,51 @@ class Leakage:
 
 
 @dataclass
+class Table:
+    """One energy table in SI units on its own axes: J at [slew][load]."""
+    slews: list
+    loads: list
+    rows: list
+
+    def at(self, slew, load, where):
+        return value_at(self.slews, self.loads, self.rows, slew, load, where)
+
+
+@dataclass
 class Energy:
     cell: str
     pin: str
     output: str
     corner: str
     vdd: float
+    # The slews of the group without when, both edges, at which the figures are worked
     slews: list
-    loads: list
+    # {edge: Table} of the group without when
     grid: dict
+    # (slew, load) of the comparison
     point: tuple
     # {side state: {output edge: {part: J at each slew}}}
     parts: dict = field(default_factory=dict)
-    # {when: {edge: rows}} of the side states' own groups
+    # {when: {edge: Table}} of the groups with a when, and {when: [side states]} of the states each holds at
     state_grids: dict = field(default_factory=dict)
+    members: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
 
     @property
     def slew(self):
-        return self.slews[self.point[0]]
+        return self.point[0]
 
     @property
     def load(self):
-        return self.loads[self.point[1]]
+        return self.point[1]
+
+    def _at(self, table, edge, when=None):
+        where = f"{self.cell} {self.output} from {self.pin}" + (f" when {when}" if when else "") + f" {edge}_power"
+        return table.at(*self.point, where)
 
     @property
     def table(self):
-        return {edge: self.grid[edge][self.point[0]][self.point[1]] for edge in EDGES}
+        return {edge: self._at(self.grid[edge], edge) for edge in EDGES}
 
     def state_figure(self, state, edge):
         return [sum(values) for values in zip(*self.parts[state][edge].values())]
@@ -79,17 +97,19 @@ class Energy:
 
     @property
     def figure(self):
-        return {edge: self.figures(edge)[self.point[0]] for edge in EDGES}
+        return {edge: self.figures(edge)[self.slews.index(self.slew)] for edge in EDGES}
 
-    def state_table(self, state):
-        return {edge: self.state_grids[state][edge][self.point[0]][self.point[1]] for edge in EDGES}
+    def state_table(self, when):
+        return {edge: self._at(self.state_grids[when][edge], edge, when) for edge in EDGES}
 
     def state_figures(self, state):
-        return {edge: self.state_figure(state, edge)[self.point[0]] for edge in EDGES}
+        return {edge: self.state_figure(state, edge)[self.slews.index(self.slew)] for edge in EDGES}
 
     def spread(self, edge):
         """(least, greatest) library over figure over the whole grid."""
-        shares = [value / worked for row, worked in zip(self.grid[edge], self.figures(edge)) for value in row]
+        figures = dict(zip(self.slews, self.figures(edge)))
+        table = self.grid[edge]
+        shares = [value / figures[slew] for slew, row in zip(table.slews, table.rows) for value in row]
         return min(shares), max(shares)
 
 
@@ -153,29 +173,42 @@ def energy_table(path, corner_name, cell_name, pin_name, output_name, vdd):
         raise CheckError(f"{path}: pin {output_name} has {len(defaults)} internal_power groups from {pin_name} "
                          f"without when, not one")
 
+    # Each table on its own axes
     def grid_of(group):
-        axes = table(group, "rise_power")
-        fall_axes = table(group, "fall_power")
-        if fall_axes[:2] != axes[:2]:
-            raise CheckError(f"{path}: rise_power and fall_power have different axes")
-        return axes[0], axes[1], {edge: [[value * joules for value in row] for row in rows]
-                                  for edge, rows in (("rise", axes[2]), ("fall", fall_axes[2]))}
+        found = {}
+        for edge in EDGES:
+            slews, loads, rows = table(group, f"{edge}_power", library)
+            found[edge] = Table([value * seconds for value in slews], [value * farads for value in loads],
+                                [[value * joules for value in row] for row in rows])
+        return found
 
-    slews, loads, grid = grid_of(defaults[0])
-    result = Energy(cell_name, pin_name, output_name, corner_name, vdd, [value * seconds for value in slews],
-                    [value * farads for value in loads], grid, point(slews, loads))
-    # The side states' own groups, where the library writes them beside the mean
-    for group in groups:
-        if group.get("when") is not None:
-            state_slews, state_loads, state_grid = grid_of(group)
-            if (state_slews, state_loads) != (slews, loads):
-                raise CheckError(f"{path}: internal_power from {pin_name} when {group.get('when')} has other axes")
-            result.state_grids[str(group.get("when")).strip('"')] = state_grid
+    grid = grid_of(defaults[0])
+    first = grid["rise"]
+    slews = sorted(set(first.slews) | set(grid["fall"].slews))
+    at = point(first.slews, first.loads)
+    result = Energy(cell_name, pin_name, output_name, corner_name, vdd, slews, grid,
+                    (first.slews[at[0]], first.loads[at[1]]))
+
     inputs = [group.name for group in cell.groups("pin") if str(group.get("direction", "")).strip('"') == "input"]
     try:
         function = Function(str(output.get("function", "")).strip('"'))
     except FunctionError as error:
         raise CheckError(f"{path}: pin {output_name}: {error}") from None
+
+    # The groups with a when, each with the side states its when holds at
+    states = sensitising_states(function, pin_name, inputs)
+    where = f"{path}: internal_power of {output_name} from {pin_name}"
+    for group in groups:
+        if group.get("when") is not None:
+            result.state_grids[str(group.get("when"))] = grid_of(group)
+            result.members[str(group.get("when"))] = []
+    for side, _ in states:
+        chosen = when_group(groups, side, where)
+        if chosen is not None:
+            result.members[str(chosen.get("when"))].append(when_text(side) or "no side inputs")
+    empty = [when for when, members in result.members.items() if not members]
+    if empty:
+        raise CheckError(f"{where}: when {', '.join(empty)} holds at no side state of {pin_name}")
     return result, library, function, inputs
 
 
@@ -264,13 +297,11 @@ def measure(corner_name=CORNER, build=DEFAULT, arcs=ARCS, library=None, workers=
         shares, derate = thresholds(parsed)
         worked(result, function, inputs, build, shares, derate, workers)
         result.misses = judge(result.table, result.figure)
-        unknown = sorted(set(result.state_grids) - set(result.parts))
-        if unknown:
-            raise CheckError(f"{path}: internal_power from {pin_name} when {', '.join(unknown)} is no side state of "
-                             f"{pin_name}")
-        for state in result.state_grids:
-            result.misses += [f"when {state}: {miss}"
-                              for miss in judge(result.state_table(state), result.state_figures(state))]
+        for when, members in result.members.items():
+            for state in members:
+                label = f"when {when}" if state == when else f"when {when} ({state})"
+                misses = judge(result.state_table(when), result.state_figures(state))
+                result.misses += [f"{label}: {miss}" for miss in misses]
         results.append(result)
     return results
 
@@ -292,6 +323,7 @@ def leakage_lines(result):
 def lines(results):
     found = []
     for result in results:
+        at = result.slews.index(result.slew)
         found.append(f"{result.cell} {result.pin}->{result.output} at {result.corner}, slew {result.slew * 1e12:.4g} ps, "
                      f"load {result.load * 1e15:.4g} fF")
         for edge in EDGES:
@@ -299,12 +331,13 @@ def lines(results):
                          f"{result.figure[edge] * 1e15:.4g} fJ, apart {agreement(result.table[edge], result.figure[edge]):.3g} times; "
                          "library over figure over the grid {:.3g} to {:.3g}".format(*result.spread(edge)))
             for state, edges in result.parts.items():
-                parts = ", ".join(f"{name} {values[result.point[0]] * 1e15:.4g} fJ" for name, values in edges[edge].items())
+                parts = ", ".join(f"{name} {values[at] * 1e15:.4g} fJ" for name, values in edges[edge].items())
                 found.append(f"    when {state}: {parts}")
-                if state in result.state_grids:
-                    table_value, figure = result.state_table(state)[edge], result.state_figures(state)[edge]
-                    found.append(f"    when {state}: library {table_value * 1e15:.4g} fJ, worked figure "
-                                 f"{figure * 1e15:.4g} fJ, apart {agreement(table_value, figure):.3g} times")
+                for when, members in result.members.items():
+                    if state in members:
+                        table_value, figure = result.state_table(when)[edge], result.state_figures(state)[edge]
+                        found.append(f"    when {state}: library {table_value * 1e15:.4g} fJ (group when {when}), "
+                                     f"worked figure {figure * 1e15:.4g} fJ, apart {agreement(table_value, figure):.3g} times")
     return found
 
 

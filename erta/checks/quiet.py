@@ -8,9 +8,8 @@ from pathlib import Path
 
 from ..build import DEFAULT
 from ..characterise.job import ramp
-from ..liberty import LibertyError, table_axes
-from . import (CORNER, WORKERS, CheckError, cell_file, corner, kit, netlist, outcome,
-               pin, pool, read_cell, slew_table, thresholds, units)
+from . import (CORNER, WORKERS, CheckError, cell_file, corner, end_loads, kit, netlist, outcome,
+               pin, pool, read_cell, slew_table, thresholds, units, when_group)
 from .charges import BEYOND_RAILS, Cell, Drain, Job, agreement, delivered, elapsed, fed, run, short_circuit_charge, stretch
 
 # sg13g2_nor2_1: with A high, net1 sits between XP0 and XP1, both off, and leakage settles it near VDD.
@@ -59,27 +58,24 @@ def library_figures(path, corner_name, cell_name, pin_name, when, nodes, vdd):
     library, cell = read_cell(path, cell_name)
     used = units(library)
     joules, seconds, farads = used.energy, used.time, used.capacitance
-    groups = [group for group in pin(cell, pin_name).groups("internal_power")
-              if str(group.get("when", "")).strip('"') == when]
-    if len(groups) != 1:
-        raise CheckError(f"{path}: pin {pin_name} has {len(groups)} internal_power groups when {when}, not one")
-    slews, rise = slew_table(groups[0], "rise_power")
-    fall_slews, fall = slew_table(groups[0], "fall_power")
+    # The state finds its group by the value of each when, and falls back to a group without one
+    groups = pin(cell, pin_name).groups("internal_power")
+    levels = side_levels(when, cell_name, pin_name)
+    group = when_group(groups, levels, f"{path}: pin {pin_name}")
+    if group is None:
+        defaults = [group for group in groups if group.get("when") is None]
+        if len(defaults) != 1:
+            raise CheckError(f"{path}: pin {pin_name} has no internal_power group whose when holds at {when}, "
+                             f"and {len(defaults)} without when")
+        group = defaults[0]
+    slews, rise = slew_table(group, "rise_power", library)
+    fall_slews, fall = slew_table(group, "fall_power", library)
     if fall_slews != slews:
         raise CheckError(f"{path}: rise_power and fall_power have different axes")
-    timings = [timing for output in cell.groups("pin") for timing in output.groups("timing")]
-    cell_rise = timings[0].groups("cell_rise") if timings else []
-    if not cell_rise:
-        raise CheckError(f"{path}: cell {cell_name} has no cell_rise table to take its loads from")
-    try:
-        loads = table_axes(cell_rise[0])[1]
-    except LibertyError as error:
-        raise CheckError(f"{path}: cell_rise: {error}") from None
-    if not loads:
-        raise CheckError(f"{path}: cell_rise has no load axis")
+    first_load, largest_load = end_loads(library, cell)
     table = {"rise": [value * joules for value in rise], "fall": [value * joules for value in fall]}
     return Quiet(cell_name, pin_name, when, tuple(nodes), corner_name, vdd, [value * seconds for value in slews], table,
-                 loads[0] * farads, max(loads) * farads), library
+                 first_load * farads, largest_load * farads), library
 
 
 def worked(result, build, shares, derate, workers=WORKERS):

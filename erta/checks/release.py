@@ -15,7 +15,7 @@ from ..characterise import job as arc
 from ..characterise.measure import MeasureError, crossing
 from ..spice.ngspice import SpiceError
 from . import (CORNER, WORKERS, CheckError, corner, deck, kit, netlist, outcome, pin,
-               pool, ports, ratio, read_library, table, thresholds, timing, units)
+               pool, ports, ratio, read_library, table, thresholds, timing, units, value_at)
 from .tristate import EDGES, probed, released_devices, three_state_cells
 
 FACTOR = 1.5
@@ -81,12 +81,14 @@ def table_figures(library, tri, corner_name, path):
     group = timing(output, tri.enable, "three_state_disable")
     used = units(library)
     seconds, farads = used.time, used.capacitance
-    rise_axes, fall_axes = table(group, "cell_rise"), table(group, "cell_fall")
-    if rise_axes[:2] != fall_axes[:2]:
-        raise CheckError(f"{path}: {tri.cell} cell_rise and cell_fall of the disable group have different axes")
-    slews, loads = rise_axes[:2]
+
+    # The point is taken on cell_rise's own grid, and cell_fall is read there on its own
+    rise, fall = table(group, "cell_rise", library), table(group, "cell_fall", library)
+    slews, loads = rise[:2]
     i, j = point(slews, loads)
-    figures = {"rise": rise_axes[2][i][j] * seconds, "fall": fall_axes[2][i][j] * seconds}
+    where = f"{path}: {tri.cell} {tri.output} three_state_disable from {tri.enable}"
+    figures = {"rise": rise[2][i][j] * seconds,
+               "fall": value_at(*fall, slews[i], loads[j], f"{where} cell_fall") * seconds}
     return Release(tri.cell, corner_name, slews[i] * seconds, loads[j] * farads, figures, tri.enable, tri.output)
 
 
