@@ -17,7 +17,9 @@ from pathlib import Path
 import numpy as np
 
 from ..build import Build
+from ..characterise.logic import Function, FunctionError
 from ..liberty import LibertyError, parse_file
+from ..liberty.when import allowed, condition
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TITLES = {"cell_rise": "cell rise", "cell_fall": "cell fall", "rise_transition": "rise transition",
@@ -28,9 +30,11 @@ NGSPICE_BIN_PCT = 0.25
 INDEX = re.compile(r"\d+ \d+")
 WIDTH = 100
 
-MATCHING = ("Each row is matched to the timing group of our library with the same cell, related pin, output pin, "
-            "timing_type and when. The arc column reads PIN-OUTPUT, or PIN-OUTPUT@WHEN for a group with a when, "
-            "and when texts are compared with their spaces removed.")
+MATCHING = ("Each row is matched to a timing group of our library with the same cell, related pin, output pin "
+            "and timing_type. The arc column reads PIN-OUTPUT, or PIN-OUTPUT@WHEN for a row with a when. A row with "
+            "a when goes to the group whose when holds in every state that the row's when allows, so a row of one "
+            "side state finds the group that it shares with other states. A row whose states no when covers, or a "
+            "row without when, goes to the group without when.")
 
 
 class ReportError(RuntimeError):
@@ -49,6 +53,8 @@ class Entry:
     own: float
     kit: float
     sense: str = ""
+    # when of our timing group that the row was matched to, "" for the group without when
+    group: str = ""
 
     @property
     def error(self):
@@ -190,14 +196,16 @@ def read_reference(path):
 
 
 def timing_senses(paths):
-    """{(cell, related pin, output, timing_type, when): timing_sense} over every timing group of the files."""
-    found = {}
+    """{(cell, related pin, output, timing_type): {when: (Function or None, timing_sense)}} over every timing
+    group of the files, and {cell: pin names}."""
+    found, pins = {}, {}
     for path in paths:
         try:
             library = parse_file(path)
         except LibertyError as error:
             raise ReportError(str(error)) from None
         for cell in library.groups("cell"):
+            pins.setdefault(cell.name, set()).update(pin.name for pin in cell.groups("pin"))
             for pin in cell.groups("pin"):
                 for timing in pin.groups("timing"):
                     related = compact(timing.get("related_pin", ""))
@@ -206,20 +214,70 @@ def timing_senses(paths):
                     if not related or not sense:
                         raise ReportError(f"{path}: a timing group of {cell.name} pin {pin.name} "
                                           "has no related_pin or no timing_sense")
+                    try:
+                        function = condition(timing)
+                    except LibertyError as error:
+                        raise ReportError(f"{path}: {cell.name} pin {pin.name}: {error}") from None
+                    when = compact(timing.get("when", ""))
                     for name in str(timing.get("related_pin")).strip('"').split():
-                        key = (cell.name, name, pin.name, kind, compact(timing.get("when", "")))
-                        if found.setdefault(key, sense) != sense:
+                        groups = found.setdefault((cell.name, name, pin.name, kind), {})
+                        if groups.setdefault(when, (function, sense))[1] != sense:
                             raise ReportError(f"{path}: {cell.name} {name}-{pin.name} {kind} has two senses")
-    return found
+    return found, pins
+
+
+def group_of(entry, groups, pins):
+    """(when, timing_sense) of the group that the entry's row belongs to, by the value of each when."""
+    place = f"{entry.place} ({entry.timing_type})"
+    default = groups.get("")
+    if not entry.when:
+        if default is None:
+            raise ReportError(f"{place} has no timing group without when")
+        return "", default[1]
+    try:
+        row = Function(entry.when)
+    except FunctionError as error:
+        raise ReportError(f"{place}: {error}") from None
+    strange = [name for name in row.pins if name not in pins]
+    if strange:
+        raise ReportError(f"{place}: when names {', '.join(strange)}, no pin of {entry.cell}")
+    if not allowed(row, row.pins):
+        raise ReportError(f"{place}: when {entry.when!r} holds in no state")
+
+    covering, crossing = [], []
+    for when, (function, sense) in groups.items():
+        if function is None:
+            continue
+        names = sorted(set(row.pins) | set(function.pins))
+        states = allowed(row, names)
+        held = allowed(function, names)
+        if states <= held:
+            covering.append((when, sense))
+        elif states & held:
+            crossing.append(when)
+    if len(covering) > 1:
+        raise ReportError(f"{place}: the whens {', '.join(when for when, _ in covering)} all hold in its states")
+    if covering:
+        return covering[0]
+    if crossing:
+        raise ReportError(f"{place}: its states are split between groups ({', '.join(crossing)})")
+    if default is None:
+        raise ReportError(f"{place} has no timing group whose when holds in its states, and none without when")
+    return "", default[1]
 
 
 def with_senses(entries, senses, where):
+    groups, pins = senses
     matched = []
     for entry in entries:
-        key = (entry.cell, entry.pin, entry.output, entry.timing_type, entry.when)
-        if key not in senses:
+        key = (entry.cell, entry.pin, entry.output, entry.timing_type)
+        if key not in groups:
             raise ReportError(f"{entry.place} ({entry.timing_type}) has no timing group in {where}")
-        matched.append(replace(entry, sense=senses[key]))
+        try:
+            group, sense = group_of(entry, groups[key], pins.get(entry.cell, set()))
+        except ReportError as error:
+            raise ReportError(f"{error} in {where}") from None
+        matched.append(replace(entry, sense=sense, group=group))
     return matched
 
 
