@@ -144,10 +144,17 @@ def parse(text, loads, tri):
     return result
 
 
+def find_sta(sta=STA):
+    """The OpenSTA binary as a path to run, from a path or a name on PATH."""
+    found = shutil.which(sta) if os.sep not in str(sta) else (str(sta) if Path(sta).is_file() else None)
+    if not found:
+        raise CheckError(f"OpenSTA not found at {sta}")
+    return found
+
+
 def run_sta(library, tri, slew, loads, build, sta=STA, script=SCRIPT):
     """OpenSTA's output text for one cell; slew and loads in library units."""
-    if not (shutil.which(sta) if os.sep not in str(sta) else Path(sta).is_file()):
-        raise CheckError(f"OpenSTA not found at {sta}")
+    sta = find_sta(sta)
     if not Path(script).is_file():
         raise CheckError(f"{script}: OpenSTA script not found")
     folder = Build(Path(build).resolve()).sta
