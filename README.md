@@ -19,6 +19,9 @@ every cell of config/cells.toml and runs `signoff run signoff/release.toml` on
 it. `make report` draws the error histograms against the kit's tables from the
 last sign-off run, and `make bench` runs the speed benchmarks and the cost of a
 corner against the code of commit 4e023eb (build/bench/cost.txt).
+`make corner-sample FULL=<build folder of a full run>` merges the CI cells at
+typ_1p20V_25C from that run into tests/cases/corners/, the second corner that
+tests/test_corners.py reads beside the CI library until CI builds an aged one.
 
 Each cell at each corner is a make target of its own
 (build/cells/<corner>/<cell>.json), and the corner's library is merged once all
@@ -127,7 +130,7 @@ of the specification not yet built.
 | erta/decks/ | SPICE deck templates |
 | erta/characterise/ | planning.py (arcs, side states and every bench of a cell), simulation.py (the session, cache keys and jobs on the pool), job.py and measure.py (one point in a worker), refinement.py (the rule, both bounds and its criteria), figures.py (the record the writer takes), library.py (Liberty per cell), run.py (the ordered steps) |
 | erta/build.py, erta/units.py | the build layout for a corner (and later an age), and the library's units, energy being the capacitance unit times the voltage unit squared |
-| erta/checks/ | our own checks of figures `signoff` does not re-simulate tightly: pin capacitance, leakage and energy per edge by worked figures, the energy slope against the load, the three-state disable delay and OpenSTA's tri-state figure |
+| erta/checks/ | our own checks of figures `signoff` does not re-simulate tightly: pin capacitance, leakage and energy per edge by worked figures, the energy slope against the load, the three-state disable delay, OpenSTA's tri-state figure, and corner libraries read together as OpenSTA corners (no warning) |
 | erta/paths.py, sta/ | whole timed paths, OpenSTA against one ngspice transient |
 | erta/mapping.py, synth/ | mapping a small design with Yosys on every written library |
 | erta/reports/ | error histograms against the kit's tables |
