@@ -3,7 +3,8 @@ import pytest
 
 from erta import corners
 from erta.characterise import job as arc
-from erta.characterise.planning import plan_cell
+from erta.characterise.deck import arc_deck
+from erta.characterise.planning import OPTIONS, netlist_ports, plan_cell
 from erta.kit import Kit
 from erta.spice.ngspice import SpiceError
 from erta.spice.pool import Pool
@@ -31,6 +32,39 @@ def test_enable_bench_starts_at_the_opposite_rail(tmp_path):
     for job, (result,) in zip(jobs, results):
         assert result["start_offset"] <= arc.ENABLE_START, job.name
         assert result[f"delay_{job.edge}"] > 0
+
+
+def inner_start(sim, job):
+    """net2 and Z of sg13g2_ebufn_2 at the last point of an analysis with TE_B held high."""
+    deck, vdd, analysis = job
+    sim.circuit(deck)
+    try:
+        sim.command(f"alter @vin[pwl] = [ 0 {vdd:g} 1 {vdd:g} ]")
+        sim.command(analysis)
+        return float(sim.vector("v(xdut.net2)")[-1]), float(sim.vector("v(out)")[-1])
+    finally:
+        sim.remove_circuit()
+
+
+def test_enable_rise_starts_from_the_settled_inner_node(tmp_path):
+    # With A high, net2 (between XP2 and XP3) follows Z down only until XP3 goes subthreshold, and then
+    # drains for about 10 us at -40 C. Our edge must start from the settled level, the slowest start,
+    # and not from a floating Z pulled low shortly before, which was 4.8 ps faster at 1574 ps, 23.36 fF.
+    kit, corner = Kit(), corners.corner("fast_1p32V_m40C")
+    info = kit.cell(corner, "sg13g2_ebufn_2")
+    run = plan_cell(info, corner, kit, kit.subckt(info.name), Units.read(kit.liberty(corner)))
+    deck = next(bench.deck for bench in run.benches.values() if bench.kind == "enable" and bench.edge == "rise")
+    netlist = kit.subckt(info.name)
+    floating = arc_deck(info.name, corner, kit, netlist, netlist_ports(netlist, info.name), "TE_B", "Z", {"A": 1},
+                        OPTIONS)
+    end = floating.index(".end")
+    held = floating[:end] + ["vhold out 0 0"] + floating[end:]
+    jobs = [(deck, corner.vdd, f"tran 1p {arc.FIRST_EDGE:g}"), (held, corner.vdd, "op"), (floating, corner.vdd, "op")]
+    with Pool(tmp_path, 1, kit.spiceinit, {"PDK_ROOT": str(kit.pdk_root)}) as pool:
+        (ours, z), (settled, _), (loose, _) = pool.map(inner_start, jobs)
+    assert abs(z) <= arc.ENABLE_START
+    assert abs(ours - settled) <= 5e-3
+    assert loose - settled > 0.3
 
 
 class DriftingSpice:
