@@ -24,7 +24,7 @@ $(error $(SAMPLE) gives no corners)
 endif
 LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/erta_$(corner).lib)
 SOURCES := $(wildcard erta/*.py erta/characterise/*.py erta/liberty/*.py erta/spice/*.py erta/decks/*.sp) config/corners.toml \
-           $(wildcard config/groups.toml)
+           $(wildcard config/groups.toml config/left_out.toml)
 
 # Under make -jN every job slot is one core, so each cell runs one ngspice worker unless WORKERS
 # says otherwise. A serial make gives each cell every core the process may use.

@@ -17,10 +17,39 @@ Arcs
 ----
 
 For each output and input, every assignment of the other inputs under which the
-output follows the input is a side state, with its own sense. Each side state
-becomes one timing group with ``when`` and ``sdf_cond``. A group without
-``when`` follows them and holds, point by point, the slowest state
-(``non_unate`` where the senses differ).
+output follows the input is a side state, with its own sense. States that
+agree within 1% or 2 ps, whichever is larger, at every point of a probe share
+one timing group, whose ``when`` and ``sdf_cond`` are the OR of their
+conditions. The probe is the smallest, middle and largest slew and load of the
+starting grid, nine points. The group is written with the tables of its
+slowest member (the greatest delays summed over the probe), because ``signoff``
+holds a ``when`` that allows several states to the slowest of them, and only
+that member runs the full grid. A group without ``when`` follows them and
+holds, point by point, the slowest of the groups (``non_unate`` where the
+senses differ). An arc whose states all share one group is written as that
+group alone.
+
+Which states share a group is settled once over every corner that is built,
+by ``make groups`` (``erta groups``), and kept in config/groups.toml. Every
+library of a cell then writes the same ``when`` list, each ``when`` with its
+minterms in one order (the side inputs' levels read as a binary number).
+OpenSTA pairs timing groups across corner libraries by ``when`` and
+``sdf_cond`` and keeps the first library's arc, with only Warning 1111, where
+a group has no partner (design review, DR13). Each run still probes every
+member, and a member that has left the tolerance stops its cell with an error
+naming the group, after which the groups are settled again. A cell that the
+file does not name writes a group for each state. The probe, the groups, each
+group's slowest member and its largest spread go into the cell's summary,
+build/cells/<corner>/<cell>.json, and the Liberty comment gives the number of
+shared groups and the largest spread.
+
+Settled over the six shipped corners, sg13g2_mux4_1 writes 13 groups for its
+64 states: each data input one group of eight, S1 two of eight and S0 seven
+groups of two or three. sg13g2_a221oi_1 writes 20 for its 21 (C1 when
+!A1&A2&B1&!B2 and A1&!A2&!B1&B2 share one). No other cell of the
+specification has states that agree at every corner. The largest spread
+inside a group is 0.93 of the bound, on S0 of sg13g2_mux4_1 (run of
+``make groups`` at the commit that added config/groups.toml).
 
 .. list-table::
    :header-rows: 1
@@ -235,19 +264,29 @@ load to its last. A load's C V\ :sup:`2` booked on the wrong edge gives about
 Grid refinement
 ---------------
 
-We start from the cell's shipped grid (7 slews by 7 loads) and simulate every
-grid point and the centre of every grid cell. A centre whose value misses the
-bilinear interpolation of its four corners by more than 2.5% or 1 ps, whichever
-is larger, marks its grid cell. For each marked cell the four edge midpoints are
-simulated too, and the midpoint value is added to the axis along which
-interpolation misses (to the worse axis when neither misses alone). At most two
-values join an axis in one round, the shipped values always stay, and an axis
-holds at most 12 values. Refinement stops after three rounds, a budget of
-cost. A cell whose tables then still miss 5% or 2 ps between points goes on
-for up to three more rounds, with up to 20 values an axis, because the enable
-rise of sg13g2_ebufn_2 needed 13 to 15 load values at five corners. All tables of a
-cell share one grid, written with its own lu_table_template. A cell whose
-centres still miss 5% or 2 ps after the last round is left out and listed.
+Every written table (the timing group of a side-state group, or an arc's
+group without ``when``) has a grid of its own, and Liberty lets each table
+carry its own index_1 and index_2. Every grid starts from the cell's shipped
+slews and from the shipped loads with the first interval cut at an eighth, a
+quarter and a half, because every cell of the first full run added those
+loads (1 to 23.4 fF at slow_1p08V_125C, 1 to 187.2 fF for sg13g2_buf_8). We
+simulate every grid point and the centre of every grid cell. A centre whose
+value misses the bilinear interpolation of its four corners by more than 2.5%
+or 1 ps, whichever is larger, marks its grid cell. For each marked cell the
+four edge midpoints are simulated too, and the midpoint value is added to the
+axis along which interpolation misses (to the worse axis when neither misses
+alone). At most two values join an axis in one round, the starting values
+always stay, and an axis holds at most 12 values. Refinement stops after three
+rounds, a budget of cost. A table that then still misses 5% or 2 ps between
+points goes on for up to three more rounds, with up to 20 values an axis,
+because the enable rise of sg13g2_ebufn_2 needed 13 to 15 load values at five
+corners. A table whose centres still miss 5% or 2 ps after the last round
+leaves its cell out, listed.
+
+A table that needs points gets them alone, so one bending arc no longer
+multiplies every state of the cell. A group's slowest member runs the points
+of its own table and of its arc's default table. Templates are named by
+shape (erta_<cell>_delay_<slews>x<loads>), one for each shape in the cell.
 
 Both bounds, the limits and the loop are in erta/characterise/refinement.py.
 The centre test is the first entry of a list of criteria, each of which gives

@@ -4,7 +4,6 @@ from pathlib import Path
 
 import pytest
 
-from erta.characterise import grid
 from erta.liberty import parse_file
 from erta.liberty.model import table_grid, table_template
 from erta.liberty.when import group_for
@@ -43,6 +42,10 @@ def test_every_written_cell_is_in_the_merged_library():
     assert names == {path.stem for path in written()}
 
 
+def index(axis, value):
+    return next((number for number, entry in enumerate(axis) if entry == pytest.approx(value, rel=1e-6)), None)
+
+
 def test_output_energy_is_written_per_side_state_and_as_their_mean():
     library = parse_file(BUILD / "cells" / CORNER / "sg13g2_xnor2_1.lib")
     output = library.group("cell", "sg13g2_xnor2_1").group("pin", "Y")
@@ -54,11 +57,18 @@ def test_output_energy_is_written_per_side_state_and_as_their_mean():
         slews, loads, rows = grid_of(library, default[0].group(kind))
         states = [grid_of(library, group.group(kind)) for group in by_state.values()]
 
-        # The mean at each point of its own grid, with each state read there on its own grid
+        # The mean of the two states' simulated values at each point that all three grids hold. Each state's
+        # grid starts from the same values, so there are such points.
+        common = 0
         for i, slew in enumerate(slews):
             for j, load in enumerate(loads):
-                mean = sum(grid.bilinear(*state, slew, load) for state in states) / 2
+                at = [(index(state[0], slew), index(state[1], load)) for state in states]
+                if any(None in place for place in at):
+                    continue
+                mean = sum(state[2][a][b] for state, (a, b) in zip(states, at)) / 2
                 assert rows[i][j] == pytest.approx(mean, rel=1e-5, abs=1e-9)
+                common += 1
+        assert common >= 49
 
         # The two states differ a great deal, so a mean alone fits neither
         assert states[1][2][0][0] != pytest.approx(states[0][2][0][0], rel=0.2)

@@ -1,13 +1,42 @@
 """Figures: one cell's tables and values in SI units, taken from a finished run for the library writer."""
 
+import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from .logic import when_text
 from .planning import arcs, default_sense, vector_key
 
 
+LEFT_OUT = Path(__file__).resolve().parent.parent.parent / "config" / "left_out.toml"
+EDGES = ("rise", "fall")
+
+
 class FiguresError(RuntimeError):
     pass
+
+
+def pending_key(cell, corner, label, edge):
+    """The signoff/pending key of a table left out: arc:CELL/CORNER/PIN-OUTPUT/TIMING_TYPE/EDGE."""
+    return f"arc:{cell}/{corner}/{label.replace('->', '-').replace(' ', '/')}/{edge}"
+
+
+def left_out(path=LEFT_OUT):
+    """{(cell, corner): {(table label, edge)}} of the tables left out of the written libraries."""
+    path = Path(path)
+    if not path.is_file():
+        return {}
+    try:
+        entries = tomllib.loads(path.read_text()).get("table", [])
+    except tomllib.TOMLDecodeError as error:
+        raise FiguresError(f"{path}: {error}") from None
+    found = {}
+    for number, entry in enumerate(entries, 1):
+        words = [entry.get(name) for name in ("cell", "corner", "table", "edge")]
+        if not all(isinstance(word, str) and word for word in words) or words[3] not in EDGES:
+            raise FiguresError(f"{path}: table {number} needs a cell, a corner, a table and an edge (rise or fall)")
+        found.setdefault(tuple(words[:2]), set()).add(tuple(words[2:]))
+    return found
 
 
 @dataclass
@@ -46,23 +75,30 @@ def energy_measures(state):
     return ("energy_rise", "energy_fall") if state.timing_type == "combinational" else ()
 
 
-def cell_figures(run, vdd):
+def cell_figures(run, vdd, leave_out=()):
+    """leave_out: {(table label, edge)} whose delay and slew tables are not written."""
     leakage = [(when_text(levels), run.leakage_bench.results[vector_key(levels)]["leakage"])
                for levels in run.leakage_vectors]
     spreads = [run.spreads.get(group.key, 0.0) for group in run.groups if len(group.members) > 1]
-    return Figures(timing_groups(run), list(run.slews), input_capacitance(run, vdd), dict(run.output_capacitance),
+    return Figures(timing_groups(run, leave_out), list(run.slews), input_capacitance(run, vdd), dict(run.output_capacitance),
                    quiet_energies(run), leakage, spreads)
 
 
-def timing_groups(run):
+def timing_groups(run, leave_out=()):
     """A Timing for each written table. Timing takes the slowest of the table's states at each point, and
     energy the mean of them (one state for a group's table, each group's slowest for the default)."""
+    labels = {table.label for table in run.tables}
+    unknown = sorted(f"{label} {edge}" for label, edge in leave_out if label not in labels)
+    if unknown:
+        raise FiguresError(f"{run.info.name}: no table {', '.join(unknown)} to leave out")
     found = []
     senses = {arc: default_sense(states) for arc, states in arcs(run.states).items()}
     for table in run.tables:
         output, pin, timing_type = table.arc
         tables = {}
         for measure in table.measures:
+            if (table.label, measure.split("_")[1]) in leave_out:
+                continue
             states = table.having(measure)
             tables[measure] = [[max(run.benches[state].results[(s, c)][measure] for state in states)
                                 for c in table.loads] for s in table.slews]

@@ -13,7 +13,7 @@ from ..spice.cache import Cache
 from ..spice.pool import Pool, core_count
 from ..units import Units
 from . import groups, simulation
-from .figures import cell_figures
+from .figures import cell_figures, left_out
 from .library import cell_library
 from .planning import netlist_texts, plan_cell
 from .refinement import refine
@@ -49,9 +49,10 @@ def session_at(corner, place, kit, kit_header, workers, log, pool_class):
 
 
 def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None, corners_file=None,
-                 log=print, pool_class=Pool, netlists=None, settled=None):
+                 log=print, pool_class=Pool, netlists=None, settled=None, left_out_file=None):
     """netlists: {cell: netlist text} for every cell, or None for the kit's own subckts. settled: the
-    settled groups ({cell: [[state key, ...]]}), or None for config/groups.toml."""
+    settled groups ({cell: [[state key, ...]]}), or None for config/groups.toml. left_out_file: tables
+    not written, or None for config/left_out.toml."""
     kit = kit or Kit()
     corner, place, kit_header, units, runs = planned(corner_name, cell_names, build, kit, corners_file, netlists)
 
@@ -63,6 +64,7 @@ def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None,
         simulation.side_benches(runs, session)
 
     # Liberty, or the reason a cell is left out
+    leaving = left_out(left_out_file) if left_out_file else left_out()
     written = []
     place.cells.mkdir(parents=True, exist_ok=True)
     for run in runs:
@@ -70,12 +72,16 @@ def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None,
         lib, miss = place.cell_library(name), place.cell_miss(name)
         for stale in (lib, miss):
             stale.unlink(missing_ok=True)
-        place.cell_summary(name).write_text(json.dumps(run.summary(), indent=1) + "\n")
+        leave_out = leaving.get((name, corner.name), set())
+        summary = {**run.summary(), "left_out": [f"{label} {edge}" for label, edge in sorted(leave_out)]}
+        place.cell_summary(name).write_text(json.dumps(summary, indent=1) + "\n")
         if run.error:
             miss.write_text(run.error + "\n")
             log(f"{name}: left out: {run.error}")
             continue
-        write_file(cell_library(corner, kit_header, run.info, cell_figures(run, corner.vdd), units), lib)
+        for label, edge in sorted(leave_out):
+            log(f"{name}: {label} {edge} left out (config/left_out.toml)")
+        write_file(cell_library(corner, kit_header, run.info, cell_figures(run, corner.vdd, leave_out), units), lib)
         written.append(lib)
         shapes = sorted({(len(table.slews), len(table.loads)) for table in run.tables})
         log(f"{name}: {lib} ({len(run.tables)} tables on {', '.join(f'{a} x {b}' for a, b in shapes)} grids, "

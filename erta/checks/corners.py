@@ -133,13 +133,13 @@ def condition(text):
     return re.sub(r"[\s()]", "", text).replace("&", "*").replace("|", "+")
 
 
-def choose(groups, wanted=None):
+def choose(groups, library, wanted=None):
     """The arc to report: the one wanted as (cell, pin, output, when), else the first with when."""
     for arc, group in groups:
         if wanted is None or (arc.cell, arc.pin, arc.output, condition(arc.when)) == (*wanted[:3], condition(wanted[3])):
             for kind in ("cell_rise", "cell_fall"):
                 if group.groups(kind):
-                    slews = table(group, kind)[0]
+                    slews = table(group, kind, library)[0]
                     arc.slew = slews[len(slews) // 2]
                     return arc
             raise CheckError(f"{arc}: no cell_rise or cell_fall table")
@@ -258,7 +258,7 @@ def measure(libraries, build=DEFAULT, folder=None, sta=STA, timeout=TIMEOUT, arc
     instances = [(f"u{number}", name, ports(first.group("cell", name))) for number, name in enumerate(cells, 1)]
     instance_of = {cell: instance for instance, cell, _ in instances}
     groups = list(when_groups(first, cells))
-    chosen = choose(groups, arc)
+    chosen = choose(groups, first, arc)
     chosen.instance = instance_of[chosen.cell]
     pairs = list(dict.fromkeys((instance_of[item.cell], item.pin, item.output) for item, _ in groups))
     endpoints = sum(direction != "input" for _, _, pins in instances for _, direction in pins)

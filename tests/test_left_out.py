@@ -1,0 +1,78 @@
+from pathlib import Path
+
+import pytest
+
+from erta.characterise.figures import FiguresError, cell_figures, left_out, pending_key
+from erta.characterise.groups import tables
+from erta.characterise.planning import Bench, CellRun, State, singletons
+from erta.kit import CellInfo, Pin
+
+ROOT = Path(__file__).resolve().parent.parent
+SLEWS, LOADS = [1e-11, 1e-10], [1e-15, 1e-14]
+ENABLE_RISE = State("Z", "TE_B", (("A", 1),), "negative_unate", "three_state_enable", "rise")
+ENABLE_FALL = State("Z", "TE_B", (("A", 0),), "negative_unate", "three_state_enable", "fall")
+
+
+def pending_rows():
+    found = {}
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0].startswith("arc:"):
+            found[words[0]] = words[1] if len(words) > 1 else ""
+    return found
+
+
+def test_every_table_left_out_stands_on_pending_and_no_other():
+    keys = {pending_key(cell, corner, label, edge)
+            for (cell, corner), entries in left_out().items() for label, edge in entries}
+    rows = pending_rows()
+    assert keys == set(rows)
+    for key, reason in rows.items():
+        # A measured error, or a reason that starts with tool: and says what was seen
+        assert "%" in reason and " ps" in reason, key
+
+
+def test_pending_key_names_cell_corner_arc_and_edge():
+    assert pending_key("sg13g2_ebufn_2", "slow_1p08V_125C", "TE_B->Z three_state_enable", "rise") == \
+        "arc:sg13g2_ebufn_2/slow_1p08V_125C/TE_B-Z/three_state_enable/rise"
+
+
+def test_missing_file_leaves_nothing_out_and_a_garbled_one_fails(tmp_path):
+    assert left_out(tmp_path / "none.toml") == {}
+    path = tmp_path / "left_out.toml"
+    path.write_text("[[table]\n")
+    with pytest.raises(FiguresError):
+        left_out(path)
+    path.write_text('[[table]]\ncell = "c"\ncorner = "k"\ntable = "A->Y combinational"\nedge = "up"\n')
+    with pytest.raises(FiguresError, match="rise or fall"):
+        left_out(path)
+    path.write_text('[[table]]\ncell = "c"\ncorner = "k"\nedge = "rise"\n')
+    with pytest.raises(FiguresError, match="needs a cell, a corner, a table"):
+        left_out(path)
+
+
+def enable_run():
+    info = CellInfo("erta_ebuf", 1.0, "", {"A": Pin("A", "input"), "TE_B": Pin("TE_B", "input"),
+                                           "Z": Pin("Z", "output", "A", three_state="TE_B")})
+    states = [ENABLE_RISE, ENABLE_FALL]
+    run = CellRun(info, states, {state: Bench(state.key, [], "enable") for state in states}, SLEWS, LOADS,
+                  groups=singletons(states))
+    for number, state in enumerate(states, 1):
+        run.benches[state].results = {(s, c): {measure: number * 1e-11 + s + c * 1e3 for measure in state.measures}
+                                      for s in SLEWS for c in LOADS}
+    run.tables = tables(run)
+    return run
+
+
+@pytest.mark.parametrize("edge, kept", [("rise", {"delay_fall", "slew_fall"}), ("fall", {"delay_rise", "slew_rise"})])
+def test_one_edge_of_a_table_is_left_out(edge, kept):
+    from erta.characterise.figures import timing_groups
+
+    run = enable_run()
+    assert set(timing_groups(run)[0].tables) == {"delay_rise", "slew_rise", "delay_fall", "slew_fall"}
+    assert set(timing_groups(run, {("TE_B->Z three_state_enable", edge)})[0].tables) == kept
+
+
+def test_leaving_out_a_table_the_cell_has_not_fails():
+    with pytest.raises(FiguresError, match="no table TE_B->Z three_state_disable rise to leave out"):
+        cell_figures(enable_run(), 1.2, {("TE_B->Z three_state_disable", "rise")})

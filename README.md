@@ -19,6 +19,9 @@ every cell of config/cells.toml and runs `signoff run signoff/release.toml` on
 it. `make report` draws the error histograms against the kit's tables from the
 last sign-off run, and `make bench` runs the speed benchmarks and the cost of a
 corner against the code of commit 4e023eb (build/bench/cost.txt).
+`make groups` settles which side states share a timing group over every cell
+and corner of the full run and writes config/groups.toml, which every
+characterisation reads (Characterisation method, section Arcs).
 `make corner-sample FULL=<build folder of a full run>` merges the CI cells at
 typ_1p20V_25C from that run into tests/cases/corners/, the second corner that
 tests/test_corners.py reads beside the CI library until CI builds an aged one.
