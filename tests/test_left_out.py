@@ -23,8 +23,7 @@ def pending_rows():
 
 
 def test_every_table_left_out_stands_on_pending_and_no_other():
-    keys = {pending_key(cell, corner, label, edge)
-            for (cell, corner), entries in left_out().items() for label, edge in entries}
+    keys = {pending_key(cell, label, edge) for cell, entries in left_out().items() for label, edge in entries}
     rows = pending_rows()
     assert keys == set(rows)
     for key, reason in rows.items():
@@ -32,9 +31,9 @@ def test_every_table_left_out_stands_on_pending_and_no_other():
         assert "%" in reason and " ps" in reason, key
 
 
-def test_pending_key_names_cell_corner_arc_and_edge():
-    assert pending_key("sg13g2_ebufn_2", "slow_1p08V_125C", "TE_B->Z three_state_enable", "rise") == \
-        "arc:sg13g2_ebufn_2/slow_1p08V_125C/TE_B-Z/three_state_enable/rise"
+def test_pending_key_names_cell_arc_and_edge():
+    assert pending_key("sg13g2_ebufn_2", "TE_B->Z three_state_enable", "rise") == \
+        "arc:sg13g2_ebufn_2/TE_B-Z/three_state_enable/rise"
 
 
 def test_missing_file_leaves_nothing_out_and_a_garbled_one_fails(tmp_path):
@@ -43,11 +42,11 @@ def test_missing_file_leaves_nothing_out_and_a_garbled_one_fails(tmp_path):
     path.write_text("[[table]\n")
     with pytest.raises(FiguresError):
         left_out(path)
-    path.write_text('[[table]]\ncell = "c"\ncorner = "k"\ntable = "A->Y combinational"\nedge = "up"\n')
+    path.write_text('[[table]]\ncell = "c"\ntable = "A->Y combinational"\nedge = "up"\n')
     with pytest.raises(FiguresError, match="rise or fall"):
         left_out(path)
-    path.write_text('[[table]]\ncell = "c"\ncorner = "k"\nedge = "rise"\n')
-    with pytest.raises(FiguresError, match="needs a cell, a corner, a table"):
+    path.write_text('[[table]]\ncell = "c"\nedge = "rise"\n')
+    with pytest.raises(FiguresError, match="needs a cell, a table and an edge"):
         left_out(path)
 
 

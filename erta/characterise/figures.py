@@ -16,13 +16,13 @@ class FiguresError(RuntimeError):
     pass
 
 
-def pending_key(cell, corner, label, edge):
-    """The signoff/pending key of a table left out: arc:CELL/CORNER/PIN-OUTPUT/TIMING_TYPE/EDGE."""
-    return f"arc:{cell}/{corner}/{label.replace('->', '-').replace(' ', '/')}/{edge}"
+def pending_key(cell, label, edge):
+    """The signoff/pending key of a table left out: arc:CELL/PIN-OUTPUT/TIMING_TYPE/EDGE."""
+    return f"arc:{cell}/{label.replace('->', '-').replace(' ', '/')}/{edge}"
 
 
 def left_out(path=LEFT_OUT):
-    """{(cell, corner): {(table label, edge)}} of the tables left out of the written libraries."""
+    """{cell: {(table label, edge)}} of the tables left out of every written library of the cell."""
     path = Path(path)
     if not path.is_file():
         return {}
@@ -32,10 +32,10 @@ def left_out(path=LEFT_OUT):
         raise FiguresError(f"{path}: {error}") from None
     found = {}
     for number, entry in enumerate(entries, 1):
-        words = [entry.get(name) for name in ("cell", "corner", "table", "edge")]
-        if not all(isinstance(word, str) and word for word in words) or words[3] not in EDGES:
-            raise FiguresError(f"{path}: table {number} needs a cell, a corner, a table and an edge (rise or fall)")
-        found.setdefault(tuple(words[:2]), set()).add(tuple(words[2:]))
+        words = [entry.get(name) for name in ("cell", "table", "edge")]
+        if not all(isinstance(word, str) and word for word in words) or words[2] not in EDGES:
+            raise FiguresError(f"{path}: table {number} needs a cell, a table and an edge (rise or fall)")
+        found.setdefault(words[0], set()).add(tuple(words[1:]))
     return found
 
 

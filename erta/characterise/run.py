@@ -72,7 +72,7 @@ def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None,
         lib, miss = place.cell_library(name), place.cell_miss(name)
         for stale in (lib, miss):
             stale.unlink(missing_ok=True)
-        leave_out = leaving.get((name, corner.name), set())
+        leave_out = leaving.get(name, set())
         summary = {**run.summary(), "left_out": [f"{label} {edge}" for label, edge in sorted(leave_out)]}
         place.cell_summary(name).write_text(json.dumps(summary, indent=1) + "\n")
         if run.error:
