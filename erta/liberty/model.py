@@ -234,14 +234,8 @@ def table_values(group, template=None) -> list[list[float]]:
     if template is None and not second and third is None and len(rows) > 1:
         # Several rows with index_1 alone take index_2 from a template we were not given, so only the
         # row count is known.
-        width = len(rows[0])
-        if len(rows) != len(first):
-            raise LibertyError(f"{where}: values has {len(rows)} rows, index_1 has {len(first)} entries")
-        for number, row in enumerate(rows):
-            if len(row) != width:
-                raise LibertyError(
-                    f"{where}: values row {number} has {len(row)} entries, row 0 has {width}")
-        return rows
+        return _shaped(rows, len(first), len(rows[0]), where, f"index_1 has {len(first)} entries, row 0 "
+                                                                f"{len(rows[0])}")
     if third is not None:
         expected_rows, expected_columns = len(first) * len(second), len(third)
         shape = f"index_1 x index_2 x index_3 is {len(first)} x {len(second)} x {len(third)}"
@@ -253,6 +247,10 @@ def table_values(group, template=None) -> list[list[float]]:
         expected_rows, expected_columns = 1, len(first)
         shape = f"index_1 has {len(first)} entries"
 
+    return _shaped(rows, expected_rows, expected_columns, where, shape)
+
+
+def _shaped(rows, expected_rows, expected_columns, where, shape):
     if len(rows) != expected_rows:
         raise LibertyError(f"{where}: values has {len(rows)} rows, {shape}")
     for number, row in enumerate(rows):
