@@ -246,10 +246,10 @@ def test_input_energy_netlist_without_the_node(tmp_path):
 
 
 def test_input_energy_command_line_names_cell_pin_state_and_nodes(capsys):
-    # sg13g2_a221oi_1 is not in the CI sample, so the command finds no library there
-    assert quiet.main(["--build", str(BUILD), "--cell", "sg13g2_a221oi_1", "--pin", "C1", "--when", "A1&A2&B1&!B2",
-                       "--nodes", "net1,net3"]) == 2
-    assert "sg13g2_a221oi_1.lib: library not found" in capsys.readouterr().err
+    # sg13g2_and2_1 is not in the CI sample, so the command finds no library there
+    assert quiet.main(["--build", str(BUILD), "--cell", "sg13g2_and2_1", "--pin", "A", "--when", "!B",
+                       "--nodes", "net1,X"]) == 2
+    assert "sg13g2_and2_1.lib: library not found" in capsys.readouterr().err
 
 
 def test_input_energy_command_line_on_the_ci_case(capsys):

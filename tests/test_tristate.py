@@ -108,8 +108,8 @@ def test_enable_bench_that_starts_off_the_rail_fails():
         arc.run_point(DriftingSpice(), job, 100e-12, 5e-15)
 
 
-# Left-out enable tables, checked at the point where signoff's arcs check missed them: (slew, load)
-MISSED_AT = {("sg13g2_ebufn_2", "slow_1p08V_125C"): (2196e-12, 7.5e-15)}
+# Left-out enable tables, checked at the points where signoff's arcs check missed them: (corner, slew, load)
+MISSED_AT = {"sg13g2_ebufn_2": [("slow_1p08V_125C", 2196e-12, 7.5e-15)]}
 LONG_HOLD = 10e-6
 SHORT_HOLD = 1.7e-9
 AGREEMENT = 0.05
@@ -120,13 +120,13 @@ SHORT_HOLD_GAIN = 0.02
 def left_out_enable_tables(path=LEFT_OUT):
     """(cell, corner, table, edge, slew, load) of every three_state_enable table left out."""
     found = []
-    for (cell, corner), entries in sorted(left_out(path).items()):
+    for cell, entries in sorted(left_out(path).items()):
         for table, edge in sorted(entries):
             if "three_state_enable" not in table.split():
                 continue
-            if (cell, corner) not in MISSED_AT:
-                raise LookupError(f"{cell} at {corner}: {table} {edge} is left out but has no point to check")
-            found.append((cell, corner, table, edge, *MISSED_AT[(cell, corner)]))
+            if cell not in MISSED_AT:
+                raise LookupError(f"{cell}: {table} {edge} is left out but has no point to check")
+            found += [(cell, corner, table, edge, slew, load) for corner, slew, load in MISSED_AT[cell]]
     return found
 
 
@@ -265,12 +265,12 @@ def test_agreement_takes_the_larger_of_five_percent_and_two_picoseconds(value, r
 
 def test_left_out_enable_table_without_a_point_fails(tmp_path):
     path = tmp_path / "left_out.toml"
-    entry = '[[table]]\ncell = "sg13g2_ebufn_2"\ncorner = "{}"\ntable = "{}"\nedge = "rise"\n'
-    path.write_text(entry.format("slow_1p08V_125C", "TE_B->Z three_state_enable")
-                    + entry.format("fast_1p32V_m40C", "A->Z combinational"))
+    entry = '[[table]]\ncell = "{}"\ntable = "{}"\nedge = "rise"\n'
+    path.write_text(entry.format("sg13g2_ebufn_2", "TE_B->Z three_state_enable")
+                    + entry.format("erta_test_ebuf", "A->Z combinational"))
     assert left_out_enable_tables(path) == [("sg13g2_ebufn_2", "slow_1p08V_125C", "TE_B->Z three_state_enable",
                                              "rise", 2196e-12, 7.5e-15)]
-    path.write_text(entry.format("fast_1p32V_m40C", "TE_B->Z three_state_enable"))
+    path.write_text(entry.format("erta_test_ebuf", "TE_B->Z three_state_enable"))
     with pytest.raises(LookupError, match="no point to check"):
         left_out_enable_tables(path)
 
