@@ -49,7 +49,7 @@ groups of two or three. sg13g2_a221oi_1 writes 20 for its 21 (C1 when
 !A1&A2&B1&!B2 and A1&!A2&!B1&B2 share one). No other cell of the
 specification has states that agree at every corner. The largest spread
 inside a group is 0.93 of the bound, on S0 of sg13g2_mux4_1 (run of
-``make groups`` at the commit that added config/groups.toml).
+``make groups`` run with the code of commit d104cea).
 
 .. list-table::
    :header-rows: 1
