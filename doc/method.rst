@@ -80,6 +80,21 @@ those two groups takes its rise table from the state where A is 1 and its fall
 table from the state where A is 0 for enable, and the other way round for
 disable (rise is 0 to Z, fall is 1 to Z).
 
+The enable rise of sg13g2_ebufn_2 (TE_B falling with A high, Z from 0 V) is
+left out of every library by config/left_out.toml and stands on
+signoff/pending. Our bench starts from the DC operating point with Z held at
+0 V, where net2 (between XP2 and XP3) has settled to about 0.2 V.
+``signoff`` starts its run from a floating Z pulled to 0 V for about 1.7 ns,
+which leaves net2 near 0.38 V, so at slow slews its delay comes out 5 to 15 ps
+faster than ours. Its own deck with Z held for 10 us agrees with our table
+within 0.3% (79.52 ps against 79.71 ps at fast_1p32V_m40C, 1574 ps and
+23.36 fF, run with the code of commit 381f6c1). The edge is left out at every
+corner, because OpenSTA warns where one corner's library lacks an edge that
+another has. tests/test_tristate.py checks our start state and compares our
+bench at slew 2196 ps and 7.5 fF (slow_1p08V_125C, where ``signoff`` missed)
+with a 10 us hold: 238.54 ps against 238.54 ps, where a 1.7 ns hold gives
+221.86 ps.
+
 Testbench and measurement
 -------------------------
 
@@ -175,11 +190,13 @@ fall energy then read -0.43999 fJ at a 2 ps step and -0.43998 fJ at 10 ps and
 20 ps, against -0.44084 fJ over a window twenty times longer (single points run
 with the testbench of commit 524a01f; with one segment a 20 ps step had moved
 it by 2%). tests/test_window.py holds sg13g2_inv_1 and sg13g2_buf_8 at 2.4 pF
-within 2% of the long window and within 1% between a 2 ps and a 10 ps step. An arc with several side states gets
-one internal_power group for each state, with its ``when``, and one without
-``when`` that holds their mean, because the states can differ by a factor of
-two (sg13g2_xnor2_1 B to Y: 12.59 fJ for rise plus fall when A and 6.26 fJ
-when !A at 18.6 ps and 1 fF in the CI sample library of commit b6c7e95).
+within 2% of the long window and within 1% between a 2 ps and a 10 ps step. An arc with several timing groups gets
+one internal_power group for each, with its ``when`` and the energy of its
+slowest member, and one without ``when`` that holds the mean over the side
+states, each group's slowest member counted once for every member, because the
+states can differ by a factor of two (sg13g2_xnor2_1 B to Y: 12.59 fJ for rise
+plus fall when A and 6.26 fJ when !A at 18.6 ps and 1 fF in the CI sample
+library of commit b6c7e95).
 
 An input that can toggle without moving any output gets internal_power on its
 own pin, over slew alone at the first load, from benches in those states. Each
@@ -268,8 +285,9 @@ Every written table (the timing group of a side-state group, or an arc's
 group without ``when``) has a grid of its own, and Liberty lets each table
 carry its own index_1 and index_2. Every grid starts from the cell's shipped
 slews and from the shipped loads with the first interval cut at an eighth, a
-quarter and a half, because every cell of the first full run added those
-loads (1 to 23.4 fF at slow_1p08V_125C, 1 to 187.2 fF for sg13g2_buf_8). We
+quarter and a half, because every cell of the full run of commit b653228
+added those loads (1 to 23.4 fF at slow_1p08V_125C, 1 to 187.2 fF for
+sg13g2_buf_8). We
 simulate every grid point and the centre of every grid cell. A centre whose
 value misses the bilinear interpolation of its four corners by more than 2.5%
 or 1 ps, whichever is larger, marks its grid cell. For each marked cell the
@@ -281,7 +299,8 @@ rounds, a budget of cost. A table that then still misses 5% or 2 ps between
 points goes on for up to three more rounds, with up to 20 values an axis,
 because the enable rise of sg13g2_ebufn_2 needed 13 to 15 load values at five
 corners. A table whose centres still miss 5% or 2 ps after the last round
-leaves its cell out, listed.
+leaves its cell out, listed. An edge that config/left_out.toml leaves out of
+the library is neither refined nor judged.
 
 A table that needs points gets them alone, so one bending arc no longer
 multiplies every state of the cell. A group's slowest member runs the points

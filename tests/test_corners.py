@@ -237,10 +237,12 @@ def test_a_corner_without_a_path_fails():
 def test_ci_library_and_a_second_corner_read_clean(tmp_path):
     result = corners.measure([BUILT, SECOND], folder=tmp_path)
     assert result.warnings == [], "\n".join(result.warnings)
-    # The cells of the fresh corner only are not in the second corner, and no other is missing
+    # The second corner holds the cells of corner_sample, and no other is missing
     sample = tomllib.loads((ROOT / "config" / "ci.toml").read_text())
-    assert set(result.left_out) == set(sample.get("fresh_only", [])), result.left_out
-    assert set(result.cells) == set(sample["cells"]) - set(result.left_out)
+    assert set(result.cells) == set(sample["corner_sample"]), result.cells
+    assert set(result.left_out) == set(sample["cells"]) - set(sample["corner_sample"]), result.left_out
+    # Timing groups of several side states were read at both corners
+    assert "|" in "".join(arc.when for arc, _ in corners.when_groups(corners.read_library(SECOND), result.cells))
     slow, typical = delays(result, "erta_slow_1p08V_125C"), delays(result, "erta_typ_1p20V_25C")
     assert slow and slow.keys() == typical.keys()
     for key in slow:

@@ -100,5 +100,6 @@ def test_group_writes_its_slowest_member_and_the_default_the_mean_energy_of_the_
     point = (SLEWS[1], LOADS[0])
     assert timing[0].tables["delay_rise"][1][0] == pytest.approx(point_values(*point)["delay_rise"] + 1e-13)
     assert timing[2].tables["delay_rise"][1][0] == pytest.approx(point_values(*point)["delay_rise"] + 1e-13)
-    # energy of the default: the mean of the two groups' slowest members
-    assert timing[2].tables["energy_rise"][1][0] == pytest.approx(point_values(*point)["energy_rise"] + (1e-13 - 5e-12) / 2)
+    # energy of the default: the mean over the three states, the group's slowest member counted for both
+    assert timing[2].tables["energy_rise"][1][0] == pytest.approx(point_values(*point)["energy_rise"]
+                                                                  + (2 * 1e-13 - 5e-12) / 3)

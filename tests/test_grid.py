@@ -40,10 +40,9 @@ def test_shape_mismatch_fails():
 
 def test_refinement_bound_edges():
     # 2.5% of 100 ps is 2.5 ps; 1 ps floor below 40 ps
-    assert not refinement.misses(100e-12, 102.49e-12)
-    assert refinement.misses(100e-12, 102.51e-12)
-    assert not refinement.misses(10e-12, 10.99e-12)
-    assert refinement.misses(10e-12, 11.01e-12)
+    bound = refinement.REFINE
+    assert bound.share(100e-12, 102.49e-12) < 1 < bound.share(100e-12, 102.51e-12)
+    assert bound.share(10e-12, 10.99e-12) < 1 < bound.share(10e-12, 11.01e-12)
 
 
 def test_grow_keeps_shipped_values_and_caps():

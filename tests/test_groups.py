@@ -162,3 +162,29 @@ def test_check_finds_the_widest_pair_wherever_it_stands(delays):
     groups.check(run)
     assert "differ by 1.01 times" in run.error
     assert B1[0].key in run.error and B1[2].key in run.error and B1[1].key + " and" not in run.error
+
+
+def test_settled_file_naming_a_state_twice_or_an_unknown_key_fails(tmp_path):
+    path = tmp_path / "groups.toml"
+    path.write_text(f'[[group]]\ncell = "erta_oai"\nstates = ["{B1[0].key}", "{B1[0].key}"]\n')
+    with pytest.raises(groups.GroupError, match="names a state twice"):
+        groups.read(path)
+    path.write_text(f'[[groups]]\ncell = "erta_oai"\nstates = ["{B1[0].key}", "{B1[1].key}"]\n')
+    with pytest.raises(groups.GroupError, match="unknown key groups"):
+        groups.read(path)
+
+
+@pytest.mark.parametrize("delays", [(1e-9, 1.002e-9, 1.006e-9), (1.006e-9, 1.002e-9, 1e-9)])
+def test_largest_spread_is_the_widest_pair_in_either_order(delays):
+    probe = probes(dict(zip(B1, delays)))
+    assert groups.largest_spread(Group(tuple(B1)), probe) == pytest.approx(6e-12 / 1.006e-11, rel=1e-6)
+
+
+def test_summary_names_the_slowest_member_of_every_shared_group():
+    run = probed_run({B1[0]: 1e-9, B1[1]: 1.005e-9, B1[2]: 1.002e-9})
+    groups.check(run)
+    run.tables = groups.tables(run)
+    shared = run.summary()["groups"]
+    assert [(entry["arc"], entry["slowest"]) for entry in shared] == [("B1->Y", B1[1].key)]
+    # One group holds the whole arc, so the default stands for all three states
+    assert run.tables[-1].weights == (3,)

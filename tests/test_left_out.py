@@ -69,9 +69,30 @@ def test_one_edge_of_a_table_is_left_out(edge, kept):
 
     run = enable_run()
     assert set(timing_groups(run)[0].tables) == {"delay_rise", "slew_rise", "delay_fall", "slew_fall"}
-    assert set(timing_groups(run, {("TE_B->Z three_state_enable", edge)})[0].tables) == kept
+    run.leave_out = {("TE_B->Z three_state_enable", edge)}
+    assert set(timing_groups(run)[0].tables) == kept
 
 
 def test_leaving_out_a_table_the_cell_has_not_fails():
+    run = enable_run()
+    run.leave_out = {("TE_B->Z three_state_disable", "rise")}
     with pytest.raises(FiguresError, match="no table TE_B->Z three_state_disable rise to leave out"):
-        cell_figures(enable_run(), 1.2, {("TE_B->Z three_state_disable", "rise")})
+        cell_figures(run, 1.2)
+
+
+def test_an_edge_left_out_is_neither_refined_nor_judged():
+    from erta.characterise import refinement
+
+    run = enable_run()
+    centre = (sum(SLEWS) / 2, sum(LOADS) / 2)
+    for state in run.states:
+        run.benches[state].results[centre] = {measure: 2e-11 + centre[0] + centre[1] * 1e3 for measure in state.measures}
+    # A rise table that bends past every bound
+    for point, values in run.benches[ENABLE_RISE].results.items():
+        values["delay_rise"] = 1e-9 if point == (SLEWS[0], LOADS[0]) else 1e-12
+    assert any("rise" in item.where and item.share > 1 for item in refinement.centre_misses(run, refinement.FINAL))
+
+    run.leave_out = {("TE_B->Z three_state_enable", "rise")}
+    assert refinement.table_states(run, run.tables[0]) == (ENABLE_FALL,)
+    assert all("rise" not in item.where for item in refinement.centre_misses(run, refinement.FINAL))
+    assert [bench for _, bench, _ in refinement.wanted_points(run)] == [run.benches[ENABLE_FALL]]

@@ -75,20 +75,20 @@ def energy_measures(state):
     return ("energy_rise", "energy_fall") if state.timing_type == "combinational" else ()
 
 
-def cell_figures(run, vdd, leave_out=()):
-    """leave_out: {(table label, edge)} whose delay and slew tables are not written."""
+def cell_figures(run, vdd):
     leakage = [(when_text(levels), run.leakage_bench.results[vector_key(levels)]["leakage"])
                for levels in run.leakage_vectors]
     spreads = [run.spreads.get(group.key, 0.0) for group in run.groups if len(group.members) > 1]
-    return Figures(timing_groups(run, leave_out), list(run.slews), input_capacitance(run, vdd), dict(run.output_capacitance),
+    return Figures(timing_groups(run), list(run.slews), input_capacitance(run, vdd), dict(run.output_capacitance),
                    quiet_energies(run), leakage, spreads)
 
 
-def timing_groups(run, leave_out=()):
-    """A Timing for each written table. Timing takes the slowest of the table's states at each point, and
-    energy the mean of them (one state for a group's table, each group's slowest for the default)."""
+def timing_groups(run):
+    """A Timing for each written table, less the edges of run.leave_out. Timing takes the slowest of the
+    table's states at each point. Energy is the mean over the side states, each group's slowest member
+    standing for its members."""
     labels = {table.label for table in run.tables}
-    unknown = sorted(f"{label} {edge}" for label, edge in leave_out if label not in labels)
+    unknown = sorted(f"{label} {edge}" for label, edge in run.leave_out if label not in labels)
     if unknown:
         raise FiguresError(f"{run.info.name}: no table {', '.join(unknown)} to leave out")
     found = []
@@ -96,15 +96,15 @@ def timing_groups(run, leave_out=()):
     for table in run.tables:
         output, pin, timing_type = table.arc
         tables = {}
-        for measure in table.measures:
-            if (table.label, measure.split("_")[1]) in leave_out:
-                continue
+        for measure in table.kept(run.leave_out):
             states = table.having(measure)
             tables[measure] = [[max(run.benches[state].results[(s, c)][measure] for state in states)
                                 for c in table.loads] for s in table.slews]
+        weights = table.weights or (1,) * len(table.states)
         for measure in energy_measures(table.states[0]):
-            tables[measure] = [[sum(run.benches[state].results[(s, c)][measure] for state in table.states)
-                                / len(table.states) for c in table.loads] for s in table.slews]
+            tables[measure] = [[sum(weight * run.benches[state].results[(s, c)][measure]
+                                    for state, weight in zip(table.states, weights)) / sum(weights)
+                                for c in table.loads] for s in table.slews]
         group = table.group
         found.append(Timing(output, pin, timing_type, group.members[0].sense if group else senses[table.arc],
                             group.when if group else None, group.sdf_cond if group else None,

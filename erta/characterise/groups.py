@@ -69,14 +69,27 @@ def read(path=SETTLED):
         table = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise GroupError(f"{path}: {error}") from None
+    unknown = sorted(set(table) - {"corners", "group"})
+    if unknown:
+        raise GroupError(f"{path}: unknown key {', '.join(unknown)}")
     found = {}
     for number, entry in enumerate(table.get("group", []), 1):
         cell, states = entry.get("cell"), entry.get("states")
         if not isinstance(cell, str) or not isinstance(states, list) or len(states) < 2 \
                 or not all(isinstance(key, str) for key in states):
             raise GroupError(f"{path}: group {number} needs a cell and two or more state keys")
+        if len(set(states)) != len(states):
+            raise GroupError(f"{path}: group {number} names a state twice")
         found.setdefault(cell, []).append(states)
     return found
+
+
+def settled_corners(path=SETTLED):
+    """The corners a settled file was made over; none for a missing file."""
+    path = Path(path)
+    if not path.is_file():
+        return []
+    return list(tomllib.loads(path.read_text()).get("corners", []))
 
 
 def settled_groups(cell, states, settled):
@@ -120,7 +133,11 @@ def text(groups_by_cell, corners, command):
 def probe(runs, session, settled=None):
     """Every state at the probe points; each settled group checked to agree there, its slowest member
     found, and the cell's tables laid out on the starting grid."""
-    settled = read() if settled is None else settled
+    if settled is None:
+        settled = read()
+        corner = session.corner.name
+        if corner not in settled_corners():
+            session.log(f"the groups were not settled over {corner}; each run's probe still checks them")
     for run in runs:
         try:
             run.groups = settled_groups(run.info.name, run.states, settled)
@@ -172,14 +189,13 @@ def tables(run):
     """The written tables of a cell, each on a copy of the starting grid. A combinational arc of several
     groups gets one table a group and its default; any other arc its default alone."""
     found = []
-    for arc, states in arcs(run.states).items():
+    for arc in arcs(run.states):
         groups = [group for group in run.groups if group.arc == arc]
-        members = {state for group in groups for state in group.members}
-        if members != set(states):
-            raise GroupError(f"{run.info.name}: the groups of {arc[1]}->{arc[0]} do not hold its states")
         slowest = [slowest_member(run, group) for group in groups]
+        run.slowest.update({group.key: state for group, state in zip(groups, slowest)})
+        weights = tuple(len(group.members) for group in groups)
         if arc[2] == "combinational" and len(groups) > 1:
-            found += [Table(arc, group, (state,), list(run.slews), list(run.loads))
-                      for group, state in zip(groups, slowest)]
-        found.append(Table(arc, None, tuple(slowest), list(run.slews), list(run.loads)))
+            found += [Table(arc, group, (state,), list(run.slews), list(run.loads), (weight,))
+                      for group, state, weight in zip(groups, slowest, weights)]
+        found.append(Table(arc, None, tuple(slowest), list(run.slews), list(run.loads), weights))
     return found

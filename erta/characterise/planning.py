@@ -149,6 +149,8 @@ class Table:
     states: tuple
     slews: list
     loads: list
+    # Side states each of states stands for, which weigh its energy in the default's mean
+    weights: tuple = ()
 
     @property
     def label(self):
@@ -163,6 +165,10 @@ class Table:
 
     def having(self, measure):
         return tuple(state for state in self.states if measure in state.measures)
+
+    def kept(self, leave_out):
+        """The measures still written, less the edges left out."""
+        return tuple(measure for measure in self.measures if (self.label, measure.split("_")[1]) not in leave_out)
 
 
 def arcs(states):
@@ -182,7 +188,7 @@ def default_sense(states):
 
 def starting_loads(loads):
     """The shipped loads with the first interval cut at an eighth, a quarter and a half, where the tables of
-    every cell bend (each cell of the first full run added these)."""
+    every cell bend (each cell of the full run of commit b653228 added these)."""
     first, second = loads[0], loads[1]
     added = [first + (second - first) / 2 ** power for power in (3, 2, 1)]
     return sorted(set(loads) | set(added))
@@ -216,6 +222,10 @@ class CellRun:
     tables: list = field(default_factory=list)
     # {group key: its largest spread between members at the probe, as a share of the agreement bound}
     spreads: dict = field(default_factory=dict)
+    # {group key: the member whose tables the group is written with}
+    slowest: dict = field(default_factory=dict)
+    # {(table label, edge)} not written, so neither refined nor judged
+    leave_out: set = field(default_factory=set)
     quiet: dict = field(default_factory=dict)
     capacitance_benches: list = field(default_factory=list)
     leakage_bench: Bench | None = None
@@ -229,10 +239,6 @@ class CellRun:
     transients: int = 0
     time_points: int = 0
     output_capacitance: dict = field(default_factory=dict)
-
-    @property
-    def results(self):
-        return {state: self.benches[state].results for state in self.states}
 
     @property
     def middle(self):
@@ -256,11 +262,12 @@ class CellRun:
             "probe": {"slews_s": sorted({s for s, _ in self.probe}), "loads_f": sorted({c for _, c in self.probe})},
             "groups": [{"when": group.when, "arc": group.key.split(" when ")[0],
                         "states": [state.key for state in group.members],
-                        "slowest": next((table.states[0].key for table in self.tables if table.group == group), None),
+                        "slowest": self.slowest[group.key].key if group.key in self.slowest else None,
                         "spread_share_of_bound": self.spreads.get(group.key, 0.0)}
                        for group in self.groups if len(group.members) > 1],
             "tables": [{"table": table.label, "slews_s": table.slews, "loads_f": table.loads}
                        for table in self.tables],
+            "left_out": [f"{label} {edge}" for label, edge in sorted(self.leave_out)],
             "rounds": self.rounds,
             "worst_between_share_of_bound": self.worst_between, "worst_between_at": self.worst_between_at,
             "points_simulated": self.simulated, "points_cached": self.cached, "transients": self.transients,

@@ -40,10 +40,6 @@ class Share(NamedTuple):
     where: str
 
 
-def misses(simulated, interpolated, bound=REFINE):
-    return bound.share(simulated, interpolated) > 1
-
-
 def value(run, states, measure, point):
     return max(run.benches[state].results[point][measure] for state in states)
 
@@ -57,7 +53,7 @@ def centre_misses(run, bound):
     """[Share] for every centre of every written table, worst first."""
     found = []
     for number, table in enumerate(run.tables):
-        for measure in table.measures:
+        for measure in table.kept(run.leave_out):
             rows, states = values(run, table, measure), table.having(measure)
             for s, c, i, j in grid.centres(table.slews, table.loads):
                 share = bound.share(value(run, states, measure, (s, c)),
@@ -88,11 +84,16 @@ def table_points(table):
     return points
 
 
+def table_states(run, table):
+    """The states behind the measures of a table that are written."""
+    return tuple(dict.fromkeys(state for measure in table.kept(run.leave_out) for state in table.having(measure)))
+
+
 def wanted_points(run):
     """[(run, bench, points)]: each state at the points and centres of every table it is part of."""
     points = {}
     for table in run.tables:
-        for state in table.states:
+        for state in table_states(run, table):
             points.setdefault(state, set()).update(table_points(table))
     return [(run, run.benches[state], sorted(found)) for state, found in points.items()]
 
@@ -110,7 +111,7 @@ def axis_errors(run, table, i, j):
     slews, loads = table.slews, table.loads
     sm, cm = grid.midpoint(slews, i), grid.midpoint(loads, j)
     along_slew = along_load = 0.0
-    for measure in table.measures:
+    for measure in table.kept(run.leave_out):
         states = table.having(measure)
 
         def at(s, c):
@@ -161,7 +162,7 @@ def refine(runs, session, criteria=CRITERIA):
             run = runs[number]
             for table, found in cells.items():
                 points = sorted(edge_points(run.tables[table], found))
-                wanted += [(run, run.benches[state], points) for state in run.tables[table].states]
+                wanted += [(run, run.benches[state], points) for state in table_states(run, run.tables[table])]
         simulate(runs, wanted, session)
         for number, cells in growing.items():
             run = runs[number]
@@ -183,7 +184,7 @@ def refine(runs, session, criteria=CRITERIA):
 
 
 def table_misses_final(run, table):
-    for measure in table.measures:
+    for measure in table.kept(run.leave_out):
         rows, states = values(run, table, measure), table.having(measure)
         for s, c, _, _ in grid.centres(table.slews, table.loads):
             if FINAL.share(value(run, states, measure, (s, c)), grid.bilinear(table.slews, table.loads, rows, s, c)) > 1:

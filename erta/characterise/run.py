@@ -56,6 +56,10 @@ def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None,
     kit = kit or Kit()
     corner, place, kit_header, units, runs = planned(corner_name, cell_names, build, kit, corners_file, netlists)
 
+    leaving = left_out(left_out_file) if left_out_file else left_out()
+    for run in runs:
+        run.leave_out = leaving.get(run.info.name, set())
+
     # Simulation and refinement
     with session_at(corner, place, kit, kit_header, workers, log, pool_class) as session:
         simulation.output_capacitance(runs, session)
@@ -64,7 +68,6 @@ def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None,
         simulation.side_benches(runs, session)
 
     # Liberty, or the reason a cell is left out
-    leaving = left_out(left_out_file) if left_out_file else left_out()
     written = []
     place.cells.mkdir(parents=True, exist_ok=True)
     for run in runs:
@@ -72,16 +75,14 @@ def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None,
         lib, miss = place.cell_library(name), place.cell_miss(name)
         for stale in (lib, miss):
             stale.unlink(missing_ok=True)
-        leave_out = leaving.get(name, set())
-        summary = {**run.summary(), "left_out": [f"{label} {edge}" for label, edge in sorted(leave_out)]}
-        place.cell_summary(name).write_text(json.dumps(summary, indent=1) + "\n")
+        place.cell_summary(name).write_text(json.dumps(run.summary(), indent=1) + "\n")
         if run.error:
             miss.write_text(run.error + "\n")
             log(f"{name}: left out: {run.error}")
             continue
-        for label, edge in sorted(leave_out):
+        for label, edge in sorted(run.leave_out):
             log(f"{name}: {label} {edge} left out (config/left_out.toml)")
-        write_file(cell_library(corner, kit_header, run.info, cell_figures(run, corner.vdd, leave_out), units), lib)
+        write_file(cell_library(corner, kit_header, run.info, cell_figures(run, corner.vdd), units), lib)
         written.append(lib)
         shapes = sorted({(len(table.slews), len(table.loads)) for table in run.tables})
         log(f"{name}: {lib} ({len(run.tables)} tables on {', '.join(f'{a} x {b}' for a, b in shapes)} grids, "

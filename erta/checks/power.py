@@ -92,7 +92,8 @@ class Energy:
         return [sum(values) for values in zip(*self.parts[state][edge].values())]
 
     def figures(self, edge):
-        """At each slew, the mean over the side states, as the table takes it."""
+        """At each slew, the mean over the side states, as the table without when takes it (each group's
+        slowest member standing for its members)."""
         return list(np.mean([self.state_figure(state, edge) for state in self.parts], axis=0))
 
     @property
