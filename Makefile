@@ -112,11 +112,12 @@ $(VENV)/reports-installed: | $(VENV)/installed
 	touch $@
 
 # Speed of the worker pool against one ngspice -b per point, of the Liberty parser, and the cost of
-# a corner against commit 4e023eb (build/bench/cost.txt)
+# a corner of the nine cells against commit 4e023eb (build/bench/cost.txt). The figures of 4e023eb are
+# kept under build/bench/cost/base and taken again while its commit, corner and worker count hold.
 bench: $(VENV)/installed
 	$(VENV)/bin/python bench/speed.py $(if $(WORKERS),--workers $(WORKERS))
 	$(VENV)/bin/python bench/liberty_speed.py
-	$(VENV)/bin/python bench/cost.py $(if $(WORKERS),--workers $(WORKERS))
+	$(VENV)/bin/python bench/cost.py --reuse-base $(if $(WORKERS),--workers $(WORKERS))
 
 clean:
 	rm -rf $(BUILD)

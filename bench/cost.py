@@ -18,7 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SHIM = Path(__file__).resolve().parent / "cost_shim"
 BASE = "4e023eb"
 CORNER = "slow_1p08V_125C"
-CELLS = ("sg13g2_a221oi_1", "sg13g2_o21ai_1")
+CELLS = ("sg13g2_mux4_1", "sg13g2_a221oi_1", "sg13g2_xnor2_1", "sg13g2_o21ai_1", "sg13g2_buf_8", "sg13g2_ebufn_2",
+         "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1")
 # Figures compared, in the order of the table, and whether they must be above zero
 FIGURES = (("points", "points", True), ("transients", "transients", True), ("tran commands", "tran_commands", True),
            ("operating points", "op", False), ("time points", "time_points", True),

@@ -509,6 +509,112 @@ corners, one row per corner.
 Cost of a corner
 ----------------
 
+Run: ``python bench/cost.py --reuse-base --workers 4`` with the nine cells of
+the specification at slow_1p08V_125C, this code at commit 4dcf263 (grouped side
+states, per-table grids and the starting load axis) against the code of commit
+4e023eb in a worktree, each cell from an empty cache on four workers, on this
+machine while a full run and a CI run loaded it (load 13 to 14 of 8 cores at
+the end). The figures of 4e023eb come from that bench's own earlier run in the
+same session, saved by ``--only-base`` on the same corner and worker count.
+Time points are counted at ngspice in every process, failed transients
+included, and core-seconds are the CPU of each run with its workers.
+
+Over the nine cells this code ran 9.5 times fewer ngspice time points than the
+code of commit 4e023eb (6.64 M against 63.1 M, ratio 0.105) in 8.3 times fewer
+core-seconds (2,111 against 17,463, ratio 0.121).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - points, 4e023eb
+     - this code
+     - time points, 4e023eb
+     - this code
+     - ratio
+     - core-seconds ratio
+   * - sg13g2_mux4_1
+     - 12,672
+     - 3,987
+     - 38,391,912
+     - 2,325,539
+     - 0.061
+     - 0.097
+   * - sg13g2_a221oi_1
+     - 6,267
+     - 4,738
+     - 12,699,708
+     - 2,262,652
+     - 0.178
+     - 0.241
+   * - sg13g2_xnor2_1
+     - 1,188
+     - 740
+     - 2,899,350
+     - 403,116
+     - 0.139
+     - 0.158
+   * - sg13g2_o21ai_1
+     - 1,365
+     - 1,368
+     - 2,996,985
+     - 617,492
+     - 0.206
+     - 0.278
+   * - sg13g2_buf_8
+     - 156
+     - 126
+     - 526,354
+     - 76,142
+     - 0.145
+     - 0.222
+   * - sg13g2_ebufn_2
+     - 1,038
+     - 808
+     - 1,793,972
+     - 329,627
+     - 0.184
+     - 0.245
+   * - sg13g2_inv_1
+     - 296
+     - 321
+     - 793,436
+     - 132,081
+     - 0.166
+     - 0.335
+   * - sg13g2_nand2_1
+     - 602
+     - 542
+     - 1,335,415
+     - 238,675
+     - 0.179
+     - 0.288
+   * - sg13g2_nor2_1
+     - 610
+     - 568
+     - 1,616,885
+     - 257,037
+     - 0.159
+     - 0.284
+   * - total
+     - 24,194
+     - 13,198
+     - 63,054,017
+     - 6,642,361
+     - 0.105
+     - 0.121
+
+sg13g2_mux4_1 gains most, because its 64 side states run the full grid as 13
+groups (the probe of all 64 is 576 points). sg13g2_a221oi_1 keeps 20 groups of
+its 21 states, so its gain is the step, the window and the per-table grids.
+The step and the settling window alone gave 0.250 on sg13g2_a221oi_1 and
+sg13g2_o21ai_1 together (the run below). The points of the small cells fell
+less than their time points, and inv_1 ran 8% more points, because the
+starting load axis adds three loads that every table then carries.
+
+The step and the window alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 Run: ``python bench/cost.py --workers 5`` (the last step of ``make bench``) at
 commit ab69620, on this machine while other runs loaded it (load 5 to 6 of 8
 cores). Each cell was characterised at slow_1p08V_125C from an empty cache,

@@ -18,7 +18,7 @@ These build and sign off the CI sample of config/ci.toml. `make full` builds
 every cell of config/cells.toml and runs `signoff run signoff/release.toml` on
 it. `make report` draws the error histograms against the kit's tables from the
 last sign-off run, and `make bench` runs the speed benchmarks and the cost of a
-corner against the code of commit 4e023eb (build/bench/cost.txt).
+corner of the nine cells against the code of commit 4e023eb (build/bench/cost.txt).
 `make groups` settles which side states share a timing group over every cell
 and corner of the full run and writes config/groups.toml, which every
 characterisation reads (Characterisation method, section Arcs).
