@@ -247,3 +247,12 @@ def test_ci_library_and_a_second_corner_read_clean(tmp_path):
     assert slow and slow.keys() == typical.keys()
     for key in slow:
         assert slow[key] > typical[key], (result.arc, key, slow[key], typical[key])
+
+
+def test_relative_build_folder_and_library_paths(tmp_path, monkeypatch):
+    # make full runs the check from the project's root with build/ and the libraries given relative to it
+    for name in ("typ.lib", "slow.lib"):
+        (tmp_path / name).write_text((CASES / name).read_text())
+    monkeypatch.chdir(tmp_path)
+    result = corners.measure(["typ.lib", "slow.lib"], build=Path("build"))
+    assert result.warnings == [] and result.folder == tmp_path / "build" / "checks" / "sta" / "corners"

@@ -263,7 +263,8 @@ def measure(libraries, build=DEFAULT, folder=None, sta=STA, timeout=TIMEOUT, arc
     pairs = list(dict.fromkeys((instance_of[item.cell], item.pin, item.output) for item, _ in groups))
     endpoints = sum(direction != "input" for _, _, pins in instances for _, direction in pins)
 
-    folder = Path(folder) if folder else Build(build).sta / "corners"
+    # OpenSTA runs in the folder, so every path it is given must stand on its own
+    folder = (Path(folder) if folder else Build(build).sta / "corners").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{TOP}.v"
     netlist.write_text(verilog(instances))
