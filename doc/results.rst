@@ -409,6 +409,55 @@ A1&!A2 reaches +53% on cell_fall against the kit's one arc for B1). The PNG
 histograms per class, split by timing sense and type, are written to
 build/reports/ and are not committed.
 
+Full run with grouped side states and per-table grids
+-----------------------------------------------------
+
+Run: ``make -j8 full`` on a clone of commit c86a8b8 on this machine, on the
+cache of an interrupted full run of commit 75bb970 (the same measurement
+code), then ``signoff run signoff/release.toml`` at commit 7825038, whose only
+change is signoff/pending. All nine cells were written at all six shipped
+corners, with the enable rise of sg13g2_ebufn_2 left out of every library
+(config/left_out.toml). The corners check read the six libraries as OpenSTA
+corners of one netlist of all nine cells with no warning. The sign-off ended
+in SIGNOFF PASS: liberty 372 of 372, logic 108 of 108, reference 12 of 12
+(median error against the kit's tables 2.73% to 3.38%, bound 25%) and arcs
+6,697 of 6,697. The closest to the bound was sg13g2_mux4_1 S0 to X rise at
+typ_1p20V_25C on a grid point, 291.96 ps against the slowest state's
+279.04 ps (+4.63%, 0.93 of 5% or 2 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - points
+     - worst centre (share of 5% or 2 ps)
+   * - slow_1p08V_125C
+     - 12,622
+     - 0.57
+   * - typ_1p20V_25C
+     - 13,137
+     - 0.54
+   * - fast_1p32V_m40C
+     - 13,636
+     - 0.54
+   * - typ_1p50V_25C
+     - 13,946
+     - 0.52
+   * - slow_1p35V_125C
+     - 12,906
+     - 0.51
+   * - fast_1p65V_m40C
+     - 15,898
+     - 0.72
+
+A corner takes about half the points of the run of commit b653228 below
+(25,932 to 30,943). The median error against the kit rose from 1.74% to 2.33%
+there. Each cell's own median hardly moved (at slow_1p08V_125C sg13g2_mux4_1
+1.15% to 1.37% and sg13g2_a221oi_1 3.44% to 3.70%, read from signoff's
+models/reference.slow_1p08V_125C.csv of both runs), but sg13g2_mux4_1, the cell
+closest to the kit, now writes 15 timing groups where it wrote 70, so it holds
+4,240 of the 20,328 compared entries where it held 22,400 of 42,668.
+
 Full run with each edge from its operating point
 -------------------------------------------------
 
