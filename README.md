@@ -15,8 +15,9 @@ make test   # runs every test, then `signoff run signoff/erta.toml`
 ```
 
 These build and sign off the CI sample of config/ci.toml. `make full` builds
-every cell of config/cells.toml and runs `signoff run signoff/release.toml` on
-it. `make report` draws the error histograms against the kit's tables from the
+every cell of config/cells.toml at every shipped corner, reads the six
+libraries together as OpenSTA corners (any warning fails) and runs
+`signoff run signoff/release.toml` on them. `make report` draws the error histograms against the kit's tables from the
 last sign-off run, and `make bench` runs the speed benchmarks and the cost of a
 corner of the nine cells against the code of commit 4e023eb (build/bench/cost.txt).
 `make groups` settles which side states share a timing group over every cell
