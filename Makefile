@@ -31,7 +31,7 @@ SOURCES := $(wildcard erta/*.py erta/characterise/*.py erta/liberty/*.py erta/sp
 parallel = $(filter-out -j1,$(filter -j% --jobserver%,$(MAKEFLAGS)))
 workers = $(if $(WORKERS),--workers $(WORKERS),$(if $(parallel),--workers 1))
 
-.PHONY: all install libs test pytest signoff full groups corner-sample report bench clean FORCE
+.PHONY: all install libs age test pytest signoff full groups corner-sample report bench clean FORCE
 
 # A failed characterisation leaves no file that make would take as done
 .DELETE_ON_ERROR:
@@ -63,6 +63,17 @@ $(LIBS): $(BUILD)/lib/erta_%.lib: $(BUILD)/sample.list $(foreach cell,$(CELLS),$
 	$(ERTA) merge --corner $* --cells $(CELLS) --build $(BUILD)
 	@# signoff judges the per-cell files as a corner of their own, on the same netlists
 	ln -sfn $* $(BUILD)/netlist/$*_cells
+
+# Aged netlists of the sample's cells, less its fresh_only cells, at each of its corners and at the ages
+# of config/ageing.toml
+AGE_CELLS = $(shell $(PYTHON) -c "import sys, tomllib; table = tomllib.load(open(sys.argv[1], 'rb')); print(' '.join(cell for cell in table['cells'] if cell not in table.get('fresh_only', [])))" $(SAMPLE))
+AGED := $(foreach corner,$(CORNERS),age-$(corner))
+.PHONY: $(AGED)
+
+age: $(AGED)
+
+$(AGED): age-%: | $(VENV)/installed
+	$(ERTA) age --corner $* --cells $(AGE_CELLS) --build $(BUILD) $(if $(WORKERS),--workers $(WORKERS))
 
 test: pytest signoff
 

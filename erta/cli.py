@@ -35,6 +35,23 @@ def command_characterise(arguments):
     return 0
 
 
+def command_age(arguments):
+    from .ageing.parameters import AgeingError
+    from .ageing.run import age
+    from .kit import Kit
+
+    try:
+        files = {name: value for name, value in (("parameters_file", arguments.parameters),
+                                                 ("probabilities_file", arguments.probabilities)) if value}
+        written = age(arguments.corner, arguments.cells, arguments.ages, Path(arguments.build), arguments.workers,
+                      Kit(arguments.kit), **files)
+    except AgeingError as error:
+        print(f"erta: {error}", file=sys.stderr)
+        return 2
+    print(f"erta: wrote {len(written)} aged netlists at {arguments.corner}")
+    return 0
+
+
 def command_groups(arguments):
     from .characterise import groups
     from .characterise.run import settle
@@ -159,6 +176,26 @@ def build_parser():
                      help="ngspice worker processes, one thread each (default: every core this process may use)")
     one.add_argument("--kit", default=KIT, help=f"the process kit under $PDK_ROOT; only {KIT} is known")
     one.set_defaults(function=command_characterise)
+
+    one = commands.add_parser(
+        "age", help="write aged netlists of cells at one corner",
+        description="Find each transistor's BTI stress probability from DC operating points of the fresh cell in "
+                    "every input vector, and write the cell's netlist with a DC source in series with each stressed "
+                    "gate to BUILD/netlist/CORNER_AGE/CELL.sp, one folder per age.",
+        epilog="Example: erta age --corner slow_1p08V_125C --cells sg13g2_o21ai_1 sg13g2_ebufn_2 --ages 1y 10y")
+    one.add_argument("--corner", required=True,
+                     help="a corner of config/corners.toml at the temperature of the ageing parameters")
+    one.add_argument("--cells", nargs="+", required=True, metavar="CELL",
+                     help="kit cell names, for example sg13g2_o21ai_1 sg13g2_ebufn_2")
+    one.add_argument("--ages", nargs="+", metavar="AGE",
+                     help="whole years or seconds, such as 1y 10y or 1e8s (default: the ages of the parameter file)")
+    one.add_argument("--build", default=str(DEFAULT), help="folder for the netlists and run folders (default: build)")
+    one.add_argument("--workers", type=int, default=None,
+                     help="ngspice worker processes, one thread each (default: every core this process may use)")
+    one.add_argument("--kit", default=KIT, help=f"the process kit under $PDK_ROOT; only {KIT} is known")
+    one.add_argument("--parameters", help="the BTI parameter file (default: config/ageing.toml)")
+    one.add_argument("--probabilities", help="the pin probability file (default: config/probabilities.toml)")
+    one.set_defaults(function=command_age)
 
     one = commands.add_parser(
         "groups", help="settle which side states share a timing group, over every corner",

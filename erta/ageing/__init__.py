@@ -1,0 +1,1 @@
+"""BTI ageing: stress probabilities, threshold shifts and the aged netlist."""

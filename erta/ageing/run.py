@@ -1,0 +1,54 @@
+"""erta age: stress probabilities of the cells at one corner, and their aged netlists at each age."""
+
+import tempfile
+from pathlib import Path
+
+from .. import corners as corner_table
+from ..build import Build, at
+from ..kit import Kit
+from ..spice.pool import Pool, core_count
+from . import parameters as inputs
+from .stress import stress
+from .transform import header, shifts, transform
+
+
+def age(corner_name, cell_names, ages=None, build="build", workers=None, kit=None, parameters_file=inputs.PARAMETERS,
+        probabilities_file=inputs.PROBABILITIES, log=print, pool_class=Pool):
+    """[path] of the aged netlists written, build/netlist/<corner>_<age>/<cell>.sp."""
+    kit = kit or Kit()
+    corner = corner_table.corner(corner_name)
+    parameters = inputs.load(parameters_file)
+    if corner.temperature != parameters.temperature:
+        raise inputs.AgeingError(f"{corner.name} is at {corner.temperature:g} C, but the ageing parameters of "
+                                 f"{parameters.source} stand for {parameters.temperature:g} C")
+    ages = list(dict.fromkeys(ages or parameters.ages))
+    for label in ages:
+        inputs.seconds(label)
+    probabilities = inputs.load_probabilities(kit, corner, probabilities_file)
+    infos = [kit.cell(corner, name) for name in dict.fromkeys(cell_names)]
+
+    # Stress on the fresh cells
+    workers = workers or core_count()
+    root = Build(build)
+    root.run.mkdir(parents=True, exist_ok=True)
+    log(f"{corner.name}: operating points of {', '.join(info.name for info in infos)} on {workers} workers")
+    with tempfile.TemporaryDirectory(prefix="age-", dir=root.run) as folder, \
+            pool_class(Path(folder), workers, kit.spiceinit, {"PDK_ROOT": str(kit.pdk_root)}) as pool:
+        found = stress(infos, corner, kit, probabilities, pool)
+
+    # One netlist per age
+    written = []
+    for label in ages:
+        place = at(build, corner.name, label)
+        place.netlists.mkdir(parents=True, exist_ok=True)
+        for info in infos:
+            cell_stress = found[info.name]
+            cell_shifts = shifts(cell_stress, parameters, label)
+            path = place.netlist(info.name)
+            path.write_text(transform(kit.subckt(info.name), info.name, cell_shifts,
+                                      header(cell_stress, parameters, label, cell_shifts)))
+            aged = sum(1 for shift in cell_shifts if shift.dv > 0)
+            log(f"{info.name}: {path} ({aged} of {len(cell_shifts)} devices shifted, up to "
+                f"{max(shift.dv for shift in cell_shifts) * 1e3:.3g} mV)")
+            written.append(path)
+    return written
