@@ -1,13 +1,213 @@
 Ageing
 ======
 
-The ageing flow is not built yet. Every item of it stands on signoff/pending.
-This page keeps the rules it must follow where they differ from a first
-reading of the plan.
+We age a cell by editing its netlist, not its models. Each transistor gets a
+threshold shift from the BTI model, scaled by how often the transistor is under
+stress, and the shift is applied as a DC source in series with its gate. The
+aged netlist is written to build/netlist/<corner>_<age>/<cell>.sp, and from
+there the characteriser and ``signoff`` both simulate it as they would a fresh
+one. The inputs, the stress probabilities and the transform are built. The
+aged libraries, derates, the scale operation and the studies are not built yet
+and stand on signoff/pending.
 
-Aged corners reuse the fresh flow unchanged. The ageing transform writes
-build/netlist/<corner>_<age>/<cell>.sp with a DC source in series with each
-aged gate, and the characteriser and ``signoff`` both simulate that file.
+Inputs
+------
+
+The shift follows Eq. 1 of the BTI paper ("Impacts of NBTI/PBTI on
+performance of domino logic circuits with high-k metal-gate devices",
+Section 2)::
+
+    dVth(t) = dVmax (1 - exp(-(t/tau)^beta))
+
+NBTI acts on PMOS and PBTI on NMOS, each with its own dVmax, tau and beta. The
+kit has no ageing data, so the values in config/ageing.toml are assumptions of
+an illustrative size and not a fit to SG13G2 devices. The file says so in its
+``note``, and the assumptions block (``assumptions()`` in
+erta/ageing/parameters.py) prints the note, the equation, the temperature and
+every parameter at the top of each aged netlist. The aged libraries, derate
+files and reports will print the same block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mechanism
+     - device
+     - dVmax (V)
+     - tau (s)
+     - beta
+     - dVth at 1y, 3y, 10y (mV)
+   * - NBTI
+     - PMOS
+     - 0.06
+     - 1e8
+     - 0.25
+     - 31.6, 37.6, 44.2
+   * - PBTI
+     - NMOS
+     - 0.03
+     - 3e8
+     - 0.3
+     - 12.0, 15.2, 19.1
+
+The values stand for 125 C. An age is written in whole years (``10y``, with a
+year of 365.25 days) or in seconds (``1e8s``), and the file lists the ages
+that are built by default (1y, 3y and 10y). At age 0 the shift is exactly 0.
+
+The file is read strictly. A missing or unknown key, a value that is not a
+finite number, a negative dVmax, a tau or beta that is not above 0, and an age
+label we cannot read are each refused with the file and the key named. A dVmax
+of exactly 0 is allowed, because the device-type check of the transform will
+switch one mechanism off that way.
+
+config/probabilities.toml gives the signal probability p = P(pin = 1) of the
+pins of each cell. A pin that is not named takes 0.5, the duty cycle of one
+half that the BTI paper argues for in Section 3. On a three-state output the
+value is the bus probability instead, the chance that the bus holds the
+disabled output at 1, and it is also 0.5 when not named. A cell that is not in
+the kit, a pin the cell does not have, an output the cell always drives, and a
+value outside [0, 1] are refused.
+
+Stress probability
+------------------
+
+For each cell at a corner we enumerate every input vector. A vector's
+probability is the product of p or 1 - p over the pins, which assumes that
+the pins are independent. Each vector gets one DC operating point of the fresh
+cell on the kit's netlist and the corner's models. We run them on our worker
+pool in the leakage testbench, one deck per cell with every operating point
+set by ``alter``. The operating point gives the gate, drain and source voltage
+of every transistor, read from the node voltages of the instance's nets
+(``v(xdut.net14)`` for an inner net).
+
+A PMOS is under NBTI stress when Vgs < -VDD/2, and an NMOS is under PBTI
+stress when Vgs > VDD/2. We take the source as the end nearer the device's own
+rail, the higher end of a PMOS and the lower end of an NMOS, because the model
+is symmetric and the pass gates of sg13g2_mux4_1 could name either end s. A
+transistor's stress probability S is the sum of the probabilities of the
+vectors that stress it. Devices are the X instances of sg13_lv_nmos and
+sg13_lv_pmos in the cell's subckt, with terminals d g s b.
+
+Stacked devices are where the operating point matters. In sg13g2_o21ai_1,
+XP1 (Y A2 net14) has its gate low whenever A2 is 0, but with A1 and B1 high
+the output is low and net14 settles at 0.197 V, so XP1 is not stressed there.
+XN1 (Y B1 net1) has its gate high whenever B1 is 1, but with A1 and A2 low
+net1 rises through XN1 itself to 0.889 V, a Vgs of 0.19 V (both from the
+stress run at slow_1p08V_125C with the code of commit 2bd9501). With every pin
+at 0.5 this gives the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - type
+     - stressed when
+     - S
+   * - XP0
+     - PMOS
+     - !A1
+     - 0.5
+   * - XP1
+     - PMOS
+     - !A2 & (!A1 | !B1)
+     - 0.375
+   * - XP2
+     - PMOS
+     - !B1
+     - 0.5
+   * - XN0
+     - NMOS
+     - A2
+     - 0.5
+   * - XN2
+     - NMOS
+     - A1
+     - 0.5
+   * - XN1
+     - NMOS
+     - B1 & (A1 | A2)
+     - 0.375
+
+A disabled three-state output has no DC path of its own, and a weak hold does
+not fix its level. Through a 1 Gohm resistor to 0 V, off leakage lifted Z of
+sg13g2_ebufn_2 to 0.634 V with A high and 0.270 V with A low, which counted
+XP3 as stressed in a vector where it is not (S of 0.5 in place of 0.375). These
+figures come from the stress run of commit 2bd9501 at slow_1p08V_125C with its
+hold swapped for the resistor. In
+the disabled vectors we therefore hold the output with a voltage source, once
+at 0 and once at VDD, and weigh the two by 1 - q and q, where q is the bus
+probability. A run fails if the output in any of those vectors is more than
+10 mV from the level it is held at. For sg13g2_ebufn_2, XP3 (Z net1 net2) is
+stressed with A high when Z is driven high (0.25) and when the bus holds Z high
+(0.25 q), and XN2 likewise with A low (0.25 + 0.25 (1 - q)). Every other
+device of the cell follows one input and has S = 0.5. A cell with more than
+one three-state output is refused.
+
+Transform
+---------
+
+A transistor's shift is dV = S x dVth(t), with the NBTI values for a PMOS and
+the PBTI values for an NMOS. Its gate terminal moves to a new node
+``aged_<device>``, and a source ``Vaged_<device>`` of dV joins that node to
+the old gate net. For a PMOS the new node sits dV above the gate net and for an
+NMOS dV below it, so both devices get weaker::
+
+    XP0 net14 aged_XP0 VDD VDD sg13_lv_pmos ...
+    Vaged_XP0 aged_XP0 A1 dc 0.0220881
+    XN0 net1 aged_XN0 VSS VSS sg13_lv_nmos ...
+    Vaged_XN0 A2 aged_XN0 dc 0.0095656
+
+A device with dV = 0 keeps its line as written, so at age 0 the aged netlist is
+the kit's subckt under a header. The subckt keeps the cell's name and ports,
+and the PSP model is not touched. The transform reads the subckt strictly. It
+refuses text outside the subckt, any element that is not an sg13_lv
+transistor, a device line with a node or parameter out of place, a device
+named twice, a node name it would create that is already in use, and a list of
+shifts that does not match the devices one for one.
+
+``erta age`` runs both steps for a list of cells at one corner and writes one
+folder per age. The corner must be at the temperature the parameters stand
+for, so the 125 C corners are aged and the others are refused. ``make age``
+runs it over the CI sample less its fresh_only cells at the sample's corner,
+which takes a few seconds::
+
+    erta age --corner slow_1p08V_125C --cells sg13g2_o21ai_1 sg13g2_ebufn_2 --ages 1y 10y
+
+The header of sg13g2_o21ai_1 at slow_1p08V_125C and 10y, as written by the
+code of commit 2bd9501 with the shipped configuration, is below. The table
+gives each device's type, S and dV::
+
+    * sg13g2_o21ai_1 aged to 10y at slow_1p08V_125C, written by erta age from the kit's netlist.
+    * Ageing assumptions (config/ageing.toml): the kit has no ageing data, so these BTI parameters are illustrative assumptions, not fitted to SG13G2 devices.
+    * dVth(t) = dVmax (1 - exp(-(t/tau)^beta)), from "Impacts of NBTI/PBTI on performance of domino logic circuits with high-k metal-gate devices", Section 2, Eq. 1.
+    * They stand for 125 C, and a year is 365.25 days.
+    * NBTI on PMOS: dVmax 0.06 V, tau 1e+08 s, beta 0.25.
+    * PBTI on NMOS: dVmax 0.03 V, tau 3e+08 s, beta 0.3.
+    * Age 10y (3.15576e+08 s): dVth 44.18 mV (NBTI), 19.13 mV (PBTI), each scaled by the device's stress probability.
+    * Pin probabilities P(pin = 1): A1 0.5, A2 0.5, B1 0.5.
+    *
+    * device  type  S         dV (mV)
+    * XP0     pmos  0.5       22.0881
+    * XP1     pmos  0.375     16.5661
+    * XP2     pmos  0.5       22.0881
+    * XN0     nmos  0.5       9.5656
+    * XN2     nmos  0.5       9.5656
+    * XN1     nmos  0.375     7.1742
+
+Tests
+-----
+
+tests/test_ageing.py holds dVth(t) and the stress probabilities of
+sg13g2_o21ai_1 against hand calculations within 1e-9 (relative). The stress
+case uses unequal pin probabilities from tests/cases/ageing/ (0.2, 0.7 and 0.9
+on A1, A2 and B1), so a probability taken as 1 - p fails it, and the shift
+case gives NBTI and PBTI different values, so a shift given to the wrong
+device type fails it. The same file runs sg13g2_ebufn_2 with the bus
+probability at 0.2, 0.5 and 0.8, checks that Z sits at the held level in the
+disabled vectors, and fails a 1 Gohm hold and a hold on the wrong node. The
+transform is tested on a small netlist in tests/cases/ageing/pair.sp for the
+side of each source, an untouched device, the name and ports, and garbled
+netlists. Each input file is tested just past each limit and missing or
+garbled. The whole file ran in 4.6 s on two cores at commit 2bd9501.
 
 One grid per cell and corner
 ----------------------------

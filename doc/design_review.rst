@@ -37,7 +37,7 @@ First review (DR1 to DR12)
      - A 1 Gohm resistor did not hold Z of the disabled sg13g2_ebufn_2 low in the stress deck, which doubled a stress probability.
      - high
      - In disabled vectors Z is held by a source, weighted by a bus probability.
-     - Not built yet (ageing).
+     - Built (Ageing, section Stress probability). tests/test_ageing.py checks that Z sits within 10 mV of the held level in the disabled vectors of sg13g2_ebufn_2 at slow_1p08V_125C, fails a 1 Gohm hold (Z at 0.634 V with A high, held low) and a hold on the wrong node, tests the 10 mV judge just past its limit both ways, and holds the stress probabilities of XP3 and XN2 to 0.25 + 0.25 q and 0.25 + 0.25 (1 - q) at bus probabilities of 0.2, 0.5 and 0.8.
    * - DR5
      - A derate fit with a free constant term returned 0.937 at age 0.
      - medium

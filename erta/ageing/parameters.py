@@ -14,7 +14,7 @@ PROBABILITIES = ROOT / "config" / "probabilities.toml"
 
 PAPER = "Impacts of NBTI/PBTI on performance of domino logic circuits with high-k metal-gate devices"
 YEAR = 365.25 * 86400
-# A pin or bus that the file does not name is at 1 half of the time (BTI paper, Section 3).
+# A pin or bus that the file does not name is high half of the time (BTI paper, Section 3).
 DEFAULT_PROBABILITY = 0.5
 AGE = re.compile(r"(?P<number>\d+(?:e\d+)?)(?P<unit>[ys])")
 UNIT_SECONDS = {"y": YEAR, "s": 1.0}

@@ -22,6 +22,9 @@ corner of the nine cells against the code of commit 4e023eb (build/bench/cost.tx
 `make groups` settles which side states share a timing group over every cell
 and corner of the full run and writes config/groups.toml, which every
 characterisation reads (Characterisation method, section Arcs).
+`make age` writes the aged netlists of the CI sample's aged cells (those not
+in fresh_only) at the ages of config/ageing.toml, under
+build/netlist/<corner>_<age>/ (Ageing, section Transform).
 `make corner-sample FULL=<build folder of a full run>` merges the CI cells at
 typ_1p20V_25C from that run into tests/cases/corners/, the second corner that
 tests/test_corners.py reads beside the CI library until CI builds an aged one.
@@ -133,12 +136,13 @@ of the specification not yet built.
 | erta/decks/ | SPICE deck templates |
 | erta/characterise/ | planning.py (arcs, side states and every bench of a cell), simulation.py (the session, cache keys and jobs on the pool), job.py and measure.py (one point in a worker), refinement.py (the rule, both bounds and its criteria), figures.py (the record the writer takes), library.py (Liberty per cell), run.py (the ordered steps) |
 | erta/build.py, erta/units.py | the build layout for a corner (and later an age), and the library's units, energy being the capacitance unit times the voltage unit squared |
+| erta/ageing/ | BTI parameters and pin probabilities, stress probabilities from operating points, the aged netlist (`erta age`) |
 | erta/checks/ | our own checks of figures `signoff` does not re-simulate tightly: pin capacitance, leakage and energy per edge by worked figures, the energy slope against the load, the three-state disable delay, OpenSTA's tri-state figure, and corner libraries read together as OpenSTA corners (no warning) |
 | erta/paths.py, sta/ | whole timed paths, OpenSTA against one ngspice transient |
 | erta/mapping.py, synth/ | mapping a small design with Yosys on every written library |
 | erta/reports/ | error histograms against the kit's tables |
 | bench/ | speed and cost benchmarks (not tests) |
 | tests/ | pytest, with cases/ (inputs we write) and faults/ (planted faults) |
-| config/ | corners, the full cell list and the CI sample |
+| config/ | corners, the full cell list, the CI sample, the BTI parameters and the pin probabilities |
 | signoff/ | sign-off configuration, locked limits, open items |
-| doc/ | method, design review and results |
+| doc/ | method, ageing, design review and results |
