@@ -82,8 +82,10 @@ of every transistor, read from the node voltages of the instance's nets
 A PMOS is under NBTI stress when Vgs < -VDD/2, and an NMOS is under PBTI
 stress when Vgs > VDD/2. We take the source as the end nearer the device's own
 rail, the higher end of a PMOS and the lower end of an NMOS, because the model
-is symmetric and the pass gates of sg13g2_mux4_1 could name either end s. A
-transistor's stress probability S is the sum of the probabilities of the
+is symmetric and the pass gates of sg13g2_mux4_1 could name either end s. On
+the nine cells at both 125 C corners this gives the same S as the terminal the
+netlist names s (a scratch run of the stress code of commit 24df446 with every
+pin at 0.5). A transistor's stress probability S is the sum of the probabilities of the
 vectors that stress it. Devices are the X instances of sg13_lv_nmos and
 sg13_lv_pmos in the cell's subckt, with terminals d g s b.
 
