@@ -19,10 +19,11 @@ from .planning import netlist_texts, plan_cell
 from .refinement import refine
 
 
-def planned(corner_name, cell_names, build, kit, corners_file, netlists):
-    """(corner, layout, kit header, units, runs): every cell planned at one corner, its netlist written."""
+def planned(corner_name, cell_names, build, kit, corners_file, netlists, age=None):
+    """(corner, layout, kit header, units, runs): every cell planned at one corner (and age, for an aged
+    netlist), its netlist written."""
     corner = corner_table.corner(corner_name, corners_file or corner_table.DEFAULT_TABLE)
-    place = at(build, corner.name)
+    place = at(build, corner.name, age)
     kit_header = kit.header(corner)
     units = Units.read(kit.liberty(corner))
     infos = [kit.cell(corner, name) for name in cell_names]
