@@ -202,7 +202,7 @@ faults were found in that plan.
      - A 30-minute rule for putting sg13g2_mux4_1 and sg13g2_a221oi_1 into the CI sample leaves no room for the aged corner and the scale check.
      - high
      - The join is decided on the projected whole CI at or under 50 minutes on two cores.
-     - Decided. Measured under ``taskset -c 0,1`` from an empty cache with the code that groups side states, sg13g2_mux4_1 and sg13g2_a221oi_1 take 1,342 s on two cores (about 2,000 core-seconds) and the seven other cells 162 s. The projected whole CI is 54 minutes with their aged corners and 38 minutes without, so they join the fresh CI corner only (``fresh_only`` in config/ci.toml, which gives every figure of the projection).
+     - Decided. Measured under ``taskset -c 0,1`` from an empty cache with the code that groups side states, sg13g2_mux4_1 and sg13g2_a221oi_1 take 1,342 s on two cores (about 2,000 core-seconds) and the seven other cells 162 s. The whole CI of the nine cells, fresh only, measured 1,661 s under ``taskset -c 0,1`` on a clean clone of commit 4781554. The projected whole CI with an aged corner, the scale check and two more faults is 59 minutes with their aged corners and 43 minutes without, so they join the fresh CI corner only (``fresh_only`` in config/ci.toml, which gives every figure of the projection).
 
 Second review of the plan
 -------------------------

@@ -8,6 +8,18 @@ clone used an empty HOME and no cache.
 CI sample at slow_1p08V_125C
 ----------------------------
 
+Run: ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 4781554, with
+an empty HOME and no cache, on two cores: the nine cells of config/ci.toml,
+sg13g2_mux4_1 and sg13g2_a221oi_1 among them (DR17). The whole CI took
+1,661 s: 31 s to install, 1,101 s to characterise 12,903 points in 22,708
+transients, and 525 s for the tests and the sign-off (pytest 128 s, the two
+planted faults 334 s). pytest reported 946 passed and 4 listed misses, and
+``signoff run signoff/erta.toml`` ended in SIGNOFF PASS with both planted
+faults caught: arcs 1,116 of 1,116, logic 18 of 18, liberty 62 of 62 and the
+median error against the kit's tables 2.91%.
+
+The runs below had the seven cells of the earlier sample.
+
 Run: ``bash .ci/run`` on a clean clone of commit 0458fc6, with an empty HOME
 and no cache, on 8 cores while a helper's run loaded two of them. The whole
 CI took 230 s: 24 s to install, 70 s to characterise and 132 s for the tests
