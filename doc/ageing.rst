@@ -6,8 +6,8 @@ threshold shift from the BTI model, scaled by how often the transistor is under
 stress, and the shift is applied as a DC source in series with its gate. The
 aged netlist is written to build/netlist/<corner>_<age>/<cell>.sp, and from
 there the characteriser and ``signoff`` both simulate it as they would a fresh
-one. The inputs, the stress probabilities and the transform are built. The
-aged libraries, derates, the scale operation and the studies are not built yet
+one. The inputs, the stress probabilities, the transform and its second route
+are built. The aged libraries, derates, the scale operation and the studies are not built yet
 and stand on signoff/pending.
 
 Inputs
@@ -194,6 +194,100 @@ gives each device's type, S and dV::
     * XN0     nmos  0.5       9.5656
     * XN2     nmos  0.5       9.5656
     * XN1     nmos  0.375     7.1742
+
+Second route
+------------
+
+The first check of the transform simulates the same ageing by another route
+and compares the delays. The kit's transistors are wrapper subckts
+(sg13_lv_nmos and sg13_lv_pmos) that call the PSP cards with delvto fixed at
+0, and the cards cannot be called without them. ``python -m erta.ageing.route``
+therefore copies the two wrappers from the file that the corner's section of
+cornerMOSlv.lib includes, renames them sg13_lv_nmos_delvto and
+sg13_lv_pmos_delvto, and passes delvto in as a parameter. The copy is written
+to build/ageing/route/wrappers_<corner>.lib. A wrapper in which any model
+instance does not fix delvto at 0 exactly once is refused, and so is a section
+that does not define both wrappers.
+
+The delvto netlist is the kit's subckt with every transistor calling its copy.
+Each device gets its own dV, read from the header table of the aged netlist,
+so both routes use the same list of shifts. For example::
+
+    XP1 Y A2 net14 VDD sg13_lv_pmos_delvto w=1.12u l=150.00n ng=1 ... m=1 delvto=0.0165661
+
+The deck includes the copy by path, so the netlist carries the copy's SHA-256
+in a comment to keep the result cache tied to the copy's content.
+
+The sign of delvto that weakens a device is found once per run. A single NMOS
+and a single PMOS (W 1 um, L 0.13 um) are biased fully on with delvto at 0,
++50 mV and -50 mV, and each type uses the sign whose shift lowers its drain
+current. If neither sign lowers it, the check cannot run. At slow_1p08V_125C a
+positive delvto weakens both types.
+
+Every state of every arc is then run at one point, the kit grid's first slew
+and middle load (18.6 ps and 64.8 fF at slow_1p08V_125C). Both netlists go
+through the characteriser's own testbenches and cache (``arc_points``). The
+delvto netlist is written to build/ageing/route/netlist/<corner>_<age>/, with
+its own cache beside it. Each delay must agree within 1% or 0.5 ps, whichever
+is larger. The ratio is taken as the larger delay over the smaller, so the
+order of the two routes does not matter. The check exits with 0 when every
+delay agrees, 1 on a miss, and 2 when it cannot run, for example when the aged
+netlist is missing or its first line does not name the cell, age and corner::
+
+    erta age --corner slow_1p08V_125C --cells sg13g2_o21ai_1 --ages 10y
+    python -m erta.ageing.route --corner slow_1p08V_125C --cells sg13g2_o21ai_1 --age 10y
+
+The run below used the code of commit e49931e for both commands, with the
+shipped configuration, and took 3.1 s on two cores.
+
+.. list-table:: sg13g2_o21ai_1 at slow_1p08V_125C and 10y, 18.6 ps and 64.8 fF (ps)
+   :header-rows: 1
+
+   * - state
+     - delay_rise, aged netlist
+     - delay_rise, delvto
+     - delay_fall, aged netlist
+     - delay_fall, delvto
+   * - A1->Y when !A2&B1
+     - 822.9646
+     - 823.3757
+     - 527.5948
+     - 527.6444
+   * - A2->Y when !A1&B1
+     - 809.5901
+     - 809.9977
+     - 511.7361
+     - 511.7762
+   * - B1->Y when !A1&A2
+     - 386.1200
+     - 386.3332
+     - 497.5040
+     - 497.5441
+   * - B1->Y when A1&!A2
+     - 387.3278
+     - 387.5433
+     - 516.6268
+     - 516.6737
+   * - B1->Y when A1&A2
+     - 385.7781
+     - 385.9911
+     - 376.9261
+     - 376.9562
+
+The delvto route is slower in every state, by 0.21 to 0.41 ps on rise and 0.03
+to 0.05 ps on fall, which is at most 0.05%. A copy of the same aged netlist
+with both nodes of every ``Vaged_`` source swapped, so that every device gets
+stronger, misses on all ten delays, 4.2% to 11.8% apart (15.1 to 77.6 ps, same
+commit). A shift given to the wrong device type passes this check, because
+both routes read the same list of shifts. That case needs a check that knows
+the device types on its own.
+
+tests/test_route.py holds the judge just past 1% and just past 0.5 ps, on
+either side and in both orders of the two routes, the sign check with currents
+that do not fall one way, garbled copies of the kit's two model files, garbled
+aged headers, a missing aged netlist, the run above over all five states, and
+the swapped sources, which must exit with 1. The file ran in 5.7 s on two
+cores at commit e49931e.
 
 Tests
 -----
