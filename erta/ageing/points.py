@@ -11,7 +11,8 @@ from .parameters import AgeingError
 def arc_points(corner_name, cell, netlist, wanted, build=DEFAULT, age=None, workers=1, kit=None, log=print,
                pool_class=Pool):
     """{state key: {(slew, load): values}} for wanted ({state key: [(slew, load)]}), on the netlist text given.
-    The netlist is written to build/netlist/<corner>[_<age>]/<cell>.sp, and the points go through the cache."""
+    The netlist is written to build/netlist/<corner>[_<age>]/<cell>.sp, so a netlist other than the one there
+    takes a build folder of its own. The points go through the cache."""
     kit = kit or Kit()
     corner, place, kit_header, _, runs = planned(corner_name, [cell], build, kit, None, {cell: netlist}, age)
     run = runs[0]
