@@ -8,6 +8,7 @@ from erta import corners
 from erta.ageing import parameters as inputs
 from erta.ageing.netlist import NetlistError, read
 from erta.ageing.parameters import AgeingError, Probabilities, assumptions, dvth, load, load_probabilities, seconds
+from erta.ageing.points import arc_points
 from erta.ageing.stress import (HOLD_LIMIT, CellStress, DeviceStress, OperatingPoints, StressError, Vector, check_hold,
                                 operating_points, stress)
 from erta.ageing.transform import Shift, shifts, transform
@@ -453,6 +454,25 @@ def test_age_writes_one_netlist_per_age(capsys, tmp_path, kit, corner):
         [[voltages]] = pool.map(operating_points, [job])
     assert voltages["xdut.aged_xp0"] - voltages["pin_a1"] == pytest.approx(HAND_SHIFT["XP0"], rel=1e-5)
     assert voltages["pin_a2"] - voltages["xdut.aged_xn0"] == pytest.approx(HAND_SHIFT["XN0"], rel=1e-5)
+
+
+def test_aged_delay_follows_the_hand_stress(capsys, tmp_path, kit):
+    code, _, err = age(capsys, "--corner", CORNER, "--cells", "sg13g2_o21ai_1", "--ages", "10y", "--build",
+                       tmp_path / "age", "--workers", 1, "--parameters", CASES / "ageing.toml",
+                       "--probabilities", CASES / "probabilities.toml")
+    assert code == 0, err
+    written = (tmp_path / "age" / "netlist" / f"{CORNER}_10y" / "sg13g2_o21ai_1.sp").read_text()
+    kinds = {"XP0": "pmos", "XP1": "pmos", "XP2": "pmos", "XN0": "nmos", "XN2": "nmos", "XN1": "nmos"}
+    by_hand = transform(kit.subckt("sg13g2_o21ai_1"), "sg13g2_o21ai_1",
+                        [Shift(name, kinds[name], HAND_STRESS[name], HAND_SHIFT[name]) for name in HAND_SHIFT])
+
+    # B1 to Y rise goes through XP2 (S 0.1) and fall through XN1 (S 0.684), so 1 - p moves both
+    wanted = {"B1->Y when A1&!A2": [(18.6e-12, 64.8e-15)]}
+    delays = [arc_points(CORNER, "sg13g2_o21ai_1", text, wanted, build=tmp_path / name, age="10y", workers=1,
+                         kit=kit, log=lambda line: None)["B1->Y when A1&!A2"][(18.6e-12, 64.8e-15)]
+              for name, text in (("written", written), ("hand", by_hand))]
+    for edge in ("delay_rise", "delay_fall"):
+        assert delays[0][edge] == pytest.approx(delays[1][edge], rel=1e-3), edge
 
 
 @pytest.mark.parametrize("arguments, message", [
