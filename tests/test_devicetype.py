@@ -1,8 +1,11 @@
 import pytest
 
 from erta.ageing import devicetype
-from erta.ageing.devicetype import AGED, CASE_FILES, SIDES, STEADY, Case, Derate, judge, measure, read_case
+from erta import corners
+from erta.ageing.devicetype import (AGED, CASE_FILES, CORNER, SIDES, STEADY, Case, Derate, aged_netlists, judge, measure,
+                                    read_case)
 from erta.checks import CheckError
+from erta.kit import Kit
 
 PBTI_OFF, NBTI_OFF = CASE_FILES
 JUST = 1e-6
@@ -98,14 +101,17 @@ def test_case_files_switch_off_their_own_mechanism():
     ("[nbti]\ndvmax = 0.1\n", "[nbti]\ndvmax = 0\n", "and NBTI dvmax above 0"),
     ("[nbti]\ndvmax = 0.1\n", "[nbti]\ndvmax = \"0.1\"\n", "not a finite number"),
     ("ages = [\"10y\"]", "ages = [10y]", "not valid TOML"),
+    ("temperature = 125", "temperature = 25", "stand for 25 C, but slow_1p08V_125C is at 125 C"),
 ])
 def test_garbled_ageing_file_fails(tmp_path, old, new, message):
     text = PBTI_OFF.path.read_text()
     assert old in text
     path = tmp_path / "pbti_off.toml"
     path.write_text(text.replace(old, new, 1))
+    case = Case(PBTI_OFF.name, PBTI_OFF.off, path)
     with pytest.raises(CheckError, match=message):
-        read_case(Case(PBTI_OFF.name, PBTI_OFF.off, path))
+        aged_netlists(Kit(), corners.corner(CORNER), tmp_path, 1, (case, NBTI_OFF))
+    assert not (tmp_path / "run").exists()
 
 
 def test_the_other_mechanisms_file_fails():

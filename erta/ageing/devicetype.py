@@ -12,7 +12,8 @@ from ..build import Build
 from ..checks import CheckError, outcome
 from ..corners import CornerError
 from ..kit import Kit, KitError
-from ..spice.pool import Pool
+from ..spice.ngspice import SpiceError
+from ..spice.pool import JobError, Pool, PoolError
 from . import parameters as inputs
 from .netlist import NetlistError
 from .points import arc_points
@@ -129,6 +130,10 @@ def judge(derates, cases=CASE_FILES, steady=STEADY, aged=AGED):
 def aged_netlists(kit, corner, build, workers, cases=CASE_FILES):
     """{case name: (age, netlist text)}: stress with every pin at 0.5, then each case's transform."""
     chosen = {case.name: (read_case(case), case) for case in cases}
+    for parameters, case in chosen.values():
+        if parameters.temperature != corner.temperature:
+            raise CheckError(f"{case.path}: the parameters stand for {parameters.temperature:g} C, but {corner.name} "
+                             f"is at {corner.temperature:g} C")
     info = kit.cell(corner, CELL)
     root = Build(build)
     root.run.mkdir(parents=True, exist_ok=True)
@@ -169,7 +174,7 @@ def measure(build=BUILD, workers=WORKERS, cases=CASE_FILES, log=print):
                 for edge in ("rise", "fall"):
                     result.derates.append(Derate(case.name, side, edge, fresh[key][POINT][f"delay_{edge}"],
                                                  aged[key][POINT][f"delay_{edge}"]))
-    except (inputs.AgeingError, NetlistError, KitError, KeyError) as error:
+    except (inputs.AgeingError, NetlistError, KitError, SpiceError, PoolError, JobError, KeyError) as error:
         raise CheckError(f"{CELL} at {CORNER}: {error}") from None
     result.misses = judge(result.derates, cases)
     return result
