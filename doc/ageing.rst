@@ -6,9 +6,9 @@ threshold shift from the BTI model, scaled by how often the transistor is under
 stress, and the shift is applied as a DC source in series with its gate. The
 aged netlist is written to build/netlist/<corner>_<age>/<cell>.sp, and from
 there the characteriser and ``signoff`` both simulate it as they would a fresh
-one. The inputs, the stress probabilities and the transform are built. The
-aged libraries, derates, the scale operation and the studies are not built yet
-and stand on signoff/pending.
+one. The inputs, the stress probabilities, the transform and its device-type
+check are built. The delvto check, the aged libraries, derates, the scale
+operation and the studies are not built yet and stand on signoff/pending.
 
 Inputs
 ------
@@ -195,6 +195,83 @@ gives each device's type, S and dV::
     * XN2     nmos  0.5       9.5656
     * XN1     nmos  0.375     7.1742
 
+Device-type check
+-----------------
+
+The delvto route reads the same list of shifts as the transform, so a shift
+given to the wrong device type passes it (DR8). The device-type check knows the
+device types on its own. It ages sg13g2_o21ai_1 with one mechanism switched off
+and looks at which edge of B1 to Y moves. With PBTI off only the PMOS devices
+age, so the rising output, which XP2 pulls up, must slow down while the falling
+output, pulled down through XN1 and XN0 or XN2, must keep its delay. With NBTI
+off it is the other way round.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mechanism off
+     - ageing file
+     - fall derate
+     - rise derate
+   * - PBTI
+     - tests/cases/ageing/pbti_off.toml
+     - within 0.005 of 1
+     - above 1.02
+   * - NBTI
+     - tests/cases/ageing/nbti_off.toml
+     - above 1.02
+     - within 0.005 of 1
+
+A derate is the aged delay over the fresh delay, both simulated by
+``arc_points()`` through the characteriser's benches and cache at
+slow_1p08V_125C, slew 18.6 ps and load 64.8 fF. We judge all three side states
+of B1 to Y (A1&!A2, !A1&A2 and A1&A2), because a shift on the wrong type shows
+in each of them and the nine points cost a few seconds. In each file the
+mechanism that stays on has dVmax 0.1 V and a tau of 1e6 s, so by 10y the
+shift has saturated, and with every pin at 0.5 it is 50 mV on XP0, XP2, XN0 and XN2
+and 37.5 mV on XP1 and XN1. The check ages to 10y, or to the largest age of a
+file that does not list 10y. A file whose named mechanism is not at 0, or whose
+other mechanism is not above 0, makes the check fail as unable to run, as do a
+missing or garbled file and a delay that is not positive and finite.
+
+The point is the fastest slew and a middle load on purpose. At slow slews a
+weaker PMOS that is turning off moves the switching threshold, so with PBTI off
+the fall edge comes earlier, and a correct netlist gives a fall derate of
+0.9166 at 2507 ps and 1 fF (DR15). A derate below 1 is real. It is printed and
+judged only by its distance from 1.
+
+``python -m erta.ageing.devicetype`` writes the fresh points under
+build/ageing/devicetype/fresh and each aged netlist under
+build/ageing/devicetype/<case>/netlist/slow_1p08V_125C_10y/, so the netlists
+of the CI sample are never overwritten. It exits with 0 when both cases hold,
+1 on a miss and 2 when it can't run. At commit bcfc3af it gave the derates
+below, in 3.6 s on two cores from an empty cache.
+
+.. list-table::
+   :header-rows: 1
+
+   * - side state
+     - fresh rise / fall (ps)
+     - PBTI off rise / fall
+     - NBTI off rise / fall
+   * - A1&!A2
+     - 366.26 / 505.30
+     - 1.1396 / 0.9984
+     - 0.9995 / 1.1318
+   * - !A1&A2
+     - 364.93 / 486.42
+     - 1.1407 / 0.9994
+     - 0.9995 / 1.1315
+   * - A1&A2
+     - 364.60 / 369.24
+     - 1.1407 / 0.9994
+     - 0.9996 / 1.1194
+
+With the planted fault tests/faults/nbti_on_nmos.patch applied to commit
+2f42071, which has the same check, the PBTI off and NBTI off columns trade
+places and the check reports 12 misses. ``signoff run signoff/erta.toml --only
+faults`` on that commit caught it in about 9 s, with no build.
+
 Tests
 -----
 
@@ -209,7 +286,15 @@ disabled vectors, and fails a 1 Gohm hold and a hold on the wrong node. The
 transform is tested on a small netlist in tests/cases/ageing/pair.sp for the
 side of each source, an untouched device, the name and ports, and garbled
 netlists. Each input file is tested just past each limit and missing or
-garbled. The whole file ran in 4.6 s on two cores at commit 2bd9501.
+garbled. The aged B1 to Y delay of sg13g2_o21ai_1 written by ``erta age`` with
+those unequal probabilities must match, within 0.1%, that of a netlist built
+from the hand shifts. With the stress probability taken as 1 - p the rise
+delay moves from 370.5 ps to 409.6 ps there (commit 2f42071 with
+tests/faults/stress_one_minus_p.patch), and ``signoff run`` caught that
+fault in about 7 s. The whole file ran in 6.1 s on two cores at commit
+bcfc3af. tests/test_devicetype.py holds the device-type judge just past each
+limit in both directions for both cases, and runs the check once (3.6 s for
+the file).
 
 One grid per cell and corner
 ----------------------------

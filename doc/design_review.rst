@@ -52,12 +52,12 @@ First review (DR1 to DR12)
      - Two fault builds re-characterised the whole aged sample.
      - high
      - Each fault's build makes only what its check reads.
-     - Not built yet (planted faults).
+     - Built for the two ageing faults. Their [[fault]] entries in signoff/erta.toml have no build, because each command makes its own aged netlists of sg13g2_o21ai_1 and its points (nine for nbti_on_nmos, two for stress_one_minus_p). ``signoff run signoff/erta.toml --only faults`` at commit 2f42071 caught nbti_on_nmos in about 9 s and stress_one_minus_p in about 7 s on two cores.
    * - DR8
      - The NBTI-on-NMOS fault passed the delvto check, because both routes read the same shifts.
      - high
      - A device-type check with one mechanism switched off.
-     - Not built yet (ageing).
+     - Built (Ageing, section Device-type check). ``python -m erta.ageing.devicetype`` ages sg13g2_o21ai_1 with PBTI off and with NBTI off, and judges B1 to Y in all three side states. The planted fault tests/faults/nbti_on_nmos.patch swaps the rise and fall derates and fails it with 12 misses, run as a [[fault]] entry of signoff/erta.toml.
    * - DR9
      - Only timing was derated, so the scaled library's leakage missed.
      - medium
@@ -191,8 +191,8 @@ faults were found in that plan.
    * - DR15
      - The device-type check fails a correct netlist at slow slews, because a weaker device that is turning off moves the switching threshold.
      - medium
-     - The check is made at one named point, the fastest slew and a middle load.
-     - Not built yet (ageing).
+     - The check is made at one named point, the fastest slew and a middle load (18.6 ps, 64.8 fF). Derates below 1 are reported and judged by their distance from 1.
+     - Built. The device-type check at that point gives a least steady-edge derate of 0.9984 (A1&!A2 fall, PBTI off) and aged-edge derates of 1.1194 to 1.1407 at commit bcfc3af, and fails with the patch tests/faults/nbti_on_nmos.patch. tests/test_devicetype.py holds its judge just past 0.005 of 1 and 1.02 for both cases.
    * - DR16
      - The 0.01 bound on a derate had no error budget, and fresh and aged runs that choose their steps apart add up to 0.0035.
      - high
