@@ -1,6 +1,8 @@
 import math
 import re
 import shutil
+import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -181,3 +183,14 @@ def test_source_on_the_wrong_side_of_the_gate_fails(aged_build, tmp_path, capsys
     assert main(["--corner", CORNER, "--cells", CELL, "--age", AGE, "--build", str(tmp_path)]) == 1
     printed = capsys.readouterr().out
     assert printed.count("MISS ") == 2 * len(STATES)
+
+
+def test_both_routes_agree_on_every_arc_of_the_aged_ci_cells(tmp_path):
+    # One grid point per arc, every side state, on each cell of the CI sample that the ageing flow ages
+    sample = tomllib.loads((Path(__file__).resolve().parent.parent / "config" / "ci.toml").read_text())
+    cells = [cell for cell in sample["cells"] if cell not in sample.get("fresh_only", [])]
+    age(CORNER, cells, [AGE], build=tmp_path, workers=2, log=quiet)
+    result = measure(CORNER, cells, AGE, tmp_path, workers=2, log=quiet)
+    assert set(result.cells) == set(cells)
+    assert all(result.cells[cell] for cell in cells)
+    assert result.misses == []
