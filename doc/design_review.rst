@@ -47,7 +47,7 @@ First review (DR1 to DR12)
      - Characterising every chain cell in CI would take about 6.5 hours on two cores.
      - high
      - A CI sample at slow_1p08V_125C in config/ci.toml.
-     - Partly built. config/ci.toml holds the seven cells at slow_1p08V_125C, fresh only, with its transient count and two-core time. The aged corner joins it with the ageing flow.
+     - Partly built. config/ci.toml holds nine cells at slow_1p08V_125C, fresh only, with the measured two-core CI (1,661 s on a clean clone of commit 4781554). sg13g2_mux4_1 and sg13g2_a221oi_1 stay fresh only (DR17), and the aged corner of the other seven joins with the aged libraries.
    * - DR7
      - Two fault builds re-characterised the whole aged sample.
      - high
