@@ -25,7 +25,12 @@ and corner of the full run and writes config/groups.toml, which every
 characterisation reads (Characterisation method, section Arcs).
 `make age` writes the aged netlists of the CI sample's aged cells (those not
 in fresh_only) at the ages of config/ageing.toml, under
-build/netlist/<corner>_<age>/ (Ageing, section Transform).
+build/netlist/<corner>_<age>/ (Ageing, section Transform). Two checks hold the
+aged netlist: `python -m erta.ageing.route --corner slow_1p08V_125C --cells
+sg13g2_o21ai_1 --age 10y` runs it against a copy of the kit's transistor
+wrappers with delvto passed in, and `python -m erta.ageing.devicetype` ages
+sg13g2_o21ai_1 with one BTI mechanism switched off at a time (Ageing, sections
+Second route and Device-type check).
 `make corner-sample FULL=<build folder of a full run>` merges the CI cells at
 typ_1p20V_25C from that run into tests/cases/corners/, the second corner that
 tests/test_corners.py reads beside the CI library until CI builds an aged one.
