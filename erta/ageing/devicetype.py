@@ -3,7 +3,6 @@
 import argparse
 import math
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,12 +12,11 @@ from ..checks import CheckError, outcome
 from ..corners import CornerError
 from ..kit import Kit, KitError
 from ..spice.ngspice import SpiceError
-from ..spice.pool import JobError, Pool, PoolError
+from ..spice.pool import JobError, PoolError
 from . import parameters as inputs
 from .netlist import NetlistError
 from .points import arc_points
-from .stress import stress
-from .transform import header, shifts, transform
+from .run import aged_text, stress_in
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "ageing"
@@ -134,20 +132,9 @@ def aged_netlists(kit, corner, build, workers, cases=CASE_FILES):
         if parameters.temperature != corner.temperature:
             raise CheckError(f"{case.path}: the parameters stand for {parameters.temperature:g} C, but {corner.name} "
                              f"is at {corner.temperature:g} C")
-    info = kit.cell(corner, CELL)
-    root = Build(build)
-    root.run.mkdir(parents=True, exist_ok=True)
-    with tempfile.TemporaryDirectory(prefix="stress-", dir=root.run) as folder, \
-            Pool(Path(folder), workers, kit.spiceinit, {"PDK_ROOT": str(kit.pdk_root)}) as pool:
-        found = stress([info], corner, kit, inputs.Probabilities(), pool)[CELL]
-
-    netlists = {}
-    for name, (parameters, case) in chosen.items():
-        label = chosen_age(parameters)
-        case_shifts = shifts(found, parameters, label)
-        netlists[name] = (label, transform(kit.subckt(CELL), CELL, case_shifts,
-                                           header(found, parameters, label, case_shifts)))
-    return netlists
+    found = stress_in(build, [kit.cell(corner, CELL)], corner, kit, inputs.Probabilities(), workers)[CELL]
+    return {name: (chosen_age(parameters), aged_text(kit, found, parameters, chosen_age(parameters)))
+            for name, (parameters, case) in chosen.items()}
 
 
 def measure(build=BUILD, workers=WORKERS, cases=CASE_FILES, log=print):

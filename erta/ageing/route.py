@@ -359,11 +359,11 @@ def lines(result):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m erta.ageing.route", description=__doc__)
-    parser.add_argument("--corner", default=CORNER)
-    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--corner", default=CORNER, help=f"the corner of the aged netlists (default: {CORNER})")
+    parser.add_argument("--cells", nargs="+", required=True, help="the cells whose aged netlists are checked")
     parser.add_argument("--age", required=True, help="an age the aged netlists were written for, such as 10y")
-    parser.add_argument("--build", default=str(DEFAULT))
-    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--build", default=str(DEFAULT), help="the build folder that erta age wrote to (default: build)")
+    parser.add_argument("--workers", type=int, default=WORKERS, help=f"ngspice workers (default: {WORKERS})")
     arguments = parser.parse_args(argv)
     return outcome(lambda: measure(arguments.corner, arguments.cells, arguments.age, arguments.build,
                                    arguments.workers),

@@ -29,12 +29,8 @@ def age(corner_name, cell_names, ages=None, build="build", workers=None, kit=Non
 
     # Stress on the fresh cells
     workers = workers or core_count()
-    root = Build(build)
-    root.run.mkdir(parents=True, exist_ok=True)
     log(f"{corner.name}: operating points of {', '.join(info.name for info in infos)} on {workers} workers")
-    with tempfile.TemporaryDirectory(prefix="age-", dir=root.run) as folder, \
-            pool_class(Path(folder), workers, kit.spiceinit, {"PDK_ROOT": str(kit.pdk_root)}) as pool:
-        found = stress(infos, corner, kit, probabilities, pool)
+    found = stress_in(build, infos, corner, kit, probabilities, workers, pool_class)
 
     # One netlist per age
     written = []
@@ -42,13 +38,27 @@ def age(corner_name, cell_names, ages=None, build="build", workers=None, kit=Non
         place = at(build, corner.name, label)
         place.netlists.mkdir(parents=True, exist_ok=True)
         for info in infos:
-            cell_stress = found[info.name]
-            cell_shifts = shifts(cell_stress, parameters, label)
+            cell_shifts = shifts(found[info.name], parameters, label)
             path = place.netlist(info.name)
-            path.write_text(transform(kit.subckt(info.name), info.name, cell_shifts,
-                                      header(cell_stress, parameters, label, cell_shifts)))
+            path.write_text(aged_text(kit, found[info.name], parameters, label, cell_shifts))
             aged = sum(1 for shift in cell_shifts if shift.dv > 0)
             log(f"{info.name}: {path} ({aged} of {len(cell_shifts)} devices shifted, up to "
                 f"{max(shift.dv for shift in cell_shifts) * 1e3:.3g} mV)")
             written.append(path)
     return written
+
+
+def stress_in(build, infos, corner, kit, probabilities, workers, pool_class=Pool):
+    """{cell: CellStress}, the operating points run on a pool in a run folder of its own under build."""
+    root = Build(build)
+    root.run.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix="age-", dir=root.run) as folder, \
+            pool_class(Path(folder), workers, kit.spiceinit, {"PDK_ROOT": str(kit.pdk_root)}) as pool:
+        return stress(infos, corner, kit, probabilities, pool)
+
+
+def aged_text(kit, cell_stress, parameters, label, cell_shifts=None):
+    """The aged netlist of one cell at one age, with its header."""
+    cell_shifts = cell_shifts or shifts(cell_stress, parameters, label)
+    return transform(kit.subckt(cell_stress.cell), cell_stress.cell, cell_shifts,
+                     header(cell_stress, parameters, label, cell_shifts))
