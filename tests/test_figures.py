@@ -1,8 +1,9 @@
 import pytest
 
-from erta.characterise.figures import Figures, FiguresError, cell_figures
+from erta.characterise.figures import Figures, FiguresError, capacitance_over_slews, cell_figures
 from erta.characterise.groups import tables
-from erta.characterise.planning import Bench, CellRun, Group, State, singletons, vector_key
+from erta.characterise.planning import (Bench, CellRun, Group, PlanError, State, singletons, spread_over_slews,
+                                        vector_key)
 from erta.kit import CellInfo, Pin
 
 VDD = 1.2
@@ -103,3 +104,93 @@ def test_group_writes_its_slowest_member_and_the_default_the_mean_energy_of_the_
     # energy of the default: the mean over the three states, the group's slowest member counted for both
     assert timing[2].tables["energy_rise"][1][0] == pytest.approx(point_values(*point)["energy_rise"]
                                                                   + (2 * 1e-13 - 5e-12) / 3)
+
+
+# Input capacitance over the slews
+
+SLOW_SLEWS, SLOW_LOADS = [1e-11, 1e-10, 1e-9], [1e-15, 1e-14, 1e-13]
+
+
+def ramp_charge(edge, slew, load):
+    """Rise charge grows with the slew and fall charge shrinks, and both grow with the load, so a figure
+    read at another slew or load differs."""
+    grows = slew * 1e9 if edge == "rise" else 1 - slew * 1e9
+    return 2e-15 + 1e-15 * grows + load * 1e-2
+
+
+def slew_run():
+    run = cell_run()
+    run.slews, run.loads, run.middle_index = list(SLOW_SLEWS), list(SLOW_LOADS), (1, 1)
+    run.benches[STATE].results = {(s, c): {**point_values(s, c, ramp_charge("rise", s, c), ramp_charge("fall", s, c))}
+                                  for s in SLOW_SLEWS for c in SLOW_LOADS}
+    # B's quiet benches each move it one way, at the first load only
+    for bench in run.quiet["B"]:
+        bench.results = {(s, SLOW_LOADS[0]): {f"charge_{bench.edge}": 3 * ramp_charge(bench.edge, s, 0.0),
+                                              f"energy_{bench.edge}": 1e-15} for s in SLOW_SLEWS}
+    return run
+
+
+def test_capacitance_is_read_at_the_middle_slew_and_load():
+    figures = cell_figures(slew_run(), VDD)
+    middle = (1e-10, 1e-14)
+    assert figures.capacitance["A"] == pytest.approx(
+        (ramp_charge("rise", *middle) / VDD, ramp_charge("fall", *middle) / VDD), rel=1e-12)
+    # quiet benches at the first load
+    assert figures.capacitance["B"] == pytest.approx(
+        (3 * ramp_charge("rise", 1e-10, 0.0) / VDD, 3 * ramp_charge("fall", 1e-10, 0.0) / VDD), rel=1e-12)
+
+
+def test_capacitance_at_every_slew_goes_into_the_summary():
+    run = slew_run()
+    run.input_capacitance = capacitance_over_slews(run, VDD)
+    found = run.summary()["input_capacitance_f"]
+    assert set(found) == {"A", "B"}
+    rise, fall = found["A"]["rise"], found["A"]["fall"]
+    assert rise["by_slew"] == pytest.approx([ramp_charge("rise", s, 1e-14) / VDD for s in SLOW_SLEWS], rel=1e-12)
+    assert (rise["least_at_slew_s"], rise["greatest_at_slew_s"]) == (1e-11, 1e-9)
+    assert (fall["least_at_slew_s"], fall["greatest_at_slew_s"]) == (1e-9, 1e-11)
+    assert fall["least"] == pytest.approx(ramp_charge("fall", 1e-9, 1e-14) / VDD, rel=1e-12)
+    assert fall["greatest"] == pytest.approx(ramp_charge("fall", 1e-11, 1e-14) / VDD, rel=1e-12)
+
+
+def test_missing_point_of_the_capacitance_row_fails():
+    run = slew_run()
+    del run.benches[STATE].results[(SLOW_SLEWS[0], SLOW_LOADS[1])]
+    with pytest.raises(KeyError):
+        capacitance_over_slews(run, VDD)
+
+
+def test_no_summary_entry_before_the_figures():
+    assert cell_run().summary()["input_capacitance_f"] == {}
+
+
+@pytest.mark.parametrize("figures, least, greatest", [([1e-15, 2e-15], 0, 1), ([2e-15, 1e-15], 1, 0),
+                                                      ([2e-15, 1e-15, 3e-15], 1, 2), ([3e-15, 1e-15, 2e-15], 1, 0)])
+def test_spread_picks_the_least_and_the_greatest_in_either_order(figures, least, greatest):
+    slews = SLOW_SLEWS[:len(figures)]
+    found = spread_over_slews(figures, slews)
+    assert found["by_slew"] == figures
+    assert (found["least"], found["least_at_slew_s"]) == (figures[least], slews[least])
+    assert (found["greatest"], found["greatest_at_slew_s"]) == (figures[greatest], slews[greatest])
+
+
+def test_spread_of_equal_figures_names_the_first_slew():
+    found = spread_over_slews([2e-15, 2e-15], SLEWS)
+    assert found["least_at_slew_s"] == found["greatest_at_slew_s"] == SLEWS[0]
+
+
+@pytest.mark.parametrize("figures", [[], [1e-15], [1e-15, 2e-15, 3e-15]])
+def test_spread_of_figures_that_do_not_match_the_slews_fails(figures):
+    with pytest.raises(PlanError):
+        spread_over_slews(figures, SLEWS)
+
+
+def test_capacitance_row_asks_every_state_bench_for_each_slew_at_the_middle_load(monkeypatch):
+    from erta.characterise import simulation
+    asked = []
+    monkeypatch.setattr(simulation, "simulate", lambda runs, wanted, session: asked.extend(wanted))
+    run, failed = slew_run(), slew_run()
+    failed.error = "a point failed"
+    simulation.capacitance_row([run, failed], type("Session", (), {"log": staticmethod(lambda text: None)}))
+    assert [(owner, bench) for owner, bench, _ in asked] == [(run, run.benches[STATE])]
+    assert asked[0][2] == [(s, 1e-14) for s in SLOW_SLEWS]

@@ -47,6 +47,8 @@ class FakeSpice:
             return 1.0 - moved if self.pwl[-1] > self.pwl[1] else moved
         if name == "vvdd#branch":
             return np.full_like(time, self.supply)
+        if name == "v(in)":
+            return source
         return np.gradient(source, time) * 1e-15
 
     def clear(self):
@@ -99,6 +101,49 @@ def test_output_edge_transient_ends_where_the_output_settles():
                           "stop when v(in) < 0.0001 when v(out) > 0.99 when v(out) < 1.01"]
     # Every condition is deleted before the next transient
     assert sim.commands.count("delete all") == 2
+
+
+class MillerSpice(FakeSpice):
+    """The input source charges 1 fF while it ramps and 0.5 fC more once the ramp has ended, as a pin does
+    while the stage behind it is still switching. A ramp that stops short leaves the source at that share."""
+
+    def __init__(self, short=1.0):
+        super().__init__()
+        self.short = short
+
+    def vector(self, name):
+        if self.analysis != "tran" or name not in ("v(in)", "vin#branch"):
+            return super().vector(name)
+        time, ramp = super().vector("time"), super().vector("v(in)")
+        begin, end = self.pwl[1], self.pwl[-1]
+        if name == "v(in)":
+            return begin + (ramp - begin) * self.short
+        after = (time > self.pwl[-2] + 10e-12) & (time < self.pwl[-2] + 60e-12)
+        return super().vector(name) + np.where(after, 0.5e-15 / 50e-12, 0.0) * np.sign(end - begin)
+
+
+@pytest.mark.parametrize("kind, level, edge", [("combinational", 0, ""), ("combinational", 1, ""),
+                                               ("quiet", 0, "rise"), ("quiet", 1, "fall")])
+def test_input_charge_is_taken_while_the_input_ramps(kind, level, edge):
+    job = make_job(step=5e-12, kind=kind, level=level, edge=edge)
+    result = arc.run_edge(MillerSpice(), job, 100e-12, 1e-15, level, leakage=NO_LEAKAGE)
+    assert result[f"charge_{'rise' if level == 0 else 'fall'}"] == pytest.approx(1e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("level, edge", [(0, "rise"), (1, "fall")])
+def test_three_state_output_capacitance_keeps_the_whole_swing(level, edge):
+    job = make_job(kind="capacitance", level=level)
+    result = arc.run_edge(MillerSpice(), job, 100e-12, 0.0, level)
+    assert result[f"charge_{edge}"] == pytest.approx(1.5e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("kind, level, edge", [("combinational", 0, ""), ("quiet", 1, "fall")])
+def test_input_ramp_that_never_ends_fails(kind, level, edge):
+    # The source stops 0.1% of VDD short of its end rail
+    job = make_job(step=5e-12, kind=kind, level=level, edge=edge)
+    with pytest.raises(SpiceError, match="input ramp has no end") as error:
+        arc.run_edge(MillerSpice(short=0.999), job, 100e-12, 1e-15, level, leakage=NO_LEAKAGE)
+    assert "slew 100 ps" in str(error.value)
 
 
 def test_combinational_bench_needs_the_leakage_of_its_end_vectors():

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from erta.characterise.measure import SETTLED, MeasureError, NotFinished, charge, crossing, integral, output_edge, settled_time
+from erta.characterise.measure import (RAMP_END, SETTLED, MeasureError, NotFinished, charge, crossing, integral,
+                                      output_edge, ramp_charge, ramp_end, settled_time)
 
 THRESHOLDS = {f"{key}_{edge}": value for key, value in (
     ("input_threshold_pct", 0.5), ("output_threshold_pct", 0.5),
@@ -94,3 +95,64 @@ def test_settled_time_is_the_crossing_into_the_band(rising):
     assert settled_time(time, volts, 1.0, rising, 0, 1e-9) == pytest.approx((1 - SETTLED) * 0.5e-9, rel=1e-6)
     with pytest.raises(MeasureError):
         settled_time(time, volts, 1.0, not rising, 0, 1e-9)
+
+
+# Input charge while the ramp runs
+
+def ramp_bench(rising, pulse_at, reach=1.0):
+    """An input ramp over 0.5 ns to 1.5 ns charging 2 fF, and a 1 fC pulse of 10 ps at pulse_at. reach is
+    the share of the swing the source gets to."""
+    time = np.linspace(0, 2e-9, 20001)
+    share = reach * np.clip((time - 0.5e-9) / 1e-9, 0, 1)
+    volts = share if rising else 1 - share
+    current = np.where((time >= 0.5e-9) & (time <= 1.5e-9), 2e-15 / 1e-9, 0.0)
+    current = current + np.where((time >= pulse_at) & (time < pulse_at + 10e-12), 1e-15 / 10e-12, 0.0)
+    return time, volts, (current if rising else -current)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_ramp_ends_within_its_share_of_the_end_rail(rising):
+    time, volts, _ = ramp_bench(rising, 0.0)
+    assert ramp_end(time, volts, 1.0, rising, 0.5e-9, 2e-9) == pytest.approx(1.5e-9 - RAMP_END * 1e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_charge_just_inside_the_ramp_counts(rising):
+    end = 1.5e-9 - RAMP_END * 1e-9
+    time, volts, current = ramp_bench(rising, end - 12e-12)
+    assert ramp_charge(time, current, volts, 1.0, rising, 0.5e-9, 2e-9) == pytest.approx(3e-15, rel=1e-2)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_charge_just_past_the_ramp_does_not_count(rising):
+    end = 1.5e-9 - RAMP_END * 1e-9
+    time, volts, current = ramp_bench(rising, end + 1e-12)
+    assert ramp_charge(time, current, volts, 1.0, rising, 0.5e-9, 2e-9) == pytest.approx(2e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_ramp_that_stops_short_of_its_rail_fails(rising):
+    # Twice RAMP_END short of the rail, so the end is never crossed
+    time, volts, current = ramp_bench(rising, 0.0, reach=1 - 2 * RAMP_END)
+    with pytest.raises(MeasureError, match="input ramp has no end"):
+        ramp_charge(time, current, volts, 1.0, rising, 0.5e-9, 2e-9)
+
+
+def test_ramp_that_ends_after_the_window_fails():
+    time, volts, current = ramp_bench(True, 0.0)
+    with pytest.raises(MeasureError, match="input ramp has no end"):
+        ramp_charge(time, current, volts, 1.0, True, 0.5e-9, 1.4e-9)
+
+
+def test_ramp_in_the_other_direction_fails():
+    time, volts, current = ramp_bench(False, 0.0)
+    with pytest.raises(MeasureError, match="input ramp has no end"):
+        ramp_charge(time, current, volts, 1.0, True, 0.5e-9, 2e-9)
+
+
+def test_missing_or_garbled_input_waveform_fails():
+    time, volts, current = ramp_bench(True, 0.0)
+    with pytest.raises(MeasureError, match="input ramp has no end"):
+        ramp_charge(time, current, np.array([]), 1.0, True, 0.5e-9, 2e-9)
+    with pytest.raises(MeasureError, match="input ramp has no end"):
+        ramp_charge(time, current, volts[:-1], 1.0, True, 0.5e-9, 2e-9)

@@ -112,19 +112,30 @@ def timing_groups(run):
     return found
 
 
-def input_capacitance(run, vdd):
-    """Charge over swing at the middle of the grid, averaged over every bench that moves the pin."""
-    point = run.middle
+def capacitance_over_slews(run, vdd):
+    """{pin: {"rise": [F at each starting slew], "fall": [...]}}: the charge drawn while the input ramps over
+    the swing, the mean over every bench that moves the pin. Benches of a side state are read at the middle
+    load, quiet ones at the first load."""
     found = {}
     for pin in run.info.inputs:
-        results = [run.benches[state].results[point] for state in run.states if state.pin == pin]
-        results += [bench.results[(point[0], run.loads[0])] for bench in run.quiet.get(pin, [])]
-        rise = [result["charge_rise"] for result in results if "charge_rise" in result]
-        fall = [result["charge_fall"] for result in results if "charge_fall" in result]
-        if not rise or not fall:
-            raise FiguresError(f"{run.info.name}: input {pin} has no bench that moves it both ways")
-        found[pin] = (sum(rise) / len(rise) / vdd, sum(fall) / len(fall) / vdd)
+        benches = [(run.benches[state], run.middle[1]) for state in run.states if state.pin == pin]
+        benches += [(bench, run.loads[0]) for bench in run.quiet.get(pin, [])]
+        rows = {edge: [] for edge in EDGES}
+        for slew in run.slews:
+            results = [bench.results[(slew, load)] for bench, load in benches]
+            for edge, row in rows.items():
+                charges = [result[f"charge_{edge}"] for result in results if f"charge_{edge}" in result]
+                if not charges:
+                    raise FiguresError(f"{run.info.name}: input {pin} has no bench that moves it both ways")
+                row.append(sum(charges) / len(charges) / vdd)
+        found[pin] = rows
     return found
+
+
+def input_capacitance(run, vdd):
+    """{pin: (rise, fall)} at the middle slew."""
+    middle = run.middle_index[0]
+    return {pin: (rows["rise"][middle], rows["fall"][middle]) for pin, rows in capacitance_over_slews(run, vdd).items()}
 
 
 def quiet_energies(run):

@@ -5,8 +5,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ..spice.ngspice import SpiceError, TimestepTooSmall
-from .measure import (SETTLED, MeasureError, NotFinished, charge, crossing, integral, output_edge, release_edge,
-                      settled_time)
+from .measure import (RAMP_END, SETTLED, MeasureError, NotFinished, charge, crossing, integral, output_edge,
+                      ramp_charge, release_edge, settled_time)
 
 # Time step rule: the largest step is a twentieth of the output edge's 20% to 80%
 # time, between 2 ps and 20 ps.
@@ -178,7 +178,7 @@ def run_edge(sim, job, slew, load, level, held=None, leakage=None, known=None):
             low, high = -SETTLED * job.vdd, SETTLED * job.vdd
         # Not before the input ramp has ended, because until then both networks may conduct. A condition
         # on time is refused once an earlier transient has passed that time, so the input's level is used.
-        ramp_end = f"v(in) > {(1 - 1e-4) * job.vdd:.6g}" if level == 0 else f"v(in) < {1e-4 * job.vdd:.6g}"
+        ramp_end = f"v(in) > {(1 - RAMP_END) * job.vdd:.6g}" if level == 0 else f"v(in) < {RAMP_END * job.vdd:.6g}"
         until = f"{ramp_end} when v(out) > {low:.6g} when v(out) < {high:.6g}"
     step = first_step(job, slew, load, rising, known or {})
     reruns = doublings = transients = time_points = 0
@@ -268,13 +268,14 @@ def measure(sim, job, point, level, rise_ramp, fall_ramp, held=None, leakage=Non
     start, stop = FIRST_EDGE, float(time[-1])
     rising_input = level == 0
     input_edge = "rise" if rising_input else "fall"
-    # A combinational bench takes the input charge to where its output settles, the others to the end
-    moved = abs(charge(time, current, start, stop)) if job.kind != "combinational" else None
 
     if job.kind == "capacitance":
-        # The switching source drives the output pin itself, with the cell's driver off.
-        return {f"charge_{input_edge}": moved}
+        # The switching source drives the output pin itself, with the cell's driver off. No stage switches
+        # on that net, so the charge is taken over the whole swing.
+        return {f"charge_{input_edge}": abs(charge(time, current, start, stop))}
 
+    # Input charge only while the input ramps, which is the load a driving stage sees as it switches
+    moved = ramp_charge(time, current, sim.vector("v(in)"), job.vdd, rising_input, start, stop)
     output = sim.vector("v(out)")
     input_time = _input_time(job, start, rise_ramp, fall_ramp, rising_input)
     if job.kind == "quiet":
@@ -302,8 +303,8 @@ def measure(sim, job, point, level, rise_ramp, fall_ramp, held=None, leakage=Non
         return {f"delay_{edge}": found.delay, f"slew_{edge}": found.slew, f"charge_{input_edge}": moved}
 
     found = output_edge(time, output, job.vdd, rising, input_time, start, stop, job.thresholds, job.derate)
-    # Energy and input charge end where the output has settled and the input ramp has ended, a time that
-    # does not move with the step. The load's whole C V2 belongs to switching power.
+    # Energy ends where the output has settled and the input ramp has ended, a time that does not move
+    # with the step. The load's whole C V2 belongs to switching power.
     # The charge still to come is read over the tail from TAIL of VDD off the rail.
     ramp_end = start + (rise_ramp if rising_input else fall_ramp)
     crossed = input_time + found.delay
@@ -317,7 +318,7 @@ def measure(sim, job, point, level, rise_ramp, fall_ramp, held=None, leakage=Non
     if rising:
         drawn -= point["load"] * job.vdd ** 2
     return {f"delay_{edge}": found.delay, f"slew_{edge}": found.slew, f"energy_{edge}": drawn,
-            f"charge_{input_edge}": abs(charge(time, current, start, settled))}
+            f"charge_{input_edge}": moved}
 
 
 def remaining_charge(time, output, supply, vdd, rising, begin, end, leakage, load):

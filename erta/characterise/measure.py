@@ -8,6 +8,8 @@ import numpy as np
 SETTLED = 0.01
 # A released three-state output counts as disabled once it has moved this share of VDD.
 RELEASE_SHARE = 0.1
+# The input ramp has ended once its source is this share of VDD from the rail it ramps to.
+RAMP_END = 1e-4
 
 
 class MeasureError(RuntimeError):
@@ -79,6 +81,20 @@ def integral(time, values, start, stop):
 def charge(time, current, start, stop):
     """Charge carried by a current between two times."""
     return integral(time, current, start, stop)
+
+
+def ramp_end(time, volts, vdd, rising, start, stop):
+    """Time at which the input source comes within RAMP_END of VDD of the rail it ramps to."""
+    level = (1 - RAMP_END) * vdd if rising else RAMP_END * vdd
+    try:
+        return crossing(time, volts, level, rising, start, stop)
+    except MeasureError as error:
+        raise MeasureError(f"the input ramp has no end: {error}") from None
+
+
+def ramp_charge(time, current, volts, vdd, rising, start, stop):
+    """Charge drawn from the input source between start and the end of its ramp."""
+    return abs(charge(time, current, start, ramp_end(time, volts, vdd, rising, start, stop)))
 
 
 def settled_time(time, volts, vdd, rising, start, stop):

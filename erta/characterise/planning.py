@@ -239,6 +239,8 @@ class CellRun:
     transients: int = 0
     time_points: int = 0
     output_capacitance: dict = field(default_factory=dict)
+    # {pin: {"rise": [F at each of slews], "fall": [...]}}
+    input_capacitance: dict = field(default_factory=dict)
 
     @property
     def middle(self):
@@ -272,8 +274,22 @@ class CellRun:
             "worst_between_share_of_bound": self.worst_between, "worst_between_at": self.worst_between_at,
             "points_simulated": self.simulated, "points_cached": self.cached, "transients": self.transients,
             "time_points": self.time_points,
-            "output_capacitance_f": self.output_capacitance, "error": self.error,
+            "output_capacitance_f": self.output_capacitance,
+            "input_capacitance_f": {pin: {edge: spread_over_slews(figures, self.slews) for edge, figures in edges.items()}
+                                    for pin, edges in self.input_capacitance.items()},
+            "error": self.error,
         }
+
+
+def spread_over_slews(figures, slews):
+    """One pin's figure at each slew, and the least and greatest with the slew where each lies (the first
+    slew of equal figures)."""
+    if len(figures) != len(slews) or not figures:
+        raise PlanError(f"{len(figures)} figures for {len(slews)} slews")
+    least = min(range(len(figures)), key=lambda number: figures[number])
+    greatest = max(range(len(figures)), key=lambda number: figures[number])
+    return {"by_slew": list(figures), "least": figures[least], "least_at_slew_s": slews[least],
+            "greatest": figures[greatest], "greatest_at_slew_s": slews[greatest]}
 
 
 def vector_key(levels):

@@ -13,7 +13,7 @@ from ..spice.cache import Cache
 from ..spice.pool import Pool, core_count
 from ..units import Units
 from . import groups, simulation
-from .figures import cell_figures, left_out
+from .figures import capacitance_over_slews, cell_figures, left_out
 from .library import cell_library
 from .planning import netlist_texts, plan_cell
 from .refinement import refine
@@ -66,6 +66,7 @@ def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None,
         simulation.output_capacitance(runs, session)
         groups.probe(runs, session, settled)
         refine(runs, session)
+        simulation.capacitance_row(runs, session)
         simulation.side_benches(runs, session)
 
     # Liberty, or the reason a cell is left out
@@ -76,6 +77,8 @@ def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None,
         lib, miss = place.cell_library(name), place.cell_miss(name)
         for stale in (lib, miss):
             stale.unlink(missing_ok=True)
+        if not run.error:
+            run.input_capacitance = capacitance_over_slews(run, corner.vdd)
         place.cell_summary(name).write_text(json.dumps(run.summary(), indent=1) + "\n")
         if run.error:
             miss.write_text(run.error + "\n")

@@ -163,6 +163,18 @@ def output_capacitance(runs, session):
         run.loads = [load + shift for load in run.loads]
 
 
+def capacitance_row(runs, session):
+    """Every bench of a side state at each starting slew with the output at the middle load, where input
+    capacitance is read. Slowest members have the row in their grid already, the other members only the
+    probe's three slews."""
+    # Quiet benches need no row: side_benches runs them at every slew at the first load, and with their
+    # output still the load draws no charge.
+    wanted = [(run, run.benches[state], [(s, run.middle[1]) for s in run.slews])
+              for run in runs if not run.error for state in run.states]
+    session.log("input capacitance at every slew")
+    simulate(runs, wanted, session)
+
+
 def side_benches(runs, session):
     """Input pins that switch nothing, over the final slews at the first load, and leakage in every vector."""
     wanted = []
