@@ -132,9 +132,30 @@ error anywhere else.
 
 Delay runs from the input's threshold to the output's threshold, and slew is
 the output's 20% to 80% time divided by the derate. Crossings are interpolated
-linearly between time points. Negative delays are kept. Input capacitance is
-the charge drawn from the input source over each edge divided by the swing, at
-the middle grid point, averaged over the side states.
+linearly between time points. Negative delays are kept.
+
+Input capacitance is the load that a driving stage sees while it switches the
+pin. It is the charge drawn from the input source from the start of the ramp
+until v(in) has come within 0.01% of VDD of its end rail, divided by VDD, for
+rise and fall separately. A ramp that never gets there is an error. The figure
+is taken at each slew of the starting grid with the output at the middle load
+and averaged over every side state that moves the pin. States in which the pin
+leaves the output still are read at the first load, which makes no difference
+there because the load draws no charge. rise_capacitance and fall_capacitance
+hold the figure at the middle slew, and the cell's summary
+(build/cells/<corner>/<cell>.json) holds it at every slew with its least and
+greatest. We write no rise_capacitance_range or fall_capacitance_range, because
+OpenSTA loads a max-delay path with the range's greatest value, the figure at
+the slowest slew, which is about the charge over the whole swing.
+
+The charge that flows after the ramp, while the cell's first stage is still
+switching, is left out. On sg13g2_inv_1 A at slow_1p08V_125C the charge over
+the whole swing gave 3.546 fF (rise) and 3.545 fF (fall), and the charge during
+the ramp gives 2.791 fF and 2.714 fF, against the kit's 2.759 fF and 2.646 fF.
+Both figures come from ``erta characterise --corner slow_1p08V_125C --cells
+sg13g2_inv_1 --workers 2``, run with the code of commit e2f4b78 and of commit
+2ec4932. OpenSTA's switching power, which it takes from pin capacitance, then
+leaves out about 22% of that input's charge.
 
 The enable bench holds Z by an initial condition at the rail opposite to where
 A sends it, lets TE_B fall, and measures delay and slew as for a combinational
@@ -150,8 +171,9 @@ the delay turned negative at slow slews and could not be interpolated within
 2 ps near zero. At heavy loads the disable delay is mostly the pull's own
 time (about 0.1 R C), which is what a 10% criterion under a resistive pull
 measures. Z's capacitance is measured with TE_B high by driving Z from a ramp
-source, for rise and fall, and the load index of the cell starts at 0.001 pF
-plus Z's rise capacitance, as the kit's does.
+source, for rise and fall. It is the charge over the whole swing, because no
+stage switches on that net while the driver is off. The load index of the cell
+starts at 0.001 pF plus Z's rise capacitance, as the kit's does.
 
 The largest time step is a twentieth of the output edge's 20% to 80% time,
 between 2 ps and 20 ps. The input needs no resolving, because its threshold time
