@@ -28,13 +28,14 @@ def timing(when, slews, loads, offset):
     return Timing("Y", "B1", "combinational", "negative_unate", when, sdf, slews, loads, tables)
 
 
-def library():
+def library(capacitance=None):
     kit = Kit()
     wide = timing("(!A1&A2) | (A1&A2)", [1e-11, 5e-11], [1e-15, 4e-15, 2e-14], 1e-11)
     tall = timing("A1&!A2", [1e-11, 3e-11, 5e-11], [1e-15, 2e-14], 2e-11)
     default = timing(None, [1e-11, 5e-11], [1e-15, 4e-15, 2e-14], 3e-11)
     default.sdf_cond = None
-    figures = Figures([wide, tall, default], [1e-11, 5e-11], {pin: (1e-15, 1e-15) for pin in ("A1", "A2", "B1")},
+    capacitance = capacitance or {pin: (1e-15, 1e-15) for pin in ("A1", "A2", "B1")}
+    figures = Figures([wide, tall, default], [1e-11, 5e-11], capacitance,
                       {}, {}, [("!A1", 1e-10), ("A1", 2e-10)])
     written = write_text(cell_library(CORNER, kit.header(CORNER), INFO, figures, Units.read(kit.liberty(CORNER))))
     return parse_text(written), (wide, tall, default)
@@ -69,3 +70,16 @@ def test_internal_power_follows_the_timing_groups():
     assert table_axes(table)[0] == pytest.approx([value * 1e9 for value in sources[1].slews])
     assert [group.name for group in parsed.groups("power_lut_template")] == ["erta_erta_oai_power_2x3",
                                                                               "erta_erta_oai_power_3x2"]
+
+
+def test_input_pins_carry_rise_and_fall_capacitance_and_their_mean_without_a_range():
+    parsed, _ = library({"A1": (2.8e-15, 2.7e-15), "A2": (2.6e-15, 2.9e-15), "B1": (3e-15, 3e-15)})
+    cell = parsed.group("cell", "erta_oai")
+    for name, (rise, fall) in {"A1": (2.8, 2.7), "A2": (2.6, 2.9)}.items():
+        pin = cell.group("pin", name)
+        assert float(pin.get("rise_capacitance")) == pytest.approx(rise * 1e-3, rel=1e-5)
+        assert float(pin.get("fall_capacitance")) == pytest.approx(fall * 1e-3, rel=1e-5)
+        assert float(pin.get("capacitance")) == pytest.approx((rise + fall) / 2 * 1e-3, rel=1e-5)
+        # OpenSTA would load a max-delay path with a range's greatest value (design review DR19)
+        for edge in ("rise", "fall"):
+            assert pin.get(f"{edge}_capacitance_range") is None and pin.complex(f"{edge}_capacitance_range") == []
