@@ -15,9 +15,9 @@ from pathlib import Path
 from . import corners
 from .build import DEFAULT, at, netlist_file
 from .characterise.deck import template
-from .characterise.logic import Function, FunctionError, vectors
 from .kit import Kit, KitError
 from .liberty import parse_file
+from .liberty.function import Function, FunctionError, vectors
 from .liberty.model import LibertyError
 from .spice.ngspice import HARMLESS_STDERR
 from .units import UnitError, Units

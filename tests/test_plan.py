@@ -1,9 +1,10 @@
 import pytest
 
-from erta.characterise.logic import Function, FunctionError, sensitising_states
+from erta.characterise.logic import sensitising_states
 from erta.characterise.planning import (Bench, CellRun, Group, PlanError, State, default_sense, netlist_ports,
                                         netlist_texts, plan, starting_loads)
 from erta.kit import CellInfo, Pin
+from erta.liberty.function import Function, FunctionError
 
 
 def cell(name, function, inputs, output="Y"):

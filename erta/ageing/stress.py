@@ -6,8 +6,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ..characterise.deck import leakage_deck
-from ..characterise.logic import Function, FunctionError, vectors
 from ..characterise.planning import OPTIONS
+from ..liberty.function import Function, FunctionError, vectors
 from ..spice.ngspice import SpiceError
 from ..spice.pool import JobError, PoolError
 from .netlist import read

@@ -2,8 +2,9 @@
 
 from dataclasses import dataclass, field
 
+from ..liberty.function import Function, vectors
 from .deck import arc_deck, leakage_deck
-from .logic import Function, sdf_text, sensitising_states, vectors, when_text
+from .logic import sdf_text, sensitising_states, when_text
 
 OPTIONS = "reltol=1e-4"
 KIND_OF = {"combinational": "combinational", "three_state_enable": "enable", "three_state_disable": "disable"}

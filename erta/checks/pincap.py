@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from ..build import DEFAULT
-from ..characterise.logic import Function, FunctionError, sensitising_states, vectors
+from ..characterise.logic import sensitising_states
+from ..liberty.function import Function, FunctionError, vectors
 from ..spice.ngspice import SpiceError
 from . import (CORNER, WORKERS, CheckError, CheckMiss, attribute, cell_file, corner, deck, end_loads, kit,
                netlist, pin, pool, ports, outcome, read_cell, share_off, table, units, when_group)

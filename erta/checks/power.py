@@ -9,7 +9,8 @@ import numpy as np
 
 from ..build import DEFAULT
 from ..characterise.job import ramp
-from ..characterise.logic import Function, FunctionError, sensitising_states, when_text
+from ..characterise.logic import sensitising_states, when_text
+from ..liberty.function import Function, FunctionError
 from . import (CORNER, WORKERS, CheckError, CheckMiss, attribute, cell_file, corner, deck, device, kit,
                netlist, outcome, pin, pool, ratio, read_cell, table, thresholds, units, value_at, when_group)
 from .charges import Cell, Job, agreement, delivered, fed, run, short_circuit_charge, stretch

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from ..characterise.logic import Function, FunctionError
+from ..liberty.function import Function, FunctionError
 from . import CheckError
 
 SUPPLY = "VDD"

@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from ..characterise.logic import Function, FunctionError, vectors
+from .function import Function, FunctionError, vectors
 from .model import LibertyError
 
 

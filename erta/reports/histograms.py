@@ -17,8 +17,8 @@ from pathlib import Path
 import numpy as np
 
 from ..build import Build
-from ..characterise.logic import Function, FunctionError
 from ..liberty import LibertyError, parse_file
+from ..liberty.function import Function, FunctionError
 from ..liberty.when import allowed, condition
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

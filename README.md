@@ -136,7 +136,7 @@ of the specification not yet built.
 
 | path | contents |
 |---|---|
-| erta/liberty/ | Liberty model, parser, writer, merge and comparison |
+| erta/liberty/ | Liberty model, parser, writer, merge and comparison, and the function expressions of pins and `when` |
 | erta/kit.py | kit paths, shipped headers and grids, cell pins and subckts |
 | erta/spice/ | ctypes binding to libngspice, worker pool, result cache |
 | erta/decks/ | SPICE deck templates |
