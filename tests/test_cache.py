@@ -1,11 +1,16 @@
+import dataclasses
+import importlib.util
 import json
 import os
 from pathlib import Path
 
 import pytest
 
+from erta import corners
 from erta.characterise import simulation
-from erta.characterise.planning import Bench
+from erta.characterise.job import ArcJob
+from erta.characterise.planning import Bench, CellRun
+from erta.kit import CellInfo, Pin
 from erta.spice import cache
 from erta.spice.cache import FORMAT, Cache, CacheError, file_digest, kit_digests
 
@@ -207,6 +212,27 @@ def test_kit_digests_missing_spiceinit(tmp_path):
 
 # Measurement code in the key
 
+CORNER = corners.corner("slow_1p08V_125C")
+
+
+def session_for(store=None, code=None, pool=None):
+    return simulation.Session(version="ngspice-45", digests={}, code=code or {}, cache=store, pool=pool,
+                              log=lambda *text: None, workers=1, corner=CORNER,
+                              thresholds={"input_threshold_pct_rise": 0.5}, derate=1.0)
+
+
+def cell_run():
+    info = CellInfo("erta_inv", 1.0, "", {"A": Pin("A", "input"), "Y": Pin("Y", "output", "!A")})
+    run = CellRun(info, [], {}, [1e-11, 1e-10], [1e-15, 1e-13])
+    run.leakage_bench = Bench("leakage", ["* leakage deck", ".end"], "leakage")
+    run.leakage_vectors = [{"A": 0}, {"A": 1}]
+    return run
+
+
+def key_of(job, point, session):
+    return Cache.key(simulation.point_record(job, point, session))
+
+
 def test_measurement_code_covers_the_job_the_measures_and_the_decks():
     names = {Path(path).name for path in simulation.MEASUREMENT_CODE}
     assert {"job.py", "measure.py", "deck.py", "arc.sp", "leakage.sp"} <= names
@@ -219,10 +245,10 @@ def test_measurement_code_change_misses(tmp_path):
         copy.parent.mkdir(exist_ok=True)
         copy.write_text(Path(path).read_text())
         copies.append(copy)
-    bench = Bench("A rise", ["* deck", ".end"], "combinational", rising=True)
-    session = simulation.Session(version="ngspice-45", digests={}, code=simulation.code_digest(copies), cache=None,
-                                 pool=None, log=print, workers=1, corner=None, thresholds={}, derate=1.0)
-    first = Cache.key(simulation.point_record(bench, (1e-11, 1e-15), session))
+    run, bench = cell_run(), Bench("A rise", ["* deck", ".end"], "combinational", rising=True)
+    session = session_for(code=simulation.code_digest(copies))
+    job = simulation.job_for(run, bench, session)
+    first = key_of(job, (1e-11, 1e-15), session)
     store = Cache(tmp_path / "cache")
     store.put(first, {"delay_rise": 31.5e-12})
 
@@ -231,24 +257,89 @@ def test_measurement_code_change_misses(tmp_path):
     assert "SETTLED = 0.01" in text
     measure.write_text(text.replace("SETTLED = 0.01", "SETTLED = 0.015", 1))
     session.code = simulation.code_digest(copies)
-    second = Cache.key(simulation.point_record(bench, (1e-11, 1e-15), session))
+    second = key_of(job, (1e-11, 1e-15), session)
     assert second != first
     assert store.get(first) == {"delay_rise": 31.5e-12}
     assert store.get(second) is None
 
 
-def test_point_record_holds_the_fields_of_earlier_caches():
-    # A cache written before the session was typed must still hit, so the record keeps every field and value.
+def test_point_record_holds_every_input_of_the_job():
     from erta.characterise.measure import RELEASE_SHARE, SETTLED
 
-    bench = Bench("A rise", ["* deck", ".end"], "disable", rising=True, start_level=1, edge="fall")
-    session = simulation.Session(version="ngspice-45 " + "a" * 64, digests={"ihp-sg13g2/x": "b" * 64},
-                                 code={"job.py": "c" * 64}, cache=None, pool=None, log=print, workers=2, corner=None,
-                                 thresholds={"input_threshold_pct_rise": 0.5}, derate=1.0)
-    assert simulation.point_record(bench, (1e-11, 1e-15), session) == {
-        "format": FORMAT, "deck": "* deck\n.end", "kind": "disable", "start": 1, "edge": "fall", "point": (1e-11, 1e-15),
-        "code": {"job.py": "c" * 64},
-        "measure": {"thresholds": {"input_threshold_pct_rise": 0.5}, "derate": 1.0, "settled": SETTLED,
-                    "release": RELEASE_SHARE},
+    run, bench = cell_run(), Bench("A rise", ["* deck", ".end"], "disable", rising=True, start_level=1, edge="fall")
+    session = session_for()
+    session.version, session.digests = "ngspice-45 " + "a" * 64, {"ihp-sg13g2/x": "b" * 64}
+    session.code = {"job.py": "c" * 64}
+    job = simulation.job_for(run, bench, session, [(1e-11, 1e-15)], {(1e-10, 1e-15): {"slew_rise": 1e-10}})
+    assert simulation.point_record(job, (1e-11, 1e-15), session) == {
+        "format": FORMAT,
+        "job": {"deck": ["* deck", ".end"], "vdd": CORNER.vdd, "rising_output_on_rise": True,
+                "thresholds": {"input_threshold_pct_rise": 0.5}, "derate": 1.0, "max_load": 1e-13, "kind": "disable",
+                "start_level": 1, "edge": "fall", "step": 0.0},
+        "point": (1e-11, 1e-15), "code": {"job.py": "c" * 64},
+        "measure": {"settled": SETTLED, "release": RELEASE_SHARE},
         "ngspice": "ngspice-45 " + "a" * 64, "kit": {"ihp-sg13g2/x": "b" * 64},
     }
+
+
+@pytest.mark.parametrize("name", [field.name for field in dataclasses.fields(ArcJob)])
+def test_every_job_field_but_the_listed_ones_moves_the_key(name):
+    run, bench = cell_run(), Bench("A rise", ["* deck", ".end"], "combinational", rising=True)
+    session = session_for()
+    job = simulation.job_for(run, bench, session, [(1e-11, 1e-15)])
+    changed = dataclasses.replace(job, **{name: {
+        "name": "other", "deck": ["* other deck", ".end"], "points": [(2e-11, 1e-15)], "vdd": 1.2,
+        "rising_output_on_rise": False, "thresholds": {"input_threshold_pct_rise": 0.4}, "derate": 0.5,
+        "max_load": 2e-13, "kind": "quiet", "start_level": 1, "edge": "rise", "known": {(1e-10, 1e-15): {}},
+        "step": 2e-12, "results": [{}]}[name]})
+    moved = key_of(changed, (1e-11, 1e-15), session) != key_of(job, (1e-11, 1e-15), session)
+    assert moved == (name not in simulation.UNKEYED), name
+
+
+def test_leakage_key_holds_the_volts_applied():
+    run = cell_run()
+    session = session_for()
+    job = simulation.job_for(run, run.leakage_bench, session)
+    point = simulation.job_point(run.leakage_bench, run.leakage_points[1], CORNER.vdd)
+    assert point == {"vpin_a": CORNER.vdd}
+    assert simulation.point_record(job, point, session)["point"] == {"vpin_a": CORNER.vdd}
+
+
+class CountingPool:
+    def __init__(self):
+        self.points = []
+
+    def map(self, function, jobs, progress=None):
+        self.points += [(job.kind, point) for job in jobs for point in job.points]
+        return [[{"leakage": 1e-10, "output": 0.0, "transients": 0, "time_points": 0} for _ in job.points]
+                for job in jobs]
+
+
+def simulation_copy(tmp_path, old="", new=""):
+    """simulation.py copied with one change, loaded as a module of erta.characterise."""
+    text = Path(simulation.__file__).read_text()
+    assert not old or text.count(old) == 1
+    path = tmp_path / "simulation_copy.py"
+    path.write_text(text.replace(old, new))
+    spec = importlib.util.spec_from_file_location("erta.characterise.simulation_copy", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def leakage_sent(module, store):
+    run, pool = cell_run(), CountingPool()
+    module.simulate([run], [(run, run.leakage_bench, run.leakage_points)], session_for(store, pool=pool))
+    assert len(run.leakage_bench.results) == 2 and run.simulated + run.cached == 2
+    return pool.points
+
+
+@pytest.mark.parametrize("old, new, sent", [
+    ("", "", 0),
+    ("vdd if level else 0.0", "0.9 * vdd if level else 0.0", 1),
+    ("vdd if level else 0.0", "vdd if level else 0.05", 1),
+])
+def test_a_change_of_the_applied_levels_misses(tmp_path, old, new, sent):
+    store = Cache(tmp_path / "cache")
+    assert leakage_sent(simulation, store) == [("leakage", {"vpin_a": 0.0}), ("leakage", {"vpin_a": CORNER.vdd})]
+    assert len(leakage_sent(simulation_copy(tmp_path, old, new), store)) == sent

@@ -59,13 +59,32 @@ def code_digest(files=MEASUREMENT_CODE):
     return {Path(path).name: cache_module.file_digest(path) for path in files}
 
 
-def point_record(bench, point, session):
+# Job fields that are not inputs of a point. The known points only choose the first step to try, and the
+# step rule then reruns any point whose edge asks for a finer one.
+UNKEYED = ("name", "points", "known", "results")
+
+
+def job_for(run, bench, session, points=(), known=None):
+    corner = session.corner
+    return ArcJob(f"{run.info.name} {bench.label} at {corner.name}", bench.deck, list(points), corner.vdd, bench.rising,
+                  session.thresholds, session.derate, max(run.loads), bench.kind, bench.start_level, bench.edge,
+                  dict(known or {}))
+
+
+def job_point(bench, point, vdd):
+    """A point as the worker takes it. A leakage vector becomes the volts on each input's source."""
+    if bench.kind == "leakage":
+        return {f"vpin_{name.lower()}": vdd if level else 0.0 for name, level in point}
+    return point
+
+
+def point_record(job, point, session):
+    """Everything a point's result depends on: the job's inputs, the point as the worker takes it, the
+    measurement code and its constants, ngspice and the kit."""
+    inputs = {name: value for name, value in vars(job).items() if name not in UNKEYED}
     return {
-        "format": cache_module.FORMAT, "deck": "\n".join(bench.deck), "kind": bench.kind, "start": bench.start_level,
-        "edge": bench.edge, "point": point, "code": session.code,
-        "measure": {"thresholds": session.thresholds, "derate": session.derate, "settled": SETTLED,
-                    "release": RELEASE_SHARE},
-        "ngspice": session.version, "kit": session.digests,
+        "format": cache_module.FORMAT, "job": inputs, "point": point, "code": session.code,
+        "measure": {"settled": SETTLED, "release": RELEASE_SHARE}, "ngspice": session.version, "kit": session.digests,
     }
 
 
@@ -75,11 +94,12 @@ def simulate(runs, wanted, session):
     for run, bench, points in wanted:
         if run.error:
             continue
+        shared = job_for(run, bench, session)
         missing = []
         for point in points:
             if point in bench.results:
                 continue
-            key = cache.key(point_record(bench, point if bench.kind != "leakage" else list(point), session))
+            key = cache.key(point_record(shared, job_point(bench, point, corner.vdd), session))
             stored = cache.get(key)
             if stored is not None:
                 bench.results[point] = stored
@@ -88,11 +108,8 @@ def simulate(runs, wanted, session):
                 missing.append((point, key))
         for first in range(0, len(missing), CHUNK):
             chunk = missing[first:first + CHUNK]
-            job_points = [dict((f"vpin_{name.lower()}", corner.vdd if level else 0.0) for name, level in point)
-                          if bench.kind == "leakage" else point for point, _ in chunk]
-            jobs.append(ArcJob(f"{run.info.name} {bench.label} at {corner.name}", bench.deck, job_points, corner.vdd,
-                               bench.rising, session.thresholds, session.derate, max(run.loads),
-                               bench.kind, bench.start_level, bench.edge, dict(bench.results)))
+            jobs.append(job_for(run, bench, session, [job_point(bench, point, corner.vdd) for point, _ in chunk],
+                                bench.results))
             owners.append((run, bench, chunk))
     if not jobs:
         return
