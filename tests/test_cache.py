@@ -343,3 +343,30 @@ def test_a_change_of_the_applied_levels_misses(tmp_path, old, new, sent):
     store = Cache(tmp_path / "cache")
     assert leakage_sent(simulation, store) == [("leakage", {"vpin_a": 0.0}), ("leakage", {"vpin_a": CORNER.vdd})]
     assert len(leakage_sent(simulation_copy(tmp_path, old, new), store)) == sent
+
+
+# One simulation a point in each call
+
+class DelayPool:
+    def __init__(self):
+        self.points = []
+
+    def map(self, function, jobs, progress=None):
+        self.points += [point for job in jobs for point in job.points]
+        return [[{"delay_fall": 1e-11 + point[0], "transients": 2} for point in job.points] for job in jobs]
+
+
+def test_a_point_wanted_twice_in_one_call_is_simulated_once(tmp_path):
+    store = Cache(tmp_path / "cache")
+    counts = []
+    for _ in ("cold", "warm"):
+        run, pool = cell_run(), DelayPool()
+        slowest, other = (Bench(f"A fall when {side}", [f"* {side}", ".end"], "combinational") for side in ("B", "!B"))
+        group_table = [(1e-11, 1e-15), (1e-10, 1e-15), (1e-10, 1e-13)]
+        default_table = [(1e-10, 1e-13), (1e-11, 1e-15), (1e-11, 1e-13), (1e-11, 1e-13)]
+        wanted = [(run, slowest, group_table), (run, other, group_table[:1]), (run, slowest, default_table)]
+        simulation.simulate([run], wanted, session_for(store, pool=pool))
+        assert set(slowest.results) == {(1e-11, 1e-15), (1e-10, 1e-15), (1e-10, 1e-13), (1e-11, 1e-13)}
+        assert set(other.results) == {(1e-11, 1e-15)}
+        counts.append((len(pool.points), run.simulated, run.cached, run.transients))
+    assert counts == [(5, 5, 0, 10), (0, 0, 5, 0)]

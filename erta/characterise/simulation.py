@@ -89,15 +89,16 @@ def point_record(job, point, session):
 
 
 def simulate(runs, wanted, session):
-    """wanted: [(run, bench, points)]. Fills bench.results; a failed bench marks its cell."""
-    cache, corner, jobs, owners = session.cache, session.corner, [], []
+    """wanted: [(run, bench, points)]. Fills bench.results; a failed bench marks its cell. A point named
+    twice in one call, under two tables of the same bench for example, is simulated once."""
+    cache, corner, jobs, owners, pending = session.cache, session.corner, [], [], set()
     for run, bench, points in wanted:
         if run.error:
             continue
         shared = job_for(run, bench, session)
         missing = []
         for point in points:
-            if point in bench.results:
+            if point in bench.results or (id(bench), point) in pending:
                 continue
             key = cache.key(point_record(shared, job_point(bench, point, corner.vdd), session))
             stored = cache.get(key)
@@ -106,6 +107,7 @@ def simulate(runs, wanted, session):
                 run.cached += 1
             else:
                 missing.append((point, key))
+                pending.add((id(bench), point))
         for first in range(0, len(missing), CHUNK):
             chunk = missing[first:first + CHUNK]
             jobs.append(job_for(run, bench, session, [job_point(bench, point, corner.vdd) for point, _ in chunk],
