@@ -23,8 +23,10 @@ ifeq ($(CORNERS),)
 $(error $(SAMPLE) gives no corners)
 endif
 LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/erta_$(corner).lib)
-SOURCES := $(wildcard erta/*.py erta/characterise/*.py erta/liberty/*.py erta/spice/*.py erta/decks/*.sp) config/corners.toml \
-           config/groups.toml config/left_out.toml
+# The code and config that each kind of target is written by
+CODE := $(wildcard erta/*.py erta/characterise/*.py erta/liberty/*.py erta/spice/*.py erta/decks/*.sp)
+SOURCES := $(CODE) config/corners.toml config/groups.toml config/left_out.toml
+AGE_SOURCES := $(CODE) $(wildcard erta/ageing/*.py) config/corners.toml config/ageing.toml config/probabilities.toml
 
 # Under make -jN every job slot is one core, so each cell runs one ngspice worker unless WORKERS
 # says otherwise. A serial make gives each cell every core the process may use.
@@ -40,8 +42,7 @@ all: libs
 
 install: $(VENV)/installed
 
-# Made once; remove .venv to reinstall after a change of dependencies.
-$(VENV)/installed:
+$(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'
@@ -65,15 +66,22 @@ $(LIBS): $(BUILD)/lib/erta_%.lib: $(BUILD)/sample.list $(foreach cell,$(CELLS),$
 	ln -sfn $* $(BUILD)/netlist/$*_cells
 
 # Aged netlists of the sample's cells, less its fresh_only cells, at each of its corners and at the ages
-# of config/ageing.toml
-AGE_CELLS = $(shell $(PYTHON) -c "import sys, tomllib; table = tomllib.load(open(sys.argv[1], 'rb')); print(' '.join(cell for cell in table['cells'] if cell not in table.get('fresh_only', [])))" $(SAMPLE))
+# of config/ageing.toml. One erta age call writes every age and cell of a corner.
+AGE_CELLS := $(shell $(PYTHON) -c "import sys, tomllib; table = tomllib.load(open(sys.argv[1], 'rb')); print(' '.join(cell for cell in table['cells'] if cell not in table.get('fresh_only', [])))" $(SAMPLE))
+AGES := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('config/ageing.toml', 'rb'))['ages']))")
 AGED := $(foreach corner,$(CORNERS),age-$(corner))
+aged_netlists = $(foreach age,$(AGES),$(foreach cell,$(AGE_CELLS),$(BUILD)/netlist/$(1)_$(age)/$(cell).sp))
 .PHONY: $(AGED)
 
 age: $(AGED)
 
-$(AGED): age-%: | $(VENV)/installed
-	$(ERTA) age --corner $* --cells $(AGE_CELLS) --build $(BUILD) $(if $(WORKERS),--workers $(WORKERS))
+define aged_corner
+age-$(1): $(call aged_netlists,$(1))
+
+$(call aged_netlists,$(1)) &: $(AGE_SOURCES) | $(VENV)/installed
+	$(ERTA) age --corner $(1) --cells $(AGE_CELLS) --ages $(AGES) --build $(BUILD) $(if $(WORKERS),--workers $(WORKERS))
+endef
+$(foreach corner,$(CORNERS),$(eval $(call aged_corner,$(corner))))
 
 test: pytest signoff
 
@@ -118,7 +126,7 @@ corner-sample: | $(VENV)/installed
 report: $(VENV)/reports-installed
 	$(VENV)/bin/python -m erta.reports.histograms --signoff $(BUILD)/signoff/erta --out $(BUILD)/reports
 
-$(VENV)/reports-installed: | $(VENV)/installed
+$(VENV)/reports-installed: pyproject.toml | $(VENV)/installed
 	$(VENV)/bin/pip install --quiet -e '.[reports]'
 	touch $@
 

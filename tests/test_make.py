@@ -5,6 +5,7 @@ import os
 import shlex
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -161,6 +162,75 @@ def test_parallel_make_builds_the_same(tmp_path):
     assert merged(found) == [(SLOW, tuple(TWO)), (TYPICAL, tuple(TWO))]
     for corner in (SLOW, TYPICAL):
         assert (build / "cells" / corner / "sg13g2_inv_1.json").exists()
+
+
+# Every target is written again after a change of the code or config that writes it
+
+AGES = tuple(tomllib.loads((ROOT / "config" / "ageing.toml").read_text())["ages"])
+EVERY = sorted((corner, (cell,)) for corner in (SLOW, TYPICAL) for cell in TWO)
+ALL_AGED = [(corner, tuple(TWO), AGES) for corner in sorted((SLOW, TYPICAL))]
+
+
+def aged(found):
+    return sorted((call["corner"], tuple(call["cells"]), tuple(call["ages"])) for call in found
+                  if call["command"] == "age")
+
+
+def built_and_aged(build, *arguments):
+    result = make(build, *arguments, "libs", "age")
+    assert result.returncode == 0, result.stderr
+    return calls(build)
+
+
+@pytest.fixture(scope="module")
+def whole_build(tmp_path_factory):
+    build = tmp_path_factory.mktemp("sources") / "build"
+    found = built_and_aged(build)
+    assert (characterised(found), aged(found)) == (EVERY, ALL_AGED)
+    for corner in (SLOW, TYPICAL):
+        assert sorted(path.name for path in (build / "netlist" / f"{corner}_10y").iterdir()) == sorted(
+            f"{cell}.sp" for cell in TWO)
+    assert built_and_aged(build) == []
+    return build
+
+
+@pytest.mark.parametrize("source, fresh, ageing", [
+    ("erta/characterise/job.py", True, True),
+    ("erta/decks/arc.sp", True, True),
+    ("erta/liberty/function.py", True, True),
+    ("config/corners.toml", True, True),
+    ("config/groups.toml", True, False),
+    ("config/left_out.toml", True, False),
+    ("erta/ageing/stress.py", False, True),
+    ("erta/ageing/transform.py", False, True),
+    ("config/ageing.toml", False, True),
+    ("config/probabilities.toml", False, True),
+    ("erta/reports/histograms.py", False, False),
+    ("erta/checks/opensta.py", False, False),
+])
+def test_a_changed_source_rebuilds_what_it_writes(whole_build, source, fresh, ageing):
+    # Each case leaves every target up to date again, so the cases share one build.
+    assert (ROOT / source).is_file()
+    found = built_and_aged(whole_build, "-W", source)
+    assert characterised(found) == (EVERY if fresh else [])
+    assert merged(found) == ([(SLOW, tuple(TWO)), (TYPICAL, tuple(TWO))] if fresh else [])
+    assert aged(found) == (ALL_AGED if ageing else [])
+
+
+def test_a_missing_aged_netlist_ages_its_corner_again(tmp_path):
+    build = tmp_path / "build"
+    built_and_aged(build)
+    (build / "netlist" / f"{SLOW}_3y" / "sg13g2_inv_1.sp").unlink()
+    found = built_and_aged(build)
+    assert (characterised(found), aged(found)) == ([], [(SLOW, tuple(TWO), AGES)])
+
+
+def test_a_changed_project_file_installs_again(tmp_path):
+    result = make(tmp_path / "build", "-n", "-W", "pyproject.toml", "install", stub=False)
+    assert result.returncode == 0, result.stderr
+    assert any("pip install" in line for line in result.stdout.splitlines())
+    result = make(tmp_path / "build", "-n", "install", stub=False)
+    assert result.returncode == 0 and "pip" not in result.stdout
 
 
 # Run folders of processes that run at once

@@ -7,14 +7,16 @@ import sys
 from pathlib import Path
 
 parser = argparse.ArgumentParser()
-parser.add_argument("command", choices=["characterise", "merge"])
+parser.add_argument("command", choices=["characterise", "merge", "age"])
 parser.add_argument("--corner", required=True)
 parser.add_argument("--cells", nargs="+", required=True)
 parser.add_argument("--build", required=True)
 parser.add_argument("--workers", type=int)
+parser.add_argument("--ages", nargs="+")
 arguments = parser.parse_args()
 
 build = Path(arguments.build)
+build.mkdir(parents=True, exist_ok=True)
 with open(build / "calls.log", "a") as log:
     log.write(json.dumps(vars(arguments)) + "\n")
 
@@ -27,6 +29,12 @@ if arguments.command == "characterise":
         (build / "netlist" / arguments.corner).mkdir(parents=True, exist_ok=True)
         if cell == os.environ.get("STUB_FAIL"):
             sys.exit(f"stub: {cell} fails after its report is written")
+elif arguments.command == "age":
+    for age in arguments.ages:
+        folder = build / "netlist" / f"{arguments.corner}_{age}"
+        folder.mkdir(parents=True, exist_ok=True)
+        for cell in arguments.cells:
+            (folder / f"{cell}.sp").write_text(f".subckt {cell}\n.ends\n")
 else:
     out = build / "lib" / f"erta_{arguments.corner}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
