@@ -182,7 +182,7 @@ faults were found in that plan.
      - Groups of side states formed on each run's own probe differ between corners and ages, and OpenSTA pairs timing groups across corner libraries by ``when`` and ``sdf_cond``.
      - high
      - A cell's groups are settled once over every corner and age by ``make groups`` into config/groups.toml, and every library of the cell writes the same list, each ``when`` with its minterms in one order. Each run probes every member again and stops the cell, naming the group, where a member has left the 1% or 2 ps tolerance.
-     - Built for the six shipped corners (ages join with the ageing flow). tests/test_corners.py reads the CI library and a second corner of the same cells as two OpenSTA corners and fails on any warning; its hand-written cases show Warning 1111 for a group merged at one corner only and for the terms of one ``when`` in another order. OpenSTA 3.1.0 matches a ``when`` as an expression, so groups written in another order read clean. tests/test_groups.py holds the tolerance, the settled file and the check of each run. ``make full`` reads its six libraries as OpenSTA corners of one netlist of all nine cells (no warning in the run of commit c86a8b8). An edge left out of a library is left out at every corner of its cell, because OpenSTA warns where one corner lacks it.
+     - Built for the six shipped corners (ages join with the ageing flow). tests/test_corners.py reads the CI library and a second corner of sg13g2_mux4_1 (its timing groups at typ_1p20V_25C, written by ``make corner-sample``) as two OpenSTA corners and fails on any warning; its cases in tests/cases/corners show Warning 1111 for a group merged at one corner only and for the terms of one ``when`` in another order. OpenSTA 3.1.0 matches a ``when`` as an expression, so groups written in another order read clean. tests/test_groups.py holds the tolerance, the settled file and the check of each run. ``make full`` reads its six libraries as OpenSTA corners of one netlist of all nine cells (no warning in the run of commit c86a8b8). An edge left out of a library is left out at every corner of its cell, because OpenSTA warns where one corner lacks it.
    * - DR14
      - A window that ends when the output is within 1% of VDD leaves the driver's tail current in the leakage term. For sg13g2_inv_1 at slow_1p08V_125C, 18.6 ps and 300 fF the tail is 2.4 uA against 135 pW of leakage, and the internal rise energy comes out near -19 fJ. A test of energy against the step cannot see it, because the error does not depend on the step.
      - high

@@ -112,7 +112,7 @@ def command_sample(arguments):
 def command_subset(arguments):
     from .liberty.subset import subset_file
 
-    result = subset_file(arguments.file, arguments.cells, arguments.output)
+    result = subset_file(arguments.file, arguments.cells, arguments.output, arguments.drop)
     print(f"erta: wrote {arguments.output} with {len(result.groups('cell'))} cells")
     return 0
 
@@ -231,9 +231,13 @@ def build_parser():
 
     one = commands.add_parser("subset", help="keep some cells of a library, with its whole header",
                               description="Write a library that holds only the named cells of FILE and every header "
-                                          "item and template of FILE. Works on any Liberty file, the kit's included.")
+                                          "item and template of FILE, less the groups that --drop names. Works on "
+                                          "any Liberty file, the kit's included.")
     one.add_argument("file", help="the Liberty file to read")
     one.add_argument("--cells", nargs="+", required=True, metavar="CELL", help="the cells to keep")
+    one.add_argument("--drop", nargs="+", default=[], metavar="KIND",
+                     help="remove every group of these kinds from the kept cells, for example internal_power "
+                          "leakage_power, with the templates that only they named; each kind must be found")
     one.add_argument("-o", "--output", required=True, help="the Liberty file to write")
     one.set_defaults(function=command_subset)
 

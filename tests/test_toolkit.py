@@ -80,6 +80,47 @@ def test_subset_of_nothing_is_refused():
         subset(parse_file(THREE), [])
 
 
+POWER = CASES / "power_cells.lib"
+
+
+def kinds_below(group):
+    return {entry.kind for entry in group.groups()} | set().union(*(kinds_below(entry) for entry in group.groups()))
+
+
+def test_subset_drops_power_groups_and_the_templates_only_they_named(capsys, tmp_path):
+    out = tmp_path / "timing.lib"
+    code, _, _ = run(capsys, "subset", POWER, "--cells", "sg13g2_buf_1", "sg13g2_inv_1", "--drop", "internal_power",
+                     "leakage_power", "-o", out)
+    assert code == 0
+    original, result = parse_file(POWER), parse_file(out)
+    assert not {"internal_power", "leakage_power", "rise_power", "fall_power"} & kinds_below(result)
+    # shared_2x2 is named by a dropped group and by a kept table, so it stays
+    assert [(group.kind, group.name) for group in result.groups() if group.kind.endswith("_template")] == [
+        ("lu_table_template", "delay_2x3"), ("lu_table_template", "shared_2x2")]
+    for cell in result.groups("cell"):
+        before = original.group("cell", cell.name)
+        assert cell.get("cell_leakage_power") == before.get("cell_leakage_power")
+        for pin in cell.groups("pin"):
+            timing, kept = before.group("pin", pin.name).groups("timing"), pin.groups("timing")
+            assert len(kept) == len(timing) and all(first_difference(a, b) is None for a, b in zip(timing, kept))
+
+
+def test_subset_drops_a_template_that_the_kept_cells_no_longer_name():
+    result = subset(parse_file(POWER), ["sg13g2_inv_1"], ["internal_power", "rise_transition"])
+    assert [group.name for group in result.groups() if group.kind.endswith("_template")] == ["delay_2x3"]
+
+
+@pytest.mark.parametrize("cells, drop, says", [
+    (["sg13g2_inv_1"], ["internal_powr"], "no internal_powr group in sg13g2_inv_1"),
+    (["sg13g2_buf_1"], ["internal_power", "leakage_power"], "no leakage_power group in sg13g2_buf_1"),
+    (["sg13g2_inv_1"], ["cell"], "--drop removes groups inside the cells"),
+])
+def test_subset_drop_of_a_group_not_there_is_refused(capsys, tmp_path, cells, drop, says):
+    out = tmp_path / "none.lib"
+    err = refused(capsys, out, "subset", POWER, "--cells", *cells, "--drop", *drop, "-o", out)
+    assert says in err
+
+
 def test_subset_needs_a_library_on_top(capsys, tmp_path):
     out = tmp_path / "cell.lib"
     err = refused(capsys, out, "subset", CASES / "cell_on_top.lib", "--cells", "sg13g2_inv_1", "-o", out)

@@ -31,9 +31,11 @@ sg13g2_o21ai_1 --age 10y` runs it against a copy of the kit's transistor
 wrappers with delvto passed in, and `python -m erta.ageing.devicetype` ages
 sg13g2_o21ai_1 with one BTI mechanism switched off at a time (Ageing, sections
 Second route and Device-type check).
-`make corner-sample FULL=<build folder of a full run>` merges the CI cells at
-typ_1p20V_25C from that run into tests/cases/corners/, the second corner that
-tests/test_corners.py reads beside the CI library until CI builds an aged one.
+`make corner-sample FULL=<build folder of a full run>` merges the cells of
+corner_sample in config/ci.toml at typ_1p20V_25C from that run, less their power
+groups, into tests/cases/corners/, the second corner that tests/test_corners.py
+reads beside the CI library until CI builds an aged one. Its first line names
+the run's commit, taken from FULL's checkout unless FULL_COMMIT gives it.
 
 Each cell at each corner is a make target of its own
 (build/cells/<corner>/<cell>.json), and the corner's library is merged once all
