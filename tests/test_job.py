@@ -97,10 +97,40 @@ def test_output_edge_transient_ends_where_the_output_settles():
     sim = FakeSpice()
     arc.run_point(sim, make_job(step=5e-12), 100e-12, 1e-15, leakage=NO_LEAKAGE)
     conditions = [text for text in sim.commands if text.startswith("stop when")]
-    assert conditions == ["stop when v(in) > 0.9999 when v(out) > -0.01 when v(out) < 0.01",
-                          "stop when v(in) < 0.0001 when v(out) > 0.99 when v(out) < 1.01"]
+    assert conditions == ["stop when v(in) > 0.99995 when v(out) > -0.01 when v(out) < 0.01",
+                          "stop when v(in) < 5e-05 when v(out) > 0.99 when v(out) < 1.01"]
     # Every condition is deleted before the next transient
     assert sim.commands.count("delete all") == 2
+
+
+class FirstTransient(Exception):
+    pass
+
+
+class ConditionSpice(FakeSpice):
+    """Records the commands up to the first transient, and stops there."""
+
+    def command(self, text):
+        if text.startswith("tran"):
+            raise FirstTransient()
+        return super().command(text)
+
+
+@pytest.mark.parametrize("vdd", [1.08, 1.2, 1.32, 1.0])
+@pytest.mark.parametrize("level", [0, 1])
+def test_transient_stops_only_past_the_end_of_the_ramp_that_the_input_charge_reads(vdd, level):
+    # At 1.08 V the end that the charge reads is 1.079892 V, which six digits would round to 1.07989 V
+    sim = ConditionSpice()
+    job = make_job(step=5e-12)
+    job.vdd = vdd
+    with pytest.raises(FirstTransient):
+        arc.run_edge(sim, job, 100e-12, 1e-15, level, leakage=NO_LEAKAGE)
+    words = next(text for text in sim.commands if text.startswith("stop when")).split()
+    assert words[2] == "v(in)"
+    if level == 0:
+        assert words[3] == ">" and float(words[4]) > (1 - arc.RAMP_END) * vdd
+    else:
+        assert words[3] == "<" and float(words[4]) < arc.RAMP_END * vdd
 
 
 class MillerSpice(FakeSpice):

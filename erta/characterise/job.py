@@ -178,7 +178,11 @@ def run_edge(sim, job, slew, load, level, held=None, leakage=None, known=None):
             low, high = -SETTLED * job.vdd, SETTLED * job.vdd
         # Not before the input ramp has ended, because until then both networks may conduct. A condition
         # on time is refused once an earlier transient has passed that time, so the input's level is used.
-        ramp_end = f"v(in) > {(1 - RAMP_END) * job.vdd:.6g}" if level == 0 else f"v(in) < {RAMP_END * job.vdd:.6g}"
+        # It lies past the level at which the input charge ends, written in full, so that the plot always
+        # holds that crossing: rounded to six digits it fell below it, and an sg13g2_mux4_1 point stopped
+        # inside the condition with no crossing in its plot.
+        near = RAMP_END / 2 * job.vdd
+        ramp_end = f"v(in) > {job.vdd - near:.9g}" if level == 0 else f"v(in) < {near:.9g}"
         until = f"{ramp_end} when v(out) > {low:.6g} when v(out) < {high:.6g}"
     step = first_step(job, slew, load, rising, known or {})
     reruns = doublings = transients = time_points = 0
