@@ -71,8 +71,10 @@ def command_groups(arguments):
 
 
 def command_merge(arguments):
+    from .characterise.figures import FiguresError, left_out as left_out_tables
+    from .characterise.library import library_notes
     from .corners import corner
-    from .liberty.merge import merge_files
+    from .liberty import merge, parse_file, write_file
 
     place = corner(arguments.corner)
     layout = at(arguments.build, place.name)
@@ -96,7 +98,13 @@ def command_merge(arguments):
                f"Merged from {folder}/, whose files carry each cell's own notes.")
     if place.extrapolated:
         comment += " The device models are extrapolated past the kit's highest corner temperature."
-    merge_files(paths, out, layout.library_name, comment)
+    merged = merge([parse_file(path) for path in paths], layout.library_name)
+    try:
+        notes = library_notes(merged, left_out_tables())
+    except FiguresError as error:
+        raise SystemExit(f"erta: {error}") from None
+    merged.set("comment", " ".join([comment, *notes]), True)
+    write_file(merged, out)
     print(f"erta: wrote {out} with {len(paths)} cells")
     for text in left_out:
         print(f"erta: left out of {out.name}: {text}")

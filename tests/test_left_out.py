@@ -2,12 +2,18 @@ from pathlib import Path
 
 import pytest
 
+from erta import cli
+from erta.build import at
+from erta.checks import sample_corners
 from erta.characterise.figures import FiguresError, cell_figures, left_out, pending_key
+from erta.characterise.library import left_out_notes
 from erta.characterise.groups import tables
 from erta.characterise.planning import Bench, CellRun, State, singletons
 from erta.kit import CellInfo, Pin
+from erta.liberty import LibertyError, parse_file, parse_text
 
 ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
 SLEWS, LOADS = [1e-11, 1e-10], [1e-15, 1e-14]
 ENABLE_RISE = State("Z", "TE_B", (("A", 1),), "negative_unate", "three_state_enable", "rise")
 ENABLE_FALL = State("Z", "TE_B", (("A", 0),), "negative_unate", "three_state_enable", "fall")
@@ -96,3 +102,93 @@ def test_an_edge_left_out_is_neither_refined_nor_judged():
     assert refinement.table_states(run, run.tables[0]) == (ENABLE_FALL,)
     assert all("rise" not in item.where for item in refinement.centre_misses(run, refinement.FINAL))
     assert [bench for _, bench, _ in refinement.wanted_points(run)] == [run.benches[ENABLE_FALL]]
+
+
+# The missing edge in the library header
+
+ENABLE_CELL = """library (erta_enable) {
+  cell (sg13g2_ebufn_2) {
+    pin (Z) {
+      direction : output;
+      function : "A";
+      three_state : "TE_B";
+      timing () {
+        related_pin : "TE_B";
+        timing_sense : negative_unate;
+        timing_type : three_state_enable;
+        %s
+      }
+    }
+  }
+}
+"""
+FALL_TABLE = 'cell_fall (scalar) { values ("0.1"); }'
+RISE_TABLE = 'cell_rise (scalar) { values ("0.1"); }'
+
+
+def unnamed(comment, cell, entries):
+    """The (table label, edge) of entries that the header comment does not name as an edge with no path."""
+    found = []
+    for label, edge in sorted(entries):
+        name = f"{cell} has no {label} {edge} table "
+        start = comment.find(name)
+        end = comment.find(" has no ", start + len(name))
+        if start < 0 or "OpenSTA times no path through that edge" not in comment[start:end if end > 0 else None]:
+            found.append((label, edge))
+    return found
+
+
+def written_libraries():
+    """(path, cells) of every written library of the CI sample that holds a cell with a table left out."""
+    found = []
+    for corner in sample_corners():
+        place = at(BUILD, corner)
+        found.append((place.library, sorted(left_out())))
+        found += [(place.cell_library(cell), [cell]) for cell in sorted(left_out())]
+    return found
+
+
+def test_every_written_library_names_its_missing_edges():
+    assert left_out(), "config/left_out.toml leaves nothing out, so this test reads no header"
+    for path, cells in written_libraries():
+        library = parse_file(path)
+        comment = str(library.get("comment"))
+        for cell in cells:
+            assert library.group("cell", cell) is not None, f"{path} has no {cell}"
+            assert unnamed(comment, cell, left_out()[cell]) == [], f"{path}: {comment}"
+
+
+def test_header_names_the_enable_rise_of_sg13g2_ebufn_2():
+    cell = parse_text(ENABLE_CELL % FALL_TABLE).group("cell", "sg13g2_ebufn_2")
+    notes = left_out_notes(cell, {("TE_B->Z three_state_enable", "rise")})
+    assert notes == ["sg13g2_ebufn_2 has no TE_B->Z three_state_enable rise table (TE_B falling to Z rising), which "
+                     "config/left_out.toml leaves out until it passes, so OpenSTA times no path through that edge and "
+                     "gives no warning."]
+    assert unnamed(" ".join(["Fresh, no ageing.", *notes]), "sg13g2_ebufn_2", left_out()["sg13g2_ebufn_2"]) == []
+
+
+def test_header_without_the_named_edge_fails():
+    entries = {("TE_B->Z three_state_enable", "rise")}
+    cell = parse_text(ENABLE_CELL % FALL_TABLE).group("cell", "sg13g2_ebufn_2")
+    named = " ".join(left_out_notes(cell, entries))
+    assert unnamed(named, "sg13g2_ebufn_2", entries) == []
+    assert unnamed("Fresh, no ageing.", "sg13g2_ebufn_2", entries) == sorted(entries)
+    assert unnamed(named.replace(" rise table", " fall table"), "sg13g2_ebufn_2", entries) == sorted(entries)
+    assert unnamed(named.replace("OpenSTA times no path", "OpenSTA times it"), "sg13g2_ebufn_2", entries) == \
+        sorted(entries)
+
+
+def test_header_of_a_cell_that_still_holds_the_table_fails():
+    cell = parse_text(ENABLE_CELL % f"{RISE_TABLE} {FALL_TABLE}").group("cell", "sg13g2_ebufn_2")
+    with pytest.raises(LibertyError, match="holds its cell_rise table"):
+        left_out_notes(cell, {("TE_B->Z three_state_enable", "rise")})
+
+
+def test_merge_refuses_a_cell_that_still_holds_a_table_left_out(tmp_path, capsys):
+    corner = "slow_1p08V_125C"
+    place = at(tmp_path, corner)
+    place.cells.mkdir(parents=True)
+    place.cell_library("sg13g2_ebufn_2").write_text(ENABLE_CELL % f"{RISE_TABLE} {FALL_TABLE}")
+    assert cli.main(["merge", "--corner", corner, "--cells", "sg13g2_ebufn_2", "--build", str(tmp_path)]) == 2
+    assert "holds its cell_rise table" in capsys.readouterr().err
+    assert not place.library.exists()

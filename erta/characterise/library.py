@@ -1,7 +1,7 @@
 """Liberty for one characterised cell at one corner, as a complete library."""
 
 from .. import build
-from ..liberty.model import Complex, Group, Simple, make_table
+from ..liberty.model import Complex, Group, LibertyError, Simple, make_table
 from .groups import AGREE
 from .job import PULL_OHMS
 from .measure import RELEASE_SHARE
@@ -9,6 +9,12 @@ from .measure import RELEASE_SHARE
 TABLES = (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
           ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall"))
 POWER = (("rise_power", "energy_rise"), ("fall_power", "energy_fall"))
+
+EDGE_WORDS = {"rise": "rising", "fall": "falling"}
+# Input edge of each output edge by timing sense
+SENSE_EDGES = {"positive_unate": {"rise": "rising", "fall": "falling"},
+               "negative_unate": {"rise": "falling", "fall": "rising"},
+               "non_unate": {"rise": "rising or falling", "fall": "rising or falling"}}
 
 
 def template_name(cell, slews, loads, kind="delay"):
@@ -65,10 +71,52 @@ def cell_comment(cell, corner, three_state, spreads=()):
     return comment
 
 
-def cell_library(corner, kit_header, info, figures, units):
-    """One cell's Figures as a complete library in the units given."""
+def left_out_notes(cell, entries):
+    """A sentence for each (table label, edge) of config/left_out.toml, checked against the written cell group.
+    OpenSTA gives no warning for an edge with no table, so the header is where a user learns of it."""
+    notes = []
+    for label, edge in sorted(entries):
+        head, _, rest = label.partition(" ")
+        pin, _, output = head.partition("->")
+        words = rest.split()
+        timing_type = words[0] if words and words[0] != "when" else "combinational"
+        through = f"{output} {EDGE_WORDS[edge]}"
+
+        # A default group still written for the other edge gives the input edge from its sense
+        if "when" not in words:
+            for group in _timing_groups(cell, pin, output, timing_type):
+                if group.group(f"cell_{edge}") is not None:
+                    raise LibertyError(f"cell {cell.name}: config/left_out.toml leaves out {label} {edge}, "
+                                       f"but the library holds its cell_{edge} table")
+                sense = str(group.get("timing_sense", "")).strip('"')
+                if sense in SENSE_EDGES:
+                    through = f"{pin} {SENSE_EDGES[sense][edge]} to {through}"
+
+        notes.append(f"{cell.name} has no {label} {edge} table ({through}), which config/left_out.toml leaves out "
+                     f"until it passes, so OpenSTA times no path through that edge and gives no warning.")
+    return notes
+
+
+def _timing_groups(cell, pin, output, timing_type):
+    output_pin = cell.group("pin", output)
+    if output_pin is None:
+        return []
+    return [group for group in output_pin.groups("timing")
+            if str(group.get("related_pin", "")).strip('"') == pin and group.get("when") is None
+            and str(group.get("timing_type", "combinational")) == timing_type]
+
+
+def library_notes(library, leaving):
+    """The left-out sentences of every cell of a library; leaving is {cell: {(table label, edge)}}."""
+    return [note for cell in library.groups("cell") for note in left_out_notes(cell, leaving.get(cell.name, ()))]
+
+
+def cell_library(corner, kit_header, info, figures, units, left_out=()):
+    """One cell's Figures as a complete library in the units given. left_out: the (table label, edge) of
+    config/left_out.toml that figures go without, named in the header comment."""
     three_state = any(info.pins[name].three_state for name in info.outputs)
-    library = header(corner, kit_header, cell_comment(info.name, corner, three_state, figures.spreads))
+    comment = cell_comment(info.name, corner, three_state, figures.spreads)
+    library = header(corner, kit_header, comment)
 
     # Every timing group carries its own grid; a template a shape, with the first such group's axes
     grids = {}
@@ -156,6 +204,10 @@ def cell_library(corner, kit_header, info, figures, units):
                 continue
             slews, loads = grids[id(timing)]
             _internal_power(pin, power[(len(slews), len(loads))], timing, slews, loads, units)
+
+    notes = left_out_notes(cell, left_out)
+    if notes:
+        library.set("comment", " ".join([comment, *notes]), True)
     return library
 
 

@@ -83,7 +83,7 @@ def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None,
             continue
         for label, edge in sorted(run.leave_out):
             log(f"{name}: {label} {edge} left out (config/left_out.toml)")
-        write_file(cell_library(corner, kit_header, run.info, cell_figures(run, corner.vdd), units), lib)
+        write_file(cell_library(corner, kit_header, run.info, cell_figures(run, corner.vdd), units, run.leave_out), lib)
         written.append(lib)
         shapes = sorted({(len(table.slews), len(table.loads)) for table in run.tables})
         log(f"{name}: {lib} ({len(run.tables)} tables on {', '.join(f'{a} x {b}' for a, b in shapes)} grids, "

@@ -86,6 +86,16 @@ writes (`ln -s <corner> build_mine/netlist/<corner>_cells` after the two
 commands above). Rows of signoff/pending keyed `mine:`
 apply to that configuration only.
 
+## Edges left out
+
+A table that does not yet pass is left out of every library of its cell,
+listed in config/left_out.toml and on signoff/pending, and named in each
+library's header comment. Today this is the enable rise of sg13g2_ebufn_2
+(TE_B falling to Z rising, its three_state_enable rise table), whose start
+`signoff`'s bench does not settle. OpenSTA then times no path through that
+edge and gives no warning, so a path that enables the bus driver while A is
+high goes unchecked.
+
 ## Timing a chain of your own
 
 `.venv/bin/python -m erta.paths` times a chain of written cells with OpenSTA on
