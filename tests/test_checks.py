@@ -362,11 +362,40 @@ def test_swing_mean_of_a_step():
 
 EBUFN = tristate.TriState("sg13g2_ebufn_2", "Z", "A", "TE_B", 1, True)
 EINVN = tristate.TriState("sg13g2_einvn_2", "Z", "A", "TE_B", 1, False)
+LOOKUP_LIBRARY = CASES / "ebufn_lookup.lib"
+# The slew of sta_lookup.txt in ns, off the grid of ebufn_lookup.lib
+LOOKUP_SLEW = 0.45
+NS, PF = 1e-9, 1e-12
 
 
 @pytest.fixture(scope="module")
 def timed():
     return opensta.measure(CORNER, BUILD)
+
+
+def lookup_report():
+    return (CASES / "sta_lookup.txt").read_text()
+
+
+def lookup_timed(report=None):
+    """Timed of ebufn_lookup.lib with OpenSTA's figures from its report and ngspice set to our table at the load."""
+    library = read_library(LOOKUP_LIBRARY)
+    tri = tristate.three_state_cells(library)[0]
+    _, tables = opensta.data_tables(library, tri, None)
+    result = opensta.prepared(library, tri, CORNER, LOOKUP_SLEW, tables, opensta.LOADS)
+    opensta.take_report(result, lookup_report() if report is None else report, library, tri, opensta.LOADS)
+    result.spice = dict(result.table_at_load)
+    return result
+
+
+def made_up(sta=300, lookup=300, table=100, spice=100):
+    """Timed with one load and edge, delays in ps."""
+    result = opensta.Timed("sg13g2_ebufn_2", "A", "Z", CORNER, 300 * PS, {"rise": 5 * FF, "fall": 5 * FF})
+    key = (10 * FF, "rise")
+    result.sta[key], result.table_at_lookup[key] = sta * PS, lookup * PS
+    result.table_at_load[key], result.spice[key] = table * PS, spice * PS
+    result.looked_up[key] = 15 * FF
+    return result
 
 
 def sta_report():
@@ -377,6 +406,10 @@ def inverted(text):
     """The report as OpenSTA writes it for a negative unate cell with the same tables."""
     text = text.replace("Cell: sg13g2_ebufn_2", "Cell: sg13g2_einvn_2").replace("positive_unate", "negative_unate")
     return text.replace("A ^ -> Z ^", "A v -> Z ^").replace("A v -> Z v", "A ^ -> Z v")
+
+
+def test_opensta_stand_in_holds_on_the_built_library(timed):
+    assert timed and not opensta.misses(timed), "\n".join(opensta.lines(timed) + opensta.misses(timed))
 
 
 def test_opensta_figure_on_the_built_library(timed):
@@ -392,6 +425,118 @@ def test_opensta_looks_up_the_load_plus_the_pin_capacitance(timed):
     for result in timed:
         for (load, edge), looked_up in result.looked_up.items():
             assert looked_up == pytest.approx(load + result.pin_capacitance[edge], abs=1e-18), opensta.lines(timed)
+
+
+def test_opensta_report_is_what_opensta_writes(tmp_path):
+    library = read_library(LOOKUP_LIBRARY)
+    tri = tristate.three_state_cells(library)[0]
+    loads = [load / PF for load in opensta.LOADS]
+    assert opensta.run_sta(LOOKUP_LIBRARY, tri, LOOKUP_SLEW, loads, tmp_path) == lookup_report()
+
+
+def test_opensta_agrees_with_our_table_at_the_load_plus_the_pin_capacitance():
+    result = lookup_timed()
+    assert result.pin_capacitance == {"rise": pytest.approx(5.2 * FF), "fall": pytest.approx(4.8 * FF)}
+    # Rise at 10 fF looked up at 15.2 fF, off the grid in both axes and in the last interval of each
+    assert result.table_at_lookup[(opensta.LOADS[0], "rise")] == pytest.approx(
+        (0.5 * (0.171 + 0.233) * (1 - 0.2 / 15) + 0.5 * (0.229 + 0.298) * 0.2 / 15) * NS)
+    for load, edge in result.keys:
+        assert result.looked_up[(load, edge)] == pytest.approx(result.lookup_load(load, edge), abs=1e-18)
+        assert abs(result.lookup_error(load, edge)) < 1e-5
+        # At the bare load our table is well away, so the check sees where OpenSTA looked
+        assert result.sta[(load, edge)] / result.table_at_load[(load, edge)] - 1 > 0.05
+    assert opensta.misses([result]) == []
+
+
+@pytest.mark.parametrize("scale, missed", [(1.0051, True), (0.9949, True), (1.0049, False), (0.9951, False)])
+def test_opensta_report_against_our_table_at_the_lookup(scale, missed):
+    text = lookup_report()
+    assert text.count("Delay = 0.202820\n") == 1
+    result = lookup_timed(text.replace("Delay = 0.202820\n", f"Delay = {0.202820 * scale:.6f}\n"))
+    found = opensta.misses([result])
+    if missed:
+        assert len(found) == 1 and "rise at 10 fF" in found[0] and "past 0.5%" in found[0], found
+    else:
+        assert found == []
+
+
+@pytest.mark.parametrize("sta", [301.53, 298.47])
+def test_opensta_just_past_the_lookup_bound(sta):
+    found = opensta.misses([made_up(sta=sta)])
+    assert len(found) == 1 and "past 0.5%" in found[0] and "from our table at 15 fF" in found[0]
+
+
+@pytest.mark.parametrize("sta", [301.47, 298.53])
+def test_opensta_just_inside_the_lookup_bound(sta):
+    assert opensta.misses([made_up(sta=sta)]) == []
+
+
+# 5% is the larger at 100 ps and 2 ps at 20 ps
+@pytest.mark.parametrize("spice, table", [(100, 105.1), (100, 94.9), (20, 22.1), (20, 17.9)])
+def test_our_table_just_past_ngspice(spice, table):
+    found = opensta.misses([made_up(table=table, spice=spice)])
+    assert len(found) == 1 and "of 5% or 2 ps" in found[0] and f"ngspice {spice:g} ps" in found[0]
+
+
+# Each passes only by the larger of the two bounds: 4.9 ps is past 2 ps, and 1.9 ps is 9.5% of 20 ps
+@pytest.mark.parametrize("spice, table", [(100, 104.9), (100, 95.1), (20, 21.9), (20, 18.1)])
+def test_our_table_just_inside_ngspice(spice, table):
+    assert opensta.misses([made_up(table=table, spice=spice)]) == []
+
+
+def test_opensta_misses_both_requirements_at_once():
+    assert len(opensta.misses([made_up(sta=310, table=110)])) == 2
+
+
+@pytest.mark.parametrize("figures", ["sta", "spice", "table_at_load", "table_at_lookup"])
+def test_opensta_missing_figure_fails(figures):
+    result = made_up()
+    getattr(result, figures).clear()
+    with pytest.raises(CheckError, match="no .* figure for rise at 10 fF"):
+        opensta.misses([result])
+
+
+@pytest.mark.parametrize("first, second", [((108, 100), (91, 100)), ((91, 100), (108, 100))])
+def test_opensta_largest_error_either_order(first, second):
+    results = [made_up(sta=sta, lookup=sta, spice=spice) for sta, spice in (first, second)]
+    error, result, _, _ = opensta.worst(results)
+    assert error == pytest.approx(-0.09) and result.sta[(10 * FF, "rise")] == pytest.approx(91 * PS)
+    assert "largest OpenSTA error against ngspice: -9.0%" in opensta.lines(results)[-1]
+
+
+def test_opensta_check_exits_with_a_miss(monkeypatch, capsys):
+    monkeypatch.setattr(opensta, "measure", lambda *arguments, **options: [made_up(sta=310, lookup=300)])
+    assert opensta.main([]) == 1
+    assert "MISS sg13g2_ebufn_2 A->Z rise at 10 fF" in capsys.readouterr().out
+
+
+def test_opensta_check_of_a_garbled_report_fails(tmp_path, capsys):
+    tool = tmp_path / "sta"
+    tool.write_text(f"#!/bin/sh\ncat {CASES / 'sta_garbled.txt'}\n")
+    tool.chmod(0o755)
+    assert opensta.main(["--library", str(LOOKUP_LIBRARY), "--build", str(tmp_path), "--sta", str(tool)]) == 2
+    assert "not one we read" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("kind", ["cell_rise", "cell_fall"])
+def test_opensta_check_of_a_library_without_a_table_fails(tmp_path, capsys, kind):
+    text = LOOKUP_LIBRARY.read_text()
+    start = text.index(f"        {kind} (")
+    path = tmp_path / "ebufn_lookup.lib"
+    path.write_text(text[:start] + text[text.index("}\n", start) + 2:])
+    assert opensta.main(["--library", str(path), "--build", str(tmp_path)]) == 2
+    assert f"0 {kind} tables, not one" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("loads", [(5 * FF, 20 * FF), (10 * FF, 30 * FF)])
+def test_opensta_refuses_a_load_outside_the_index(tmp_path, loads):
+    with pytest.raises(CheckError, match="lies outside index_2"):
+        opensta.measure(CORNER, tmp_path, LOOKUP_LIBRARY, loads=loads)
+
+
+def test_opensta_refuses_5_ff_on_the_built_library():
+    with pytest.raises(CheckError, match="lies outside index_2"):
+        opensta.measure(CORNER, BUILD, loads=(5 * FF, 20 * FF))
 
 
 def test_opensta_figure_on_every_three_state_cell_of_the_library(two_cell_build):

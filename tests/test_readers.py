@@ -271,15 +271,37 @@ def test_opensta_reads_each_table_on_its_own_axes():
     assert slew == 0.1 and [tables[edge][:2] for edge in ("rise", "fall")] == [
         ([0.02, 0.1, 0.5], [1, 10, 100]), ([0.02, 0.5], [1, 20, 100])]
 
-    result = opensta.Timed(tri.cell, tri.data, tri.output, CORNER, slew * NS, {})
-    opensta.fill_tables(result, tables, slew, opensta.LOADS, FF, NS)
-    assert result.first_index == {"rise": pytest.approx(1 * FF), "fall": pytest.approx(1 * FF)}
+    # Z's own capacitance is 3.2 fF (rise) and 3.4 fF (fall)
+    result = opensta.prepared(library, tri, CORNER, slew, tables, opensta.LOADS)
+    assert result.pin_capacitance == {"rise": pytest.approx(3.2 * FF), "fall": pytest.approx(3.4 * FF)}
     light, heavy = opensta.LOADS
-    fall = bilinear_by_hand(0.02, 0.5, 1, 20, (0.05, 0.09, 0.1, 0.15), 0.1, 5)
-    assert result.table_at_load[(light, "fall")] == pytest.approx(fall * NS)
+    assert (light, heavy) == (pytest.approx(10 * FF), pytest.approx(20 * FF))
+    rise_corners = (0.09, 0.31, 0.14, 0.36)
+    assert result.table_at_load[(light, "rise")] == pytest.approx(0.09 * NS)
+    assert result.table_at_lookup[(light, "rise")] == pytest.approx(
+        bilinear_by_hand(0.1, 0.5, 10, 100, rise_corners, 0.1, 13.2) * NS)
+    assert result.table_at_load[(heavy, "rise")] == pytest.approx(
+        bilinear_by_hand(0.1, 0.5, 10, 100, rise_corners, 0.1, 20) * NS)
+    assert result.table_at_lookup[(heavy, "rise")] == pytest.approx(
+        bilinear_by_hand(0.1, 0.5, 10, 100, rise_corners, 0.1, 23.2) * NS)
+
+    # Fall: off the grid in both axes, in the first load interval and in the last
+    first, last = (0.05, 0.09, 0.10, 0.15), (0.09, 0.25, 0.15, 0.32)
+    assert result.table_at_load[(light, "fall")] == pytest.approx(bilinear_by_hand(0.02, 0.5, 1, 20, first, 0.1, 10) * NS)
+    assert result.table_at_lookup[(light, "fall")] == pytest.approx(
+        bilinear_by_hand(0.02, 0.5, 1, 20, first, 0.1, 13.4) * NS)
     assert result.table_at_load[(heavy, "fall")] == pytest.approx((0.09 + (0.15 - 0.09) / 6) * NS)
-    assert result.table_at_load[(heavy, "rise")] == pytest.approx(bilinear_by_hand(
-        0.1, 0.5, 10, 100, (0.09, 0.31, 0.14, 0.36), 0.1, 20) * NS)
+    assert result.table_at_lookup[(heavy, "fall")] == pytest.approx(
+        bilinear_by_hand(0.02, 0.5, 20, 100, last, 0.1, 23.4) * NS)
+
+
+@pytest.mark.parametrize("loads", [(0.5 * FF, 20 * FF), (10 * FF, 97 * FF)])
+def test_opensta_load_outside_the_index_fails(loads):
+    library = parse_file(SHARED)
+    tri = tristate.three_state_cells(library)[0]
+    slew, tables = opensta.data_tables(library, tri, None)
+    with pytest.raises(CheckError, match="lies outside index_2"):
+        opensta.prepared(library, tri, CORNER, slew, tables, loads)
 
 
 def test_disable_delay_reads_cell_fall_on_its_own_axes():

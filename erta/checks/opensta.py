@@ -1,5 +1,5 @@
-"""OpenSTA's delay of each three-state cell from its data pin to its output at a set load, against ngspice on our
-arc testbench."""
+"""OpenSTA's delay of each three-state cell from its data pin to its output at a set load, against our own
+table and against ngspice on our arc testbench."""
 
 import argparse
 import os
@@ -11,16 +11,21 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..build import DEFAULT, Build, at
-from ..characterise import grid
 from ..characterise.deck import arc_deck
 from ..characterise.job import ArcJob, run_job
 from ..characterise.planning import OPTIONS
+from ..characterise.refinement import Bound
 from ..spice.ngspice import SpiceError
 from . import (CORNER, ROOT, WORKERS, CheckError, attribute, corner, kit, netlist, outcome, pin,
-               pool, ports, read_library, table, thresholds, timing, units)
+               pool, ports, read_library, share_off, table, thresholds, timing, units, value_at)
 from .tristate import three_state_cells
 
-LOADS = (5e-15, 20e-15)
+# External loads, both inside the three-state load index with and without Z's own capacitance
+LOADS = (10e-15, 20e-15)
+# OpenSTA against our table at the load plus Z's own capacitance
+LOOKUP = 0.005
+# Our table at the load against ngspice there
+AGREEMENT = Bound(5.0, 2e-12)
 STA = "/usr/local/bin/sta"
 SCRIPT = ROOT / "sta" / "tristate_load.tcl"
 NETLIST = """module erta_tristate_load (data, enable, out);
@@ -70,11 +75,37 @@ class Timed:
     looked_up: dict = field(default_factory=dict)
     spice: dict = field(default_factory=dict)
     table_at_load: dict = field(default_factory=dict)
-    # {edge: first load of that edge's own table}
-    first_index: dict = field(default_factory=dict)
+    # Our table at the load plus the output's own capacitance, where OpenSTA looks it up
+    table_at_lookup: dict = field(default_factory=dict)
 
     def error(self, load, edge):
-        return self.sta[(load, edge)] / self.spice[(load, edge)] - 1
+        return share_off(self.sta[(load, edge)], self.spice[(load, edge)])
+
+    def lookup_error(self, load, edge):
+        return share_off(self.sta[(load, edge)], self.table_at_lookup[(load, edge)])
+
+    def agreement(self, load, edge):
+        """Our table at the load against ngspice there, as a share of 5% or 2 ps."""
+        return AGREEMENT.share(self.spice[(load, edge)], self.table_at_load[(load, edge)])
+
+    def lookup_load(self, load, edge):
+        return load + self.pin_capacitance[edge]
+
+    @property
+    def keys(self):
+        """(load, edge) in load order, once every figure is there for each."""
+        figures = {"OpenSTA": self.sta, "ngspice": self.spice, "table at the load": self.table_at_load,
+                   "table at the lookup": self.table_at_lookup}
+        every = set().union(*figures.values())
+        for name, values in figures.items():
+            missing = sorted(every - set(values))
+            if missing:
+                load, edge = missing[0]
+                raise CheckError(f"{self.cell} {self.data}->{self.output}: no {name} figure for {edge} at "
+                                 f"{load * 1e15:g} fF")
+        if not every:
+            raise CheckError(f"{self.cell} {self.data}->{self.output}: no figures")
+        return sorted(every, key=lambda key: (key[0], key[1] != "rise"))
 
 
 def parse(text, loads, tri):
@@ -210,32 +241,45 @@ def data_tables(parsed, tri, slew_index):
 
 
 def timed_cell(parsed, tri, merged, corner_name, build, loads, sta, script, slew_index):
-    """Timed with OpenSTA's figures filled in, and the ngspice job that gives the rest."""
-    used = units(parsed)
-    seconds, farads = used.time, used.capacitance
-    output = pin(parsed.group("cell", tri.cell), tri.output)
+    """Timed with OpenSTA's figures and our tables filled in, and the ngspice job that gives the rest."""
     slew, tables = data_tables(parsed, tri, slew_index)
-    capacitance = {edge: attribute(output, f"{edge}_capacitance") for edge in ("rise", "fall")}
-    result = Timed(tri.cell, tri.data, tri.output, corner_name, slew * seconds,
-                   {edge: value * farads for edge, value in capacitance.items()})
-
-    in_units = {load / farads: load for load in loads}
-    text = run_sta(merged, tri, slew, list(in_units), build, sta, script)
-    for (load, edge), (delay, looked_up) in parse(text, list(in_units), tri).items():
-        result.sta[(in_units[load], edge)] = delay * seconds
-        result.looked_up[(in_units[load], edge)] = looked_up * farads
-    fill_tables(result, tables, slew, loads, farads, seconds)
+    result = prepared(parsed, tri, corner_name, slew, tables, loads)
+    farads = units(parsed).capacitance
+    text = run_sta(merged, tri, slew, [load / farads for load in loads], build, sta, script)
+    take_report(result, text, parsed, tri, loads)
     largest = max(max(grid_loads) for _, grid_loads, _ in tables.values())
     return result, spice_job(result, tri, parsed, build, list(loads), largest * farads)
 
 
+def prepared(parsed, tri, corner_name, slew, tables, loads):
+    """Timed with the output's capacitance and our tables at each load; slew in library units, loads in F."""
+    used = units(parsed)
+    output = pin(parsed.group("cell", tri.cell), tri.output)
+    capacitance = {edge: attribute(output, f"{edge}_capacitance") * used.capacitance for edge in ("rise", "fall")}
+    result = Timed(tri.cell, tri.data, tri.output, corner_name, slew * used.time, capacitance)
+    fill_tables(result, tables, slew, loads, used.capacitance, used.time)
+    return result
+
+
+def take_report(result, text, parsed, tri, loads):
+    """OpenSTA's delay and looked-up load at each load (in F) from its report."""
+    used = units(parsed)
+    in_units = {load / used.capacitance: load for load in loads}
+    for (load, edge), (delay, looked_up) in parse(text, list(in_units), tri).items():
+        result.sta[(in_units[load], edge)] = delay * used.time
+        result.looked_up[(in_units[load], edge)] = looked_up * used.capacitance
+
+
 def fill_tables(result, tables, slew, loads, farads, seconds):
-    """Our own tables at each set load, extrapolated below the first index as OpenSTA does."""
+    """Our own tables at each set load and at that load plus the output's own capacitance. A load that puts
+    either outside a table's index fails, so nothing is extrapolated."""
     for load in loads:
         for edge, (slews, grid_loads, rows) in tables.items():
-            result.first_index[edge] = grid_loads[0] * farads
-            value = grid.bilinear(slews, grid_loads, rows, slew, load / farads)
-            result.table_at_load[(load, edge)] = value * seconds
+            where = f"{result.cell} {result.data}->{result.output} cell_{edge}"
+            lookup = load + result.pin_capacitance[edge]
+            result.table_at_load[(load, edge)] = value_at(slews, grid_loads, rows, slew, load / farads, where) * seconds
+            result.table_at_lookup[(load, edge)] = value_at(slews, grid_loads, rows, slew, lookup / farads,
+                                                            where) * seconds
 
 
 def measure(corner_name=CORNER, build=DEFAULT, library=None, loads=LOADS, sta=STA, script=SCRIPT, workers=WORKERS,
@@ -257,28 +301,57 @@ def measure(corner_name=CORNER, build=DEFAULT, library=None, loads=LOADS, sta=ST
     return [result for result, _ in timed]
 
 
+def misses(results):
+    """OpenSTA away from our table at the load plus the output's capacitance, or our table at the load away
+    from ngspice."""
+    found = []
+    for result in results:
+        for load, edge in result.keys:
+            where = f"{result.cell} {result.data}->{result.output} {edge} at {load * 1e15:g} fF"
+            lookup = result.lookup_error(load, edge)
+            if not abs(lookup) <= LOOKUP:
+                found.append(f"{where}: OpenSTA {result.sta[(load, edge)] * 1e12:.4g} ps is {lookup:+.2%} from our "
+                             f"table at {result.lookup_load(load, edge) * 1e15:.4g} fF "
+                             f"({result.table_at_lookup[(load, edge)] * 1e12:.4g} ps), past {LOOKUP:.1%}")
+            share = result.agreement(load, edge)
+            if not share <= 1:
+                found.append(f"{where}: our table {result.table_at_load[(load, edge)] * 1e12:.4g} ps against ngspice "
+                             f"{result.spice[(load, edge)] * 1e12:.4g} ps, {share:.2f} of {AGREEMENT.pct:g}% or "
+                             f"{AGREEMENT.seconds * 1e12:g} ps")
+    return found
+
+
+def worst(results):
+    """(error, result, load, edge) of the largest OpenSTA error against ngspice, by size."""
+    found = [(result.error(load, edge), result, load, edge) for result in results for load, edge in result.keys]
+    if not found:
+        raise CheckError("no OpenSTA delay to compare")
+    return max(found, key=lambda entry: abs(entry[0]))
+
+
 def lines(results):
-    return [line for result in results for line in cell_lines(result)]
+    found = [line for result in results for line in cell_lines(result)]
+    error, result, load, edge = worst(results)
+    found.append(f"largest OpenSTA error against ngspice: {error:+.1%} ({result.cell} {result.data}->{result.output} "
+                 f"{edge} at {load * 1e15:g} fF)")
+    return found
 
 
 def cell_lines(result):
     pins = f"{result.cell} {result.data}->{result.output}"
     found = [f"{pins} at {result.corner}, input slew {result.slew * 1e12:.4g} ps; {result.output}'s own capacitance "
              f"rise {result.pin_capacitance['rise'] * 1e15:.4g} fF, fall {result.pin_capacitance['fall'] * 1e15:.4g} fF"]
-    loads = sorted({load for load, _ in result.sta})
-    for load, edge in ((load, edge) for load in loads for edge in ("rise", "fall")):
-        outside = " (extrapolated below the first index)" if load < result.first_index[edge] else ""
+    for load, edge in result.keys:
         found.append(
-            f"  set_load {load * 1e15:g} fF {edge}: OpenSTA {result.sta[(load, edge)] * 1e12:.4g} ps (looked up at "
-            f"{result.looked_up[(load, edge)] * 1e15:.4g} fF), ngspice {result.spice[(load, edge)] * 1e12:.4g} ps, "
-            f"error {result.error(load, edge):+.1%}; our table at {load * 1e15:g} fF "
-            f"{result.table_at_load[(load, edge)] * 1e12:.4g} ps{outside}")
-    added = {edge: [result.looked_up[(load, edge)] - load for load in loads] for edge in ("rise", "fall")}
-    found.append(f"  cause: OpenSTA looked the tables up at set_load plus "
-                 f"{', '.join(f'{value * 1e15:.4g}' for value in added['rise'])} fF (rise) and "
-                 f"{', '.join(f'{value * 1e15:.4g}' for value in added['fall'])} fF (fall), which is {result.output}'s "
-                 f"own pin capacitance, while our index is the testbench capacitor, with {result.output}'s own "
-                 f"capacitance already in the cell's netlist")
+            f"  set_load {load * 1e15:g} fF {edge}: OpenSTA {result.sta[(load, edge)] * 1e12:.4g} ps looked up at "
+            f"{result.looked_up[(load, edge)] * 1e15:.4g} fF, our table at "
+            f"{result.lookup_load(load, edge) * 1e15:.4g} fF {result.table_at_lookup[(load, edge)] * 1e12:.4g} ps "
+            f"({result.lookup_error(load, edge):+.2%}); our table at {load * 1e15:g} fF "
+            f"{result.table_at_load[(load, edge)] * 1e12:.4g} ps, ngspice {result.spice[(load, edge)] * 1e12:.4g} ps "
+            f"({result.agreement(load, edge):.2f} of {AGREEMENT.pct:g}% or {AGREEMENT.seconds * 1e12:g} ps); "
+            f"OpenSTA against ngspice {result.error(load, edge):+.1%}")
+    found.append(f"  OpenSTA adds {result.output}'s own capacitance to the load, while our index is the testbench "
+                 f"capacitor and that capacitance is already in the cell's netlist, so it is counted twice")
     return found
 
 
@@ -292,7 +365,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     return outcome(lambda: measure(arguments.corner, arguments.build, arguments.library, sta=arguments.sta,
                                    slew_index=arguments.slew_index),
-                   lambda results: (lines(results), []))
+                   lambda results: (lines(results), misses(results)))
 
 
 if __name__ == "__main__":
