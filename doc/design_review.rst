@@ -26,8 +26,8 @@ First review (DR1 to DR12)
    * - DR2
      - OpenSTA adds Z's own pin capacitance to the load when it looks a table up, so an sg13g2_ebufn_2 delay at 5 fF reads 12% to 33% high, and no check timed the tri-state.
      - high
-     - Keep the kit's index convention, report the OpenSTA error at 5 fF and 20 fF, and end the timed path in an sg13g2_ebufn_2 driving a bus.
-     - Built. The reported error is 6% to 11% at a slew of 329.4 ps and up to 24% at the fastest slew (doc/results.rst), and the timed paths of tests/test_paths.py end in an sg13g2_ebufn_2 driving a bus, where that stage reads 20% to 23% slow while the whole path holds 10%.
+     - Our tables keep the testbench capacitor as their load index, because ``signoff`` loads Z with the index value itself and a table that misses it cannot stand as pending. The kit's convention differs: its first three-state index is 0.001 pF plus Z's own capacitance, which OpenSTA adds to the load. It stands on the pending list as spec:liberty:three-state-index, a 'tool:' row. Our own check stands in for it. For every three-state cell, at 10 fF and 20 fF of external load (inside the index, so nothing is extrapolated), OpenSTA's delay must equal our table at the load plus Z's capacitance within 0.5%, and our table at the load must agree with ngspice there within 5% or 2 ps. The check reports the OpenSTA error that results, and it fails when either requirement fails or a load lies outside the index. The timed paths end in an sg13g2_ebufn_2 driving a bus.
+     - Built. tests/test_checks.py runs ``python -m erta.checks.opensta`` on the CI library as a gate, and tests each bound just past and just inside in both directions (the 5% and the 2 ps side of the larger-of rule each), an OpenSTA report read back from a case library off the grid, a garbled report, a library without a table and a load outside the index. On sg13g2_ebufn_2 A to Z at slow_1p08V_125C, over every grid slew, OpenSTA agreed with our table at the load plus Z's capacitance within 0.001%, our table agreed with ngspice within 0.04 of the bound, and the OpenSTA error that results was +6.3% to +9.5% at the middle slew (329.4 ps), which CI times, from +3.3% at the slowest slew to +18.4% at the fastest (Results, section OpenSTA and sg13g2_ebufn_2).
    * - DR3
      - The cache key hashed a deck that only named the netlist, so a changed netlist served stale results.
      - high

@@ -342,45 +342,66 @@ cause of DR2.
 OpenSTA and sg13g2_ebufn_2 (DR2)
 --------------------------------
 
-Run: ``python -m erta.checks.opensta --slew-index 3`` on the CI sample
-library, A to Z at a slew of 329.4 ps, against our arc bench in ngspice with
-the same external capacitor.
+Run: ``python -m erta.checks.opensta --slew-index N`` for N from 0 to 6 at
+commit a5806f3, on the CI sample library that ``make`` wrote with the code of
+commit 028a262 (its tables are those of commit e2f4b78). The check times
+sg13g2_ebufn_2 A to Z in OpenSTA and in ngspice on our arc bench with the same
+external capacitor, and it reads our own table at that load and at the load
+plus Z's own capacitance (5.069 fF rise, 5.049 fF fall). Every run passed.
+OpenSTA agreed with our table at the load plus Z's capacitance within 0.001%,
+and our table at the load agreed with ngspice within 0.04 of the bound of 5%
+or 2 ps. The table gives OpenSTA's error against ngspice, rise and fall.
 
 .. list-table::
    :header-rows: 1
 
-   * - external load
-     - edge
-     - OpenSTA (ps)
-     - ngspice (ps)
-     - error
-   * - 5 fF
-     - rise
-     - 249.6
-     - 225.3
+   * - input slew (ps)
+     - 10 fF rise
+     - 10 fF fall
+     - 20 fF rise
+     - 20 fF fall
+   * - 18.6
+     - +18.4%
+     - +14.5%
+     - +13.1%
      - +10.8%
-   * - 5 fF
-     - fall
-     - 243.1
-     - 223.3
-     - +8.9%
-   * - 20 fF
-     - rise
-     - 319.2
-     - 296.0
+   * - 96.6
+     - +14.6%
+     - +11.5%
+     - +11.1%
+     - +9.0%
+   * - 174.0
+     - +12.1%
+     - +9.5%
+     - +9.6%
+     - +7.7%
+   * - 329.4
+     - +9.5%
+     - +7.6%
      - +7.9%
-   * - 20 fF
-     - fall
-     - 296.8
-     - 279.4
+     - +6.3%
+   * - 640.8
+     - +7.2%
+     - +6.0%
      - +6.2%
+     - +5.0%
+   * - 1263.0
+     - +5.7%
+     - +5.0%
+     - +4.7%
+     - +3.9%
+   * - 2507.4
+     - +5.1%
+     - +4.7%
+     - +3.7%
+     - +3.3%
 
-The cause is the one DR2 names. OpenSTA looked the tables up at the load plus
-5.065 fF (rise) and 5.045 fF (fall), Z's own capacitance, while our index is
+At the middle slew (329.4 ps), which CI times, OpenSTA read 273.1 ps against
+ngspice's 249.4 ps at 10 fF rise. The cause is the one DR2 names. OpenSTA
+looks our tables up at the load plus Z's own capacitance, while our index is
 the testbench capacitor and Z's own capacitance is already inside the
-transistor netlist. Our table read at the bare load matches ngspice within
-0.3 ps. At the fastest slew the error grows to +23.7% and +18.5% at 5 fF, and
-at the slowest it is 3% to 7%.
+transistor netlist, so it is counted twice. The error is largest where Z's
+capacitance is a large share of the load and the input is fast.
 
 Error against the kit's tables
 ------------------------------
