@@ -162,8 +162,7 @@ def test_header_names_the_enable_rise_of_sg13g2_ebufn_2():
     cell = parse_text(ENABLE_CELL % FALL_TABLE).group("cell", "sg13g2_ebufn_2")
     notes = left_out_notes(cell, {("TE_B->Z three_state_enable", "rise")})
     assert notes == ["sg13g2_ebufn_2 has no TE_B->Z three_state_enable rise table (TE_B falling to Z rising), which "
-                     "config/left_out.toml leaves out until it passes, so OpenSTA times no path through that edge and "
-                     "gives no warning."]
+                     "config/left_out.toml leaves out, so OpenSTA times no path through that edge and gives no warning."]
     assert unnamed(" ".join(["Fresh, no ageing.", *notes]), "sg13g2_ebufn_2", left_out()["sg13g2_ebufn_2"]) == []
 
 

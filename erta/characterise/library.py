@@ -92,8 +92,8 @@ def left_out_notes(cell, entries):
                 if sense in SENSE_EDGES:
                     through = f"{pin} {SENSE_EDGES[sense][edge]} to {through}"
 
-        notes.append(f"{cell.name} has no {label} {edge} table ({through}), which config/left_out.toml leaves out "
-                     f"until it passes, so OpenSTA times no path through that edge and gives no warning.")
+        notes.append(f"{cell.name} has no {label} {edge} table ({through}), which config/left_out.toml leaves out, "
+                     f"so OpenSTA times no path through that edge and gives no warning.")
     return notes
 
 
