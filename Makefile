@@ -79,7 +79,7 @@ define aged_corner
 age-$(1): $(call aged_netlists,$(1))
 
 $(call aged_netlists,$(1)) &: $(AGE_SOURCES) | $(VENV)/installed
-	$(ERTA) age --corner $(1) --cells $(AGE_CELLS) --ages $(AGES) --build $(BUILD) $(if $(WORKERS),--workers $(WORKERS))
+	$(ERTA) age --corner $(1) --cells $(AGE_CELLS) --build $(BUILD) --ages $(AGES) $(if $(WORKERS),--workers $(WORKERS))
 endef
 $(foreach corner,$(CORNERS),$(eval $(call aged_corner,$(corner))))
 
