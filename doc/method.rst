@@ -154,7 +154,7 @@ the whole swing gave 3.546 fF (rise) and 3.545 fF (fall), and the charge during
 the ramp gives 2.791 fF and 2.714 fF, against the kit's 2.759 fF and 2.646 fF.
 Both figures come from ``erta characterise --corner slow_1p08V_125C --cells
 sg13g2_inv_1 --workers 2``, run with the code of commit e2f4b78 and of commit
-2ec4932. OpenSTA's switching power, which it takes from pin capacitance, then
+4a694d1. OpenSTA's switching power, which it takes from pin capacitance, then
 leaves out about 22% of that input's charge.
 
 The enable bench holds Z by an initial condition at the rail opposite to where
