@@ -278,19 +278,9 @@ def measure(sim, job, point, level, rise_ramp, fall_ramp, held=None, leakage=Non
         # on that net, so the charge is taken over the whole swing.
         return {f"charge_{input_edge}": abs(charge(time, current, start, stop))}
 
-    # Input charge only while the input ramps, which is the load a driving stage sees as it switches
-    moved = ramp_charge(time, current, sim.vector("v(in)"), job.vdd, rising_input, start, stop)
     output = sim.vector("v(out)")
     input_time = _input_time(job, start, rise_ramp, fall_ramp, rising_input)
-    if job.kind == "quiet":
-        # The output stays still, so the window is the fixed one. An inner node left floating can drain for
-        # microseconds below threshold, which no window follows (design review B12).
-        return {f"energy_{input_edge}": energy(time, sim.vector("vvdd#branch"), job.vdd, start, stop,
-                                               leakage[1 - level]),
-                f"charge_{input_edge}": moved}
-
     rising = output_rising(job, level)
-    edge = "rise" if rising else "fall"
     if job.kind == "enable":
         # The released output must wait at the rail opposite to where it goes.
         waiting = float(np.interp(start, time, output))
@@ -298,6 +288,18 @@ def measure(sim, job, point, level, rise_ramp, fall_ramp, held=None, leakage=Non
         if abs(waiting - opposite) > ENABLE_START:
             raise MeasureError(f"enable bench: output waits at {waiting:.4g} V, not within "
                                f"{ENABLE_START * 1e3:g} mV of {opposite:g} V")
+
+    # Input charge only while the input ramps, which is the load a driving stage sees as it switches
+    moved = ramp_charge(time, current, sim.vector("v(in)"), job.vdd, rising_input, start, stop)
+    if job.kind == "quiet":
+        # The output stays still, so the window is the fixed one. An inner node left floating can drain for
+        # microseconds below threshold, which no window follows (design review B12).
+        return {f"energy_{input_edge}": energy(time, sim.vector("vvdd#branch"), job.vdd, start, stop,
+                                               leakage[1 - level]),
+                f"charge_{input_edge}": moved}
+
+    edge = "rise" if rising else "fall"
+    if job.kind == "enable":
         found = output_edge(time, output, job.vdd, rising, input_time, start, stop, job.thresholds, job.derate)
         return {f"delay_{edge}": found.delay, f"slew_{edge}": found.slew, f"charge_{input_edge}": moved,
                 "start_offset": abs(waiting - opposite)}
