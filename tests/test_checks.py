@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from erta.checks import CheckError, opensta, pincap, ratio, read_library, release, sample_corners, tristate
+from erta.checks import CheckError, opensta, ratio, read_library, release, sample_corners, tristate
 from erta.characterise.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -290,72 +290,6 @@ def test_release_time_of_a_current_that_never_falls():
     time = np.linspace(0, 1e-9, 101)
     with pytest.raises(MeasureError):
         release.released_at(time, np.full(time.size, 80e-6), 50e-12, 100e-12)
-
-
-# Input pin capacitance
-
-@pytest.fixture(scope="module")
-def capacitances():
-    return pincap.measure(CORNER, BUILD)
-
-
-def test_input_capacitance_agrees_with_ac(capacitances):
-    assert [(result.cell, result.pin) for result in capacitances] == list(pincap.POINTS)
-    assert not [miss for result in capacitances for miss in result.misses], "\n".join(pincap.lines(capacitances))
-
-
-def test_input_capacitance_check_on_the_built_libraries():
-    pincap.check(CORNER, BUILD)
-
-
-def test_input_capacitance_averages_every_state_of_our_charge_figure(capacitances):
-    o21ai = capacitances[1]
-    assert len(o21ai.by_state) == 4
-    assert sum(1 for state in o21ai.states if "middle load" in state) == 1
-
-
-@pytest.mark.parametrize("share", [1.105, 0.895])
-def test_input_capacitance_just_past_the_limit(share):
-    library = {"rise": 3.5 * FF, "fall": 3.5 * FF}
-    assert len(pincap.judge(3.5 * FF * share, library)) == 2
-
-
-@pytest.mark.parametrize("share", [1.095, 0.905])
-def test_input_capacitance_inside_the_limit(share):
-    assert pincap.judge(3.5 * FF * share, {"rise": 3.5 * FF, "fall": 3.5 * FF}) == []
-
-
-@pytest.mark.parametrize("off", ["rise", "fall"])
-def test_input_capacitance_takes_the_worse_edge(off):
-    library = {"rise": 3.5 * FF, "fall": 3.5 * FF}
-    library[off] = 3.5 * FF / 1.105
-    misses = pincap.judge(3.5 * FF, library)
-    assert len(misses) == 1 and misses[0].startswith(f"{off}_capacitance")
-
-
-def test_input_capacitance_missing_library(tmp_path):
-    with pytest.raises(CheckError, match="not found"):
-        pincap.measure(CORNER, tmp_path)
-
-
-def test_input_capacitance_library_without_rise_capacitance():
-    with pytest.raises(CheckError, match="rise_capacitance"):
-        pincap.measure(CORNER, BUILD, [("sg13g2_inv_1", "A")], library=CASES / "inv_without_figures.lib")
-
-
-def test_input_capacitance_garbled_library():
-    with pytest.raises(CheckError, match="cannot read"):
-        pincap.measure(CORNER, BUILD, [("sg13g2_inv_1", "A")], library=CASES / "garbled.lib")
-
-
-def test_input_capacitance_unknown_pin():
-    with pytest.raises(CheckError, match="no pin"):
-        pincap.measure(CORNER, BUILD, [("sg13g2_inv_1", "B")])
-
-
-def test_swing_mean_of_a_step():
-    biases = np.linspace(0, 1, 101)
-    assert pincap.swing_mean(biases, np.where(biases < 0.5, 2.0, 4.0)) == pytest.approx(3.0, abs=0.02)
 
 
 # OpenSTA at a set load

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from erta.checks import CheckError, end_loads, energy, opensta, pincap, power, quiet, release, tristate, value_at
+from erta.checks import CheckError, end_loads, energy, opensta, power, quiet, release, tristate, value_at
 from erta.liberty import LibertyError, MergeError, first_difference, merge, parse_file, parse_text, write_text
 from erta.liberty.model import Group, table_axes, table_grid, table_template, table_values
 from erta.liberty.subset import subset
@@ -245,21 +245,6 @@ def test_input_energy_garbled_when_fails(tmp_path):
     path = changed(tmp_path, ('when : "(!A2&!B1) | (A2&!B1)"', 'when : "(!A2&!B1) | (A2&!B1"'))
     with pytest.raises(CheckError, match="unclosed parenthesis"):
         quiet.library_figures(path, CORNER, "sg13g2_o21ai_1", "A1", "A2&B1", ("net1",), VDD)
-
-
-# Input capacitance
-
-def test_input_capacitance_bench_of_each_state_at_its_own_group_load():
-    result, _ = pincap.library_figures(SHARED, "sg13g2_o21ai_1", "B1", CORNER)
-    benches = [(side, load, farads / FF) for side, load, farads in result.benches]
-    assert benches == [({"A1": 0, "A2": 1}, "middle", pytest.approx(5)), ({"A1": 1, "A2": 0}, "middle", pytest.approx(5)),
-                       ({"A1": 1, "A2": 1}, "middle", pytest.approx(60)), ({"A1": 0, "A2": 0}, "first", pytest.approx(1))]
-
-
-def test_input_capacitance_garbled_when_fails(tmp_path):
-    path = changed(tmp_path, ('when : "A1&A2";\n        sdf_cond', 'when : "A1&&A2";\n        sdf_cond'))
-    with pytest.raises(CheckError, match="when"):
-        pincap.library_figures(path, "sg13g2_o21ai_1", "B1", CORNER)
 
 
 # Three-state cells

@@ -1,7 +1,8 @@
-"""Input pin capacitance from an AC analysis against the library's charge over swing."""
+"""Input pin capacitance against a second simulation: an sg13g2_inv_1 drives the pin through its real output."""
 
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,19 +11,23 @@ import numpy as np
 
 from ..build import DEFAULT
 from ..characterise.logic import sensitising_states
+from ..kit import KitError
 from ..liberty.function import Function, FunctionError, vectors
 from ..spice.ngspice import SpiceError
-from . import (CORNER, WORKERS, CheckError, CheckMiss, attribute, cell_file, corner, deck, end_loads, kit,
-               netlist, pin, pool, ports, outcome, read_cell, share_off, table, units, when_group)
+from . import (CORNER, WORKERS, CheckError, CheckMiss, attribute, cell_file, corner, deck, kit, netlist, outcome, pin,
+               pool, ports, read_cell, share_off, thresholds, units)
 
-POINTS = (("sg13g2_inv_1", "A"), ("sg13g2_o21ai_1", "A1"))
+POINTS = (("sg13g2_a221oi_1", "C1"), ("sg13g2_inv_1", "A"))
+DRIVER = "sg13g2_inv_1"
 LIMIT = 0.10
-# Far below the output pole at the middle load, so that the output follows its DC transfer and the Miller
-# charge counts in full. At 100 MHz the inverter's figure is a fifth lower.
-FREQUENCY = 1e6
-# 10 mV apart at 1.08 V, which resolves the Miller peak at the switching point (433 biases move the
-# inverter's figure by less than 0.01%).
-BIASES = 109
+EDGES = ("rise", "fall")
+# The driver's input ramp is searched until the pin's 20% to 80% time is this close to the slew, in at most
+# SEARCH_STEPS transients an edge.
+SLEW_TOLERANCE = 0.002
+SEARCH_STEPS = 8
+# Delay before the driver's ramp, and the largest time step as a share of the pin's 20% to 80% time
+FIRST_EDGE = 100e-12
+STEP_SHARE = 100
 
 
 @dataclass
@@ -31,36 +36,74 @@ class Capacitance:
     pin: str
     corner: str
     library: dict
-    # [(side levels, load name, F)] of every bench, from states()
+    slew: float = 0.0
+    # [(side levels, load name, F)] of every bench, from benches()
     benches: list = field(default_factory=list)
     states: list = field(default_factory=list)
+    # [{edge: Edge}] of each bench
     by_state: list = field(default_factory=list)
-    ac: float = 0.0
+    route: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
 
 
 @dataclass
-class AcJob:
+class Edge:
+    # Charge over the window per volt the pin moved in it, the charge and the volts (both signed)
+    figure: float
+    charge: float
+    volts: float
+    pin_time: float
+    drive_ramp: float
+    transients: int
+
+
+@dataclass
+class EdgeJob:
+    """One edge of the pin over every bench of a point, on one deck: the side sources and the load are set
+    by alter for each bench."""
     label: str
     deck: list
-    biases: list
+    vdd: float
+    rising: bool
+    # 20% to 80% time that the pin must show
+    target: float
+    shares: dict
+    # ({source: volts}, load in F) of each bench
+    benches: list
 
 
 def library_figures(path, cell_name, pin_name, corner_name):
-    """Rise and fall capacitance of the pin, and the state and load of each bench."""
+    """Rise and fall capacitance of the pin, the mid-grid slew and the benches the figure averages."""
     library, cell = read_cell(path, cell_name)
     farads = units(library).capacitance
     group = pin(cell, pin_name)
-    figures = {edge: attribute(group, f"{edge}_capacitance") * farads for edge in ("rise", "fall")}
+    figures = {edge: attribute(group, f"{edge}_capacitance") * farads for edge in EDGES}
     result = Capacitance(cell_name, pin_name, corner_name, figures)
-    result.benches = [(side, load, farads * value) for side, load, value in states(library, cell, pin_name)]
-    return result, cell
+    slew, middle, first = mid_grid(corner_name, cell_name)
+    result.slew = slew
+    loads = {"middle": middle, "first": first}
+    result.benches = [(side, load, loads[load]) for side, load in benches(cell, pin_name)]
+    return result, library, cell
 
 
-def states(library, cell, pin_name):
-    """(side levels, load name, load) of every bench our charge figure averages: the arcs from the pin at the
-    middle load of the timing group that holds their side state, and the states in which the pin switches no
-    output at the cell's first load, in library units."""
+def mid_grid(corner_name, cell_name):
+    """(slew in s, middle load and first load in F) of the cell's shipped grid, where the characterisation
+    takes its capacitance."""
+    used_kit, used_corner = kit(), corner(corner_name)
+    try:
+        info = used_kit.cell(used_corner, cell_name)
+        kit_units = units(used_kit.liberty(used_corner))
+    except KitError as error:
+        raise CheckError(str(error)) from None
+    if not info.slews or not info.loads:
+        raise CheckError(f"{cell_name}: the kit gives no grid")
+    return (info.slews[len(info.slews) // 2] * kit_units.time, info.loads[len(info.loads) // 2] * kit_units.capacitance,
+            info.loads[0] * kit_units.capacitance)
+
+
+def benches(cell, pin_name):
+    """(side levels, load name) of every bench our figure averages: each side state in which the pin switches
+    the output, at the middle load, and each in which it switches no output, at the first load."""
     def direction(group):
         return str(group.get("direction", "")).strip('"')
 
@@ -68,7 +111,8 @@ def states(library, cell, pin_name):
     inputs = [group.name for group in cell.groups("pin") if direction(group) == "input"]
     if pin_name not in inputs:
         raise CheckError(f"cell {cell.name} has no input {pin_name}")
-    first, _ = end_loads(library, cell)
+    if not outputs:
+        raise CheckError(f"cell {cell.name} has no output")
     found = []
     for output in outputs:
         if output.get("three_state") is not None:
@@ -77,106 +121,222 @@ def states(library, cell, pin_name):
             function = Function(str(output.get("function", "")).strip('"'))
         except FunctionError as error:
             raise CheckError(f"cell {cell.name} pin {output.name}: {error}") from None
-        arcs = [group for group in output.groups("timing") if str(group.get("related_pin", "")).strip('"') == pin_name
-                and str(group.get("timing_type", "combinational")) == "combinational"]
-        defaults = [group for group in arcs if group.get("when") is None]
-        where = f"cell {cell.name} pin {output.name} timing from {pin_name}"
-        for side, _ in sensitising_states(function, pin_name, inputs):
-            group = when_group(arcs, side, where)
-            if group is None:
-                if len(defaults) != 1:
-                    raise CheckError(f"{where}: {len(defaults)} groups without when and none whose when holds at "
-                                     f"{side}")
-                group = defaults[0]
-            _, loads, _ = table(group, "cell_rise", library)
-            found.append((side, "middle", loads[len(loads) // 2]))
+        found += [(side, "middle") for side, _ in sensitising_states(function, pin_name, inputs)]
         others = [name for name in inputs if name != pin_name]
-        for side in vectors(others):
-            if function({**side, pin_name: 0}) == function({**side, pin_name: 1}):
-                found.append((side, "first", first))
+        found += [(side, "first") for side in vectors(others)
+                  if function({**side, pin_name: 0}) == function({**side, pin_name: 1})]
     return found
 
 
-def run_ac(sim, job):
-    """Worker side: the capacitance seen by vin at each DC bias, from the imaginary part of its current."""
-    sim.circuit(job.deck)
+def crossing(time, volts, level, rising, after=0.0):
+    """First time after `after` that the waveform crosses level in the given direction, linear between
+    samples."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.size < 2 or time.size != volts.size or not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise CheckError("waveform is empty, of unequal lengths or not finite")
+    above = volts >= level if rising else volts <= level
+    for index in np.nonzero(above[1:] & ~above[:-1])[0] + 1:
+        if time[index] <= after:
+            continue
+        before, at = volts[index - 1], volts[index]
+        return float(time[index - 1] + (level - before) / (at - before) * (time[index] - time[index - 1]))
+    raise CheckError(f"the pin never crosses {level:.4g} V {'rising' if rising else 'falling'}")
+
+
+def window(time, volts, vdd, rising, shares):
+    """(start, end, 20% to 80% time) of the straight ramp through the pin's two slew crossings."""
+    edge = "rise" if rising else "fall"
+    lower, upper = shares[f"slew_lower_threshold_pct_{edge}"], shares[f"slew_upper_threshold_pct_{edge}"]
+    # Shares of the swing done at the first and second crossing
+    done = (lower, upper) if rising else (1 - upper, 1 - lower)
+    levels = [vdd * share for share in done] if rising else [vdd * (1 - share) for share in done]
+    first = crossing(time, volts, levels[0], rising)
+    second = crossing(time, volts, levels[1], rising, first)
+    length = (second - first) / (done[1] - done[0])
+    return first - done[0] * length, first + (1 - done[0]) * length, second - first
+
+
+def charge(time, current, start, end):
+    """Charge a current carries between two times, each bound interpolated between samples."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.size < 2 or time.size != current.size or not np.all(np.isfinite(current)):
+        raise CheckError("current waveform is empty, of unequal lengths or not finite")
+    if not time[0] <= start < end <= time[-1]:
+        raise CheckError(f"window {start:.4g} s to {end:.4g} s lies outside the transient's "
+                         f"{time[0]:.4g} s to {time[-1]:.4g} s")
+    running = np.concatenate(([0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))))
+    return float(np.interp(end, time, running) - np.interp(start, time, running))
+
+
+def search(pin_time, target, first, steps=SEARCH_STEPS, tolerance=SLEW_TOLERANCE):
+    """(driver ramp, pin time, figure) where the pin's 20% to 80% time is target. pin_time(ramp) gives the
+    pin's time and the figure of one transient.
+
+    The pin's time grows with the ramp but not in proportion, so each step takes the secant of the last
+    two tries in log-log, and the first takes the ramp in proportion.
+    """
+    tried = []
+    ramp = first
+    for _ in range(steps):
+        time, figure = pin_time(ramp)
+        if not (math.isfinite(time) and time > 0):
+            raise CheckError(f"driver ramp {ramp * 1e12:.4g} ps gave a pin 20% to 80% time of {time!r}")
+        tried.append((ramp, time))
+        if abs(time / target - 1) <= tolerance:
+            return ramp, time, figure
+        if len(tried) == 1 or tried[-1][1] == tried[-2][1] or tried[-1][0] == tried[-2][0]:
+            slope = 1.0
+        else:
+            (ramp_a, time_a), (ramp_b, time_b) = tried[-2:]
+            slope = math.log(time_b / time_a) / math.log(ramp_b / ramp_a)
+        # A flat or falling response gives no direction, so the step is taken in proportion.
+        if not slope > 0.05:
+            slope = 1.0
+        ramp *= (target / time) ** (1 / slope)
+    shown = ", ".join(f"{ramp * 1e12:.4g} ps -> {time * 1e12:.4g} ps" for ramp, time in tried)
+    raise CheckError(f"no driver ramp gives a pin 20% to 80% time of {target * 1e12:.4g} ps within "
+                     f"{tolerance:.1%} in {steps} transients ({shown})")
+
+
+def run_edge(sim, job):
+    """Worker side: [Edge] of each bench, each from the operating point where its edge starts. The search
+    of each bench starts from the ramp that the one before took."""
     found = []
     try:
-        for bias in job.biases:
-            sim.command(f"alter vin dc = {bias:.6g}")
-            sim.command(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
-            sim.command(f"let capacitance = -imag(i(vin)) / (2 * pi * {FREQUENCY:g})")
-            value = sim.vector("capacitance")
-            sim.clear()
-            if value.size != 1 or not math.isfinite(value[0]):
-                raise CheckError(f"{job.label}: no capacitance at {bias:.4g} V")
-            found.append(float(value[0]))
+        sim.circuit(job.deck)
+        span = job.shares["slew_upper_threshold_pct_rise"] - job.shares["slew_lower_threshold_pct_rise"]
+        ramp = job.target / span
+        for levels, load in job.benches:
+            for source, volts in levels.items():
+                sim.command(f"alter {source} dc = {volts:.6g}")
+            sim.command(f"alter cload = {load:.6g}")
+            count = 0
+
+            def pin_time(tried):
+                nonlocal count
+                count += 1
+                return _transient(sim, job, tried)
+
+            ramp, time, (moved, volts) = search(pin_time, job.target, ramp)
+            found.append(Edge(moved / volts, moved, volts, time, ramp, count))
     except SpiceError as error:
-        raise CheckError(str(error)) from None
+        raise CheckError(f"{job.label}: {error}") from None
     finally:
         sim.remove_circuit()
     return found
 
 
-def swing_mean(biases, values):
-    """Mean over the swing, so that it compares with the charge moved over the swing divided by the swing."""
-    biases, values = np.asarray(biases, float), np.asarray(values, float)
-    return float(np.trapezoid(values, biases) / (biases[-1] - biases[0]))
+def _transient(sim, job, ramp):
+    """(pin 20% to 80% time, (charge into the pin over the window, volts the pin moved in it)) with the
+    driver's input ramping over the given time. The pin rises as the driver's input falls."""
+    start, end = (job.vdd, 0.0) if job.rising else (0.0, job.vdd)
+    sim.command(f"alter @vdrive[pwl] = [ 0 {start:.6g} {FIRST_EDGE:.6g} {start:.6g} "
+                f"{FIRST_EDGE + ramp:.6g} {end:.6g} ]")
+    stop = FIRST_EDGE + ramp + 6 * job.target + 0.5e-9
+    step = job.target / STEP_SHARE
+    sim.command(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
+    time, volts, current = sim.vector("time"), sim.vector("v(in)"), sim.vector("vpin#branch")
+    sim.clear()
+    begin, finish, pin_time = window(time, volts, job.vdd, job.rising, job.shares)
+    moved = swing(time, volts, begin, finish, job.vdd, job.rising, job.shares)
+    return pin_time, (charge(time, current, begin, finish), moved)
 
 
-def jobs_for(result, cell, build):
+def swing(time, volts, begin, end, vdd, rising, shares):
+    """Volts the pin moves over the window, signed. A driven pin has not left its rail when the window
+    begins and has not reached the other when it ends, so we divide the window's charge by this and not by
+    VDD, which the library's straight ramp covers exactly (on sg13g2_inv_1 A the pin covers 85% of VDD)."""
+    moved = float(np.interp(end, time, volts) - np.interp(begin, time, volts))
+    edge = "rise" if rising else "fall"
+    least = (shares[f"slew_upper_threshold_pct_{edge}"] - shares[f"slew_lower_threshold_pct_{edge}"]) * vdd
+    if not (moved if rising else -moved) >= least:
+        raise CheckError(f"the pin moves {moved:.4g} V over its window, less than between its two slew crossings")
+    return moved
+
+
+def driver_text():
+    """The kit's sg13g2_inv_1 under a name of its own, so that the cell under test may be the same cell."""
+    text = kit().subckt(DRIVER).strip()
+    return re.sub(rf"^(\.(subckt|ends)\s+){DRIVER}\b", rf"\g<1>drive_{DRIVER}", text, flags=re.M | re.I)
+
+
+def jobs_for(result, library, build):
+    """The rise and the fall job of one point."""
     used_kit, used_corner = kit(), corner(result.corner)
+    shares, derate = thresholds(library)
     text = netlist(build, result.corner, result.cell)
-    outputs = [group.name for group in cell.groups("pin") if str(group.get("direction", "")).strip('"') == "output"]
-    biases = list(np.linspace(0, used_corner.vdd, BIASES))
-    jobs = []
+    driver = driver_text()
+    driver_ports = ports(driver, f"drive_{DRIVER}")
+    driver_nodes = {"A": "drive_in", "Y": "drive_out", "VDD": "vdd", "VSS": "vss"}
+    if sorted(driver_ports) != sorted(driver_nodes):
+        raise CheckError(f"{DRIVER} has ports {' '.join(driver_ports)}, not A Y VDD VSS")
+    cell_ports = ports(text, result.cell)
+    sides = sorted({name for side, _, _ in result.benches for name in side})
+    nodes = {"VDD": "vdd", "VSS": "vss", result.pin: "in"}
+    nodes.update({name: f"side_{name.lower()}" for name in sides})
+    outputs = [port for port in cell_ports if port not in nodes]
+    if len(outputs) != 1:
+        raise CheckError(f"{result.cell}: ports {' '.join(outputs)} are neither inputs nor supplies, "
+                         f"one output is needed")
+    nodes[outputs[0]] = "out"
+    stimulus = "\n".join([
+        driver,
+        f"vdrive drive_in 0 pwl(0 0 {FIRST_EDGE:.6g} 0)",
+        f"xdrive {' '.join(driver_nodes[port] for port in driver_ports)} drive_{DRIVER}",
+        "vpin drive_out in 0",
+        "cload out 0 1f"])
+    lines = deck("check_cell.sp", used_corner, used_kit, cell=result.cell, netlist=text.strip(),
+                 purpose=f"{result.pin} driven by {DRIVER}", stimulus=stimulus,
+                 sides="\n".join(f"vside_{name.lower()} side_{name.lower()} 0 dc 0" for name in sides),
+                 ports=" ".join(nodes[port] for port in cell_ports))
+    benches = []
     for side, load, farads in result.benches:
-        nodes = {"VDD": "vdd", "VSS": "vss", result.pin: "in"}
-        nodes.update({name: f"side_{name.lower()}" for name in side})
-        nodes.update({name: "out" if number == 0 else f"out_{name.lower()}" for number, name in enumerate(outputs)})
-        sides = "\n".join(f"vside_{name.lower()} side_{name.lower()} 0 {used_corner.vdd if level else 0:g}"
-                          for name, level in side.items())
-        stimulus = f"vin in 0 dc 0 ac 1\ncload out 0 {farads:.6g}"
+        benches.append(({f"vside_{name.lower()}": used_corner.vdd if level else 0.0 for name, level in side.items()},
+                        farads))
         side_text = ", ".join(f"{name}={level}" for name, level in side.items()) or "no side inputs"
-        lines = deck("check_cell.sp", used_corner, used_kit, cell=result.cell, netlist=text.strip(),
-                     purpose=f"input admittance of {result.pin} with {side_text}", sides=sides, stimulus=stimulus,
-                     ports=" ".join(nodes[port] for port in ports(text, result.cell)))
-        jobs.append(AcJob(f"{result.cell} {result.pin} with {side_text} at {result.corner}", lines, biases))
         result.states.append(f"{side_text} at the {load} load ({farads * 1e15:.4g} fF)")
-    return jobs
+    return [EdgeJob(f"{result.cell} {result.pin} {edge} at {result.corner}", lines, used_corner.vdd, edge == "rise",
+                    result.slew * derate, shares, benches) for edge in EDGES]
 
 
-def judge(ac, library, limit=LIMIT):
-    """A miss for each of rise and fall capacitance that the AC figure is off by more than the limit.
+def order(figures):
+    """+1 when rise is the larger, -1 when fall is, 0 when they are equal."""
+    return (figures["rise"] > figures["fall"]) - (figures["rise"] < figures["fall"])
 
-    Both are compared because OpenSTA takes rise_capacitance and fall_capacitance for the two input edges
-    when they are given, and capacitance is only their mean, which could hide one edge that is off.
-    """
+
+def judge(route, library, limit=LIMIT):
+    """A miss for each edge that the second route puts more than the limit away from the library, and one
+    when the two put rise and fall in opposite order. A library with equal edges claims no order."""
     misses = []
-    for edge in ("rise", "fall"):
-        off = share_off(ac, library[edge])
+    for edge in EDGES:
+        off = share_off(route[edge], library[edge])
         if abs(off) > limit:
-            misses.append(f"{edge}_capacitance {library[edge] * 1e15:.4g} fF, AC {ac * 1e15:.4g} fF, "
-                          f"off by {off:+.1%}, over {limit:.0%}")
+            misses.append(f"{edge}_capacitance {library[edge] * 1e15:.4g} fF, second route "
+                          f"{route[edge] * 1e15:.4g} fF, off by {off:+.1%}, over {limit:.0%}")
+    if order(library) and order(route) != order(library):
+        names = {1: "rise above fall", -1: "fall above rise", 0: "rise equal to fall"}
+        misses.append(f"the library has {names[order(library)]}, the second route {names[order(route)]}")
     return misses
 
 
 def measure(corner_name=CORNER, build=DEFAULT, points=POINTS, workers=WORKERS, library=None):
-    results, jobs, owners = [], [], []
+    results, jobs = [], []
     for cell_name, pin_name in points:
         path = Path(library) if library else cell_file(build, corner_name, cell_name)
-        result, cell = library_figures(path, cell_name, pin_name, corner_name)
-        cell_jobs = jobs_for(result, cell, build)
-        jobs += cell_jobs
-        owners += [result] * len(cell_jobs)
+        result, library_group, _ = library_figures(path, cell_name, pin_name, corner_name)
+        jobs += jobs_for(result, library_group, build)
         results.append(result)
     with pool(build, workers) as workers_pool:
-        answers = workers_pool.map(run_ac, jobs)
-    for result, job, values in zip(owners, jobs, answers):
-        result.by_state.append(swing_mean(job.biases, values))
-    for result in results:
-        result.ac = sum(result.by_state) / len(result.by_state)
-        result.misses = judge(result.ac, result.library)
+        answers = workers_pool.map(run_edge, jobs)
+    for number, result in enumerate(results):
+        rise, fall = answers[2 * number:2 * number + 2]
+        if not len(rise) == len(fall) == len(result.benches) > 0:
+            raise CheckError(f"{result.cell} {result.pin}: {len(rise)} rises and {len(fall)} falls for "
+                             f"{len(result.benches)} benches")
+        result.by_state = [{"rise": up, "fall": down} for up, down in zip(rise, fall)]
+        result.route = {edge: sum(found[edge].figure for found in result.by_state) / len(result.by_state)
+                        for edge in EDGES}
+        result.misses = judge(result.route, result.library)
     return results
 
 
@@ -191,12 +351,16 @@ def check(corner_name=CORNER, build=DEFAULT, points=POINTS, workers=WORKERS):
 def lines(results):
     found = []
     for result in results:
-        found.append(f"{result.cell} {result.pin} at {result.corner}: AC at {FREQUENCY / 1e6:g} MHz over {BIASES} biases "
-                     f"{result.ac * 1e15:.4g} fF; library rise {result.library['rise'] * 1e15:.4g} fF "
-                     f"({share_off(result.ac, result.library['rise']):+.2%}), fall {result.library['fall'] * 1e15:.4g} fF "
-                     f"({share_off(result.ac, result.library['fall']):+.2%})")
-        for state, value in zip(result.states, result.by_state):
-            found.append(f"  {state}: {value * 1e15:.4g} fF")
+        parts = [f"{edge} {result.library[edge] * 1e15:.4g} fF in the library, {result.route[edge] * 1e15:.4g} fF "
+                 f"driven ({share_off(result.route[edge], result.library[edge]):+.2%})" for edge in EDGES]
+        found.append(f"{result.cell} {result.pin} at {result.corner}, slew {result.slew * 1e12:.4g} ps, driven by "
+                     f"{DRIVER}: {'; '.join(parts)}")
+        for state, edges in zip(result.states, result.by_state):
+            shown = ", ".join(f"{edge} {value.figure * 1e15:.4g} fF ({value.charge * 1e15:+.4g} fC over "
+                              f"{value.volts:+.4g} V, pin {value.pin_time * 1e12:.4g} ps from a "
+                              f"{value.drive_ramp * 1e12:.4g} ps ramp, {value.transients} transients)"
+                              for edge, value in edges.items())
+            found.append(f"  {state}: {shown}")
     return found
 
 
