@@ -37,6 +37,7 @@ class Capacitance:
     corner: str
     library: dict
     slew: float = 0.0
+    vdd: float = 0.0
     # [(side levels, load name, F)] of every bench, from benches()
     benches: list = field(default_factory=list)
     states: list = field(default_factory=list)
@@ -80,7 +81,7 @@ def library_figures(path, cell_name, pin_name, corner_name):
     figures = {edge: attribute(group, f"{edge}_capacitance") * farads for edge in EDGES}
     result = Capacitance(cell_name, pin_name, corner_name, figures)
     slew, middle, first = mid_grid(corner_name, cell_name)
-    result.slew = slew
+    result.slew, result.vdd = slew, corner(corner_name).vdd
     loads = {"middle": middle, "first": first}
     result.benches = [(side, load, loads[load]) for side, load in benches(cell, pin_name)]
     return result, library, cell
@@ -217,8 +218,12 @@ def run_edge(sim, job):
                 count += 1
                 return _transient(sim, job, tried)
 
-            ramp, time, (moved, volts) = search(pin_time, job.target, ramp)
-            found.append(Edge(moved / volts, moved, volts, time, ramp, count))
+            try:
+                ramp, time, (carried, volts) = search(pin_time, job.target, ramp)
+            except CheckError as error:
+                shown = ", ".join(f"{source.removeprefix('vside_').upper()}={volts:g} V" for source, volts in levels.items())
+                raise CheckError(f"{job.label} with {shown or 'no side inputs'}: {error}") from None
+            found.append(Edge(carried / volts, carried, volts, time, ramp, count))
     except SpiceError as error:
         raise CheckError(f"{job.label}: {error}") from None
     finally:
@@ -355,6 +360,8 @@ def lines(results):
                  f"driven ({share_off(result.route[edge], result.library[edge]):+.2%})" for edge in EDGES]
         found.append(f"{result.cell} {result.pin} at {result.corner}, slew {result.slew * 1e12:.4g} ps, driven by "
                      f"{DRIVER}: {'; '.join(parts)}")
+        over_vdd = [f"{edge} {over_supply(result, edge) * 1e15:.4g} fF" for edge in EDGES]
+        found.append(f"  the window's charge over VDD instead of the volts the pin moved: {', '.join(over_vdd)}")
         for state, edges in zip(result.states, result.by_state):
             shown = ", ".join(f"{edge} {value.figure * 1e15:.4g} fF ({value.charge * 1e15:+.4g} fC over "
                               f"{value.volts:+.4g} V, pin {value.pin_time * 1e12:.4g} ps from a "
@@ -362,6 +369,10 @@ def lines(results):
                               for edge, value in edges.items())
             found.append(f"  {state}: {shown}")
     return found
+
+
+def over_supply(result, edge):
+    return sum(abs(found[edge].charge) for found in result.by_state) / len(result.by_state) / result.vdd
 
 
 def main(argv=None):
