@@ -153,14 +153,14 @@ Own checks of figures that signoff does not re-simulate
      - ours
      - second route
      - bound
+   * - input capacitance of sg13g2_a221oi_1 C1 (rise, fall), the input of the CI cells whose edges differ most
+     - 2.507 fF, 2.258 fF
+     - 2.529 fF, 2.238 fF, with an sg13g2_inv_1 driving the pin (below)
+     - 10% on each edge, rise and fall in the same order
    * - input capacitance of sg13g2_inv_1 A (rise, fall)
-     - 3.555 fF, 3.557 fF
-     - 3.557 fF from the imaginary part of the input admittance at 1 MHz, averaged over 109 DC biases
-     - 10%
-   * - input capacitance of sg13g2_o21ai_1 A1 (rise, fall)
-     - 3.140 fF, 3.149 fF
-     - 3.180 fF, the same way
-     - 10%
+     - 2.791 fF, 2.714 fF
+     - 2.811 fF, 2.739 fF, the same way
+     - 10% on each edge, rise and fall in the same order
    * - leakage of sg13g2_inv_1 with A low
      - 133.0 pW
      - 126.7 pW, the off current of its NMOS alone times VDD
@@ -186,10 +186,35 @@ Own checks of figures that signoff does not re-simulate
      - 198.3 ps, 59.66 ps, the drain current of XN3 and XP2 (the devices TE_B switches off) below 10% of its value under a 10 kohm pull (``python -m erta.checks.release`` at commit b2b3647)
      - factor 1.5
 
-Run: ``python -m erta.checks.pincap``, ``python -m erta.checks.power``,
-``python -m erta.checks.quiet`` and ``python -m erta.checks.energy --library
-build/lib/erta_slow_1p08V_125C.lib`` at commit f46348b on the CI sample library written at commit b6c7e95; the
-disable row as it says.
+Run: ``python -m erta.checks.power``, ``python -m erta.checks.quiet`` and
+``python -m erta.checks.energy --library build/lib/erta_slow_1p08V_125C.lib``
+at commit f46348b on the CI sample library written at commit b6c7e95; the
+disable row as it says. The two input capacitance rows come from ``python -m
+erta.checks.pincap`` at commit edd5f4f on the CI sample library written by
+``make WORKERS=2`` at the same commit.
+
+The second route for input capacitance drives the pin as a receiver is driven
+in a path. The kit's own sg13g2_inv_1 drives it through a 0 V source, which
+carries the pin's current, and the inverter's input ramp is searched until the
+pin's own 20% to 80% time is the middle slew (329.4 ps) within 0.2%, in at most
+eight transients for each edge of each bench. That takes an input ramp of about
+4.3 ns. The side inputs and the load are those of every bench our figure
+averages (16 on sg13g2_a221oi_1 C1), and each edge starts from the operating
+point of its start vector. The charge is taken over the straight ramp through the pin's 20%
+and 80% crossings and divided by the volts the pin moves in that window. A
+driven pin has not quite left its rail where the window starts, and has not
+reached the other where it ends. It moves about 0.92 V of the 1.08 V there,
+where our straight ramp covers the whole swing. The same charge divided by VDD
+reads 13% to 14% below our figure (2.169 fF and 1.942 fF on sg13g2_a221oi_1
+C1, 2.399 fF and 2.352 fF on sg13g2_inv_1 A), and the run prints it beside
+the figure.
+
+sg13g2_a221oi_1 C1 is the input of the CI cells whose rise and fall
+capacitance lie furthest apart (rise 11.05% above fall, then sg13g2_nor2_1 B
+at 8.93%), so a library with its edges swapped misses the bound on both edges
+(+12.0% and -10.7%) as well as the order. On sg13g2_inv_1 A, whose edges lie
+2.8% apart, only the order catches a swap. tests/test_pincap.py checks that
+choice of pin against the built library.
 
 The output energy is compared at the fastest slew and the middle load, where the
 input reaches its rail before the output has moved much, so the parts of the
