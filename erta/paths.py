@@ -67,6 +67,16 @@ class PathMiss(AssertionError):
                          f"error {worst.error:+.2%} is past the bound of {bound:.0%}")
 
 
+class LoadMismatch(AssertionError):
+    def __init__(self, rows):
+        self.rows = rows
+        self.result = None
+        wrong = [row for row in rows if not row.agrees]
+        super().__init__("OpenSTA's load differs from the sum of our pin figures on "
+                         + "; ".join(f"{row.net} ({row.edge} input, {row.turn}): OpenSTA {row.printed} pF, "
+                                     f"ours {row.ours:.7f} pF" for row in wrong))
+
+
 @dataclass(frozen=True)
 class Stage:
     """One cell of a chain. The path pin may be left out where one input is free, and so may the
@@ -152,6 +162,8 @@ class Chain:
     seconds: float
     receiver: Receiver | None = None
     bus: BusDriver | None = None
+    # Our library's figure for each (cell, pin) on a net, {edge: pF}
+    capacitance: dict = field(default_factory=dict)
 
     def edges(self, edge):
         """The output edge of every hop for an input edge."""
@@ -265,6 +277,29 @@ def find_bus_driver(library, path, name):
     return BusDriver(name, output, data, enabling[0], disabling[0])
 
 
+def _capacitance(library, path, cell, pin):
+    """A pin's load for each edge as OpenSTA takes it from the library: rise_capacitance or fall_capacitance,
+    else capacitance. An output without any carries none, and an input without any gets None, which the load
+    check refuses."""
+    group = library.group("cell", cell)
+    found = next((item for item in group.groups("pin") if item.name == pin), None) if group else None
+    if found is None:
+        raise PathError(f"{path}: no pin {pin} on {cell}")
+    figures = {}
+    for edge in EDGES:
+        value = found.get(f"{edge}_capacitance", found.get("capacitance"))
+        if value is None:
+            if str(found.get("direction", "")).strip('"') == "input":
+                figures[edge] = None
+                continue
+            value = 0
+        try:
+            figures[edge] = float(value)
+        except ValueError:
+            raise PathError(f"{path}: {edge} capacitance {value!r} of {cell}/{pin} is not a number") from None
+    return figures
+
+
 def _units(library, path):
     # SLEW and the OpenSTA report we read are in ns and pF, so the library must be too.
     try:
@@ -376,7 +411,24 @@ def resolve(name, stages, liberty, receiver=None):
     if voltage is None:
         raise PathError(f"{liberty}: header lacks nom_voltage")
     derate = float(library.get("slew_derate_from_library", 1))
-    return Chain(name, hops, float(voltage), thresholds, derate, _units(library, liberty), found, bus)
+    chain = Chain(name, hops, float(voltage), thresholds, derate, _units(library, liberty), found, bus)
+    for pins in net_pins(chain).values():
+        for cell, pin in pins:
+            chain.capacitance[cell, pin] = _capacitance(library, liberty, cell, pin)
+    return chain
+
+
+def net_pins(chain):
+    """(cell, pin) of every pin on each net of the chain, in the order of the netlist, drivers included."""
+    receiver, bus = chain.receiver, chain.bus
+    nets = {INPUT: []}
+    for hop in chain.hops:
+        nets[hop.source].append((hop.stage.cell, hop.stage.pin))
+        nets[hop.net] = [(hop.stage.cell, hop.output)]
+        if hop.net != BUS:
+            nets[hop.net] += [(receiver.cell, receiver.input)] * hop.stage.receivers
+    nets[BUS] += [(bus.cell, bus.output)] * IDLE_DRIVERS + [(receiver.cell, receiver.input)] * BUS_RECEIVERS
+    return nets
 
 
 # Netlist for OpenSTA
@@ -528,10 +580,14 @@ class Timing:
     stages: list
     slews: list
     loads: list = field(default_factory=list)
+    # OpenSTA's load on each net as printed, {net: text in pF}
+    printed: dict = field(default_factory=dict)
 
 
 # OpenSTA report
 
+# Decimals of every figure in sta/path.tcl's report
+DIGITS = 5
 POINT = re.compile(r"^\s*(?P<numbers>(?:-?\d+\.\d+\s+){2,4})(?P<edge>[\^v])\s+(?P<text>\S.*?)\s*$")
 PIN = re.compile(r"^(?P<pin>\S+) \((?P<cell>[^()]+)\)$")
 ARRIVAL = re.compile(r"^\s*(?P<time>-?\d+\.\d+)\s+data arrival time\s*$")
@@ -581,13 +637,14 @@ def parse_sta(text, chain):
             match = POINT.match(line)
             if not match:
                 raise PathError(f"OpenSTA {edge} section: unparsed line {line!r}")
-            numbers = [float(value) for value in match.group("numbers").split()]
+            words = match.group("numbers").split()
+            numbers = [float(value) for value in words]
             if match.group("text") == "input external delay":
                 continue
             pin = PIN.match(match.group("text"))
             if not pin:
                 raise PathError(f"OpenSTA {edge} section: unparsed point {line!r}")
-            cap = numbers[0] if len(numbers) == 4 else None
+            cap = words[0] if len(words) == 4 else None
             turn = "rise" if match.group("edge") == "^" else "fall"
             points.append((pin.group("pin"), turn, numbers[-1], numbers[-3], cap))
         if named.get("start") != INPUT or named.get("end") != BUS:
@@ -610,12 +667,18 @@ def _timing(points, arrival, chain, edge):
         raise PathError(f"OpenSTA {edge} path runs {_route(got)}, not {_route(expected)}")
     times = [point[2] for point in points]
     outputs = points[2:-1:2]
-    if any(point[4] is None for point in outputs):
-        raise PathError(f"OpenSTA {edge} section: a stage output has no load in the Cap column")
+    printed = {}
+    for net, point in zip([INPUT] + [hop.net for hop in chain.hops], [points[0]] + outputs):
+        if point[4] is None:
+            raise PathError(f"OpenSTA {edge} section: no load in the Cap column for net {net} at {point[0]}")
+        if len(point[4].partition(".")[2]) != DIGITS:
+            raise PathError(f"OpenSTA {edge} section: load {point[4]} of net {net} does not have {DIGITS} decimals")
+        printed[net] = point[4]
     if not math.isclose(times[-1], arrival, abs_tol=1e-5):
         raise PathError(f"OpenSTA {edge} section: arrival {arrival} differs from the time {times[-1]} at {BUS}")
     stages = [times[2 + 2 * number] - times[1 + 2 * number] for number in range(len(chain.hops))]
-    return Timing(times[-1] - times[0], stages, [point[3] for point in outputs], [point[4] for point in outputs])
+    return Timing(times[-1] - times[0], stages, [point[3] for point in outputs],
+                  [float(printed[hop.net]) for hop in chain.hops], printed)
 
 
 def _route(points):
@@ -721,6 +784,49 @@ def compare(sta, spice, bound=BOUND):
     return results
 
 
+# Net loads
+
+@dataclass
+class NetLoad:
+    edge: str
+    net: str
+    turn: str
+    printed: str
+    ours: float
+
+    @property
+    def tolerance(self):
+        # OpenSTA rounds the load to the decimals it prints, so a sum that it took from our figures unchanged
+        # lies within half a unit of the last printed digit. The 1% on top covers OpenSTA's single-precision sum.
+        return 0.5 * 10.0 ** -len(self.printed.partition(".")[2]) * 1.01
+
+    @property
+    def agrees(self):
+        return abs(float(self.printed) - self.ours) <= self.tolerance
+
+
+def check_loads(chain, timings):
+    """OpenSTA's load on every net for both input edges against the sum of our library's figures for the pins on
+    the net. Raises LoadMismatch when a net differs by more than the report's rounding."""
+    pins = net_pins(chain)
+    rows = []
+    for edge in EDGES:
+        printed = timings[edge].printed
+        nets = [INPUT] + [hop.net for hop in chain.hops]
+        for net, turn in zip(nets, [edge] + chain.edges(edge)):
+            if net not in printed:
+                raise PathError(f"OpenSTA gives no load for net {net} on the {edge} input")
+            figures = [chain.capacitance[pin][turn] for pin in pins[net]]
+            if None in figures:
+                cell, pin = pins[net][figures.index(None)]
+                raise PathError(f"input {cell}/{pin} on net {net} has no capacitance in the library")
+            ours = sum(figures)
+            rows.append(NetLoad(edge, net, turn, printed[net], ours))
+    if not all(row.agrees for row in rows):
+        raise LoadMismatch(rows)
+    return rows
+
+
 # Runs
 
 def tool(name):
@@ -735,7 +841,7 @@ def run_sta(chain, liberty, folder):
     netlist.write_text(verilog(chain))
     environment = {**os.environ, "ERTA_LIBERTY": str(Path(liberty).resolve()), "ERTA_VERILOG": str(netlist.resolve()),
                    "ERTA_TOP": f"erta_path_{chain.name}", "ERTA_INPUT": INPUT, "ERTA_OUTPUT": BUS,
-                   "ERTA_SLEW": f"{SLEW:g}"}
+                   "ERTA_SLEW": f"{SLEW:g}", "ERTA_DIGITS": str(DIGITS)}
     done = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(SCRIPT)], cwd=folder,
                           env=environment, capture_output=True, text=True)
     text = done.stdout + done.stderr
@@ -767,10 +873,12 @@ class Check:
     spice: dict
     results: list = field(default_factory=list)
     miss: PathMiss | None = None
+    loads: list = field(default_factory=list)
 
 
 def check(corner_name, chain_name, build=ROOT / DEFAULT, folder=None, stages=None, receiver=None):
-    """Run both tools on one chain and compare. The result holds the figures and any miss.
+    """Run both tools on one chain and compare. The result holds the figures and any miss of the bound.
+    Raises LoadMismatch, holding the result, when OpenSTA loads a net otherwise than our pin figures add up to.
 
     Without stages, chain_name names one of CHAINS, loaded by RECEIVER unless receiver is given."""
     corner = corners.corner(corner_name)
@@ -793,6 +901,11 @@ def check(corner_name, chain_name, build=ROOT / DEFAULT, folder=None, stages=Non
         result.results = compare({edge: sta[edge].path for edge in EDGES}, {edge: spice[edge].path for edge in EDGES})
     except PathMiss as miss:
         result.results, result.miss = miss.results, miss
+    try:
+        result.loads = check_loads(chain, sta)
+    except LoadMismatch as mismatch:
+        result.loads, mismatch.result = mismatch.rows, result
+        raise
     return result
 
 
@@ -875,9 +988,12 @@ def parse_stage(words):
 
 def table(result):
     """Per-stage and whole-path figures of both tools, in ns and pF."""
-    lines = [f"{'input':5} {'stage':5} {'cell':16} {'out':4} {'load':>8} {'delay':>9} {'delay':>9} {'error':>8} "
-             f"{'slew':>9} {'slew':>9}",
-             f"{'':5} {'':5} {'':16} {'':4} {'OpenSTA':>8} {'OpenSTA':>9} {'ngspice':>9} {'':8} {'OpenSTA':>9} {'ngspice':>9}"]
+    ours = {(row.edge, row.net): f"{row.ours:9.6f}" for row in result.loads}
+    blank = f"{'-':>9}"
+    lines = [f"{'input':5} {'stage':5} {'cell':16} {'out':4} {'load':>8} {'load':>9} {'delay':>9} {'delay':>9} "
+             f"{'error':>8} {'slew':>9} {'slew':>9}",
+             f"{'':5} {'':5} {'':16} {'':4} {'OpenSTA':>8} {'ours':>9} {'OpenSTA':>9} {'ngspice':>9} {'':8} "
+             f"{'OpenSTA':>9} {'ngspice':>9}"]
     for edge in EDGES:
         sta, spice = result.sta[edge], result.spice[edge]
         outputs = result.chain.edges(edge)
@@ -886,10 +1002,11 @@ def table(result):
             if spice.stages[index] > 0:
                 error = f"{(sta.stages[index] - spice.stages[index]) / spice.stages[index]:+8.2%}"
             lines.append(f"{edge:5} {hop.number:<5} {hop.stage.cell:16} {outputs[index]:4} {sta.loads[index]:8.5f} "
-                         f"{sta.stages[index]:9.5f} {spice.stages[index]:9.5f} {error} "
-                         f"{sta.slews[index]:9.5f} {spice.slews[index]:9.5f}")
+                         f"{ours.get((edge, hop.net), blank)} {sta.stages[index]:9.5f} {spice.stages[index]:9.5f} "
+                         f"{error} {sta.slews[index]:9.5f} {spice.slews[index]:9.5f}")
         row = next(item for item in result.results if item.edge == edge)
-        lines.append(f"{edge:5} {'path':5} {'':16} {outputs[-1]:4} {'':8} {row.sta:9.5f} {row.spice:9.5f} {row.error:+8.2%}")
+        lines.append(f"{edge:5} {'path':5} {'':16} {outputs[-1]:4} {'':8} {'':9} {row.sta:9.5f} {row.spice:9.5f} "
+                     f"{row.error:+8.2%}")
     return "\n".join(lines)
 
 
@@ -970,6 +1087,10 @@ def main(argv=None):
             definition = Definition(name, CHAINS[name], RECEIVER)
         result = check(arguments.corner, definition.name, arguments.build, arguments.folder, definition.stages,
                        arguments.receiver or definition.receiver)
+    except LoadMismatch as mismatch:
+        print(table(mismatch.result))
+        print(f"erta paths: miss: {mismatch}")
+        return 1
     except (PathError, corners.CornerError, KitError) as error:
         print(f"erta paths: {error}", file=sys.stderr)
         return 2
@@ -981,7 +1102,7 @@ def main(argv=None):
     if result.miss:
         print(f"erta paths: miss: {result.miss}")
         return 1
-    print("erta paths: both edges inside the bound")
+    print("erta paths: both edges inside the bound, and OpenSTA's load on every net is the sum of our pin figures")
     return 0
 
 

@@ -1,6 +1,6 @@
 # Input-to-bus delay of one ERTA chain, for a rising and a falling input (run by erta/paths.py)
 
-foreach name {ERTA_LIBERTY ERTA_VERILOG ERTA_TOP ERTA_INPUT ERTA_OUTPUT ERTA_SLEW} {
+foreach name {ERTA_LIBERTY ERTA_VERILOG ERTA_TOP ERTA_INPUT ERTA_OUTPUT ERTA_SLEW ERTA_DIGITS} {
   if {![info exists ::env($name)]} {
     puts "Error: erta path: $name is not set"
     exit 1
@@ -26,7 +26,7 @@ set_load 0 [get_ports $output]
 foreach {edge from} {rise -rise_from fall -fall_from} {
   puts "erta path $edge begin"
   report_checks $from [get_ports $input] -to [get_ports $output] -unconstrained \
-    -path_delay max -format full -fields {cap slew input_pins} -digits 5
+    -path_delay max -format full -fields {cap slew input_pins} -digits $::env(ERTA_DIGITS)
   puts "erta path $edge end"
 }
 exit 0

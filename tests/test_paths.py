@@ -1,5 +1,6 @@
 """Whole paths: OpenSTA on the built library against ngspice, and the parsing and comparison behind it."""
 
+import dataclasses
 import math
 from pathlib import Path
 
@@ -63,6 +64,7 @@ def test_ci_chain_within_bound_on_built_library(tmp_path):
     result = paths.check(CORNER, "ci", folder=tmp_path)
     figures = paths.table(result)
     assert result.miss is None, f"{result.miss}\n{figures}"
+    assert len(result.loads) == 2 * (1 + len(paths.CHAINS["ci"]))
     for timing in (*result.sta.values(), *result.spice.values()):
         assert sum(timing.stages) == pytest.approx(timing.path, abs=2e-3), figures
 
@@ -121,6 +123,27 @@ def test_short_chain_into_the_bus_within_bound_on_built_library(tmp_path):
     assert result.miss is None, f"{result.miss}\n{paths.table(result)}"
 
 
+def test_capacitance_range_on_the_built_library_fails_the_load_check(tmp_path):
+    library = paths.ROOT / "build" / "lib" / f"erta_{CORNER}.lib"
+    text = library.read_text()
+    start = text.index("cell (sg13g2_inv_1)")
+    pin = text.index("pin (A) {", start)
+    end = text.index("fall_capacitance :", pin)
+    ranged = text[:end] + "rise_capacitance_range (0.001, 0.010);\n      " + text[end:]
+    patched = tmp_path / library.name
+    patched.write_text(ranged)
+    chain = paths.resolve("ci", paths.CHAINS["ci"], patched)
+    sta = paths.parse_sta(paths.run_sta(chain, patched, tmp_path), chain)
+    with pytest.raises(paths.LoadMismatch) as mismatch:
+        paths.check_loads(chain, sta)
+    wrong = {(row.edge, row.net) for row in mismatch.value.rows if not row.agrees}
+    # Every net but the input carries sg13g2_inv_1 receivers, and stage 2 is an sg13g2_inv_1 on n1
+    rising = {(edge, net) for edge in paths.EDGES
+              for net, turn in zip([paths.INPUT] + [hop.net for hop in chain.hops], [edge] + chain.edges(edge))
+              if turn == "rise" and net != paths.INPUT}
+    assert wrong == rising
+
+
 def test_command_line_chain_ending_in_a_plain_cell_fails(capsys):
     code = paths.main(["--corner", CORNER, "--stage", "sg13g2_nand2_1", "A", "B=1", "--stage", "sg13g2_inv_1"])
     assert code == 2
@@ -155,6 +178,131 @@ def test_chain_with_unsensitised_side_fails():
     stages[2] = paths.Stage("sg13g2_nand2_1", "A", {"B": 0}, 3)
     with pytest.raises(paths.PathError, match="do not sensitise A"):
         paths.resolve("ci", stages, Kit().liberty_path(corners.corner(CORNER)))
+
+
+# OpenSTA's load on each net
+
+LOADS = CASES / "loads.lib"
+LOAD_STAGES = (paths.Stage("erta_nand", "I1", {"I2": 1}, 3), paths.Stage("erta_einv_high"))
+
+
+@pytest.fixture(scope="module")
+def load_report(tmp_path_factory):
+    chain = paths.resolve("loads", LOAD_STAGES, LOADS)
+    return chain, paths.run_sta(chain, LOADS, tmp_path_factory.mktemp("loads"))
+
+
+def test_nets_hold_every_pin_with_the_bus_drivers():
+    chain = paths.resolve("loads", LOAD_STAGES, LOADS)
+    assert paths.net_pins(chain) == {
+        "chain_in": [("erta_nand", "I1")],
+        "n1": [("erta_nand", "ZN")] + [("erta_not", "I")] * 3 + [("erta_einv_high", "D")],
+        "bus": [("erta_einv_high", "Q")] * 4 + [("erta_not", "I")] * 4,
+    }
+    assert chain.capacitance["erta_nand", "ZN"] == {"rise": 0, "fall": 0}
+    assert chain.capacitance["erta_einv_high", "Q"] == {"rise": 0.0050686, "fall": 0.0050486}
+
+
+def test_openstas_loads_are_the_sums_of_our_pin_figures(load_report):
+    chain, text = load_report
+    rows = paths.check_loads(chain, paths.parse_sta(text, chain))
+    found = {(row.edge, row.net): (row.turn, row.printed, row.ours) for row in rows}
+    assert found == {
+        ("rise", "chain_in"): ("rise", "0.00411", pytest.approx(0.0041149)),
+        ("rise", "n1"): ("fall", "0.01241", pytest.approx(0.0034449 + 3 * 0.0029876)),
+        ("rise", "bus"): ("rise", "0.03277", pytest.approx(4 * 0.0050686 + 4 * 0.0031234)),
+        ("fall", "chain_in"): ("fall", "0.00404", pytest.approx(0.0040351)),
+        ("fall", "n1"): ("rise", "0.01293", pytest.approx(0.0035551 + 3 * 0.0031234)),
+        ("fall", "bus"): ("fall", "0.03214", pytest.approx(4 * 0.0050486 + 4 * 0.0029876)),
+    }
+
+
+@pytest.mark.parametrize("old, new", [
+    # Ours 0.0041149 pF: printed 0.51 units of the fifth decimal above, then below
+    ("   0.00411    0.09660    0.00000    0.00000 ^ chain_in", "   0.00412    0.09660    0.00000    0.00000 ^ chain_in"),
+    ("   0.00404    0.09660    0.00000    0.00000 v chain_in", "   0.00403    0.09660    0.00000    0.00000 v chain_in"),
+])
+def test_load_just_past_the_rounding_fails(load_report, old, new):
+    chain, text = load_report
+    assert old in text
+    with pytest.raises(paths.LoadMismatch, match=r"^OpenSTA's load differs .* on chain_in \((rise|fall) input"):
+        paths.check_loads(chain, paths.parse_sta(text.replace(old, new), chain))
+
+
+@pytest.mark.parametrize("printed, ours, agrees", [
+    ("0.01241", 0.012415, True),
+    ("0.01241", 0.0124151, False),
+    ("0.01241", 0.012405, True),
+    ("0.01241", 0.0124049, False),
+    ("0.012410", 0.0124105, True),
+    ("0.012410", 0.0124106, False),
+])
+def test_load_tolerance_is_half_a_unit_of_the_printed_digits(printed, ours, agrees):
+    assert paths.NetLoad("rise", "n1", "fall", printed, ours).agrees is agrees
+
+
+def test_capacitance_range_on_a_receiver_fails_the_load_check(tmp_path):
+    library = CASES / "loads_range.lib"
+    chain = paths.resolve("loads", LOAD_STAGES, library)
+    sta = paths.parse_sta(paths.run_sta(chain, library, tmp_path), chain)
+    with pytest.raises(paths.LoadMismatch, match="OpenSTA 0.03344 pF, ours 0.0124077 pF") as mismatch:
+        paths.check_loads(chain, sta)
+    wrong = sorted((row.edge, row.net) for row in mismatch.value.rows if not row.agrees)
+    assert wrong == [("fall", "bus"), ("fall", "n1"), ("rise", "bus"), ("rise", "n1")]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("   0.01241    0.10373", "   0.0124l    0.10373", "unparsed line"),
+    ("   0.01241    0.10373", "    0.0124    0.10373", "load 0.0124 of net n1 does not have 5 decimals"),
+    ("   0.01241    0.10373", "              0.10373", "no load in the Cap column for net n1"),
+    ("   0.00404    0.09660", "              0.09660", "no load in the Cap column for net chain_in"),
+])
+def test_garbled_or_missing_load_fails(load_report, old, new, message):
+    chain, text = load_report
+    assert old in text
+    with pytest.raises(paths.PathError, match=message):
+        paths.parse_sta(text.replace(old, new), chain)
+
+
+def test_timing_without_a_net_fails_the_load_check(load_report):
+    chain, text = load_report
+    sta = paths.parse_sta(text, chain)
+    del sta["fall"].printed["bus"]
+    with pytest.raises(paths.PathError, match="no load for net bus on the fall input"):
+        paths.check_loads(chain, sta)
+
+
+def test_receiver_without_capacitance_fails_the_load_check(load_report):
+    chain, text = load_report
+    sta = paths.parse_sta(text, chain)
+    chain = dataclasses.replace(chain, capacitance={**chain.capacitance, ("erta_not", "I"): {"rise": 0.0031234,
+                                                                                                  "fall": None}})
+    with pytest.raises(paths.PathError, match="input erta_not/I on net n1 has no capacitance in the library"):
+        paths.check_loads(chain, sta)
+
+
+def test_library_without_capacitance_leaves_the_figure_open():
+    chain = paths.resolve("generic", GENERIC_STAGES, GENERIC)
+    assert chain.capacitance["erta_not", "I"] == {"rise": None, "fall": None}
+    assert chain.capacitance["erta_einv_high", "Q"] == {"rise": 0, "fall": 0}
+
+
+def test_garbled_capacitance_fails(tmp_path):
+    old = "rise_capacitance : 0.0031234;"
+    text = LOADS.read_text()
+    assert old in text
+    path = tmp_path / "loads.lib"
+    path.write_text(text.replace(old, "rise_capacitance : 3.1fF;"))
+    with pytest.raises(paths.PathError, match="rise capacitance '3.1fF' of erta_not/I is not a number"):
+        paths.resolve("loads", LOAD_STAGES, path)
+
+
+def test_pin_with_capacitance_alone_loads_both_edges_with_it(tmp_path):
+    text = LOADS.read_text().replace("      rise_capacitance : 0.0031234;\n      fall_capacitance : 0.0029876;\n", "")
+    path = tmp_path / "loads.lib"
+    path.write_text(text)
+    chain = paths.resolve("loads", LOAD_STAGES, path)
+    assert chain.capacitance["erta_not", "I"] == {"rise": 0.0030555, "fall": 0.0030555}
 
 
 # Comparison
