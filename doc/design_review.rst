@@ -121,7 +121,7 @@ Found while building
      - The energy check takes each slew row's slope from its first load to its last, over VDD squared, and refuses a table whose steepest row is over 0.1.
    * - B11
      - A short chain of sg13g2_nand2_1 (three receivers), sg13g2_inv_1 and sg13g2_ebufn_2 misses the 10% path bound on the falling input (OpenSTA 0.454 ns against ngspice 0.406 ns, +11.8%). The nand2_1 stage alone reads 17% to 21% slow (``python -m erta.paths`` at commit 209373d). Our input capacitance is the charge over the whole swing (3.557 fF for sg13g2_inv_1 A, as ``signoff`` defines it), but an sg13g2_inv_1 input draws only 2.65 fF per volt up to its threshold, because its Miller charge comes after it switches. The kit's figure is 2.70 fF. The ebufn_2 stage adds the pessimism of DR2. (Figures from one ngspice transient of sg13g2_inv_1 alone at slow_1p08V_125C, 485.1 ps ramp, 39 fF load, integrating the input source's current.)
-     - Open. The case stands in tests/test_paths.py as a listed miss on signoff/pending. The same transient gives 3.10 fF (rise) and 2.99 fF (fall) for the charge drawn while the input ramps, which by the nand2_1 table's slope would take the path to about +7%. That changes the measurement, the full run and the capacitance's second route, and was not done here.
+     - The case is a gate in tests/test_paths.py, and tests/conftest.py refuses a pending row for any timed path (DR18). With the input capacitance drawn while the input ramps it reads -6.39% (rise) and +1.03% (fall). The runs are named in the project's results, section Stage errors before and after the input capacitance change.
    * - B12
      - A transient that ends where the output has settled leaves out an inner node that drains for much longer. In sg13g2_xnor2_1 with B low, Y falls within 1.03 ns of A rising (18.6 ps, 39 fF), but net4 then drains through XP3 below its threshold, and VDD delivers 1.00 fJ by the settling time, 1.14 fJ by 20 ns and 1.19 fJ by 200 ns (one ngspice transient of 200 ns from the operating point, with the testbench and leakage of commit a73cda2). The operating-point figure of our power check counts the whole move, 1.36 fJ.
      - Open. The library's internal energy is the energy up to settling, as the design sets it, and a cell that toggles within microseconds draws no more. The power check's test that a doubled library is caught fails on that state (1.48 against the bound of 1.5), and stands as a listed miss on signoff/pending.

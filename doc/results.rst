@@ -323,6 +323,183 @@ apart. Our input capacitance is the charge over the whole swing, which
 overstates what a receiver draws up to its threshold (B11 of the design
 review), and OpenSTA counts Z's own capacitance twice (DR2). In a short chain
 the two stand out, where a long chain averages them with stages that read fast.
+The short chain is now a gate in CI, and the next section gives its stages
+before and after the input capacitance change.
+
+Stage errors before and after the input capacitance change
+----------------------------------------------------------
+
+Input capacitance changed from the charge over the whole swing to the charge
+drawn while the input ramps, at the middle slew of the starting grid (DR18).
+Each chain below was timed on both libraries. OpenSTA's load on every net of
+every run equals the sum of our pin figures on that net, with the output
+capacitance of each of the four three-state drivers on the bus, within the
+rounding of the report, so no range or other figure entered the lookups.
+
+Runs. Before: the libraries characterised by the code of commit e2f4b78, timed
+by the code of commit a3c6faa. After: the libraries characterised by the code
+of branch cap at commit 3b2a7dc, timed by the code of commit 8742482 (the merge
+of that branch). Every library was written by ``erta characterise --corner
+slow_1p08V_125C --workers 2 --cells ...`` and ``erta merge`` into a build folder
+of its own. The CI chain and the short chain ran on a library of the seven
+chain cells of the CI sample, whose per-cell files before the change are
+identical to those of the CI sample built by the code of commit e2f4b78. The user chain ran on a
+library of its five cells alone, so its receivers are sg13g2_inv_2, the
+library's smallest inverter. The chains were timed with
+
+.. code-block:: text
+
+   python -m erta.paths --corner slow_1p08V_125C --build BUILD --chain ci
+   python -m erta.paths --corner slow_1p08V_125C --build BUILD --name short \
+       --stage sg13g2_nand2_1 A B=1 receivers=3 --stage sg13g2_inv_1 --stage sg13g2_ebufn_2
+   python -m erta.paths --corner slow_1p08V_125C --build BUILD \
+       --stage sg13g2_and2_1 A B=1 receivers=2 --stage sg13g2_inv_2 A receivers=3 \
+       --stage sg13g2_or2_1 A B=0 receivers=2 --stage sg13g2_nand3_1 A B=1 C=1 receivers=2 \
+       --stage sg13g2_einvn_2 A TE_B=0
+
+The ngspice figures are the same in both runs of a chain, since the netlists
+did not change. The errors are OpenSTA's stage delay against ngspice's.
+
+CI chain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - rise input, before
+     - rise input, after
+     - fall input, before
+     - fall input, after
+   * - 1 sg13g2_buf_8 (3 receivers)
+     - +2.30%
+     - +0.17%
+     - +2.20%
+     - -0.06%
+   * - 2 sg13g2_inv_1 (2)
+     - +6.88%
+     - -7.90%
+     - +10.09%
+     - -4.66%
+   * - 3 sg13g2_nand2_1 A (3)
+     - +0.71%
+     - -12.59%
+     - +3.85%
+     - -10.30%
+   * - 4 sg13g2_xnor2_1 A (2)
+     - -7.47%
+     - -13.57%
+     - -5.60%
+     - -14.49%
+   * - 5 sg13g2_o21ai_1 A1 (3)
+     - +21.97%
+     - +7.59%
+     - +5.94%
+     - -6.39%
+   * - 6 sg13g2_nor2_1 A (2)
+     - -2.42%
+     - -13.24%
+     - -14.65%
+     - -25.70%
+   * - 7 sg13g2_ebufn_2 A (bus)
+     - +1.21%
+     - -5.94%
+     - +19.90%
+     - +11.48%
+   * - path
+     - +2.55%
+     - -6.68%
+     - +2.16%
+     - -8.07%
+
+Short chain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - rise input, before
+     - rise input, after
+     - fall input, before
+     - fall input, after
+   * - 1 sg13g2_nand2_1 A (3 receivers)
+     - +20.98%
+     - +4.32%
+     - +16.53%
+     - +4.11%
+   * - 2 sg13g2_inv_1 (2)
+     - -9.64%
+     - -23.89%
+     - -10.77%
+     - -23.75%
+   * - 3 sg13g2_ebufn_2 A (bus)
+     - +4.76%
+     - -2.68%
+     - +22.04%
+     - +13.85%
+   * - path
+     - +5.16%
+     - -6.39%
+     - +11.64% (miss)
+     - +1.03%
+
+User chain of five kit cells that the project had not characterised before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - rise input, before
+     - rise input, after
+     - fall input, before
+     - fall input, after
+   * - 1 sg13g2_and2_1 A (2 receivers)
+     - +10.98%
+     - +2.08%
+     - +12.36%
+     - +2.64%
+   * - 2 sg13g2_inv_2 (3)
+     - -11.53%
+     - -26.75%
+     - -7.26%
+     - -22.92%
+   * - 3 sg13g2_or2_1 A (2)
+     - -2.10%
+     - -9.57%
+     - -7.59%
+     - -17.37%
+   * - 4 sg13g2_nand3_1 A (2)
+     - -3.17%
+     - -19.38%
+     - +7.65%
+     - -13.39%
+   * - 5 sg13g2_einvn_2 A (bus)
+     - -3.51%
+     - -16.28%
+     - +10.40%
+     - -4.98%
+   * - path
+     - -1.20%
+     - -12.74% (miss)
+     - +4.83%
+     - -10.05% (miss)
+
+The change does what DR18 expected of it on a stage driven by the input ramp.
+The first stage of the short chain went from +16.5% to +4.1% on the falling
+input, and that of the user chain from +11.0% and +12.4% to +2.1% and +2.6%.
+The short chain now passes, and it is a gate in CI.
+
+The user chain misses after the change, by -12.74% on the rising input and
+-10.05% on the falling one, so OpenSTA is now optimistic. The two libraries of
+that chain differ only in their pin capacitances. Every later stage reads fast
+because OpenSTA's output slews came out short. sg13g2_and2_1 drives its net in
+111.1 ps in OpenSTA against 149.8 ps in ngspice (134.8 ps before), and
+sg13g2_inv_2 in 55.7 ps against 106.0 ps (68.5 ps before). In our reading the
+charge that a receiver draws after its input ramp has ended, which the new
+figure leaves out, still flows from the driving stage in a chain, because the
+driven net has not reached its rail yet and slows its last part. The new figure
+suits the 50% delay of a stage into a fresh ramp, but the 20% to 80% slew
+that the next stage is looked up with needs more of the charge. The fix belongs to the capacitance measurement and is not made here. The tolerance
+stays at 10%, and the chain stays as it is.
 
 Cells the project never used
 ----------------------------

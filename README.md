@@ -116,6 +116,14 @@ cell = "sg13g2_ebufn_2"
 Fanout and bus loads are the library's smallest inverter unless `receiver =
 "CELL"` or `--receiver` names one. `--help` lists every option.
 
+OpenSTA's load on each net must also equal the sum of the library's pin
+capacitances on that net, within the rounding of its report. The sum includes
+the output capacitance of every three-state driver on the bus, because OpenSTA
+adds a driver's own pin capacitance to the load. A capacitance range on a pin
+breaks that sum, since OpenSTA loads a max-delay path with the range's greatest
+value. The command exits with 1 when the path misses its bound or a load
+differs, and with 2 when the check cannot run.
+
 ## Tools the project needs
 
 | tool | used for |
