@@ -796,8 +796,9 @@ class NetLoad:
 
     @property
     def tolerance(self):
-        # OpenSTA rounds the load to the decimals it prints, so a sum that it took from our figures unchanged
-        # lies within half a unit of the last printed digit. The 1% on top covers OpenSTA's single-precision sum.
+        # Decided from the printed digits alone. OpenSTA rounds the load to the decimals it prints, so a sum that
+        # it took unchanged from our figures lies within half a unit of the last one. 1% of that half unit more
+        # covers OpenSTA's single-precision sum.
         return 0.5 * 10.0 ** -len(self.printed.partition(".")[2]) * 1.01
 
     @property
@@ -1089,6 +1090,8 @@ def main(argv=None):
                        arguments.receiver or definition.receiver)
     except LoadMismatch as mismatch:
         print(table(mismatch.result))
+        if mismatch.result.miss:
+            print(f"erta paths: miss: {mismatch.result.miss}")
         print(f"erta paths: miss: {mismatch}")
         return 1
     except (PathError, corners.CornerError, KitError) as error:

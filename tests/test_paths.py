@@ -123,15 +123,23 @@ def test_short_chain_into_the_bus_within_bound_on_built_library(tmp_path):
     assert result.miss is None, f"{result.miss}\n{paths.table(result)}"
 
 
-def test_capacitance_range_on_the_built_library_fails_the_load_check(tmp_path):
-    library = paths.ROOT / "build" / "lib" / f"erta_{CORNER}.lib"
+def ranged_build(folder):
+    """A build folder whose library carries a rise capacitance range on sg13g2_inv_1 A, with the built netlists."""
+    build = paths.ROOT / "build"
+    library = build / "lib" / f"erta_{CORNER}.lib"
     text = library.read_text()
     start = text.index("cell (sg13g2_inv_1)")
     pin = text.index("pin (A) {", start)
     end = text.index("fall_capacitance :", pin)
-    ranged = text[:end] + "rise_capacitance_range (0.001, 0.010);\n      " + text[end:]
-    patched = tmp_path / library.name
-    patched.write_text(ranged)
+    (folder / "lib").mkdir(parents=True)
+    patched = folder / "lib" / library.name
+    patched.write_text(text[:end] + "rise_capacitance_range (0.001, 0.010);\n      " + text[end:])
+    (folder / "netlist").symlink_to(build / "netlist", target_is_directory=True)
+    return patched
+
+
+def test_capacitance_range_on_the_built_library_fails_the_load_check(tmp_path):
+    patched = ranged_build(tmp_path)
     chain = paths.resolve("ci", paths.CHAINS["ci"], patched)
     sta = paths.parse_sta(paths.run_sta(chain, patched, tmp_path), chain)
     with pytest.raises(paths.LoadMismatch) as mismatch:
@@ -142,6 +150,22 @@ def test_capacitance_range_on_the_built_library_fails_the_load_check(tmp_path):
               for net, turn in zip([paths.INPUT] + [hop.net for hop in chain.hops], [edge] + chain.edges(edge))
               if turn == "rise" and net != paths.INPUT}
     assert wrong == rising
+
+
+def test_command_line_with_a_capacitance_range_exits_on_the_load(tmp_path, capsys):
+    ranged_build(tmp_path / "build")
+    code = paths.main(["--corner", CORNER, "--build", str(tmp_path / "build"), "--folder", str(tmp_path / "run"),
+                       "--stage", "sg13g2_nand2_1", "A", "B=1", "receivers=3", "--stage", "sg13g2_inv_1",
+                       "--stage", "sg13g2_ebufn_2"])
+    printed = capsys.readouterr().out
+    assert code == 1, printed
+    assert "erta paths: miss: OpenSTA's load differs from the sum of our pin figures on " in printed
+    # The range is on the rising edge alone: n1 rises on the falling input and n2 on the rising one
+    for net in ("n1 (fall input, rise)", "n2 (rise input, rise)", "bus (rise input, rise)"):
+        assert net in printed
+    assert "(fall input, fall)" not in printed and "(rise input, fall)" not in printed
+    assert [line.split()[:2] for line in printed.splitlines() if line.split()[1:2] == ["path"]] == \
+        [["rise", "path"], ["fall", "path"]]
 
 
 def test_command_line_chain_ending_in_a_plain_cell_fails(capsys):
