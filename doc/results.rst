@@ -338,8 +338,9 @@ rounding of the report, so no range or other figure entered the lookups.
 
 Runs. Before: the libraries characterised by the code of commit e2f4b78, timed
 by the code of commit a3c6faa. After: the libraries characterised by the code
-of branch cap at commit 3b2a7dc, timed by the code of commit 8742482 (the merge
-of that branch). Every library was written by ``erta characterise --corner
+of branch cap at commit 4a694d1, timed by the code of commit 653915f (the merge
+of that branch). Its earlier commit 3b2a7dc, merged at commit 8742482, gave the
+same figures to the last printed digit. Every library was written by ``erta characterise --corner
 slow_1p08V_125C --workers 2 --cells ...`` and ``erta merge`` into a build folder
 of its own. The CI chain and the short chain ran on a library of the seven
 chain cells of the CI sample, whose per-cell files before the change are
