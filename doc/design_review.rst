@@ -147,7 +147,7 @@ row gives the repair and what covers it.
      - The energy check (erta/checks/energy.py) judges each edge's slope against the load (B10), and the fault is the [[fault]] entry energy_on_falling_edge of signoff/erta.toml, caught with a slope of -1.009 against 0.009 for the clean sample. The power check compares rise and fall each with its own worked figure, on sg13g2_inv_1 and on the two-stage sg13g2_xnor2_1.
    * - L3
      - The cache key did not cover the measurement code, so a warm build served unfaulted results after a change to job.py, measure.py or a deck template.
-     - The key holds the digest of erta/characterise/job.py, measure.py, deck.py and the arc and leakage templates. tests/test_cache.py changes one line of a copy of measure.py and expects a miss.
+     - The key holds the digest of erta/characterise/job.py, measure.py, deck.py and the arc and leakage templates. tests/test_cache.py changes one line of a copy of measure.py and expects a miss. The leakage key held the input levels but not the volts that erta/characterise/simulation.py applies for them, so a change there would have been served from the cache. The key is now made of every field of the job as the worker takes it and the point as the worker runs it (a leakage vector as the volts on each source). tests/test_cache.py changes the applied level in a copy of simulation.py and expects a miss, and moves each field of the job in turn.
    * - L4
      - The disable second route probed XN2 and XP3 of sg13g2_ebufn_2, whose gates follow A and stay on. After TE_B turned XN3 and XP2 off they went on carrying the charge that Z moves into net4 and net2, so their current reached 10% 1.78 (rise) and 1.77 (fall) times later than the table.
      - The route probes the device that the enable pin switches off, found from the netlist on every three-state cell (XN3 and XP2 in sg13g2_ebufn_2, XN2 and XP1 in sg13g2_einvn_2). It holds 1.5 at 1.40 and 1.01 (DR1), and the OpenSTA tri-state figure runs on every three-state cell too.
@@ -203,6 +203,48 @@ faults were found in that plan.
      - high
      - The join is decided on the projected whole CI at or under 50 minutes on two cores.
      - Decided. Measured under ``taskset -c 0,1`` from an empty cache with the code that groups side states, sg13g2_mux4_1 and sg13g2_a221oi_1 take 1,342 s on two cores (about 2,000 core-seconds) and the seven other cells 162 s. The whole CI of the nine cells, fresh only, measured 1,661 s under ``taskset -c 0,1`` on a clean clone of commit 4781554. The projected whole CI with an aged corner, the scale check and two more faults is 59 minutes with their aged corners and 43 minutes without, so they join the fresh CI corner only (``fresh_only`` in config/ci.toml, which gives every figure of the projection).
+
+Review of the third landing (DR18 to DR22)
+------------------------------------------
+
+After the third landing the design changed in three places: input
+capacitance for timing, the three-state load index, and every timed path as a
+gate. These rows name the repair and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - fault and failing case
+     - severity
+     - fix
+     - covered by
+   * - DR18
+     - Input capacitance was the charge over the whole swing, which counts the Miller charge that flows after the receiving stage has switched (sg13g2_inv_1 A 3.557 fF against the kit's 2.65 fF to 2.76 fF). The short chain of sg13g2_nand2_1 (three receivers), sg13g2_inv_1 and sg13g2_ebufn_2 read +11.64% on the falling input, and it stood on the pending list as a listed miss though it is an accuracy gate.
+     - high
+     - Input capacitance is the charge drawn from the driving source while the input ramps, divided by VDD, taken at every slew of the starting grid with the output at the middle load. rise_capacitance and fall_capacitance hold the figure at the middle slew. Every timed path is a gate.
+     - Built. tests/test_measure.py and tests/test_job.py hold the window (charge just past the end of the ramp is left out, a ramp without an end fails), tests/test_figures.py the spread over the slews. The short chain is a gate in tests/test_paths.py, and tests/conftest.py refuses a pending row for any test that times a path (tests/test_misses.py). The second route (tests/test_pincap.py) drives sg13g2_a221oi_1 C1, whose edges differ most, and sg13g2_inv_1 A from an sg13g2_inv_1. The stage tables before and after the change are in the project's results (section Stage errors before and after the input capacitance change).
+   * - DR19
+     - rise_capacitance_range and fall_capacitance_range would undo DR18, because OpenSTA loads a max-delay path with the range's greatest value, about the whole-swing figure.
+     - high
+     - No range attributes. OpenSTA's load on each net of a timed path must equal the sum of our pin figures.
+     - Built. tests/test_library.py requires no range on any input pin. The path check reads OpenSTA's load on every net from its own report and fails where it is not the sum of our pin figures with Z's own capacitance on the bus, and tests/test_paths.py fails a range written on a receiver, both on a case library and on a copy of the built one.
+   * - DR20
+     - The kit indexes three-state tables by total net capacitance, OpenSTA adds Z's own capacitance, and ``signoff``'s bench loads Z with the index value, so OpenSTA counts Z twice with our index. The old stand-in could not fail, and 5 fF lay below the first index.
+     - medium
+     - Our index stays the testbench capacitor, and the kit's convention stands on the pending list as the 'tool:' row spec:liberty:three-state-index. The stand-in runs at 10 fF and 20 fF and can fail.
+     - Built (row DR2 above). tests/test_checks.py runs the stand-in on the CI library as a gate and tests both of its bounds just past and just inside, a garbled report, a missing table and a load outside the index.
+   * - DR21
+     - ``signoff`` pulls a floating Z to the opposite rail for about 1.7 ns and releases it, so net2 of sg13g2_ebufn_2 starts near 0.38 V instead of 0.205 V and its enable rise reads 5 to 15 ps faster at slow slews.
+     - medium
+     - The difference is stated. The edge stays left out with its 'tool:' row, and the long-hold comparison stands in.
+     - tests/test_tristate.py (test_left_out_enable_rise_agrees_with_a_long_hold and test_enable_rise_starts_from_the_settled_inner_node).
+   * - DR22
+     - With the enable rise left out, OpenSTA has no TE_B fall to Z rise arc on sg13g2_ebufn_2 and times no path through it, without a warning.
+     - medium
+     - The header comment of every written library and the README name each edge that config/left_out.toml leaves out, and say that OpenSTA times no path through it.
+     - Built. tests/test_left_out.py reads the header of every library of the CI corner, merged and per cell, and fails a header without the sentence, with another edge or without the OpenSTA clause. ``erta merge`` refuses a per-cell file that still holds a table left out.
 
 Second review of the plan
 -------------------------
