@@ -606,6 +606,212 @@ the testbench capacitor and Z's own capacitance is already inside the
 transistor netlist, so it is counted twice. The error is largest where Z's
 capacitance is a large share of the load and the input is fast.
 
+Input capacitance against the kit
+---------------------------------
+
+Run: ``make full WORKERS=6`` on a clone of commit 23d5a20, the slow_1p08V_125C
+library of the nine cells, compared with the kit's shipped library by
+``python -m erta.reports.capacitance --corner slow_1p08V_125C --library
+build/lib/erta_slow_1p08V_125C.lib``, which wrote the table below.
+
+Each figure is the charge drawn from the switching source while the input
+ramps, at the middle slew (329.4 ps) with the output at the middle load, over
+VDD (Characterisation method, section Testbench and measurement). Over the 24 input
+pins ours lies between 0.752 and 1.299 times the kit's figure, and 38 of the 48
+edge figures lie inside the kit's range. Against the whole-swing figure that
+the CI library of commit e2f4b78 carried, the new figures are 0.766 (sg13g2_inv_1
+A fall, 3.545 fF to 2.714 fF) to 1.020 (sg13g2_mux4_1 S0 rise) times as large.
+The inputs that drive a stage whose Miller charge flows late lose the most,
+and those behind an inner inverter hardly move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pin
+     - ours rise / fall (fF)
+     - kit rise / fall (fF)
+     - ours over kit
+     - kit range rise; fall (fF)
+     - inside the kit's range
+   * - sg13g2_a221oi_1
+     - A1
+     - 2.548 / 2.632
+     - 2.789 / 2.763
+     - 0.913 / 0.953
+     - 2.632 to 2.950; 2.475 to 3.044
+     - no / yes
+   * - sg13g2_a221oi_1
+     - A2
+     - 2.720 / 2.699
+     - 2.838 / 2.728
+     - 0.958 / 0.990
+     - 2.535 to 3.145; 2.515 to 3.002
+     - yes / yes
+   * - sg13g2_a221oi_1
+     - B1
+     - 2.454 / 2.489
+     - 2.760 / 2.721
+     - 0.889 / 0.915
+     - 2.456 to 2.995; 2.372 to 3.094
+     - no / yes
+   * - sg13g2_a221oi_1
+     - B2
+     - 2.626 / 2.557
+     - 2.868 / 2.744
+     - 0.915 / 0.932
+     - 2.461 to 3.239; 2.473 to 3.094
+     - yes / yes
+   * - sg13g2_a221oi_1
+     - C1
+     - 2.507 / 2.258
+     - 2.767 / 2.630
+     - 0.906 / 0.858
+     - 2.316 to 3.092; 2.379 to 2.844
+     - yes / no
+   * - sg13g2_mux4_1
+     - A0
+     - 2.569 / 2.561
+     - 2.606 / 2.515
+     - 0.986 / 1.018
+     - 2.335 to 2.887; 2.289 to 2.808
+     - yes / yes
+   * - sg13g2_mux4_1
+     - A1
+     - 2.571 / 2.559
+     - 2.587 / 2.493
+     - 0.994 / 1.026
+     - 2.335 to 2.865; 2.226 to 2.786
+     - yes / yes
+   * - sg13g2_mux4_1
+     - A2
+     - 2.568 / 2.561
+     - 2.606 / 2.515
+     - 0.985 / 1.018
+     - 2.338 to 2.882; 2.257 to 2.808
+     - yes / yes
+   * - sg13g2_mux4_1
+     - A3
+     - 2.570 / 2.559
+     - 2.668 / 2.577
+     - 0.963 / 0.993
+     - 2.388 to 2.942; 2.299 to 2.871
+     - yes / yes
+   * - sg13g2_mux4_1
+     - S0
+     - 7.007 / 6.925
+     - 9.323 / 6.309
+     - 0.752 / 1.098
+     - 6.916 to 10.709; 4.161 to 9.212
+     - yes / yes
+   * - sg13g2_mux4_1
+     - S1
+     - 5.181 / 5.111
+     - 4.787 / 4.665
+     - 1.082 / 1.096
+     - 4.026 to 5.555; 4.018 to 5.349
+     - yes / yes
+   * - sg13g2_xnor2_1
+     - A
+     - 5.261 / 5.227
+     - 5.247 / 5.146
+     - 1.003 / 1.016
+     - 4.627 to 6.327; 4.554 to 6.099
+     - yes / yes
+   * - sg13g2_xnor2_1
+     - B
+     - 4.796 / 4.808
+     - 4.818 / 4.766
+     - 0.995 / 1.009
+     - 4.165 to 5.562; 4.140 to 5.327
+     - yes / yes
+   * - sg13g2_o21ai_1
+     - A1
+     - 3.035 / 3.049
+     - 3.229 / 3.039
+     - 0.940 / 1.003
+     - 2.889 to 3.587; 2.734 to 3.407
+     - yes / yes
+   * - sg13g2_o21ai_1
+     - A2
+     - 2.872 / 2.698
+     - 3.287 / 2.987
+     - 0.874 / 0.903
+     - 2.700 to 3.739; 2.730 to 3.143
+     - yes / no
+   * - sg13g2_o21ai_1
+     - B1
+     - 2.771 / 2.842
+     - 3.115 / 2.937
+     - 0.889 / 0.968
+     - 2.681 to 3.441; 2.509 to 3.196
+     - yes / yes
+   * - sg13g2_buf_8
+     - A
+     - 9.087 / 9.049
+     - 8.160 / 7.849
+     - 1.114 / 1.153
+     - 7.576 to 8.666; 7.337 to 8.335
+     - no / no
+   * - sg13g2_ebufn_2
+     - A
+     - 3.124 / 3.115
+     - 2.489 / 2.398
+     - 1.255 / 1.299
+     - 2.250 to 2.666; 2.198 to 2.589
+     - no / no
+   * - sg13g2_ebufn_2
+     - TE_B
+     - 5.920 / 6.109
+     - 6.182 / 5.798
+     - 0.958 / 1.054
+     - 5.071 to 7.603; 4.446 to 6.315
+     - yes / yes
+   * - sg13g2_inv_1
+     - A
+     - 2.791 / 2.714
+     - 2.759 / 2.646
+     - 1.012 / 1.026
+     - 2.400 to 3.033; 2.383 to 2.971
+     - yes / yes
+   * - sg13g2_nand2_1
+     - A
+     - 2.391 / 2.485
+     - 2.775 / 2.670
+     - 0.862 / 0.931
+     - 2.429 to 2.999; 2.304 to 3.013
+     - no / yes
+   * - sg13g2_nand2_1
+     - B
+     - 2.841 / 2.659
+     - 2.882 / 2.693
+     - 0.986 / 0.987
+     - 2.516 to 3.239; 2.499 to 2.939
+     - yes / yes
+   * - sg13g2_nor2_1
+     - A
+     - 2.690 / 2.826
+     - 2.853 / 2.827
+     - 0.943 / 1.000
+     - 2.616 to 3.081; 2.482 to 3.209
+     - yes / yes
+   * - sg13g2_nor2_1
+     - B
+     - 2.446 / 2.245
+     - 2.825 / 2.692
+     - 0.866 / 0.834
+     - 2.285 to 3.164; 2.398 to 2.932
+     - yes / no
+
+Outside the kit's range on the high side are sg13g2_buf_8 A and sg13g2_ebufn_2
+A, on the low side A1 and B1 of sg13g2_a221oi_1 (rise), C1 of sg13g2_a221oi_1,
+A2 of sg13g2_o21ai_1 and B of sg13g2_nor2_1 (fall), and A of sg13g2_nand2_1
+(rise). The kit's figures come from another characteriser whose definition is
+not stated in its library, so the comparison has no bound. The figures that
+time paths are held by the timed paths and the load check (section Whole timed
+paths), and ``signoff`` compares each pin with its own charge over the swing
+within a factor of 1.35.
+
 Error against the kit's tables
 ------------------------------
 
