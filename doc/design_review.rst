@@ -125,6 +125,9 @@ Found while building
    * - B12
      - A transient that ends where the output has settled leaves out an inner node that drains for much longer. In sg13g2_xnor2_1 with B low, Y falls within 1.03 ns of A rising (18.6 ps, 39 fF), but net4 then drains through XP3 below its threshold, and VDD delivers 1.00 fJ by the settling time, 1.14 fJ by 20 ns and 1.19 fJ by 200 ns (one ngspice transient of 200 ns from the operating point, with the testbench and leakage of commit a73cda2). The operating-point figure of our power check counts the whole move, 1.36 fJ.
      - Open. The library's internal energy is the energy up to settling, as the design sets it, and a cell that toggles within microseconds draws no more. The power check's test that a doubled library is caught fails on that state (1.48 against the bound of 1.5), and stands as a listed miss on signoff/pending.
+   * - B13
+     - With input capacitance drawn while the input ramps (DR18), a chain of five kit cells outside the CI sample (sg13g2_and2_1, sg13g2_inv_2, sg13g2_or2_1, sg13g2_nand3_1 and sg13g2_einvn_2 into a bus, timed from the command line) reads -12.74% (rise) and -10.05% (fall), past the 10% path bound on the optimistic side, where it read -1.20% and +4.83% with the whole-swing figure. OpenSTA's output slews come out short (sg13g2_inv_2 drives its net in 55.7 ps against 106.0 ps in ngspice), so every later stage is looked up with too fast an input. The CI chain moved from +2.55% and +2.16% to -6.68% and -8.07%. Runs are named in the project's results, section Stage errors before and after the input capacitance change.
+     - Open. In our reading the charge a receiver draws after its input ramp has ended still loads the driving net's last part and lengthens its 20% to 80% time, and one capacitance per edge cannot hold both the 50% delay and the slew. With the figure of a slower slew of the same row (640.8 ps) the three chains would read within 10%, but that choice was tried on these chains only and was not made. A receiver model with two capacitances per edge (Liberty's receiver_capacitance) is the likely repair. The chain's cells are not in the CI sample, so no CI test times it, and a timed path is never a listed miss.
 
 Review of the first landing
 ---------------------------
