@@ -851,6 +851,53 @@ A1&!A2 reaches +53% on cell_fall against the kit's one arc for B1). The PNG
 histograms per class, split by timing sense and type, are written to
 build/reports/ and are not committed.
 
+Full run with the input capacitance drawn while the input ramps
+---------------------------------------------------------------
+
+Run: ``make full WORKERS=6`` on a clone of commit 23d5a20 on this machine from
+an empty cache, while CI runs and helpers' runs shared its cores (1 h 41 min
+wall clock, signing off included). All nine cells were written at all six
+shipped corners, with the enable rise of sg13g2_ebufn_2 left out of every
+library. The corners check read the six libraries as OpenSTA corners of one
+netlist with no warning. ``signoff run signoff/release.toml`` ended in SIGNOFF
+PASS: liberty 372 of 372, logic 108 of 108, reference 12 of 12 (median error
+against the kit's tables 2.73% to 3.38%, bound 25%) and arcs 6,697 of 6,697,
+with ``signoff``'s capacitance comparison made on every pin. The closest to
+the bound was again sg13g2_mux4_1 S0 to X rise at typ_1p20V_25C on a grid
+point, 291.96 ps against 279.04 ps (+4.63%, 0.93 of 5% or 2 ps). The delay and
+slew tables of this run are those of the run of commit c86a8b8 below, because
+only the input charge's window changed. The committed second corner
+(tests/cases/corners/) was made from this run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - points
+     - worst centre (share of 5% or 2 ps)
+   * - slow_1p08V_125C
+     - 12,834
+     - 0.57
+   * - typ_1p20V_25C
+     - 13,349
+     - 0.54
+   * - fast_1p32V_m40C
+     - 13,848
+     - 0.54
+   * - typ_1p50V_25C
+     - 14,158
+     - 0.52
+   * - slow_1p35V_125C
+     - 13,118
+     - 0.51
+   * - fast_1p65V_m40C
+     - 15,216
+     - 0.72
+
+The points now include the middle-load row that every side state runs for its
+input capacitance (204 points on sg13g2_mux4_1 at slow_1p08V_125C, 4.9% of its
+points), and no point runs twice in one step of a cold run.
+
 Full run with grouped side states and per-table grids
 -----------------------------------------------------
 
