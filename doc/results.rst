@@ -864,10 +864,11 @@ PASS: liberty 372 of 372, logic 108 of 108, reference 12 of 12 (median error
 against the kit's tables 2.73% to 3.38%, bound 25%) and arcs 6,697 of 6,697,
 with ``signoff``'s capacitance comparison made on every pin. The closest to
 the bound was again sg13g2_mux4_1 S0 to X rise at typ_1p20V_25C on a grid
-point, 291.96 ps against 279.04 ps (+4.63%, 0.93 of 5% or 2 ps). The delay and
-slew tables of this run are those of the run of commit c86a8b8 below, because
-only the input charge's window changed. The committed second corner
-(tests/cases/corners/) was made from this run.
+point, 291.96 ps against 279.04 ps (+4.63%, 0.93 of 5% or 2 ps), the same
+figures as in the run of commit c86a8b8 below. The committed second corner
+(tests/cases/corners/) was made from this run, and its timing tables of
+sg13g2_mux4_1 are the same as those of the run of commit 75bb970 it replaced
+(only the pin capacitances changed in its diff).
 
 .. list-table::
    :header-rows: 1
