@@ -144,7 +144,7 @@ its own path of input changes, so some 3% between the two benches on a grid
 point is to be expected.
 
 Own checks of figures that signoff does not re-simulate
-------------------------------------------------------
+-------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
