@@ -1219,6 +1219,18 @@ transient and operating point has a fixed cost. The goal of a fifth of the
 first full run's time points needs the fewer points of grouped side states
 and per-table grids as well.
 
+A cold run simulated the slowest member of a group twice in one step, once
+for the group's table and once for the arc's default table, so sg13g2_o21ai_1
+ran 1,368 points cold where a warm build served 1,291. Each point now runs once
+in a step. ``python -m erta.cli characterise --corner slow_1p08V_125C --cells
+sg13g2_o21ai_1 --workers 2`` from an empty cache ran 1,368 points in 2,642
+transients with the code of commit e2f4b78 and 1,291 points in 2,488
+transients with the code of commit f016df3, and the two libraries are the
+same byte for byte. sg13g2_a221oi_1 ran 4,538 points cold with the code of
+commit f016df3, as many as a warm build served, where the table above gives
+4,738. These were single characterisations on a loaded machine, not runs of
+``bench/cost.py``, which was not run again for this change.
+
 Speed of the worker pool
 ------------------------
 
