@@ -8,6 +8,19 @@ clone used an empty HOME and no cache.
 CI sample at slow_1p08V_125C
 ----------------------------
 
+Run: ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 389c87d, with
+an empty HOME, no cache and shared/ beside it, on two cores of an otherwise
+quiet machine. The whole CI took 2,704 s: 37 s to install, 1,692 s to
+characterise 12,834 points in 22,566 transients, and 971 s for the tests and
+the sign-off (pytest 300 s, the four planted faults 569 s). pytest reported
+1,326 passed and 3 listed misses, and ``signoff run signoff/erta.toml`` ended
+in SIGNOFF PASS with the lock compared and all four planted faults caught:
+arcs 1,116 of 1,116, logic 18 of 18, liberty 62 of 62. The run below did
+about the same work in 1,101 s. Side by side on this machine, the code of
+commit 4dcf263 took 1,070 s for sg13g2_mux4_1 on two workers and this code
+1,141 s (config/ci.toml gives both runs), so most of the rise lies with the
+machine and not with the change.
+
 Run: ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 4781554, with
 an empty HOME and no cache, on two cores: the nine cells of config/ci.toml,
 sg13g2_mux4_1 and sg13g2_a221oi_1 among them (DR17). The whole CI took
