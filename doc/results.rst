@@ -18,8 +18,8 @@ in SIGNOFF PASS with the lock compared and all four planted faults caught:
 arcs 1,116 of 1,116, logic 18 of 18, liberty 62 of 62. The run below did
 about the same work in 1,101 s. Side by side on this machine, the code of
 commit 4dcf263 took 1,070 s for sg13g2_mux4_1 on two workers and this code
-1,141 s (config/ci.toml gives both runs), so most of the rise lies with the
-machine and not with the change.
+1,141 s (config/ci.toml gives both runs), so the change adds about 7% there
+and the rest of the rise does not come from it.
 
 Run: ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 4781554, with
 an empty HOME and no cache, on two cores: the nine cells of config/ci.toml,
