@@ -11,6 +11,7 @@ import numpy as np
 
 from ..build import DEFAULT
 from ..characterise.logic import sensitising_states
+from ..characterise.measure import MeasureError, charge as charge_between, crossing as first_crossing
 from ..kit import KitError
 from ..liberty.function import Function, FunctionError, vectors
 from ..spice.ngspice import SpiceError
@@ -129,19 +130,20 @@ def benches(cell, pin_name):
     return found
 
 
+def finite(time, values, what):
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time.size < 2 or time.size != values.size or not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise CheckError(f"{what} is empty, of unequal lengths or not finite")
+    return time, values
+
+
 def crossing(time, volts, level, rising, after=0.0):
-    """First time after `after` that the waveform crosses level in the given direction, linear between
-    samples."""
-    time, volts = np.asarray(time, float), np.asarray(volts, float)
-    if time.size < 2 or time.size != volts.size or not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
-        raise CheckError("waveform is empty, of unequal lengths or not finite")
-    above = volts >= level if rising else volts <= level
-    for index in np.nonzero(above[1:] & ~above[:-1])[0] + 1:
-        if time[index] <= after:
-            continue
-        before, at = volts[index - 1], volts[index]
-        return float(time[index - 1] + (level - before) / (at - before) * (time[index] - time[index - 1]))
-    raise CheckError(f"the pin never crosses {level:.4g} V {'rising' if rising else 'falling'}")
+    """First time after `after` that the waveform crosses level in the given direction."""
+    time, volts = finite(time, volts, "waveform")
+    try:
+        return first_crossing(time, volts, level, rising, after, float(time[-1]))
+    except MeasureError:
+        raise CheckError(f"the pin never crosses {level:.4g} V {'rising' if rising else 'falling'}") from None
 
 
 def window(time, volts, vdd, rising, shares):
@@ -158,15 +160,13 @@ def window(time, volts, vdd, rising, shares):
 
 
 def charge(time, current, start, end):
-    """Charge a current carries between two times, each bound interpolated between samples."""
-    time, current = np.asarray(time, float), np.asarray(current, float)
-    if time.size < 2 or time.size != current.size or not np.all(np.isfinite(current)):
-        raise CheckError("current waveform is empty, of unequal lengths or not finite")
-    if not time[0] <= start < end <= time[-1]:
+    """Charge a current carries between two times."""
+    time, current = finite(time, current, "current waveform")
+    try:
+        return charge_between(time, current, start, end)
+    except MeasureError:
         raise CheckError(f"window {start:.4g} s to {end:.4g} s lies outside the transient's "
-                         f"{time[0]:.4g} s to {time[-1]:.4g} s")
-    running = np.concatenate(([0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))))
-    return float(np.interp(end, time, running) - np.interp(start, time, running))
+                         f"{time[0]:.4g} s to {time[-1]:.4g} s") from None
 
 
 def search(pin_time, target, first, steps=SEARCH_STEPS, tolerance=SLEW_TOLERANCE):
