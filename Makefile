@@ -23,6 +23,8 @@ ifeq ($(CORNERS),)
 $(error $(SAMPLE) gives no corners)
 endif
 LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/erta_$(corner).lib)
+# Ages of the sample that are characterised as corners of their own, with the fresh cells (none in the full run)
+SAMPLE_AGES := $(shell $(PYTHON) -c "import sys, tomllib; print(' '.join(tomllib.load(open(sys.argv[1], 'rb')).get('ages', [])))" $(SAMPLE))
 # The code and config that each kind of target is written by
 CODE := $(wildcard erta/*.py erta/characterise/*.py erta/liberty/*.py erta/spice/*.py erta/decks/*.sp)
 SOURCES := $(CODE) config/corners.toml config/groups.toml config/left_out.toml
@@ -83,12 +85,42 @@ $(call aged_netlists,$(1)) &: $(AGE_SOURCES) | $(VENV)/installed
 endef
 $(foreach corner,$(CORNERS),$(eval $(call aged_corner,$(corner))))
 
+# Aged corners of the sample. A cell's fresh and aged netlists are characterised in one run, so that they share
+# each table's grid and each point's time step; its fresh_only cells run fresh alone by the rule above.
+AGED_LIBS := $(foreach corner,$(CORNERS),$(foreach age,$(SAMPLE_AGES),$(BUILD)/lib/erta_$(corner)_$(age).lib))
+DERATES := $(foreach corner,$(CORNERS),$(foreach age,$(SAMPLE_AGES),$(BUILD)/derate/$(corner)_$(age)/report.txt))
+DERATE_SOURCES := $(CODE) $(wildcard erta/ageing/*.py) config/ageing.toml
+
+define aged_cell
+$(BUILD)/cells/$(1)/$(2).json $(foreach age,$(SAMPLE_AGES),$(BUILD)/cells/$(1)_$(age)/$(2).json) &: $(SOURCES) \
+		$(foreach age,$(SAMPLE_AGES),$(BUILD)/netlist/$(1)_$(age)/$(2).sp) | $(VENV)/installed
+	$(ERTA) characterise --corner $(1) --ages $(SAMPLE_AGES) --cells $(2) --build $(BUILD) $(workers)
+endef
+
+define aged_library
+$(BUILD)/lib/erta_$(1)_$(2).lib: $(BUILD)/sample.list $(foreach cell,$(AGE_CELLS),$(BUILD)/cells/$(1)_$(2)/$(cell).json) \
+		$(SOURCES) | $(VENV)/installed
+	$(ERTA) merge --corner $(1) --age $(2) --cells $(AGE_CELLS) --build $(BUILD)
+	ln -sfn $(1)_$(2) $(BUILD)/netlist/$(1)_$(2)_cells
+
+$(BUILD)/derate/$(1)_$(2)/report.txt: $(foreach cell,$(AGE_CELLS),$(BUILD)/cells/$(1)/$(cell).json \
+		$(BUILD)/cells/$(1)_$(2)/$(cell).json) $(DERATE_SOURCES) | $(VENV)/installed
+	$(ERTA) derate --corner $(1) --age $(2) --cells $(AGE_CELLS) --build $(BUILD)
+endef
+
+libs: $(AGED_LIBS) $(DERATES)
+
+ifneq ($(SAMPLE_AGES),)
+$(foreach corner,$(CORNERS),$(foreach cell,$(AGE_CELLS),$(eval $(call aged_cell,$(corner),$(cell)))))
+$(foreach corner,$(CORNERS),$(foreach age,$(SAMPLE_AGES),$(eval $(call aged_library,$(corner),$(age)))))
+endif
+
 test: pytest signoff
 
 pytest: $(VENV)/installed
 	$(VENV)/bin/pytest -q
 
-signoff: $(LIBS)
+signoff: $(LIBS) $(AGED_LIBS)
 	signoff run signoff/erta.toml
 
 # The full run: every cell at every shipped corner,

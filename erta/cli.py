@@ -27,10 +27,18 @@ def command_characterise(arguments):
     from .characterise.run import characterise
     from .kit import Kit
 
+    from .characterise.run import AgedNetlistError
+
     kit = Kit(arguments.kit)
-    runs, written = characterise(arguments.corner, arguments.cells, Path(arguments.build), arguments.workers, kit)
-    left_out = [run.info.name for run in runs if run.error]
+    try:
+        runs, written = characterise(arguments.corner, arguments.cells, Path(arguments.build), arguments.workers, kit,
+                                     ages=arguments.ages or ())
+    except AgedNetlistError as error:
+        print(f"erta: {error}", file=sys.stderr)
+        return 2
+    left_out = [f"{run.info.name}{' at ' + run.age if run.age else ''}" for run in runs if run.error]
     print(f"erta: wrote {len(written)} cell libraries at {arguments.corner}"
+          + (f" and {', '.join(arguments.ages)}" if arguments.ages else "")
           + (f"; left out: {', '.join(left_out)}" if left_out else ""))
     return 0
 
@@ -77,7 +85,7 @@ def command_merge(arguments):
     from .liberty import merge, parse_file, write_file
 
     place = corner(arguments.corner)
-    layout = at(arguments.build, place.name)
+    layout = at(arguments.build, place.name, arguments.age)
     folder = layout.cells
     paths, left_out = [], []
     for name in arguments.cells:
@@ -93,8 +101,13 @@ def command_merge(arguments):
     out = layout.library
     out.parent.mkdir(parents=True, exist_ok=True)
     cells = ", ".join(path.stem for path in paths)
+    ageing = "Fresh, no ageing."
+    if arguments.age:
+        ageing = (f"Aged to {arguments.age} by BTI threshold shifts in series with the gates (erta age), on the grids "
+                  f"and at the time steps of the fresh library erta_{place.name}. Each cell's notes give the ageing "
+                  "assumptions and the pin probabilities.")
     comment = (f"ERTA library {layout.library_name}: {cells}, characterised with ngspice at {place.name} "
-               f"({place.section}, {place.vdd:g} V, {place.temperature:g} C) on the kit's plain netlists. Fresh, no ageing. "
+               f"({place.section}, {place.vdd:g} V, {place.temperature:g} C) on the kit's plain netlists. {ageing} "
                f"Merged from {folder}/, whose files carry each cell's own notes.")
     if place.extrapolated:
         comment += " The device models are extrapolated past the kit's highest corner temperature."
@@ -183,6 +196,10 @@ def build_parser():
     one.add_argument("--workers", type=int, default=None,
                      help="ngspice worker processes, one thread each (default: every core this process may use)")
     one.add_argument("--kit", default=KIT, help=f"the process kit under $PDK_ROOT; only {KIT} is known")
+    one.add_argument("--ages", nargs="+", metavar="AGE",
+                     help="also characterise the aged netlists of these ages (erta age writes them to "
+                          "BUILD/netlist/CORNER_AGE) on the fresh grid and at the fresh time steps, written to "
+                          "BUILD/cells/CORNER_AGE")
     one.set_defaults(function=command_characterise)
 
     one = commands.add_parser(
@@ -226,6 +243,7 @@ def build_parser():
                     "header. Cells that were left out (a .miss file) are listed and skipped. Headers that differ in "
                     "units, thresholds, operating conditions or a template of the same name are refused.")
     one.add_argument("--corner", required=True, help="the corner the cells were characterised at")
+    one.add_argument("--age", help="merge the aged cells of this age (BUILD/cells/CORNER_AGE)")
     one.add_argument("--cells", nargs="+", required=True, metavar="CELL", help="the cells to merge, in this order")
     one.add_argument("--build", default=str(DEFAULT), help="the build folder that characterise wrote (default: build)")
     one.set_defaults(function=command_merge)

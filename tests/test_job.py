@@ -323,7 +323,8 @@ def test_quiet_edge_is_a_transient_of_its_own_from_its_start_level(level, edge):
     # The source sits at its start level until the one edge, and stays at the other rail after it
     assert sim.pwl[1] == sim.pwl[3] == float(level) and sim.pwl[-1] == float(1 - level)
     assert len(sim.pwl) == 2 * (arc.RAMP_SEGMENTS + 2)
-    assert set(result) == {f"energy_{edge}", f"charge_{edge}", "step", "reruns", "transients", "time_points"}
+    assert set(result) == {f"energy_{edge}", f"charge_{edge}", "step", f"step_{edge}", "reruns", "transients",
+                           "time_points"}
 
 
 def test_quiet_energy_takes_the_leakage_of_the_end_vector():
@@ -363,3 +364,24 @@ def test_remaining_charge_of_a_tail_too_short_to_read(rising, expected):
     output = np.full_like(time, 0.998 if rising else 0.002)
     supply = np.zeros_like(time)
     assert arc.remaining_charge(time, output, supply, 1.0, rising, 0.5e-9, 1e-9, 0.0, 3e-15) == pytest.approx(expected)
+
+
+# Steps shared with another netlist of the cell
+
+def test_given_first_steps_run_first_for_each_input_edge_and_are_recorded():
+    sim = FakeSpice(edge=100e-12)
+    result = arc.run_point(sim, make_job(), 100e-12, 1e-15, leakage=NO_LEAKAGE, steps=(("fall", 4e-12), ("rise", 3e-12)))
+    assert steps(sim) == [pytest.approx(3e-12), pytest.approx(4e-12)]
+    assert (result["step_rise"], result["step_fall"], result["reruns"]) == (pytest.approx(3e-12), pytest.approx(4e-12), 0)
+
+
+def test_given_first_step_still_follows_an_edge_that_asks_for_under_half_of_it():
+    sim = FakeSpice(edge=100e-12)
+    result = arc.run_point(sim, make_job(), 100e-12, 1e-15, leakage=NO_LEAKAGE, steps=(("fall", 20e-12), ("rise", 20e-12)))
+    assert steps(sim) == [pytest.approx(20e-12), pytest.approx(5e-12)] * 2
+    assert (result["step_rise"], result["step_fall"]) == (pytest.approx(5e-12), pytest.approx(5e-12))
+
+
+def test_job_point_carries_its_steps():
+    assert arc.split_point((1e-10, 2e-15)) == (1e-10, 2e-15, ())
+    assert arc.split_point((1e-10, 2e-15, [["fall", 4e-12]])) == (1e-10, 2e-15, (("fall", 4e-12),))

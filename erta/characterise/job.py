@@ -162,9 +162,10 @@ def first_step(job, slew, load, rising, known):
     return step_for(predicted * job.derate) if predicted > 0 else STEP_MAX
 
 
-def run_edge(sim, job, slew, load, level, held=None, leakage=None, known=None):
+def run_edge(sim, job, slew, load, level, held=None, leakage=None, known=None, first=0.0):
     """One input edge from the DC operating point of the vector it starts in, in a transient of its own.
-    A transient with an output edge ends where the output has settled."""
+    A transient with an output edge ends where the output has settled. first is the step to try first, the
+    one the same point ran at on another netlist of the cell, or 0 for the prediction."""
     rise_ramp = ramp(slew, job.thresholds, job.derate, "rise")
     fall_ramp = ramp(slew, job.thresholds, job.derate, "fall")
     edge_ramp = rise_ramp if level == 0 else fall_ramp
@@ -184,7 +185,7 @@ def run_edge(sim, job, slew, load, level, held=None, leakage=None, known=None):
         near = RAMP_END / 2 * job.vdd
         ramp_end = f"v(in) > {job.vdd - near:.9g}" if level == 0 else f"v(in) < {near:.9g}"
         until = f"{ramp_end} when v(out) > {low:.6g} when v(out) < {high:.6g}"
-    step = first_step(job, slew, load, rising, known or {})
+    step = first or first_step(job, slew, load, rising, known or {})
     reruns = doublings = transients = time_points = 0
     point = {"slew": slew, "load": load}
     # Window doublings and step reruns are counted apart, so that one never uses up the other's allowance.
@@ -225,24 +226,27 @@ def run_edge(sim, job, slew, load, level, held=None, leakage=None, known=None):
                 step = wanted
                 reruns += 1
                 continue
-        measured.update(step=ran["step"], reruns=reruns, transients=transients,
+        input_edge = "rise" if level == 0 else "fall"
+        measured.update({"step": ran["step"], f"step_{input_edge}": ran["step"]}, reruns=reruns, transients=transients,
                         time_points=time_points + point.get("lost", 0))
         return measured
     raise SpiceError("step rule did not settle", deck=job.name, point=describe(point), log=sim.log_tail())
 
 
-def run_point(sim, job, slew, load, held=None, leakage=None, known=None):
+def run_point(sim, job, slew, load, held=None, leakage=None, known=None, steps=()):
     """One grid point: each input edge that the bench makes, in a transient of its own. held is the disable
     bench's level of the enabled driver under the pull, leakage the supply power at DC in the vector each
-    edge ends in, by the input's end level."""
+    edge ends in, by the input's end level. steps: ((input edge, step), ...) to try first."""
     if job.kind == "disable" and held is None:
         raise SpiceError("disable bench run without the held level of its driver", deck=job.name)
     if job.kind in ("combinational", "quiet") and leakage is None:
         raise SpiceError("bench run without the supply power of its end vectors", deck=job.name)
     levels = (0, 1) if job.kind == "combinational" else (job.start_level,)
+    first = dict(steps)
     found = {}
     for level in levels:
-        for name, value in run_edge(sim, job, slew, load, level, held, leakage, known).items():
+        edge = "rise" if level == 0 else "fall"
+        for name, value in run_edge(sim, job, slew, load, level, held, leakage, known, first.get(edge, 0.0)).items():
             if name in found and name in ("reruns", "transients", "time_points"):
                 value += found[name]
             elif name in found and name == "step":
@@ -372,6 +376,14 @@ def run_leakage(sim, job):
     return found
 
 
+def split_point(point):
+    """(slew, load, steps) of a job point, which is (slew, load) or (slew, load, steps)."""
+    if len(point) == 2:
+        return point[0], point[1], ()
+    slew, load, steps = point
+    return slew, load, tuple((edge, float(step)) for edge, step in steps)
+
+
 def run_job(sim, job):
     """Worker entry: load the deck once, run every point by alter, and drop the circuit."""
     sim.circuit(job.deck)
@@ -382,8 +394,9 @@ def run_job(sim, job):
         held = held_level(sim, job) if job.kind == "disable" else None
         leakage = end_leakage(sim, job) if job.kind in ("combinational", "quiet") else None
         known, found = dict(job.known), []
-        for slew, load in job.points:
-            found.append(run_point(sim, job, slew, load, held, leakage, known))
+        for point in job.points:
+            slew, load, steps = split_point(point)
+            found.append(run_point(sim, job, slew, load, held, leakage, known, steps))
             known[(slew, load)] = found[-1]
         return found
     finally:

@@ -21,8 +21,8 @@ def template_name(cell, slews, loads, kind="delay"):
     return f"erta_{cell}_{kind}_{len(slews)}x{len(loads)}" if loads else f"erta_{cell}_{kind}_{len(slews)}"
 
 
-def header(corner, kit_header, comment):
-    library = Group("library", [build.library_name(corner.name)])
+def header(corner, kit_header, comment, age=None):
+    library = Group("library", [build.library_name(corner.name, age)])
     library.add(Simple("comment", comment, True))
     for name, value in kit_header.attributes.items():
         quoted = name.endswith("_unit") and name != "capacitive_load_unit"
@@ -56,9 +56,16 @@ def _scaled(rows, unit):
     return [[value / unit for value in row] for row in rows]
 
 
-def cell_comment(cell, corner, three_state, spreads=()):
+def cell_comment(cell, corner, three_state, spreads=(), age=None, notes=()):
     comment = (f"ERTA characterisation of {cell} at {corner.name} ({corner.section}, {corner.vdd:g} V, "
-               f"{corner.temperature:g} C) with ngspice on the kit's plain netlist. Fresh, no ageing.")
+               f"{corner.temperature:g} C) with ngspice on the kit's plain netlist")
+    if age:
+        # A Liberty string cannot hold a double quote, and the notes quote the paper's title
+        shown = " ".join(notes).replace('"', "'")
+        comment += (f", aged to {age} by BTI threshold shifts in series with the gates (erta age), on the grid and at "
+                    f"the time steps of the fresh library. {shown}")
+    else:
+        comment += ". Fresh, no ageing."
     if spreads:
         comment += (f" {len(spreads)} timing groups hold side states that agree within {AGREE.pct:g}% or "
                     f"{AGREE.seconds * 1e12:g} ps at the probe, written with the tables of their slowest member "
@@ -111,12 +118,13 @@ def library_notes(library, leaving):
     return [note for cell in library.groups("cell") for note in left_out_notes(cell, leaving.get(cell.name, ()))]
 
 
-def cell_library(corner, kit_header, info, figures, units, left_out=()):
+def cell_library(corner, kit_header, info, figures, units, left_out=(), age=None, notes=()):
     """One cell's Figures as a complete library in the units given. left_out: the (table label, edge) of
-    config/left_out.toml that figures go without, named in the header comment."""
+    config/left_out.toml that figures go without, named in the header comment. age and notes: an aged
+    netlist's age and the opening notes of its file."""
     three_state = any(info.pins[name].three_state for name in info.outputs)
-    comment = cell_comment(info.name, corner, three_state, figures.spreads)
-    library = header(corner, kit_header, comment)
+    comment = cell_comment(info.name, corner, three_state, figures.spreads, age, notes)
+    library = header(corner, kit_header, comment, age)
 
     # Every timing group carries its own grid; a template a shape, with the first such group's axes
     grids = {}

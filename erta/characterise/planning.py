@@ -242,6 +242,24 @@ class CellRun:
     output_capacitance: dict = field(default_factory=dict)
     # {pin: {"rise": [F at each of slews], "fall": [...]}}
     input_capacitance: dict = field(default_factory=dict)
+    # An aged run's fresh run of the same cell, whose grid and steps it shares, and its age
+    leader: object = None
+    age: str = ""
+
+    def all_benches(self):
+        found = list(self.benches.values()) + [bench for benches in self.quiet.values() for bench in benches]
+        found += self.capacitance_benches
+        return found + ([self.leakage_bench] if self.leakage_bench else [])
+
+    def bench(self, other):
+        """This run's bench of the same label as another run's."""
+        by_label = self.__dict__.get("_by_label")
+        if by_label is None or len(by_label) != len(self.all_benches()):
+            by_label = self.__dict__["_by_label"] = {bench.label: bench for bench in self.all_benches()}
+        try:
+            return by_label[other.label]
+        except KeyError:
+            raise PlanError(f"{self.info.name}: no bench {other.label}") from None
 
     @property
     def middle(self):

@@ -129,47 +129,64 @@ def worst_shares(run, criteria):
     return sorted((share for criterion in criteria for share in criterion(run)), key=lambda item: -item.share)
 
 
+def families(runs):
+    """[[run, ...]]: each fresh run with the aged runs that share its grid, the fresh run first."""
+    found = {}
+    for run in runs:
+        found.setdefault(id(run.leader or run), []).append(run)
+    return [sorted(members, key=lambda run: run.leader is not None) for members in found.values()]
+
+
 def refine(runs, session, criteria=CRITERIA):
-    """Each table grows on its own grid until its centres hold the refinement bound or its budget ends."""
+    """Each table grows on its own grid until its centres hold the refinement bound or its budget ends. The
+    fresh and aged runs of a cell grow one grid: a grid cell that misses on any of them is split on all."""
     log = session.log
     last = MAX_ROUNDS + EXTRA_ROUNDS
     for round_number in range(last + 1):
         log(f"round {round_number}: grid points and centres")
         simulate(runs, [item for run in runs if not run.error for item in wanted_points(run)], session)
-        growing = {}
-        for number, run in enumerate(runs):
-            if run.error:
-                continue
-            missed = worst_shares(run, criteria)
+        growing = []
+        for members in families(runs):
             cells = {}
-            for item in missed:
-                if item.share > 1:
-                    cells.setdefault(item.table, list())
-                    if (item.i, item.j) not in cells[item.table]:
-                        cells[item.table].append((item.i, item.j))
-            run.rounds.append({"grids": {table.label: [len(table.slews), len(table.loads)] for table in run.tables},
-                               "centres_missed": sum(map(len, cells.values())),
-                               "worst_share": missed[0].share if missed else 0.0})
-            cells = {table: found for table, found in cells.items() if grows(run, run.tables[table], round_number)}
-            if cells:
-                growing[number] = cells
+            for run in members:
+                if run.error:
+                    continue
+                missed = worst_shares(run, criteria)
+                found = {}
+                for item in missed:
+                    if item.share > 1:
+                        found.setdefault(item.table, [])
+                        if (item.i, item.j) not in found[item.table]:
+                            found[item.table].append((item.i, item.j))
+                run.rounds.append({"grids": {table.label: [len(table.slews), len(table.loads)] for table in run.tables},
+                                   "centres_missed": sum(map(len, found.values())),
+                                   "worst_share": missed[0].share if missed else 0.0})
+                for table, grid_cells in found.items():
+                    cells.setdefault(table, [])
+                    cells[table] += [cell for cell in grid_cells if cell not in cells[table]]
+            live = [run for run in members if not run.error]
+            cells = {table: found for table, found in cells.items()
+                     if any(grows(run, run.tables[table], round_number) for run in live)}
+            if live and cells:
+                growing.append((live, cells))
         if not growing:
             break
         log(f"round {round_number}: edge midpoints of "
-            f"{sum(len(found) for cells in growing.values() for found in cells.values())} missed grid cells")
+            f"{sum(len(found) for _, cells in growing for found in cells.values())} missed grid cells")
         wanted = []
-        for number, cells in growing.items():
-            run = runs[number]
-            for table, found in cells.items():
-                points = sorted(edge_points(run.tables[table], found))
-                wanted += [(run, run.benches[state], points) for state in table_states(run, run.tables[table])]
+        for live, cells in growing:
+            for run in live:
+                for table, found in cells.items():
+                    points = sorted(edge_points(run.tables[table], found))
+                    wanted += [(run, run.benches[state], points) for state in table_states(run, run.tables[table])]
         simulate(runs, wanted, session)
-        for number, cells in growing.items():
-            run = runs[number]
-            if run.error:
+        for live, cells in growing:
+            live = [run for run in live if not run.error]
+            if not live:
                 continue
             for table, found in cells.items():
-                split(run, run.tables[table], found, MAX_VALUES if round_number < MAX_ROUNDS else LIMIT_VALUES)
+                split([(run, run.tables[table]) for run in live], found,
+                      MAX_VALUES if round_number < MAX_ROUNDS else LIMIT_VALUES)
 
     # Final check between points against the full bound
     for run in runs:
@@ -202,13 +219,18 @@ def grows(run, table, round_number):
     return table_misses_final(run, table)
 
 
-def split(run, table, cells, limit=MAX_VALUES):
+def split(tables, cells, limit=MAX_VALUES):
     """Add the midpoint of each missed grid cell to the axis along which it misses, an axis holding at most
-    limit values."""
+    limit values. tables: [(run, table)] that share one grid (a fresh run and its aged runs), split alike by
+    the worst error of any of them."""
+    first = tables[0][1]
     added = {"slew": {}, "load": {}}
-    full = {"slew": len(table.slews) >= limit, "load": len(table.loads) >= limit}
+    full = {"slew": len(first.slews) >= limit, "load": len(first.loads) >= limit}
     for i, j in cells:
-        errors = dict(zip(("slew", "load"), axis_errors(run, table, i, j)))
+        errors = {"slew": 0.0, "load": 0.0}
+        for run, table in tables:
+            along = dict(zip(("slew", "load"), axis_errors(run, table, i, j)))
+            errors = {axis: max(errors[axis], along[axis]) for axis in errors}
         targets = [axis for axis in ("slew", "load") if errors[axis] > 1 and not full[axis]]
         if not targets:
             # A cross term that neither axis shows alone, or a miss along an axis that is full:
@@ -216,7 +238,12 @@ def split(run, table, cells, limit=MAX_VALUES):
             order = sorted(errors, key=lambda axis: -errors[axis])
             targets = [axis for axis in order if not full[axis]][:1]
         for axis in targets:
-            middle_value = grid.midpoint(table.slews if axis == "slew" else table.loads, i if axis == "slew" else j)
+            middle_value = grid.midpoint(first.slews if axis == "slew" else first.loads, i if axis == "slew" else j)
             added[axis][middle_value] = max(added[axis].get(middle_value, 0.0), errors[axis])
-    table.slews = grid.grow(table.slews, grid.worst_first(added["slew"], PER_ROUND), limit)
-    table.loads = grid.grow(table.loads, grid.worst_first(added["load"], PER_ROUND), limit)
+    slews = grid.grow(first.slews, grid.worst_first(added["slew"], PER_ROUND), limit)
+    loads = grid.grow(first.loads, grid.worst_first(added["load"], PER_ROUND), limit)
+    for _, table in tables:
+        if (table.slews, table.loads) != (first.slews, first.loads):
+            raise ValueError(f"{table.label}: the grids of one cell's netlists differ before a split")
+    for _, table in tables:
+        table.slews, table.loads = list(slews), list(loads)

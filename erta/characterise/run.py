@@ -49,13 +49,53 @@ def session_at(corner, place, kit, kit_header, workers, log, pool_class):
         yield simulation.start(pool, workers, Cache(place.build.cache), kit, kit_header, corner, log)
 
 
+class AgedNetlistError(FileNotFoundError):
+    pass
+
+
+def aged_netlists(build, corner_name, age, cell_names):
+    """{cell: text} of the aged netlists that erta age wrote for one age."""
+    place = at(build, corner_name, age)
+    texts = {}
+    for cell in cell_names:
+        path = place.netlist(cell)
+        if not path.is_file():
+            raise AgedNetlistError(f"{path}: no aged netlist (make age writes it)")
+        texts[cell] = path.read_text()
+    return texts
+
+
+def aged_notes(text):
+    """The opening comment of an aged netlist, down to its table of devices: where it comes from, the ageing
+    assumptions and the pin probabilities."""
+    notes = []
+    for line in text.splitlines():
+        if not line.startswith("*") or line.strip() == "*":
+            break
+        notes.append(line[1:].strip())
+    if not notes:
+        raise AgedNetlistError("the aged netlist opens with no notes of its ageing")
+    return notes
+
+
 def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None, corners_file=None,
-                 log=print, pool_class=Pool, netlists=None, settled=None, left_out_file=None):
+                 log=print, pool_class=Pool, netlists=None, settled=None, left_out_file=None, ages=()):
     """netlists: {cell: netlist text} for every cell, or None for the kit's own subckts. settled: the
     settled groups ({cell: [[state key, ...]]}), or None for config/groups.toml. left_out_file: tables
-    not written, or None for config/left_out.toml."""
+    not written, or None for config/left_out.toml. ages: each age's aged netlists (build/netlist/CORNER_AGE)
+    are characterised with the fresh ones, on one grid and at one step a point."""
     kit = kit or Kit()
     corner, place, kit_header, units, runs = planned(corner_name, cell_names, build, kit, corners_file, netlists)
+    places = {id(run): place for run in runs}
+    aged = []
+    for age in dict.fromkeys(ages):
+        texts = aged_netlists(build, corner.name, age, cell_names)
+        _, aged_place, _, _, aged_runs = planned(corner_name, cell_names, build, kit, corners_file, texts, age)
+        for run, fresh in zip(aged_runs, runs):
+            run.leader, run.age = fresh, age
+            places[id(run)] = aged_place
+        aged += aged_runs
+    runs += aged
 
     leaving = left_out(left_out_file) if left_out_file else left_out()
     for run in runs:
@@ -64,6 +104,9 @@ def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None,
     # Simulation and refinement
     with session_at(corner, place, kit, kit_header, workers, log, pool_class) as session:
         simulation.output_capacitance(runs, session)
+        for run in aged:
+            # The derate lies on the fresh grid, whose loads start at the fresh output capacitance
+            run.loads = list(run.leader.loads)
         groups.probe(runs, session, settled)
         refine(runs, session)
         simulation.capacitance_row(runs, session)
@@ -71,9 +114,9 @@ def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None,
 
     # Liberty, or the reason a cell is left out
     written = []
-    place.cells.mkdir(parents=True, exist_ok=True)
     for run in runs:
-        name = run.info.name
+        name, place = run.info.name, places[id(run)]
+        place.cells.mkdir(parents=True, exist_ok=True)
         lib, miss = place.cell_library(name), place.cell_miss(name)
         for stale in (lib, miss):
             stale.unlink(missing_ok=True)
@@ -86,10 +129,12 @@ def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None,
             continue
         for label, edge in sorted(run.leave_out):
             log(f"{name}: {label} {edge} left out (config/left_out.toml)")
-        write_file(cell_library(corner, kit_header, run.info, cell_figures(run, corner.vdd), units, run.leave_out), lib)
+        notes = aged_notes(place.netlist(name).read_text()) if run.age else ()
+        write_file(cell_library(corner, kit_header, run.info, cell_figures(run, corner.vdd), units, run.leave_out,
+                                run.age, notes), lib)
         written.append(lib)
         shapes = sorted({(len(table.slews), len(table.loads)) for table in run.tables})
-        log(f"{name}: {lib} ({len(run.tables)} tables on {', '.join(f'{a} x {b}' for a, b in shapes)} grids, "
+        log(f"{name}{' aged ' + run.age if run.age else ''}: {lib} ({len(run.tables)} tables on {', '.join(f'{a} x {b}' for a, b in shapes)} grids, "
             f"worst between points {run.worst_between:.2f} of the bound at {run.worst_between_at})")
     log(f"{corner.name}: {sum(run.transients for run in runs)} transients for {sum(run.simulated for run in runs)} "
         f"points simulated, {sum(run.cached for run in runs)} points from the cache")

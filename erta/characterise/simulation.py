@@ -71,11 +71,12 @@ def job_for(run, bench, session, points=(), known=None):
                   dict(known or {}))
 
 
-def job_point(bench, point, vdd):
-    """A point as the worker takes it. A leakage vector becomes the volts on each input's source."""
+def job_point(bench, point, vdd, steps=()):
+    """A point as the worker takes it. A leakage vector becomes the volts on each input's source, and a point
+    that must run at the steps of another netlist carries them."""
     if bench.kind == "leakage":
         return {f"vpin_{name.lower()}": vdd if level else 0.0 for name, level in point}
-    return point
+    return (*point, tuple(steps)) if steps else point
 
 
 def point_record(job, point, session):
@@ -88,9 +89,74 @@ def point_record(job, point, session):
     }
 
 
+# Fresh and aged netlists of a cell share each point's time step, the smallest that any of them needs, so
+# that step error cancels in a derate. A point is run this many times more at most to agree.
+SHARED_STEP_ROUNDS = 3
+
+
 def simulate(runs, wanted, session):
     """wanted: [(run, bench, points)]. Fills bench.results; a failed bench marks its cell. A point named
-    twice in one call, under two tables of the same bench for example, is simulated once."""
+    twice in one call, under two tables of the same bench for example, is simulated once. A run tied to a
+    leader (an aged netlist of a fresh cell) runs each point after its leader, at the leader's steps."""
+    leading = [item for item in wanted if item[0].leader is None]
+    following = [item for item in wanted if item[0].leader is not None]
+    leading += [(run.leader, run.leader.bench(bench), points) for run, bench, points in following]
+    _simulate(leading, session)
+    if not following:
+        return
+    for run, _, _ in following:
+        if run.leader.error and not run.error:
+            run.error = f"the fresh run failed: {run.leader.error}"
+    _simulate(following, session, steps=lambda run, bench, point: edge_steps(run.leader.bench(bench).results[point]))
+    share_steps(following, session)
+
+
+def edge_steps(values):
+    """((input edge, step), ...) that a point ran at, for benches with a transient."""
+    return tuple((edge, values[f"step_{edge}"]) for edge in ("fall", "rise") if f"step_{edge}" in values)
+
+
+def share_steps(following, session):
+    """Rerun each point of a leader or a follower whose step is not the least of every netlist's, at that
+    least step for each input edge."""
+    for _ in range(SHARED_STEP_ROUNDS):
+        netlists = {}
+        for run, bench, points in following:
+            if run.error or run.leader.error:
+                continue
+            lead = run.leader.bench(bench)
+            for point in points:
+                netlists.setdefault((id(lead), point), [(run.leader, lead)]).append((run, bench))
+        rerun, shared = [], {}
+        for (_, point), members in netlists.items():
+            least = {}
+            for _, bench in members:
+                for edge, step in edge_steps(bench.results[point]):
+                    least[edge] = min(step, least.get(edge, step))
+            steps = tuple(sorted(least.items()))
+            for run, bench in members:
+                if edge_steps(bench.results[point]) != steps:
+                    shared[(id(bench), point)] = steps
+                    rerun.append((run, bench, [point]))
+        if not rerun:
+            return
+        session.log(f"  {len(rerun)} points again at the step shared by the fresh and aged netlists")
+        for run, bench, points in rerun:
+            for point in points:
+                bench.results.pop(point, None)
+        _simulate(rerun, session, steps=lambda run, bench, point: shared[(id(bench), point)])
+    for run, bench, points in following:
+        if run.error or run.leader.error:
+            continue
+        lead = run.leader.bench(bench)
+        for point in points:
+            if edge_steps(bench.results[point]) != edge_steps(lead.results[point]):
+                run.error = (f"{bench.label} at slew {point[0] * 1e12:.4g} ps, load {point[1] * 1e15:.4g} fF: the "
+                             f"fresh and aged netlists ran at different steps after {SHARED_STEP_ROUNDS} reruns")
+                break
+
+
+def _simulate(wanted, session, steps=None):
     cache, corner, jobs, owners, pending = session.cache, session.corner, [], [], set()
     for run, bench, points in wanted:
         if run.error:
@@ -100,18 +166,18 @@ def simulate(runs, wanted, session):
         for point in points:
             if point in bench.results or (id(bench), point) in pending:
                 continue
-            key = cache.key(point_record(shared, job_point(bench, point, corner.vdd), session))
+            taken = job_point(bench, point, corner.vdd, steps(run, bench, point) if steps else ())
+            key = cache.key(point_record(shared, taken, session))
             stored = cache.get(key)
             if stored is not None:
                 bench.results[point] = stored
                 run.cached += 1
             else:
-                missing.append((point, key))
+                missing.append((point, taken, key))
                 pending.add((id(bench), point))
         for first in range(0, len(missing), CHUNK):
             chunk = missing[first:first + CHUNK]
-            jobs.append(job_for(run, bench, session, [job_point(bench, point, corner.vdd) for point, _ in chunk],
-                                bench.results))
+            jobs.append(job_for(run, bench, session, [taken for _, taken, _ in chunk], bench.results))
             owners.append((run, bench, chunk))
     if not jobs:
         return
@@ -125,7 +191,7 @@ def simulate(runs, wanted, session):
         if isinstance(outcome, str):
             run.error = run.error or outcome
             continue
-        for (point, key), values in zip(chunk, outcome):
+        for (point, _, key), values in zip(chunk, outcome):
             cache.put(key, values)
             bench.results[point] = values
             run.simulated += 1
