@@ -6,9 +6,10 @@ threshold shift from the BTI model, scaled by how often the transistor is under
 stress, and the shift is applied as a DC source in series with its gate. The
 aged netlist is written to build/netlist/<corner>_<age>/<cell>.sp, and from
 there the characteriser and ``signoff`` both simulate it as they would a fresh
-one. The inputs, the stress probabilities, the transform, its second route and
-its device-type check are built. The aged libraries, derates, the scale
-operation and the studies are not built yet and stand on signoff/pending.
+one. The inputs, the stress probabilities, the transform, its second route,
+its device-type check and the derate files are built. The aged libraries that
+the derate files are made from, the scale operation and the studies are not
+built yet and stand on signoff/pending.
 
 Inputs
 ------
@@ -24,8 +25,8 @@ kit has no ageing data, so the values in config/ageing.toml are assumptions of
 an illustrative size and not a fit to SG13G2 devices. The file says so in its
 ``note``, and the assumptions block (``assumptions()`` in
 erta/ageing/parameters.py) prints the note, the equation, the temperature and
-every parameter at the top of each aged netlist. The aged libraries, derate
-files and reports will print the same block.
+every parameter at the top of each aged netlist. The derate files and their
+report print the same block, and the aged libraries will.
 
 .. list-table::
    :header-rows: 1
@@ -389,6 +390,82 @@ fault in about 7 s. The whole file ran in 6.1 s on two cores at commit
 bcfc3af. tests/test_devicetype.py holds the device-type judge just past each
 limit in both directions for both cases, and runs the check once (3.6 s for
 the file).
+
+Derates
+-------
+
+A derate is the aged value over the fresh one at one grid point. ``erta
+derate`` reads a cell's fresh library, build/cells/<corner>/<cell>.lib, and its
+aged library, build/cells/<corner>_<age>/<cell>.lib, which are characterised
+on the same grid. It pairs every timing group by output pin, related_pin,
+timing_type, timing_sense and when, every internal_power group by pin,
+related_pin and when, and every leakage_power by when. A group or table that
+one file has and the other lacks, a grid that differs, a missing cell and a
+missing or unreadable file each stop the command with the file and the group
+named. Nothing is skipped::
+
+    erta derate --corner slow_1p08V_125C --age 10y --cells sg13g2_o21ai_1 sg13g2_buf_8
+
+Time tables (cell_rise, rise_transition, cell_fall, fall_transition, in three
+state groups too) get a ratio only where the fresh value is at least 10 ps,
+because a 0.01 error in a ratio is then at most 0.1 ps. Below that the entry is
+marked and keeps its fresh and aged values, and the scale check holds the aged
+value itself to 2 ps. Energies of internal power can be near zero or negative,
+so a ratio is formed only where fresh and aged have the same sign and the
+fresh value is at least 1% of the largest fresh magnitude of its table. Each
+leakage value (one per state, and cell_leakage_power) is a table of its own,
+so only the sign part of that rule applies to it. The two limits are
+``TIME_FLOOR_PS`` and ``ENERGY_FLOOR`` in erta/ageing/derate.py.
+
+Each cell gets build/derate/<corner>_<age>/<cell>.csv. It begins with comment
+lines that name the generator, the cell, corner, age, both libraries, their
+units, the models, the rule and then the assumptions block. One row follows
+per entry, with floats written by ``repr`` so that they read back exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - holds
+   * - kind
+     - timing, power or leakage
+   * - pin, related_pin, timing_type, timing_sense, when
+     - the group, empty where the kind has no such field
+   * - table
+     - cell_rise and the other time tables, rise_power, fall_power, leakage_power or cell_leakage_power
+   * - index_1, index_2
+     - slew and load of the grid point in library units, empty where the table has no such axis
+   * - fresh, aged, difference
+     - the two values and aged - fresh, in library units
+   * - derate
+     - aged over fresh, empty on a marked row
+   * - mark
+     - empty, ``floor`` (fresh under its floor) or ``sign`` (fresh and aged not of one sign)
+
+``read_csv`` reads a file back strictly. A missing file or column, an unknown
+kind or table, a number that does not parse, a derate on a marked row or none
+on an unmarked one, and a derate or mark other than the rule gives for the
+row's values each fail with the file and line named.
+
+The report, report.txt beside the CSV files, starts with the assumptions
+block. For each arc it gives the greatest derate, for late analysis, and the
+least, for early analysis, each with its table, slew and load. A tie goes to
+the first in the order cell_rise, rise_transition, cell_fall, fall_transition,
+then to the smaller slew, then to the smaller load. It also gives the number of
+marked entries and the largest |aged - fresh| among them in ps. An arc whose
+every entry is marked has no derate and is shown as none, never as 1. Leakage
+and internal power each get their least and greatest derate. The report can be
+rebuilt from the CSV files alone (``report_from_csvs``). A cell whose fresh or
+aged library is missing and has a .miss file is listed as left out, and one
+with neither file makes the command exit with 2.
+
+tests/test_derate.py runs all of this on a pair of hand-written libraries of
+sg13g2_nand2_1 in tests/cases/derate/, in ns and pF, whose table corners all
+differ. The aged cell_rise of A to Y at the first slew and load is 0.0231 ns
+over 0.0210 ns, a derate of 1.1 and the arc's greatest, and its least is at the
+largest slew and load. The files hold fresh values of 0.0100 ns and 0.0099 ns
+for the 10 ps limit, and an energy that changes sign and one under 1% of its
+table's largest.
 
 One grid per cell and corner
 ----------------------------

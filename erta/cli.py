@@ -52,6 +52,24 @@ def command_age(arguments):
     return 0
 
 
+def command_derate(arguments):
+    from .ageing.derate import DerateError, derate, summary_line
+
+    try:
+        files = {"parameters": arguments.parameters} if arguments.parameters else {}
+        written = derate(arguments.corner, arguments.age, arguments.cells, Path(arguments.build), **files)
+    except DerateError as error:
+        print(f"erta: {error}", file=sys.stderr)
+        return 2
+    for cell in written.cells:
+        print(f"erta: {summary_line(cell)}")
+    for cell, reason in written.left_out.items():
+        print(f"erta: left out {cell} ({reason})")
+    count = len(written.cells)
+    print(f"erta: wrote {count} derate file{'' if count == 1 else 's'} and {written.report}")
+    return 0
+
+
 def command_groups(arguments):
     from .characterise import groups
     from .characterise.run import settle
@@ -204,6 +222,20 @@ def build_parser():
     one.add_argument("--parameters", help="the BTI parameter file (default: config/ageing.toml)")
     one.add_argument("--probabilities", help="the pin probability file (default: config/probabilities.toml)")
     one.set_defaults(function=command_age)
+
+    one = commands.add_parser(
+        "derate", help="write the derates of aged cell libraries over fresh ones",
+        description="Pair every timing, internal_power and leakage_power group of BUILD/cells/CORNER/CELL.lib with "
+                    "that of BUILD/cells/CORNER_AGE/CELL.lib, and write aged over fresh at every grid point to "
+                    "BUILD/derate/CORNER_AGE/CELL.csv, with report.txt beside them. A cell whose fresh or aged "
+                    "library was left out (a .miss file) is listed as left out.",
+        epilog="Example: erta derate --corner slow_1p08V_125C --age 10y --cells sg13g2_o21ai_1 sg13g2_buf_8")
+    one.add_argument("--corner", required=True, help="the fresh corner, for example slow_1p08V_125C")
+    one.add_argument("--age", required=True, help="the age of the aged libraries, such as 10y or 1e8s")
+    one.add_argument("--cells", nargs="+", required=True, metavar="CELL", help="kit cell names")
+    one.add_argument("--build", default=str(DEFAULT), help="the build folder that holds cells/ (default: build)")
+    one.add_argument("--parameters", help="the BTI parameter file (default: config/ageing.toml)")
+    one.set_defaults(function=command_derate)
 
     one = commands.add_parser(
         "groups", help="settle which side states share a timing group, over every corner",
