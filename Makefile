@@ -28,7 +28,7 @@ SAMPLE_AGES := $(shell $(PYTHON) -c "import sys, tomllib; print(' '.join(tomllib
 # The code and config that each kind of target is written by
 CODE := $(wildcard erta/*.py erta/characterise/*.py erta/liberty/*.py erta/spice/*.py erta/decks/*.sp)
 SOURCES := $(CODE) config/corners.toml config/groups.toml config/left_out.toml
-AGE_SOURCES := $(CODE) $(wildcard erta/ageing/*.py) config/corners.toml config/ageing.toml config/probabilities.toml
+AGE_SOURCES := $(CODE) $(filter-out erta/ageing/derate.py,$(wildcard erta/ageing/*.py)) config/corners.toml config/ageing.toml config/probabilities.toml
 
 # Under make -jN every job slot is one core, so each cell runs one ngspice worker unless WORKERS
 # says otherwise. A serial make gives each cell every core the process may use.
@@ -120,8 +120,10 @@ test: pytest signoff
 pytest: $(VENV)/installed
 	$(VENV)/bin/pytest -q
 
+# signoff judges a configuration's cells at each of its corners, so the fresh CI library (every sample cell)
+# and the aged corner (less the fresh_only cells) are two configurations. Both must pass.
 signoff: $(LIBS) $(AGED_LIBS)
-	signoff run signoff/erta.toml
+	signoff run signoff/fresh.toml; fresh=$$?; signoff run signoff/erta.toml && test $$fresh -eq 0
 
 # The full run: every cell at every shipped corner,
 # signed off by signoff/release.toml
@@ -162,7 +164,7 @@ corner-sample: | $(VENV)/installed
 
 # Error histograms against the kit, from the last sign-off run (make test first)
 report: $(VENV)/reports-installed
-	$(VENV)/bin/python -m erta.reports.histograms --signoff $(BUILD)/signoff/erta --out $(BUILD)/reports
+	$(VENV)/bin/python -m erta.reports.histograms --signoff $(BUILD)/signoff/fresh --out $(BUILD)/reports
 
 $(VENV)/reports-installed: pyproject.toml | $(VENV)/installed
 	$(VENV)/bin/pip install --quiet -e '.[reports]'

@@ -877,14 +877,15 @@ class Check:
     loads: list = field(default_factory=list)
 
 
-def check(corner_name, chain_name, build=ROOT / DEFAULT, folder=None, stages=None, receiver=None):
+def check(corner_name, chain_name, build=ROOT / DEFAULT, folder=None, stages=None, receiver=None, age=None):
     """Run both tools on one chain and compare. The result holds the figures and any miss of the bound.
     Raises LoadMismatch, holding the result, when OpenSTA loads a net otherwise than our pin figures add up to.
 
-    Without stages, chain_name names one of CHAINS, loaded by RECEIVER unless receiver is given."""
+    Without stages, chain_name names one of CHAINS, loaded by RECEIVER unless receiver is given. With an age,
+    the aged library is timed against the chain of aged netlists."""
     corner = corners.corner(corner_name)
     kit = Kit()
-    place = at(build, corner.name)
+    place = at(build, corner.name, age)
     liberty = place.library
     if stages is None:
         if chain_name not in CHAINS:
@@ -1063,6 +1064,8 @@ def command_line():
     parser.add_argument("--name",
                         help="Name of a chain given by --stage or --chain-file, for its netlist and run folder "
                              "(default: user, or the file's own name).")
+    parser.add_argument("--age",
+                        help="Time the aged library of this age (for example 10y) against the chain of aged netlists.")
     parser.add_argument("--build", default=str(ROOT / DEFAULT),
                         help="Build folder with lib/ and netlist/ from erta characterise and merge (default: build).")
     parser.add_argument("--folder",
@@ -1087,7 +1090,7 @@ def main(argv=None):
             name = arguments.chain or "ci"
             definition = Definition(name, CHAINS[name], RECEIVER)
         result = check(arguments.corner, definition.name, arguments.build, arguments.folder, definition.stages,
-                       arguments.receiver or definition.receiver)
+                       arguments.receiver or definition.receiver, arguments.age)
     except LoadMismatch as mismatch:
         print(table(mismatch.result))
         if mismatch.result.miss:

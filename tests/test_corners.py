@@ -8,10 +8,12 @@ from erta.checks import CheckError, corners
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "corners"
-# The CI library and a second corner of the same cells. The second is made by make corner-sample until
-# CI builds an aged corner, which then takes its place here.
+# The CI library, its aged corner, and a second corner of sg13g2_mux4_1 (make corner-sample), whose timing
+# groups of several side states the aged corner lacks
 BUILT = ROOT / "build" / "lib" / "erta_slow_1p08V_125C.lib"
 SECOND = CASES / "erta_typ_1p20V_25C.lib"
+SAMPLE = tomllib.loads((ROOT / "config" / "ci.toml").read_text())
+AGED = [ROOT / "build" / "lib" / f"erta_slow_1p08V_125C_{age}.lib" for age in SAMPLE["ages"]]
 
 CELL = "erta_test_xnor2"
 WHEN_B = (CELL, "A", "Y", "B")
@@ -239,7 +241,7 @@ def test_ci_library_and_a_second_corner_read_clean(tmp_path):
     result = corners.measure([BUILT, SECOND], folder=tmp_path)
     assert result.warnings == [], "\n".join(result.warnings)
     # The second corner holds the cells of corner_sample, and no other is missing
-    sample = tomllib.loads((ROOT / "config" / "ci.toml").read_text())
+    sample = SAMPLE
     assert set(result.cells) == set(sample["corner_sample"]), result.cells
     assert set(result.left_out) == set(sample["cells"]) - set(sample["corner_sample"]), result.left_out
     # Timing groups of several side states were read at both corners
@@ -248,6 +250,21 @@ def test_ci_library_and_a_second_corner_read_clean(tmp_path):
     assert slow and slow.keys() == typical.keys()
     for key in slow:
         assert slow[key] > typical[key], (result.arc, key, slow[key], typical[key])
+
+
+def test_fresh_and_aged_ci_libraries_read_clean_as_two_corners(tmp_path):
+    result = corners.measure([BUILT, *AGED], folder=tmp_path)
+    assert result.warnings == [], "\n".join(result.warnings)
+    aged_cells = [cell for cell in SAMPLE["cells"] if cell not in SAMPLE["fresh_only"]]
+    assert set(result.cells) == set(aged_cells), result.cells
+    assert set(result.left_out) == set(SAMPLE["fresh_only"]), result.left_out
+    fresh = delays(result, "erta_slow_1p08V_125C")
+    for age in SAMPLE["ages"]:
+        aged = delays(result, f"erta_slow_1p08V_125C_{age}")
+        assert fresh and aged.keys() == fresh.keys()
+        # Each corner keeps its own table: ageing only slows the arc
+        for key in fresh:
+            assert aged[key] > fresh[key], (result.arc, key, fresh[key], aged[key])
 
 
 # The committed second corner is a small generated file

@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -67,6 +68,24 @@ def test_ci_chain_within_bound_on_built_library(tmp_path):
     assert len(result.loads) == 2 * (1 + len(paths.CHAINS["ci"]))
     for timing in (*result.sta.values(), *result.spice.values()):
         assert sum(timing.stages) == pytest.approx(timing.path, abs=2e-3), figures
+
+
+AGES = tomllib.loads((paths.ROOT / "config" / "ci.toml").read_text())["ages"]
+
+
+@pytest.mark.parametrize("age", AGES)
+def test_ci_chain_within_bound_on_aged_library(tmp_path, age):
+    aged = paths.check(CORNER, "ci", folder=tmp_path / "aged", age=age)
+    figures = paths.table(aged)
+    assert aged.miss is None, f"{aged.miss}\n{figures}"
+    assert [hop.stage.cell for hop in aged.chain.hops] == [stage.cell for stage in paths.CHAINS["ci"]]
+    # The aged netlists were simulated, and they are slower than the fresh ones on both edges
+    deck = (tmp_path / "aged" / "ci.sp").read_text()
+    assert f"netlist/{CORNER}_{age}/" in deck
+    fresh = paths.check(CORNER, "ci", folder=tmp_path / "fresh")
+    for edge in paths.EDGES:
+        assert aged.spice[edge].path > fresh.spice[edge].path, (edge, figures)
+        assert aged.sta[edge].path > fresh.sta[edge].path, (edge, figures)
 
 
 def test_chain_netlist_and_deck_hold_the_same_instances():
