@@ -7,8 +7,8 @@ stress, and the shift is applied as a DC source in series with its gate. The
 aged netlist is written to build/netlist/<corner>_<age>/<cell>.sp, and from
 there the characteriser and ``signoff`` both simulate it as they would a fresh
 one. The inputs, the stress probabilities, the transform, its second route,
-its device-type check and the derate files are built. The aged libraries that
-the derate files are made from, the scale operation and the studies are not
+its device-type check, the aged libraries and their derates are built. The
+scale operation, the studies, the 150 C option and the aged release are not
 built yet and stand on signoff/pending.
 
 Inputs
@@ -25,8 +25,8 @@ kit has no ageing data, so the values in config/ageing.toml are assumptions of
 an illustrative size and not a fit to SG13G2 devices. The file says so in its
 ``note``, and the assumptions block (``assumptions()`` in
 erta/ageing/parameters.py) prints the note, the equation, the temperature and
-every parameter at the top of each aged netlist. The derate files and their
-report print the same block, and the aged libraries will.
+every parameter at the top of each aged netlist. The aged libraries, the
+derate files and their report print the same block.
 
 .. list-table::
    :header-rows: 1
@@ -390,6 +390,54 @@ fault in about 7 s. The whole file ran in 6.1 s on two cores at commit
 bcfc3af. tests/test_devicetype.py holds the device-type judge just past each
 limit in both directions for both cases, and runs the check once (3.6 s for
 the file).
+
+Aged libraries
+--------------
+
+An aged corner is characterised by the fresh flow on the aged netlists, and
+named after its fresh corner and its age (slow_1p08V_125C_10y). A cell's fresh
+and aged netlists run together in one ``erta characterise --ages`` call, one
+run per netlist, with the aged runs tied to the fresh one:
+
+- The aged run takes the fresh run's starting grid. For a three-state cell
+  this includes the load index, which starts at 0.001 pF plus the fresh output
+  capacitance.
+- Each table keeps one grid over the netlists. A grid cell that misses the
+  refinement bound on either netlist is split on both, along the axis where
+  the worse of the two misses, so a point that either needs is in both and the
+  derate table lies on the grid of the fresh library.
+- Each point runs at one time step per input edge, shared by the netlists. The
+  fresh point runs first by the step rule, and the aged point starts at the
+  fresh point's steps, keeping the rule's rerun where its own edge asks for
+  less than half. Where the least step of the netlists is not the one a run
+  took, that run is made again at it, so step error cancels in the derate
+  (design review, DR16). Steps that still differ after three such reruns leave
+  the aged cell out, with the point named.
+- The timing groups and their ``when`` lists come from config/groups.toml, as
+  at every corner, and each run probes every member again. An aged cell whose
+  group has come apart stops with the group named (DR13).
+
+An aged edge is slower than its fresh one, so its step rule asks for a step at
+least as long, and the aged point almost never needs a finer step than the
+fresh point. In the CI run of the seven aged cells no point was made again.
+
+Each aged library is written one file per cell, build/cells/<corner>_<age>/,
+and merged by make into build/lib/erta_<corner>_<age>.lib. Its library name is
+erta_<corner>_<age>, and the header comment of each cell carries the opening
+notes of the aged netlist: its age, the assumptions block and the pin
+probabilities. The CI sample ages every cell of config/ci.toml that is not in
+``fresh_only`` to each age of its ``ages``. sg13g2_mux4_1 and sg13g2_a221oi_1
+stay fresh in CI (DR17). Their aged corners join with the aged release.
+
+``signoff`` judges the aged corner as a corner of its own in signoff/erta.toml,
+on the aged netlists, with ``unlike_kit`` because the kit ships no aged tables.
+It holds the delays and slews to 5% or 2 ps on and between grid points against
+its own runs of the aged netlists. ``signoff`` judges every cell of a
+configuration at each of its corners, so the fresh CI library, which also holds
+the fresh_only cells, is judged by signoff/fresh.toml. tests/test_corners.py
+reads the fresh and the aged CI libraries as two OpenSTA corners and fails on
+any warning, and tests/test_paths.py times the CI chain on the aged library
+against one ngspice transient of the chain of aged netlists, bound 10%.
 
 Derates
 -------

@@ -79,20 +79,28 @@ def command_derate(arguments):
 
 
 def command_groups(arguments):
+    if bool(arguments.ages) != bool(arguments.aged_at):
+        raise SystemExit("erta: --ages and --aged-at go together")
     from .characterise import groups
     from .characterise.run import settle
     from .kit import Kit
 
+    from .characterise.run import AgedNetlistError
+
     corners = list(dict.fromkeys(arguments.corners))
     try:
-        found = settle(corners, arguments.cells, Path(arguments.build), arguments.workers, Kit(arguments.kit))
-    except groups.GroupError as error:
+        found, places = settle(corners, arguments.cells, Path(arguments.build), arguments.workers, Kit(arguments.kit),
+                               ages=arguments.ages or (), aged_corners=arguments.aged_at or ())
+    except (groups.GroupError, AgedNetlistError) as error:
         raise SystemExit(f"erta: {error}") from None
     command = f"erta groups --corners {' '.join(corners)} --cells {' '.join(arguments.cells)}"
+    if arguments.ages:
+        command += f" --ages {' '.join(arguments.ages)} --aged-at {' '.join(arguments.aged_at)}"
     output = Path(arguments.output)
-    output.write_text(groups.text(found, corners, command) + "\n")
+    output.write_text(groups.text(found, places, command) + "\n")
     shared = sum(len(cell_groups) for _, cell_groups in found)
-    print(f"erta: wrote {output} with {shared} shared timing groups of {len(found)} cells over {len(corners)} corners")
+    print(f"erta: wrote {output} with {shared} shared timing groups of {len(found)} cells over {len(places)} corners "
+          "and ages")
     return 0
 
 
@@ -262,6 +270,10 @@ def build_parser():
                     "when and sdf_cond strings, and each run checks its own probe against it.",
         epilog="Example: erta groups --corners slow_1p08V_125C typ_1p20V_25C --cells sg13g2_o21ai_1 --workers 4")
     one.add_argument("--corners", nargs="+", required=True, metavar="CORNER", help="every corner that is built")
+    one.add_argument("--ages", nargs="+", metavar="AGE",
+                     help="every age that is built, probed on the aged netlists (BUILD/netlist/CORNER_AGE, from "
+                          "erta age) of every cell at each corner of --aged-at")
+    one.add_argument("--aged-at", nargs="+", metavar="CORNER", help="the corners at which --ages are built")
     one.add_argument("--cells", nargs="+", required=True, metavar="CELL", help="kit cell names")
     one.add_argument("--build", default=str(DEFAULT), help="folder for netlists, run folders and the result cache")
     one.add_argument("--workers", type=int, default=None, help="ngspice worker processes (default: every core)")

@@ -188,3 +188,61 @@ def test_summary_names_the_slowest_member_of_every_shared_group():
     assert [(entry["arc"], entry["slowest"]) for entry in shared] == [("B1->Y", B1[1].key)]
     # One group holds the whole arc, so the default stands for all three states
     assert run.tables[-1].weights == (3,)
+
+
+# Settling over fresh corners and aged places
+
+class FormulaPoolClass:
+    """Stands in for the worker pool: every state agrees on the fresh netlist, and on a netlist that holds
+    SLOWER one state of B1 to Y is 5% slower."""
+    SLOWER = "* erta test: slower aged state"
+
+    def __init__(self, folder, workers, spiceinit, environment):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+    def map(self, function, jobs, progress=None):
+        if jobs == [None]:
+            return ["test ngspice"]
+        found = []
+        for job in jobs:
+            slower = 1.05 if self.SLOWER in "\n".join(job.deck) and "B1->Y when A1&A2" in job.name else 1.0
+            found.append([{"delay_rise": 1e-10 * slower, "delay_fall": 1e-10 * slower, "slew_rise": 1e-10,
+                           "slew_fall": 1e-10} for _ in job.points])
+        return found
+
+
+def aged_build(tmp_path, kit, marked):
+    folder = tmp_path / "netlist" / "slow_1p08V_125C_10y"
+    folder.mkdir(parents=True)
+    header = FormulaPoolClass.SLOWER if marked else "* erta test: aged netlist"
+    (folder / "sg13g2_o21ai_1.sp").write_text(header + "\n*\n" + kit.subckt("sg13g2_o21ai_1"))
+    return tmp_path
+
+
+@pytest.mark.parametrize("marked, together", [(False, 3), (True, 2)])
+def test_an_aged_place_can_split_a_group_that_the_fresh_corner_forms(tmp_path, marked, together):
+    from erta.characterise.run import settle
+    from erta.kit import Kit
+
+    kit = Kit()
+    build = aged_build(tmp_path, kit, marked)
+    found, places = settle(["slow_1p08V_125C"], ["sg13g2_o21ai_1"], build, 1, kit, log=lambda *text: None,
+                           pool_class=FormulaPoolClass, ages=["10y"], aged_corners=["slow_1p08V_125C"])
+    assert places == ["slow_1p08V_125C", "slow_1p08V_125C_10y"]
+    b1 = [group for group, _ in found[0][1] if group.key.startswith("B1->Y")]
+    assert max(len(group.members) for group in b1) == together
+
+
+def test_settling_over_an_age_without_its_aged_netlist_fails(tmp_path):
+    from erta.characterise.run import AgedNetlistError, settle
+    from erta.kit import Kit
+
+    with pytest.raises(AgedNetlistError, match="make age writes it"):
+        settle(["slow_1p08V_125C"], ["sg13g2_o21ai_1"], tmp_path, 1, Kit(), log=lambda *text: None,
+               pool_class=FormulaPoolClass, ages=["10y"], aged_corners=["slow_1p08V_125C"])

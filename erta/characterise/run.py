@@ -6,7 +6,7 @@ from contextlib import contextmanager
 from pathlib import Path
 
 from .. import corners as corner_table
-from ..build import DEFAULT, at
+from ..build import DEFAULT, at, place_name
 from ..kit import Kit
 from ..liberty.writer import write_file
 from ..spice.cache import Cache
@@ -142,20 +142,26 @@ def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None,
 
 
 def settle(corner_names, cell_names, build=DEFAULT, workers=None, kit=None, corners_file=None, log=print,
-           pool_class=Pool):
-    """[(cell, [(group, spread)])]: every state of each cell probed at every corner, and the groups of
-    states that agree at all of them. A cell whose probe fails at some corner stops the settling."""
+           pool_class=Pool, ages=(), aged_corners=()):
+    """([(cell, [(group, spread)])], [place name]): every state of each cell probed at every corner and
+    place, and the groups of states that agree at all of them. A cell whose probe fails anywhere stops the
+    settling. Each of aged_corners at each of ages is a place of its own, on the aged netlists of every cell
+    (build/netlist/CORNER_AGE, from erta age), which must be there."""
     kit = kit or Kit()
     probes, plans = {}, {}
-    for corner_name in corner_names:
-        corner, place, kit_header, _, runs = planned(corner_name, cell_names, build, kit, corners_file, None)
+    places = [(corner_name, None, cell_names) for corner_name in corner_names]
+    places += [(corner_name, age, cell_names) for corner_name in dict.fromkeys(aged_corners)
+               for age in dict.fromkeys(ages)]
+    for corner_name, age, cells in places:
+        texts = aged_netlists(build, corner_name, age, cells) if age else None
+        corner, place, kit_header, _, runs = planned(corner_name, cells, build, kit, corners_file, texts, age)
         with session_at(corner, place, kit, kit_header, workers, log, pool_class) as session:
             simulation.output_capacitance(runs, session)
             simulation.simulate(runs, [(run, run.benches[state], run.probe) for run in runs for state in run.states],
                                 session)
         for run in runs:
             if run.error:
-                raise groups.GroupError(f"{run.info.name} at {corner.name}: {run.error}")
+                raise groups.GroupError(f"{run.info.name} at {place.name}: {run.error}")
             plans[run.info.name] = run.states
             probes.setdefault(run.info.name, []).append(
                 ({state: run.benches[state].results for state in run.states}, run.probe))
@@ -164,4 +170,4 @@ def settle(corner_names, cell_names, build=DEFAULT, workers=None, kit=None, corn
         formed = groups.form(plans[cell], probes[cell])
         found.append((cell, [(group, groups.largest_spread(group, probes[cell])) for group in formed
                              if len(group.members) > 1]))
-    return found
+    return found, [place_name(corner_name, age) for corner_name, age, _ in places]

@@ -1,8 +1,8 @@
 # ERTA
 
 ERTA characterises IHP SG13G2 standard cells with ngspice and writes Liberty
-that OpenSTA and Yosys read, fresh now and BTI-aged in a later release, for
-automotive sign-off at 125 C. Every number in a written library comes from our
+that OpenSTA and Yosys read, fresh and BTI-aged, for automotive sign-off at
+125 C. Every number in a written library comes from our
 own ngspice runs on the kit's transistor netlists and models.
 
 ## Use
@@ -11,10 +11,13 @@ Two commands do all the set-up and the work:
 
 ```
 make        # installs the Python package in .venv and writes the libraries under build/lib/
-make test   # runs every test, then `signoff run signoff/erta.toml`
+make test   # runs every test, then `signoff run signoff/fresh.toml` and `signoff run signoff/erta.toml`
 ```
 
-These build and sign off the CI sample of config/ci.toml. `make full` builds
+These build and sign off the CI sample of config/ci.toml: every cell fresh at
+slow_1p08V_125C, and the cells not in fresh_only aged to each age of its
+`ages` (build/lib/erta_slow_1p08V_125C_10y.lib), with the derates of the aged
+cells over the fresh ones under build/derate/slow_1p08V_125C_10y/. `make full` builds
 every cell of config/cells.toml at every shipped corner, reads the six
 libraries together as OpenSTA corners (any warning fails) and runs
 `signoff run signoff/release.toml` on them. `make report` draws the error histograms against the kit's tables from the
@@ -25,7 +28,11 @@ and corner of the full run and writes config/groups.toml, which every
 characterisation reads (Characterisation method, section Arcs).
 `make age` writes the aged netlists of the CI sample's aged cells (those not
 in fresh_only) at the ages of config/ageing.toml, under
-build/netlist/<corner>_<age>/ (Ageing, section Transform). Two checks hold the
+build/netlist/<corner>_<age>/ (Ageing, section Transform). An aged cell is
+characterised in one run with its fresh netlist (`erta characterise --ages`),
+so that the two share every table's grid and every point's time step, and
+`erta derate` writes the aged over fresh tables (Ageing, sections Aged
+libraries and Derates). Two checks hold the
 aged netlist: `python -m erta.ageing.route --corner slow_1p08V_125C --cells
 sg13g2_o21ai_1 --age 10y` runs it against a copy of the kit's transistor
 wrappers with delvto passed in, and `python -m erta.ageing.devicetype` ages
@@ -34,7 +41,8 @@ Second route and Device-type check).
 `make corner-sample FULL=<build folder of a full run>` merges the cells of
 corner_sample in config/ci.toml at typ_1p20V_25C from that run, less their power
 groups, into tests/cases/corners/, the second corner that tests/test_corners.py
-reads beside the CI library until CI builds an aged one. Its first line names
+reads beside the CI library, because the aged CI corner lacks sg13g2_mux4_1
+and its timing groups of several side states. Its first line names
 the run's commit, taken from FULL's checkout unless FULL_COMMIT gives it.
 
 Each cell at each corner is a make target of its own
@@ -104,7 +112,8 @@ high goes unchecked.
 the merged library and with one ngspice transient of the same netlists, and
 compares the whole path (bound 10%). Stages run from the input to a bus, and
 the last stage must be a three-state cell, whose enable level is found from the
-library. For example
+library. With `--age 10y` the aged library is timed against the chain of aged
+netlists. For example
 
 ```
 .venv/bin/python -m erta.paths --corner slow_1p08V_125C --build build_mine \
@@ -147,8 +156,12 @@ differs, and with 2 when the check cannot run.
 | GNU make | the build |
 | Yosys 0.69 with ABC, OpenSTA | the mapping test and the timed paths |
 
-`signoff run signoff/erta.toml` is the sign-off. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
+`signoff run signoff/fresh.toml` and `signoff run signoff/erta.toml` are the
+sign-off of the CI sample, the first of the fresh library and the second of
+the aged corner. `signoff` judges every cell of a configuration at each of its
+corners, and the aged corner lacks the fresh_only cells, so the two take a
+configuration each. Each last line is a verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item
 stands on signoff/pending, which lists every figure not yet met and every part
 of the specification not yet built.
 
