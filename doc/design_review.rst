@@ -62,7 +62,7 @@ First review (DR1 to DR12)
      - Only timing was derated, so the scaled library's leakage missed.
      - medium
      - Leakage and internal power are derated and scaled too.
-     - Not built yet (ageing, power).
+     - Derates built, scaling not yet (spec:ageing:scale). ``erta derate`` writes the derate of every leakage state, of cell_leakage_power and of every rise_power and fall_power entry beside the time tables, with its own rule for energies that are near zero or change sign (Ageing, section Derates). tests/test_derate.py holds the rule just past each limit.
    * - DR10
      - Bilinear interpolation of a derate surface missed by 0.022 while both tables interpolated within 2.5%.
      - high
@@ -185,7 +185,7 @@ faults were found in that plan.
      - Groups of side states formed on each run's own probe differ between corners and ages, and OpenSTA pairs timing groups across corner libraries by ``when`` and ``sdf_cond``.
      - high
      - A cell's groups are settled once over every corner and age by ``make groups`` into config/groups.toml, and every library of the cell writes the same list, each ``when`` with its minterms in one order. Each run probes every member again and stops the cell, naming the group, where a member has left the 1% or 2 ps tolerance.
-     - Built for the six shipped corners (ages join with the ageing flow). tests/test_corners.py reads the CI library and a second corner of sg13g2_mux4_1 (its timing groups at typ_1p20V_25C, written by ``make corner-sample``) as two OpenSTA corners and fails on any warning; its cases in tests/cases/corners show Warning 1111 for a group merged at one corner only and for the terms of one ``when`` in another order. OpenSTA 3.1.0 matches a ``when`` as an expression, so groups written in another order read clean. tests/test_groups.py holds the tolerance, the settled file and the check of each run. ``make full`` reads its six libraries as OpenSTA corners of one netlist of all nine cells (no warning in the run of commit c86a8b8). An edge left out of a library is left out at every corner of its cell, because OpenSTA warns where one corner lacks it.
+     - Built for the six shipped corners and the aged CI corner. ``erta groups --ages --aged-at`` also probes aged netlists as places of their own, and tests/test_groups.py shows an aged place splitting a group of sg13g2_o21ai_1 B1 states that the fresh corner forms. config/groups.toml was settled over the six fresh corners. No two states of a cell of the aged CI corner agree over the fresh corners (none of these cells has a group of several states), and a probe added at another place cannot make two states agree, so that corner cannot change the file. The aged corners of sg13g2_mux4_1 and sg13g2_a221oi_1 join it with the aged release (spec:release:aged-corners). tests/test_corners.py reads the fresh and aged CI libraries as two OpenSTA corners and fails on any warning. It also reads the CI library and a second corner of sg13g2_mux4_1 (its timing groups at typ_1p20V_25C, written by ``make corner-sample``) as two OpenSTA corners and fails on any warning; its cases in tests/cases/corners show Warning 1111 for a group merged at one corner only and for the terms of one ``when`` in another order. OpenSTA 3.1.0 matches a ``when`` as an expression, so groups written in another order read clean. tests/test_groups.py holds the tolerance, the settled file and the check of each run. ``make full`` reads its six libraries as OpenSTA corners of one netlist of all nine cells (no warning in the run of commit c86a8b8). An edge left out of a library is left out at every corner of its cell, because OpenSTA warns where one corner lacks it.
    * - DR14
      - A window that ends when the output is within 1% of VDD leaves the driver's tail current in the leakage term. For sg13g2_inv_1 at slow_1p08V_125C, 18.6 ps and 300 fF the tail is 2.4 uA against 135 pW of leakage, and the internal rise energy comes out near -19 fJ. A test of energy against the step cannot see it, because the error does not depend on the step.
      - high
@@ -200,7 +200,7 @@ faults were found in that plan.
      - The 0.01 bound on a derate had no error budget, and fresh and aged runs that choose their steps apart add up to 0.0035.
      - high
      - A point runs at one step shared by the fresh, aged, training and check netlists of the cell and corner.
-     - Not built yet (ageing). A job can already take a fixed step for all its transients.
+     - Built for the fresh and aged netlists (Ageing, section Aged libraries). Each point of an aged run starts at the fresh point's step for each input edge, and a point whose least step over the netlists is not the one a run took is made again at it. tests/test_shared_grid.py holds the least step taken in both orders, steps that never agree (the aged cell is left out) and a failed fresh run. tests/test_job.py holds the given step and the rule's rerun below half of it. In the CI run named in config/ci.toml no point was made again. The training and check netlists and the test that halves the step at an sg13g2_buf_8 point join with the scale operation (spec:ageing:scale).
    * - DR17
      - A 30-minute rule for putting sg13g2_mux4_1 and sg13g2_a221oi_1 into the CI sample leaves no room for the aged corner and the scale check.
      - high

@@ -53,14 +53,26 @@ def test_makefile_writes_the_files_where_the_layout_has_them():
     assert Path(made) == place.cell_summary("sg13g2_inv_1")
 
 
-def test_signoff_reads_the_files_the_layout_writes():
-    config = tomllib.loads((ROOT / "signoff" / "erta.toml").read_text())
-    place = at("build", "slow_1p08V_125C")
+@pytest.mark.parametrize("name, age", [("fresh", None), ("erta", "10y")])
+def test_signoff_reads_the_files_the_layout_writes(name, age):
+    config = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+    place = at("build", "slow_1p08V_125C", age)
     pattern = config["library"]["netlist"]
     assert Path(pattern.format(corner=place.name, cell="sg13g2_inv_1")) == place.netlist("sg13g2_inv_1")
     libraries = [Path(path) for corner in config["corner"] for path in corner["lib"]]
     assert place.library in libraries
     assert place.cells / "*.lib" in libraries
+
+
+def test_the_two_ci_configurations_judge_the_sample_cells_of_their_corners():
+    sample = tomllib.loads((ROOT / "config" / "ci.toml").read_text())
+    fresh = tomllib.loads((ROOT / "signoff" / "fresh.toml").read_text())
+    aged = tomllib.loads((ROOT / "signoff" / "erta.toml").read_text())
+    assert set(fresh["library"]["cells"]) == set(sample["cells"])
+    assert set(aged["library"]["cells"]) == set(sample["cells"]) - set(sample["fresh_only"])
+    assert {corner["name"] for corner in aged["corner"]} == {
+        name for age in sample["ages"] for corner in sample["corners"] for name in (f"{corner}_{age}", f"{corner}_{age}_cells")}
+    assert all("unlike_kit" in corner for corner in aged["corner"])
 
 
 @pytest.mark.parametrize("age", ["", None])

@@ -135,9 +135,10 @@ def probe(runs, session, settled=None):
     found, and the cell's tables laid out on the starting grid."""
     if settled is None:
         settled = read()
-        corner = session.corner.name
-        if corner not in settled_corners():
-            session.log(f"the groups were not settled over {corner}; each run's probe still checks them")
+        places = dict.fromkeys(f"{session.corner.name}_{run.age}" if run.age else session.corner.name for run in runs)
+        for place in places:
+            if place not in settled_corners():
+                session.log(f"the groups were not settled over {place}; each run's probe still checks them")
     for run in runs:
         try:
             run.groups = settled_groups(run.info.name, run.states, settled)
