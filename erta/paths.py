@@ -461,9 +461,11 @@ def verilog(chain):
 # Testbench for ngspice
 
 def _ports(netlist):
-    first = netlist.read_text().lstrip().split("\n", 1)[0].split()
+    # An aged netlist opens with comment lines on its ageing
+    lines = [line for line in netlist.read_text().splitlines() if line.strip() and not line.startswith("*")]
+    first = lines[0].split() if lines else []
     if len(first) < 3 or first[0].lower() != ".subckt":
-        raise PathError(f"{netlist}: does not begin with a .subckt line")
+        raise PathError(f"{netlist}: does not begin with a .subckt line after its comments")
     return first[1], first[2:]
 
 

@@ -72,3 +72,43 @@ def test_output_energy_is_written_per_side_state_and_as_their_mean():
 
         # The two states differ a great deal, so a mean alone fits neither
         assert states[1][2][0][0] != pytest.approx(states[0][2][0][0], rel=0.2)
+
+
+# The aged corner of the sample
+
+def aged_places():
+    import tomllib
+    sample = tomllib.loads((BUILD.parent / "config" / "ci.toml").read_text())
+    return [f"{CORNER}_{age}" for age in sample["ages"]], [cell for cell in sample["cells"]
+                                                         if cell not in sample["fresh_only"]]
+
+
+def test_each_aged_cell_lies_on_the_fresh_grid_and_names_its_ageing():
+    places, cells = aged_places()
+    for place in places:
+        age = place.rsplit("_", 1)[1]
+        for cell in cells:
+            fresh, aged = parse_file(BUILD / "cells" / CORNER / f"{cell}.lib"), parse_file(BUILD / "cells" / place / f"{cell}.lib")
+            assert aged.name == f"erta_{place}"
+            comment = str(aged.get("comment"))
+            assert f"aged to {age}" in comment and "Ageing assumptions (config/ageing.toml)" in comment, comment[:300]
+            assert f"Age {age} (" in comment and "Pin probabilities" in comment, comment[:300]
+            grids = []
+            for library in (fresh, aged):
+                found = []
+                for output in library.group("cell").groups("pin"):
+                    for timing in output.groups("timing"):
+                        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                            for table in timing.groups(kind):
+                                slews, loads, _ = grid_of(library, table)
+                                found.append((output.name, str(timing.get("when")), kind, list(slews), list(loads)))
+                grids.append(found)
+            assert grids[0] and grids[0] == grids[1], cell
+
+
+def test_merged_aged_library_holds_the_aged_cells_and_says_it_is_aged():
+    places, cells = aged_places()
+    for place in places:
+        merged = parse_file(BUILD / "lib" / f"erta_{place}.lib")
+        assert [cell.name for cell in merged.groups("cell")] == cells
+        assert "Aged to" in str(merged.get("comment")) and "Fresh, no ageing" not in str(merged.get("comment"))

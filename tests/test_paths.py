@@ -701,3 +701,17 @@ def test_name_without_a_chain_of_ones_own_is_refused(capsys, words):
         paths.main(["--corner", CORNER, "--name", "mine", *words])
     assert stop.value.code == 2
     assert "--name renames a chain given by --stage or --chain-file" in capsys.readouterr().err
+
+
+def test_netlist_ports_follow_the_comments_of_an_aged_netlist(tmp_path):
+    path = tmp_path / "sg13g2_inv_1.sp"
+    path.write_text("* sg13g2_inv_1 aged to 10y\n*\n* device  type\n.subckt sg13g2_inv_1 VDD VSS A Y\n.ends\n")
+    assert paths._ports(path) == ("sg13g2_inv_1", ["VDD", "VSS", "A", "Y"])
+
+
+@pytest.mark.parametrize("text", ["* only comments\n*\n", "", "XP0 Y A VDD VDD sg13_lv_pmos\n.subckt sg13g2_inv_1 A Y\n"])
+def test_netlist_without_a_leading_subckt_line_fails(tmp_path, text):
+    path = tmp_path / "sg13g2_inv_1.sp"
+    path.write_text(text)
+    with pytest.raises(paths.PathError, match="does not begin with a .subckt line"):
+        paths._ports(path)
