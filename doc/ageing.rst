@@ -419,7 +419,7 @@ run per netlist, with the aged runs tied to the fresh one:
 
 An aged edge is slower than its fresh one, so its step rule asks for a step at
 least as long, and the aged point almost never needs a finer step than the
-fresh point. In the CI run of the seven aged cells no point was made again.
+fresh point. In the two-core CI of commit 88abac0 no point was made again.
 
 Each aged library is written one file per cell, build/cells/<corner>_<age>/,
 and merged by make into build/lib/erta_<corner>_<age>.lib. Its library name is

@@ -4,7 +4,7 @@ Characterisation method
 Each cell is characterised at one corner from the kit's own transistor netlist.
 The cell's subckt is copied as it is from the kit's sg13g2_stdcell.spice to
 build/netlist/<corner>/<cell>.sp, and that file is both written into our decks
-and named by signoff/erta.toml, so the characteriser and ``signoff`` simulate
+and named by signoff/fresh.toml, so the characteriser and ``signoff`` simulate
 the same devices. The device models come from cornerMOSlv.lib (mos_tt, mos_ss
 or mos_ff), and each worker runs with the kit's .spiceinit beside it.
 

@@ -8,6 +8,19 @@ clone used an empty HOME and no cache.
 CI sample at slow_1p08V_125C
 ----------------------------
 
+Run: ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 88abac0, with
+an empty HOME, no cache and shared/ beside it, on two cores of an otherwise
+quiet machine, with the aged corner (next section). The whole CI took
+2,141 s: 30 s to install, 1,682 s to characterise 17,045 points in 30,389
+transients (the seven aged cells 4,211 points in 7,823 transients of them),
+and 425 s for the tests and both sign-offs (pytest 253 s, the four planted
+faults 87 s). pytest reported 1,390 passed and 3 listed misses. ``signoff run
+signoff/fresh.toml`` ended in SIGNOFF PASS with arcs 1,116 of 1,116, logic 18
+of 18, liberty 62 of 62 and the median error against the kit's tables 2.88%,
+and ``signoff run signoff/erta.toml`` in SIGNOFF PASS with all four planted
+faults caught. The earlier run below characterised the nine fresh cells alone
+in about the same time on a machine that was busy elsewhere.
+
 Run: ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 389c87d, with
 an empty HOME, no cache and shared/ beside it, on two cores of an otherwise
 quiet machine. The whole CI took 2,704 s: 37 s to install, 1,692 s to
@@ -155,6 +168,115 @@ our own simulation of the same state. ``signoff`` runs its benches with gear
 integration, reltol 1e-3 and a larger largest step, and reaches each state by
 its own path of input changes, so some 3% between the two benches on a grid
 point is to be expected.
+
+Aged CI corner
+--------------
+
+Run: the two-core CI of commit 88abac0 named above (``taskset -c 0,1 bash
+.ci/run`` on a clean clone, empty HOME, no cache). The seven cells of
+config/ci.toml that are not ``fresh_only`` were aged to 10 years at
+slow_1p08V_125C with the assumptions of config/ageing.toml, which are
+illustrative and not fitted to SG13G2 devices: NBTI on PMOS with dVmax 0.06 V,
+tau 1e8 s and beta 0.25, PBTI on NMOS with dVmax 0.03 V, tau 3e8 s and beta
+0.3, so that at 10 years dVth is 44.18 mV (NBTI) and 19.13 mV (PBTI) before
+each device's stress probability, with every pin probability at 0.5. Each cell
+was characterised together with its fresh netlist, on one grid and at one time
+step a point, and no point had to be made again for its step.
+
+``signoff run signoff/erta.toml`` judged the aged corner on the aged netlists
+and ended in SIGNOFF PASS: liberty 50 of 50, logic 14 of 14 and arcs 413 of
+413, the merged library and the per-cell files each a corner. The delay or
+slew closest to the bound was sg13g2_xnor2_1 B to Y fall when !A between grid
+points, 277.1 ps against 283.9 ps (-2.39%, 0.48 of 5% or 2 ps), in the
+per-cell file. The kit ships no aged tables, so the corner carries
+``unlike_kit`` and has no median against the kit.
+
+Derates are aged over fresh (build/derate/slow_1p08V_125C_10y/, ``erta
+derate``). The greatest derate of a cell serves late analysis and the least
+early analysis. Slew and load are the grid point in ns and pF. No time entry
+of these cells lies under 10 ps, so none is marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - greatest time derate
+     - where
+     - least time derate
+     - where
+     - leakage derate
+   * - sg13g2_inv_1
+     - 1.2395
+     - A to Y cell_rise at 2.5074, 0.001
+     - 0.9856
+     - A to Y cell_fall at 2.5074, 0.001
+     - 0.7271 to 0.8128
+   * - sg13g2_o21ai_1
+     - 1.1770
+     - B1 to Y when !A1&A2 cell_rise at 2.5074, 0.001
+     - 0.9560
+     - B1 to Y when !A1&A2 cell_fall at 2.5074, 0.001
+     - 0.7612 to 0.8542
+   * - sg13g2_xnor2_1
+     - 1.1541
+     - A to Y when !B cell_rise at 2.5074, 0.001
+     - 0.9918
+     - B to Y when A cell_rise at 2.5074, 0.001
+     - 0.7413 to 0.8458
+   * - sg13g2_buf_8
+     - 1.1228
+     - A to X cell_fall at 2.5074, 0.001
+     - 0.9988
+     - A to X fall_transition at 0.174, 0.001
+     - 0.7372 to 0.7637
+   * - sg13g2_ebufn_2
+     - 1.1403
+     - TE_B to Z three_state_enable cell_fall at 2.5074, 0.00606858
+     - 0.9251
+     - TE_B to Z three_state_disable fall_transition at 2.5074, 0.00606858
+     - 0.7367 to 0.7934
+   * - sg13g2_nand2_1
+     - 1.2576
+     - A to Y cell_rise at 2.5074, 0.001
+     - 0.9479
+     - A to Y cell_fall at 2.5074, 0.001
+     - 0.7271 to 0.8996
+   * - sg13g2_nor2_1
+     - 1.1763
+     - A to Y cell_rise at 2.5074, 0.001
+     - 0.9921
+     - A to Y fall_transition at 0.0966, 0.001
+     - 0.8136 to 0.8585
+
+The greatest derates lie at the slowest slew and the lightest load, where the
+weakened device alone sets the edge. Most least derates lie on the other edge
+at the same point. We read them as the shifted PMOS fighting the NMOS less
+while a slow input ramps, so that a falling output is faster aged. No separate
+run was made to show that. Aged leakage is 10% to 27% lower than fresh
+in every state. Internal power derates span 0.02 to 5.8, because the internal
+energy after the load's CV2 is removed is small at many points and changes
+little in absolute terms. Those entries are in the CSV files, and the report
+gives each cell's least and greatest.
+
+The CI chain on the aged library against one ngspice transient of the chain of
+aged netlists (``python -m erta.paths --corner slow_1p08V_125C --age 10y`` in
+the clone of that run, after it) reads 1.15906 ns against 1.24438 ns (-6.86%)
+for the rising input and 1.22335 ns against 1.33499 ns (-8.36%) for the
+falling one, inside the 10% bound. The fresh chain of the same build reads
+-6.68% and -8.07%, so ageing leaves the chain about as optimistic as it was
+(design review, B13).
+tests/test_corners.py read the fresh and the aged CI libraries as two OpenSTA
+corners with no warning.
+
+The cost of an age: ``erta characterise --ages 10y`` of sg13g2_buf_8 and
+sg13g2_o21ai_1 from an empty cache under ``taskset -c 6,7`` on two workers
+(commit 88abac0) took 129 s for 2,874 points in 5,536 transients, fresh and
+aged, against 53 s for the 1,417 points of the fresh cells alone (2,740
+transients, under ``taskset -c 4,5`` at the same time). The aged grid added 20
+points to sg13g2_o21ai_1's fresh tables. The aged run waits for the fresh run
+at every step of the refinement, so the two workers idle at the end of each
+batch, and an age costs about 76 s for these two cells against 53 s for their
+fresh corner.
 
 Own checks of figures that signoff does not re-simulate
 -------------------------------------------------------
