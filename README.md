@@ -174,7 +174,7 @@ of the specification not yet built.
 | erta/spice/ | ctypes binding to libngspice, worker pool, result cache |
 | erta/decks/ | SPICE deck templates |
 | erta/characterise/ | planning.py (arcs, side states and every bench of a cell), simulation.py (the session, cache keys and jobs on the pool), job.py and measure.py (one point in a worker), refinement.py (the rule, both bounds and its criteria), figures.py (the record the writer takes), library.py (Liberty per cell), run.py (the ordered steps) |
-| erta/build.py, erta/units.py | the build layout for a corner (and later an age), and the library's units, energy being the capacitance unit times the voltage unit squared |
+| erta/build.py, erta/units.py | the build layout for a corner and an age, and the library's units, energy being the capacitance unit times the voltage unit squared |
 | erta/ageing/ | BTI parameters and pin probabilities, stress probabilities from operating points, the aged netlist (`erta age`), derates of aged cell libraries over fresh ones (`erta derate`) |
 | erta/checks/ | our own checks of figures `signoff` does not re-simulate tightly: pin capacitance, leakage and energy per edge by worked figures, the energy slope against the load, the three-state disable delay, OpenSTA's tri-state figure, and corner libraries read together as OpenSTA corners (no warning) |
 | erta/paths.py, sta/ | whole timed paths, OpenSTA against one ngspice transient |
@@ -183,5 +183,5 @@ of the specification not yet built.
 | bench/ | speed and cost benchmarks (not tests) |
 | tests/ | pytest, with cases/ (inputs we write) and faults/ (planted faults) |
 | config/ | corners, the full cell list, the CI sample, the BTI parameters and the pin probabilities |
-| signoff/ | sign-off configuration, locked limits, open items |
+| signoff/ | sign-off configurations (fresh.toml for the fresh CI library, erta.toml for the aged CI corner and the planted faults, release.toml for the full run), locked limits, open items |
 | doc/ | method, ageing, design review and results |
