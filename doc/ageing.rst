@@ -524,6 +524,81 @@ training-age runs together, so that a point added for derate accuracy on an
 aged corner reaches the fresh table that the scale operation multiplies. A
 fresh library is therefore finished only after its training ages have run.
 
+Derate fit
+----------
+
+An aged netlist depends on its age only through the NBTI shift xN and the PBTI
+shift xP, because every device's shift is its stress probability times one of
+them. erta/ageing/fit.py therefore fits each table entry in the pair (xN, xP)
+rather than in the age. The derate - 1 of an entry is fitted by least squares
+as a xN + b xP + c xN^2 + d xP^2 + e xN xP, with no constant term, so that zero
+shift gives exactly 1 (design review, DR5). Timing, internal power and leakage
+entries are fitted alike. An entry that is marked at any training pair has no
+ratio there, so its aged - fresh difference is fitted on the same five terms
+instead, and the scale operation adds it to the fresh value. The fit is
+built, but no flow characterises the training pairs yet.
+
+Five coefficients need at least six pairs, and the ages alone will not do.
+When NBTI and PBTI share tau and beta every age lies on one line through the
+origin of the shift plane, and the fit refuses such a design by its rank. The
+training design is fixed as fractions of XN and XP, the largest shifts of the
+ages asked for:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pairs
+     - fractions of (XN, XP)
+   * - 1 to 5
+     - (1, 0), (0, 1), (1, 1), (0.5, 0), (0, 0.5)
+   * - 6 to 8
+     - (0.5, 1), (1, 0.5), (0.5, 0.5)
+
+The first five already fix the five terms, and each further pair adds a degree
+of freedom to the residual. Six pairs are the default. With the shipped ages
+XN is 44.18 mV and XP 19.13 mV (10y). A set of ages whose largest shift is 0
+in either mechanism is refused, since that mechanism's terms cannot be
+trained. The fit refuses a pair outside [0, XN] x [0, XP] of its training
+pairs, and a pair exactly on the edge is inside.
+
+``fit_cell`` takes the derate file of each training pair, read by
+``read_csv``. Every file must hold the same cell, corner, units, entries and
+fresh values, and a missing or extra entry is named with its file. The fit of a
+cell is written as a CSV file whose comment block names the generator, cell,
+corner, units, the model, each training pair in V and mV and the largest
+shifts. One row follows per entry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - holds
+   * - kind, pin, related_pin, timing_type, timing_sense, when, table, index_1, index_2
+     - the entry, as in the derate file
+   * - basis
+     - ``ratio`` (derate - 1 is fitted) or ``difference`` (aged - fresh is fitted)
+   * - fresh
+     - the fresh value the fit was trained against, in library units
+   * - xn, xp, xn2, xp2, xnxp
+     - the coefficients of xN, xP, xN^2, xP^2 and xN xP, with the shifts in V
+   * - residual
+     - the largest |fit - value| over the training pairs, in derate on a ratio row and in library units on a difference row
+
+``read_fit`` reads the file back strictly. A missing file or column, a number
+that does not parse, a pair line whose mV and V disagree, largest shifts that
+are not those of the pairs, a design the fit would refuse and an entry count
+that differs from the header each fail with the file and line named. The block
+for the derate report gives the training pairs in mV, the largest shifts and
+the worst residual of a derate with its entry, the first in file order on a
+tie. Difference fits get their own worst residual, in ps for time and in
+library units for energy and leakage.
+
+tests/test_fit.py recovers a known quadratic from seven pairs, refuses five
+pairs and six ages on one line (tests/cases/fit/shared.toml), holds the span
+just inside, on the edge and just past on each axis, and fits a cell from
+derate files written and read back by the derate module. tests/cases/fit/nand2.csv
+is a fit file written by hand for the reader.
+
 Checking the scaled library
 ---------------------------
 
