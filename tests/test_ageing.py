@@ -11,7 +11,7 @@ from erta.ageing.parameters import AgeingError, Probabilities, assumptions, dvth
 from erta.ageing.points import arc_points
 from erta.ageing.stress import (HOLD_LIMIT, CellStress, DeviceStress, OperatingPoints, StressError, Vector, check_hold,
                                 operating_points, stress)
-from erta.ageing.transform import Shift, shifts, transform
+from erta.ageing.transform import Shift, shifts, shifts_at, transform
 from erta.characterise.deck import leakage_deck
 from erta.characterise.planning import OPTIONS
 from erta.cli import main
@@ -367,6 +367,24 @@ def test_shifts_against_hand_calculation():
         assert shift.kind == kinds[shift.device]
         assert shift.dv == pytest.approx(HAND_SHIFT[shift.device], rel=RELATIVE, abs=0), shift.device
     assert all(shift.dv == 0.0 for shift in shifts(cell, parameters, "0y"))
+
+
+@pytest.mark.parametrize("nbti, pbti", [(0.05, 0.01), (0.01, 0.05)])
+def test_shifts_at_a_pair_scale_each_device_by_its_own_mechanism(nbti, pbti):
+    kinds = {"XP0": "pmos", "XP1": "pmos", "XP2": "pmos", "XN0": "nmos", "XN2": "nmos", "XN1": "nmos"}
+    cell = CellStress("sg13g2_o21ai_1", CORNER, 1.08, {}, None,
+                      [DeviceStress(name, kinds[name], value) for name, value in HAND_STRESS.items()])
+    for shift in shifts_at(cell, nbti, pbti):
+        assert shift.dv == HAND_STRESS[shift.device] * (nbti if shift.kind == "pmos" else pbti), shift.device
+    parameters = load(CASES / "ageing.toml")
+    time = seconds("10y")
+    assert shifts_at(cell, parameters.nbti.shift(time), parameters.pbti.shift(time)) == shifts(cell, parameters, "10y")
+
+
+def test_shifts_at_a_pair_refuse_a_device_of_another_type():
+    cell = CellStress("sg13g2_o21ai_1", CORNER, 1.08, {}, None, [DeviceStress("XQ0", "npn", 0.5)])
+    with pytest.raises(AgeingError, match="pmos and nmos only"):
+        shifts_at(cell, 0.01, 0.01)
 
 
 GARBLED = {
