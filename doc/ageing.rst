@@ -535,3 +535,61 @@ directly simulated aged and fresh delays. Interpolating the derate table
 instead can hide an error of several hundredths between points. For example,
 fresh delays of 20 ps and 80 ps with derates of 1.20 and 1.08 give 55.2 ps
 over 50 ps (1.104) at the centre, while the interpolated derate reads 1.14.
+
+The comparison is built in erta/ageing/scalecheck.py, ahead of the scale
+operation and the runs that feed it. It reads a cell's fresh and scaled
+per-cell libraries and one direct runs file, and pairs the timing groups and
+tables as ``erta derate`` does, so a group, table or grid that differs between
+the two libraries stops the check. The direct runs file holds the simulated
+fresh and aged values of one cell, corner and age. It begins with a comment
+block of its title and then ``generator``, ``cell``, ``corner``, ``age`` and
+``time_unit``, one per line, and one row follows per centre::
+
+    pin,related_pin,timing_type,timing_sense,when,table,index_1,index_2,fresh,aged
+    Y,A,combinational,negative_unate,,cell_fall,1.5,0.0329,0.2298,0.2368
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - holds
+   * - pin, related_pin, timing_type, timing_sense, when
+     - the timing group, as the derate files name it
+   * - table
+     - cell_rise, rise_transition, cell_fall or fall_transition
+   * - index_1, index_2
+     - slew and load of the grid-cell centre, in library units
+   * - fresh, aged
+     - the simulated values, in library units
+
+``read_direct`` reads a file strictly. A missing file or column, a comment line
+out of place, an unknown corner, age or time unit, a number that does not
+parse or is not finite, an unknown table and an entry given twice each fail
+with the file and line named. A row must lie at the centre of a grid cell of
+its table (to 1e-9 of the cell's width on each axis), every centre must have
+its row, and a row whose table neither library has fails.
+
+Where the simulated fresh value is at least 10 ps, the scaled over fresh
+reading must lie within 0.01 of the simulated aged over fresh ratio. Below
+10 ps the scaled reading must lie within 2 ps of the simulated aged value.
+Each entry is reported as a share of its bound, and the worst is the greatest
+share. A tie goes to the first timing group in the fresh library, then to the
+first in the order cell_rise, rise_transition, cell_fall, fall_transition,
+then to the smaller slew, then to the smaller load. When the file's age is 0,
+every table value and leakage value of the scaled library must also equal the
+fresh one exactly (``same_tables``). ``refuse_training`` refuses a check whose
+(xN, xP) pair equals a training pair exactly, and is left for the flow to call,
+because the direct runs file does not carry the pair::
+
+    python -m erta.ageing.scalecheck --fresh F --scaled S --direct D
+
+The command prints the count judged and the worst entry with where it lies,
+then each miss. It exits with 0 when every centre holds, 1 on a miss and 2 when
+the check cannot run.
+
+tests/test_scalecheck.py runs the comparison on hand-written libraries of
+sg13g2_inv_1 in tests/cases/scalecheck/, in ns and pF, with 3x3 and 2x3 tables
+whose corners all differ, and a direct runs file of their 12 centres. Its worst
+entry is cell_fall at slew 1.5 ns and 0.0329 pF, 0.622 of the bound. The file
+also holds the fresh 20 ps and 80 ps example above, each bound just inside and
+just past, the 10 ps switch both ways, ties, and missing and garbled files.
