@@ -28,7 +28,7 @@ SAMPLE_AGES := $(shell $(PYTHON) -c "import sys, tomllib; print(' '.join(tomllib
 # The code and config that each kind of target is written by
 CODE := $(wildcard erta/*.py erta/characterise/*.py erta/liberty/*.py erta/spice/*.py erta/decks/*.sp)
 SOURCES := $(CODE) config/corners.toml config/groups.toml config/left_out.toml
-AGE_SOURCES := $(CODE) $(filter-out erta/ageing/derate.py,$(wildcard erta/ageing/*.py)) config/corners.toml config/ageing.toml config/probabilities.toml
+AGE_SOURCES := $(CODE) $(filter-out erta/ageing/derate.py erta/ageing/fit.py erta/ageing/scalecheck.py,$(wildcard erta/ageing/*.py)) config/corners.toml config/ageing.toml config/probabilities.toml
 
 # Under make -jN every job slot is one core, so each cell runs one ngspice worker unless WORKERS
 # says otherwise. A serial make gives each cell every core the process may use.

@@ -8,8 +8,10 @@ aged netlist is written to build/netlist/<corner>_<age>/<cell>.sp, and from
 there the characteriser and ``signoff`` both simulate it as they would a fresh
 one. The inputs, the stress probabilities, the transform, its second route,
 its device-type check, the aged libraries and their derates are built. The
-scale operation, the studies, the 150 C option and the aged release are not
-built yet and stand on signoff/pending.
+derate fit and the scale check's comparison are built as modules that no flow
+runs yet. The training runs, the scale operation, the check's direct runs, the
+studies, the 150 C option and the aged release are not built yet and stand on
+signoff/pending.
 
 Inputs
 ------
