@@ -97,6 +97,10 @@ class Place:
     def cell_summary(self, cell):
         return self.cells / f"{cell}.json"
 
+    def cell_direct(self, cell):
+        """An aged cell's and its fresh cell's values at the centres of every time table."""
+        return self.cells / f"{cell}.direct.csv"
+
     @property
     def library(self):
         return self.build.root / "lib" / f"{self.library_name}.lib"

@@ -52,7 +52,7 @@ def command_age(arguments):
         files = {name: value for name, value in (("parameters_file", arguments.parameters),
                                                  ("probabilities_file", arguments.probabilities)) if value}
         written = age(arguments.corner, arguments.cells, arguments.ages, Path(arguments.build), arguments.workers,
-                      Kit(arguments.kit), **files)
+                      Kit(arguments.kit), training=arguments.training, **files)
     except AgeingError as error:
         print(f"erta: {error}", file=sys.stderr)
         return 2
@@ -246,6 +246,10 @@ def build_parser():
     one.add_argument("--kit", default=KIT, help=f"the process kit under $PDK_ROOT; only {KIT} is known")
     one.add_argument("--parameters", help="the BTI parameter file (default: config/ageing.toml)")
     one.add_argument("--probabilities", help="the pin probability file (default: config/probabilities.toml)")
+    one.add_argument("--training", action="store_true",
+                     help="also write the netlists of the derate fit's training pairs that span the ages "
+                          "(BUILD/netlist/CORNER_trainN, an age's own folder where its pair is one), and the pairs "
+                          "to BUILD/training/CORNER.toml")
     one.set_defaults(function=command_age)
 
     one = commands.add_parser(

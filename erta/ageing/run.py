@@ -9,12 +9,15 @@ from ..kit import Kit
 from ..spice.pool import Pool, core_count
 from . import parameters as inputs
 from .stress import stress
-from .transform import header, shifts, transform
+from .training import design_file, plan, write
+from .transform import header, shifts, shifts_at, transform
 
 
 def age(corner_name, cell_names, ages=None, build="build", workers=None, kit=None, parameters_file=inputs.PARAMETERS,
-        probabilities_file=inputs.PROBABILITIES, log=print, pool_class=Pool):
-    """[path] of the aged netlists written, build/netlist/<corner>_<age>/<cell>.sp."""
+        probabilities_file=inputs.PROBABILITIES, log=print, pool_class=Pool, training=False):
+    """[path] of the aged netlists written, build/netlist/<corner>_<age>/<cell>.sp. With training, also the
+    netlists of the fit's training pairs that span the ages (build/netlist/<corner>_trainN/), and the pairs in
+    build/training/<corner>.toml."""
     kit = kit or Kit()
     corner = corner_table.corner(corner_name)
     parameters = inputs.load(parameters_file)
@@ -45,6 +48,23 @@ def age(corner_name, cell_names, ages=None, build="build", workers=None, kit=Non
             log(f"{info.name}: {path} ({aged} of {len(cell_shifts)} devices shifted, up to "
                 f"{max(shift.dv for shift in cell_shifts) * 1e3:.3g} mV)")
             written.append(path)
+
+    # The fit's training pairs, where no asked age stands for one
+    if training:
+        design = plan(corner.name, ages, parameters)
+        for label, pair in design.places:
+            if label in ages:
+                continue
+            place = at(build, corner.name, label)
+            place.netlists.mkdir(parents=True, exist_ok=True)
+            for info in infos:
+                cell_shifts = shifts_at(found[info.name], pair.nbti, pair.pbti)
+                lines = header(found[info.name], parameters, label, cell_shifts, (pair.nbti, pair.pbti))
+                path = place.netlist(info.name)
+                path.write_text(transform(kit.subckt(info.name), info.name, cell_shifts, lines))
+                log(f"{info.name}: {path} (training pair {pair})")
+                written.append(path)
+        log(f"{corner.name}: training pairs in {write(design, design_file(build, corner.name))}")
     return written
 
 

@@ -70,10 +70,17 @@ def transform(text, cell, found, header=()):
     return "".join(f"* {line}\n" if line else "*\n" for line in header) + "\n".join(lines).rstrip("\n") + "\n"
 
 
-def header(cell_stress, parameters, age, found):
-    """Comment lines of an aged netlist: where it comes from, the assumptions, and each device's S and dV."""
-    lines = [f"{cell_stress.cell} aged to {age} at {cell_stress.corner}, written by erta age from the kit's netlist.",
-             *assumptions(parameters, age)]
+def header(cell_stress, parameters, age, found, pair=None):
+    """Comment lines of an aged netlist: where it comes from, the assumptions, and each device's S and dV. pair:
+    the (NBTI, PBTI) shifts in V of a training pair, which is no age."""
+    if pair is None:
+        lines = [f"{cell_stress.cell} aged to {age} at {cell_stress.corner}, written by erta age from the kit's "
+                 "netlist.", *assumptions(parameters, age)]
+    else:
+        lines = [f"{cell_stress.cell} at the training pair {age} of the derate fit at {cell_stress.corner}, written by "
+                 "erta age --training from the kit's netlist.", *assumptions(parameters),
+                 f"Training pair {age}: dVth {pair[0] * 1e3:.4g} mV (NBTI), {pair[1] * 1e3:.4g} mV (PBTI), each "
+                 "scaled by the device's stress probability. It is a point of the fit's design, not an age."]
     pins = ", ".join(f"{pin} {value:g}" for pin, value in cell_stress.probabilities.items())
     lines.append(f"Pin probabilities P(pin = 1): {pins}"
                  + (f", bus probability {cell_stress.bus:g}." if cell_stress.bus is not None else "."))

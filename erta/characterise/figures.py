@@ -4,6 +4,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import grid
 from .logic import when_text
 from .planning import arcs, default_sense, vector_key
 
@@ -109,6 +110,28 @@ def timing_groups(run):
         found.append(Timing(output, pin, timing_type, group.members[0].sense if group else senses[table.arc],
                             group.when if group else None, group.sdf_cond if group else None,
                             list(table.slews), list(table.loads), tables))
+    return found
+
+
+TIME_TABLES = {"delay_rise": "cell_rise", "slew_rise": "rise_transition", "delay_fall": "cell_fall",
+               "slew_fall": "fall_transition"}
+
+
+def centre_values(run):
+    """{(output, pin, timing_type, sense, when, table, slew, load): seconds} of every written time table at each
+    centre of its grid, the slowest of its states as the table's own points are."""
+    found = {}
+    senses = {arc: default_sense(states) for arc, states in arcs(run.states).items()}
+    for table in run.tables:
+        output, pin, timing_type = table.arc
+        group = table.group
+        sense = group.members[0].sense if group else senses[table.arc]
+        when = group.when if group else ""
+        for measure in table.kept(run.leave_out):
+            states = table.having(measure)
+            for s, c, _, _ in grid.centres(table.slews, table.loads):
+                value = max(run.benches[state].results[(s, c)][measure] for state in states)
+                found[(output, pin, timing_type, sense, when, TIME_TABLES[measure], s, c)] = value
     return found
 
 

@@ -62,8 +62,8 @@ def cell_comment(cell, corner, three_state, spreads=(), age=None, notes=()):
     if age:
         # A Liberty string cannot hold a double quote, and the notes quote the paper's title
         shown = " ".join(notes).replace('"', "'")
-        comment += (f", aged to {age} by BTI threshold shifts in series with the gates (erta age), on the grid and at "
-                    f"the time steps of the fresh library. {shown}")
+        comment += (f", on the aged netlist {age} (BTI threshold shifts in series with the gates, erta age), on the grid "
+                    f"and at the time steps of the fresh library. {shown}")
     else:
         comment += ". Fresh, no ageing."
     if spreads:

@@ -13,7 +13,9 @@ from ..spice.cache import Cache
 from ..spice.pool import Pool, core_count
 from ..units import Units
 from . import groups, simulation
-from .figures import capacitance_over_slews, cell_figures, left_out
+from ..ageing.parameters import AgeingError, seconds
+from ..ageing.scalecheck import Direct, DirectRuns, write_direct
+from .figures import capacitance_over_slews, cell_figures, centre_values, left_out
 from .library import cell_library
 from .planning import netlist_texts, plan_cell
 from .refinement import refine
@@ -78,6 +80,26 @@ def aged_notes(text):
     return notes
 
 
+def is_age(label):
+    """An age label, not a training pair's place."""
+    try:
+        seconds(label)
+    except AgeingError:
+        return False
+    return True
+
+
+def direct_runs(run, corner, units, time_unit):
+    """The aged run's and its fresh run's values at every centre of every written time table, in library units,
+    for the scale check."""
+    aged, fresh = centre_values(run), centre_values(run.leader)
+    if aged.keys() != fresh.keys():
+        raise ValueError(f"{run.info.name}: the fresh and aged centres differ")
+    entries = [Direct(*key[:6], key[6] / units.time, key[7] / units.capacitance, fresh[key] / units.time,
+                      value / units.time) for key, value in aged.items()]
+    return DirectRuns("erta characterise", run.info.name, corner.name, run.age, time_unit, tuple(entries))
+
+
 def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None, corners_file=None,
                  log=print, pool_class=Pool, netlists=None, settled=None, left_out_file=None, ages=()):
     """netlists: {cell: netlist text} for every cell, or None for the kit's own subckts. settled: the
@@ -118,7 +140,7 @@ def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None,
         name, place = run.info.name, places[id(run)]
         place.cells.mkdir(parents=True, exist_ok=True)
         lib, miss = place.cell_library(name), place.cell_miss(name)
-        for stale in (lib, miss):
+        for stale in (lib, miss, place.cell_direct(name)):
             stale.unlink(missing_ok=True)
         if not run.error:
             run.input_capacitance = capacitance_over_slews(run, corner.vdd)
@@ -132,6 +154,9 @@ def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None,
         notes = aged_notes(place.netlist(name).read_text()) if run.age else ()
         write_file(cell_library(corner, kit_header, run.info, cell_figures(run, corner.vdd), units, run.leave_out,
                                 run.age, notes), lib)
+        if run.age and is_age(run.age) and not run.leader.error:
+            write_direct(direct_runs(run, corner, units, str(kit_header.attributes["time_unit"]).strip('"')),
+                         place.cell_direct(name))
         written.append(lib)
         shapes = sorted({(len(table.slews), len(table.loads)) for table in run.tables})
         log(f"{name}{' aged ' + run.age if run.age else ''}: {lib} ({len(run.tables)} tables on {', '.join(f'{a} x {b}' for a, b in shapes)} grids, "
