@@ -245,6 +245,8 @@ class CellRun:
     # An aged run's fresh run of the same cell, whose grid and steps it shares, and its age
     leader: object = None
     age: str = ""
+    # The (NBTI, PBTI) shift pair of an aged run that trains the derate fit
+    pair: object = None
 
     def all_benches(self):
         found = list(self.benches.values()) + [bench for benches in self.quiet.values() for bench in benches]

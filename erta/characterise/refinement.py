@@ -3,6 +3,8 @@
 from dataclasses import dataclass
 from typing import NamedTuple
 
+import numpy as np
+
 from . import grid
 from .simulation import simulate
 
@@ -76,6 +78,45 @@ class CentreTest:
 # A criterion takes a run and gives a Share at each grid-cell centre of each table. A grid cell whose
 # share is over 1 on any of them is split.
 CRITERIA = (CentreTest(REFINE),)
+
+# On the training runs of the derate fit, the scaled table over the fresh one, each read bilinearly, must agree
+# with the simulated ratio at each centre to this much (0.004 of the 0.01 of the scale check goes to
+# interpolation); a fresh value under the floor has no ratio and is left to the scale check's 2 ps.
+RATIO_TRIGGER = 0.004
+RATIO_FLOOR = 10e-12
+
+
+def ratio_misses(members):
+    """{table number: [(i, j)]} of the grid cells where a training run's scaled over fresh reading misses its
+    simulated ratio at the centre by more than RATIO_TRIGGER. members: a fresh run and its aged runs."""
+    from ..ageing.fit import MINIMUM_PAIRS, evaluate, fit
+
+    fresh = members[0]
+    training = [run for run in members[1:] if run.pair is not None and not run.error]
+    if fresh.leader is not None or len(training) < MINIMUM_PAIRS or fresh.error:
+        return {}
+    pairs = [run.pair for run in training]
+    found = {}
+    for number, table in enumerate(fresh.tables):
+        for measure in table.kept(fresh.leave_out):
+            rows = np.array(values(fresh, table, measure))
+            aged = np.array([values(run, run.tables[number], measure) for run in training])
+            shape = rows.shape
+            ratios = (aged / rows).reshape(len(training), -1)
+            coefficients, _ = fit(pairs, ratios)
+            states = table.having(measure)
+            for k, (run, pair) in enumerate(zip(training, pairs)):
+                scaled = rows * np.asarray(evaluate(coefficients, pair)).reshape(shape)
+                for s, c, i, j in grid.centres(table.slews, table.loads):
+                    simulated_fresh = value(fresh, states, measure, (s, c))
+                    if simulated_fresh < RATIO_FLOOR:
+                        continue
+                    read = grid.bilinear(table.slews, table.loads, scaled, s, c) / \
+                        grid.bilinear(table.slews, table.loads, rows, s, c)
+                    simulated = value(run, run.tables[number].having(measure), measure, (s, c)) / simulated_fresh
+                    if abs(read - simulated) > RATIO_TRIGGER and (i, j) not in found.get(number, []):
+                        found.setdefault(number, []).append((i, j))
+    return found
 
 
 def table_points(table):
@@ -164,6 +205,9 @@ def refine(runs, session, criteria=CRITERIA):
                 for table, grid_cells in found.items():
                     cells.setdefault(table, [])
                     cells[table] += [cell for cell in grid_cells if cell not in cells[table]]
+            for table, grid_cells in ratio_misses(members).items():
+                cells.setdefault(table, [])
+                cells[table] += [cell for cell in grid_cells if cell not in cells[table]]
             live = [run for run in members if not run.error]
             cells = {table: found for table, found in cells.items()
                      if any(grows(run, run.tables[table], round_number) for run in live)}

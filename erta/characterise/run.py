@@ -15,6 +15,7 @@ from ..units import Units
 from . import groups, simulation
 from ..ageing.parameters import AgeingError, seconds
 from ..ageing.scalecheck import Direct, DirectRuns, write_direct
+from ..ageing.training import design_file, read as read_training
 from .figures import capacitance_over_slews, cell_figures, centre_values, left_out
 from .library import cell_library
 from .planning import netlist_texts, plan_cell
@@ -118,6 +119,13 @@ def characterise(corner_name, cell_names, build=DEFAULT, workers=None, kit=None,
             places[id(run)] = aged_place
         aged += aged_runs
     runs += aged
+
+    # Aged runs at the derate fit's training pairs refine the common grid for the scaled tables too
+    design = design_file(build, corner.name)
+    if aged and design.is_file():
+        pairs = dict(read_training(design).places)
+        for run in aged:
+            run.pair = pairs.get(run.age)
 
     leaving = left_out(left_out_file) if left_out_file else left_out()
     for run in runs:
