@@ -8,8 +8,9 @@ aged netlist is written to build/netlist/<corner>_<age>/<cell>.sp, and from
 there the characteriser and ``signoff`` both simulate it as they would a fresh
 one. The inputs, the stress probabilities, the transform, its second route,
 its device-type check, the aged libraries and their derates are built. The
-derate fit and the scale check's comparison are built as modules that no flow
-runs yet. The training runs, the scale operation, the check's direct runs, the
+derate fit and the scale operation are built as commands (``erta fit`` and
+``erta scale``), and the scale check's comparison as a module, none of which
+make runs yet. The training runs in the flow, the check's direct runs, the
 studies, the 150 C option and the aged release are not built yet and stand on
 signoff/pending.
 
@@ -600,6 +601,79 @@ pairs and six ages on one line (tests/cases/fit/shared.toml), holds the span
 just inside, on the edge and just past on each axis, and fits a cell from
 derate files written and read back by the derate module. tests/cases/fit/nand2.csv
 is a fit file written by hand for the reader.
+
+Scale operation
+---------------
+
+The scale operation turns a fresh library into an aged one without simulating
+the age. It runs in two steps at a fresh corner. ``erta fit`` fits every entry
+of a cell on the derate files of the corner's training places, and ``erta
+scale`` applies the fits at the shift pair of one age to the cell's fresh
+library::
+
+    erta fit --corner slow_1p08V_125C --cells sg13g2_o21ai_1
+    erta scale --corner slow_1p08V_125C --age 3y --cells sg13g2_o21ai_1
+    erta merge --corner slow_1p08V_125C --age 3y --scaled --cells sg13g2_o21ai_1
+
+The training places are those of build/training/<corner>.toml, which ``erta
+age --training`` writes. Each place is characterised like an aged corner, and
+``erta derate`` takes its label as the age, so a place such as train1 gets
+build/derate/<corner>_train1/<cell>.csv. The assumptions block of such a file
+ends with the place's shift pair in place of an age line. A label that is
+neither an age nor a place of the design file is refused.
+
+``erta fit`` reads the derate file of each place, fits the cell with
+``fit_cell`` and writes build/fit/<corner>/<cell>.csv. A derate file must be of
+the cell, corner and place it is read for, and its assumptions block must be
+the one that the parameter file gives for that place. A missing file stops the
+command with the file named, and nothing is written until every cell is
+fitted. report.txt beside the fits starts with the assumptions block, lists the
+training places with their pairs, and then gives each cell's training pairs,
+largest shifts and worst residuals.
+
+``erta scale`` reads the fresh per-cell library, build/cells/<corner>/<cell>.lib,
+and the cell's fit. It writes build/cells/<corner>_<age>_scaled/<cell>.lib, a
+copy of the fresh library named erta_<corner>_<age>_scaled in which every
+entry of every time table, every internal power table, every leakage_power
+value and cell_leakage_power is set by its fitted row. A ratio row multiplies
+the fresh value by the fitted derate and a difference row adds the fitted
+aged - fresh. For example, cell_rise of sg13g2_inv_1 at the first slew and
+load is 0.0210 ns, and a ratio row of 2.0 xN + 1.0 xP gives 1.1 at 40 mV and
+20 mV, so the scaled value is 0.0231 ns. Pin capacitances are not fitted and
+keep their fresh values. Values are written at six significant digits, as in
+every library we write, so at age 0, where every fit is exactly 1 or 0, the
+scaled tables equal the fresh ones exactly.
+
+The command refuses a cell, and writes nothing, in these cases:
+
+- The age's shift pair lies outside the fit's span. A pair on the edge is
+  inside.
+- A fitted row's fresh value is more than 1e-9 (relative) from the library's
+  value at that entry, so the fit was trained on another fresh library.
+- An entry of the library has no fitted row, or a fitted row has no entry.
+- The fresh library, its units or the fit file is missing, garbled or of
+  another cell or corner.
+
+The header comment of a scaled library gives, in this order, the fresh
+comment's first sentence rewritten for the scaled library, the age's shift
+pair in mV, the training pairs, the fit's worst residual on them, the
+assumptions block at the age (with its double quotes turned into single
+quotes, because a Liberty string cannot hold one), the note that pin
+capacitances are fresh, and the sentence that the tables are scaled from the
+fresh library by fitted derates, not simulated. ``erta merge --scaled`` merges
+the scaled cells of an age into build/lib/erta_<corner>_<age>_scaled.lib, whose
+comment says the same.
+
+tests/test_scale.py runs both commands on tmp builds. The worked entry above
+and its neighbours come from tests/cases/scale/inv.lib, a hand-written fresh
+sg13g2_inv_1 whose table corners all differ, and tests/cases/scale/inv.csv, its
+fit written by hand, which holds ratio and difference rows, a negative energy
+and a one-axis table. The file also holds age 0 against ``same_tables``, an age
+on the edge of the span and 1 s past it on each axis, a fresh value just inside
+and just past 1e-9, a missing and an extra row, and missing and garbled inputs.
+``erta fit`` is run on derate files of the six training places of 10y, written
+from a known quadratic for the sg13g2_nand2_1 of tests/cases/derate/, and must
+recover it before its fit is scaled and merged.
 
 Checking the scaled library
 ---------------------------

@@ -4,15 +4,20 @@ from dataclasses import dataclass
 from pathlib import Path
 
 DEFAULT = Path("build")
+SCALED = "scaled"
 
 
-def place_name(corner, age=None):
-    """An aged corner is named after its fresh corner and its age (slow_1p08V_125C_10y)."""
-    return f"{corner}_{age}" if age else corner
+def place_name(corner, age=None, scaled=False):
+    """An aged corner is named after its fresh corner and its age (slow_1p08V_125C_10y), and a scaled one
+    after both and the word scaled (slow_1p08V_125C_10y_scaled)."""
+    if scaled and not age:
+        raise ValueError(f"a scaled place of {corner} needs an age")
+    name = f"{corner}_{age}" if age else corner
+    return f"{name}_{SCALED}" if scaled else name
 
 
-def library_name(corner, age=None):
-    return f"erta_{place_name(corner, age)}"
+def library_name(corner, age=None, scaled=False):
+    return f"erta_{place_name(corner, age, scaled)}"
 
 
 def netlist_file(folder, cell):
@@ -58,8 +63,8 @@ class Build:
     def bench(self):
         return self.root / "bench"
 
-    def at(self, corner, age=None):
-        return Place(self, corner, age)
+    def at(self, corner, age=None, scaled=False):
+        return Place(self, corner, age, scaled)
 
 
 @dataclass(frozen=True)
@@ -68,14 +73,18 @@ class Place:
     build: Build
     corner: str
     age: str | None = None
+    scaled: bool = False
+
+    def __post_init__(self):
+        place_name(self.corner, self.age, self.scaled)
 
     @property
     def name(self):
-        return place_name(self.corner, self.age)
+        return place_name(self.corner, self.age, self.scaled)
 
     @property
     def library_name(self):
-        return library_name(self.corner, self.age)
+        return library_name(self.corner, self.age, self.scaled)
 
     @property
     def netlists(self):
@@ -113,6 +122,14 @@ class Place:
         return self.derates / f"{cell}.csv"
 
     @property
+    def fits(self):
+        """The derate fits of a fresh corner, trained on its aged places."""
+        return self.build.root / "fit" / self.name
+
+    def fit(self, cell):
+        return self.fits / f"{cell}.csv"
+
+    @property
     def checks(self):
         return self.build.checks / self.name
 
@@ -120,5 +137,5 @@ class Place:
         return self.build.root / "paths" / self.name / chain
 
 
-def at(root, corner, age=None):
-    return Build(root).at(corner, age)
+def at(root, corner, age=None, scaled=False):
+    return Build(root).at(corner, age, scaled)

@@ -78,6 +78,35 @@ def command_derate(arguments):
     return 0
 
 
+def command_fit(arguments):
+    from .ageing.scale import ScaleError, fit_corner
+
+    try:
+        files = {"parameters_file": arguments.parameters} if arguments.parameters else {}
+        written = fit_corner(arguments.corner, arguments.cells, Path(arguments.build), **files)
+    except ScaleError as error:
+        print(f"erta: {error}", file=sys.stderr)
+        return 2
+    for path in written.paths:
+        print(f"erta: wrote {path}")
+    print(f"erta: wrote {written.report}")
+    return 0
+
+
+def command_scale(arguments):
+    from .ageing.scale import ScaleError, scale
+
+    try:
+        files = {"parameters_file": arguments.parameters} if arguments.parameters else {}
+        written = scale(arguments.corner, arguments.age, arguments.cells, Path(arguments.build), **files)
+    except ScaleError as error:
+        print(f"erta: {error}", file=sys.stderr)
+        return 2
+    for path in written:
+        print(f"erta: wrote {path}")
+    return 0
+
+
 def command_groups(arguments):
     if bool(arguments.ages) != bool(arguments.aged_at):
         raise SystemExit("erta: --ages and --aged-at go together")
@@ -110,8 +139,10 @@ def command_merge(arguments):
     from .corners import corner
     from .liberty import merge, parse_file, write_file
 
+    if arguments.scaled and not arguments.age:
+        raise SystemExit("erta: --scaled needs --age")
     place = corner(arguments.corner)
-    layout = at(arguments.build, place.name, arguments.age)
+    layout = at(arguments.build, place.name, arguments.age, arguments.scaled)
     folder = layout.cells
     paths, left_out = [], []
     for name in arguments.cells:
@@ -128,11 +159,17 @@ def command_merge(arguments):
     out.parent.mkdir(parents=True, exist_ok=True)
     cells = ", ".join(path.stem for path in paths)
     ageing = "Fresh, no ageing."
-    if arguments.age:
+    if arguments.scaled:
+        ageing = (f"Aged to {arguments.age} by scaling the tables of the fresh library erta_{place.name} with "
+                  "derates fitted in the two BTI shifts (erta fit, erta scale). The tables are scaled, not "
+                  "simulated, and pin capacitances are those of the fresh library. Each cell's notes give the age "
+                  "and its shift pair, the training pairs, the fit's worst residual and the ageing assumptions.")
+    elif arguments.age:
         ageing = (f"Aged to {arguments.age} by BTI threshold shifts in series with the gates (erta age), on the grids "
                   f"and at the time steps of the fresh library erta_{place.name}. Each cell's notes give the ageing "
                   "assumptions and the pin probabilities.")
-    comment = (f"ERTA library {layout.library_name}: {cells}, characterised with ngspice at {place.name} "
+    source = ("scaled from cells characterised with ngspice" if arguments.scaled else "characterised with ngspice")
+    comment = (f"ERTA library {layout.library_name}: {cells}, {source} at {place.name} "
                f"({place.section}, {place.vdd:g} V, {place.temperature:g} C) on the kit's plain netlists. {ageing} "
                f"Merged from {folder}/, whose files carry each cell's own notes.")
     if place.extrapolated:
@@ -267,6 +304,35 @@ def build_parser():
     one.set_defaults(function=command_derate)
 
     one = commands.add_parser(
+        "fit", help="fit the derates of cells in the two BTI shifts",
+        description="Read the training places of BUILD/training/CORNER.toml (erta age --training) and each cell's "
+                    "derate file at every place (BUILD/derate/CORNER_PLACE/CELL.csv, erta derate), fit each table "
+                    "entry's derate as a quadratic in the NBTI and PBTI shifts, and write BUILD/fit/CORNER/CELL.csv "
+                    "with report.txt beside them. A missing derate file stops the command.",
+        epilog="Example: erta fit --corner slow_1p08V_125C --cells sg13g2_o21ai_1 sg13g2_buf_8")
+    one.add_argument("--corner", required=True, help="the fresh corner, for example slow_1p08V_125C")
+    one.add_argument("--cells", nargs="+", required=True, metavar="CELL", help="kit cell names to fit")
+    one.add_argument("--build", default=str(DEFAULT),
+                     help="the build folder that holds training/ and derate/ (default: build)")
+    one.add_argument("--parameters", help="the BTI parameter file (default: config/ageing.toml)")
+    one.set_defaults(function=command_fit)
+
+    one = commands.add_parser(
+        "scale", help="scale fresh cell libraries to an age by their fitted derates",
+        description="Apply each cell's fit (BUILD/fit/CORNER/CELL.csv) at the shift pair of AGE to every table "
+                    "entry and leakage value of its fresh library BUILD/cells/CORNER/CELL.lib, and write "
+                    "BUILD/cells/CORNER_AGE_scaled/CELL.lib. An age outside the trained span, a fit trained on "
+                    "another fresh library and an entry without its fitted row are refused.",
+        epilog="Example: erta scale --corner slow_1p08V_125C --age 3y --cells sg13g2_o21ai_1 sg13g2_buf_8")
+    one.add_argument("--corner", required=True, help="the fresh corner, for example slow_1p08V_125C")
+    one.add_argument("--age", required=True, help="whole years or seconds, such as 3y or 1e8s")
+    one.add_argument("--cells", nargs="+", required=True, metavar="CELL", help="kit cell names to scale")
+    one.add_argument("--build", default=str(DEFAULT),
+                     help="the build folder that holds cells/ and fit/ (default: build)")
+    one.add_argument("--parameters", help="the BTI parameter file (default: config/ageing.toml)")
+    one.set_defaults(function=command_scale)
+
+    one = commands.add_parser(
         "groups", help="settle which side states share a timing group, over every corner",
         description="Probe every side state of the named cells at the smallest, middle and largest slew and load of "
                     "each corner, and write the groups of states that agree within 1% or 2 ps at every probe point of "
@@ -292,6 +358,9 @@ def build_parser():
                     "units, thresholds, operating conditions or a template of the same name are refused.")
     one.add_argument("--corner", required=True, help="the corner the cells were characterised at")
     one.add_argument("--age", help="merge the aged cells of this age (BUILD/cells/CORNER_AGE)")
+    one.add_argument("--scaled", action="store_true",
+                     help="merge the scaled cells of --age (BUILD/cells/CORNER_AGE_scaled, from erta scale) into "
+                          "BUILD/lib/erta_CORNER_AGE_scaled.lib")
     one.add_argument("--cells", nargs="+", required=True, metavar="CELL", help="the cells to merge, in this order")
     one.add_argument("--build", default=str(DEFAULT), help="the build folder that characterise wrote (default: build)")
     one.set_defaults(function=command_merge)

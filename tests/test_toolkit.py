@@ -352,8 +352,8 @@ def test_roundtrip_counts_what_it_read(capsys, tmp_path):
 def test_every_option_of_every_command_is_explained():
     parser = build_parser()
     commands = next(action for action in parser._actions if isinstance(action, argparse._SubParsersAction))
-    assert set(commands.choices) == {"characterise", "age", "groups", "merge", "derate", "sample", "subset", "edit",
-                                     "roundtrip"}
+    assert set(commands.choices) == {"characterise", "age", "groups", "merge", "derate", "fit", "scale", "sample",
+                                     "subset", "edit", "roundtrip"}
     for name, command in commands.choices.items():
         assert command.description, name
         for action in command._actions:

@@ -326,6 +326,50 @@ def _pair(fresh_path, aged_path, cell):
     return fresh_library, entries
 
 
+@dataclass(frozen=True)
+class Site:
+    """One table or leakage value of a library as derates read it, with the Liberty group that holds it: the table
+    group, a leakage_power group (its value) or the cell (its cell_leakage_power). points are (index_1, index_2,
+    value) in row order, index_2 None on a one-axis table and both None on a leakage value."""
+    group: tuple
+    table: str
+    owner: object
+    index_1: tuple
+    index_2: tuple
+    points: tuple
+
+    @property
+    def kind(self):
+        return self.group[0]
+
+
+def sites(path, cell):
+    """(library, units text, [Site]) of one per-cell library, every table and leakage value that derates read, in
+    the order of a derate file."""
+    library, cell_group, _ = read_side(path, cell)
+    found = []
+    for key, (label, group) in _timing_groups(path, cell_group).items():
+        tables = _tables(path, group, label, TIME_TABLES)
+        for kind in (kind for kind in TIME_TABLES if kind in tables):
+            index_1, index_2, points = _grid(path, library, tables[kind], label)
+            found.append(Site(("timing", *key), kind, tables[kind], tuple(index_1), tuple(index_2), tuple(points)))
+    for (pin, related, when), (label, group) in _power_groups(path, cell_group).items():
+        tables = _tables(path, group, label, POWER_TABLES)
+        for kind in (kind for kind in POWER_TABLES if kind in tables):
+            index_1, index_2, points = _grid(path, library, tables[kind], label)
+            found.append(Site(("power", pin, related, "", "", when), kind, tables[kind], tuple(index_1),
+                              tuple(index_2), tuple(points)))
+    values = _leakage(path, cell_group)
+    for group in cell_group.groups("leakage_power"):
+        when = _text(group, "when")
+        found.append(Site(("leakage", "", "", "", "", when), "leakage_power", group, (), (),
+                          ((None, None, values[("leakage_power", when)][1]),)))
+    if ("cell_leakage_power", "") in values:
+        found.append(Site(("leakage", "", "", "", "", ""), "cell_leakage_power", cell_group, (), (),
+                          ((None, None, values[("cell_leakage_power", "")][1]),)))
+    return library, _unit_text(library), found
+
+
 def _unit_text(library):
     scale_unit = library.complex("capacitive_load_unit")[0]
     return (_text(library, "time_unit"), " ".join(str(value).strip('"') for value in scale_unit),
@@ -339,15 +383,46 @@ def models_note(corner):
     return note
 
 
-def cell_derates(corner, age, cell, fresh_path, aged_path, parameters):
-    """CellDerates of one cell; corner is a Corner of the corner table, parameters as load() gives them."""
-    try:
-        block = tuple(assumptions(parameters, age))
-    except AgeingError as error:
-        raise DerateError(str(error)) from None
+def cell_derates(corner, age, cell, fresh_path, aged_path, parameters, block=None):
+    """CellDerates of one cell; corner is a Corner of the corner table, parameters as load() gives them. block:
+    the assumptions block, by default that of age."""
+    if block is None:
+        try:
+            block = assumptions(parameters, age)
+        except AgeingError as error:
+            raise DerateError(str(error)) from None
     library, entries = _pair(fresh_path, aged_path, cell)
     return CellDerates(cell, corner.name, age, str(fresh_path), str(aged_path), *_unit_text(library),
-                       models_note(corner), block, tuple(entries))
+                       models_note(corner), tuple(block), tuple(entries))
+
+
+def place_assumptions(parameters, label, build, corner_name):
+    """The assumptions block of an aged place: an age, or a training place named in the corner's training design
+    file, whose line gives its shift pair in place of an age."""
+    # The fit imports this module, so the training design is read late
+    from .training import TrainingError, design_file, read
+
+    try:
+        seconds(label)
+        return assumptions(parameters, label)
+    except AgeingError:
+        pass
+    path = design_file(build, corner_name)
+    try:
+        training = read(path)
+    except TrainingError as error:
+        raise DerateError(f"{label!r} is not an age such as 10y or 1e8s, nor a training place, because {error}") \
+            from None
+    places = dict(training.places)
+    if training.corner != corner_name:
+        raise DerateError(f"{path}: corner {training.corner!r}, not {corner_name!r}")
+    if label not in places:
+        raise DerateError(f"{label!r} is not an age such as 10y or 1e8s, nor a training place of {path} "
+                          f"({', '.join(places)})")
+    pair = places[label]
+    return assumptions(parameters) + [
+        f"Training pair {label}: dVth {pair.nbti * 1e3:.4g} mV (NBTI), {pair.pbti * 1e3:.4g} mV (PBTI), each scaled "
+        "by the device's stress probability. It is a point of the fit's design, not an age."]
 
 
 # CSV
@@ -685,10 +760,10 @@ def derate(corner_name, age, cells, build=DEFAULT, parameters=PARAMETERS):
     """Write build/derate/<corner>_<age>/<cell>.csv of every cell and report.txt beside them."""
     corner = find_corner(corner_name)
     try:
-        seconds(age)
         used = load(parameters)
     except AgeingError as error:
         raise DerateError(str(error)) from None
+    block = place_assumptions(used, age, build, corner.name)
     fresh_place, aged_place = at(build, corner.name), at(build, corner.name, age)
 
     # Every cell is read before anything is written
@@ -699,7 +774,7 @@ def derate(corner_name, age, cells, build=DEFAULT, parameters=PARAMETERS):
             left_out[cell] = reason
             continue
         found.append(cell_derates(corner, age, cell, fresh_place.cell_library(cell), aged_place.cell_library(cell),
-                                  used))
+                                  used, block))
 
     for cell in found:
         write_csv(cell, aged_place.derate(cell.cell))
@@ -708,7 +783,7 @@ def derate(corner_name, age, cells, build=DEFAULT, parameters=PARAMETERS):
         aged_place.derate(cell).unlink(missing_ok=True)
     path = aged_place.derates / "report.txt"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(report(corner.name, age, assumptions(used, age), found, left_out))
+    path.write_text(report(corner.name, age, block, found, left_out))
     return Written(found, left_out, path)
 
 

@@ -244,7 +244,7 @@ def entry_key(entry):
     return tuple(getattr(entry, name) for name in KEY_FIELDS)
 
 
-def _label(key):
+def entry_label(key):
     fields = dict(zip(KEY_FIELDS, key))
     if fields["kind"] == "leakage":
         return f"leakage {fields['table']} when {fields['when'] or '-'}"
@@ -273,7 +273,7 @@ def fit_cell(training):
     for entry in first.entries:
         key = entry_key(entry)
         if key in reference:
-            raise FitError(f"{first.aged}: {_label(key)} is given twice")
+            raise FitError(f"{first.aged}: {entry_label(key)} is given twice")
         reference[key] = entry
     found = [reference]
     for pair, derates in training[1:]:
@@ -285,17 +285,17 @@ def fit_cell(training):
         for entry in derates.entries:
             key = entry_key(entry)
             if key in entries:
-                raise FitError(f"{derates.aged}: {_label(key)} is given twice")
+                raise FitError(f"{derates.aged}: {entry_label(key)} is given twice")
             entries[key] = entry
         missing = [key for key in reference if key not in entries]
         extra = [key for key in entries if key not in reference]
         if missing:
-            raise FitError(f"{derates.aged}: no {_label(missing[0])} at pair {pair}, which pair {first_pair} has")
+            raise FitError(f"{derates.aged}: no {entry_label(missing[0])} at pair {pair}, which pair {first_pair} has")
         if extra:
-            raise FitError(f"{derates.aged}: {_label(extra[0])} at pair {pair}, which pair {first_pair} lacks")
+            raise FitError(f"{derates.aged}: {entry_label(extra[0])} at pair {pair}, which pair {first_pair} lacks")
         for key, entry in entries.items():
             if entry.fresh != reference[key].fresh:
-                raise FitError(f"{derates.aged}: fresh {entry.fresh!r} of {_label(key)} at pair {pair} differs "
+                raise FitError(f"{derates.aged}: fresh {entry.fresh!r} of {entry_label(key)} at pair {pair} differs "
                                f"from {reference[key].fresh!r} at pair {first_pair}")
         found.append(entries)
 
@@ -487,7 +487,7 @@ def read_fit(path):
             raise FitError(f"{where}: {len(row)} fields, {len(COLUMNS)} expected")
         entry = _row(dict(zip(COLUMNS, row)), where)
         if entry.key in seen:
-            raise FitError(f"{where}: {_label(entry.key)} is given twice")
+            raise FitError(f"{where}: {entry_label(entry.key)} is given twice")
         seen.add(entry.key)
         entries.append(entry)
     if len(entries) != count:
@@ -519,7 +519,7 @@ def report_lines(cell_fit):
              f"  largest shifts: {_millivolts(largest.nbti)} mV NBTI, {_millivolts(largest.pbti)} mV PBTI"]
 
     ratio = worst(entry for entry in cell_fit.entries if entry.basis == RATIO)
-    lines.append("  worst residual of a derate: " + (f"{ratio.residual:.6f} ({_label(ratio.key)})" if ratio
+    lines.append("  worst residual of a derate: " + (f"{ratio.residual:.6f} ({entry_label(ratio.key)})" if ratio
                                                      else "none, every entry is fitted on its difference"))
 
     # Difference entries, time in ps and the rest in library units
@@ -532,9 +532,9 @@ def report_lines(cell_fit):
     time = worst(entry for entry in differences if entry.kind == "timing")
     if time:
         lines.append(f"  worst residual of a time difference: {time.residual * picoseconds:.4g} ps "
-                     f"({_label(time.key)})")
+                     f"({entry_label(time.key)})")
     other = worst(entry for entry in differences if entry.kind != "timing")
     if other:
         lines.append(f"  worst residual of an energy or leakage difference: {other.residual:.4g} in library units "
-                     f"({_label(other.key)})")
+                     f"({entry_label(other.key)})")
     return lines

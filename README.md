@@ -32,7 +32,10 @@ build/netlist/<corner>_<age>/ (Ageing, section Transform). An aged cell is
 characterised in one run with its fresh netlist (`erta characterise --ages`),
 so that the two share every table's grid and every point's time step, and
 `erta derate` writes the aged over fresh tables (Ageing, sections Aged
-libraries and Derates). Two checks hold the
+libraries and Derates). `erta fit` fits each cell's derates on the training
+places of a corner, and `erta scale` applies the fits to a fresh library to
+write a scaled library of an age, which `erta merge --scaled` merges (Ageing,
+section Scale operation). No make target runs these two yet. Two checks hold the
 aged netlist: `python -m erta.ageing.route --corner slow_1p08V_125C --cells
 sg13g2_o21ai_1 --age 10y` runs it against a copy of the kit's transistor
 wrappers with delvto passed in, and `python -m erta.ageing.devicetype` ages
@@ -175,7 +178,7 @@ of the specification not yet built.
 | erta/decks/ | SPICE deck templates |
 | erta/characterise/ | planning.py (arcs, side states and every bench of a cell), simulation.py (the session, cache keys and jobs on the pool), job.py and measure.py (one point in a worker), refinement.py (the rule, both bounds and its criteria), figures.py (the record the writer takes), library.py (Liberty per cell), run.py (the ordered steps) |
 | erta/build.py, erta/units.py | the build layout for a corner and an age, and the library's units, energy being the capacitance unit times the voltage unit squared |
-| erta/ageing/ | BTI parameters and pin probabilities, stress probabilities from operating points, the aged netlist (`erta age`), derates of aged cell libraries over fresh ones (`erta derate`), the derate fit in the two BTI shifts, and the scale check's comparison with direct runs (not yet run by a flow) |
+| erta/ageing/ | BTI parameters and pin probabilities, stress probabilities from operating points, the aged netlist (`erta age`), derates of aged cell libraries over fresh ones (`erta derate`), the derate fit in the two BTI shifts (`erta fit`), the scaled library of an age (`erta scale`), and the scale check's comparison with direct runs (none yet run by a flow) |
 | erta/checks/ | our own checks of figures `signoff` does not re-simulate tightly: pin capacitance, leakage and energy per edge by worked figures, the energy slope against the load, the three-state disable delay, OpenSTA's tri-state figure, and corner libraries read together as OpenSTA corners (no warning) |
 | erta/paths.py, sta/ | whole timed paths, OpenSTA against one ngspice transient |
 | erta/mapping.py, synth/ | mapping a small design with Yosys on every written library |
