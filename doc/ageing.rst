@@ -7,12 +7,12 @@ stress, and the shift is applied as a DC source in series with its gate. The
 aged netlist is written to build/netlist/<corner>_<age>/<cell>.sp, and from
 there the characteriser and ``signoff`` both simulate it as they would a fresh
 one. The inputs, the stress probabilities, the transform, its second route,
-its device-type check, the aged libraries and their derates are built. The
-derate fit and the scale operation are built as commands (``erta fit`` and
-``erta scale``), and the scale check's comparison as a module, none of which
-make runs yet. The training runs in the flow, the check's direct runs, the
-studies, the 150 C option and the aged release are not built yet and stand on
-signoff/pending.
+its device-type check, the aged libraries and their derates are built. So are
+the training runs, the derate fit (``erta fit``), the scale operation (``erta
+scale``) and the scale check, which have been run by hand on sg13g2_buf_8 and
+sg13g2_o21ai_1 (section Training runs). make and CI do not run them yet, and
+the full run of the check, the studies, the 150 C option and the aged release
+are not built yet. They stand on signoff/pending.
 
 Inputs
 ------
@@ -601,6 +601,89 @@ pairs and six ages on one line (tests/cases/fit/shared.toml), holds the span
 just inside, on the edge and just past on each axis, and fits a cell from
 derate files written and read back by the derate module. tests/cases/fit/nand2.csv
 is a fit file written by hand for the reader.
+
+Training runs
+-------------
+
+``erta age --training`` writes, beside the aged netlists of the ages, the
+netlists of the fit's training pairs (section Derate fit) and the pairs
+themselves in build/training/<corner>.toml. A design pair that equals an asked
+age's pair keeps that age's label, so its aged netlist serves both, and every
+other pair gets a place of its own (train1, train2 and so on). With the
+shipped ages the pair (1, 1) is the 10y pair, so five places are added. The
+header of a training netlist says that it is a point of the fit's design and
+not an age, and gives the pair in mV::
+
+    erta age --corner slow_1p08V_125C --cells sg13g2_o21ai_1 --training
+    erta characterise --corner slow_1p08V_125C --cells sg13g2_o21ai_1 \
+        --ages 10y train1 train2 train4 train5 train6 1y 3y
+
+The training places and the check ages are characterised in one run with the
+fresh netlist, so every table keeps one grid and every point one step over all
+of them (DR16). Where the design file names an aged run's label, that run
+trains the fit, and refinement gains a criterion on the family (DR10). At each
+round the derates of the training runs at the grid points are fitted, the
+scaled table of each training pair (fresh times its fitted derate) and the
+fresh table are each read bilinearly at every grid-cell centre, and a grid
+cell is split where their ratio misses the simulated aged over fresh ratio by
+more than 0.004. A centre whose fresh value is under 10 ps is left to the
+scale check's 2 ps. The criterion needs six training runs, and it acts within
+the refinement budget only.
+
+Each aged run of a real age also writes <cell>.direct.csv beside its library:
+its own values and the fresh run's at every centre of every written time
+table, which the scale check reads as its direct runs. A training place is no
+age and writes none.
+
+A run by hand with the code of commit 443db3b (characterisation on four
+workers, then ``erta derate`` at the six places, ``erta fit`` and ``erta
+scale`` at 1y, 3y and 0y with the code of commit 26d2d5d) gave the following
+for the two cells of the CI scale check. The training criterion grew
+sg13g2_buf_8's grid from 7 x 10 to 11 x 11 and sg13g2_o21ai_1's largest to
+12 x 12, and the nine netlists of the two cells took 15,039 points in 9
+minutes on four workers of a loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - fit's worst residual of a derate
+     - check age
+     - centres judged
+     - worst entry, share of 0.01
+   * - sg13g2_buf_8
+     - 0.0045 (A to X fall_power)
+     - 1y
+     - 400
+     - 0.37 (rise_transition)
+   * - sg13g2_buf_8
+     -
+     - 3y
+     - 400
+     - 0.39 (fall_transition)
+   * - sg13g2_o21ai_1
+     - 0.0011 (A2 to Y fall_power)
+     - 1y
+     - 2,548
+     - 0.68 (B1 to Y when !A1&A2 rise_transition)
+   * - sg13g2_o21ai_1
+     -
+     - 3y
+     - 2,548
+     - 0.84 (same entry, 0.0084 apart at 135.3 ps, 2.4 fF)
+
+No centre missed, and the scaled libraries at 0y equal the fresh ones
+(``same_tables``, run on those files afterwards). The worst residuals above are
+of internal power. Read from the same fit files, the worst residual of a time
+entry is 0.00091 for sg13g2_buf_8 (A to X rise_transition at 18.6 ps, 1 fF)
+and 0.00023 for sg13g2_o21ai_1, inside the 0.001 that the budget gives the
+fit. tests/test_shared_grid.py halves the shared step at
+one sg13g2_buf_8 rise_transition point (95.8 ps, 12.64 fF, where the step is
+the rule's least, 2 ps) on the CI build's fresh and 10y netlists: the derate
+moved from 1.036496 to 1.037052, 0.0006 against the 0.002 that the budget
+gives simulation. tests/test_training.py holds the design file, its refusals,
+and the criterion just past 0.004 either way, on a family whose derate bends
+between points while each table alone stays within its own bound.
 
 Scale operation
 ---------------

@@ -112,3 +112,17 @@ def test_merged_aged_library_holds_the_aged_cells_and_says_it_is_aged():
         merged = parse_file(BUILD / "lib" / f"erta_{place}.lib")
         assert [cell.name for cell in merged.groups("cell")] == cells
         assert "Aged to" in str(merged.get("comment")) and "Fresh, no ageing" not in str(merged.get("comment"))
+
+
+def test_each_aged_cell_of_an_age_writes_its_direct_runs_at_every_centre():
+    from erta.ageing.scalecheck import check_cell, read_direct
+
+    places, cells = aged_places()
+    for place in places:
+        for cell in cells:
+            direct = BUILD / "cells" / place / f"{cell}.direct.csv"
+            runs = read_direct(direct)
+            assert (runs.cell, runs.corner, runs.age) == (cell, CORNER, place.rsplit("_", 1)[1])
+            # The aged library read against its own centres: every centre of every time table is paired
+            found = check_cell(BUILD / "cells" / CORNER / f"{cell}.lib", BUILD / "cells" / place / f"{cell}.lib", direct)
+            assert len(found.judged) == len(runs.entries) > 0

@@ -140,3 +140,46 @@ def test_split_refuses_grids_that_already_differ():
             run.benches[STATE].results[point] = sharp(point)
     with pytest.raises(ValueError, match="grids of one cell's netlists differ"):
         refinement.split([(fresh, fresh.tables[0]), (aged, aged.tables[0])], [(0, 0)])
+
+
+# Halving the shared step (DR16)
+
+def test_halving_the_shared_step_moves_a_buf_8_derate_by_under_0002(tmp_path):
+    # One rise_transition point of sg13g2_buf_8 at slow_1p08V_125C, fresh and aged to 10y (the CI build's
+    # netlists), each run at the step the rule gives the fresh edge and at half of it. Step error must cancel in
+    # the derate to well inside the 0.002 that the scale check's budget gives simulation.
+    from pathlib import Path
+
+    from erta import corners
+    from erta.characterise import job as arc
+    from erta.characterise.planning import plan_cell
+    from erta.kit import Kit
+    from erta.spice.pool import Pool
+    from erta.units import Units
+
+    build = Path(__file__).resolve().parent.parent / "build" / "netlist"
+    kit, corner = Kit(), corners.corner("slow_1p08V_125C")
+    info = kit.cell(corner, "sg13g2_buf_8")
+    header, units = kit.header(corner), Units.read(kit.liberty(corner))
+    point = (95.8e-12, 12.64e-15)
+
+    def jobs(step):
+        found = []
+        for folder in ("slow_1p08V_125C", "slow_1p08V_125C_10y"):
+            run = plan_cell(info, corner, kit, (build / folder / "sg13g2_buf_8.sp").read_text(), units)
+            (bench,) = run.benches.values()
+            found.append(arc.ArcJob(f"{folder} {bench.label}", bench.deck, [point], corner.vdd, bench.rising,
+                                    header.thresholds, header.slew_derate, max(run.loads), bench.kind, step=step))
+        return found
+
+    with Pool(tmp_path, 2, kit.spiceinit, {"PDK_ROOT": str(kit.pdk_root)}) as pool:
+        (fresh,), _ = pool.map(arc.run_job, jobs(0.0))
+        shared = fresh["step_rise"]
+        derates = []
+        for step in (shared, shared / 2):
+            (fresh,), (aged,) = pool.map(arc.run_job, jobs(step))
+            assert fresh["step_rise"] == aged["step_rise"] == pytest.approx(step)
+            derates.append(aged["slew_rise"] / fresh["slew_rise"])
+    assert derates[0] > 1.0
+    print(f"derates at steps {shared * 1e12:.4g} ps and half: {derates[0]:.6f} {derates[1]:.6f}")
+    assert abs(derates[1] - derates[0]) < 0.002, derates
