@@ -42,7 +42,7 @@ First review (DR1 to DR12)
      - A derate fit with a free constant term returned 0.937 at age 0.
      - medium
      - Fit derate - 1 with no constant term, always check age 0.
-     - Not built yet (ageing).
+     - Built (Ageing, sections Derate fit and Scale operation). erta/ageing/fit.py fits derate - 1 in xN, xP, xN^2, xP^2 and xN xP with no constant term, and tests/test_fit.py requires exactly 1 at zero shift. tests/test_scale.py requires the scaled library at 0y to equal the fresh one table by table, and the run by hand of commit 26d2d5d found it so for sg13g2_buf_8 and sg13g2_o21ai_1. The check at age 0 is not yet run by make or CI (spec:ageing:scale).
    * - DR6
      - Characterising every chain cell in CI would take about 6.5 hours on two cores.
      - high
@@ -67,7 +67,7 @@ First review (DR1 to DR12)
      - Bilinear interpolation of a derate surface missed by 0.022 while both tables interpolated within 2.5%.
      - high
      - On aged corners a point is added where the derate at a centre misses its interpolation by more than 0.005.
-     - Not built yet (aged corners).
+     - Built with the trigger of the later budget, 0.004 (Ageing, section Training runs). On the training runs a grid cell is split where the scaled over fresh reading, each table read bilinearly, misses the simulated ratio at its centre by more than 0.004. tests/test_training.py holds the trigger just past either way and a derate that bends between points while each table alone holds its bound. In the run by hand of commit 443db3b the criterion grew sg13g2_buf_8's grid from 7 x 10 to 11 x 11, and the scale check then held every centre of both cells at 1y and 3y (worst 0.84 of 0.01).
    * - DR11
      - A 5 ps step left 2.2% error on a 23 ps edge, while 1 ps and 2 ps steps made ngspice stop with "Timestep too small".
      - high
@@ -200,7 +200,7 @@ faults were found in that plan.
      - The 0.01 bound on a derate had no error budget, and fresh and aged runs that choose their steps apart add up to 0.0035.
      - high
      - A point runs at one step shared by the fresh, aged, training and check netlists of the cell and corner.
-     - Built for the fresh and aged netlists (Ageing, section Aged libraries). Each point of an aged run starts at the fresh point's step for each input edge, and a point whose least step over the netlists is not the one a run took is made again at it. tests/test_shared_grid.py holds the least step taken in both orders, steps that never agree (the aged cell is left out) and a failed fresh run. tests/test_job.py holds the given step and the rule's rerun below half of it. In the CI run named in config/ci.toml no point was made again. The training and check netlists and the test that halves the step at an sg13g2_buf_8 point join with the scale operation (spec:ageing:scale).
+     - Built for the fresh, aged, training and check netlists, all characterised in one run (Ageing, sections Aged libraries and Training runs). Each point of an aged run starts at the fresh point's step for each input edge, and a point whose least step over the netlists is not the one a run took is made again at it. tests/test_shared_grid.py holds the least step taken in both orders, steps that never agree (the aged cell is left out) and a failed fresh run, and it halves the shared step at one sg13g2_buf_8 rise_transition point (95.8 ps, 12.64 fF) on the CI build's fresh and 10y netlists: the derate moved by 0.0006, under 0.002. tests/test_job.py holds the given step and the rule's rerun below half of it. In the two-core CI of commit 88abac0 no point was made again.
    * - DR17
      - A 30-minute rule for putting sg13g2_mux4_1 and sg13g2_a221oi_1 into the CI sample leaves no room for the aged corner and the scale check.
      - high
