@@ -25,6 +25,10 @@ endif
 LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/erta_$(corner).lib)
 # Ages of the sample that are characterised as corners of their own, with the fresh cells (none in the full run)
 SAMPLE_AGES := $(shell $(PYTHON) -c "import sys, tomllib; print(' '.join(tomllib.load(open(sys.argv[1], 'rb')).get('ages', [])))" $(SAMPLE))
+# Cells of the scale check, trained at the pairs of build/training/<corner>.toml and checked at check_ages
+optional = $(shell $(PYTHON) -c "import sys, tomllib; print(' '.join(tomllib.load(open(sys.argv[1], 'rb')).get(sys.argv[2], [])))" $(SAMPLE) $(1))
+SCALE_CELLS := $(call optional,scale_cells)
+CHECK_AGES := $(call optional,check_ages)
 # The code and config that each kind of target is written by
 CODE := $(wildcard erta/*.py erta/characterise/*.py erta/liberty/*.py erta/spice/*.py erta/decks/*.sp)
 SOURCES := $(CODE) config/corners.toml config/groups.toml config/left_out.toml
@@ -80,8 +84,9 @@ age: $(AGED)
 define aged_corner
 age-$(1): $(call aged_netlists,$(1))
 
-$(call aged_netlists,$(1)) &: $(AGE_SOURCES) | $(VENV)/installed
-	$(ERTA) age --corner $(1) --cells $(AGE_CELLS) --build $(BUILD) --ages $(AGES) $(if $(WORKERS),--workers $(WORKERS))
+$(call aged_netlists,$(1)) $(if $(SCALE_CELLS),$(BUILD)/training/$(1).toml) &: $(AGE_SOURCES) | $(VENV)/installed
+	$(ERTA) age --corner $(1) --cells $(AGE_CELLS) --build $(BUILD) --ages $(AGES) $(if $(SCALE_CELLS),--training) \
+	    $(if $(WORKERS),--workers $(WORKERS))
 endef
 $(foreach corner,$(CORNERS),$(eval $(call aged_corner,$(corner))))
 
@@ -97,6 +102,34 @@ $(BUILD)/cells/$(1)/$(2).json $(foreach age,$(SAMPLE_AGES),$(BUILD)/cells/$(1)_$
 	$(ERTA) characterise --corner $(1) --ages $(SAMPLE_AGES) --cells $(2) --build $(BUILD) $(workers)
 endef
 
+# A cell of the scale check runs its training places and check ages in the same run, so that they refine the
+# common grid too
+define scale_cell
+$(BUILD)/cells/$(1)/$(2).json $(foreach age,$(SAMPLE_AGES) $(CHECK_AGES),$(BUILD)/cells/$(1)_$(age)/$(2).json) &: \
+		$(SOURCES) $(BUILD)/training/$(1).toml \
+		$(foreach age,$(SAMPLE_AGES) $(CHECK_AGES),$(BUILD)/netlist/$(1)_$(age)/$(2).sp) | $(VENV)/installed
+	$(ERTA) characterise --corner $(1) --ages $(SAMPLE_AGES) $(CHECK_AGES) --training --cells $(2) --build $(BUILD) \
+	    $(workers)
+endef
+
+# The derate fit of the scale cells at a corner, and their scaled libraries at each check age and at age 0
+FITS := $(foreach corner,$(CORNERS),$(BUILD)/fit/$(corner)/report.txt)
+SCALED_LIBS := $(foreach corner,$(CORNERS),$(foreach age,$(CHECK_AGES) 0y,$(BUILD)/lib/erta_$(corner)_$(age)_scaled.lib))
+
+define scale_corner
+$(BUILD)/fit/$(1)/report.txt: $(foreach cell,$(SCALE_CELLS),$(BUILD)/cells/$(1)/$(cell).json) $(DERATE_SOURCES) \
+		$(foreach age,$(SAMPLE_AGES),$(BUILD)/derate/$(1)_$(age)/report.txt) | $(VENV)/installed
+	$(ERTA) fit --derates --corner $(1) --cells $(SCALE_CELLS) --build $(BUILD)
+endef
+
+define scaled_library
+$(BUILD)/lib/erta_$(1)_$(2)_scaled.lib: $(BUILD)/fit/$(1)/report.txt $(DERATE_SOURCES) | $(VENV)/installed
+	$(ERTA) scale --corner $(1) --age $(2) --cells $(SCALE_CELLS) --build $(BUILD)
+	$(ERTA) merge --corner $(1) --age $(2) --scaled --cells $(SCALE_CELLS) --build $(BUILD)
+	@# signoff judges a scaled library on the aged netlists of its age
+	$(if $(filter-out 0y,$(2)),ln -sfn $(1)_$(2) $(BUILD)/netlist/$(1)_$(2)_scaled && ln -sfn $(1)_$(2) $(BUILD)/netlist/$(1)_$(2)_scaled_cells,true)
+endef
+
 define aged_library
 $(BUILD)/lib/erta_$(1)_$(2).lib: $(BUILD)/sample.list $(foreach cell,$(AGE_CELLS),$(BUILD)/cells/$(1)_$(2)/$(cell).json) \
 		$(SOURCES) | $(VENV)/installed
@@ -108,11 +141,16 @@ $(BUILD)/derate/$(1)_$(2)/report.txt: $(foreach cell,$(AGE_CELLS),$(BUILD)/cells
 	$(ERTA) derate --corner $(1) --age $(2) --cells $(AGE_CELLS) --build $(BUILD)
 endef
 
-libs: $(AGED_LIBS) $(DERATES)
+libs: $(AGED_LIBS) $(DERATES) $(if $(SCALE_CELLS),$(FITS) $(SCALED_LIBS))
 
 ifneq ($(SAMPLE_AGES),)
-$(foreach corner,$(CORNERS),$(foreach cell,$(AGE_CELLS),$(eval $(call aged_cell,$(corner),$(cell)))))
+$(foreach corner,$(CORNERS),$(foreach cell,$(filter-out $(SCALE_CELLS),$(AGE_CELLS)),$(eval $(call aged_cell,$(corner),$(cell)))))
+$(foreach corner,$(CORNERS),$(foreach cell,$(filter $(SCALE_CELLS),$(AGE_CELLS)),$(eval $(call scale_cell,$(corner),$(cell)))))
 $(foreach corner,$(CORNERS),$(foreach age,$(SAMPLE_AGES),$(eval $(call aged_library,$(corner),$(age)))))
+endif
+ifneq ($(SCALE_CELLS),)
+$(foreach corner,$(CORNERS),$(eval $(call scale_corner,$(corner))))
+$(foreach corner,$(CORNERS),$(foreach age,$(CHECK_AGES) 0y,$(eval $(call scaled_library,$(corner),$(age)))))
 endif
 
 test: pytest signoff
@@ -122,8 +160,9 @@ pytest: $(VENV)/installed
 
 # signoff judges a configuration's cells at each of its corners, so the fresh CI library (every sample cell)
 # and the aged corner (less the fresh_only cells) are two configurations. Both must pass.
-signoff: $(LIBS) $(AGED_LIBS)
-	signoff run signoff/fresh.toml; fresh=$$?; signoff run signoff/erta.toml && test $$fresh -eq 0
+signoff: $(LIBS) $(AGED_LIBS) $(SCALED_LIBS)
+	signoff run signoff/fresh.toml; fresh=$$?; signoff run signoff/scale.toml; scaled=$$?; \
+	    signoff run signoff/erta.toml && test $$fresh -eq 0 && test $$scaled -eq 0
 
 # The full run: every cell at every shipped corner,
 # signed off by signoff/release.toml

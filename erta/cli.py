@@ -24,6 +24,7 @@ def _sample(path):
 
 
 def command_characterise(arguments):
+    from .ageing.parameters import AgeingError
     from .characterise.run import characterise
     from .kit import Kit
 
@@ -31,9 +32,17 @@ def command_characterise(arguments):
 
     kit = Kit(arguments.kit)
     try:
+        ages = list(arguments.ages or ())
+        if arguments.training:
+            from .ageing.training import design_file, read
+
+            ages += [label for label, _ in read(design_file(arguments.build, arguments.corner)).places]
         runs, written = characterise(arguments.corner, arguments.cells, Path(arguments.build), arguments.workers, kit,
-                                     ages=arguments.ages or ())
+                                     ages=list(dict.fromkeys(ages)))
     except AgedNetlistError as error:
+        print(f"erta: {error}", file=sys.stderr)
+        return 2
+    except AgeingError as error:
         print(f"erta: {error}", file=sys.stderr)
         return 2
     left_out = [f"{run.info.name}{' at ' + run.age if run.age else ''}" for run in runs if run.error]
@@ -81,10 +90,21 @@ def command_derate(arguments):
 def command_fit(arguments):
     from .ageing.scale import ScaleError, fit_corner
 
+    from .ageing.derate import DerateError, derate
+    from .ageing.training import PREFIX, TrainingError, design_file, read
+
     try:
         files = {"parameters_file": arguments.parameters} if arguments.parameters else {}
+        if arguments.derates:
+            # An age's derate files are erta derate's of that age, whose report covers all its cells
+            for label, _ in read(design_file(arguments.build, arguments.corner)).places:
+                if not label.startswith(PREFIX):
+                    continue
+                done = derate(arguments.corner, label, arguments.cells, Path(arguments.build), **{
+                    "parameters": arguments.parameters} if arguments.parameters else {})
+                print(f"erta: wrote {done.report}")
         written = fit_corner(arguments.corner, arguments.cells, Path(arguments.build), **files)
-    except ScaleError as error:
+    except (ScaleError, DerateError, TrainingError) as error:
         print(f"erta: {error}", file=sys.stderr)
         return 2
     for path in written.paths:
@@ -263,6 +283,9 @@ def build_parser():
                      help="also characterise the aged netlists of these ages (erta age writes them to "
                           "BUILD/netlist/CORNER_AGE) on the fresh grid and at the fresh time steps, written to "
                           "BUILD/cells/CORNER_AGE")
+    one.add_argument("--training", action="store_true",
+                     help="also characterise the derate fit's training places of BUILD/training/CORNER.toml (erta age "
+                          "--training), which then refine the common grid for the scaled tables")
     one.set_defaults(function=command_characterise)
 
     one = commands.add_parser(
@@ -315,6 +338,9 @@ def build_parser():
     one.add_argument("--build", default=str(DEFAULT),
                      help="the build folder that holds training/ and derate/ (default: build)")
     one.add_argument("--parameters", help="the BTI parameter file (default: config/ageing.toml)")
+    one.add_argument("--derates", action="store_true",
+                     help="first write the derate files of every training place that is no age (trainN), as erta "
+                          "derate does; an age's derate files must come from erta derate of that age")
     one.set_defaults(function=command_fit)
 
     one = commands.add_parser(

@@ -53,10 +53,10 @@ def test_makefile_writes_the_files_where_the_layout_has_them():
     assert Path(made) == place.cell_summary("sg13g2_inv_1")
 
 
-@pytest.mark.parametrize("name, age", [("fresh", None), ("erta", "10y")])
-def test_signoff_reads_the_files_the_layout_writes(name, age):
+@pytest.mark.parametrize("name, age, scaled", [("fresh", None, False), ("erta", "10y", False), ("scale", "3y", True)])
+def test_signoff_reads_the_files_the_layout_writes(name, age, scaled):
     config = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
-    place = at("build", "slow_1p08V_125C", age)
+    place = at("build", "slow_1p08V_125C", age, scaled=scaled)
     pattern = config["library"]["netlist"]
     assert Path(pattern.format(corner=place.name, cell="sg13g2_inv_1")) == place.netlist("sg13g2_inv_1")
     libraries = [Path(path) for corner in config["corner"] for path in corner["lib"]]
@@ -73,6 +73,10 @@ def test_the_two_ci_configurations_judge_the_sample_cells_of_their_corners():
     assert {corner["name"] for corner in aged["corner"]} == {
         name for age in sample["ages"] for corner in sample["corners"] for name in (f"{corner}_{age}", f"{corner}_{age}_cells")}
     assert all("unlike_kit" in corner for corner in aged["corner"])
+    scaled = tomllib.loads((ROOT / "signoff" / "scale.toml").read_text())
+    assert set(scaled["library"]["cells"]) == set(sample["scale_cells"])
+    assert {corner["name"] for corner in scaled["corner"]} == {
+        f"{corner}_{sample['check_ages'][-1]}_scaled{end}" for corner in sample["corners"] for end in ("", "_cells")}
 
 
 @pytest.mark.parametrize("age", ["", None])

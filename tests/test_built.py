@@ -126,3 +126,27 @@ def test_each_aged_cell_of_an_age_writes_its_direct_runs_at_every_centre():
             # The aged library read against its own centres: every centre of every time table is paired
             found = check_cell(BUILD / "cells" / CORNER / f"{cell}.lib", BUILD / "cells" / place / f"{cell}.lib", direct)
             assert len(found.judged) == len(runs.entries) > 0
+
+
+# The scale check of the sample
+
+def test_scale_check_holds_on_the_ci_scale_cells():
+    import tomllib
+
+    from erta.ageing.fit import age_pair
+    from erta.ageing.parameters import load
+    from erta.ageing.scalecheck import check_cell, describe, refuse_training, same_tables
+    from erta.ageing.training import design_file, read
+
+    sample = tomllib.loads((BUILD.parent / "config" / "ci.toml").read_text())
+    parameters = load()
+    design = read(design_file(BUILD, CORNER))
+    refuse_training([age_pair(parameters, age) for age in sample["check_ages"]], design.pairs)
+    for cell in sample["scale_cells"]:
+        fresh = BUILD / "cells" / CORNER / f"{cell}.lib"
+        for age in sample["check_ages"]:
+            found = check_cell(fresh, BUILD / "cells" / f"{CORNER}_{age}_scaled" / f"{cell}.lib",
+                               BUILD / "cells" / f"{CORNER}_{age}" / f"{cell}.direct.csv")
+            assert found.judged
+            assert not found.misses, "\n".join(describe(entry, found.picoseconds) for entry in found.misses[:10])
+        same_tables(fresh, BUILD / "cells" / f"{CORNER}_0y_scaled" / f"{cell}.lib")
