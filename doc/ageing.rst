@@ -9,10 +9,10 @@ there the characteriser and ``signoff`` both simulate it as they would a fresh
 one. The inputs, the stress probabilities, the transform, its second route,
 its device-type check, the aged libraries and their derates are built. So are
 the training runs, the derate fit (``erta fit``), the scale operation (``erta
-scale``) and the scale check, which have been run by hand on sg13g2_buf_8 and
-sg13g2_o21ai_1 (section Training runs). make and CI do not run them yet, and
-the full run of the check, the studies, the 150 C option and the aged release
-are not built yet. They stand on signoff/pending.
+scale``) and the scale check, which CI runs on sg13g2_buf_8 and sg13g2_o21ai_1
+(section Training runs). The check of every cell in ``make full``, the
+studies, the 150 C option and the aged release are not built yet and stand on
+signoff/pending.
 
 Inputs
 ------
@@ -629,6 +629,19 @@ cell is split where their ratio misses the simulated aged over fresh ratio by
 more than 0.004. A centre whose fresh value is under 10 ps is left to the
 scale check's 2 ps. The criterion needs six training runs, and it acts within
 the refinement budget only.
+
+In CI the cells of ``scale_cells`` in config/ci.toml run this way: ``make
+age`` adds ``--training``, each such cell is characterised with the sample's
+age, its ``check_ages`` and the training places (``erta characterise
+--training`` adds the places of the design file), ``erta fit --derates``
+writes the derates of the places that are no age and fits the cells, and
+``erta scale`` writes their scaled libraries at each check age and at 0y.
+tests/test_built.py then refuses a check age whose pair is a training pair,
+holds every centre of both cells at each check age to the scale check's
+bounds, and requires the 0y scaled tables to equal the fresh ones.
+signoff/scale.toml judges the scaled library of 3y, merged and per cell, on
+the aged netlists of 3y, so ``signoff`` holds its delays and slews to 5% or
+2 ps on and between grid points.
 
 Each aged run of a real age also writes <cell>.direct.csv beside its library:
 its own values and the fresh run's at every centre of every written time

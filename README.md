@@ -11,13 +11,17 @@ Two commands do all the set-up and the work:
 
 ```
 make        # installs the Python package in .venv and writes the libraries under build/lib/
-make test   # runs every test, then `signoff run signoff/fresh.toml` and `signoff run signoff/erta.toml`
+make test   # runs every test, then `signoff run` on signoff/fresh.toml, signoff/scale.toml and signoff/erta.toml
 ```
 
 These build and sign off the CI sample of config/ci.toml: every cell fresh at
 slow_1p08V_125C, and the cells not in fresh_only aged to each age of its
 `ages` (build/lib/erta_slow_1p08V_125C_10y.lib), with the derates of the aged
-cells over the fresh ones under build/derate/slow_1p08V_125C_10y/. `make full` builds
+cells over the fresh ones under build/derate/slow_1p08V_125C_10y/. The cells of
+`scale_cells` are also trained at the derate fit's shift pairs, fitted,
+scaled to each of `check_ages` and to 0y (build/lib/erta_slow_1p08V_125C_3y_scaled.lib
+and the others), and held by the scale check against direct runs of those
+ages. `make full` builds
 every cell of config/cells.toml at every shipped corner, reads the six
 libraries together as OpenSTA corners (any warning fails) and runs
 `signoff run signoff/release.toml` on them. `make report` draws the error histograms against the kit's tables from the
@@ -159,11 +163,11 @@ differs, and with 2 when the check cannot run.
 | GNU make | the build |
 | Yosys 0.69 with ABC, OpenSTA | the mapping test and the timed paths |
 
-`signoff run signoff/fresh.toml` and `signoff run signoff/erta.toml` are the
-sign-off of the CI sample, the first of the fresh library and the second of
-the aged corner. `signoff` judges every cell of a configuration at each of its
-corners, and the aged corner lacks the fresh_only cells, so the two take a
-configuration each. Each last line is a verdict, and only SIGNOFF PASS is
+`signoff run` on signoff/fresh.toml, signoff/erta.toml and signoff/scale.toml
+is the sign-off of the CI sample: the fresh library, the aged corner with the
+planted faults, and the scaled library of the scale check. `signoff` judges
+every cell of a configuration at each of its corners, and the three hold
+different cells, so each takes a configuration of its own. Each last line is a verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item
 stands on signoff/pending, which lists every figure not yet met and every part
 of the specification not yet built.
@@ -186,5 +190,5 @@ of the specification not yet built.
 | bench/ | speed and cost benchmarks (not tests) |
 | tests/ | pytest, with cases/ (inputs we write) and faults/ (planted faults) |
 | config/ | corners, the full cell list, the CI sample, the BTI parameters and the pin probabilities |
-| signoff/ | sign-off configurations (fresh.toml for the fresh CI library, erta.toml for the aged CI corner and the planted faults, release.toml for the full run), locked limits, open items |
+| signoff/ | sign-off configurations (fresh.toml for the fresh CI library, erta.toml for the aged CI corner and the planted faults, scale.toml for the scaled library of the scale check, release.toml for the full run), locked limits, open items |
 | doc/ | method, ageing, design review and results |
