@@ -374,17 +374,18 @@ def test_shifts_at_a_pair_scale_each_device_by_its_own_mechanism(nbti, pbti):
     kinds = {"XP0": "pmos", "XP1": "pmos", "XP2": "pmos", "XN0": "nmos", "XN2": "nmos", "XN1": "nmos"}
     cell = CellStress("sg13g2_o21ai_1", CORNER, 1.08, {}, None,
                       [DeviceStress(name, kinds[name], value) for name, value in HAND_STRESS.items()])
-    for shift in shifts_at(cell, nbti, pbti):
-        assert shift.dv == HAND_STRESS[shift.device] * (nbti if shift.kind == "pmos" else pbti), shift.device
     parameters = load(CASES / "ageing.toml")
+    for shift in shifts_at(cell, parameters, nbti, pbti):
+        assert shift.dv == HAND_STRESS[shift.device] * (nbti if shift.kind == "pmos" else pbti), shift.device
     time = seconds("10y")
-    assert shifts_at(cell, parameters.nbti.shift(time), parameters.pbti.shift(time)) == shifts(cell, parameters, "10y")
+    assert shifts_at(cell, parameters, parameters.nbti.shift(time), parameters.pbti.shift(time)) == \
+        shifts(cell, parameters, "10y")
 
 
 def test_shifts_at_a_pair_refuse_a_device_of_another_type():
     cell = CellStress("sg13g2_o21ai_1", CORNER, 1.08, {}, None, [DeviceStress("XQ0", "npn", 0.5)])
     with pytest.raises(AgeingError, match="pmos and nmos only"):
-        shifts_at(cell, 0.01, 0.01)
+        shifts_at(cell, load(CASES / "ageing.toml"), 0.01, 0.01)
 
 
 GARBLED = {

@@ -58,7 +58,7 @@ def age(corner_name, cell_names, ages=None, build="build", workers=None, kit=Non
             place = at(build, corner.name, label)
             place.netlists.mkdir(parents=True, exist_ok=True)
             for info in infos:
-                cell_shifts = shifts_at(found[info.name], pair.nbti, pair.pbti)
+                cell_shifts = shifts_at(found[info.name], parameters, pair.nbti, pair.pbti)
                 lines = header(found[info.name], parameters, label, cell_shifts, (pair.nbti, pair.pbti))
                 path = place.netlist(info.name)
                 path.write_text(transform(kit.subckt(info.name), info.name, cell_shifts, lines))

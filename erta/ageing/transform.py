@@ -20,20 +20,17 @@ class Shift:
 def shifts(cell_stress, parameters, age):
     """dV = S x dVth(t) of every device, with NBTI values for PMOS and PBTI values for NMOS."""
     time = seconds(age)
-    return shifts_at(cell_stress, parameters.nbti.shift(time), parameters.pbti.shift(time))
+    return [Shift(device.name, device.kind, device.stress,
+                  device.stress * parameters.mechanism(device.kind).shift(time)) for device in cell_stress.devices]
 
 
-def shifts_at(cell_stress, nbti, pbti):
+def shifts_at(cell_stress, parameters, nbti, pbti):
     """dV = S x the shift of the device's mechanism, for a pair of shifts (V) that need not be an age's, as the
-    training pairs of the derate fit are."""
-    by_kind = {"pmos": nbti, "nmos": pbti}
-    found = []
-    for device in cell_stress.devices:
-        if device.kind not in by_kind:
-            raise NetlistError(f"{cell_stress.cell}: {device.name} is {device.kind!r}; shifts are given for pmos "
-                               "and nmos only")
-        found.append(Shift(device.name, device.kind, device.stress, device.stress * by_kind[device.kind]))
-    return found
+    training pairs of the derate fit are. The mechanism of each device type is the parameters' own."""
+    by_mechanism = {parameters.nbti.name: nbti, parameters.pbti.name: pbti}
+    return [Shift(device.name, device.kind, device.stress,
+                  device.stress * by_mechanism[parameters.mechanism(device.kind).name])
+            for device in cell_stress.devices]
 
 
 def transform(text, cell, found, header=()):
