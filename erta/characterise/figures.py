@@ -118,20 +118,20 @@ TIME_TABLES = {"delay_rise": "cell_rise", "slew_rise": "rise_transition", "delay
 
 
 def centre_values(run):
-    """{(output, pin, timing_type, sense, when, table, slew, load): seconds} of every written time table at each
-    centre of its grid, the slowest of its states as the table's own points are."""
+    """{(output, pin, timing_type, sense, when, table, table number, i, j): seconds} of every written time table at
+    the centre of each grid cell (i, j), the slowest of its states as the table's own points are."""
     found = {}
     senses = {arc: default_sense(states) for arc, states in arcs(run.states).items()}
-    for table in run.tables:
+    for number, table in enumerate(run.tables):
         output, pin, timing_type = table.arc
         group = table.group
         sense = group.members[0].sense if group else senses[table.arc]
         when = group.when if group else ""
         for measure in table.kept(run.leave_out):
             states = table.having(measure)
-            for s, c, _, _ in grid.centres(table.slews, table.loads):
+            for s, c, i, j in grid.centres(table.slews, table.loads):
                 value = max(run.benches[state].results[(s, c)][measure] for state in states)
-                found[(output, pin, timing_type, sense, when, TIME_TABLES[measure], s, c)] = value
+                found[(output, pin, timing_type, sense, when, TIME_TABLES[measure], number, i, j)] = value
     return found
 
 

@@ -90,14 +90,26 @@ def is_age(label):
     return True
 
 
+def written(axis, unit):
+    """An index as the library writes it."""
+    return [float(format(value / unit, ".6g")) for value in axis]
+
+
 def direct_runs(run, corner, units, time_unit):
     """The aged run's and its fresh run's values at every centre of every written time table, in library units,
     for the scale check."""
     aged, fresh = centre_values(run), centre_values(run.leader)
     if aged.keys() != fresh.keys():
         raise ValueError(f"{run.info.name}: the fresh and aged centres differ")
-    entries = [Direct(*key[:6], key[6] / units.time, key[7] / units.capacitance, fresh[key] / units.time,
-                      value / units.time) for key, value in aged.items()]
+    entries = []
+    for key, value in aged.items():
+        number, i, j = key[6:]
+        table = run.tables[number]
+        # The centre of the grid as the library writes it, to six digits. The point ran at the unrounded centre,
+        # a millionth away, as with the three-state loads that start at the output capacitance.
+        slews, loads = written(table.slews, units.time), written(table.loads, units.capacitance)
+        entries.append(Direct(*key[:6], (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2,
+                              fresh[key] / units.time, value / units.time))
     return DirectRuns("erta characterise", run.info.name, corner.name, run.age, time_unit, tuple(entries))
 
 
