@@ -112,9 +112,11 @@ $(BUILD)/cells/$(1)/$(2).json $(foreach age,$(SAMPLE_AGES) $(CHECK_AGES),$(BUILD
 	    $(workers)
 endef
 
-# The derate fit of the scale cells at a corner, and their scaled libraries at each check age and at age 0
+# The derate fit of the scale cells at a corner, and their scaled cell libraries at each check age and at age 0.
+# Those cells alone map no design and make no library, so the per-cell files are what CI judges.
 FITS := $(foreach corner,$(CORNERS),$(BUILD)/fit/$(corner)/report.txt)
-SCALED_LIBS := $(foreach corner,$(CORNERS),$(foreach age,$(CHECK_AGES) 0y,$(BUILD)/lib/erta_$(corner)_$(age)_scaled.lib))
+scaled_cells = $(foreach cell,$(SCALE_CELLS),$(BUILD)/cells/$(1)_$(2)_scaled/$(cell).lib)
+SCALED := $(foreach corner,$(CORNERS),$(foreach age,$(CHECK_AGES) 0y,$(call scaled_cells,$(corner),$(age))))
 
 define scale_corner
 $(BUILD)/fit/$(1)/report.txt: $(foreach cell,$(SCALE_CELLS),$(BUILD)/cells/$(1)/$(cell).json) $(DERATE_SOURCES) \
@@ -123,11 +125,10 @@ $(BUILD)/fit/$(1)/report.txt: $(foreach cell,$(SCALE_CELLS),$(BUILD)/cells/$(1)/
 endef
 
 define scaled_library
-$(BUILD)/lib/erta_$(1)_$(2)_scaled.lib: $(BUILD)/fit/$(1)/report.txt $(DERATE_SOURCES) | $(VENV)/installed
+$(call scaled_cells,$(1),$(2)) &: $(BUILD)/fit/$(1)/report.txt $(DERATE_SOURCES) | $(VENV)/installed
 	$(ERTA) scale --corner $(1) --age $(2) --cells $(SCALE_CELLS) --build $(BUILD)
-	$(ERTA) merge --corner $(1) --age $(2) --scaled --cells $(SCALE_CELLS) --build $(BUILD)
-	@# signoff judges a scaled library on the aged netlists of its age
-	$(if $(filter-out 0y,$(2)),ln -sfn $(1)_$(2) $(BUILD)/netlist/$(1)_$(2)_scaled && ln -sfn $(1)_$(2) $(BUILD)/netlist/$(1)_$(2)_scaled_cells,true)
+	@# signoff judges scaled cells on the aged netlists of their age
+	$(if $(filter-out 0y,$(2)),ln -sfn $(1)_$(2) $(BUILD)/netlist/$(1)_$(2)_scaled,true)
 endef
 
 define aged_library
@@ -141,7 +142,7 @@ $(BUILD)/derate/$(1)_$(2)/report.txt: $(foreach cell,$(AGE_CELLS),$(BUILD)/cells
 	$(ERTA) derate --corner $(1) --age $(2) --cells $(AGE_CELLS) --build $(BUILD)
 endef
 
-libs: $(AGED_LIBS) $(DERATES) $(if $(SCALE_CELLS),$(FITS) $(SCALED_LIBS))
+libs: $(AGED_LIBS) $(DERATES) $(if $(SCALE_CELLS),$(FITS) $(SCALED))
 
 ifneq ($(SAMPLE_AGES),)
 $(foreach corner,$(CORNERS),$(foreach cell,$(filter-out $(SCALE_CELLS),$(AGE_CELLS)),$(eval $(call aged_cell,$(corner),$(cell)))))
@@ -160,7 +161,7 @@ pytest: $(VENV)/installed
 
 # signoff judges a configuration's cells at each of its corners, so the fresh CI library (every sample cell)
 # and the aged corner (less the fresh_only cells) are two configurations. Both must pass.
-signoff: $(LIBS) $(AGED_LIBS) $(SCALED_LIBS)
+signoff: $(LIBS) $(AGED_LIBS) $(SCALED)
 	signoff run signoff/fresh.toml; fresh=$$?; signoff run signoff/scale.toml; scaled=$$?; \
 	    signoff run signoff/erta.toml && test $$fresh -eq 0 && test $$scaled -eq 0
 

@@ -639,9 +639,11 @@ writes the derates of the places that are no age and fits the cells, and
 tests/test_built.py then refuses a check age whose pair is a training pair,
 holds every centre of both cells at each check age to the scale check's
 bounds, and requires the 0y scaled tables to equal the fresh ones.
-signoff/scale.toml judges the scaled library of 3y, merged and per cell, on
-the aged netlists of 3y, so ``signoff`` holds its delays and slews to 5% or
-2 ps on and between grid points.
+signoff/scale.toml judges the scaled cells of 3y, one file per cell, on the
+aged netlists of 3y, so ``signoff`` holds their delays and slews to 5% or 2 ps
+on and between grid points. The two cells alone map no design and make no
+library, so CI does not merge them. ``erta merge --scaled`` is held by
+tests/test_scale.py.
 
 Each aged run of a real age also writes <cell>.direct.csv beside its library:
 its own values and the fresh run's at every centre of every written time

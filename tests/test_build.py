@@ -60,7 +60,8 @@ def test_signoff_reads_the_files_the_layout_writes(name, age, scaled):
     pattern = config["library"]["netlist"]
     assert Path(pattern.format(corner=place.name, cell="sg13g2_inv_1")) == place.netlist("sg13g2_inv_1")
     libraries = [Path(path) for corner in config["corner"] for path in corner["lib"]]
-    assert place.library in libraries
+    # The scaled cells of the scale check are judged one file per cell, and are not merged
+    assert (place.library in libraries) != scaled
     assert place.cells / "*.lib" in libraries
 
 
@@ -76,7 +77,7 @@ def test_the_two_ci_configurations_judge_the_sample_cells_of_their_corners():
     scaled = tomllib.loads((ROOT / "signoff" / "scale.toml").read_text())
     assert set(scaled["library"]["cells"]) == set(sample["scale_cells"])
     assert {corner["name"] for corner in scaled["corner"]} == {
-        f"{corner}_{sample['check_ages'][-1]}_scaled{end}" for corner in sample["corners"] for end in ("", "_cells")}
+        f"{corner}_{sample['check_ages'][-1]}_scaled" for corner in sample["corners"]}
 
 
 @pytest.mark.parametrize("age", ["", None])

@@ -141,7 +141,8 @@ def test_scale_check_holds_on_the_ci_scale_cells():
     sample = tomllib.loads((BUILD.parent / "config" / "ci.toml").read_text())
     parameters = load()
     design = read(design_file(BUILD, CORNER))
-    refuse_training([age_pair(parameters, age) for age in sample["check_ages"]], design.pairs)
+    pairs = [age_pair(parameters, age) for age in sample["check_ages"]]
+    refuse_training([(pair.nbti, pair.pbti) for pair in pairs], [(pair.nbti, pair.pbti) for pair in design.pairs])
     for cell in sample["scale_cells"]:
         fresh = BUILD / "cells" / CORNER / f"{cell}.lib"
         for age in sample["check_ages"]:

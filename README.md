@@ -19,9 +19,9 @@ slow_1p08V_125C, and the cells not in fresh_only aged to each age of its
 `ages` (build/lib/erta_slow_1p08V_125C_10y.lib), with the derates of the aged
 cells over the fresh ones under build/derate/slow_1p08V_125C_10y/. The cells of
 `scale_cells` are also trained at the derate fit's shift pairs, fitted,
-scaled to each of `check_ages` and to 0y (build/lib/erta_slow_1p08V_125C_3y_scaled.lib
-and the others), and held by the scale check against direct runs of those
-ages. `make full` builds
+scaled to each of `check_ages` and to 0y, one file per cell
+(build/cells/slow_1p08V_125C_3y_scaled/ and the others), and held by the scale
+check against direct runs of those ages. `make full` builds
 every cell of config/cells.toml at every shipped corner, reads the six
 libraries together as OpenSTA corners (any warning fails) and runs
 `signoff run signoff/release.toml` on them. `make report` draws the error histograms against the kit's tables from the
@@ -165,7 +165,7 @@ differs, and with 2 when the check cannot run.
 
 `signoff run` on signoff/fresh.toml, signoff/erta.toml and signoff/scale.toml
 is the sign-off of the CI sample: the fresh library, the aged corner with the
-planted faults, and the scaled library of the scale check. `signoff` judges
+planted faults, and the scaled cells of the scale check. `signoff` judges
 every cell of a configuration at each of its corners, and the three hold
 different cells, so each takes a configuration of its own. Each last line is a verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item
