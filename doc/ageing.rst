@@ -653,7 +653,8 @@ age and writes none.
 A run by hand with the code of commit 443db3b (characterisation on four
 workers, then ``erta derate`` at the six places, ``erta fit`` and ``erta
 scale`` at 1y, 3y and 0y with the code of commit 26d2d5d) gave the following
-for the two cells of the CI scale check. The training criterion grew
+for the two cells of the CI scale check. The two-core CI of commit 256d5e9
+gave the same figures (Results, section Scale check in CI). The training criterion grew
 sg13g2_buf_8's grid from 7 x 10 to 11 x 11 and sg13g2_o21ai_1's largest to
 12 x 12, and the nine netlists of the two cells took 15,039 points in 9
 minutes on four workers of a loaded machine.

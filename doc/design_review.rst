@@ -47,7 +47,7 @@ First review (DR1 to DR12)
      - Characterising every chain cell in CI would take about 6.5 hours on two cores.
      - high
      - A CI sample at slow_1p08V_125C in config/ci.toml.
-     - Partly built. config/ci.toml holds nine cells at slow_1p08V_125C and the other seven aged to 10 years, with the measured two-core CI (2,141 s on a clean clone of commit 88abac0). sg13g2_mux4_1 and sg13g2_a221oi_1 stay fresh only (DR17). The scale check joins with the scale operation.
+     - Built. config/ci.toml holds nine cells at slow_1p08V_125C, seven of them aged to 10 years, and the scale check on sg13g2_buf_8 and sg13g2_o21ai_1, with the measured two-core CI (3,023 s on a clean clone of commit 256d5e9). sg13g2_mux4_1 and sg13g2_a221oi_1 stay fresh only (DR17).
    * - DR7
      - Two fault builds re-characterised the whole aged sample.
      - high
@@ -205,7 +205,7 @@ faults were found in that plan.
      - A 30-minute rule for putting sg13g2_mux4_1 and sg13g2_a221oi_1 into the CI sample leaves no room for the aged corner and the scale check.
      - high
      - The join is decided on the projected whole CI at or under 50 minutes on two cores.
-     - Decided. Measured under ``taskset -c 0,1`` from an empty cache with the code that groups side states, sg13g2_mux4_1 and sg13g2_a221oi_1 take 1,342 s on two cores (about 2,000 core-seconds) and the seven other cells 162 s. The whole CI of the nine cells, fresh only, measured 1,661 s under ``taskset -c 0,1`` on a clean clone of commit 4781554. The projected whole CI with an aged corner, the scale check and two more faults is 59 minutes with their aged corners and 43 minutes without, so they join the fresh CI corner only (``fresh_only`` in config/ci.toml, which gives every figure of the projection). With the aged corner built, the whole CI measured 2,141 s under ``taskset -c 0,1`` on a clean clone of commit 88abac0, and one age of sg13g2_buf_8 and sg13g2_o21ai_1 took 76 s on two workers, so the scale check's eight netlists project the whole CI to about 48 minutes (config/ci.toml). With the two cells aged it would pass 70 minutes, so they stay fresh only.
+     - Decided. Measured under ``taskset -c 0,1`` from an empty cache with the code that groups side states, sg13g2_mux4_1 and sg13g2_a221oi_1 take 1,342 s on two cores (about 2,000 core-seconds) and the seven other cells 162 s. The whole CI of the nine cells, fresh only, measured 1,661 s under ``taskset -c 0,1`` on a clean clone of commit 4781554. The projected whole CI with an aged corner, the scale check and two more faults is 59 minutes with their aged corners and 43 minutes without, so they join the fresh CI corner only (``fresh_only`` in config/ci.toml, which gives every figure of the projection). With the aged corner built, the whole CI measured 2,141 s under ``taskset -c 0,1`` on a clean clone of commit 88abac0, and one age of sg13g2_buf_8 and sg13g2_o21ai_1 took 76 s on two workers, so the scale check's eight netlists project the whole CI to about 48 minutes (config/ci.toml). With the two cells aged it would pass 70 minutes, so they stay fresh only. With the scale check built, the whole CI measured 3,023 s under ``taskset -c 0,1`` on a clean clone of commit 256d5e9, about 170 s over the projection, because the fit's training runs grow the grids.
 
 Review of the third landing (DR18 to DR22)
 ------------------------------------------

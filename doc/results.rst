@@ -8,6 +8,17 @@ clone used an empty HOME and no cache.
 CI sample at slow_1p08V_125C
 ----------------------------
 
+Run: ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 256d5e9, with
+an empty HOME, no cache and shared/ beside it, with the aged corner and the
+scale check (the two sections after this one). Another CI run loaded the other
+six cores for the first 12 minutes. The whole CI took 3,023 s: 34 s to
+install, 2,534 s to characterise 31,631 points in 58,735 transients, and 451 s
+for the tests and the three sign-offs (pytest 275 s, the four planted faults
+101 s). pytest reported 1,584 passed and 3 listed misses, and ``signoff run``
+ended in SIGNOFF PASS on signoff/fresh.toml (arcs 1,116 of 1,116),
+signoff/scale.toml (arcs 72 of 72) and signoff/erta.toml (arcs 413 of 413, all
+four planted faults caught).
+
 Run: ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 88abac0, with
 an empty HOME, no cache and shared/ beside it, on two cores of an otherwise
 quiet machine, with the aged corner (next section). The whole CI took
@@ -277,6 +288,58 @@ points to sg13g2_o21ai_1's fresh tables. The aged run waits for the fresh run
 at every step of the refinement, so the two workers idle at the end of each
 batch, and an age costs about 76 s for these two cells against 53 s for their
 fresh corner.
+
+Scale check in CI
+-----------------
+
+Run: the two-core CI of commit 256d5e9 above. sg13g2_buf_8 and sg13g2_o21ai_1
+were characterised fresh, at 10y, at the five training places of the derate
+fit and at the check ages 1y and 3y, all in one run a cell (Ageing, section
+Training runs). ``erta fit`` fitted them on the six training pairs, and ``erta
+scale`` scaled them to 1y, 3y and 0y. The check read each scaled table and the
+fresh one bilinearly at every grid-cell centre, against the direct runs of the
+check age there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - grid
+     - fit's worst residual of a derate
+     - check age
+     - centres
+     - worst entry, share of 0.01
+   * - sg13g2_buf_8
+     - 11 x 11
+     - 0.0045 (A to X fall_power)
+     - 1y
+     - 400
+     - 0.37 (A to X rise_transition at 154.7 ps, 6.8 fF)
+   * - sg13g2_buf_8
+     - 11 x 11
+     -
+     - 3y
+     - 400
+     - 0.39 (A to X fall_transition at 212.9 ps, 18.5 fF)
+   * - sg13g2_o21ai_1
+     - 9 x 10 to 12 x 12
+     - 0.0011 (A2 to Y fall_power)
+     - 1y
+     - 2,548
+     - 0.68 (B1 to Y when !A1&A2 rise_transition at 135.3 ps, 2.4 fF)
+   * - sg13g2_o21ai_1
+     - 9 x 10 to 12 x 12
+     -
+     - 3y
+     - 2,548
+     - 0.84 (the same entry, 1.0032 read against 0.9948 simulated)
+
+No centre missed, and the 0y scaled tables equal the fresh ones. The worst
+residual of a time entry is 0.00091 (sg13g2_buf_8) and 0.00023
+(sg13g2_o21ai_1), read from the fit files of the same run. ``signoff run
+signoff/scale.toml`` judged the scaled cells at 3y on the aged netlists of 3y
+and passed arcs 72 of 72, liberty 10 of 10 and logic 2 of 2. ``make full`` does
+not run the check on every cell yet, so no other cell's figure is known.
 
 Own checks of figures that signoff does not re-simulate
 -------------------------------------------------------
