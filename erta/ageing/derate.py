@@ -451,18 +451,41 @@ def write_csv(derates, path):
     return path
 
 
-def _float(text, where, name, required=True):
+def number_field(text, where, name, required=True, error=DerateError):
+    """A finite number of a CSV field, None for an empty field that is not required; error is raised otherwise."""
     if text == "":
         if required:
-            raise DerateError(f"{where}: {name} is empty")
+            raise error(f"{where}: {name} is empty")
         return None
     try:
         value = float(text)
     except ValueError:
-        raise DerateError(f"{where}: {name} {text!r} is not a number") from None
+        raise error(f"{where}: {name} {text!r} is not a number") from None
     if not math.isfinite(value):
-        raise DerateError(f"{where}: {name} {text!r} is not a finite number")
+        raise error(f"{where}: {name} {text!r} is not a finite number")
     return value
+
+
+_float = number_field
+
+
+def entry_fields(field, where, error=DerateError):
+    """(kind, table, index_1, index_2) of a row that names one entry as derate and fit files do, checked against
+    what its kind has."""
+    kind, table = field["kind"], field["table"]
+    if kind not in KINDS:
+        raise error(f"{where}: unknown kind {kind!r}, one of {', '.join(KINDS)} expected")
+    if table not in KINDS[kind]:
+        raise error(f"{where}: {kind} table {table!r}, one of {', '.join(KINDS[kind])} expected")
+    index_1 = number_field(field["index_1"], where, "index_1", kind != "leakage", error)
+    index_2 = number_field(field["index_2"], where, "index_2", kind == "timing", error)
+    if kind != "timing" and (field["timing_type"] or field["timing_sense"]):
+        raise error(f"{where}: a {kind} row has no timing_type or timing_sense")
+    if kind == "leakage" and (field["pin"] or field["related_pin"] or index_1 is not None or index_2 is not None):
+        raise error(f"{where}: a leakage row has no pin, related_pin or index")
+    if kind == "timing" and not (field["pin"] and field["related_pin"]):
+        raise error(f"{where}: a timing row needs its pin and related_pin")
+    return kind, table, index_1, index_2
 
 
 def _header(path, lines):
@@ -519,19 +542,7 @@ def read_csv(path):
         if len(row) != len(COLUMNS):
             raise DerateError(f"{where}: {len(row)} fields, {len(COLUMNS)} expected")
         field = dict(zip(COLUMNS, row))
-        kind, table = field["kind"], field["table"]
-        if kind not in KINDS:
-            raise DerateError(f"{where}: unknown kind {kind!r}, one of {', '.join(KINDS)} expected")
-        if table not in KINDS[kind]:
-            raise DerateError(f"{where}: {kind} table {table!r}, one of {', '.join(KINDS[kind])} expected")
-        index_1 = _float(field["index_1"], where, "index_1", kind != "leakage")
-        index_2 = _float(field["index_2"], where, "index_2", kind == "timing")
-        if kind != "timing" and (field["timing_type"] or field["timing_sense"]):
-            raise DerateError(f"{where}: a {kind} row has no timing_type or timing_sense")
-        if kind == "leakage" and (field["pin"] or field["related_pin"] or index_1 is not None or index_2 is not None):
-            raise DerateError(f"{where}: a leakage row has no pin, related_pin or index")
-        if kind == "timing" and not (field["pin"] and field["related_pin"]):
-            raise DerateError(f"{where}: a timing row needs its pin and related_pin")
+        kind, table, index_1, index_2 = entry_fields(field, where)
         fresh = _float(field["fresh"], where, "fresh")
         aged = _float(field["aged"], where, "aged")
         difference = _float(field["difference"], where, "difference")

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .derate import KINDS, DerateError, time_factor
+from .derate import KINDS, DerateError, entry_fields, number_field, time_factor
 from .parameters import AgeingError, seconds
 
 TERMS = ("xN", "xP", "xN^2", "xP^2", "xN xP")
@@ -355,17 +355,7 @@ PAIR_LINE = re.compile(r"(?P<label>.+): xN (?P<nbti>\S+) V, xP (?P<pbti>\S+) V "
 
 
 def _float(text, where, name, required=True):
-    if text == "":
-        if required:
-            raise FitError(f"{where}: {name} is empty")
-        return None
-    try:
-        value = float(text)
-    except ValueError:
-        raise FitError(f"{where}: {name} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise FitError(f"{where}: {name} {text!r} is not a finite number")
-    return value
+    return number_field(text, where, name, required, FitError)
 
 
 def _count(text, where, name):
@@ -433,19 +423,7 @@ def _read_header(path, lines):
 
 
 def _row(field, where):
-    kind, table = field["kind"], field["table"]
-    if kind not in KINDS:
-        raise FitError(f"{where}: unknown kind {kind!r}, one of {', '.join(KINDS)} expected")
-    if table not in KINDS[kind]:
-        raise FitError(f"{where}: {kind} table {table!r}, one of {', '.join(KINDS[kind])} expected")
-    index_1 = _float(field["index_1"], where, "index_1", kind != "leakage")
-    index_2 = _float(field["index_2"], where, "index_2", kind == "timing")
-    if kind != "timing" and (field["timing_type"] or field["timing_sense"]):
-        raise FitError(f"{where}: a {kind} row has no timing_type or timing_sense")
-    if kind == "leakage" and (field["pin"] or field["related_pin"] or index_1 is not None or index_2 is not None):
-        raise FitError(f"{where}: a leakage row has no pin, related_pin or index")
-    if kind == "timing" and not (field["pin"] and field["related_pin"]):
-        raise FitError(f"{where}: a timing row needs its pin and related_pin")
+    kind, table, index_1, index_2 = entry_fields(field, where, FitError)
     if field["basis"] not in BASE:
         raise FitError(f"{where}: basis {field['basis']!r}, {RATIO} or {DIFFERENCE} expected")
     fresh = _float(field["fresh"], where, "fresh")
