@@ -511,29 +511,39 @@ def _header(path, lines):
     return values, block, len(comments) + 1
 
 
+def file_lines(path, what, error=DerateError):
+    """The lines of a CSV file of ours; a missing or unreadable file raises error."""
+    try:
+        return Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise error(f"{path}: {what} not found") from None
+    except (OSError, UnicodeDecodeError) as failure:
+        raise error(f"{path}: cannot read: {failure}") from None
+
+
+def header_row(rows, columns, where, error=DerateError):
+    """Check that the first CSV row names columns in order, saying which are missing or unknown."""
+    header = tuple(rows[0]) if rows else ()
+    if header == tuple(columns):
+        return
+    if not rows:
+        raise error(f"{where}: no header row")
+    missing = [name for name in columns if name not in header]
+    unknown = [name for name in header if name not in columns]
+    detail = "; ".join(part for part in (f"missing {', '.join(missing)}" if missing else "",
+                                         f"unknown {', '.join(unknown)}" if unknown else "") if part)
+    raise error(f"{where}: header row must be {','.join(columns)}" + (f" ({detail})" if detail else " in this order"))
+
+
 def read_csv(path):
     """CellDerates of a derate file, read strictly: every row must carry what the rule gives for its values."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise DerateError(f"{path}: derate file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DerateError(f"{path}: cannot read: {error}") from None
+    lines = file_lines(path, "derate file")
     values, block, header_line = _header(path, lines)
     picoseconds = time_factor(values["time_unit"])
 
     rows = list(csv.reader(lines[header_line - 1:]))
-    if not rows:
-        raise DerateError(f"{path}:{header_line}: no header row")
-    header = tuple(rows[0])
-    if header != COLUMNS:
-        missing = [name for name in COLUMNS if name not in header]
-        unknown = [name for name in header if name not in COLUMNS]
-        detail = "; ".join(part for part in (f"missing {', '.join(missing)}" if missing else "",
-                                             f"unknown {', '.join(unknown)}" if unknown else "") if part)
-        raise DerateError(f"{path}:{header_line}: header row must be {','.join(COLUMNS)}"
-                          + (f" ({detail})" if detail else " in this order"))
+    header_row(rows, COLUMNS, f"{path}:{header_line}")
 
     # Rows
     read, seen = [], set()

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .derate import KINDS, DerateError, entry_fields, number_field, time_factor
+from .derate import KINDS, DerateError, entry_fields, file_lines, header_row, number_field, time_factor
 from .parameters import AgeingError, seconds
 
 TERMS = ("xN", "xP", "xN^2", "xP^2", "xN xP")
@@ -438,23 +438,11 @@ def _row(field, where):
 def read_fit(path):
     """CellFit of a fit file, read strictly."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise FitError(f"{path}: fit file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise FitError(f"{path}: cannot read: {error}") from None
+    lines = file_lines(path, "fit file", FitError)
     values, pairs, index, count = _read_header(path, lines)
 
     rows = list(csv.reader(lines[index:]))
-    if not rows or tuple(rows[0]) != COLUMNS:
-        header = tuple(rows[0]) if rows else ()
-        missing = [name for name in COLUMNS if name not in header]
-        unknown = [name for name in header if name not in COLUMNS]
-        detail = "; ".join(part for part in (f"missing {', '.join(missing)}" if missing else "",
-                                             f"unknown {', '.join(unknown)}" if unknown else "") if part)
-        raise FitError(f"{path}:{index + 1}: header row must be {','.join(COLUMNS)}"
-                       + (f" ({detail})" if detail else " in this order"))
+    header_row(rows, COLUMNS, f"{path}:{index + 1}", FitError)
 
     entries, seen = [], set()
     for number, row in enumerate(rows[1:], start=index + 2):

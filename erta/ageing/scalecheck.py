@@ -12,7 +12,7 @@ from ..build import place_name
 from ..characterise import grid
 from ..checks import CheckError, CheckMiss, outcome, read_library
 from ..corners import CornerError, corner as find_corner
-from .derate import TIME_FLOOR_PS, TIME_TABLES, DerateError, pair, read_side, time_factor, time_ratio
+from .derate import TIME_FLOOR_PS, TIME_TABLES, DerateError, file_lines, header_row, pair, read_side, time_factor, time_ratio
 from .parameters import AgeingError, seconds
 
 # Bounds at a centre
@@ -183,12 +183,7 @@ def _number(text, where, name):
 def read_direct(path):
     """DirectRuns of a direct runs file, read strictly."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise CheckError(f"{path}: direct runs file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"{path}: cannot read: {error}") from None
+    lines = file_lines(path, "direct runs file", CheckError)
 
     # Comment block
     if not lines or lines[0] != f"# {TITLE}":
@@ -206,15 +201,7 @@ def read_direct(path):
 
     # Header row
     rows = list(csv.reader(lines[header_line - 1:]))
-    if not rows:
-        raise CheckError(f"{path}:{header_line}: no header row")
-    if tuple(rows[0]) != COLUMNS:
-        missing = [name for name in COLUMNS if name not in rows[0]]
-        unknown = [name for name in rows[0] if name not in COLUMNS]
-        detail = "; ".join(part for part in (f"missing {', '.join(missing)}" if missing else "",
-                                             f"unknown {', '.join(unknown)}" if unknown else "") if part)
-        raise CheckError(f"{path}:{header_line}: header row must be {','.join(COLUMNS)}"
-                         + (f" ({detail})" if detail else " in this order"))
+    header_row(rows, COLUMNS, f"{path}:{header_line}", CheckError)
 
     # Rows
     entries, seen = [], {}
