@@ -510,7 +510,7 @@ rebuilt from the CSV files alone (``report_from_csvs``). A cell whose fresh or
 aged library is missing and has a .miss file is listed as left out, and one
 with neither file makes the command exit with 2.
 
-tests/test_derate.py runs all of this on a pair of hand-written libraries of
+tests/test_derate.py runs all of this on a pair of libraries written for it, of
 sg13g2_nand2_1 in tests/cases/derate/, in ns and pF, whose table corners all
 differ. The aged cell_rise of A to Y at the first slew and load is 0.0231 ns
 over 0.0210 ns, a derate of 1.1 and the arc's greatest, and its least is at the
@@ -600,7 +600,8 @@ tests/test_fit.py recovers a known quadratic from seven pairs, refuses five
 pairs and six ages on one line (tests/cases/fit/shared.toml), holds the span
 just inside, on the edge and just past on each axis, and fits a cell from
 derate files written and read back by the derate module. tests/cases/fit/nand2.csv
-is a fit file written by hand for the reader.
+is a fit file written as a case for the reader, whose span, bases and two
+fitted values the test holds to worked figures.
 
 Training runs
 -------------
@@ -650,7 +651,7 @@ its own values and the fresh run's at every centre of every written time
 table, which the scale check reads as its direct runs. A training place is no
 age and writes none.
 
-A run by hand with the code of commit 443db3b (characterisation on four
+A run from the command line with the code of commit 443db3b (characterisation on four
 workers, then ``erta derate`` at the six places, ``erta fit`` and ``erta
 scale`` at 1y, 3y and 0y with the code of commit 26d2d5d) gave the following
 for the two cells of the CI scale check. The two-core CI of commit 256d5e9
@@ -764,9 +765,9 @@ the scaled cells of an age into build/lib/erta_<corner>_<age>_scaled.lib, whose
 comment says the same.
 
 tests/test_scale.py runs both commands on tmp builds. The worked entry above
-and its neighbours come from tests/cases/scale/inv.lib, a hand-written fresh
+and its neighbours come from tests/cases/scale/inv.lib, a fresh
 sg13g2_inv_1 whose table corners all differ, and tests/cases/scale/inv.csv, its
-fit written by hand, which holds ratio and difference rows, a negative energy
+fit, both written as cases for the test, which holds ratio and difference rows, a negative energy
 and a one-axis table. The file also holds age 0 against ``same_tables``, an age
 on the edge of the span and 1 s past it on each axis, a fresh value just inside
 and just past 1e-9, a missing and an extra row, and missing and garbled inputs.
@@ -837,7 +838,7 @@ The command prints the count judged and the worst entry with where it lies,
 then each miss. It exits with 0 when every centre holds, 1 on a miss and 2 when
 the check cannot run.
 
-tests/test_scalecheck.py runs the comparison on hand-written libraries of
+tests/test_scalecheck.py runs the comparison on libraries written as cases, of
 sg13g2_inv_1 in tests/cases/scalecheck/, in ns and pF, with 3x3 and 2x3 tables
 whose corners all differ, and a direct runs file of their 12 centres. Its worst
 entry is cell_fall at slew 1.5 ns and 0.0329 pF, 0.622 of the bound. The file

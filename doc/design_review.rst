@@ -42,7 +42,7 @@ First review (DR1 to DR12)
      - A derate fit with a free constant term returned 0.937 at age 0.
      - medium
      - Fit derate - 1 with no constant term, always check age 0.
-     - Built (Ageing, sections Derate fit and Scale operation). erta/ageing/fit.py fits derate - 1 in xN, xP, xN^2, xP^2 and xN xP with no constant term, and tests/test_fit.py requires exactly 1 at zero shift. tests/test_scale.py requires the scaled library at 0y to equal the fresh one table by table, and the run by hand of commit 26d2d5d found it so for sg13g2_buf_8 and sg13g2_o21ai_1. The check at age 0 is not yet run by make or CI (spec:ageing:scale).
+     - Built (Ageing, sections Derate fit and Scale operation). erta/ageing/fit.py fits derate - 1 in xN, xP, xN^2, xP^2 and xN xP with no constant term, and tests/test_fit.py requires exactly 1 at zero shift. tests/test_scale.py requires the scaled library at 0y to equal the fresh one table by table, and the command-line run of commit 26d2d5d found it so for sg13g2_buf_8 and sg13g2_o21ai_1. The check at age 0 is not yet run by make or CI (spec:ageing:scale).
    * - DR6
      - Characterising every chain cell in CI would take about 6.5 hours on two cores.
      - high
@@ -67,7 +67,7 @@ First review (DR1 to DR12)
      - Bilinear interpolation of a derate surface missed by 0.022 while both tables interpolated within 2.5%.
      - high
      - On aged corners a point is added where the derate at a centre misses its interpolation by more than 0.005.
-     - Built with the trigger of the later budget, 0.004 (Ageing, section Training runs). On the training runs a grid cell is split where the scaled over fresh reading, each table read bilinearly, misses the simulated ratio at its centre by more than 0.004. tests/test_training.py holds the trigger just past either way and a derate that bends between points while each table alone holds its bound. In the run by hand of commit 443db3b the criterion grew sg13g2_buf_8's grid from 7 x 10 to 11 x 11, and the scale check then held every centre of both cells at 1y and 3y (worst 0.84 of 0.01).
+     - Built with the trigger of the later budget, 0.004 (Ageing, section Training runs). On the training runs a grid cell is split where the scaled over fresh reading, each table read bilinearly, misses the simulated ratio at its centre by more than 0.004. tests/test_training.py holds the trigger just past either way and a derate that bends between points while each table alone holds its bound. In the command-line run of commit 443db3b the criterion grew sg13g2_buf_8's grid from 7 x 10 to 11 x 11, and the scale check then held every centre of both cells at 1y and 3y (worst 0.84 of 0.01).
    * - DR11
      - A 5 ps step left 2.2% error on a 23 ps edge, while 1 ps and 2 ps steps made ngspice stop with "Timestep too small".
      - high
