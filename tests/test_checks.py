@@ -18,7 +18,7 @@ PS = 1e-12
 FF = 1e-15
 
 
-# Three-state disable delay
+# Three-state disable transition and delay by a second route
 
 @pytest.fixture(scope="module", params=sample_corners())
 def released(request):
@@ -51,38 +51,65 @@ def chosen_names(text, tri):
     return {edge: (part.name, side) for edge, (part, side) in tristate.released_devices(text, tri).items()}
 
 
-def test_disable_delay_agrees_with_the_drain_current(released):
+def test_disable_figures_agree_with_the_second_route(released):
     assert released and not release.misses(released), "\n".join(release.lines(released))
 
 
-def test_disable_delay_rise_and_fall_keep_their_order_on_the_built_library(released):
+def test_disable_transition_rise_and_fall_keep_their_order_on_the_built_library(released):
     for result in released:
         swapped = {"rise": result.table["fall"], "fall": result.table["rise"]}
         assert release.order_kept(result.table, result.second), "\n".join(release.lines(released))
         assert not release.order_kept(swapped, result.second)
 
 
-def test_disable_delay_probes_the_devices_the_enable_pin_switches_off(released):
+def test_disable_transition_probes_the_devices_the_enable_pin_switches_off(released):
     assert [(result.cell, result.devices) for result in released] == [("sg13g2_ebufn_2", {"rise": "XN3", "fall": "XP2"})]
 
 
 @pytest.mark.parametrize("scale", [1.51, 1 / 1.51])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_disable_delay_just_past_the_factor(scale, edge):
+def test_disable_transition_just_past_the_factor(scale, edge):
     table = {"rise": 20 * PS, "fall": 10 * PS}
     second = dict(table)
     second[edge] = table[edge] * scale
     misses = release.judge(table, second)
-    assert len(misses) == 1 and f"disable {edge}" in misses[0] and "1.51" in misses[0]
+    assert len(misses) == 1 and f"disable {edge} transition" in misses[0] and "1.51" in misses[0]
 
 
 @pytest.mark.parametrize("scale", [1.49, 1 / 1.49])
-def test_disable_delay_inside_the_factor(scale):
+def test_disable_transition_inside_the_factor(scale):
     table = {"rise": 20 * PS, "fall": 14 * PS}
     assert release.judge(table, {edge: value * scale for edge, value in table.items()}) == []
 
 
-def test_disable_delay_swapped_rise_and_fall_fail():
+@pytest.mark.parametrize("scale", [1.51, 1 / 1.51])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_disable_delay_just_past_the_factor_of_the_pull(scale, edge):
+    pulled = {"rise": 640 * PS, "fall": 650 * PS}
+    delays = dict(pulled)
+    delays[edge] = pulled[edge] * scale
+    misses = release.judge_delays(delays, pulled)
+    assert len(misses) == 1 and f"disable {edge} delay" in misses[0] and "1.51" in misses[0]
+
+
+@pytest.mark.parametrize("scale", [1.49, 1 / 1.49])
+def test_disable_delay_inside_the_factor_of_the_pull(scale):
+    pulled = {"rise": 640 * PS, "fall": 650 * PS}
+    assert release.judge_delays({edge: value * scale for edge, value in pulled.items()}, pulled) == []
+
+
+def test_pull_time_by_hand():
+    # 10 kohm and 100 fF: R C ln(10/9) = 1 ns x 0.10536
+    assert release.pulled(10e3, 100 * FF) == pytest.approx(105.36 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("value", [0.0, -3 * PS, math.nan])
+def test_disable_delay_unusable_figure_fails(value):
+    with pytest.raises(CheckError):
+        release.judge_delays({"rise": value, "fall": 650 * PS}, {"rise": 640 * PS, "fall": 650 * PS})
+
+
+def test_disable_transition_swapped_rise_and_fall_fail():
     table = {"rise": 20 * PS, "fall": 14 * PS}
     second = {"rise": 14.5 * PS, "fall": 19.5 * PS}
     misses = release.judge(table, second)
@@ -90,30 +117,34 @@ def test_disable_delay_swapped_rise_and_fall_fail():
     assert release.judge({"rise": table["fall"], "fall": table["rise"]}, second) == []
 
 
-def test_disable_delay_order_holds_whatever_the_scale():
+def test_disable_transition_order_holds_whatever_the_scale():
     # Both routes say rise is slower, one of them ten times slower throughout
     assert release.order_kept({"rise": 17 * PS, "fall": 14 * PS}, {"rise": 200 * PS, "fall": 96 * PS})
     assert not release.order_kept({"rise": 14 * PS, "fall": 17 * PS}, {"rise": 200 * PS, "fall": 96 * PS})
 
 
-def test_disable_delay_equal_entries_cannot_show_a_swap():
+def test_disable_transition_equal_entries_cannot_show_a_swap():
     assert not release.order_kept({"rise": 17 * PS, "fall": 17 * PS}, {"rise": 20 * PS, "fall": 15 * PS})
 
 
 @pytest.mark.parametrize("value", [0.0, -3 * PS, math.nan, math.inf])
-def test_disable_delay_unusable_figure_fails(value):
+def test_disable_transition_unusable_figure_fails(value):
     with pytest.raises(CheckError):
         release.judge({"rise": value, "fall": 14 * PS}, {"rise": 20 * PS, "fall": 14 * PS})
 
 
-def test_disable_delay_runs_on_every_three_state_cell_of_the_library(two_cell_build):
+def test_disable_check_runs_on_every_three_state_cell_of_the_library(two_cell_build):
     results = release.measure(CORNER, two_cell_build, CASES / "two_three_state.lib")
     assert [(result.cell, result.devices) for result in results] == [
         ("sg13g2_ebufn_2", {"rise": "XN3", "fall": "XP2"}), ("sg13g2_einvn_2", {"rise": "XN2", "fall": "XP1"})]
     for result in results:
-        assert result.slew == pytest.approx(300 * PS) and result.load == pytest.approx(6 * FF)
+        assert result.slew == pytest.approx(50 * PS) and result.load == pytest.approx(6 * FF)
+        assert result.heaviest == pytest.approx(30 * FF)
         assert all(result.second[edge] > 0 and result.driven[edge] >= release.DRIVEN_MINIMUM for edge in ("rise", "fall"))
-    assert len(release.lines(results)) == 6
+    # The pull's time counts Z's own capacitance: 5 fF on sg13g2_ebufn_2, 4 fF rising on sg13g2_einvn_2
+    assert results[0].pulled["rise"] == pytest.approx(release.pulled(10e3, 35 * FF))
+    assert results[1].pulled["rise"] == pytest.approx(release.pulled(10e3, 34 * FF))
+    assert len(release.lines(results)) == 10
 
 
 @pytest.mark.parametrize("missing", [0, 1])

@@ -305,11 +305,52 @@ def test_window_that_never_settles_fails():
         arc.run_point(Never(), make_job(step=5e-12), 100e-12, 1e-15, leakage=NO_LEAKAGE)
 
 
-def test_disable_point_needs_the_held_level():
-    job = arc.ArcJob("sg13g2_ebufn_2 disable rise", [], [(100e-12, 5e-15)], 1.0, False, THRESHOLDS, 1.0, 0.6e-12,
-                     "disable", 0, "rise")
-    with pytest.raises(SpiceError, match="held level"):
-        arc.run_point(FakeSpice(), job, 100e-12, 5e-15)
+def disable_job(edge="rise"):
+    return arc.ArcJob(f"sg13g2_ebufn_2 disable {edge}", [], [(100e-12, 5e-15)], 1.0, False, THRESHOLDS, 1.0, 0.6e-12,
+                      "disable", 0, edge)
+
+
+def test_disable_point_needs_the_current_of_its_held_copy():
+    with pytest.raises(SpiceError, match="current of its held copy"):
+        arc.run_point(FakeSpice(), disable_job(), 100e-12, 5e-15)
+
+
+class ReleasingSpice(FakeSpice):
+    """A disable bench: the output leaves its driven rail 40 ps after the pull switches on at the enable pin's
+    threshold and moves 1 V/ns, and the held copy's current falls to zero over the 200 ps after that threshold."""
+
+    def vector(self, name):
+        if self.analysis == "op":
+            return np.array([-2e-4]) if name == "vhold#branch" else super().vector(name)
+        time = np.linspace(0, self.stop, 20001)
+        threshold = self.pwl[2] + (self.pwl[-2] - self.pwl[2]) / 2
+        rising = self.edge == "rise"
+        if name == "v(out)":
+            moved = np.clip(time - threshold - 40e-12, 0, None) * 1e9
+            return np.minimum(moved, 1.0) if rising else np.maximum(1.0 - moved, 0.0)
+        if name == "vhold#branch":
+            return -2e-4 * np.clip(1 - (time - threshold) / 200e-12, 0, 1)
+        return super().vector(name)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_disable_point_takes_the_move_and_the_held_copys_current(edge):
+    sim = ReleasingSpice(edge=edge)
+    job = disable_job(edge)
+    job.step = 2e-12
+    driven = arc.held_current(sim, job)
+    result = arc.run_point(sim, job, 100e-12, 5e-15, driven=driven)
+    assert driven == pytest.approx(2e-4)
+    # 40 ps before the output leaves, and 100 mV at 1 V/ns; the current is down to 10% 180 ps after the threshold
+    assert result[f"delay_{edge}"] == pytest.approx(140e-12, abs=0.5e-12)
+    assert result[f"slew_{edge}"] == pytest.approx(180e-12, abs=0.5e-12)
+    # The transient stops once the output is 20% of VDD off its rail and the current is down to 5%
+    stop = next(text for text in sim.commands if text.startswith("stop when"))
+    assert f"v(out) {'>' if edge == 'rise' else '<'} {0.2 if edge == 'rise' else 0.8:g} " in stop
+    assert "when v(turnoff) < 1e-05" in stop
+    pulls = [text for text in sim.commands if text.startswith("alter @vpullon[pwl]")]
+    threshold = arc.FIRST_EDGE + arc.ramp(100e-12, THRESHOLDS, 1.0, "rise") / 2
+    assert pulls and float(pulls[0].split()[6]) == pytest.approx(threshold)
 
 
 @pytest.mark.parametrize("level, edge", [(0, "rise"), (1, "fall")])

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from erta.characterise.measure import (RAMP_END, SETTLED, MeasureError, NotFinished, charge, crossing, integral,
-                                      output_edge, ramp_charge, ramp_end, settled_time)
+from erta.characterise.measure import (DRIVEN_MINIMUM, RAMP_END, SETTLED, MeasureError, NotFinished, charge, crossing,
+                                      integral, output_edge, ramp_charge, ramp_end, release_edge, settled_time)
 
 THRESHOLDS = {f"{key}_{edge}": value for key, value in (
     ("input_threshold_pct", 0.5), ("output_threshold_pct", 0.5),
@@ -156,3 +156,89 @@ def test_missing_or_garbled_input_waveform_fails():
         ramp_charge(time, current, np.array([]), 1.0, True, 0.5e-9, 2e-9)
     with pytest.raises(MeasureError, match="input ramp has no end"):
         ramp_charge(time, current, volts[:-1], 1.0, True, 0.5e-9, 2e-9)
+
+
+# Released three-state output: the pull switches on at 100 ps, the output sits at `level` until 140 ps and then
+# moves toward the other rail at 1 V/ns; the held copy carries 100 uA until 50 ps and none from 250 ps on.
+THRESHOLD = 100e-12
+
+
+def released(rising=False, level=None, current=1e-4, stop=2e-9, points=20001):
+    time = np.linspace(0, stop, points)
+    start = (0.0 if rising else 1.0) if level is None else level
+    moved = np.clip(time - 140e-12, 0, None) * 1e9
+    volts = start + moved if rising else start - moved
+    held = current * np.clip(1 - (time - 50e-12) / 200e-12, 0, 1)
+    return time, np.clip(volts, -0.2, 1.2), -held if rising else held
+
+
+@pytest.mark.parametrize("rising", [False, True])
+def test_release_delay_and_transition(rising):
+    time, volts, held = released(rising)
+    found = release_edge(time, volts, held, 1.0, rising, THRESHOLD, 50e-12, time[-1], 1.0)
+    # 40 ps still, then 100 mV at 1 V/ns; the current is at 10% 180 ps after 50 ps
+    assert found.delay == pytest.approx(140e-12, abs=0.1e-12)
+    assert found.slew == pytest.approx(130e-12, abs=0.1e-12)
+
+
+def test_release_transition_takes_the_derate():
+    time, volts, held = released()
+    assert release_edge(time, volts, held, 1.0, False, THRESHOLD, 50e-12, time[-1], 0.5).slew == pytest.approx(
+        260e-12, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("rising, level", [(False, 1.05), (True, -0.05), (False, 0.95), (True, 0.05)])
+def test_release_delay_runs_from_where_the_output_is_when_the_pull_switches_on(rising, level):
+    time, volts, held = released(rising, level)
+    assert release_edge(time, volts, held, 1.0, rising, THRESHOLD, 50e-12, time[-1], 1.0).delay == pytest.approx(
+        140e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("rising, level", [(False, 0.899), (True, 0.101), (False, 1.101)])
+def test_release_output_just_past_a_tenth_of_vdd_off_its_rail_fails(rising, level):
+    time, volts, held = released(rising, level)
+    with pytest.raises(MeasureError, match="more than 10% of VDD"):
+        release_edge(time, volts, held, 1.0, rising, THRESHOLD, 50e-12, time[-1], 1.0)
+
+
+def test_release_edge_given_the_wrong_direction_fails():
+    time, volts, held = released(rising=False)
+    with pytest.raises(MeasureError, match="more than 10% of VDD"):
+        release_edge(time, volts, held, 1.0, True, THRESHOLD, 50e-12, time[-1], 1.0)
+
+
+def test_release_that_has_not_moved_far_enough_is_not_finished():
+    time, volts, held = released()
+    with pytest.raises(NotFinished, match="release not complete"):
+        release_edge(time, volts, held, 1.0, False, THRESHOLD, 50e-12, 230e-12, 1.0)
+
+
+def test_held_current_that_never_falls_is_not_finished():
+    time, volts, _ = released()
+    with pytest.raises(NotFinished, match="release not complete"):
+        release_edge(time, volts, np.full_like(time, 1e-4), 1.0, False, THRESHOLD, 50e-12, time[-1], 1.0)
+
+
+@pytest.mark.parametrize("current, fails", [(DRIVEN_MINIMUM * 0.99, True), (DRIVEN_MINIMUM * 1.01, False)])
+def test_held_copy_just_below_its_minimum_current_fails(current, fails):
+    time, volts, held = released(current=current)
+    if fails:
+        with pytest.raises(MeasureError, match="held copy carries"):
+            release_edge(time, volts, held, 1.0, False, THRESHOLD, 50e-12, time[-1], 1.0)
+    else:
+        assert release_edge(time, volts, held, 1.0, False, THRESHOLD, 50e-12, time[-1], 1.0).slew > 0
+
+
+def test_held_current_gone_before_the_threshold_fails():
+    time, volts, held = released()
+    with pytest.raises(MeasureError, match="before the enable pin's threshold"):
+        release_edge(time, volts, held, 1.0, False, 240e-12, 50e-12, time[-1], 1.0)
+
+
+@pytest.mark.parametrize("cut", ["volts", "current"])
+def test_release_garbled_waveforms_fail(cut):
+    time, volts, held = released()
+    waves = {"volts": volts, "current": held}
+    waves[cut] = waves[cut][:-1]
+    with pytest.raises(MeasureError, match="unequal lengths"):
+        release_edge(time, waves["volts"], waves["current"], 1.0, False, THRESHOLD, 50e-12, time[-1], 1.0)

@@ -19,7 +19,8 @@ def arc_deck(cell, corner, kit, netlist, ports, pin, output, side, options, kind
     """The testbench of one side state, with the netlist written into it.
 
     kind combinational or quiet: pin switches, output loaded by cload.
-    enable: output starts at the rail opposite its edge. disable: output pulled to the other rail.
+    enable: output starts at the rail opposite its edge. disable: output pulled to the other rail, and a held
+    copy of the cell whose output a source holds there.
     capacitance: the source drives the output pin itself, with the driver off.
     """
     nodes = {"VDD": "vdd", "VSS": "vss"}
@@ -45,8 +46,16 @@ def arc_deck(cell, corner, kit, netlist, ports, pin, output, side, options, kind
         # The pull is switched on as the enable pin crosses its threshold (set per point), so the
         # output cannot move before the delay starts.
         rail = corner.vdd if edge == "rise" else 0
+        # Held copy for the transition. Its enable pin follows the ramp through a controlled source, so that
+        # the ramp's own charge, which gives the pin's capacitance, is the first copy's alone.
+        held = {port: f"held_{node}" if node.startswith("open_") else node for port, node in nodes.items()}
+        held[pin], held[output] = "in_held", "held"
         extra = ("vpullon pullon 0 pwl(0 0 1 0)\n"
-                 f"bpull out 0 i=v(pullon)*(v(out)-{rail:g})/{PULL_OHMS:g}")
+                 f"bpull out 0 i=v(pullon)*(v(out)-{rail:g})/{PULL_OHMS:g}\n"
+                 "ehold in_held 0 in 0 1\n"
+                 f"xheld {' '.join(held[port] for port in ports)} {cell}\n"
+                 f"vhold held 0 {rail:g}\n"
+                 "bturnoff turnoff 0 v=abs(i(vhold))")
     text = template("arc.sp").substitute(
         **_common(cell, corner, kit, netlist, options), pin=pin,
         side=", ".join(f"{name}={level}" for name, level in side.items()) or "no side inputs",

@@ -5,8 +5,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ..spice.ngspice import SpiceError, TimestepTooSmall
-from .measure import (RAMP_END, SETTLED, MeasureError, NotFinished, charge, crossing, integral, output_edge,
-                      ramp_charge, release_edge, settled_time)
+from .measure import (RAMP_END, RELEASE_SHARE, SETTLED, TURNOFF_SHARE, MeasureError, NotFinished, charge, crossing,
+                      integral, output_edge, ramp_charge, release_edge, settled_time)
 
 # Time step rule: the largest step is a twentieth of the output edge's 20% to 80%
 # time, between 2 ps and 20 ps.
@@ -162,10 +162,11 @@ def first_step(job, slew, load, rising, known):
     return step_for(predicted * job.derate) if predicted > 0 else STEP_MAX
 
 
-def run_edge(sim, job, slew, load, level, held=None, leakage=None, known=None, first=0.0):
+def run_edge(sim, job, slew, load, level, driven=None, leakage=None, known=None, first=0.0):
     """One input edge from the DC operating point of the vector it starts in, in a transient of its own.
-    A transient with an output edge ends where the output has settled. first is the step to try first, the
-    one the same point ran at on another netlist of the cell, or 0 for the prediction."""
+    A transient with an output edge ends where the output has settled, a disable bench's once the output has
+    moved and the held copy has let go. first is the step to try first, the one the same point ran at on
+    another netlist of the cell, or 0 for the prediction."""
     rise_ramp = ramp(slew, job.thresholds, job.derate, "rise")
     fall_ramp = ramp(slew, job.thresholds, job.derate, "fall")
     edge_ramp = rise_ramp if level == 0 else fall_ramp
@@ -173,10 +174,6 @@ def run_edge(sim, job, slew, load, level, held=None, leakage=None, known=None, f
     rising = output_rising(job, level)
     until = ""
     if rising is not None:
-        # Inside the band on both sides, because an output can overshoot its rail on a coarse first step
-        low, high = (1 - SETTLED) * job.vdd, (1 + SETTLED) * job.vdd
-        if not rising:
-            low, high = -SETTLED * job.vdd, SETTLED * job.vdd
         # Not before the input ramp has ended, because until then both networks may conduct. A condition
         # on time is refused once an earlier transient has passed that time, so the input's level is used.
         # It lies past the level at which the input charge ends, written in full, so that the plot always
@@ -184,7 +181,17 @@ def run_edge(sim, job, slew, load, level, held=None, leakage=None, known=None, f
         # inside the condition with no crossing in its plot.
         near = RAMP_END / 2 * job.vdd
         ramp_end = f"v(in) > {job.vdd - near:.9g}" if level == 0 else f"v(in) < {near:.9g}"
-        until = f"{ramp_end} when v(out) > {low:.6g} when v(out) < {high:.6g}"
+        if job.kind == "disable":
+            # Twice the measured share on both, so that each crossing lies inside the plot
+            far = (2 * RELEASE_SHARE if rising else 1 - 2 * RELEASE_SHARE) * job.vdd
+            until = (f"{ramp_end} when v(out) {'>' if rising else '<'} {far:.6g} "
+                     f"when v(turnoff) < {TURNOFF_SHARE / 2 * driven:.6g}")
+        else:
+            # Inside the band on both sides, because an output can overshoot its rail on a coarse first step
+            low, high = (1 - SETTLED) * job.vdd, (1 + SETTLED) * job.vdd
+            if not rising:
+                low, high = -SETTLED * job.vdd, SETTLED * job.vdd
+            until = f"{ramp_end} when v(out) > {low:.6g} when v(out) < {high:.6g}"
     step = first or first_step(job, slew, load, rising, known or {})
     reruns = doublings = transients = time_points = 0
     point = {"slew": slew, "load": load}
@@ -203,7 +210,7 @@ def run_edge(sim, job, slew, load, level, held=None, leakage=None, known=None, f
             reruns += ran["reruns"]
             transients += 1 + ran["reruns"]
             time_points += len(sim.vector("time"))
-            measured = measure(sim, job, point, level, rise_ramp, fall_ramp, held, leakage)
+            measured = measure(sim, job, point, level, rise_ramp, fall_ramp, leakage)
         except NotFinished:
             sim.clear()
             if doublings >= WINDOW_RERUNS:
@@ -233,12 +240,12 @@ def run_edge(sim, job, slew, load, level, held=None, leakage=None, known=None, f
     raise SpiceError("step rule did not settle", deck=job.name, point=describe(point), log=sim.log_tail())
 
 
-def run_point(sim, job, slew, load, held=None, leakage=None, known=None, steps=()):
-    """One grid point: each input edge that the bench makes, in a transient of its own. held is the disable
-    bench's level of the enabled driver under the pull, leakage the supply power at DC in the vector each
-    edge ends in, by the input's end level. steps: ((input edge, step), ...) to try first."""
-    if job.kind == "disable" and held is None:
-        raise SpiceError("disable bench run without the held level of its driver", deck=job.name)
+def run_point(sim, job, slew, load, driven=None, leakage=None, known=None, steps=()):
+    """One grid point: each input edge that the bench makes, in a transient of its own. driven is the current
+    of the disable bench's held copy at DC, leakage the supply power at DC in the vector each edge ends in, by
+    the input's end level. steps: ((input edge, step), ...) to try first."""
+    if job.kind == "disable" and not driven:
+        raise SpiceError("disable bench run without the current of its held copy", deck=job.name)
     if job.kind in ("combinational", "quiet") and leakage is None:
         raise SpiceError("bench run without the supply power of its end vectors", deck=job.name)
     levels = (0, 1) if job.kind == "combinational" else (job.start_level,)
@@ -246,7 +253,7 @@ def run_point(sim, job, slew, load, held=None, leakage=None, known=None, steps=(
     found = {}
     for level in levels:
         edge = "rise" if level == 0 else "fall"
-        for name, value in run_edge(sim, job, slew, load, level, held, leakage, known, first.get(edge, 0.0)).items():
+        for name, value in run_edge(sim, job, slew, load, level, driven, leakage, known, first.get(edge, 0.0)).items():
             if name in found and name in ("reruns", "transients", "time_points"):
                 value += found[name]
             elif name in found and name == "step":
@@ -255,13 +262,16 @@ def run_point(sim, job, slew, load, held=None, leakage=None, known=None, steps=(
     return found
 
 
-def held_level(sim, job):
-    """Where the enabled driver holds its output against the pull: an operating point with the pull on."""
-    sim.command("alter @vpullon[pwl] = [ 0 1 1 1 ]")
+def held_current(sim, job):
+    """Current the enabled driver of the held copy carries into its output at DC, before the enable pin moves."""
+    volts = job.vdd if job.start_level else 0.0
+    sim.command(f"alter @vin[pwl] = [ 0 {volts:.6g} 1e-9 {volts:.6g} ]")
     sim.command("op")
-    level = float(sim.vector("v(out)")[0])
+    found = sim.vector("vhold#branch")
     sim.clear()
-    return level
+    if found.size != 1 or not np.isfinite(found[0]) or not abs(found[0]) > 0:
+        raise SpiceError("operating point gave no current in the held copy", deck=job.name, log=sim.log_tail())
+    return abs(float(found[0]))
 
 
 def energy(time, supply, vdd, start, stop, leakage):
@@ -269,7 +279,7 @@ def energy(time, supply, vdd, start, stop, leakage):
     return -vdd * integral(time, supply, start, stop) - leakage * (stop - start)
 
 
-def measure(sim, job, point, level, rise_ramp, fall_ramp, held=None, leakage=None):
+def measure(sim, job, point, level, rise_ramp, fall_ramp, leakage=None):
     """Figures of one input edge from the given start level, up to the end of its transient."""
     time = sim.vector("time")
     current = sim.vector("vin#branch")
@@ -308,8 +318,8 @@ def measure(sim, job, point, level, rise_ramp, fall_ramp, held=None, leakage=Non
         return {f"delay_{edge}": found.delay, f"slew_{edge}": found.slew, f"charge_{input_edge}": moved,
                 "start_offset": abs(waiting - opposite)}
     if job.kind == "disable":
-        found = release_edge(time, output, job.vdd, rising, input_time, start, stop, job.thresholds, job.derate,
-                             held)
+        found = release_edge(time, output, sim.vector("vhold#branch"), job.vdd, rising, input_time, start, stop,
+                             job.derate)
         return {f"delay_{edge}": found.delay, f"slew_{edge}": found.slew, f"charge_{input_edge}": moved}
 
     found = output_edge(time, output, job.vdd, rising, input_time, start, stop, job.thresholds, job.derate)
@@ -390,13 +400,13 @@ def run_job(sim, job):
     try:
         if job.kind == "leakage":
             return run_leakage(sim, job)
-        # The held level and the leakage are DC figures of the bench, the same at every point of the job.
-        held = held_level(sim, job) if job.kind == "disable" else None
+        # The held copy's current and the leakage are DC figures of the bench, the same at every point of the job.
+        driven = held_current(sim, job) if job.kind == "disable" else None
         leakage = end_leakage(sim, job) if job.kind in ("combinational", "quiet") else None
         known, found = dict(job.known), []
         for point in job.points:
             slew, load, steps = split_point(point)
-            found.append(run_point(sim, job, slew, load, held, leakage, known, steps))
+            found.append(run_point(sim, job, slew, load, driven, leakage, known, steps))
             known[(slew, load)] = found[-1]
         return found
     finally:

@@ -4,7 +4,7 @@ from .. import build
 from ..liberty.model import Complex, Group, LibertyError, Simple, make_table
 from .groups import AGREE
 from .job import PULL_OHMS
-from .measure import RELEASE_SHARE
+from .measure import RELEASE_SHARE, TURNOFF_SHARE
 
 TABLES = (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
           ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall"))
@@ -71,8 +71,12 @@ def cell_comment(cell, corner, three_state, spreads=(), age=None, notes=()):
                     f"{AGREE.seconds * 1e12:g} ps at the probe, written with the tables of their slowest member "
                     f"(largest spread {max(spreads):.2f} of that bound). The cell's summary lists them.")
     if three_state:
-        comment += (f" Three-state disable delay runs from the enable pin at its threshold until the output has moved "
-                    f"{RELEASE_SHARE:.0%} of VDD under a {PULL_OHMS / 1e3:g} kohm pull to the other rail.")
+        comment += (f" Three-state disable delay runs from the enable pin at its threshold, where a "
+                    f"{PULL_OHMS / 1e3:g} kohm pull to the other rail is switched on, until the output has moved "
+                    f"{RELEASE_SHARE:.0%} of VDD from where it was then. The disable transition is the time from the "
+                    f"same threshold until the current that the cell drives into its output, held at the other rail "
+                    f"by a source, has fallen to {TURNOFF_SHARE:.0%} of its value before the edge, so it does not "
+                    f"depend on the load.")
     if corner.extrapolated:
         comment += " The device models are extrapolated past the kit's highest corner temperature."
     return comment

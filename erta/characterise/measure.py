@@ -8,6 +8,10 @@ import numpy as np
 SETTLED = 0.01
 # A released three-state output counts as disabled once it has moved this share of VDD.
 RELEASE_SHARE = 0.1
+# The driver has let go once the current it drives into an output held at the other rail is down to this share.
+TURNOFF_SHARE = 0.1
+# A held copy carrying less than this before the edge is not driven at all.
+DRIVEN_MINIMUM = 1e-6
 # The input ramp has ended once its source is this share of VDD from the rail it ramps to.
 RAMP_END = 1e-4
 
@@ -103,27 +107,37 @@ def settled_time(time, volts, vdd, rising, start, stop):
     return crossing(time, volts, level, rising, start, stop)
 
 
-def release_edge(time, volts, vdd, rising, input_time, start, stop, thresholds, derate, held):
-    """A three-state output let go and pulled to the other rail. held is where the enabled driver holds the
-    output against the pull. The delay runs until the output has moved 10% of VDD beyond that level, and
-    the slew is the time between the slew thresholds taken as shares of the swing from there to the rail."""
-    time, volts = np.asarray(time, float), np.asarray(volts, float)
-    if held is None or not np.isfinite(held):
-        raise MeasureError("no held level of the enabled driver under the pull")
-    rail = vdd if rising else 0.0
-    if (rail - held) * (1 if rising else -1) <= RELEASE_SHARE * vdd:
-        raise MeasureError(f"held level {held:.4g} V lies within {RELEASE_SHARE:.0%} of VDD of the rail it is pulled to")
-    window = (time >= start) & (time <= stop)
-    if not window.any():
-        raise MeasureError(f"no samples between {start:.4g} s and {stop:.4g} s")
-    final = volts[window][-1]
-    if abs(final - rail) > SETTLED * vdd:
-        raise NotFinished(f"released output ends at {final:.4g} V, not within {SETTLED:.0%} of {rail:g} V, by {stop:.4g} s")
-    moved = held + (RELEASE_SHARE * vdd if rising else -RELEASE_SHARE * vdd)
-    edge = "rise" if rising else "fall"
-    lower = held + thresholds[f"slew_lower_threshold_pct_{edge}"] * (rail - held)
-    upper = held + thresholds[f"slew_upper_threshold_pct_{edge}"] * (rail - held)
-    t_moved = crossing(time, volts, moved, rising, start, stop)
-    t_first = crossing(time, volts, lower, rising, start, stop)
-    t_second = crossing(time, volts, upper, rising, t_first, stop)
-    return Edge(t_moved - input_time, (t_second - t_first) / derate)
+def release_edge(time, volts, current, vdd, rising, input_time, start, stop, derate):
+    """A three-state output let go as the enable pin crosses its threshold at input_time, when the pull to the
+    other rail switches on. The delay runs until the output has moved RELEASE_SHARE of VDD from where it was
+    then. The transition is the time until the current of the held copy, whose output a source holds at the
+    other rail, has fallen to TURNOFF_SHARE of its value at start, divided by the derate."""
+    time, volts, current = np.asarray(time, float), np.asarray(volts, float), np.asarray(current, float)
+    if time.size < 2 or not time.size == volts.size == current.size:
+        raise MeasureError("waveforms have fewer than two points or unequal lengths")
+    if not time[0] <= start <= input_time <= time[-1]:
+        raise MeasureError(f"the threshold time {input_time:.4g} s is not inside the waveform")
+
+    # Output at the driven rail when the pull switches on
+    driven = 0.0 if rising else vdd
+    level = float(np.interp(input_time, time, volts))
+    if abs(level - driven) > RELEASE_SHARE * vdd:
+        raise MeasureError(f"released output is at {level:.4g} V when the pull switches on, more than "
+                           f"{RELEASE_SHARE:.0%} of VDD from {driven:g} V")
+    moved = level + (RELEASE_SHARE * vdd if rising else -RELEASE_SHARE * vdd)
+
+    # Current of the held copy before the edge
+    before = np.nonzero(time <= start)[0]
+    held = float(current[before[-1]])
+    if not abs(held) >= DRIVEN_MINIMUM:
+        raise MeasureError(f"the held copy carries {held:.4g} A before the edge, below {DRIVEN_MINIMUM:g} A")
+
+    try:
+        t_moved = crossing(time, volts, moved, rising, input_time, stop)
+        t_off = crossing(time, np.abs(current) / abs(held), TURNOFF_SHARE, False, start, stop)
+    except MeasureError as error:
+        raise NotFinished(f"release not complete by {stop:.4g} s: {error}") from None
+    if t_off <= input_time:
+        raise MeasureError(f"the held copy's current fell to {TURNOFF_SHARE:.0%} at {t_off:.4g} s, before the "
+                           f"enable pin's threshold at {input_time:.4g} s")
+    return Edge(t_moved - input_time, (t_off - input_time) / derate)

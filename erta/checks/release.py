@@ -1,5 +1,6 @@
-"""Three-state disable delay of every three-state cell against the drain current of the output-stage device
-that the enable pin switches off."""
+"""Three-state disable figures of every three-state cell by a second route: the transition against the drain
+current of the output-stage device that the enable pin switches off, and the delay at the heaviest load against
+the pull's own time."""
 
 import argparse
 import math
@@ -12,7 +13,7 @@ import numpy as np
 
 from ..build import DEFAULT, at
 from ..characterise import job as arc
-from ..characterise.measure import MeasureError, crossing
+from ..characterise.measure import RELEASE_SHARE, MeasureError, crossing
 from ..spice.ngspice import SpiceError
 from . import (CORNER, WORKERS, CheckError, corner, deck, kit, netlist, outcome, pin,
                pool, ports, ratio, read_library, table, thresholds, timing, units, value_at)
@@ -27,6 +28,8 @@ WINDOW_RERUNS = 2
 
 @dataclass
 class Release:
+    """table holds the transitions at (slew, load), second the drain-current route's times; delays holds the
+    delays at (slew, heaviest) and pulled the pull's own time there."""
     cell: str
     corner: str
     slew: float
@@ -38,6 +41,9 @@ class Release:
     second: dict = field(default_factory=dict)
     driven: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
+    heaviest: float = 0.0
+    delays: dict = field(default_factory=dict)
+    pulled: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -56,13 +62,20 @@ class ProbeJob:
 
 
 def point(slews, loads):
-    """Grid point of the comparison.
+    """Grid point of the transitions' comparison.
 
-    The lightest load, because there the pull's R C (0.1 R C is 6 ps at 6 fF) weighs least against the
-    driver, and the middle slew, because there the table's rise and fall differ by a fifth, so that a
-    swap shows. At the fastest slew they differ by half a percent.
+    The fastest slew, because there the enable pin turns the driver off before the output has moved, in
+    the drain-current bench as in ours. At slower slews the pull of that bench keeps the pull-up in its
+    linear region, where its current falls later (59.7 ps against 30.3 ps for the fall at 640.8 ps).
+    Rise and fall differ by half there, so a swap shows. The transition does not depend on the load,
+    and the lightest load lets the drain-current bench's output follow the driver.
     """
-    return len(slews) // 2, 0
+    return 0, 0
+
+
+def pulled(resistance, capacitance):
+    """Time for a pull through resistance to move capacitance from one rail by RELEASE_SHARE of VDD."""
+    return resistance * capacitance * math.log(1 / (1 - RELEASE_SHARE))
 
 
 def libraries(build, corner_name, library=None):
@@ -82,14 +95,27 @@ def table_figures(library, tri, corner_name, path):
     used = units(library)
     seconds, farads = used.time, used.capacitance
 
-    # The point is taken on cell_rise's own grid, and cell_fall is read there on its own
-    rise, fall = table(group, "cell_rise", library), table(group, "cell_fall", library)
+    # The point is taken on rise_transition's own grid, and fall_transition is read there on its own
+    rise, fall = table(group, "rise_transition", library), table(group, "fall_transition", library)
     slews, loads = rise[:2]
     i, j = point(slews, loads)
     where = f"{path}: {tri.cell} {tri.output} three_state_disable from {tri.enable}"
     figures = {"rise": rise[2][i][j] * seconds,
-               "fall": value_at(*fall, slews[i], loads[j], f"{where} cell_fall") * seconds}
-    return Release(tri.cell, corner_name, slews[i] * seconds, loads[j] * farads, figures, tri.enable, tri.output)
+               "fall": value_at(*fall, slews[i], loads[j], f"{where} fall_transition") * seconds}
+    result = Release(tri.cell, corner_name, slews[i] * seconds, loads[j] * farads, figures, tri.enable, tri.output)
+
+    # Delays at the heaviest load of cell_rise, where the pull's own time is nearly all of them. The output's
+    # own capacitance, with the driver off, is on the net too.
+    delays = {edge: table(group, f"cell_{edge}", library) for edge in ("rise", "fall")}
+    heaviest = delays["rise"][1][-1]
+    result.heaviest = heaviest * farads
+    for edge, found in delays.items():
+        own = output.get(f"{edge}_capacitance", output.get("capacitance"))
+        if own is None:
+            raise CheckError(f"{where}: {tri.output} has no {edge}_capacitance")
+        result.delays[edge] = value_at(*found, slews[i], heaviest, f"{where} cell_{edge}") * seconds
+        result.pulled[edge] = pulled(arc.PULL_OHMS, (heaviest + float(own)) * farads)
+    return result
 
 
 def planned(paths, corner_name):
@@ -219,16 +245,28 @@ def order_kept(table_figures, second):
 
 
 def judge(table_figures, second, factor=FACTOR):
+    """Misses of the transitions against the drain-current route."""
     misses = []
     for edge in ("rise", "fall"):
         found = ratio(table_figures[edge], second[edge])
         if found > factor:
-            misses.append(f"disable {edge}: table {table_figures[edge] * 1e12:.4g} ps, drain current "
+            misses.append(f"disable {edge} transition: table {table_figures[edge] * 1e12:.4g} ps, drain current "
                           f"{second[edge] * 1e12:.4g} ps, ratio {found:.3g} is over {factor:g}")
     if not order_kept(table_figures, second):
         misses.append(f"rise and fall do not pair: table rise {table_figures['rise'] * 1e12:.4g} ps, fall "
                       f"{table_figures['fall'] * 1e12:.4g} ps, drain current rise {second['rise'] * 1e12:.4g} ps, "
                       f"fall {second['fall'] * 1e12:.4g} ps")
+    return misses
+
+
+def judge_delays(delays, pulled_times, factor=FACTOR):
+    """Misses of the delays at the heaviest load against the pull's own time."""
+    misses = []
+    for edge in ("rise", "fall"):
+        found = ratio(delays[edge], pulled_times[edge])
+        if found > factor:
+            misses.append(f"disable {edge} delay at the heaviest load: table {delays[edge] * 1e12:.4g} ps, pull "
+                          f"{pulled_times[edge] * 1e12:.4g} ps, ratio {found:.3g} is over {factor:g}")
     return misses
 
 
@@ -238,7 +276,7 @@ def measure(corner_name=CORNER, build=DEFAULT, library=None, workers=WORKERS):
     simulate(plan, build, workers)
     results = [result for result, _, _ in plan]
     for result in results:
-        result.misses = judge(result.table, result.second)
+        result.misses = judge(result.table, result.second) + judge_delays(result.delays, result.pulled)
     return results
 
 
@@ -253,9 +291,13 @@ def lines(results):
         found.append(f"{result.cell} three_state_disable {result.enable}->{result.output} at {result.corner}, "
                      f"slew {result.slew * 1e12:.4g} ps, load {result.load * 1e15:.4g} fF")
         for edge in ("rise", "fall"):
-            found.append(f"  {edge} ({result.devices[edge]}): table {result.table[edge] * 1e12:.4g} ps, drain current "
-                         f"below {CURRENT_SHARE:.0%} of {result.driven[edge] * 1e6:.3g} uA after "
+            found.append(f"  {edge} transition ({result.devices[edge]}): table {result.table[edge] * 1e12:.4g} ps, "
+                         f"drain current below {CURRENT_SHARE:.0%} of {result.driven[edge] * 1e6:.3g} uA after "
                          f"{result.second[edge] * 1e12:.4g} ps, ratio {ratio(result.table[edge], result.second[edge]):.3g}")
+        for edge in ("rise", "fall"):
+            found.append(f"  {edge} delay at {result.heaviest * 1e15:.4g} fF: table {result.delays[edge] * 1e12:.4g} ps, "
+                         f"pull {result.pulled[edge] * 1e12:.4g} ps (R C ln(10/9) with Z's own capacitance), ratio "
+                         f"{ratio(result.delays[edge], result.pulled[edge]):.3g}")
     return found
 
 
