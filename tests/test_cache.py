@@ -264,7 +264,7 @@ def test_measurement_code_change_misses(tmp_path):
 
 
 def test_point_record_holds_every_input_of_the_job():
-    from erta.characterise.measure import RELEASE_SHARE, SETTLED, TURNOFF_SHARE
+    from erta.characterise.measure import RELEASE_SHARE, SETTLED
 
     run, bench = cell_run(), Bench("A rise", ["* deck", ".end"], "disable", rising=True, start_level=1, edge="fall")
     session = session_for()
@@ -277,7 +277,7 @@ def test_point_record_holds_every_input_of_the_job():
                 "thresholds": {"input_threshold_pct_rise": 0.5}, "derate": 1.0, "max_load": 1e-13, "kind": "disable",
                 "start_level": 1, "edge": "fall", "step": 0.0},
         "point": (1e-11, 1e-15), "code": {"job.py": "c" * 64},
-        "measure": {"settled": SETTLED, "release": RELEASE_SHARE, "turnoff": TURNOFF_SHARE},
+        "measure": {"settled": SETTLED, "release": RELEASE_SHARE},
         "ngspice": "ngspice-45 " + "a" * 64, "kit": {"ihp-sg13g2/x": "b" * 64},
     }
 

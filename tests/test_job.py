@@ -341,13 +341,13 @@ def test_disable_point_takes_the_move_and_the_held_copys_current(edge):
     driven = arc.held_current(sim, job)
     result = arc.run_point(sim, job, 100e-12, 5e-15, driven=driven)
     assert driven == pytest.approx(2e-4)
-    # 40 ps before the output leaves, and 100 mV at 1 V/ns; the current is down to 10% 180 ps after the threshold
+    # 40 ps before the output leaves, and 100 mV at 1 V/ns; the current falls from 80% to 20% in 120 ps
     assert result[f"delay_{edge}"] == pytest.approx(140e-12, abs=0.5e-12)
-    assert result[f"slew_{edge}"] == pytest.approx(180e-12, abs=0.5e-12)
-    # The transient stops once the output is 20% of VDD off its rail and the current is down to 5%
+    assert result[f"slew_{edge}"] == pytest.approx(120e-12, abs=0.5e-12)
+    # The transient stops once the output is 20% of VDD off its rail and the current is down to 10%
     stop = next(text for text in sim.commands if text.startswith("stop when"))
     assert f"v(out) {'>' if edge == 'rise' else '<'} {0.2 if edge == 'rise' else 0.8:g} " in stop
-    assert "when v(turnoff) < 1e-05" in stop
+    assert "when v(turnoff) < 2e-05" in stop
     pulls = [text for text in sim.commands if text.startswith("alter @vpullon[pwl]")]
     threshold = arc.FIRST_EDGE + arc.ramp(100e-12, THRESHOLDS, 1.0, "rise") / 2
     assert pulls and float(pulls[0].split()[6]) == pytest.approx(threshold)

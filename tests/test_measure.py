@@ -175,22 +175,30 @@ def released(rising=False, level=None, current=1e-4, stop=2e-9, points=20001):
 @pytest.mark.parametrize("rising", [False, True])
 def test_release_delay_and_transition(rising):
     time, volts, held = released(rising)
-    found = release_edge(time, volts, held, 1.0, rising, THRESHOLD, 50e-12, time[-1], 1.0)
-    # 40 ps still, then 100 mV at 1 V/ns; the current is at 10% 180 ps after 50 ps
+    found = release_edge(time, volts, held, 1.0, rising, THRESHOLD, 50e-12, time[-1], THRESHOLDS, 1.0)
+    # 40 ps still, then 100 mV at 1 V/ns; the current is at 80% 40 ps after 50 ps and at 20% 160 ps after
     assert found.delay == pytest.approx(140e-12, abs=0.1e-12)
-    assert found.slew == pytest.approx(130e-12, abs=0.1e-12)
+    assert found.slew == pytest.approx(120e-12, abs=0.1e-12)
 
 
 def test_release_transition_takes_the_derate():
     time, volts, held = released()
-    assert release_edge(time, volts, held, 1.0, False, THRESHOLD, 50e-12, time[-1], 0.5).slew == pytest.approx(
-        260e-12, abs=0.2e-12)
+    assert release_edge(time, volts, held, 1.0, False, THRESHOLD, 50e-12, time[-1], THRESHOLDS, 0.5).slew == \
+        pytest.approx(240e-12, abs=0.2e-12)
+
+
+def test_release_transition_takes_the_slew_thresholds_of_the_edge():
+    time, volts, held = released()
+    shares = {**THRESHOLDS, "slew_lower_threshold_pct_fall": 0.1, "slew_upper_threshold_pct_fall": 0.9}
+    # 90% at 20 ps and 10% at 180 ps after the current starts to fall
+    assert release_edge(time, volts, held, 1.0, False, THRESHOLD, 50e-12, time[-1], shares, 1.0).slew == \
+        pytest.approx(160e-12, abs=0.1e-12)
 
 
 @pytest.mark.parametrize("rising, level", [(False, 1.05), (True, -0.05), (False, 0.95), (True, 0.05)])
 def test_release_delay_runs_from_where_the_output_is_when_the_pull_switches_on(rising, level):
     time, volts, held = released(rising, level)
-    assert release_edge(time, volts, held, 1.0, rising, THRESHOLD, 50e-12, time[-1], 1.0).delay == pytest.approx(
+    assert release_edge(time, volts, held, 1.0, rising, THRESHOLD, 50e-12, time[-1], THRESHOLDS, 1.0).delay == pytest.approx(
         140e-12, abs=0.1e-12)
 
 
@@ -198,25 +206,25 @@ def test_release_delay_runs_from_where_the_output_is_when_the_pull_switches_on(r
 def test_release_output_just_past_a_tenth_of_vdd_off_its_rail_fails(rising, level):
     time, volts, held = released(rising, level)
     with pytest.raises(MeasureError, match="more than 10% of VDD"):
-        release_edge(time, volts, held, 1.0, rising, THRESHOLD, 50e-12, time[-1], 1.0)
+        release_edge(time, volts, held, 1.0, rising, THRESHOLD, 50e-12, time[-1], THRESHOLDS, 1.0)
 
 
 def test_release_edge_given_the_wrong_direction_fails():
     time, volts, held = released(rising=False)
     with pytest.raises(MeasureError, match="more than 10% of VDD"):
-        release_edge(time, volts, held, 1.0, True, THRESHOLD, 50e-12, time[-1], 1.0)
+        release_edge(time, volts, held, 1.0, True, THRESHOLD, 50e-12, time[-1], THRESHOLDS, 1.0)
 
 
 def test_release_that_has_not_moved_far_enough_is_not_finished():
     time, volts, held = released()
     with pytest.raises(NotFinished, match="release not complete"):
-        release_edge(time, volts, held, 1.0, False, THRESHOLD, 50e-12, 230e-12, 1.0)
+        release_edge(time, volts, held, 1.0, False, THRESHOLD, 50e-12, 230e-12, THRESHOLDS, 1.0)
 
 
 def test_held_current_that_never_falls_is_not_finished():
     time, volts, _ = released()
     with pytest.raises(NotFinished, match="release not complete"):
-        release_edge(time, volts, np.full_like(time, 1e-4), 1.0, False, THRESHOLD, 50e-12, time[-1], 1.0)
+        release_edge(time, volts, np.full_like(time, 1e-4), 1.0, False, THRESHOLD, 50e-12, time[-1], THRESHOLDS, 1.0)
 
 
 @pytest.mark.parametrize("current, fails", [(DRIVEN_MINIMUM * 0.99, True), (DRIVEN_MINIMUM * 1.01, False)])
@@ -224,15 +232,16 @@ def test_held_copy_just_below_its_minimum_current_fails(current, fails):
     time, volts, held = released(current=current)
     if fails:
         with pytest.raises(MeasureError, match="held copy carries"):
-            release_edge(time, volts, held, 1.0, False, THRESHOLD, 50e-12, time[-1], 1.0)
+            release_edge(time, volts, held, 1.0, False, THRESHOLD, 50e-12, time[-1], THRESHOLDS, 1.0)
     else:
-        assert release_edge(time, volts, held, 1.0, False, THRESHOLD, 50e-12, time[-1], 1.0).slew > 0
+        assert release_edge(time, volts, held, 1.0, False, THRESHOLD, 50e-12, time[-1], THRESHOLDS, 1.0).slew > 0
 
 
-def test_held_current_gone_before_the_threshold_fails():
+def test_held_current_that_falls_before_the_threshold_keeps_its_transition():
+    # An aged pull-up can let go before the enable pin reaches its threshold; the transition does not care
     time, volts, held = released()
-    with pytest.raises(MeasureError, match="before the enable pin's threshold"):
-        release_edge(time, volts, held, 1.0, False, 240e-12, 50e-12, time[-1], 1.0)
+    found = release_edge(time, volts, held, 1.0, False, 240e-12, 50e-12, time[-1], THRESHOLDS, 1.0)
+    assert found.slew == pytest.approx(120e-12, abs=0.1e-12)
 
 
 @pytest.mark.parametrize("cut", ["volts", "current"])
@@ -241,4 +250,4 @@ def test_release_garbled_waveforms_fail(cut):
     waves = {"volts": volts, "current": held}
     waves[cut] = waves[cut][:-1]
     with pytest.raises(MeasureError, match="unequal lengths"):
-        release_edge(time, waves["volts"], waves["current"], 1.0, False, THRESHOLD, 50e-12, time[-1], 1.0)
+        release_edge(time, waves["volts"], waves["current"], 1.0, False, THRESHOLD, 50e-12, time[-1], THRESHOLDS, 1.0)

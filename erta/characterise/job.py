@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ..spice.ngspice import SpiceError, TimestepTooSmall
-from .measure import (RAMP_END, RELEASE_SHARE, SETTLED, TURNOFF_SHARE, MeasureError, NotFinished, charge, crossing,
+from .measure import (RAMP_END, RELEASE_SHARE, SETTLED, MeasureError, NotFinished, charge, crossing,
                       integral, output_edge, ramp_charge, release_edge, settled_time)
 
 # Time step rule: the largest step is a twentieth of the output edge's 20% to 80%
@@ -182,10 +182,12 @@ def run_edge(sim, job, slew, load, level, driven=None, leakage=None, known=None,
         near = RAMP_END / 2 * job.vdd
         ramp_end = f"v(in) > {job.vdd - near:.9g}" if level == 0 else f"v(in) < {near:.9g}"
         if job.kind == "disable":
-            # Twice the measured share on both, so that each crossing lies inside the plot
+            # Twice the output's share, and half the current's lower threshold, so that each crossing lies
+            # inside the plot
             far = (2 * RELEASE_SHARE if rising else 1 - 2 * RELEASE_SHARE) * job.vdd
+            lower = job.thresholds[f"slew_lower_threshold_pct_{'rise' if rising else 'fall'}"]
             until = (f"{ramp_end} when v(out) {'>' if rising else '<'} {far:.6g} "
-                     f"when v(turnoff) < {TURNOFF_SHARE / 2 * driven:.6g}")
+                     f"when v(turnoff) < {lower / 2 * driven:.6g}")
         else:
             # Inside the band on both sides, because an output can overshoot its rail on a coarse first step
             low, high = (1 - SETTLED) * job.vdd, (1 + SETTLED) * job.vdd
@@ -319,7 +321,7 @@ def measure(sim, job, point, level, rise_ramp, fall_ramp, leakage=None):
                 "start_offset": abs(waiting - opposite)}
     if job.kind == "disable":
         found = release_edge(time, output, sim.vector("vhold#branch"), job.vdd, rising, input_time, start, stop,
-                             job.derate)
+                             job.thresholds, job.derate)
         return {f"delay_{edge}": found.delay, f"slew_{edge}": found.slew, f"charge_{input_edge}": moved}
 
     found = output_edge(time, output, job.vdd, rising, input_time, start, stop, job.thresholds, job.derate)

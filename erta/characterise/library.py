@@ -4,7 +4,7 @@ from .. import build
 from ..liberty.model import Complex, Group, LibertyError, Simple, make_table
 from .groups import AGREE
 from .job import PULL_OHMS
-from .measure import RELEASE_SHARE, TURNOFF_SHARE
+from .measure import RELEASE_SHARE
 
 TABLES = (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
           ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall"))
@@ -73,10 +73,10 @@ def cell_comment(cell, corner, three_state, spreads=(), age=None, notes=()):
     if three_state:
         comment += (f" Three-state disable delay runs from the enable pin at its threshold, where a "
                     f"{PULL_OHMS / 1e3:g} kohm pull to the other rail is switched on, until the output has moved "
-                    f"{RELEASE_SHARE:.0%} of VDD from where it was then. The disable transition is the time from the "
-                    f"same threshold until the current that the cell drives into its output, held at the other rail "
-                    f"by a source, has fallen to {TURNOFF_SHARE:.0%} of its value before the edge, so it does not "
-                    f"depend on the load.")
+                    f"{RELEASE_SHARE:.0%} of VDD from where it was then. The disable transition is the time the "
+                    "current that the cell drives into its output, held at the other rail by a source, takes to fall "
+                    "between the slew thresholds as shares of its value before the edge, so it does not depend on "
+                    "the load.")
     if corner.extrapolated:
         comment += " The device models are extrapolated past the kit's highest corner temperature."
     return comment

@@ -8,8 +8,6 @@ import numpy as np
 SETTLED = 0.01
 # A released three-state output counts as disabled once it has moved this share of VDD.
 RELEASE_SHARE = 0.1
-# The driver has let go once the current it drives into an output held at the other rail is down to this share.
-TURNOFF_SHARE = 0.1
 # A held copy carrying less than this before the edge is not driven at all.
 DRIVEN_MINIMUM = 1e-6
 # The input ramp has ended once its source is this share of VDD from the rail it ramps to.
@@ -107,11 +105,11 @@ def settled_time(time, volts, vdd, rising, start, stop):
     return crossing(time, volts, level, rising, start, stop)
 
 
-def release_edge(time, volts, current, vdd, rising, input_time, start, stop, derate):
+def release_edge(time, volts, current, vdd, rising, input_time, start, stop, thresholds, derate):
     """A three-state output let go as the enable pin crosses its threshold at input_time, when the pull to the
     other rail switches on. The delay runs until the output has moved RELEASE_SHARE of VDD from where it was
-    then. The transition is the time until the current of the held copy, whose output a source holds at the
-    other rail, has fallen to TURNOFF_SHARE of its value at start, divided by the derate."""
+    then. The transition is the time the current of the held copy, whose output a source holds at the other
+    rail, takes to fall between the slew thresholds as shares of its value at start, divided by the derate."""
     time, volts, current = np.asarray(time, float), np.asarray(volts, float), np.asarray(current, float)
     if time.size < 2 or not time.size == volts.size == current.size:
         raise MeasureError("waveforms have fewer than two points or unequal lengths")
@@ -131,13 +129,13 @@ def release_edge(time, volts, current, vdd, rising, input_time, start, stop, der
     held = float(current[before[-1]])
     if not abs(held) >= DRIVEN_MINIMUM:
         raise MeasureError(f"the held copy carries {held:.4g} A before the edge, below {DRIVEN_MINIMUM:g} A")
+    edge = "rise" if rising else "fall"
+    share = np.abs(current) / abs(held)
 
     try:
         t_moved = crossing(time, volts, moved, rising, input_time, stop)
-        t_off = crossing(time, np.abs(current) / abs(held), TURNOFF_SHARE, False, start, stop)
+        t_upper = crossing(time, share, thresholds[f"slew_upper_threshold_pct_{edge}"], False, start, stop)
+        t_lower = crossing(time, share, thresholds[f"slew_lower_threshold_pct_{edge}"], False, t_upper, stop)
     except MeasureError as error:
         raise NotFinished(f"release not complete by {stop:.4g} s: {error}") from None
-    if t_off <= input_time:
-        raise MeasureError(f"the held copy's current fell to {TURNOFF_SHARE:.0%} at {t_off:.4g} s, before the "
-                           f"enable pin's threshold at {input_time:.4g} s")
-    return Edge(t_moved - input_time, (t_off - input_time) / derate)
+    return Edge(t_moved - input_time, (t_lower - t_upper) / derate)

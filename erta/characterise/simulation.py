@@ -9,7 +9,7 @@ from ..corners import Corner
 from ..spice import cache as cache_module
 from ..spice.ngspice import SpiceError
 from .job import ArcJob, run_job
-from .measure import RELEASE_SHARE, SETTLED, TURNOFF_SHARE
+from .measure import RELEASE_SHARE, SETTLED
 
 # Points of one bench in one job
 CHUNK = 24
@@ -85,7 +85,7 @@ def point_record(job, point, session):
     inputs = {name: value for name, value in vars(job).items() if name not in UNKEYED}
     return {
         "format": cache_module.FORMAT, "job": inputs, "point": point, "code": session.code,
-        "measure": {"settled": SETTLED, "release": RELEASE_SHARE, "turnoff": TURNOFF_SHARE}, "ngspice": session.version, "kit": session.digests,
+        "measure": {"settled": SETTLED, "release": RELEASE_SHARE}, "ngspice": session.version, "kit": session.digests,
     }
 
 

@@ -20,7 +20,8 @@ from . import (CORNER, WORKERS, CheckError, corner, deck, kit, netlist, outcome,
 from .tristate import EDGES, probed, released_devices, three_state_cells
 
 FACTOR = 1.5
-CURRENT_SHARE = 0.1
+# The second slew of the kit's grid
+SLEW = 96.6e-12
 # Below this the pull does not load the driver, and 10% of it is lost in leakage.
 DRIVEN_MINIMUM = 1e-6
 WINDOW_RERUNS = 2
@@ -28,8 +29,8 @@ WINDOW_RERUNS = 2
 
 @dataclass
 class Release:
-    """table holds the transitions at (slew, load), second the drain-current route's times; delays holds the
-    delays at (slew, heaviest) and pulled the pull's own time there."""
+    """table holds the transitions at (slew, load), second the drain-current route's fall times; delays holds
+    the delays at (slew, heaviest) and pulled the pull's own time there."""
     cell: str
     corner: str
     slew: float
@@ -53,24 +54,27 @@ class ProbeJob:
     vector: str
     begin: float
     threshold_time: float
+    shares: tuple
     step: float
     window: float
     slew: float
     load: float
     edge: str
     vdd: float = 0.0
+    derate: float = 1.0
 
 
-def point(slews, loads):
-    """Grid point of the transitions' comparison.
+def point(slews, loads, seconds):
+    """Grid point of the transitions' comparison: the table's slew nearest SLEW, and the lightest load.
 
-    The fastest slew, because there the enable pin turns the driver off before the output has moved, in
-    the drain-current bench as in ours. At slower slews the pull of that bench keeps the pull-up in its
-    linear region, where its current falls later (59.7 ps against 30.3 ps for the fall at 640.8 ps).
-    Rise and fall differ by half there, so a swap shows. The transition does not depend on the load,
-    and the lightest load lets the drain-current bench's output follow the driver.
+    There the enable pin's edge is fast against the driver's own turn-off, so the two benches see the same
+    turn-off. At the fastest slew the held output's current goes on falling while net2 empties through XP3
+    after XP2 is off (1.50 times the drain current's time at slow_1p08V_125C), and at slow slews the permanent
+    pull keeps the released device in its linear region, where its current falls differently (1.3 to 1.9
+    times at 640.8 ps over the six corners). Rise and fall differ by half at SLEW, so a swap shows. The
+    transition does not depend on the load.
     """
-    return 0, 0
+    return min(range(len(slews)), key=lambda number: abs(slews[number] * seconds - SLEW)), 0
 
 
 def pulled(resistance, capacitance):
@@ -98,7 +102,7 @@ def table_figures(library, tri, corner_name, path):
     # The point is taken on rise_transition's own grid, and fall_transition is read there on its own
     rise, fall = table(group, "rise_transition", library), table(group, "fall_transition", library)
     slews, loads = rise[:2]
-    i, j = point(slews, loads)
+    i, j = point(slews, loads, seconds)
     where = f"{path}: {tri.cell} {tri.output} three_state_disable from {tri.enable}"
     figures = {"rise": rise[2][i][j] * seconds,
                "fall": value_at(*fall, slews[i], loads[j], f"{where} fall_transition") * seconds}
@@ -130,8 +134,8 @@ def planned(paths, corner_name):
     return found
 
 
-def released_at(time, current, begin, threshold_time):
-    """(time from the threshold until the current falls below 10% of its driven value, driven current)."""
+def released_at(time, current, begin, shares):
+    """(time the current takes to fall from the upper to the lower share of its driven value, driven current)."""
     time, current = np.asarray(time, float), np.asarray(current, float)
     before = np.nonzero(time <= begin)[0]
     if before.size == 0:
@@ -139,7 +143,9 @@ def released_at(time, current, begin, threshold_time):
     driven = float(current[before[-1]])
     if not driven >= DRIVEN_MINIMUM:
         raise CheckError(f"driven current {driven:.4g} A is below {DRIVEN_MINIMUM:g} A, so the pull does not load the driver")
-    return crossing(time, current / driven, CURRENT_SHARE, False, begin, time[-1]) - threshold_time, driven
+    lower, upper = shares
+    upper_time = crossing(time, current / driven, upper, False, begin, time[-1])
+    return crossing(time, current / driven, lower, False, upper_time, time[-1]) - upper_time, driven
 
 
 def run_probe(sim, job):
@@ -153,7 +159,8 @@ def run_probe(sim, job):
             time, values = sim.vector("time"), sim.vector(job.vector)
             sim.clear()
             try:
-                return released_at(time, values, job.begin, job.threshold_time)
+                fall, driven = released_at(time, values, job.begin, job.shares)
+                return fall / job.derate, driven
             except MeasureError:
                 if attempt == WINDOW_RERUNS:
                     raise CheckError(f"{job.label}: no crossing after doubling the window twice") from None
@@ -183,7 +190,7 @@ def probe_jobs(result, tri, library, build):
         threshold_time = arc.FIRST_EDGE + enable_ramp * (1 - shares["input_threshold_pct_fall"])
     start, end = (0, vdd) if rising else (vdd, 0)
     pwl = f"0 {start:g} {arc.FIRST_EDGE:.6g} {start:g} {arc.FIRST_EDGE + enable_ramp:.6g} {end:g}"
-    # The current falls slowly at the end, so its crossing is taken at the finest step of our rule.
+    # The finest step of our rule, because the fall is short at fast slews
     step = arc.STEP_MIN
     window = 0.5e-9 + 2 * enable_ramp + 5 * arc.PULL_OHMS * result.load
 
@@ -198,17 +205,17 @@ def probe_jobs(result, tri, library, build):
         _, _, held = EDGES[edge]
         level = tri.data_for(held)
         sides = f"vside_{tri.data.lower()} side_{tri.data.lower()} 0 {vdd if level else 0:g}"
-        # Unlike the table's, this pull stays on from the start, so that the driver carries a steady current
-        # before the enable pin moves (about 90 uA with 10 kohm). A pull switched on at the threshold would
-        # leave only leakage to take 10% of.
+        # Unlike the table's, this pull stays on from the start, so that the device carries a steady current
+        # before the enable pin moves (about 90 uA with 10 kohm)
         rail = "vdd" if edge == "rise" else "0"
+        fall_shares = (shares[f"slew_lower_threshold_pct_{edge}"], shares[f"slew_upper_threshold_pct_{edge}"])
         lines = deck("check_release.sp", used_corner, used_kit, cell=tri.cell, device=part.name, pin=tri.enable,
                      output=tri.output, netlist=copy, sides=sides, pwl=pwl,
                      ports=" ".join(nodes[port] for port in cell_ports), load=f"{result.load:.6g}", rail=rail,
                      pull=f"{arc.PULL_OHMS:g}")
         label = f"{tri.cell} {tri.enable}->{tri.output} disable {edge}, {part.name} drain current, at {result.corner}"
         jobs.append(ProbeJob(label, lines, f"v.xdut.vprobe_{part.name.lower()}#branch", arc.FIRST_EDGE,
-                             threshold_time, step, window, result.slew, result.load, edge))
+                             threshold_time, fall_shares, step, window, result.slew, result.load, edge, derate=derate))
     return jobs
 
 
@@ -292,7 +299,7 @@ def lines(results):
                      f"slew {result.slew * 1e12:.4g} ps, load {result.load * 1e15:.4g} fF")
         for edge in ("rise", "fall"):
             found.append(f"  {edge} transition ({result.devices[edge]}): table {result.table[edge] * 1e12:.4g} ps, "
-                         f"drain current below {CURRENT_SHARE:.0%} of {result.driven[edge] * 1e6:.3g} uA after "
+                         f"drain current of {result.driven[edge] * 1e6:.3g} uA falls between the slew thresholds in "
                          f"{result.second[edge] * 1e12:.4g} ps, ratio {ratio(result.table[edge], result.second[edge]):.3g}")
         for edge in ("rise", "fall"):
             found.append(f"  {edge} delay at {result.heaviest * 1e15:.4g} fF: table {result.delays[edge] * 1e12:.4g} ps, "
