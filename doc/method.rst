@@ -162,15 +162,36 @@ A sends it, lets TE_B fall, and measures delay and slew as for a combinational
 arc. The bench fails when Z waits more than 10 mV off that rail before the edge.
 The disable bench drives Z to the level A gives and lets TE_B rise. A 10 kohm
 pull to the other rail is switched on as TE_B crosses its threshold, and the
-disable delay runs from that time until Z has moved 10% of VDD from its driven
-level. The slew is Z's 20% to 80% time under the pull. The pull is switched on
-at the threshold, not left on, because at slow_1p08V_125C the driver of
-sg13g2_ebufn_2 holds Z only at 0.81 V against a permanent 10 kohm pull, which
-never reaches the 80% threshold, and because with the pull on from the start
-the delay turned negative at slow slews and could not be interpolated within
-2 ps near zero. At heavy loads the disable delay is mostly the pull's own
-time (about 0.1 R C), which is what a 10% criterion under a resistive pull
-measures. Z's capacitance is measured with TE_B high by driving Z from a ramp
+disable delay runs from that time until Z has moved 10% of VDD from the level
+it is at then. At fast slews and light loads the edge of TE_B lifts Z a little
+past its rail first, and the 10% is counted from there. The pull is switched on
+at the threshold, not left on, because with a permanent pull the delay turned
+negative at slow slews and could not be interpolated within 2 ps near zero. At
+heavy loads the disable delay is mostly the pull's own time, R C ln(10/9),
+which is what a 10% criterion under a resistive pull measures (643 ps at
+0.605 pF, against 654 ps and 651 ps in the rise and fall tables at 96.6 ps).
+
+The disable transition describes how fast the cell lets go, not the pull. The
+same bench holds a second copy of the cell with the same A and TE_B, whose Z a
+voltage source holds at the other rail, as the next driver on a bus would hold
+it. The transition is the time that the current this copy drives into its held
+output takes to fall from 80% to 20% of its value before the edge (the slew
+thresholds), divided by the slew derate. It does not depend on the load, like
+the kit's disable tables. On sg13g2_ebufn_2 at slow_1p08V_125C it runs from
+19.1 ps (rise) and 24.7 ps (fall) at the fastest slew to 218 ps and 1190 ps at
+the slowest. The fall follows the slow ramp of TE_B itself, which drives the
+gate of the pull-up XP2, while the pull-down is switched off through the
+inverter on TE_B. OpenSTA gives Z the worst slew of every arc into it, the
+disable arcs included, when TE_B is tied by case analysis on a port (not when
+it is a constant net), and reads a tied pin at a slew of 0. A transition taken
+under the pull would be the pull's own 20% to 80% time, R C ln 4 (8.45 ns at
+0.605 pF with Z's own 5 fF), and every stage after Z would read it. The transient
+ends once Z has moved 20% of VDD and the held copy's current is below 10%.
+These figures come from ``erta characterise --corner slow_1p08V_125C --cells
+sg13g2_ebufn_2`` with the code of commit 4d7ff5a and ``python -m
+erta.checks.release`` on its library.
+
+Z's capacitance is measured with TE_B high by driving Z from a ramp
 source, for rise and fall. It is the charge over the whole swing, because no
 stage switches on that net while the driver is off. The load index of the cell
 starts at 0.001 pF plus Z's rise capacitance, as the kit's does.

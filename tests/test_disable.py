@@ -240,13 +240,21 @@ def test_figures_of_a_synthetic_run():
     found = disable.figures(bench, *vectors)
     assert found.level == pytest.approx(0.01)
     assert found.delay == pytest.approx(54 * PS)
-    assert found.transition == pytest.approx(70 * PS)
+    # 80% at 70 ps, 20% at 130 ps
+    assert found.transition == pytest.approx(60 * PS)
     assert found.driven == pytest.approx(-100e-6)
 
 
 def test_transition_is_divided_by_the_slew_derate():
     bench, *vectors = synthetic()
-    assert disable.figures(dataclasses.replace(bench, derate=0.5), *vectors).transition == pytest.approx(140 * PS)
+    assert disable.figures(dataclasses.replace(bench, derate=0.5), *vectors).transition == pytest.approx(120 * PS)
+
+
+def test_transition_takes_the_slew_thresholds_of_its_edge():
+    bench, *vectors = synthetic()
+    # 90% at 60 ps, 10% at 140 ps
+    assert disable.figures(dataclasses.replace(bench, upper=0.9, lower=0.1), *vectors).transition == \
+        pytest.approx(80 * PS)
 
 
 @pytest.mark.parametrize("moves, falls, message", [(False, True, "output never reaches"),

@@ -25,7 +25,6 @@ FLOOR = 2e-12
 
 PULL_OHMS = 10e3
 MOVED = 0.1
-CURRENT_SHARE = 0.1
 START = 20e-12
 # The pull is switched on over this edge at the enable pin's threshold crossing.
 PULL_EDGE = 10e-15
@@ -60,6 +59,9 @@ class Bench:
     derate: float
     step: float
     window: float
+    # Shares of the holding current's driven value between which its fall is timed: the slew thresholds
+    upper: float = 0.8
+    lower: float = 0.2
 
 
 @dataclass(frozen=True)
@@ -224,7 +226,8 @@ def bench(tri, edge, slew, load, netlist, text, library, place, used_corner, use
     label = (f"{tri.cell} {tri.enable}->{tri.output} disable {edge} at {place}, slew {slew * 1e12:.4g} ps, "
              f"load {load * 1e15:.4g} fF")
     return Bench(label, tuple(text.split("\n")), edge, vdd, START, threshold, share * vdd, enable_rises,
-                 derate, step_for(slew * derate), window)
+                 derate, step_for(slew * derate), window, shares[f"slew_upper_threshold_pct_{edge}"],
+                 shares[f"slew_lower_threshold_pct_{edge}"])
 
 
 # Measurement
@@ -265,10 +268,12 @@ def figures(bench, time, enable, output, current, window=0.0, reruns=0):
     moved = crossing(time, output, target, rising, threshold)
     if moved is None:
         raise Unfinished(f"the output never reaches {target:.4g} V from {level:.4g} V")
-    fallen = crossing(time, np.asarray(current, float) / driven, CURRENT_SHARE, False, bench.start)
-    if fallen is None:
-        raise Unfinished(f"the holding current never falls to {CURRENT_SHARE:.0%} of {driven:.4g} A")
-    return Direct(moved - threshold, (fallen - threshold) / bench.derate, driven, level, window, reruns)
+    share = np.asarray(current, float) / driven
+    upper = crossing(time, share, bench.upper, False, bench.start)
+    lower = crossing(time, share, bench.lower, False, upper) if upper is not None else None
+    if lower is None:
+        raise Unfinished(f"the holding current never falls to {bench.lower:.0%} of {driven:.4g} A")
+    return Direct(moved - threshold, (lower - upper) / bench.derate, driven, level, window, reruns)
 
 
 def run_bench(sim, bench):
