@@ -22,7 +22,7 @@ First review (DR1 to DR12)
      - The three_state_disable arc had no method. With the load capacitor alone, Z of sg13g2_ebufn_2 stayed at 1.08 V for 5 ns after TE_B rose, so every measure failed.
      - high
      - Disable delay from TE_B at its threshold until Z moves 10% of VDD under a 10 kohm pull to the other rail. Enable benches start Z at the opposite rail.
-     - Built, with the pull switched on at the threshold and the delay taken 10% of VDD past where the enabled driver holds Z against the pull (B1 and B5 below). tests/test_tristate.py (the enable bench starts Z within 10 mV of the opposite rail, and a bench that does not fails). The second simulation on the output-stage current (tests/test_checks.py) watches the device that the enable pin switches off, found on every three-state cell from its netlist (XN3 and XP2 in sg13g2_ebufn_2, L4 below). It holds the factor of 1.5 at 1.40 (rise) and 1.01 (fall) at slew 640.8 ps, load 6.065 fF, with rise and fall in the same order.
+     - Built, with the pull switched on at the threshold and the delay taken 10% of VDD from where Z is then (B1 and B14 below). The transition is the 20% to 80% fall of the current that a copy of the cell drives into Z held at the other rail. tests/test_tristate.py (the enable bench starts Z within 10 mV of the opposite rail, and a bench that does not fails). tests/test_disable.py holds both tables to direct runs of the bench between grid lines within 5% or 2 ps, fresh and aged. The second simulation (tests/test_checks.py) watches the drain current of the device that the enable pin switches off, found on every three-state cell from its netlist (XN3 and XP2 in sg13g2_ebufn_2, L4 below), and holds the transition within a factor of 1.5 at 1.17 (rise) and 1.02 (fall) at slew 96.6 ps, with rise and fall in the same order. The delay at the heaviest load holds the pull's own R C ln(10/9) at 1.02 and 1.01 (CI sample library of commit 4d7ff5a).
    * - DR2
      - OpenSTA adds Z's own pin capacitance to the load when it looks a table up, so an sg13g2_ebufn_2 delay at 5 fF reads 12% to 33% high, and no check timed the tri-state.
      - high
@@ -103,7 +103,7 @@ Found while building
      - ``signoff`` judges the per-cell files as a corner of their own (slow_1p08V_125C_cells) beside the merged library. It caught the fault on sg13g2_inv_1, whose table is 12 by 10.
    * - B5
      - With the pull switched on at the threshold and the delay taken at a 10% move from the rail, an enabled driver of sg13g2_ebufn_2 lets Z move 0.17 V (low) and 0.27 V (high) under the pull, more than 10% of VDD, so at light loads the table measured the pull against a driver that was still on (our own second route read 6.9 to 12 times longer).
-     - The delay is taken 10% of VDD past the level where the enabled driver holds Z against the pull, found by an operating point of the same bench before each transient. With a permanent pull instead, the 1 to Z delay fell to -1.1 ns at slow slews and missed the bound between points 3.5 times.
+     - The delay runs to a 10% move from the level Z is at when the pull switches on, as defined (B14), and the driver's own turn-off is written as the disable transition. With a permanent pull instead, the 1 to Z delay fell to -1.1 ns at slow slews and missed the bound between points 3.5 times.
    * - B6
      - One internal_power group per input pin, the mean over the states that leave the output still, read 2.93 fJ for sg13g2_mux4_1 A2 while ``signoff`` measured 0.23 fJ in its state. A2 costs 8.8 fJ when A0 is selected and nothing in the other states.
      - Input pins get one internal_power group for each such state, with its ``when``.
@@ -128,6 +128,9 @@ Found while building
    * - B13
      - With input capacitance drawn while the input ramps (DR18), a chain of five kit cells outside the CI sample (sg13g2_and2_1, sg13g2_inv_2, sg13g2_or2_1, sg13g2_nand3_1 and sg13g2_einvn_2 into a bus, timed from the command line) reads -12.74% (rise) and -10.05% (fall), past the 10% path bound on the optimistic side, where it read -1.20% and +4.83% with the whole-swing figure. OpenSTA's output slews come out short (sg13g2_inv_2 drives its net in 55.7 ps against 106.0 ps in ngspice), so every later stage is looked up with too fast an input. The CI chain moved from +2.55% and +2.16% to -6.68% and -8.07%. Runs are named in the project's results, section Stage errors before and after the input capacitance change.
      - Open. In our reading the charge a receiver draws after its input ramp has ended still loads the driving net's last part and lengthens its 20% to 80% time, and one capacitance per edge cannot hold both the 50% delay and the slew. With the figure of a slower slew of the same row (640.8 ps) the three chains would read within 10%, but that choice was tried on these chains only and was not made. A receiver model with two capacitances per edge (Liberty's receiver_capacitance) is the likely repair. The chain's cells are not in the CI sample, so no CI test times it, and a timed path is never a listed miss.
+   * - B14
+     - B5's held level stretched the disable delay to a 26% or 35% move, and OpenSTA carried the pull's transition into every stage after Z.
+     - Delay from Z at switch-on, transition from a held copy's current (tests/test_disable.py, through_z chain).
 
 Review of the first landing
 ---------------------------
@@ -153,7 +156,7 @@ row gives the repair and what covers it.
      - The key holds the digest of erta/characterise/job.py, measure.py, deck.py and the arc and leakage templates. tests/test_cache.py changes one line of a copy of measure.py and expects a miss. The leakage key held the input levels but not the volts that erta/characterise/simulation.py applies for them, so a change there would have been served from the cache. The key is now made of every field of the job as the worker takes it and the point as the worker runs it (a leakage vector as the volts on each source). tests/test_cache.py changes the applied level in a copy of simulation.py and expects a miss, and moves each field of the job in turn.
    * - L4
      - The disable second route probed XN2 and XP3 of sg13g2_ebufn_2, whose gates follow A and stay on. After TE_B turned XN3 and XP2 off they went on carrying the charge that Z moves into net4 and net2, so their current reached 10% 1.78 (rise) and 1.77 (fall) times later than the table.
-     - The route probes the device that the enable pin switches off, found from the netlist on every three-state cell (XN3 and XP2 in sg13g2_ebufn_2, XN2 and XP1 in sg13g2_einvn_2). It holds 1.5 at 1.40 and 1.01 (DR1), and the OpenSTA tri-state figure runs on every three-state cell too.
+     - The route probes the device that the enable pin switches off, found from the netlist on every three-state cell (XN3 and XP2 in sg13g2_ebufn_2, XN2 and XP1 in sg13g2_einvn_2). It holds 1.5 (DR1), and the OpenSTA tri-state figure runs on every three-state cell too.
    * - L5
      - Rows keyed ``release:`` on signoff/pending are read by ``signoff run signoff/release.toml``, not kept as the project's own, and one row per cell covered slow_1p08V_125C too, where sg13g2_mux4_1 and sg13g2_a221oi_1 are present, so a loss there would be hidden.
      - One row per missing corner, and the header of signoff/pending says which configuration reads which rows. The a221oi_1 C1 energy row is gone (L1).
