@@ -25,7 +25,7 @@ from .units import UnitError, Units
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "sta" / "path.tcl"
 
-# Input slew of the chain (ns), a value of the library's slew index
+# Input slew of a chain that gives none (ns), a value of the library's slew index
 SLEW = 0.0966
 # Bound on the whole path, for each input edge
 BOUND = 0.10
@@ -39,6 +39,8 @@ IDLE_DRIVERS = 3
 BUS_RECEIVERS = 4
 INPUT = "chain_in"
 BUS = "bus"
+# Output port of a chain that ends in a load capacitor
+OUTPUT = "chain_out"
 NAME = re.compile(r"[A-Za-z_]\w*")
 
 # Transient
@@ -89,15 +91,18 @@ class Stage:
 
 @dataclass(frozen=True)
 class Definition:
+    """A chain as given, with its load in pF and its input slew in ns. Without a load the last stage drives the bus."""
     name: str
     stages: tuple
     receiver: str | None = None
+    load: float | None = None
+    slew: float = SLEW
 
 
 # Each stage but the last also drives its receivers (inverter inputs, outputs left open).
-# The last stage drives the bus, with idle copies of its own cell.
+# The last stage drives the bus, with idle copies of its own cell, or else the chain's load.
 CHAINS = {
-    "ci": (
+    "ci": Definition("ci", (
         Stage("sg13g2_buf_8", "A", {}, 3),
         Stage("sg13g2_inv_1", "A", {}, 2),
         Stage("sg13g2_nand2_1", "A", {"B": 1}, 3),
@@ -105,8 +110,8 @@ CHAINS = {
         Stage("sg13g2_o21ai_1", "A1", {"A2": 0, "B1": 1}, 3),
         Stage("sg13g2_nor2_1", "A", {"B": 0}, 2),
         Stage("sg13g2_ebufn_2", "A", {"TE_B": 0}, 0),
-    ),
-    "full": (
+    ), RECEIVER),
+    "full": Definition("full", (
         Stage("sg13g2_buf_8", "A", {}, 3),
         Stage("sg13g2_inv_1", "A", {}, 2),
         Stage("sg13g2_nand2_1", "A", {"B": 1}, 3),
@@ -116,7 +121,17 @@ CHAINS = {
         Stage("sg13g2_mux4_1", "A0", {"A1": 0, "A2": 0, "A3": 0, "S0": 0, "S1": 0}, 3),
         Stage("sg13g2_nor2_1", "A", {"B": 0}, 2),
         Stage("sg13g2_ebufn_2", "A", {"TE_B": 0}, 0),
-    ),
+    ), RECEIVER),
+    # The enabled three-state output drives a buffer, so the slew OpenSTA gives Z reaches a later stage
+    "through_z": Definition("through_z", (
+        Stage("sg13g2_inv_1", "A", {}, 0),
+        Stage("sg13g2_nand2_1", "A", {"B": 1}, 0),
+        Stage("sg13g2_nor2_1", "A", {"B": 0}, 0),
+        Stage("sg13g2_o21ai_1", "B1", {"A1": 1, "A2": 0}, 0),
+        Stage("sg13g2_xnor2_1", "A", {"B": 0}, 0),
+        Stage("sg13g2_ebufn_2", "A", {"TE_B": 0}, 0),
+        Stage("sg13g2_buf_8", "A", {}, 0),
+    ), RECEIVER, load=0.02, slew=0.05),
 }
 
 
@@ -164,6 +179,10 @@ class Chain:
     bus: BusDriver | None = None
     # Our library's figure for each (cell, pin) on a net, {edge: pF}
     capacitance: dict = field(default_factory=dict)
+    # The last net, and the capacitor on it (pF) when there is no bus
+    output: str = BUS
+    load: float | None = None
+    slew: float = SLEW
 
     def edges(self, edge):
         """The output edge of every hop for an input edge."""
@@ -311,7 +330,7 @@ def _units(library, path):
     return found.time
 
 
-def _stage(library, path, stage, number, last):
+def _stage(library, path, stage, number, last, bus):
     """The stage with its path pin, side levels and receivers filled in, its output and its sense."""
     where = f"stage {number} ({stage.cell})"
     try:
@@ -367,17 +386,31 @@ def _stage(library, path, stage, number, last):
         receivers = 0 if last else RECEIVERS
     if type(receivers) is not int or receivers < 0:
         raise PathError(f"{where}: receivers {receivers!r} is not a count")
-    if last and receivers:
+    if last and bus and receivers:
         raise PathError(f"{where}: the last stage drives the bus, which carries {BUS_RECEIVERS} receivers; "
                         "give it no receivers of its own")
     return Stage(stage.cell, pin, sides, receivers), output, bool(low)
 
 
-def resolve(name, stages, liberty, receiver=None):
+QUANTITIES = {"load": "capacitance in pF", "slew": "time in ns"}
+
+
+def quantity(key, value):
+    """A chain's load or input slew as a float, refused unless it is a positive finite number."""
+    if type(value) not in (int, float) or not math.isfinite(value) or value <= 0:
+        raise PathError(f"{key} {value!r} is not a positive {QUANTITIES[key]}")
+    return float(value)
+
+
+def resolve(name, stages, liberty, receiver=None, load=None, slew=SLEW):
     """Check a chain against the library and find each stage's output and sense, the bus driver
-    (the last stage's cell) and the receiver (named, or else the library's smallest inverter)."""
+    (the last stage's cell, when no load is given) and the receiver (named, or else the library's
+    smallest inverter, looked for only when a stage or the bus needs receivers)."""
     if not NAME.fullmatch(name or ""):
         raise PathError(f"chain name {name!r} is not a plain name (letters, digits and _)")
+    if load is not None:
+        load = quantity("load", load)
+    slew = quantity("slew", slew)
     if not Path(liberty).is_file():
         raise PathError(f"{liberty}: library not found (make writes it)")
     try:
@@ -387,18 +420,24 @@ def resolve(name, stages, liberty, receiver=None):
     if not stages:
         raise PathError(f"chain {name} has no stages")
 
+    ending = BUS if load is None else OUTPUT
     hops = []
     for number, stage in enumerate(stages, 1):
         last = number == len(stages)
-        done, output, inverting = _stage(library, liberty, stage, number, last)
+        done, output, inverting = _stage(library, liberty, stage, number, last, ending == BUS)
         source = INPUT if number == 1 else hops[-1].net
-        net = BUS if last else f"n{number}"
+        net = ending if last else f"n{number}"
         hops.append(Hop(number, done, output, inverting, source, net))
-    try:
-        bus = find_bus_driver(library, liberty, stages[-1].cell)
-    except PathError as error:
-        raise PathError(f"stage {len(stages)} drives the bus: {error}") from None
-    found = find_receiver(library, liberty, receiver)
+    bus = None
+    if ending == BUS:
+        try:
+            bus = find_bus_driver(library, liberty, stages[-1].cell)
+        except PathError as error:
+            raise PathError(f"stage {len(stages)} drives the bus: {error}; a chain with a load can end "
+                            "in any cell") from None
+    found = None
+    if receiver or bus or any(hop.stage.receivers for hop in hops):
+        found = find_receiver(library, liberty, receiver)
 
     thresholds = {}
     for key in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct"):
@@ -411,7 +450,8 @@ def resolve(name, stages, liberty, receiver=None):
     if voltage is None:
         raise PathError(f"{liberty}: header lacks nom_voltage")
     derate = float(library.get("slew_derate_from_library", 1))
-    chain = Chain(name, hops, float(voltage), thresholds, derate, _units(library, liberty), found, bus)
+    chain = Chain(name, hops, float(voltage), thresholds, derate, _units(library, liberty), found, bus,
+                  output=ending, load=load, slew=slew)
     for pins in net_pins(chain).values():
         for cell, pin in pins:
             chain.capacitance[cell, pin] = _capacitance(library, liberty, cell, pin)
@@ -425,35 +465,50 @@ def net_pins(chain):
     for hop in chain.hops:
         nets[hop.source].append((hop.stage.cell, hop.stage.pin))
         nets[hop.net] = [(hop.stage.cell, hop.output)]
-        if hop.net != BUS:
+        if hop.net != BUS and hop.stage.receivers:
             nets[hop.net] += [(receiver.cell, receiver.input)] * hop.stage.receivers
-    nets[BUS] += [(bus.cell, bus.output)] * IDLE_DRIVERS + [(receiver.cell, receiver.input)] * BUS_RECEIVERS
+    if bus:
+        nets[BUS] += [(bus.cell, bus.output)] * IDLE_DRIVERS + [(receiver.cell, receiver.input)] * BUS_RECEIVERS
     return nets
+
+
+def side_ports(chain):
+    """The input port of each side pin, with the level that case analysis holds it at, {port: (hop, pin, level)}."""
+    return {f"{hop.instance}_{pin}": (hop, pin, level) for hop in chain.hops for pin, level in hop.stage.sides.items()}
 
 
 # Netlist for OpenSTA
 
 def verilog(chain):
     receiver, bus = chain.receiver, chain.bus
+    sides = side_ports(chain)
     nets = [hop.net for hop in chain.hops[:-1]]
-    lines = [f"module erta_path_{chain.name} ({INPUT}, {BUS});",
-             f"  input {INPUT};", f"  output {BUS};"]
+    lines = [f"module erta_path_{chain.name} ({', '.join([INPUT, *sides, chain.output])});",
+             f"  input {INPUT};"]
+    lines += [f"  input {port};" for port in sides]
+    lines.append(f"  output {chain.output};")
     if nets:
         lines.append(f"  wire {', '.join(nets)};")
+
+    # Side pins on ports of their own, which sta/path.tcl holds by case analysis
+    ports = {(hop.number, pin): port for port, (hop, pin, _) in sides.items()}
     for hop in chain.hops:
         pins = [f".{hop.stage.pin}({hop.source})"]
-        pins += [f".{pin}(1'b{level})" for pin, level in hop.stage.sides.items()]
+        pins += [f".{pin}({ports[hop.number, pin]})" for pin in hop.stage.sides]
         pins.append(f".{hop.output}({hop.net})")
         lines.append(f"  {hop.stage.cell} {hop.instance} ({', '.join(pins)});")
         if hop.net != BUS:
             for number in range(1, hop.stage.receivers + 1):
                 lines.append(f"  {receiver.cell} {hop.instance}_load{number} (.{receiver.input}({hop.net}), "
                              f".{receiver.output}());")
-    idle = [f".{pin}(1'b0)" for pin in bus.data] + [f".{pin}(1'b{level})" for pin, level in bus.idle.items()]
-    for number in range(1, IDLE_DRIVERS + 1):
-        lines.append(f"  {bus.cell} idle{number} ({', '.join(idle)}, .{bus.output}({BUS}));")
-    for number in range(1, BUS_RECEIVERS + 1):
-        lines.append(f"  {receiver.cell} bus_load{number} (.{receiver.input}({BUS}), .{receiver.output}());")
+
+    # Bus, whose idle copies are tied off in the netlist as they are off the path
+    if bus:
+        idle = [f".{pin}(1'b0)" for pin in bus.data] + [f".{pin}(1'b{level})" for pin, level in bus.idle.items()]
+        for number in range(1, IDLE_DRIVERS + 1):
+            lines.append(f"  {bus.cell} idle{number} ({', '.join(idle)}, .{bus.output}({BUS}));")
+        for number in range(1, BUS_RECEIVERS + 1):
+            lines.append(f"  {receiver.cell} bus_load{number} (.{receiver.input}({BUS}), .{receiver.output}());")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -482,7 +537,7 @@ def window(chain):
 
 def ramp(chain, edge):
     span = chain.thresholds[f"slew_upper_threshold_pct_{edge}"] - chain.thresholds[f"slew_lower_threshold_pct_{edge}"]
-    return SLEW * chain.seconds * chain.derate / span
+    return chain.slew * chain.seconds * chain.derate / span
 
 
 def starts(chain):
@@ -515,7 +570,7 @@ def _measures(chain):
         trig = chain.thresholds[f"input_threshold_pct_{edge}"] * vdd
         targ = chain.thresholds[f"output_threshold_pct_{outputs[-1]}"] * vdd
         lines.append(f"meas tran erta_{edge}_path trig v({INPUT}) val={trig:.6g} td={begin[edge]:.6g} {edge}=1 "
-                     f"targ v({BUS}) val={targ:.6g} td={begin[edge]:.6g} {outputs[-1]}=1")
+                     f"targ v({chain.output}) val={targ:.6g} td={begin[edge]:.6g} {outputs[-1]}=1")
         for hop, out in zip(chain.hops, outputs):
             low = chain.thresholds[f"slew_lower_threshold_pct_{out}"] * vdd
             high = chain.thresholds[f"slew_upper_threshold_pct_{out}"] * vdd
@@ -529,7 +584,7 @@ def _measures(chain):
 def deck(chain, corner, kit, netlists):
     includes, ports = [], {}
     receiver, bus = chain.receiver, chain.bus
-    cells = [hop.stage.cell for hop in chain.hops] + [receiver.cell, bus.cell]
+    cells = [hop.stage.cell for hop in chain.hops] + [found.cell for found in (receiver, bus) if found]
     for cell in dict.fromkeys(cells):
         netlist = netlist_file(netlists, cell)
         if not netlist.is_file():
@@ -551,14 +606,17 @@ def deck(chain, corner, kit, netlists):
                 name = f"{hop.instance}_load{number}"
                 nodes = {**rails, receiver.input: hop.net, receiver.output: f"open_{name}"}
                 instances.append(_instance(name, receiver.cell, ports[receiver.cell], nodes))
-    for number in range(1, IDLE_DRIVERS + 1):
-        nodes = {**rails, bus.output: BUS}
-        nodes.update({pin: "vss" for pin in bus.data})
-        nodes.update({pin: level[value] for pin, value in bus.idle.items()})
-        instances.append(_instance(f"idle{number}", bus.cell, ports[bus.cell], nodes))
-    for number in range(1, BUS_RECEIVERS + 1):
-        nodes = {**rails, receiver.input: BUS, receiver.output: f"open_bus_load{number}"}
-        instances.append(_instance(f"bus_load{number}", receiver.cell, ports[receiver.cell], nodes))
+    if bus:
+        for number in range(1, IDLE_DRIVERS + 1):
+            nodes = {**rails, bus.output: BUS}
+            nodes.update({pin: "vss" for pin in bus.data})
+            nodes.update({pin: level[value] for pin, value in bus.idle.items()})
+            instances.append(_instance(f"idle{number}", bus.cell, ports[bus.cell], nodes))
+        for number in range(1, BUS_RECEIVERS + 1):
+            nodes = {**rails, receiver.input: BUS, receiver.output: f"open_bus_load{number}"}
+            instances.append(_instance(f"bus_load{number}", receiver.cell, ports[receiver.cell], nodes))
+    else:
+        instances.append(f"cload {chain.output} 0 {chain.load * 1e-12:.6g}")
 
     # Times as ngspice reads them from the deck
     begin = starts(chain)
@@ -566,12 +624,19 @@ def deck(chain, corner, kit, netlists):
         0, 0, begin["rise"], 0, begin["rise"] + ramp(chain, "rise"), chain.vdd,
         begin["fall"], chain.vdd, begin["fall"] + ramp(chain, "fall"), 0)]
     stop = stop_time(points[-2], begin["fall"] + window(chain) + TAIL)
-    return template("path.sp").substitute(
+    text = template("path.sp").substitute(
         chain=chain.name, corner=corner.name, stages=len(chain.hops), drivers=IDLE_DRIVERS + 1,
         models=kit.models, section=corner.section, temperature=f"{corner.temperature:g}", options=OPTIONS,
         includes="\n".join(includes), vdd=f"{chain.vdd:g}", input=INPUT,
         pwl=" ".join(f"{value:.6g}" for value in points), instances="\n".join(instances),
         step=f"{STEP:.6g}", stop=f"{stop:.9g}", measures="\n".join(_measures(chain)))
+    if bus:
+        return text
+
+    # The template's title names a bus, so a chain that ends in a load gets a title of its own
+    title = (f"* ERTA path testbench: {chain.name} chain at {corner.name}, {len(chain.hops)} stages into "
+             f"{chain.load:g} pF")
+    return title + "\n" + text.split("\n", 1)[1]
 
 
 # Timings, in ns
@@ -649,9 +714,9 @@ def parse_sta(text, chain):
             cap = words[0] if len(words) == 4 else None
             turn = "rise" if match.group("edge") == "^" else "fall"
             points.append((pin.group("pin"), turn, numbers[-1], numbers[-3], cap))
-        if named.get("start") != INPUT or named.get("end") != BUS:
+        if named.get("start") != INPUT or named.get("end") != chain.output:
             raise PathError(f"OpenSTA {edge} section: path from {named.get('start')} to {named.get('end')}, "
-                            f"not from {INPUT} to {BUS}")
+                            f"not from {INPUT} to {chain.output}")
         if arrival is None:
             raise PathError(f"OpenSTA {edge} section has no data arrival time")
         found[edge] = _timing(points, arrival, chain, edge)
@@ -663,7 +728,7 @@ def _timing(points, arrival, chain, edge):
     for hop, out in zip(chain.hops, chain.edges(edge)):
         into = expected[-1][1]
         expected += [(f"{hop.instance}/{hop.stage.pin}", into), (f"{hop.instance}/{hop.output}", out)]
-    expected.append((BUS, chain.edges(edge)[-1]))
+    expected.append((chain.output, chain.edges(edge)[-1]))
     got = [point[:2] for point in points]
     if got != expected:
         raise PathError(f"OpenSTA {edge} path runs {_route(got)}, not {_route(expected)}")
@@ -677,7 +742,8 @@ def _timing(points, arrival, chain, edge):
             raise PathError(f"OpenSTA {edge} section: load {point[4]} of net {net} does not have {DIGITS} decimals")
         printed[net] = point[4]
     if not math.isclose(times[-1], arrival, abs_tol=1e-5):
-        raise PathError(f"OpenSTA {edge} section: arrival {arrival} differs from the time {times[-1]} at {BUS}")
+        raise PathError(f"OpenSTA {edge} section: arrival {arrival} differs from the time {times[-1]} "
+                        f"at {chain.output}")
     stages = [times[2 + 2 * number] - times[1 + 2 * number] for number in range(len(chain.hops))]
     return Timing(times[-1] - times[0], stages, [point[3] for point in outputs],
                   [float(printed[hop.net]) for hop in chain.hops], printed)
@@ -810,7 +876,8 @@ class NetLoad:
 
 def check_loads(chain, timings):
     """OpenSTA's load on every net for both input edges against the sum of our library's figures for the pins on
-    the net. Raises LoadMismatch when a net differs by more than the report's rounding."""
+    the net, and the chain's load on its last net when it has one. Raises LoadMismatch when a net differs by more
+    than the report's rounding."""
     pins = net_pins(chain)
     rows = []
     for edge in EDGES:
@@ -824,6 +891,8 @@ def check_loads(chain, timings):
                 cell, pin = pins[net][figures.index(None)]
                 raise PathError(f"input {cell}/{pin} on net {net} has no capacitance in the library")
             ours = sum(figures)
+            if net == chain.output and chain.load is not None:
+                ours += chain.load
             rows.append(NetLoad(edge, net, turn, printed[net], ours))
     if not all(row.agrees for row in rows):
         raise LoadMismatch(rows)
@@ -839,12 +908,19 @@ def tool(name):
     return found
 
 
+def sta_settings(chain, liberty, netlist):
+    """What sta/path.tcl reads from its environment. ERTA_CASES pairs each side port with its level."""
+    cases = [f"{port} {level}" for port, (_, _, level) in side_ports(chain).items()]
+    return {"ERTA_LIBERTY": str(Path(liberty).resolve()), "ERTA_VERILOG": str(Path(netlist).resolve()),
+            "ERTA_TOP": f"erta_path_{chain.name}", "ERTA_INPUT": INPUT, "ERTA_OUTPUT": chain.output,
+            "ERTA_SLEW": f"{chain.slew:.9g}", "ERTA_LOAD": f"{chain.load or 0:.9g}", "ERTA_CASES": " ".join(cases),
+            "ERTA_DIGITS": str(DIGITS)}
+
+
 def run_sta(chain, liberty, folder):
     netlist = Path(folder) / f"{chain.name}.v"
     netlist.write_text(verilog(chain))
-    environment = {**os.environ, "ERTA_LIBERTY": str(Path(liberty).resolve()), "ERTA_VERILOG": str(netlist.resolve()),
-                   "ERTA_TOP": f"erta_path_{chain.name}", "ERTA_INPUT": INPUT, "ERTA_OUTPUT": BUS,
-                   "ERTA_SLEW": f"{SLEW:g}", "ERTA_DIGITS": str(DIGITS)}
+    environment = {**os.environ, **sta_settings(chain, liberty, netlist)}
     done = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(SCRIPT)], cwd=folder,
                           env=environment, capture_output=True, text=True)
     text = done.stdout + done.stderr
@@ -879,11 +955,13 @@ class Check:
     loads: list = field(default_factory=list)
 
 
-def check(corner_name, chain_name, build=ROOT / DEFAULT, folder=None, stages=None, receiver=None, age=None):
+def check(corner_name, chain_name, build=ROOT / DEFAULT, folder=None, stages=None, receiver=None, age=None,
+          load=None, slew=None):
     """Run both tools on one chain and compare. The result holds the figures and any miss of the bound.
     Raises LoadMismatch, holding the result, when OpenSTA loads a net otherwise than our pin figures add up to.
 
-    Without stages, chain_name names one of CHAINS, loaded by RECEIVER unless receiver is given. With an age,
+    Without stages, chain_name names one of CHAINS, whose receiver, load and slew hold unless others are given.
+    Given stages end in the bus unless a load is given, and take SLEW unless a slew is given. With an age,
     the aged library is timed against the chain of aged netlists."""
     corner = corners.corner(corner_name)
     kit = Kit()
@@ -892,9 +970,12 @@ def check(corner_name, chain_name, build=ROOT / DEFAULT, folder=None, stages=Non
     if stages is None:
         if chain_name not in CHAINS:
             raise PathError(f"unknown chain {chain_name!r}; chains: {', '.join(CHAINS)}")
-        stages = CHAINS[chain_name]
-        receiver = receiver or RECEIVER
-    chain = resolve(chain_name, stages, liberty, receiver)
+        definition = CHAINS[chain_name]
+        stages = definition.stages
+        receiver = receiver or definition.receiver
+        load = definition.load if load is None else load
+        slew = definition.slew if slew is None else slew
+    chain = resolve(chain_name, stages, liberty, receiver, load, SLEW if slew is None else slew)
     folder = Path(folder or place.path(chain_name))
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -915,7 +996,7 @@ def check(corner_name, chain_name, build=ROOT / DEFAULT, folder=None, stages=Non
 
 # Chains of the user's own
 
-FILE_KEYS = {"name", "receiver", "stage"}
+FILE_KEYS = {"name", "receiver", "load", "slew", "stage"}
 STAGE_KEYS = {"cell", "pin", "sides", "receivers"}
 
 
@@ -939,7 +1020,7 @@ def _file_stage(entry, where):
 
 
 def load_chain(path):
-    """A chain from a TOML file: name and receiver (both optional) and one [[stage]] table per stage."""
+    """A chain from a TOML file: name, receiver, load and slew (all optional) and one [[stage]] table per stage."""
     path = Path(path)
     try:
         with path.open("rb") as file:
@@ -957,11 +1038,18 @@ def load_chain(path):
     receiver = data.get("receiver")
     if not isinstance(name, str) or (receiver is not None and not isinstance(receiver, str)):
         raise PathError(f"{path}: name and receiver must be strings")
+    figures = {}
+    for key in QUANTITIES:
+        if key in data:
+            try:
+                figures[key] = quantity(key, data[key])
+            except PathError as error:
+                raise PathError(f"{path}: {error}") from None
     entries = data.get("stage")
     if not isinstance(entries, list) or not entries:
-        raise PathError(f"{path}: no stages; give one [[stage]] table per stage, from the input to the bus")
+        raise PathError(f"{path}: no stages; give one [[stage]] table per stage, from the input to the bus or load")
     stages = tuple(_file_stage(entry, f"{path}: stage {number}") for number, entry in enumerate(entries, 1))
-    return Definition(name, stages, receiver)
+    return Definition(name, stages, receiver, **figures)
 
 
 def parse_stage(words):
@@ -1015,25 +1103,35 @@ def table(result):
 
 
 EXAMPLE = f"""\
-A chain runs from the input through each stage's path pin to a bus. Its last stage is a
-three-state cell, which drives the bus against {IDLE_DRIVERS} disabled copies of itself and {BUS_RECEIVERS} receivers.
-Every cell must be in BUILD/lib/erta_CORNER.lib, with its netlist in BUILD/netlist/CORNER.
+A chain runs from the input through each stage's path pin to a bus or to a load. Without a
+load its last stage is a three-state cell, which drives the bus against {IDLE_DRIVERS} disabled copies of
+itself and {BUS_RECEIVERS} receivers. With a load (pF) the last stage can be any cell, and its output drives a
+capacitor of that size. A three-state cell can also sit inside the chain, enabled by its side
+levels. OpenSTA holds every side input on a port of its own by case analysis, and ngspice ties
+it to a rail. Every cell must be in BUILD/lib/erta_CORNER.lib, with its netlist in
+BUILD/netlist/CORNER.
 
 On the command line:
   python -m erta.paths --corner slow_1p08V_125C --stage sg13g2_inv_1 receivers=4 \\
       --stage sg13g2_o21ai_1 B1 A1=1 A2=0 --stage sg13g2_ebufn_2
 
-The same chain in a file (--chain-file chain.toml):
+Through an enabled three-state cell into a buffer and 20 fF, with an input slew of 50 ps:
+  python -m erta.paths --corner slow_1p08V_125C --load 0.02 --slew 0.05 \\
+      --stage sg13g2_xnor2_1 A B=0 receivers=4 --stage sg13g2_ebufn_2 --stage sg13g2_buf_8
+
+The second chain in a file (--chain-file chain.toml):
   receiver = "sg13g2_inv_1"          # optional
+  load = 0.02                        # optional, pF; without it the chain ends in the bus
+  slew = 0.05                        # optional, ns, {SLEW:g} by default
   [[stage]]
-  cell = "sg13g2_inv_1"              # the path pin of a one-input cell is found
-  receivers = 4                      # optional, {RECEIVERS} by default
-  [[stage]]
-  cell = "sg13g2_o21ai_1"
-  pin = "B1"
-  sides = {{ A1 = 1, A2 = 0 }}         # levels of the other inputs
+  cell = "sg13g2_xnor2_1"
+  pin = "A"
+  sides = {{ B = 0 }}                  # levels of the other inputs
+  receivers = 4                      # optional, {RECEIVERS} by default and 0 on the last stage
   [[stage]]
   cell = "sg13g2_ebufn_2"            # TE_B is found from three_state
+  [[stage]]
+  cell = "sg13g2_buf_8"              # the path pin of a one-input cell is found
 
 Exit status: 0 inside the bound, 1 past it, 2 when the check cannot run.
 """
@@ -1041,7 +1139,17 @@ Exit status: 0 inside the bound, 1 past it, 2 when the check cannot run.
 DESCRIPTION = f"""\
 Times a chain of cells with OpenSTA on our library and with one ngspice transient, and
 compares the whole-path delay of both tools for a rising and a falling input
-(bound {BOUND:.0%}, input slew {SLEW:g} ns)."""
+(bound {BOUND:.0%}, input slew {SLEW:g} ns unless the chain gives its own)."""
+
+
+def _figure(key):
+    """An argparse type for --load and --slew."""
+    def read(text):
+        try:
+            return quantity(key, float(text))
+        except (ValueError, PathError):
+            raise argparse.ArgumentTypeError(f"{text!r} is not a positive {QUANTITIES[key]}") from None
+    return read
 
 
 def command_line():
@@ -1053,13 +1161,21 @@ def command_line():
                         help="Corner to time, for example slow_1p08V_125C; it selects the library and the netlists.")
     source = parser.add_mutually_exclusive_group()
     source.add_argument("--chain", choices=sorted(CHAINS),
-                        help="A named chain: ci of the CI sample's cells, or full of cells that make full "
-                             "characterises (ci when no chain is given).")
+                        help="A named chain: ci of the CI sample's cells, full of cells that make full "
+                             "characterises, or through_z, whose enabled sg13g2_ebufn_2 drives an sg13g2_buf_8 "
+                             "into 20 fF (ci when no chain is given).")
     source.add_argument("--chain-file", metavar="FILE",
                         help="A TOML file of your own chain, with one [[stage]] table per stage (example below).")
     source.add_argument("--stage", nargs="+", action="append", metavar=("CELL", "WORD"),
                         help="One stage of your own chain as CELL [PIN] [SIDE=LEVEL ...] [receivers=N], repeated "
-                             "for each stage from the input to the bus, where the last is a three-state cell.")
+                             "for each stage from the input to the bus or load. Without --load the last stage "
+                             "is a three-state cell.")
+    parser.add_argument("--load", metavar="PF", type=_figure("load"),
+                        help="Capacitor in pF on the last output, where the chain then ends instead of the bus, "
+                             "so that its last stage can be any cell (default: the chain's own, else the bus).")
+    parser.add_argument("--slew", metavar="NS", type=_figure("slew"),
+                        help=f"Input slew in ns, for OpenSTA and the ngspice ramp alike (default: the chain's own, "
+                             f"else {SLEW:g}).")
     parser.add_argument("--receiver", metavar="CELL",
                         help="Inverter that loads every stage's fanout and the bus (default: the chain file's, "
                              f"{RECEIVER} for a named chain, else the library's smallest inverter).")
@@ -1089,10 +1205,11 @@ def main(argv=None):
             if arguments.name:
                 definition = dataclasses.replace(definition, name=arguments.name)
         else:
-            name = arguments.chain or "ci"
-            definition = Definition(name, CHAINS[name], RECEIVER)
+            definition = CHAINS[arguments.chain or "ci"]
+        given = {key: getattr(arguments, key) for key in QUANTITIES if getattr(arguments, key) is not None}
+        definition = dataclasses.replace(definition, **given)
         result = check(arguments.corner, definition.name, arguments.build, arguments.folder, definition.stages,
-                       arguments.receiver or definition.receiver, arguments.age)
+                       arguments.receiver or definition.receiver, arguments.age, definition.load, definition.slew)
     except LoadMismatch as mismatch:
         print(table(mismatch.result))
         if mismatch.result.miss:
@@ -1103,9 +1220,13 @@ def main(argv=None):
         print(f"erta paths: {error}", file=sys.stderr)
         return 2
     chain = result.chain
-    print(f"erta paths: {chain.name} chain at {arguments.corner}, {len(chain.hops)} stages into a bus of "
-          f"{chain.bus.cell} with {IDLE_DRIVERS} idle copies and {BUS_RECEIVERS} {chain.receiver.cell} receivers, "
-          f"input slew {SLEW:g} ns, bound {BOUND:.0%} on the whole path")
+    if chain.bus:
+        end = (f"a bus of {chain.bus.cell} with {IDLE_DRIVERS} idle copies and {BUS_RECEIVERS} "
+               f"{chain.receiver.cell} receivers")
+    else:
+        end = f"{chain.load:g} pF on {chain.output}"
+    print(f"erta paths: {chain.name} chain at {arguments.corner}, {len(chain.hops)} stages into {end}, "
+          f"input slew {chain.slew:g} ns, bound {BOUND:.0%} on the whole path")
     print(table(result))
     if result.miss:
         print(f"erta paths: miss: {result.miss}")

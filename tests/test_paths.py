@@ -44,7 +44,7 @@ def made_chain(name, stages, outputs):
 
 
 def ci_chain():
-    return made_chain("ci", paths.CHAINS["ci"], CI_OUTPUTS)
+    return made_chain("ci", paths.CHAINS["ci"].stages, CI_OUTPUTS)
 
 
 def user_chain():
@@ -65,7 +65,7 @@ def test_ci_chain_within_bound_on_built_library(tmp_path):
     result = paths.check(CORNER, "ci", folder=tmp_path)
     figures = paths.table(result)
     assert result.miss is None, f"{result.miss}\n{figures}"
-    assert len(result.loads) == 2 * (1 + len(paths.CHAINS["ci"]))
+    assert len(result.loads) == 2 * (1 + len(paths.CHAINS["ci"].stages))
     for timing in (*result.sta.values(), *result.spice.values()):
         assert sum(timing.stages) == pytest.approx(timing.path, abs=2e-3), figures
 
@@ -78,7 +78,7 @@ def test_ci_chain_within_bound_on_aged_library(tmp_path, age):
     aged = paths.check(CORNER, "ci", folder=tmp_path / "aged", age=age)
     figures = paths.table(aged)
     assert aged.miss is None, f"{aged.miss}\n{figures}"
-    assert [hop.stage.cell for hop in aged.chain.hops] == [stage.cell for stage in paths.CHAINS["ci"]]
+    assert [hop.stage.cell for hop in aged.chain.hops] == [stage.cell for stage in paths.CHAINS["ci"].stages]
     # The aged netlists were simulated, and they are slower than the fresh ones on both edges
     deck = (tmp_path / "aged" / "ci.sp").read_text()
     assert f"netlist/{CORNER}_{age}/" in deck
@@ -88,11 +88,71 @@ def test_ci_chain_within_bound_on_aged_library(tmp_path, age):
         assert aged.sta[edge].path > fresh.sta[edge].path, (edge, figures)
 
 
+def through_z_within_bound(folder, age=None):
+    result = paths.check(CORNER, "through_z", folder=folder, age=age)
+    figures = paths.table(result)
+    assert result.miss is None, f"{result.miss}\n{figures}"
+    assert result.chain.bus is None and result.chain.output == paths.OUTPUT
+    for timing in (*result.sta.values(), *result.spice.values()):
+        assert sum(timing.stages) == pytest.approx(timing.path, abs=2e-3), figures
+    return result
+
+
+def test_through_z_chain_within_bound_on_built_library(tmp_path):
+    through_z_within_bound(tmp_path)
+
+
+@pytest.mark.parametrize("age", AGES)
+def test_through_z_chain_within_bound_on_aged_library(tmp_path, age):
+    through_z_within_bound(tmp_path, age)
+    assert f"netlist/{CORNER}_{age}/" in (tmp_path / "through_z.sp").read_text()
+
+
+def built_through_z():
+    definition = paths.CHAINS["through_z"]
+    return paths.resolve(definition.name, definition.stages, paths.ROOT / "build" / "lib" / f"erta_{CORNER}.lib",
+                         definition.receiver, definition.load, definition.slew)
+
+
+def test_through_z_netlist_holds_side_ports_for_case_analysis():
+    chain = built_through_z()
+    assert [(hop.output, hop.inverting) for hop in chain.hops] == \
+        [("Y", True)] * 5 + [("Z", False), ("X", False)]
+    assert chain.hops[5].stage.sides == {"TE_B": 0}
+    verilog = paths.verilog(chain).splitlines()
+    assert verilog[0] == ("module erta_path_through_z (chain_in, stage2_B, stage3_B, stage4_A1, stage4_A2, stage5_B, "
+                          "stage6_TE_B, chain_out);")
+    assert "  input stage6_TE_B;" in verilog and "  output chain_out;" in verilog
+    assert "  sg13g2_o21ai_1 stage4 (.B1(n3), .A1(stage4_A1), .A2(stage4_A2), .Y(n4));" in verilog
+    assert "  sg13g2_ebufn_2 stage6 (.A(n5), .TE_B(stage6_TE_B), .Z(n6));" in verilog
+    assert "  sg13g2_buf_8 stage7 (.A(n6), .X(chain_out));" in verilog
+    assert not any("1'b" in line or "_load" in line or "idle" in line for line in verilog)
+    settings = paths.sta_settings(chain, "erta.lib", "through_z.v")
+    assert settings["ERTA_CASES"] == "stage2_B 1 stage3_B 0 stage4_A1 1 stage4_A2 0 stage5_B 0 stage6_TE_B 0"
+    assert (settings["ERTA_OUTPUT"], settings["ERTA_LOAD"], settings["ERTA_SLEW"]) == ("chain_out", "0.02", "0.05")
+
+
+def test_through_z_deck_ties_sides_to_the_rails_and_loads_the_output():
+    chain = built_through_z()
+    deck = paths.deck(chain, corners.corner(CORNER), Kit(), paths.ROOT / "build" / "netlist" / CORNER).splitlines()
+    assert deck[0] == f"* ERTA path testbench: through_z chain at {CORNER}, 7 stages into 0.02 pF"
+    assert "cload chain_out 0 2e-14" in deck
+    # Ports Z A TE_B VDD VSS, then Y A1 A2 B1 VDD VSS
+    assert "xstage6 n6 n5 vss vdd vss sg13g2_ebufn_2" in deck
+    assert "xstage4 n4 vdd vss n3 vdd vss sg13g2_o21ai_1" in deck
+    assert [line.split()[-1] for line in deck if line.startswith("x")] == [hop.stage.cell for hop in chain.hops]
+    # 50 ps from 20% to 80% is a ramp of 83.3 ps from rail to rail
+    pwl = next(line for line in deck if line.startswith("vin ")).split("pwl(")[1].rstrip(")").split()
+    assert float(pwl[4]) - float(pwl[2]) == pytest.approx(0.05e-9 / 0.6, rel=1e-5)
+    assert float(pwl[8]) - float(pwl[6]) == pytest.approx(0.05e-9 / 0.6, rel=1e-5)
+    assert any(line.startswith("meas tran erta_rise_path ") and "targ v(chain_out)" in line for line in deck)
+
+
 def test_chain_netlist_and_deck_hold_the_same_instances():
     build = paths.ROOT / "build"
     kit = Kit()
     corner = corners.corner(CORNER)
-    chain = paths.resolve("ci", paths.CHAINS["ci"], build / "lib" / f"erta_{CORNER}.lib")
+    chain = paths.resolve("ci", paths.CHAINS["ci"].stages, build / "lib" / f"erta_{CORNER}.lib")
     assert [(hop.output, hop.inverting) for hop in chain.hops] == list(CI_OUTPUTS)
     verilog = paths.verilog(chain)
     deck = paths.deck(chain, corner, kit, build / "netlist" / CORNER)
@@ -113,7 +173,7 @@ def test_chain_file_within_bound_on_built_library(tmp_path):
                          receiver=definition.receiver)
     figures = paths.table(result)
     assert result.miss is None, f"{result.miss}\n{figures}"
-    assert [hop.stage.cell for hop in result.chain.hops] != [stage.cell for stage in paths.CHAINS["ci"]]
+    assert [hop.stage.cell for hop in result.chain.hops] != [stage.cell for stage in paths.CHAINS["ci"].stages]
     assert result.chain.hops[-1].stage.sides == {"TE_B": 0}
     assert result.chain.bus == paths.BusDriver("sg13g2_ebufn_2", "Z", ("A",), {"TE_B": 0}, {"TE_B": 1})
     for timing in (*result.sta.values(), *result.spice.values()):
@@ -132,8 +192,26 @@ def test_command_line_chain_within_bound_on_built_library(tmp_path, capsys):
     assert [row[0] for row in rows] == ["rise", "fall"]
     assert all(abs(float(row[-1].rstrip("%"))) <= 10 for row in rows), printed.out
     netlist = (tmp_path / "user.v").read_text()
-    assert "sg13g2_ebufn_2 stage3 (.A(n2), .TE_B(1'b0), .Z(bus));" in netlist
+    assert "sg13g2_ebufn_2 stage3 (.A(n2), .TE_B(stage3_TE_B), .Z(bus));" in netlist
+    assert "sg13g2_o21ai_1 stage2 (.B1(n1), .A1(stage2_A1), .A2(stage2_A2), .Y(n2));" in netlist
     assert netlist.count("sg13g2_inv_1 stage1_load") == 4
+
+
+def test_command_line_chain_into_a_load_within_bound_on_built_library(tmp_path, capsys):
+    code = paths.main(["--corner", CORNER, "--folder", str(tmp_path), "--load", "0.02", "--slew", "0.05",
+                       "--stage", "sg13g2_inv_1", "receivers=2",
+                       "--stage", "sg13g2_nor2_1", "A", "B=0", "receivers=0",
+                       "--stage", "sg13g2_buf_8"])
+    printed = capsys.readouterr()
+    assert code == 0, printed.out + printed.err
+    assert "3 stages into 0.02 pF on chain_out, input slew 0.05 ns" in printed.out
+    netlist = (tmp_path / "user.v").read_text()
+    assert "sg13g2_nor2_1 stage2 (.A(n1), .B(stage2_B), .Y(n2));" in netlist
+    assert "bus" not in netlist
+    assert "cload chain_out 0 2e-14" in (tmp_path / "user.sp").read_text().splitlines()
+    # OpenSTA's load on the output is the 20 fF alone, as sg13g2_buf_8's X carries no capacitance
+    assert [line.split()[4:6] for line in printed.out.splitlines() if line.split()[1:3] == ["3", "sg13g2_buf_8"]] == \
+        [["0.02000", "0.020000"]] * 2
 
 
 def test_short_chain_into_the_bus_within_bound_on_built_library(tmp_path):
@@ -159,7 +237,7 @@ def ranged_build(folder):
 
 def test_capacitance_range_on_the_built_library_fails_the_load_check(tmp_path):
     patched = ranged_build(tmp_path)
-    chain = paths.resolve("ci", paths.CHAINS["ci"], patched)
+    chain = paths.resolve("ci", paths.CHAINS["ci"].stages, patched)
     sta = paths.parse_sta(paths.run_sta(chain, patched, tmp_path), chain)
     with pytest.raises(paths.LoadMismatch) as mismatch:
         paths.check_loads(chain, sta)
@@ -190,7 +268,9 @@ def test_command_line_with_a_capacitance_range_exits_on_the_load(tmp_path, capsy
 def test_command_line_chain_ending_in_a_plain_cell_fails(capsys):
     code = paths.main(["--corner", CORNER, "--stage", "sg13g2_nand2_1", "A", "B=1", "--stage", "sg13g2_inv_1"])
     assert code == 2
-    assert "stage 2 drives the bus: sg13g2_inv_1 is not a three-state cell" in capsys.readouterr().err
+    error = capsys.readouterr().err
+    assert "stage 2 drives the bus: sg13g2_inv_1 is not a three-state cell" in error
+    assert "a chain with a load can end in any cell" in error
 
 
 def test_command_line_chain_of_an_unknown_cell_fails(capsys):
@@ -204,20 +284,36 @@ def test_help_explains_every_option():
     for action in parser._actions:
         assert action.help and action.help.rstrip().endswith("."), action.option_strings
     text = parser.format_help()
-    for option in ("--corner", "--chain", "--chain-file", "--stage", "--receiver", "--name", "--build", "--folder"):
+    for option in ("--corner", "--chain", "--chain-file", "--stage", "--load", "--slew", "--receiver", "--name",
+                   "--build", "--folder"):
         assert option in text
+
+
+def test_example_file_is_the_example_command_line(tmp_path):
+    lines = paths.EXAMPLE.splitlines()
+    words = " ".join(lines[lines.index("Through an enabled three-state cell into a buffer and 20 fF, with an input "
+                                       "slew of 50 ps:") + 1:][:2]).replace("\\", "").split()
+    start = lines.index("The second chain in a file (--chain-file chain.toml):") + 1
+    end = lines.index("", start)
+    path = tmp_path / "chain.toml"
+    path.write_text("\n".join(line[2:] for line in lines[start:end]))
+    definition = paths.load_chain(path)
+    assert words[:7] == ["python", "-m", "erta.paths", "--corner", CORNER, "--load", "0.02"]
+    assert words[7:9] == ["--slew", "0.05"] and (definition.load, definition.slew) == (0.02, 0.05)
+    stages = [paths.parse_stage(group.split()) for group in " ".join(words[9:]).split("--stage") if group.strip()]
+    assert list(definition.stages) == stages
 
 
 def test_full_chain_is_sensitised_on_the_shipped_cells():
     # a221oi_1 and mux4_1 are in the built library only after make full, so the kit's Liberty checks the list.
     kit = Kit()
-    chain = paths.resolve("full", paths.CHAINS["full"], kit.liberty_path(corners.corner(CORNER)))
+    chain = paths.resolve("full", paths.CHAINS["full"].stages, kit.liberty_path(corners.corner(CORNER)))
     assert [hop.output for hop in chain.hops] == ["X", "Y", "Y", "Y", "Y", "Y", "X", "Y", "Z"]
     assert chain.edges("rise") == ["rise", "fall", "rise", "fall", "fall", "rise", "rise", "fall", "fall"]
 
 
 def test_chain_with_unsensitised_side_fails():
-    stages = list(paths.CHAINS["ci"])
+    stages = list(paths.CHAINS["ci"].stages)
     stages[2] = paths.Stage("sg13g2_nand2_1", "A", {"B": 0}, 3)
     with pytest.raises(paths.PathError, match="do not sensitise A"):
         paths.resolve("ci", stages, Kit().liberty_path(corners.corner(CORNER)))
@@ -270,6 +366,50 @@ def test_load_just_past_the_rounding_fails(load_report, old, new):
     assert old in text
     with pytest.raises(paths.LoadMismatch, match=r"^OpenSTA's load differs .* on chain_in \((rise|fall) input"):
         paths.check_loads(chain, paths.parse_sta(text.replace(old, new), chain))
+
+
+LOAD_END_STAGES = (paths.Stage("erta_nand", "I1", {"I2": 1}, 3), paths.Stage("erta_einv_high"))
+
+
+@pytest.mark.parametrize("load, edge, printed, past", [
+    # Ours 0.49 units of the fifth decimal above the printed load, so 0.51 below the next one up
+    (0.0123263, "rise", "0.01739", "0.01740"),
+    (0.0123263, "fall", "0.01737", "0.01738"),
+    # Ours 0.49 units below the printed load, so 0.51 above the next one down
+    (0.0123265, "rise", "0.01740", "0.01739"),
+    (0.0123265, "fall", "0.01738", "0.01737"),
+])
+def test_end_load_on_the_last_net_just_past_the_rounding_fails(tmp_path, load, edge, printed, past):
+    chain = paths.resolve("loads", LOAD_END_STAGES, LOADS, load=load)
+    assert chain.output == paths.OUTPUT and chain.hops[-1].stage.receivers == 0
+    sta = paths.parse_sta(paths.run_sta(chain, LOADS, tmp_path), chain)
+    assert sta[edge].printed[paths.OUTPUT] == printed
+    rows = {(row.edge, row.net): row for row in paths.check_loads(chain, sta)}
+    assert rows[edge, paths.OUTPUT].ours == pytest.approx(chain.capacitance["erta_einv_high", "Q"][edge] + load)
+    sta[edge].printed[paths.OUTPUT] = past
+    with pytest.raises(paths.LoadMismatch, match=rf"^OpenSTA's load differs .* on chain_out \({edge} input"):
+        paths.check_loads(chain, sta)
+
+
+@pytest.mark.parametrize("cases, message", [
+    ("stage1_I3 1", "no side port stage1_I3"),
+    ("stage1_I2", "ERTA_CASES is not a list of port and level pairs"),
+])
+def test_garbled_side_ports_stop_opensta(tmp_path, monkeypatch, cases, message):
+    chain = paths.resolve("loads", LOAD_STAGES, LOADS)
+    settings = paths.sta_settings
+    monkeypatch.setattr(paths, "sta_settings", lambda *given: {**settings(*given), "ERTA_CASES": cases})
+    with pytest.raises(paths.PathError, match=f"(?s)OpenSTA exited with 1:.*{message}"):
+        paths.run_sta(chain, LOADS, tmp_path)
+
+
+def test_side_held_by_case_analysis_at_its_blocking_level_leaves_no_path(tmp_path, monkeypatch):
+    chain = paths.resolve("loads", LOAD_STAGES, LOADS)
+    settings = paths.sta_settings
+    assert settings(chain, LOADS, "loads.v")["ERTA_CASES"] == "stage1_I2 1 stage2_EN 1"
+    monkeypatch.setattr(paths, "sta_settings", lambda *given: {**settings(*given), "ERTA_CASES": "stage1_I2 0"})
+    with pytest.raises(paths.PathError, match="unparsed line 'No paths found.'"):
+        paths.parse_sta(paths.run_sta(chain, LOADS, tmp_path), chain)
 
 
 @pytest.mark.parametrize("printed, ours, agrees", [
@@ -588,7 +728,8 @@ def test_generic_chain_netlist_and_deck_use_the_found_pins():
     assert chain.hops[-1].stage == paths.Stage("erta_einv_high", "D", {"EN": 1}, 0)
     assert [hop.inverting for hop in chain.hops] == [True, True]
     verilog = paths.verilog(chain)
-    assert "  erta_einv_high stage2 (.D(n1), .EN(1'b1), .Q(bus));" in verilog
+    assert "  erta_einv_high stage2 (.D(n1), .EN(stage2_EN), .Q(bus));" in verilog
+    assert "module erta_path_generic (chain_in, stage1_I1, stage2_EN, bus);" in verilog
     assert verilog.count("  erta_einv_high idle1 (.D(1'b0), .EN(1'b0), .Q(bus));") == 1
     assert "  erta_not bus_load4 (.I(bus), .ZN());" in verilog
     assert "  erta_not stage1_load3 (.I(n1), .ZN());" in verilog
@@ -634,6 +775,74 @@ def test_chain_errors_name_what_is_wrong(stages, message):
         paths.resolve("generic", stages, GENERIC)
 
 
+@pytest.mark.parametrize("middle, enable", [
+    (paths.Stage("erta_einv_low"), {"OE_N": 0}),
+    (paths.Stage("erta_einv_high", "D", {"EN": 1}), {"EN": 1}),
+])
+def test_three_state_cell_inside_a_chain_is_enabled_by_its_sides(middle, enable):
+    stages = (paths.Stage("erta_not"), middle, paths.Stage("erta_nand", "I1", {"I2": 1}))
+    chain = paths.resolve("generic", stages, GENERIC, load=0.01)
+    assert chain.bus is None and chain.output == paths.OUTPUT
+    assert chain.hops[1].stage == paths.Stage(middle.cell, "D", enable, paths.RECEIVERS)
+    assert chain.hops[1].output == "Q" and chain.hops[2].source == "n2"
+    assert chain.hops[2].stage.receivers == 0 and chain.hops[2].net == paths.OUTPUT
+    pin = next(iter(enable))
+    assert f"  {middle.cell} stage2 (.D(n1), .{pin}(stage2_{pin}), .Q(n2));" in paths.verilog(chain)
+    assert paths.sta_settings(chain, GENERIC, "generic.v")["ERTA_CASES"] == f"stage2_{pin} {enable[pin]} stage3_I2 1"
+    deck = paths.deck(chain, corners.corner(CORNER), Kit(), CASES / "netlist").splitlines()
+    # Ports Q D OE_N or Q EN D, then VDD VSS
+    tied = "n2 n1 vss" if pin == "OE_N" else "n2 vdd n1"
+    assert f"xstage2 {tied} vdd vss {middle.cell}" in deck
+    assert "cload chain_out 0 1e-14" in deck
+
+
+@pytest.mark.parametrize("middle, message", [
+    (paths.Stage("erta_einv_low", "D", {"OE_N": 1}), r"stage 2 \(erta_einv_low\): sides \{'OE_N': 1\} disable Q"),
+    (paths.Stage("erta_einv_high", "D", {"EN": 0}), r"stage 2 \(erta_einv_high\): sides \{'EN': 0\} disable Q"),
+])
+def test_three_state_cell_inside_a_chain_that_its_sides_disable_fails(middle, message):
+    stages = (paths.Stage("erta_not"), middle, paths.Stage("erta_nand", "I1", {"I2": 1}))
+    with pytest.raises(paths.PathError, match=message):
+        paths.resolve("generic", stages, GENERIC, load=0.01)
+
+
+def test_chain_into_a_load_ends_in_a_three_state_cell_without_the_bus():
+    chain = paths.resolve("generic", GENERIC_STAGES, GENERIC, load=0.015)
+    assert chain.bus is None and chain.hops[-1].net == paths.OUTPUT
+    assert paths.net_pins(chain)[paths.OUTPUT] == [("erta_einv_high", "Q")]
+    verilog = paths.verilog(chain)
+    assert "idle" not in verilog and "bus" not in verilog
+    assert "  erta_einv_high stage2 (.D(n1), .EN(stage2_EN), .Q(chain_out));" in verilog
+
+
+def test_last_stage_into_a_load_may_carry_receivers():
+    stages = (paths.Stage("erta_nand", "I1", {"I2": 1}), paths.Stage("erta_not", receivers=2))
+    chain = paths.resolve("generic", stages, GENERIC, load=0.015)
+    assert paths.net_pins(chain)[paths.OUTPUT] == [("erta_not", "ZN")] + [("erta_not", "I")] * 2
+    assert "  erta_not stage2_load2 (.I(chain_out), .ZN());" in paths.verilog(chain)
+
+
+def test_chain_into_a_load_without_receivers_needs_no_inverter(tmp_path):
+    path = tmp_path / "no_inverter.lib"
+    path.write_text(GENERIC.read_text().replace('function : "!(I)";', 'function : "I";'))
+    stages = (paths.Stage("erta_nand", "I1", {"I2": 1}, 0), paths.Stage("erta_einv_low", receivers=0))
+    chain = paths.resolve("generic", stages, path, load=0.01)
+    assert chain.receiver is None
+    with pytest.raises(paths.PathError, match="no inverter in"):
+        paths.resolve("generic", (stages[0], paths.Stage("erta_einv_low")), path)
+    with pytest.raises(paths.PathError, match="no inverter in"):
+        paths.resolve("generic", (paths.Stage("erta_nand", "I1", {"I2": 1}, 1), stages[1]), path, load=0.01)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("load", -0.01), ("load", 0), ("load", float("nan")), ("load", float("inf")), ("load", "0.01"), ("load", True),
+    ("slew", -0.05), ("slew", 0.0), ("slew", float("nan")), ("slew", "0.05"), ("slew", None),
+])
+def test_chain_load_and_slew_must_be_positive_numbers(key, value):
+    with pytest.raises(paths.PathError, match=f"^{key} .* is not a positive"):
+        paths.resolve("generic", GENERIC_STAGES, GENERIC, **{key: value})
+
+
 def test_chain_name_must_be_plain():
     with pytest.raises(paths.PathError, match="is not a plain name"):
         paths.resolve("my chain", GENERIC_STAGES, GENERIC)
@@ -655,6 +864,18 @@ def test_chain_file_gives_the_stages():
     assert definition.stages[-1] == paths.Stage("sg13g2_ebufn_2")
 
 
+def test_chain_file_gives_load_and_slew():
+    definition = paths.load_chain(CASES / "chain_through_z.toml")
+    assert (definition.name, definition.receiver, definition.load, definition.slew) == \
+        ("chain_through_z", None, 0.02, 0.05)
+    assert paths.load_chain(CASES / "chain_ci_cells.toml").load is None
+    assert paths.load_chain(CASES / "chain_ci_cells.toml").slew == paths.SLEW
+    # The file's stages leave out what the library gives, and resolve to the through_z chain
+    library = paths.ROOT / "build" / "lib" / f"erta_{CORNER}.lib"
+    ours = paths.resolve(definition.name, definition.stages, library, load=definition.load, slew=definition.slew)
+    assert [hop.stage for hop in ours.hops] == [hop.stage for hop in built_through_z().hops]
+
+
 def test_missing_chain_file_fails(tmp_path):
     with pytest.raises(paths.PathError, match="chain file .*none.toml not found"):
         paths.load_chain(tmp_path / "none.toml")
@@ -670,6 +891,14 @@ def test_missing_chain_file_fails(tmp_path):
     ("[[stage]]\ncell = 'sg13g2_nand2_1'\nsides = { B = true }\n", "sides must be a table of pin levels"),
     ("[[stage]]\ncell = 'sg13g2_inv_1'\nreceivers = '3'\n", "receivers must be a whole number"),
     ("name = 7\n[[stage]]\ncell = 'sg13g2_inv_1'\n", "name and receiver must be strings"),
+    ("load = -0.02\n[[stage]]\ncell = 'sg13g2_inv_1'\n", r"load -0.02 is not a positive capacitance in pF"),
+    ("load = '20fF'\n[[stage]]\ncell = 'sg13g2_inv_1'\n", r"load '20fF' is not a positive capacitance in pF"),
+    ("load = 0\n[[stage]]\ncell = 'sg13g2_inv_1'\n", r"load 0 is not a positive capacitance in pF"),
+    ("load = nan\n[[stage]]\ncell = 'sg13g2_inv_1'\n", r"load nan is not a positive capacitance in pF"),
+    ("slew = -0.05\n[[stage]]\ncell = 'sg13g2_inv_1'\n", r"slew -0.05 is not a positive time in ns"),
+    ("slew = 'fast'\n[[stage]]\ncell = 'sg13g2_inv_1'\n", r"slew 'fast' is not a positive time in ns"),
+    ("slew = false\n[[stage]]\ncell = 'sg13g2_inv_1'\n", r"slew False is not a positive time in ns"),
+    ("loads = 0.02\n[[stage]]\ncell = 'sg13g2_inv_1'\n", "unknown key loads"),
 ])
 def test_garbled_chain_file_fails(tmp_path, text, message):
     path = tmp_path / "chain.toml"
@@ -693,6 +922,36 @@ def test_stage_words():
 def test_bad_stage_words_fail(words, message):
     with pytest.raises(paths.PathError, match=message):
         paths.parse_stage(words)
+
+
+@pytest.mark.parametrize("option, value, message", [
+    ("--load", "-0.02", "'-0.02' is not a positive capacitance in pF"),
+    ("--load", "20fF", "'20fF' is not a positive capacitance in pF"),
+    ("--load", "0", "'0' is not a positive capacitance in pF"),
+    ("--slew", "-0.05", "'-0.05' is not a positive time in ns"),
+    ("--slew", "fast", "'fast' is not a positive time in ns"),
+    ("--slew", "nan", "'nan' is not a positive time in ns"),
+])
+def test_garbled_load_or_slew_on_the_command_line_is_refused(capsys, option, value, message):
+    with pytest.raises(SystemExit) as stop:
+        paths.main(["--corner", CORNER, f"{option}={value}", "--stage", "sg13g2_inv_1", "--stage", "sg13g2_ebufn_2"])
+    assert stop.value.code == 2
+    assert message in capsys.readouterr().err
+
+
+def test_command_line_load_and_slew_reach_the_check(monkeypatch):
+    calls = []
+
+    def check(*given):
+        calls.append(given)
+        raise paths.PathError("not run")
+
+    monkeypatch.setattr(paths, "check", check)
+    for argv in (["--chain", "through_z"], ["--chain", "through_z", "--slew", "0.1"], ["--load", "0.03"],
+                 ["--chain-file", str(CASES / "chain_through_z.toml"), "--load", "0.04"]):
+        assert paths.main(["--corner", CORNER, *argv]) == 2
+    assert [call[1] for call in calls] == ["through_z", "through_z", "ci", "chain_through_z"]
+    assert [call[-2:] for call in calls] == [(0.02, 0.05), (0.02, 0.1), (0.03, paths.SLEW), (0.04, 0.05)]
 
 
 @pytest.mark.parametrize("words", [["--chain", "ci"], []])
