@@ -193,8 +193,13 @@ erta.checks.release`` on its library.
 
 Z's capacitance is measured with TE_B high by driving Z from a ramp
 source, for rise and fall. It is the charge over the whole swing, because no
-stage switches on that net while the driver is off. The load index of the cell
-starts at 0.001 pF plus Z's rise capacitance, as the kit's does.
+stage switches on that net while the driver is off. The first load index of
+the cell, 0.001 pF plus Z's rise capacitance, is the kit's, but our index is the
+testbench capacitor, where the kit's is the total net capacitance. OpenSTA adds
+Z's own capacitance to the load it looks a table up at, so it reads a stage
+through Z high: +3.3% to +18.4% on sg13g2_ebufn_2 A to Z at 10 fF and 20 fF of
+external load (Design review, DR2). The kit's convention stands on the pending
+list as spec:liberty:three-state-index.
 
 The largest time step is a twentieth of the output edge's 20% to 80% time,
 between 2 ps and 20 ps. The input needs no resolving, because its threshold time

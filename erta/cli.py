@@ -178,23 +178,26 @@ def command_merge(arguments):
     out = layout.library
     out.parent.mkdir(parents=True, exist_ok=True)
     cells = ", ".join(path.stem for path in paths)
+    libraries = [parse_file(path) for path in paths]
     ageing = "Fresh, no ageing."
+    if arguments.age:
+        block = merged_assumptions(arguments, paths, libraries)
     if arguments.scaled:
         ageing = (f"Aged to {arguments.age} by scaling the tables of the fresh library erta_{place.name} with "
                   "derates fitted in the two BTI shifts (erta fit, erta scale). The tables are scaled, not "
-                  "simulated, and pin capacitances are those of the fresh library. Each cell's notes give the age "
-                  "and its shift pair, the training pairs, the fit's worst residual and the ageing assumptions.")
+                  f"simulated, and pin capacitances are those of the fresh library. {block} Each cell's file in "
+                  f"{folder}/ gives the shift pair of the age, the training pairs and the fit's worst residual.")
     elif arguments.age:
         ageing = (f"Aged to {arguments.age} by BTI threshold shifts in series with the gates (erta age), on the grids "
-                  f"and at the time steps of the fresh library erta_{place.name}. Each cell's notes give the ageing "
-                  "assumptions and the pin probabilities.")
+                  f"and at the time steps of the fresh library erta_{place.name}. {block} Each cell's file in "
+                  f"{folder}/ gives its pin probabilities and the shift of each device.")
     source = ("scaled from cells characterised with ngspice" if arguments.scaled else "characterised with ngspice")
     comment = (f"ERTA library {layout.library_name}: {cells}, {source} at {place.name} "
                f"({place.section}, {place.vdd:g} V, {place.temperature:g} C) on the kit's plain netlists. {ageing} "
                f"Merged from {folder}/, whose files carry each cell's own notes.")
     if place.extrapolated:
         comment += " The device models are extrapolated past the kit's highest corner temperature."
-    merged = merge([parse_file(path) for path in paths], layout.library_name)
+    merged = merge(libraries, layout.library_name)
     try:
         notes = library_notes(merged, left_out_tables())
     except FiguresError as error:
@@ -205,6 +208,24 @@ def command_merge(arguments):
     for text in left_out:
         print(f"erta: left out of {out.name}: {text}")
     return 0
+
+
+def merged_assumptions(arguments, paths, libraries):
+    """The ageing assumptions of an aged or scaled merge, as one line of text. Every cell file must carry the same
+    block, because a library holds one set of assumptions."""
+    from .ageing.parameters import PARAMETERS, AgeingError, assumptions, load
+
+    source = arguments.parameters or PARAMETERS
+    try:
+        # A Liberty string cannot hold a double quote, and the assumptions quote the paper's title
+        block = " ".join(assumptions(load(source), arguments.age)).replace('"', "'")
+    except AgeingError as error:
+        raise SystemExit(f"erta: {error}") from None
+    for path, library in zip(paths, libraries):
+        if block not in str(library.get("comment") or ""):
+            raise SystemExit(f"erta: {path}: its comment does not carry the ageing assumptions of {source} at "
+                             f"{arguments.age}, so it was aged with other ones")
+    return block
 
 
 def command_sample(arguments):
@@ -388,6 +409,9 @@ def build_parser():
                      help="merge the scaled cells of --age (BUILD/cells/CORNER_AGE_scaled, from erta scale) into "
                           "BUILD/lib/erta_CORNER_AGE_scaled.lib")
     one.add_argument("--cells", nargs="+", required=True, metavar="CELL", help="the cells to merge, in this order")
+    one.add_argument("--parameters",
+                     help="the BTI parameter file the cells of --age were aged with, whose assumptions the header "
+                          "states (default: config/ageing.toml)")
     one.add_argument("--build", default=str(DEFAULT), help="the build folder that characterise wrote (default: build)")
     one.set_defaults(function=command_merge)
 

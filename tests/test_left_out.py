@@ -1,8 +1,10 @@
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from erta import cli
+from erta.ageing.parameters import assumptions, load
 from erta.build import at
 from erta.checks import sample_corners
 from erta.characterise.figures import FiguresError, cell_figures, left_out, pending_key
@@ -139,23 +141,31 @@ def unnamed(comment, cell, entries):
 
 
 def written_libraries():
-    """(path, cells) of every written library of the CI sample that holds a cell with a table left out."""
+    """(path, cells, age) of every written library of the CI sample, fresh and aged, that holds a cell with a
+    table left out."""
+    ages = [None, *tomllib.loads((ROOT / "config" / "ci.toml").read_text()).get("ages", [])]
     found = []
     for corner in sample_corners():
-        place = at(BUILD, corner)
-        found.append((place.library, sorted(left_out())))
-        found += [(place.cell_library(cell), [cell]) for cell in sorted(left_out())]
+        for age in ages:
+            place = at(BUILD, corner, age)
+            found.append((place.library, sorted(left_out()), age))
+            found += [(place.cell_library(cell), [cell], age) for cell in sorted(left_out())]
     return found
 
 
-def test_every_written_library_names_its_missing_edges():
+def test_every_written_library_names_its_missing_edges_and_its_ageing_assumptions():
     assert left_out(), "config/left_out.toml leaves nothing out, so this test reads no header"
-    for path, cells in written_libraries():
+    assert any(age for _, _, age in written_libraries()), "the CI sample has no aged corner, so no block is read"
+    for path, cells, age in written_libraries():
         library = parse_file(path)
         comment = str(library.get("comment"))
         for cell in cells:
             assert library.group("cell", cell) is not None, f"{path} has no {cell}"
             assert unnamed(comment, cell, left_out()[cell]) == [], f"{path}: {comment}"
+        # An aged library states dVmax, tau and beta as assumptions, merged or per cell
+        if age:
+            block = " ".join(assumptions(load(), age)).replace('"', "'")
+            assert block in comment and "illustrative" in block, f"{path}: {comment}"
 
 
 def test_header_names_the_enable_rise_of_sg13g2_ebufn_2():

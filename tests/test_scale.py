@@ -384,6 +384,18 @@ def test_merge_of_a_scaled_place(tmp_path, capsys):
     assert f"Merged from {at(build, CORNER, '1y', scaled=True).cells}/" in comment
     assert table(merged, INV_CELL, "Y", "timing", "cell_rise") == table(scaled_path(build, "1y"), INV_CELL, "Y",
                                                                          "timing", "cell_rise")
+    # The header states the ageing assumptions itself, as each scaled cell's file does
+    block = " ".join(assumptions(load(), "1y")).replace('"', "'")
+    assert block in comment and "dVmax" in block and "illustrative" in block
+
+
+def test_merge_of_scaled_cells_aged_with_other_assumptions_fails(tmp_path, capsys):
+    build = inv_build(tmp_path)
+    assert run(capsys, "scale", "--corner", CORNER, "--age", "1y", "--cells", INV_CELL, "--build", build)[0] == 0
+    with pytest.raises(SystemExit, match="does not carry the ageing assumptions"):
+        main(["merge", "--corner", CORNER, "--age", "1y", "--scaled", "--cells", INV_CELL, "--build", str(build),
+              "--parameters", str(CASES.parent / "ageing" / "nbti_off.toml")])
+    assert not (build / "lib" / f"erta_{CORNER}_1y_scaled.lib").exists()
 
 
 def test_merge_of_the_fresh_place_is_unchanged(tmp_path, capsys):
