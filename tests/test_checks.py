@@ -139,7 +139,7 @@ def test_disable_check_runs_on_every_three_state_cell_of_the_library(two_cell_bu
         ("sg13g2_ebufn_2", {"rise": "XN3", "fall": "XP2"}), ("sg13g2_einvn_2", {"rise": "XN2", "fall": "XP1"})]
     for result in results:
         assert result.slew == pytest.approx(50 * PS) and result.load == pytest.approx(6 * FF)
-        assert result.heaviest == pytest.approx(30 * FF)
+        assert result.heaviest == {"rise": pytest.approx(30 * FF), "fall": pytest.approx(30 * FF)}
         assert all(result.second[edge] > 0 and result.driven[edge] >= release.DRIVEN_MINIMUM for edge in ("rise", "fall"))
     # The pull's time counts Z's own capacitance: 5 fF on sg13g2_ebufn_2, 4 fF rising on sg13g2_einvn_2
     assert results[0].pulled["rise"] == pytest.approx(release.pulled(10e3, 35 * FF))
@@ -306,21 +306,22 @@ def test_switch_levels_of_an_inverter_chain():
 def test_release_time_of_a_decaying_current():
     time = np.linspace(0, 1e-9, 10001)
     current = np.where(time < 100e-12, 80e-6, 80e-6 * np.exp(-(time - 100e-12) / 50e-12))
-    delay, driven = release.released_at(time, current, 50e-12, 100e-12)
+    fall, driven = release.released_at(time, current, 50e-12, (0.2, 0.8))
     assert driven == pytest.approx(80e-6)
-    assert delay == pytest.approx(50e-12 * math.log(10), rel=1e-3)
+    # From 80% to 20% of an exponential: tau (ln 5 - ln 1.25)
+    assert fall == pytest.approx(50e-12 * math.log(4), rel=1e-3)
 
 
 def test_release_time_needs_a_driven_current():
     time = np.linspace(0, 1e-9, 101)
     with pytest.raises(CheckError, match="driven current"):
-        release.released_at(time, np.full(time.size, 1e-9), 50e-12, 100e-12)
+        release.released_at(time, np.full(time.size, 1e-9), 50e-12, (0.2, 0.8))
 
 
 def test_release_time_of_a_current_that_never_falls():
     time = np.linspace(0, 1e-9, 101)
     with pytest.raises(MeasureError):
-        release.released_at(time, np.full(time.size, 80e-6), 50e-12, 100e-12)
+        release.released_at(time, np.full(time.size, 80e-6), 50e-12, (0.2, 0.8))
 
 
 # OpenSTA at a set load

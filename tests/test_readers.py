@@ -289,20 +289,26 @@ def test_opensta_load_outside_the_index_fails(loads):
         opensta.prepared(library, tri, CORNER, slew, tables, loads)
 
 
-def test_disable_delay_reads_cell_fall_on_its_own_axes():
+def test_disable_check_reads_each_table_on_its_own_axes():
     library = parse_file(SHARED)
     tri = tristate.three_state_cells(library)[0]
     found = release.table_figures(library, tri, CORNER, SHARED)
+    # The rise transition's slew nearest 96.6 ps and its lightest load, where fall_transition is read off its grid
     assert (found.slew, found.load) == (pytest.approx(0.1 * NS), pytest.approx(1 * FF))
-    assert found.table["rise"] == pytest.approx(0.044 * NS)
-    fall = bilinear_by_hand(0.05, 0.3, 0.6, 3, (0.036, 0.046, 0.055, 0.070), 0.1, 1)
-    assert found.table["fall"] == pytest.approx(fall * NS) and fall == pytest.approx(0.0416333, rel=1e-5)
+    assert found.table["rise"] == pytest.approx(0.028 * NS)
+    fall = bilinear_by_hand(0.05, 0.3, 0.5, 2, (0.033, 0.035, 0.180, 0.184), 0.1, 1)
+    assert found.table["fall"] == pytest.approx(fall * NS) and fall == pytest.approx(0.0632, rel=1e-5)
+    # Each delay at the slew and the heaviest load of its own table
+    assert found.heaviest == {"rise": pytest.approx(100 * FF), "fall": pytest.approx(3 * FF)}
+    assert found.delays["rise"] == pytest.approx(0.064 * NS)
+    assert found.delays["fall"] == pytest.approx(bilinear_by_hand(0.05, 0.3, 0.6, 3, (0.036, 0.046, 0.055, 0.070),
+                                                                  0.1, 3) * NS)
 
 
-def test_disable_delay_point_outside_cell_fall_fails(tmp_path):
-    path = changed(tmp_path, ('index_2 ("0.2, 0.6, 3")', 'index_2 ("2, 2.6, 3")'))
+def test_disable_check_point_outside_fall_transition_fails(tmp_path):
+    path = changed(tmp_path, ('index_2 ("0.5, 2, 4")', 'index_2 ("2, 2.6, 4")'))
     library = parse_file(path)
-    with pytest.raises(CheckError, match="cell_fall: 1 lies outside index_2"):
+    with pytest.raises(CheckError, match="fall_transition: 1 lies outside index_2"):
         release.table_figures(library, tristate.three_state_cells(library)[0], CORNER, path)
 
 

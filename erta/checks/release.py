@@ -30,7 +30,7 @@ WINDOW_RERUNS = 2
 @dataclass
 class Release:
     """table holds the transitions at (slew, load), second the drain-current route's fall times; delays holds
-    the delays at (slew, heaviest) and pulled the pull's own time there."""
+    the delays at the slew and each delay table's heaviest load, and pulled the pull's own time there."""
     cell: str
     corner: str
     slew: float
@@ -42,7 +42,7 @@ class Release:
     second: dict = field(default_factory=dict)
     driven: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
-    heaviest: float = 0.0
+    heaviest: dict = field(default_factory=dict)
     delays: dict = field(default_factory=dict)
     pulled: dict = field(default_factory=dict)
 
@@ -108,15 +108,15 @@ def table_figures(library, tri, corner_name, path):
                "fall": value_at(*fall, slews[i], loads[j], f"{where} fall_transition") * seconds}
     result = Release(tri.cell, corner_name, slews[i] * seconds, loads[j] * farads, figures, tri.enable, tri.output)
 
-    # Delays at the heaviest load of cell_rise, where the pull's own time is nearly all of them. The output's
-    # own capacitance, with the driver off, is on the net too.
-    delays = {edge: table(group, f"cell_{edge}", library) for edge in ("rise", "fall")}
-    heaviest = delays["rise"][1][-1]
-    result.heaviest = heaviest * farads
-    for edge, found in delays.items():
+    # Delays at the heaviest load of each delay table, where the pull's own time is nearly all of them. The
+    # output's own capacitance, with the driver off, is on the net too.
+    for edge in ("rise", "fall"):
+        found = table(group, f"cell_{edge}", library)
         own = output.get(f"{edge}_capacitance", output.get("capacitance"))
         if own is None:
             raise CheckError(f"{where}: {tri.output} has no {edge}_capacitance")
+        heaviest = found[1][-1]
+        result.heaviest[edge] = heaviest * farads
         result.delays[edge] = value_at(*found, slews[i], heaviest, f"{where} cell_{edge}") * seconds
         result.pulled[edge] = pulled(arc.PULL_OHMS, (heaviest + float(own)) * farads)
     return result
@@ -302,7 +302,7 @@ def lines(results):
                          f"drain current of {result.driven[edge] * 1e6:.3g} uA falls between the slew thresholds in "
                          f"{result.second[edge] * 1e12:.4g} ps, ratio {ratio(result.table[edge], result.second[edge]):.3g}")
         for edge in ("rise", "fall"):
-            found.append(f"  {edge} delay at {result.heaviest * 1e15:.4g} fF: table {result.delays[edge] * 1e12:.4g} ps, "
+            found.append(f"  {edge} delay at {result.heaviest[edge] * 1e15:.4g} fF: table {result.delays[edge] * 1e12:.4g} ps, "
                          f"pull {result.pulled[edge] * 1e12:.4g} ps (R C ln(10/9) with Z's own capacitance), ratio "
                          f"{ratio(result.delays[edge], result.pulled[edge]):.3g}")
     return found

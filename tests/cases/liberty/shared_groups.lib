@@ -260,6 +260,16 @@ library (erta_slow_1p08V_125C) {
           index_2 ("0.2, 0.6, 3");
           values ("0.030, 0.032, 0.040", "0.034, 0.036, 0.046", "0.050, 0.055, 0.070");
         }
+        rise_transition (erta_sg13g2_ebufn_2_delay_3x3) {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("1, 10, 100");
+          values ("0.020, 0.021, 0.022", "0.028, 0.029, 0.031", "0.090, 0.092, 0.095");
+        }
+        fall_transition (erta_sg13g2_ebufn_2_delay_3x3) {
+          index_1 ("0.01, 0.05, 0.3");
+          index_2 ("0.5, 2, 4");
+          values ("0.024, 0.025, 0.027", "0.033, 0.035, 0.038", "0.180, 0.184, 0.190");
+        }
       }
     }
   }
