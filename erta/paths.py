@@ -624,19 +624,13 @@ def deck(chain, corner, kit, netlists):
         0, 0, begin["rise"], 0, begin["rise"] + ramp(chain, "rise"), chain.vdd,
         begin["fall"], chain.vdd, begin["fall"] + ramp(chain, "fall"), 0)]
     stop = stop_time(points[-2], begin["fall"] + window(chain) + TAIL)
-    text = template("path.sp").substitute(
-        chain=chain.name, corner=corner.name, stages=len(chain.hops), drivers=IDLE_DRIVERS + 1,
+    ending = f"a bus of {IDLE_DRIVERS + 1} drivers" if bus else f"{chain.load:g} pF"
+    return template("path.sp").substitute(
+        chain=chain.name, corner=corner.name, stages=len(chain.hops), ending=ending,
         models=kit.models, section=corner.section, temperature=f"{corner.temperature:g}", options=OPTIONS,
         includes="\n".join(includes), vdd=f"{chain.vdd:g}", input=INPUT,
         pwl=" ".join(f"{value:.6g}" for value in points), instances="\n".join(instances),
         step=f"{STEP:.6g}", stop=f"{stop:.9g}", measures="\n".join(_measures(chain)))
-    if bus:
-        return text
-
-    # The template's title names a bus, so a chain that ends in a load gets a title of its own
-    title = (f"* ERTA path testbench: {chain.name} chain at {corner.name}, {len(chain.hops)} stages into "
-             f"{chain.load:g} pF")
-    return title + "\n" + text.split("\n", 1)[1]
 
 
 # Timings, in ns

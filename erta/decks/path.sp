@@ -1,4 +1,4 @@
-* ERTA path testbench: $chain chain at $corner, $stages stages into a bus of $drivers drivers
+* ERTA path testbench: $chain chain at $corner, $stages stages into $ending
 .lib $models/cornerMOSlv.lib $section
 .temp $temperature
 .option $options
