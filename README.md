@@ -117,10 +117,16 @@ high goes unchecked.
 
 `.venv/bin/python -m erta.paths` times a chain of written cells with OpenSTA on
 the merged library and with one ngspice transient of the same netlists, and
-compares the whole path (bound 10%). Stages run from the input to a bus, and
-the last stage must be a three-state cell, whose enable level is found from the
-library. With `--age 10y` the aged library is timed against the chain of aged
-netlists. For example
+compares the whole path (bound 10%). Stages run from the input to a bus, whose
+driver, the last stage, must be a three-state cell. With `--load 0.02` (pF, or
+`load = 0.02` in a chain file) the chain ends instead in a capacitor of that
+size on its last output, the last stage can be any cell, and a three-state cell
+can sit inside the chain. Enable levels left out are found from the library.
+`--slew` (or `slew`) sets the input slew in ns for both tools (0.0966 ns by
+default). OpenSTA holds every side input on a port of its own by case analysis,
+as a design would be constrained, and then merges into an output the slew of
+every arc from such a pin. With `--age 10y` the aged library is timed against
+the chain of aged netlists. For example
 
 ```
 .venv/bin/python -m erta.paths --corner slow_1p08V_125C --build build_mine \
@@ -143,6 +149,14 @@ cell = "sg13g2_ebufn_2"
 
 Fanout and bus loads are the library's smallest inverter unless `receiver =
 "CELL"` or `--receiver` names one. `--help` lists every option.
+
+A stage through a three-state output reads high in OpenSTA, because our load
+index is the testbench capacitor while OpenSTA adds Z's own capacitance to the
+net: +3.3% to +18.4% on sg13g2_ebufn_2 A to Z at 10 fF and 20 fF of external
+load (design review, DR2, and the pending row spec:liberty:three-state-index).
+A long chain absorbs it, but a short path in which Z drives a single light
+stage misses the 10% bound for it: sg13g2_inv_1, sg13g2_ebufn_2 and
+sg13g2_inv_1 into 2 fF fails.
 
 OpenSTA's load on each net must also equal the sum of the library's pin
 capacitances on that net, within the rounding of its report. The sum includes
