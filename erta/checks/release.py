@@ -251,14 +251,20 @@ def order_kept(table_figures, second):
     return straight < crossed
 
 
-def judge(table_figures, second, factor=FACTOR):
-    """Misses of the transitions against the drain-current route."""
+def over_factor(ours, theirs, what, route, factor):
+    """A miss for each edge whose figures lie further apart than factor."""
     misses = []
     for edge in ("rise", "fall"):
-        found = ratio(table_figures[edge], second[edge])
+        found = ratio(ours[edge], theirs[edge])
         if found > factor:
-            misses.append(f"disable {edge} transition: table {table_figures[edge] * 1e12:.4g} ps, drain current "
-                          f"{second[edge] * 1e12:.4g} ps, ratio {found:.3g} is over {factor:g}")
+            misses.append(f"disable {edge} {what}: table {ours[edge] * 1e12:.4g} ps, {route} "
+                          f"{theirs[edge] * 1e12:.4g} ps, ratio {found:.3g} is over {factor:g}")
+    return misses
+
+
+def judge(table_figures, second, factor=FACTOR):
+    """Misses of the transitions against the drain-current route."""
+    misses = over_factor(table_figures, second, "transition", "drain current", factor)
     if not order_kept(table_figures, second):
         misses.append(f"rise and fall do not pair: table rise {table_figures['rise'] * 1e12:.4g} ps, fall "
                       f"{table_figures['fall'] * 1e12:.4g} ps, drain current rise {second['rise'] * 1e12:.4g} ps, "
@@ -268,13 +274,7 @@ def judge(table_figures, second, factor=FACTOR):
 
 def judge_delays(delays, pulled_times, factor=FACTOR):
     """Misses of the delays at the heaviest load against the pull's own time."""
-    misses = []
-    for edge in ("rise", "fall"):
-        found = ratio(delays[edge], pulled_times[edge])
-        if found > factor:
-            misses.append(f"disable {edge} delay at the heaviest load: table {delays[edge] * 1e12:.4g} ps, pull "
-                          f"{pulled_times[edge] * 1e12:.4g} ps, ratio {found:.3g} is over {factor:g}")
-    return misses
+    return over_factor(delays, pulled_times, "delay at the heaviest load", "pull", factor)
 
 
 def measure(corner_name=CORNER, build=DEFAULT, library=None, workers=WORKERS):
