@@ -428,7 +428,10 @@ Each aged library is written one file per cell, build/cells/<corner>_<age>/,
 and merged by make into build/lib/erta_<corner>_<age>.lib. Its library name is
 erta_<corner>_<age>, and the header comment of each cell carries the opening
 notes of the aged netlist: its age, the assumptions block and the pin
-probabilities. The CI sample ages every cell of config/ci.toml that is not in
+probabilities. The merged library's header carries the assumptions block of
+the age too, read from the parameter file (``erta merge --age``, with
+``--parameters`` where it is not config/ageing.toml), and the merge refuses a
+cell whose file holds another block. The CI sample ages every cell of config/ci.toml that is not in
 ``fresh_only`` to each age of its ``ages``. sg13g2_mux4_1 and sg13g2_a221oi_1
 stay fresh in CI (DR17). Their aged corners join with the aged release.
 
@@ -762,7 +765,7 @@ quotes, because a Liberty string cannot hold one), the note that pin
 capacitances are fresh, and the sentence that the tables are scaled from the
 fresh library by fitted derates, not simulated. ``erta merge --scaled`` merges
 the scaled cells of an age into build/lib/erta_<corner>_<age>_scaled.lib, whose
-comment says the same.
+comment carries the same assumptions block and notice.
 
 tests/test_scale.py runs both commands on tmp builds. The worked entry above
 and its neighbours come from tests/cases/scale/inv.lib, a fresh
