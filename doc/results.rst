@@ -183,20 +183,24 @@ point is to be expected.
 Aged CI corner
 --------------
 
-Run: the two-core CI of commit 88abac0 named above (``taskset -c 0,1 bash
-.ci/run`` on a clean clone, empty HOME, no cache). The seven cells of
-config/ci.toml that are not ``fresh_only`` were aged to 10 years at
+Run: ``make WORKERS=3`` from an empty cache with the code of commit 4d7ff5a,
+then ``make signoff`` at commit 0f3df99, in the development checkout on a
+machine shared with a full run. The figures of this section match those of
+the two-core CI of commit 88abac0 named above, but for the disable arcs of
+sg13g2_ebufn_2, which this code measures anew, and the grid of sg13g2_buf_8,
+which the training runs of the scale check have grown since. The seven cells
+of config/ci.toml that are not ``fresh_only`` were aged to 10 years at
 slow_1p08V_125C with the assumptions of config/ageing.toml, which are
 illustrative and not fitted to SG13G2 devices: NBTI on PMOS with dVmax 0.06 V,
 tau 1e8 s and beta 0.25, PBTI on NMOS with dVmax 0.03 V, tau 3e8 s and beta
 0.3, so that at 10 years dVth is 44.18 mV (NBTI) and 19.13 mV (PBTI) before
 each device's stress probability, with every pin probability at 0.5. Each cell
 was characterised together with its fresh netlist, on one grid and at one time
-step a point, and no point had to be made again for its step.
+step a point.
 
 ``signoff run signoff/erta.toml`` judged the aged corner on the aged netlists
-and ended in SIGNOFF PASS: liberty 50 of 50, logic 14 of 14 and arcs 413 of
-413, the merged library and the per-cell files each a corner. The delay or
+and ended in SIGNOFF PASS: liberty 50 of 50, logic 14 of 14, arcs 413 of 413
+and faults 4 of 4, the merged library and the per-cell files each a corner. The delay or
 slew closest to the bound was sg13g2_xnor2_1 B to Y fall when !A between grid
 points, 277.1 ps against 283.9 ps (-2.39%, 0.48 of 5% or 2 ps), in the
 per-cell file. The kit ships no aged tables, so the corner carries
@@ -237,14 +241,14 @@ of these cells lies under 10 ps, so none is marked.
    * - sg13g2_buf_8
      - 1.1228
      - A to X cell_fall at 2.5074, 0.001
-     - 0.9988
-     - A to X fall_transition at 0.174, 0.001
+     - 0.9987
+     - A to X rise_transition at 0.2517, 0.001
      - 0.7372 to 0.7637
    * - sg13g2_ebufn_2
      - 1.1403
      - TE_B to Z three_state_enable cell_fall at 2.5074, 0.00606858
-     - 0.9251
-     - TE_B to Z three_state_disable fall_transition at 2.5074, 0.00606858
+     - 0.9728
+     - TE_B to Z three_state_disable fall_transition at 2.5074, 0.0117936
      - 0.7367 to 0.7934
    * - sg13g2_nand2_1
      - 1.2576
@@ -270,12 +274,10 @@ little in absolute terms. Those entries are in the CSV files, and the report
 gives each cell's least and greatest.
 
 The CI chain on the aged library against one ngspice transient of the chain of
-aged netlists (``python -m erta.paths --corner slow_1p08V_125C --age 10y`` in
-the clone of that run, after it) reads 1.15906 ns against 1.24438 ns (-6.86%)
-for the rising input and 1.22335 ns against 1.33499 ns (-8.36%) for the
-falling one, inside the 10% bound. The fresh chain of the same build reads
--6.68% and -8.07%, so ageing leaves the chain about as optimistic as it was
-(design review, B13).
+aged netlists reads -6.58% for the rising input and -8.26% for the falling one,
+inside the 10% bound, and the fresh chain of the same build -6.41% and -7.97%
+(section Paths through a three-state stage, sides held by case analysis), so
+ageing leaves the chain about as optimistic as it was (design review, B13).
 tests/test_corners.py read the fresh and the aged CI libraries as two OpenSTA
 corners with no warning.
 
@@ -379,16 +381,21 @@ Own checks of figures that signoff does not re-simulate
      - steepest -0.0093 (sg13g2_o21ai_1 Y from B1 when A1&A2 fall_power at 2.507 ns), 38 tables
      - with the planted fault energy_on_falling_edge, -1.009 (sg13g2_inv_1 fall_power)
      - 0.1
-   * - three_state_disable of sg13g2_ebufn_2 at 640.8 ps and 6.065 fF (rise, fall)
-     - 141.9 ps, 58.98 ps
-     - 198.3 ps, 59.66 ps, the drain current of XN3 and XP2 (the devices TE_B switches off) below 10% of its value under a 10 kohm pull (``python -m erta.checks.release`` at commit b2b3647)
+   * - three_state_disable rise_transition and fall_transition of sg13g2_ebufn_2 at 96.6 ps and 6.069 fF
+     - 28.25 ps, 55.40 ps
+     - 33.09 ps, 54.39 ps, the drain current of XN3 and XP2 (the devices TE_B switches off) falling from 80% to 20% of its value under a permanent 10 kohm pull
+     - factor 1.5, rise and fall in the same order
+   * - three_state_disable cell_rise and cell_fall of sg13g2_ebufn_2 at 96.6 ps and 605.1 fF
+     - 653.9 ps, 650.5 ps
+     - 642.8 ps, the pull's own R C ln(10/9) with Z's 5 fF
      - factor 1.5
 
 Run: ``python -m erta.checks.power``, ``python -m erta.checks.quiet`` and
 ``python -m erta.checks.energy --library build/lib/erta_slow_1p08V_125C.lib``
-at commit f46348b on the CI sample library written at commit b6c7e95; the
-disable row as it says. The two input capacitance rows come from ``python -m
-erta.checks.pincap`` at commit edd5f4f on the CI sample library written by
+at commit f46348b on the CI sample library written at commit b6c7e95. The two
+disable rows come from ``python -m erta.checks.release`` on the CI sample
+library written by ``make`` with the code of commit 4d7ff5a. The two input
+capacitance rows come from ``python -m erta.checks.pincap`` at commit edd5f4f on the CI sample library written by
 ``make WORKERS=2`` at the same commit.
 
 The second route for input capacitance drives the pin as a receiver is driven
@@ -423,6 +430,52 @@ sg13g2_inv_1 changes sign at another slew in the table than in the figure, so
 its ratio over the grid means little. Two output falls behind a series PMOS
 (sg13g2_nor2_1 A and sg13g2_o21ai_1 A1) miss by 3.71 and 1.72 and stand as
 listed misses (B9 of the design review).
+
+Three-state disable tables
+--------------------------
+
+Run: ``python -m erta.checks.disable --corner slow_1p08V_125C``, with and
+without ``--age 10y``, on the CI sample library written by ``make`` with the
+code of commit 4d7ff5a. The check runs the disable bench of the method
+directly, on its own deck and measurement, at the centres of the first, a
+middle and the last grid cell of each axis of every three_state_disable table
+of sg13g2_ebufn_2, and reads each table there as OpenSTA does. No point missed
+5% or 2 ps. The worst point of each table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - fresh: slew, load, table against direct run
+     - share of the bound
+     - 10y: slew, load, table against direct run
+     - share of the bound
+   * - cell_rise
+     - 23.48 ps, 8.931 fF, 27.51 ps against 28.31 ps
+     - 0.40
+     - 23.48 ps, 8.931 fF, 27.20 ps against 27.97 ps
+     - 0.38
+   * - rise_transition
+     - 1885.2 ps, 67.47 fF, 177.91 ps against 179.91 ps
+     - 0.22
+     - 1885.2 ps, 8.931 fF, 181.15 ps against 183.25 ps
+     - 0.23
+   * - cell_fall
+     - 135.3 ps, 8.931 fF, 15.98 ps against 15.46 ps
+     - 0.26
+     - 135.3 ps, 8.931 fF, 15.89 ps against 15.36 ps
+     - 0.26
+   * - fall_transition
+     - 23.48 ps, 8.931 fF, 27.72 ps against 28.02 ps
+     - 0.15
+     - 23.48 ps, 8.931 fF, 28.49 ps against 28.70 ps
+     - 0.10
+
+The same check, at commit 4075024, on the CI sample library of commit 837a448, whose delays ran
+until Z had moved 26% (rise) or 35% (fall) of VDD and whose transitions were
+the pull's own, missed at all 36 points fresh and at 10y, by up to 86 times the
+bound on a delay (cell_rise at 1885.2 ps and 8.931 fF, 191.4 ps against
+19.9 ps) and 3,377 times on a transition.
 
 Liberty parse and write speed
 -----------------------------
@@ -509,6 +562,60 @@ With the code of this change (``python -m erta.paths --corner slow_1p08V_125C
 --chain ci`` at commit 209373d on the CI sample library written at commit
 b6c7e95) the CI chain reads 1.22681 ns against 1.19806 ns (+2.40%) for the
 rising input and 1.30732 ns against 1.28202 ns (+1.97%) for the falling one.
+
+Paths through a three-state stage, sides held by case analysis
+--------------------------------------------------------------
+
+Run: ``python -m erta.paths --corner slow_1p08V_125C --chain through_z`` and
+``--chain ci``, each with and without ``--age 10y``, at commit 4075024 on the
+CI sample library written by ``make`` with the code of commit 4d7ff5a. Every
+side input is a port held by ``set_case_analysis``. The through_z chain is
+sg13g2_inv_1, sg13g2_nand2_1 (A, B=1), sg13g2_nor2_1 (A, B=0), sg13g2_o21ai_1
+(B1, A1=1, A2=0), sg13g2_xnor2_1 (A, B=0), sg13g2_ebufn_2 (A, TE_B=0) and
+sg13g2_buf_8, with no fanout receivers, 20 fF on the last output and an input
+slew of 50 ps, so that Z drives a further stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - library
+     - rise input
+     - fall input
+   * - through_z
+     - fresh
+     - 621.52 ps against 591.91 ps, +5.00%
+     - 750.81 ps against 739.01 ps, +1.60%
+   * - through_z
+     - 10y, aged netlists
+     - 646.51 ps against 617.25 ps, +4.74%
+     - 779.78 ps against 768.03 ps, +1.53%
+   * - CI
+     - fresh
+     - 1121.30 ps against 1198.06 ps, -6.41%
+     - 1179.80 ps against 1282.02 ps, -7.97%
+   * - CI
+     - 10y, aged netlists
+     - 1162.55 ps against 1244.38 ps, -6.58%
+     - 1224.69 ps against 1334.99 ps, -8.26%
+
+On the rising input of the fresh through_z chain OpenSTA gives Z a slew of
+82.2 ps, the A to Z table's, against 52.7 ps in ngspice, and sg13g2_buf_8
+reads 119.6 ps against 117.9 ps. The stage through Z reads +15.9% (rise input)
+and +16.8% (fall input), because OpenSTA counts Z's own capacitance twice
+(DR2), and sg13g2_o21ai_1 gives Y a slew of 140.4 ps against 80.1 ps, because
+OpenSTA merges the slews of its A1 and A2 arcs, whose pins are held by case
+analysis. The same chain on the CI sample library of commit 837a448 read
++16.00% and +8.60% fresh and +15.67% and +8.17% at 10y (paths at commit
+774b8d3), where Z's slew was the pull's own 20% to 80% time of the disable
+transition (251.6 ps).
+
+A short path in which Z drives a single light stage misses the bound for DR2's
+cause: sg13g2_inv_1, sg13g2_ebufn_2 and sg13g2_inv_1 into 2 fF, with no
+receivers and an input slew of 50 ps, reads 214.04 ps against 184.85 ps
+(+15.79%) for the rising input and 226.82 ps against 194.37 ps (+16.69%) for
+the falling one (``--stage`` words at commit 4075024 on the same library). The
+sg13g2_ebufn_2 stage reads +20.4% and +21.5%.
 
 Chains of one's own
 -------------------
