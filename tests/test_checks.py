@@ -145,6 +145,12 @@ def test_disable_check_runs_on_every_three_state_cell_of_the_library(two_cell_bu
     assert results[0].pulled["rise"] == pytest.approx(release.pulled(10e3, 35 * FF))
     assert results[1].pulled["rise"] == pytest.approx(release.pulled(10e3, 34 * FF))
     assert len(release.lines(results)) == 10
+    # The case's transitions are of the size of a pull's own (300 ps and 1.2 ns, rise equal to fall) and its
+    # delays about five times the pull's time, so every figure of the second route misses
+    for result in results:
+        assert [miss.split(":")[0] for miss in result.misses] == [
+            "disable rise transition", "disable fall transition", "rise and fall do not pair",
+            "disable rise delay at the heaviest load", "disable fall delay at the heaviest load"]
 
 
 @pytest.mark.parametrize("missing", [0, 1])
