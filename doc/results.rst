@@ -1204,6 +1204,80 @@ The points now include the middle-load row that every side state runs for its
 input capacitance (204 points on sg13g2_mux4_1 at slow_1p08V_125C, 4.9% of its
 points), and no point runs twice in one step of a cold run.
 
+Full run with the disable transition of a held copy
+---------------------------------------------------
+
+Run: ``make -j4 full`` on a clone of commit 4d7ff5a on this machine from an
+empty cache, stopped after the slow_1p08V_125C corner and resumed as ``make
+-j6 full`` on its cache, about 2 hours 50 minutes in all while a CI build and a
+two-core CI run shared the machine. All nine cells were written at all six
+shipped corners, with the enable rise of sg13g2_ebufn_2 left out of every
+library. The corners check read the six libraries as OpenSTA corners of one
+netlist of all nine cells with no warning. ``signoff run signoff/release.toml``
+ended in SIGNOFF PASS: liberty 372 of 372, logic 108 of 108, reference 12 of 12
+(median error against the kit's tables 2.73% to 3.38%, bound 25%) and arcs
+6,697 of 6,697. The closest to the bound was sg13g2_mux4_1 S0 to X rise at
+typ_1p20V_25C on a grid point, 292.0 ps against the slowest state's 279.0 ps
+(+4.63%, 0.93 of 5% or 2 ps), as in the run of commit c86a8b8 below.
+
+On the libraries of this run, at commit 0f3df99: ``python -m
+erta.checks.disable`` (36 points between grid lines of the disable tables,
+none missed), ``python -m erta.checks.release`` (the transition against the
+drain current, rise and fall, factor 1.5) and ``python -m erta.paths`` with the
+through_z and the full chain (rise and fall input, bound 10%). The delays at
+the heaviest load read 1.01 to 1.02 of the pull's own time at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - points
+     - disable tables, worst share of 5% or 2 ps
+     - second route, transition ratio (rise, fall)
+     - through_z chain
+     - full chain
+   * - slow_1p08V_125C
+     - 13,038
+     - 0.40
+     - 1.17, 1.02
+     - +4.91%, +1.50%
+     - -7.95%, -4.31%
+   * - typ_1p20V_25C
+     - 13,497
+     - 0.33
+     - 1.17, 1.04
+     - +5.20%, +2.22%
+     - -6.56%, -2.51%
+   * - fast_1p32V_m40C
+     - 13,912
+     - 0.43
+     - 1.07, 1.15
+     - +4.88%, +2.41%
+     - -4.32%, -1.04%
+   * - typ_1p50V_25C
+     - 14,250
+     - 0.46
+     - 1.03, 1.18
+     - +5.53%, +3.18%
+     - -3.82%, -0.62%
+   * - slow_1p35V_125C
+     - 13,266
+     - 0.27
+     - 1.08, 1.07
+     - +5.85%, +2.60%
+     - -5.61%, -2.68%
+   * - fast_1p65V_m40C
+     - 15,216
+     - 0.58
+     - 1.08, 1.35
+     - +6.18%, +3.83%
+     - -1.67%, +1.02%
+
+The full chain reads lower than on the libraries of the first full run
+(section Whole timed paths, +0.14% and +2.90%), which were made before the
+input capacitance change (DR18) and timed with the sides tied by constants.
+The two causes were not measured apart.
+
 Full run with grouped side states and per-table grids
 -----------------------------------------------------
 
