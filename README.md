@@ -197,7 +197,7 @@ of the specification not yet built.
 | erta/characterise/ | planning.py (arcs, side states and every bench of a cell), simulation.py (the session, cache keys and jobs on the pool), job.py and measure.py (one point in a worker), refinement.py (the rule, both bounds and its criteria), figures.py (the record the writer takes), library.py (Liberty per cell), run.py (the ordered steps) |
 | erta/build.py, erta/units.py | the build layout for a corner and an age, and the library's units, energy being the capacitance unit times the voltage unit squared |
 | erta/ageing/ | BTI parameters and pin probabilities, stress probabilities from operating points, the aged netlist (`erta age`), derates of aged cell libraries over fresh ones (`erta derate`), the derate fit in the two BTI shifts (`erta fit`), the scaled library of an age (`erta scale`), and the scale check's comparison with direct runs (none yet run by a flow) |
-| erta/checks/ | our own checks of figures `signoff` does not re-simulate tightly: pin capacitance, leakage and energy per edge by worked figures, the energy slope against the load, the three-state disable delay, OpenSTA's tri-state figure, and corner libraries read together as OpenSTA corners (no warning) |
+| erta/checks/ | our own checks of figures `signoff` does not re-simulate tightly: pin capacitance, leakage and energy per edge by worked figures, the energy slope against the load, the three-state disable tables against direct runs and by a second route, OpenSTA's tri-state figure, and corner libraries read together as OpenSTA corners (no warning) |
 | erta/paths.py, sta/ | whole timed paths, OpenSTA against one ngspice transient |
 | erta/mapping.py, synth/ | mapping a small design with Yosys on every written library |
 | erta/reports/ | error histograms against the kit's tables |
