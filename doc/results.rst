@@ -8,6 +8,24 @@ clone used an empty HOME and no cache.
 CI sample at slow_1p08V_125C
 ----------------------------
 
+Run: ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 6a3d2e9, with
+an empty HOME, no cache and shared/ beside it, on an otherwise quiet machine,
+with the disable transition of a held copy. The whole CI took 4,411 s, past the
+60 minutes of the specification: 48 s to install, 3,631 s to characterise
+32,039 points in 59,142 transients, and 726 s for the tests and the three
+sign-offs (pytest 413 s, the four planted faults 162 s). pytest reported 1,721
+passed and 3 listed misses, and ``signoff run`` ended in SIGNOFF PASS on
+signoff/fresh.toml (arcs 1,116 of 1,116), signoff/scale.toml (arcs 72 of 72)
+and signoff/erta.toml (arcs 413 of 413, all four planted faults caught). The
+change adds 408 points, those of the disable tables of sg13g2_ebufn_2 fresh and
+aged, and five other CI cells ran as fast with its code as with that of commit
+837a448, side by side (272.6 s and 268.0 s for 3,458 points on two workers).
+The machine was slower than in the runs below: sg13g2_buf_8 with
+sg13g2_o21ai_1 took 106.6 s by the code of commit 837a448 for the 1,417 points
+that took 88.7 s at commit 389c87d, and sg13g2_o21ai_1's nine netlists took
+24 minutes against 15.5 in the run of commit 256d5e9. The CI budget stands on
+signoff/pending (spec:ci:two-core-budget).
+
 Run: ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 256d5e9, with
 an empty HOME, no cache and shared/ beside it, with the aged corner and the
 scale check (the two sections after this one). Another CI run loaded the other
