@@ -97,9 +97,11 @@ class Definition:
     receiver: str | None = None
     load: float | None = None
     slew: float = SLEW
+    receiver_fanout: int = 0
 
 
-# Each stage but the last also drives its receivers (inverter inputs, outputs left open).
+# Each stage but the last also drives its receivers (inverter inputs, outputs left open unless the chain
+# gives a receiver fanout, when each receiver drives that many more of the same inverter).
 # The last stage drives the bus, with idle copies of its own cell, or else the chain's load.
 CHAINS = {
     "ci": Definition("ci", (
@@ -132,6 +134,22 @@ CHAINS = {
         Stage("sg13g2_ebufn_2", "A", {"TE_B": 0}, 0),
         Stage("sg13g2_buf_8", "A", {}, 0),
     ), RECEIVER, load=0.02, slew=0.05),
+    # Inner nets whose receivers drive a gate of their own, or are left open
+    "receivers_3": Definition("receivers_3", (
+        Stage("sg13g2_nand2_1", "A", {"B": 1}, 3),
+        Stage("sg13g2_inv_1", "A", {}, 3),
+        Stage("sg13g2_buf_8", "A", {}, 0),
+    ), RECEIVER, load=0.02, slew=0.05, receiver_fanout=1),
+    "receivers_2": Definition("receivers_2", (
+        Stage("sg13g2_nand2_1", "A", {"B": 1}, 2),
+        Stage("sg13g2_inv_1", "A", {}, 2),
+        Stage("sg13g2_buf_8", "A", {}, 0),
+    ), RECEIVER, load=0.02, slew=0.05, receiver_fanout=1),
+    "receivers_2_open": Definition("receivers_2_open", (
+        Stage("sg13g2_nand2_1", "A", {"B": 1}, 2),
+        Stage("sg13g2_inv_1", "A", {}, 2),
+        Stage("sg13g2_buf_8", "A", {}, 0),
+    ), RECEIVER, load=0.02, slew=0.05, receiver_fanout=0),
 }
 
 
@@ -183,6 +201,8 @@ class Chain:
     output: str = BUS
     load: float | None = None
     slew: float = SLEW
+    # Inverters on each receiver's output
+    receiver_fanout: int = 0
 
     def edges(self, edge):
         """The output edge of every hop for an input edge."""
@@ -402,15 +422,24 @@ def quantity(key, value):
     return float(value)
 
 
-def resolve(name, stages, liberty, receiver=None, load=None, slew=SLEW):
+def fanout(value):
+    """A chain's receiver fanout, refused unless it is a whole number of 0 or more."""
+    if type(value) is not int or value < 0:
+        raise PathError(f"receiver_fanout {value!r} is not a whole number of 0 or more")
+    return value
+
+
+def resolve(name, stages, liberty, receiver=None, load=None, slew=SLEW, receiver_fanout=0):
     """Check a chain against the library and find each stage's output and sense, the bus driver
     (the last stage's cell, when no load is given) and the receiver (named, or else the library's
-    smallest inverter, looked for only when a stage or the bus needs receivers)."""
+    smallest inverter, looked for only when a stage or the bus needs receivers). A receiver fanout
+    puts that many more receivers on the output of every receiver, those of the bus included."""
     if not NAME.fullmatch(name or ""):
         raise PathError(f"chain name {name!r} is not a plain name (letters, digits and _)")
     if load is not None:
         load = quantity("load", load)
     slew = quantity("slew", slew)
+    receiver_fanout = fanout(receiver_fanout)
     if not Path(liberty).is_file():
         raise PathError(f"{liberty}: library not found (make writes it)")
     try:
@@ -438,6 +467,8 @@ def resolve(name, stages, liberty, receiver=None, load=None, slew=SLEW):
     found = None
     if receiver or bus or any(hop.stage.receivers for hop in hops):
         found = find_receiver(library, liberty, receiver)
+    elif receiver_fanout:
+        raise PathError(f"receiver_fanout {receiver_fanout} but chain {name} has no receivers to carry it")
 
     thresholds = {}
     for key in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct"):
@@ -451,15 +482,37 @@ def resolve(name, stages, liberty, receiver=None, load=None, slew=SLEW):
         raise PathError(f"{liberty}: header lacks nom_voltage")
     derate = float(library.get("slew_derate_from_library", 1))
     chain = Chain(name, hops, float(voltage), thresholds, derate, _units(library, liberty), found, bus,
-                  output=ending, load=load, slew=slew)
+                  output=ending, load=load, slew=slew, receiver_fanout=receiver_fanout)
     for pins in net_pins(chain).values():
         for cell, pin in pins:
             chain.capacitance[cell, pin] = _capacitance(library, liberty, cell, pin)
     return chain
 
 
+def receivers(chain):
+    """(instance, net) of every receiver on a net of the path, in the order of the netlist."""
+    found = []
+    for hop in chain.hops:
+        if hop.net != BUS:
+            found += [(f"{hop.instance}_load{number}", hop.net) for number in range(1, hop.stage.receivers + 1)]
+    if chain.bus:
+        found += [(f"bus_load{number}", BUS) for number in range(1, BUS_RECEIVERS + 1)]
+    return found
+
+
+def receiver_tree(chain, name, net):
+    """A receiver and the receivers on its output, as (instance, input net, output net), with None for an
+    output left open."""
+    if not chain.receiver_fanout:
+        return [(name, net, None)]
+    output = f"{name}_out"
+    return [(name, net, output)] + [(f"{name}_load{number}", output, None)
+                                    for number in range(1, chain.receiver_fanout + 1)]
+
+
 def net_pins(chain):
-    """(cell, pin) of every pin on each net of the chain, in the order of the netlist, drivers included."""
+    """(cell, pin) of every pin on each net of the chain, in the order of the netlist, drivers included.
+    The receivers' own output nets follow the path nets."""
     receiver, bus = chain.receiver, chain.bus
     nets = {INPUT: []}
     for hop in chain.hops:
@@ -469,6 +522,9 @@ def net_pins(chain):
             nets[hop.net] += [(receiver.cell, receiver.input)] * hop.stage.receivers
     if bus:
         nets[BUS] += [(bus.cell, bus.output)] * IDLE_DRIVERS + [(receiver.cell, receiver.input)] * BUS_RECEIVERS
+    for name, net in receivers(chain) if chain.receiver_fanout else ():
+        (_, _, output), *loads = receiver_tree(chain, name, net)
+        nets[output] = [(receiver.cell, receiver.output)] + [(receiver.cell, receiver.input)] * len(loads)
     return nets
 
 
@@ -483,6 +539,8 @@ def verilog(chain):
     receiver, bus = chain.receiver, chain.bus
     sides = side_ports(chain)
     nets = [hop.net for hop in chain.hops[:-1]]
+    if chain.receiver_fanout:
+        nets += [receiver_tree(chain, name, net)[0][2] for name, net in receivers(chain)]
     lines = [f"module erta_path_{chain.name} ({', '.join([INPUT, *sides, chain.output])});",
              f"  input {INPUT};"]
     lines += [f"  input {port};" for port in sides]
@@ -499,8 +557,9 @@ def verilog(chain):
         lines.append(f"  {hop.stage.cell} {hop.instance} ({', '.join(pins)});")
         if hop.net != BUS:
             for number in range(1, hop.stage.receivers + 1):
-                lines.append(f"  {receiver.cell} {hop.instance}_load{number} (.{receiver.input}({hop.net}), "
-                             f".{receiver.output}());")
+                for name, into, output in receiver_tree(chain, f"{hop.instance}_load{number}", hop.net):
+                    lines.append(f"  {receiver.cell} {name} (.{receiver.input}({into}), "
+                                 f".{receiver.output}({output or ''}));")
 
     # Bus, whose idle copies are tied off in the netlist as they are off the path
     if bus:
@@ -508,7 +567,9 @@ def verilog(chain):
         for number in range(1, IDLE_DRIVERS + 1):
             lines.append(f"  {bus.cell} idle{number} ({', '.join(idle)}, .{bus.output}({BUS}));")
         for number in range(1, BUS_RECEIVERS + 1):
-            lines.append(f"  {receiver.cell} bus_load{number} (.{receiver.input}({BUS}), .{receiver.output}());")
+            for name, into, output in receiver_tree(chain, f"bus_load{number}", BUS):
+                lines.append(f"  {receiver.cell} {name} (.{receiver.input}({into}), "
+                             f".{receiver.output}({output or ''}));")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -603,9 +664,9 @@ def deck(chain, corner, kit, netlists):
         instances.append(_instance(hop.instance, hop.stage.cell, ports[hop.stage.cell], nodes))
         if hop.net != BUS:
             for number in range(1, hop.stage.receivers + 1):
-                name = f"{hop.instance}_load{number}"
-                nodes = {**rails, receiver.input: hop.net, receiver.output: f"open_{name}"}
-                instances.append(_instance(name, receiver.cell, ports[receiver.cell], nodes))
+                for name, into, output in receiver_tree(chain, f"{hop.instance}_load{number}", hop.net):
+                    nodes = {**rails, receiver.input: into, receiver.output: output or f"open_{name}"}
+                    instances.append(_instance(name, receiver.cell, ports[receiver.cell], nodes))
     if bus:
         for number in range(1, IDLE_DRIVERS + 1):
             nodes = {**rails, bus.output: BUS}
@@ -613,8 +674,9 @@ def deck(chain, corner, kit, netlists):
             nodes.update({pin: level[value] for pin, value in bus.idle.items()})
             instances.append(_instance(f"idle{number}", bus.cell, ports[bus.cell], nodes))
         for number in range(1, BUS_RECEIVERS + 1):
-            nodes = {**rails, receiver.input: BUS, receiver.output: f"open_bus_load{number}"}
-            instances.append(_instance(f"bus_load{number}", receiver.cell, ports[receiver.cell], nodes))
+            for name, into, output in receiver_tree(chain, f"bus_load{number}", BUS):
+                nodes = {**rails, receiver.input: into, receiver.output: output or f"open_{name}"}
+                instances.append(_instance(name, receiver.cell, ports[receiver.cell], nodes))
     else:
         instances.append(f"cload {chain.output} 0 {chain.load * 1e-12:.6g}")
 
@@ -950,13 +1012,14 @@ class Check:
 
 
 def check(corner_name, chain_name, build=ROOT / DEFAULT, folder=None, stages=None, receiver=None, age=None,
-          load=None, slew=None):
+          load=None, slew=None, receiver_fanout=None):
     """Run both tools on one chain and compare. The result holds the figures and any miss of the bound.
     Raises LoadMismatch, holding the result, when OpenSTA loads a net otherwise than our pin figures add up to.
 
-    Without stages, chain_name names one of CHAINS, whose receiver, load and slew hold unless others are given.
-    Given stages end in the bus unless a load is given, and take SLEW unless a slew is given. With an age,
-    the aged library is timed against the chain of aged netlists."""
+    Without stages, chain_name names one of CHAINS, whose receiver, load, slew and receiver fanout hold unless
+    others are given. Given stages end in the bus unless a load is given, take SLEW unless a slew is given and
+    leave the receivers' outputs open unless a receiver fanout is given. With an age, the aged library is timed
+    against the chain of aged netlists."""
     corner = corners.corner(corner_name)
     kit = Kit()
     place = at(build, corner.name, age)
@@ -969,7 +1032,9 @@ def check(corner_name, chain_name, build=ROOT / DEFAULT, folder=None, stages=Non
         receiver = receiver or definition.receiver
         load = definition.load if load is None else load
         slew = definition.slew if slew is None else slew
-    chain = resolve(chain_name, stages, liberty, receiver, load, SLEW if slew is None else slew)
+        receiver_fanout = definition.receiver_fanout if receiver_fanout is None else receiver_fanout
+    chain = resolve(chain_name, stages, liberty, receiver, load, SLEW if slew is None else slew,
+                    0 if receiver_fanout is None else receiver_fanout)
     folder = Path(folder or place.path(chain_name))
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -990,7 +1055,7 @@ def check(corner_name, chain_name, build=ROOT / DEFAULT, folder=None, stages=Non
 
 # Chains of the user's own
 
-FILE_KEYS = {"name", "receiver", "load", "slew", "stage"}
+FILE_KEYS = {"name", "receiver", "receiver_fanout", "load", "slew", "stage"}
 STAGE_KEYS = {"cell", "pin", "sides", "receivers"}
 
 
@@ -1014,7 +1079,8 @@ def _file_stage(entry, where):
 
 
 def load_chain(path):
-    """A chain from a TOML file: name, receiver, load and slew (all optional) and one [[stage]] table per stage."""
+    """A chain from a TOML file: name, receiver, receiver_fanout, load and slew (all optional) and one [[stage]]
+    table per stage."""
     path = Path(path)
     try:
         with path.open("rb") as file:
@@ -1039,6 +1105,11 @@ def load_chain(path):
                 figures[key] = quantity(key, data[key])
             except PathError as error:
                 raise PathError(f"{path}: {error}") from None
+    if "receiver_fanout" in data:
+        try:
+            figures["receiver_fanout"] = fanout(data["receiver_fanout"])
+        except PathError as error:
+            raise PathError(f"{path}: {error}") from None
     entries = data.get("stage")
     if not isinstance(entries, list) or not entries:
         raise PathError(f"{path}: no stages; give one [[stage]] table per stage, from the input to the bus or load")
@@ -1100,7 +1171,9 @@ EXAMPLE = f"""\
 A chain runs from the input through each stage's path pin to a bus or to a load. Without a
 load its last stage is a three-state cell, which drives the bus against {IDLE_DRIVERS} disabled copies of
 itself and {BUS_RECEIVERS} receivers. With a load (pF) the last stage can be any cell, and its output drives a
-capacitor of that size. A three-state cell can also sit inside the chain, enabled by its side
+capacitor of that size. Every stage but the last drives its receivers, inverters whose outputs
+are left open unless the chain gives a receiver fanout, which puts that many more inverters on
+each receiver's output. A three-state cell can also sit inside the chain, enabled by its side
 levels. OpenSTA holds every side input on a port of its own by case analysis, and ngspice ties
 it to a rail. Every cell must be in BUILD/lib/erta_CORNER.lib, with its netlist in
 BUILD/netlist/CORNER.
@@ -1115,6 +1188,7 @@ Through an enabled three-state cell into a buffer and 20 fF, with an input slew 
 
 The second chain in a file (--chain-file chain.toml):
   receiver = "sg13g2_inv_1"          # optional
+  receiver_fanout = 0                # optional, inverters on each receiver's output, 0 by default
   load = 0.02                        # optional, pF; without it the chain ends in the bus
   slew = 0.05                        # optional, ns, {SLEW:g} by default
   [[stage]]
@@ -1134,6 +1208,13 @@ DESCRIPTION = f"""\
 Times a chain of cells with OpenSTA on our library and with one ngspice transient, and
 compares the whole-path delay of both tools for a rising and a falling input
 (bound {BOUND:.0%}, input slew {SLEW:g} ns unless the chain gives its own)."""
+
+
+def _fanout(text):
+    """An argparse type for --receiver-fanout."""
+    if not re.fullmatch(r"[0-9]+", text):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of 0 or more")
+    return int(text)
 
 
 def _figure(key):
@@ -1156,8 +1237,10 @@ def command_line():
     source = parser.add_mutually_exclusive_group()
     source.add_argument("--chain", choices=sorted(CHAINS),
                         help="A named chain: ci of the CI sample's cells, full of cells that make full "
-                             "characterises, or through_z, whose enabled sg13g2_ebufn_2 drives an sg13g2_buf_8 "
-                             "into 20 fF (ci when no chain is given).")
+                             "characterises, through_z, whose enabled sg13g2_ebufn_2 drives an sg13g2_buf_8 "
+                             "into 20 fF, or receivers_3, receivers_2 and receivers_2_open, whose inner nets "
+                             "carry 3 or 2 receivers that each drive an sg13g2_inv_1 or are left open "
+                             "(ci when no chain is given).")
     source.add_argument("--chain-file", metavar="FILE",
                         help="A TOML file of your own chain, with one [[stage]] table per stage (example below).")
     source.add_argument("--stage", nargs="+", action="append", metavar=("CELL", "WORD"),
@@ -1173,6 +1256,9 @@ def command_line():
     parser.add_argument("--receiver", metavar="CELL",
                         help="Inverter that loads every stage's fanout and the bus (default: the chain file's, "
                              f"{RECEIVER} for a named chain, else the library's smallest inverter).")
+    parser.add_argument("--receiver-fanout", metavar="N", type=_fanout,
+                        help="Inverters of the receiver's cell on the output of every receiver, which is left open "
+                             "when N is 0 (default: the chain's own, else 0).")
     parser.add_argument("--name",
                         help="Name of a chain given by --stage or --chain-file, for its netlist and run folder "
                              "(default: user, or the file's own name).")
@@ -1200,10 +1286,12 @@ def main(argv=None):
                 definition = dataclasses.replace(definition, name=arguments.name)
         else:
             definition = CHAINS[arguments.chain or "ci"]
-        given = {key: getattr(arguments, key) for key in QUANTITIES if getattr(arguments, key) is not None}
+        given = {key: getattr(arguments, key) for key in (*QUANTITIES, "receiver_fanout")
+                 if getattr(arguments, key) is not None}
         definition = dataclasses.replace(definition, **given)
         result = check(arguments.corner, definition.name, arguments.build, arguments.folder, definition.stages,
-                       arguments.receiver or definition.receiver, arguments.age, definition.load, definition.slew)
+                       arguments.receiver or definition.receiver, arguments.age, definition.load, definition.slew,
+                       receiver_fanout=definition.receiver_fanout)
     except LoadMismatch as mismatch:
         print(table(mismatch.result))
         if mismatch.result.miss:
@@ -1219,7 +1307,8 @@ def main(argv=None):
                f"{chain.receiver.cell} receivers")
     else:
         end = f"{chain.load:g} pF on {chain.output}"
-    print(f"erta paths: {chain.name} chain at {arguments.corner}, {len(chain.hops)} stages into {end}, "
+    fanned = f", {chain.receiver_fanout} {chain.receiver.cell} on each receiver" if chain.receiver_fanout else ""
+    print(f"erta paths: {chain.name} chain at {arguments.corner}, {len(chain.hops)} stages into {end}{fanned}, "
           f"input slew {chain.slew:g} ns, bound {BOUND:.0%} on the whole path")
     print(table(result))
     if result.miss:

@@ -108,10 +108,51 @@ def test_through_z_chain_within_bound_on_aged_library(tmp_path, age):
     assert f"netlist/{CORNER}_{age}/" in (tmp_path / "through_z.sp").read_text()
 
 
-def built_through_z():
-    definition = paths.CHAINS["through_z"]
+# Inner nets of 3 or 2 sg13g2_inv_1 receivers, each driving one more sg13g2_inv_1 or left open
+RECEIVER_CHAINS = ("receivers_3", "receivers_2", "receivers_2_open")
+
+
+def receivers_within_bound(name, folder, age=None):
+    result = paths.check(CORNER, name, folder=folder, age=age)
+    figures = paths.table(result)
+    assert result.miss is None, f"{result.miss}\n{figures}"
+    assert result.chain.receiver_fanout == paths.CHAINS[name].receiver_fanout
+    assert [row.net for row in result.loads] == ["chain_in", "n1", "n2", "chain_out"] * 2
+    for timing in (*result.sta.values(), *result.spice.values()):
+        assert sum(timing.stages) == pytest.approx(timing.path, abs=2e-3), figures
+    return result
+
+
+@pytest.mark.parametrize("name", RECEIVER_CHAINS)
+def test_receivers_chain_within_bound_on_built_library(tmp_path, name):
+    receivers_within_bound(name, tmp_path)
+
+
+@pytest.mark.parametrize("age", AGES)
+@pytest.mark.parametrize("name", RECEIVER_CHAINS)
+def test_receivers_chain_within_bound_on_aged_library(tmp_path, name, age):
+    receivers_within_bound(name, tmp_path, age)
+    assert f"netlist/{CORNER}_{age}/" in (tmp_path / f"{name}.sp").read_text()
+
+
+def test_receivers_chains_differ_in_their_receivers_alone():
+    definitions = [paths.CHAINS[name] for name in RECEIVER_CHAINS]
+    for definition, receivers, fanout in zip(definitions, (3, 2, 2), (1, 1, 0)):
+        assert definition.stages == (paths.Stage("sg13g2_nand2_1", "A", {"B": 1}, receivers),
+                                     paths.Stage("sg13g2_inv_1", "A", {}, receivers),
+                                     paths.Stage("sg13g2_buf_8", "A", {}, 0))
+        assert (definition.receiver, definition.load, definition.slew, definition.receiver_fanout) == \
+            ("sg13g2_inv_1", 0.02, 0.05, fanout)
+
+
+def built_chain(name):
+    definition = paths.CHAINS[name]
     return paths.resolve(definition.name, definition.stages, paths.ROOT / "build" / "lib" / f"erta_{CORNER}.lib",
-                         definition.receiver, definition.load, definition.slew)
+                         definition.receiver, definition.load, definition.slew, definition.receiver_fanout)
+
+
+def built_through_z():
+    return built_chain("through_z")
 
 
 def test_through_z_netlist_holds_side_ports_for_case_analysis():
@@ -146,6 +187,42 @@ def test_through_z_deck_ties_sides_to_the_rails_and_loads_the_output():
     assert float(pwl[4]) - float(pwl[2]) == pytest.approx(0.05e-9 / 0.6, rel=1e-5)
     assert float(pwl[8]) - float(pwl[6]) == pytest.approx(0.05e-9 / 0.6, rel=1e-5)
     assert any(line.startswith("meas tran erta_rise_path ") and "targ v(chain_out)" in line for line in deck)
+
+
+def test_receivers_netlist_and_deck_drive_an_inverter_from_every_receiver():
+    chain = built_chain("receivers_3")
+    verilog = paths.verilog(chain).splitlines()
+    outputs = [f"stage{stage}_load{number}_out" for stage in (1, 2) for number in (1, 2, 3)]
+    assert verilog[4] == f"  wire n1, n2, {', '.join(outputs)};"
+    assert "  sg13g2_inv_1 stage1_load2 (.A(n1), .Y(stage1_load2_out));" in verilog
+    assert "  sg13g2_inv_1 stage1_load2_load1 (.A(stage1_load2_out), .Y());" in verilog
+    assert "  sg13g2_inv_1 stage2_load3_load1 (.A(stage2_load3_out), .Y());" in verilog
+    for output in outputs:
+        assert sum(f"(.A({output}), .Y())" in line for line in verilog) == 1
+    pairs = [[output.removesuffix("_out"), output.replace("_out", "_load1")] for output in outputs]
+    assert [line.split()[1] for line in verilog if line.startswith("  sg13g2_inv_1 ")] == \
+        sum(pairs[:3], []) + ["stage2"] + sum(pairs[3:], [])
+
+    deck = paths.deck(chain, corners.corner(CORNER), Kit(), paths.ROOT / "build" / "netlist" / CORNER).splitlines()
+    loads = [line.split() for line in deck if line.startswith("xstage") and "_load" in line]
+    assert len(loads) == 12 and all(words[-1] == "sg13g2_inv_1" for words in loads)
+    firsts = {words[0][1:]: words[1:-1] for words in loads if words[0].count("_load") == 1}
+    seconds = {words[0][1:]: words[1:-1] for words in loads if words[0].count("_load") == 2}
+    for name, nodes in firsts.items():
+        net = "n1" if name.startswith("stage1") else "n2"
+        assert f"{name}_out" in nodes and net in nodes and not any(node.startswith("open_") for node in nodes)
+        assert f"{name}_out" in seconds[f"{name}_load1"] and f"open_{name}_load1" in seconds[f"{name}_load1"]
+    assert sorted(seconds) == sorted(f"{name}_load1" for name in firsts)
+
+
+def test_receivers_with_outputs_open_carry_no_receivers_of_their_own():
+    chain = built_chain("receivers_2_open")
+    verilog = paths.verilog(chain).splitlines()
+    assert verilog[4] == "  wire n1, n2;"
+    assert "  sg13g2_inv_1 stage2_load2 (.A(n2), .Y());" in verilog
+    assert sum(line.startswith("  sg13g2_inv_1 ") for line in verilog) == 1 + 4
+    deck = paths.deck(chain, corners.corner(CORNER), Kit(), paths.ROOT / "build" / "netlist" / CORNER)
+    assert "_out" not in deck.replace("chain_out", "") and deck.count("open_stage") == 4
 
 
 def test_chain_netlist_and_deck_hold_the_same_instances():
@@ -284,8 +361,8 @@ def test_help_explains_every_option():
     for action in parser._actions:
         assert action.help and action.help.rstrip().endswith("."), action.option_strings
     text = parser.format_help()
-    for option in ("--corner", "--chain", "--chain-file", "--stage", "--load", "--slew", "--receiver", "--name",
-                   "--build", "--folder"):
+    for option in ("--corner", "--chain", "--chain-file", "--stage", "--load", "--slew", "--receiver",
+                   "--receiver-fanout", "--name", "--age", "--build", "--folder"):
         assert option in text
 
 
@@ -749,6 +826,52 @@ def test_active_low_bus_driver_idles_high():
     assert "xstage2 bus n1 vss vdd vss erta_einv_low" in deck.splitlines()
 
 
+def test_receiver_fanout_reaches_the_bus_receivers_and_their_nets():
+    chain = paths.resolve("generic", GENERIC_STAGES, GENERIC, receiver_fanout=2)
+    nets = paths.net_pins(chain)
+    assert list(nets)[:3] == ["chain_in", "n1", "bus"]
+    outputs = [f"stage1_load{number}_out" for number in (1, 2, 3)] + [f"bus_load{number}_out" for number in range(1, 5)]
+    assert list(nets)[3:] == outputs
+    assert all(nets[output] == [("erta_not", "ZN")] + [("erta_not", "I")] * 2 for output in outputs)
+    assert chain.capacitance["erta_not", "ZN"] == {"rise": 0, "fall": 0}
+    verilog = paths.verilog(chain)
+    assert f"  wire n1, {', '.join(outputs)};" in verilog
+    assert "  erta_not bus_load4 (.I(bus), .ZN(bus_load4_out));" in verilog
+    assert "  erta_not bus_load4_load2 (.I(bus_load4_out), .ZN());" in verilog
+    assert "  erta_not stage1_load3_load1 (.I(stage1_load3_out), .ZN());" in verilog
+    assert verilog.count("  erta_not ") == 7 * 3
+    deck = paths.deck(chain, corners.corner(CORNER), Kit(), CASES / "netlist").splitlines()
+    # Ports ZN I VDD VSS
+    assert "xbus_load1 bus_load1_out bus vdd vss erta_not" in deck
+    assert "xbus_load1_load2 open_bus_load1_load2 bus_load1_out vdd vss erta_not" in deck
+    assert "xstage1_load2_load1 open_stage1_load2_load1 stage1_load2_out vdd vss erta_not" in deck
+
+
+def test_receiver_fanout_leaves_the_path_loads_alone(tmp_path):
+    rows = {}
+    for fanout in (0, 2):
+        chain = paths.resolve("loads", LOAD_STAGES, LOADS, receiver_fanout=fanout)
+        folder = tmp_path / str(fanout)
+        folder.mkdir()
+        sta = paths.parse_sta(paths.run_sta(chain, LOADS, folder), chain)
+        rows[fanout] = [(row.edge, row.net, row.printed) for row in paths.check_loads(chain, sta)]
+    assert rows[2] == rows[0]
+    assert {net for _, net, _ in rows[2]} == {"chain_in", "n1", "bus"}
+
+
+@pytest.mark.parametrize("fanout", [-1, 1.0, 1.5, True, "1", None])
+def test_garbled_receiver_fanout_is_refused(fanout):
+    with pytest.raises(paths.PathError, match=r"^receiver_fanout .* is not a whole number of 0 or more"):
+        paths.resolve("generic", GENERIC_STAGES, GENERIC, receiver_fanout=fanout)
+
+
+def test_receiver_fanout_without_receivers_is_refused():
+    stages = (paths.Stage("erta_nand", "I1", {"I2": 1}, 0), paths.Stage("erta_einv_low", receivers=0))
+    assert paths.resolve("generic", stages, GENERIC, load=0.01, receiver_fanout=0).receiver is None
+    with pytest.raises(paths.PathError, match="receiver_fanout 1 but chain generic has no receivers to carry it"):
+        paths.resolve("generic", stages, GENERIC, load=0.01, receiver_fanout=1)
+
+
 # Stage errors
 
 @pytest.mark.parametrize("stages, message", [
@@ -876,6 +999,14 @@ def test_chain_file_gives_load_and_slew():
     assert [hop.stage for hop in ours.hops] == [hop.stage for hop in built_through_z().hops]
 
 
+def test_chain_file_gives_the_receiver_fanout(tmp_path):
+    assert paths.load_chain(CASES / "chain_ci_cells.toml").receiver_fanout == 0
+    path = tmp_path / "fanout.toml"
+    for value in (0, 3):
+        path.write_text(f"receiver_fanout = {value}\n[[stage]]\ncell = 'sg13g2_inv_1'\n")
+        assert paths.load_chain(path).receiver_fanout == value
+
+
 def test_missing_chain_file_fails(tmp_path):
     with pytest.raises(paths.PathError, match="chain file .*none.toml not found"):
         paths.load_chain(tmp_path / "none.toml")
@@ -899,6 +1030,11 @@ def test_missing_chain_file_fails(tmp_path):
     ("slew = 'fast'\n[[stage]]\ncell = 'sg13g2_inv_1'\n", r"slew 'fast' is not a positive time in ns"),
     ("slew = false\n[[stage]]\ncell = 'sg13g2_inv_1'\n", r"slew False is not a positive time in ns"),
     ("loads = 0.02\n[[stage]]\ncell = 'sg13g2_inv_1'\n", "unknown key loads"),
+    ("receiver_fanout = -1\n[[stage]]\ncell = 'sg13g2_inv_1'\n", "receiver_fanout -1 is not a whole number"),
+    ("receiver_fanout = 1.5\n[[stage]]\ncell = 'sg13g2_inv_1'\n", "receiver_fanout 1.5 is not a whole number"),
+    ("receiver_fanout = '1'\n[[stage]]\ncell = 'sg13g2_inv_1'\n", "receiver_fanout '1' is not a whole number"),
+    ("receiver_fanout = true\n[[stage]]\ncell = 'sg13g2_inv_1'\n", "receiver_fanout True is not a whole number"),
+    ("receiver_fanouts = 1\n[[stage]]\ncell = 'sg13g2_inv_1'\n", "unknown key receiver_fanouts"),
 ])
 def test_garbled_chain_file_fails(tmp_path, text, message):
     path = tmp_path / "chain.toml"
@@ -939,10 +1075,33 @@ def test_garbled_load_or_slew_on_the_command_line_is_refused(capsys, option, val
     assert message in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("value", ["-1", "1.5", "one", "", " 1", "\u00b2"])
+def test_garbled_receiver_fanout_on_the_command_line_is_refused(capsys, value):
+    with pytest.raises(SystemExit) as stop:
+        paths.main(["--corner", CORNER, f"--receiver-fanout={value}", "--chain", "receivers_2"])
+    assert stop.value.code == 2
+    assert f"{value!r} is not a whole number of 0 or more" in capsys.readouterr().err
+
+
+def test_command_line_receiver_fanout_reaches_the_check(monkeypatch):
+    calls = []
+
+    def check(*given, **keywords):
+        calls.append(keywords["receiver_fanout"])
+        raise paths.PathError("not run")
+
+    monkeypatch.setattr(paths, "check", check)
+    for argv in (["--chain", "receivers_3"], ["--chain", "receivers_3", "--receiver-fanout", "0"],
+                 ["--chain", "receivers_2_open", "--receiver-fanout", "2"], ["--chain", "through_z"],
+                 ["--stage", "sg13g2_inv_1", "--stage", "sg13g2_ebufn_2", "--receiver-fanout", "1"]):
+        assert paths.main(["--corner", CORNER, *argv]) == 2
+    assert calls == [1, 0, 2, 0, 1]
+
+
 def test_command_line_load_and_slew_reach_the_check(monkeypatch):
     calls = []
 
-    def check(*given):
+    def check(*given, **keywords):
         calls.append(given)
         raise paths.PathError("not run")
 
