@@ -130,11 +130,17 @@ def slew_run():
     return run
 
 
-def test_capacitance_is_read_at_the_middle_slew_and_load():
+def both_loads(edge, slew):
+    return (ramp_charge(edge, slew, SLOW_LOADS[1]) + ramp_charge(edge, slew, SLOW_LOADS[0])) / 2
+
+
+def test_capacitance_is_the_mean_of_the_middle_and_first_loads_at_the_middle_slew():
     figures = cell_figures(slew_run(), VDD)
-    middle = (1e-10, 1e-14)
     assert figures.capacitance["A"] == pytest.approx(
-        (ramp_charge("rise", *middle) / VDD, ramp_charge("fall", *middle) / VDD), rel=1e-12)
+        (both_loads("rise", 1e-10) / VDD, both_loads("fall", 1e-10) / VDD), rel=1e-12)
+    # neither load alone
+    for load in SLOW_LOADS[:2]:
+        assert abs(figures.capacitance["A"][0] / (ramp_charge("rise", 1e-10, load) / VDD) - 1) > 1e-3
     # quiet benches at the first load
     assert figures.capacitance["B"] == pytest.approx(
         (3 * ramp_charge("rise", 1e-10, 0.0) / VDD, 3 * ramp_charge("fall", 1e-10, 0.0) / VDD), rel=1e-12)
@@ -146,17 +152,26 @@ def test_capacitance_at_every_slew_goes_into_the_summary():
     found = run.summary()["input_capacitance_f"]
     assert set(found) == {"A", "B"}
     rise, fall = found["A"]["rise"], found["A"]["fall"]
-    assert rise["by_slew"] == pytest.approx([ramp_charge("rise", s, 1e-14) / VDD for s in SLOW_SLEWS], rel=1e-12)
+    assert rise["by_slew"] == pytest.approx([both_loads("rise", s) / VDD for s in SLOW_SLEWS], rel=1e-12)
     assert (rise["least_at_slew_s"], rise["greatest_at_slew_s"]) == (1e-11, 1e-9)
     assert (fall["least_at_slew_s"], fall["greatest_at_slew_s"]) == (1e-9, 1e-11)
-    assert fall["least"] == pytest.approx(ramp_charge("fall", 1e-9, 1e-14) / VDD, rel=1e-12)
-    assert fall["greatest"] == pytest.approx(ramp_charge("fall", 1e-11, 1e-14) / VDD, rel=1e-12)
+    assert fall["least"] == pytest.approx(both_loads("fall", 1e-9) / VDD, rel=1e-12)
+    assert fall["greatest"] == pytest.approx(both_loads("fall", 1e-11) / VDD, rel=1e-12)
 
 
-def test_missing_point_of_the_capacitance_row_fails():
+@pytest.mark.parametrize("load", SLOW_LOADS[:2])
+def test_missing_point_of_either_capacitance_row_fails(load):
     run = slew_run()
-    del run.benches[STATE].results[(SLOW_SLEWS[0], SLOW_LOADS[1])]
+    del run.benches[STATE].results[(SLOW_SLEWS[0], load)]
     with pytest.raises(KeyError):
+        capacitance_over_slews(run, VDD)
+
+
+def test_side_state_point_without_the_edge_charge_at_one_load_is_not_counted():
+    run = slew_run()
+    del run.benches[STATE].results[(SLOW_SLEWS[1], SLOW_LOADS[0])]["charge_rise"]
+    # B is moved both ways by its quiet benches, A by its side state alone
+    with pytest.raises(FiguresError, match="input A has no bench"):
         capacitance_over_slews(run, VDD)
 
 
@@ -185,7 +200,7 @@ def test_spread_of_figures_that_do_not_match_the_slews_fails(figures):
         spread_over_slews(figures, SLEWS)
 
 
-def test_capacitance_row_asks_every_state_bench_for_each_slew_at_the_middle_load(monkeypatch):
+def test_capacitance_row_asks_every_state_bench_for_each_slew_at_the_middle_and_first_loads(monkeypatch):
     from erta.characterise import simulation
     asked = []
     monkeypatch.setattr(simulation, "simulate", lambda runs, wanted, session: asked.extend(wanted))
@@ -193,4 +208,4 @@ def test_capacitance_row_asks_every_state_bench_for_each_slew_at_the_middle_load
     failed.error = "a point failed"
     simulation.capacitance_row([run, failed], type("Session", (), {"log": staticmethod(lambda text: None)}))
     assert [(owner, bench) for owner, bench, _ in asked] == [(run, run.benches[STATE])]
-    assert asked[0][2] == [(s, 1e-14) for s in SLOW_SLEWS]
+    assert asked[0][2] == [(s, load) for s in SLOW_SLEWS for load in (1e-14, 1e-15)]

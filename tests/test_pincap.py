@@ -194,8 +194,28 @@ def built(cell):
 
 def test_benches_of_each_side_state():
     _, cell = read_cell(SHARED, "sg13g2_o21ai_1")
-    assert pincap.benches(cell, "B1") == [({"A1": 0, "A2": 1}, "middle"), ({"A1": 1, "A2": 0}, "middle"),
-                                          ({"A1": 1, "A2": 1}, "middle"), ({"A1": 0, "A2": 0}, "first")]
+    both = ("middle", "first")
+    assert pincap.benches(cell, "B1") == [({"A1": 0, "A2": 1}, both), ({"A1": 1, "A2": 0}, both),
+                                          ({"A1": 1, "A2": 1}, both), ({"A1": 0, "A2": 0}, ("first",))]
+
+
+def bench(rise, fall):
+    return {"rise": pincap.Edge(rise, 0.0, 1.0, 0.0, 0.0, 1), "fall": pincap.Edge(fall, 0.0, 1.0, 0.0, 0.0, 1)}
+
+
+def test_route_takes_each_side_state_once():
+    # two loads of one side state, then one quiet state: the quiet state weighs as much as the pair
+    by_state = [bench(2 * FF, 4 * FF), bench(4 * FF, 2 * FF), bench(6 * FF, 9 * FF)]
+    found = pincap.route(by_state, [2, 1])
+    assert found["rise"] == pytest.approx(4.5 * FF, rel=1e-12) and found["fall"] == pytest.approx(6 * FF, rel=1e-12)
+    assert pincap.route(by_state[::-1], [1, 2])["rise"] == pytest.approx(
+        (6 * FF + 3 * FF) / 2, rel=1e-12)
+
+
+@pytest.mark.parametrize("shared", [[2], [2, 2], [3, 0], []])
+def test_route_of_benches_that_do_not_split_into_the_states_fails(shared):
+    with pytest.raises(CheckError, match="do not split"):
+        pincap.route([bench(2 * FF, 3 * FF)] * 3 if shared != [] else [], shared)
 
 
 def test_benches_of_a_pin_the_cell_lacks():

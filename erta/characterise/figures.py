@@ -137,17 +137,25 @@ def centre_values(run):
 
 def capacitance_over_slews(run, vdd):
     """{pin: {"rise": [F at each starting slew], "fall": [...]}}: the charge drawn while the input ramps over
-    the swing, the mean over every bench that moves the pin. Benches of a side state are read at the middle
-    load, quiet ones at the first load."""
+    the swing, the mean over every bench that moves the pin. A bench of a side state counts the mean of its
+    charge at the middle load and at the first load, and a quiet one its charge at the first load."""
+    # At the middle load a receiver's output moves only after its input has ramped, so the charge is what the
+    # driving stage sees up to its 50% delay. At the first load the output swings within the ramp and the
+    # Miller charge comes too, as it does in the last part of a driven net's 20% to 80% time. One
+    # capacitance per edge has to serve both, so we take their mean.
     found = {}
     for pin in run.info.inputs:
-        benches = [(run.benches[state], run.middle[1]) for state in run.states if state.pin == pin]
-        benches += [(bench, run.loads[0]) for bench in run.quiet.get(pin, [])]
+        benches = [(run.benches[state], (run.middle[1], run.loads[0])) for state in run.states if state.pin == pin]
+        benches += [(bench, (run.loads[0],)) for bench in run.quiet.get(pin, [])]
         rows = {edge: [] for edge in EDGES}
         for slew in run.slews:
-            results = [bench.results[(slew, load)] for bench, load in benches]
             for edge, row in rows.items():
-                charges = [result[f"charge_{edge}"] for result in results if f"charge_{edge}" in result]
+                key = f"charge_{edge}"
+                charges = []
+                for bench, loads in benches:
+                    results = [bench.results[(slew, load)] for load in loads]
+                    if all(key in result for result in results):
+                        charges.append(sum(result[key] for result in results) / len(results))
                 if not charges:
                     raise FiguresError(f"{run.info.name}: input {pin} has no bench that moves it both ways")
                 row.append(sum(charges) / len(charges) / vdd)

@@ -249,12 +249,13 @@ def output_capacitance(runs, session):
 
 
 def capacitance_row(runs, session):
-    """Every bench of a side state at each starting slew with the output at the middle load, where input
-    capacitance is read. Slowest members have the row in their grid already, the other members only the
-    probe's three slews."""
+    """Every bench of a side state at each starting slew with the output at the middle and at the first
+    load, where input capacitance is read. Slowest members have these rows in their grid already, the
+    other members only the probe's three slews."""
     # Quiet benches need no row: side_benches runs them at every slew at the first load, and with their
     # output still the load draws no charge.
-    wanted = [(run, run.benches[state], [(s, run.middle[1]) for s in run.slews])
+    loads = lambda run: dict.fromkeys((run.middle[1], run.loads[0]))
+    wanted = [(run, run.benches[state], [(s, load) for s in run.slews for load in loads(run)])
               for run in runs if not run.error for state in run.states]
     session.log("input capacitance at every slew")
     simulate(runs, wanted, session)

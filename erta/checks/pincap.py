@@ -39,8 +39,9 @@ class Capacitance:
     library: dict
     slew: float = 0.0
     vdd: float = 0.0
-    # [(side levels, load name, F)] of every bench, from benches()
+    # [(side levels, load name, F)] of every bench, from benches(), and how many of them in turn share a side state
     benches: list = field(default_factory=list)
+    shared: list = field(default_factory=list)
     states: list = field(default_factory=list)
     # [{edge: Edge}] of each bench
     by_state: list = field(default_factory=list)
@@ -84,7 +85,9 @@ def library_figures(path, cell_name, pin_name, corner_name):
     slew, middle, first = mid_grid(corner_name, cell_name)
     result.slew, result.vdd = slew, corner(corner_name).vdd
     loads = {"middle": middle, "first": first}
-    result.benches = [(side, load, loads[load]) for side, load in benches(cell, pin_name)]
+    for side, names in benches(cell, pin_name):
+        result.benches += [(side, name, loads[name]) for name in names]
+        result.shared.append(len(names))
     return result, library, cell
 
 
@@ -104,8 +107,8 @@ def mid_grid(corner_name, cell_name):
 
 
 def benches(cell, pin_name):
-    """(side levels, load name) of every bench our figure averages: each side state in which the pin switches
-    the output, at the middle load, and each in which it switches no output, at the first load."""
+    """(side levels, load names) of every side state our figure averages: each in which the pin switches the
+    output, at the middle and the first load, and each in which it switches no output, at the first load."""
     def direction(group):
         return str(group.get("direction", "")).strip('"')
 
@@ -123,9 +126,9 @@ def benches(cell, pin_name):
             function = Function(str(output.get("function", "")).strip('"'))
         except FunctionError as error:
             raise CheckError(f"cell {cell.name} pin {output.name}: {error}") from None
-        found += [(side, "middle") for side, _ in sensitising_states(function, pin_name, inputs)]
+        found += [(side, ("middle", "first")) for side, _ in sensitising_states(function, pin_name, inputs)]
         others = [name for name in inputs if name != pin_name]
-        found += [(side, "first") for side in vectors(others)
+        found += [(side, ("first",)) for side in vectors(others)
                   if function({**side, pin_name: 0}) == function({**side, pin_name: 1})]
     return found
 
@@ -304,6 +307,18 @@ def jobs_for(result, library, build):
                     result.slew * derate, shares, benches) for edge in EDGES]
 
 
+def route(by_state, shared, value=lambda found: found.figure):
+    """{edge: F}, the mean over side states of the mean over each state's benches, as the library takes it."""
+    if sum(shared) != len(by_state) or not all(count > 0 for count in shared) or not shared:
+        raise CheckError(f"{len(by_state)} benches do not split into side states of {shared}")
+    found, start = {edge: [] for edge in EDGES}, 0
+    for count in shared:
+        for edge in EDGES:
+            found[edge].append(sum(value(bench[edge]) for bench in by_state[start:start + count]) / count)
+        start += count
+    return {edge: sum(values) / len(values) for edge, values in found.items()}
+
+
 def order(figures):
     """+1 when rise is the larger, -1 when fall is, 0 when they are equal."""
     return (figures["rise"] > figures["fall"]) - (figures["rise"] < figures["fall"])
@@ -339,8 +354,7 @@ def measure(corner_name=CORNER, build=DEFAULT, points=POINTS, workers=WORKERS, l
             raise CheckError(f"{result.cell} {result.pin}: {len(rise)} rises and {len(fall)} falls for "
                              f"{len(result.benches)} benches")
         result.by_state = [{"rise": up, "fall": down} for up, down in zip(rise, fall)]
-        result.route = {edge: sum(found[edge].figure for found in result.by_state) / len(result.by_state)
-                        for edge in EDGES}
+        result.route = route(result.by_state, result.shared)
         result.misses = judge(result.route, result.library)
     return results
 
@@ -372,7 +386,7 @@ def lines(results):
 
 
 def over_supply(result, edge):
-    return sum(abs(found[edge].charge) for found in result.by_state) / len(result.by_state) / result.vdd
+    return route(result.by_state, result.shared, lambda found: abs(found.charge))[edge] / result.vdd
 
 
 def main(argv=None):
