@@ -1131,7 +1131,8 @@ def parse_stage(words):
                 raise PathError(f"{given}: two path pins, {pin} and {word}")
             pin = word
         elif key == "receivers":
-            if not value.isdigit():
+            # str.isdigit takes superscripts, which int() refuses
+            if not (value.isascii() and value.isdigit()):
                 raise PathError(f"{given}: receivers={value} is not a whole number")
             receivers = int(value)
         elif value not in ("0", "1") or not key:

@@ -1054,6 +1054,7 @@ def test_stage_words():
     (["sg13g2_nand2_1", "A", "B=high"], "B=high is not a side level"),
     (["sg13g2_nand2_1", "A", "B=1", "B=0"], "side B given twice"),
     (["sg13g2_nand2_1", "receivers=many"], "receivers=many is not a whole number"),
+    (["sg13g2_nand2_1", "receivers=\u00b2"], "receivers=\u00b2 is not a whole number"),
 ])
 def test_bad_stage_words_fail(words, message):
     with pytest.raises(paths.PathError, match=message):

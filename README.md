@@ -148,7 +148,9 @@ cell = "sg13g2_ebufn_2"
 ```
 
 Fanout and bus loads are the library's smallest inverter unless `receiver =
-"CELL"` or `--receiver` names one. `--help` lists every option.
+"CELL"` or `--receiver` names one. Their outputs are open, unless
+`--receiver-fanout N` (or `receiver_fanout = N`) gives each of them N more
+inverters to drive, as a gate in a design would. `--help` lists every option.
 
 A stage through a three-state output reads high in OpenSTA, because our load
 index is the testbench capacitor while OpenSTA adds Z's own capacitance to the
