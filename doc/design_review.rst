@@ -121,13 +121,13 @@ Found while building
      - The energy check takes each slew row's slope from its first load to its last, over VDD squared, and refuses a table whose steepest row is over 0.1.
    * - B11
      - A short chain of sg13g2_nand2_1 (three receivers), sg13g2_inv_1 and sg13g2_ebufn_2 misses the 10% path bound on the falling input (OpenSTA 0.454 ns against ngspice 0.406 ns, +11.8%). The nand2_1 stage alone reads 17% to 21% slow (``python -m erta.paths`` at commit 209373d). Our input capacitance is the charge over the whole swing (3.557 fF for sg13g2_inv_1 A, as ``signoff`` defines it), but an sg13g2_inv_1 input draws only 2.65 fF per volt up to its threshold, because its Miller charge comes after it switches. The kit's figure is 2.70 fF. The ebufn_2 stage adds the pessimism of DR2. (Figures from one ngspice transient of sg13g2_inv_1 alone at slow_1p08V_125C, 485.1 ps ramp, 39 fF load, integrating the input source's current.)
-     - The case is a gate in tests/test_paths.py, and tests/conftest.py refuses a pending row for any timed path (DR18). With the input capacitance drawn while the input ramps it reads -6.39% (rise) and +1.03% (fall). The runs are named in the project's results, section Stage errors before and after the input capacitance change.
+     - The case is a gate in tests/test_paths.py, and tests/conftest.py refuses a pending row for any timed path (DR18). With the input capacitance of the method it reads -0.59% (rise) and +7.02% (fall). The runs are named in the project's results, section Input capacitance as the mean of two loads.
    * - B12
      - A transient that ends where the output has settled leaves out an inner node that drains for much longer. In sg13g2_xnor2_1 with B low, Y falls within 1.03 ns of A rising (18.6 ps, 39 fF), but net4 then drains through XP3 below its threshold, and VDD delivers 1.00 fJ by the settling time, 1.14 fJ by 20 ns and 1.19 fJ by 200 ns (one ngspice transient of 200 ns from the operating point, with the testbench and leakage of commit a73cda2). The operating-point figure of our power check counts the whole move, 1.36 fJ.
      - Open. The library's internal energy is the energy up to settling, as the design sets it, and a cell that toggles within microseconds draws no more. The power check's test that a doubled library is caught fails on that state (1.48 against the bound of 1.5), and stands as a listed miss on signoff/pending.
    * - B13
      - With input capacitance drawn while the input ramps (DR18), a chain of five kit cells outside the CI sample (sg13g2_and2_1, sg13g2_inv_2, sg13g2_or2_1, sg13g2_nand3_1 and sg13g2_einvn_2 into a bus, timed from the command line) reads -12.74% (rise) and -10.05% (fall), past the 10% path bound on the optimistic side, where it read -1.20% and +4.83% with the whole-swing figure. OpenSTA's output slews come out short (sg13g2_inv_2 drives its net in 55.7 ps against 106.0 ps in ngspice), so every later stage is looked up with too fast an input. The CI chain moved from +2.55% and +2.16% to -6.68% and -8.07%. Runs are named in the project's results, section Stage errors before and after the input capacitance change.
-     - Open. In our reading the charge a receiver draws after its input ramp has ended still loads the driving net's last part and lengthens its 20% to 80% time, and one capacitance per edge cannot hold both the 50% delay and the slew. With the figure of a slower slew of the same row (640.8 ps) the three chains would read within 10%, but that choice was tried on these chains only and was not made. A receiver model with two capacitances per edge (Liberty's receiver_capacitance) is the likely repair. The chain's cells are not in the CI sample, so no CI test times it, and a timed path is never a listed miss.
+     - Mended. Input capacitance is the mean of the charge at the middle and the first load. The user chain reads -6.46% and -2.57% and the CI chain -1.80% and -2.86%. Three chains with receivers are gates, fresh and at 10y.
    * - B14
      - B5's held level stretched the disable delay to a 26% or 35% move, and OpenSTA carried the pull's transition into every stage after Z.
      - Delay from Z at switch-on, transition from a held copy's current (tests/test_disable.py, through_z chain).
@@ -229,7 +229,7 @@ gate. These rows name the repair and what covers it now.
    * - DR18
      - Input capacitance was the charge over the whole swing, which counts the Miller charge that flows after the receiving stage has switched (sg13g2_inv_1 A 3.557 fF against the kit's 2.65 fF to 2.76 fF). The short chain of sg13g2_nand2_1 (three receivers), sg13g2_inv_1 and sg13g2_ebufn_2 read +11.64% on the falling input, and it stood on the pending list as a listed miss though it is an accuracy gate.
      - high
-     - Input capacitance is the charge drawn from the driving source while the input ramps, divided by VDD, taken at every slew of the starting grid with the output at the middle load. rise_capacitance and fall_capacitance hold the figure at the middle slew. Every timed path is a gate.
+     - Input capacitance is the charge drawn from the driving source while the input ramps, divided by VDD, taken at every slew of the starting grid, now as the mean over the output at the middle and at the first load (B13). rise_capacitance and fall_capacitance hold the figure at the middle slew. Every timed path is a gate.
      - Built. tests/test_measure.py and tests/test_job.py hold the window (charge just past the end of the ramp is left out, a ramp without an end fails), tests/test_figures.py the spread over the slews. The short chain is a gate in tests/test_paths.py, and tests/conftest.py refuses a pending row for any test that times a path (tests/test_misses.py). The second route (tests/test_pincap.py) drives sg13g2_a221oi_1 C1, whose edges differ most, and sg13g2_inv_1 A from an sg13g2_inv_1. The stage tables before and after the change are in the project's results (section Stage errors before and after the input capacitance change).
    * - DR19
      - rise_capacitance_range and fall_capacitance_range would undo DR18, because OpenSTA loads a max-delay path with the range's greatest value, about the whole-swing figure.

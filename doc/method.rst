@@ -135,27 +135,35 @@ the output's 20% to 80% time divided by the derate. Crossings are interpolated
 linearly between time points. Negative delays are kept.
 
 Input capacitance is the load that a driving stage sees while it switches the
-pin. It is the charge drawn from the input source from the start of the ramp
-until v(in) has come within 0.01% of VDD of its end rail, divided by VDD, for
-rise and fall separately. A ramp that never gets there is an error. The figure
-is taken at each slew of the starting grid with the output at the middle load
-and averaged over every side state that moves the pin. States in which the pin
-leaves the output still are read at the first load, which makes no difference
-there because the load draws no charge. rise_capacitance and fall_capacitance
-hold the figure at the middle slew, and the cell's summary
-(build/cells/<corner>/<cell>.json) holds it at every slew with its least and
-greatest. We write no rise_capacitance_range or fall_capacitance_range, because
-OpenSTA loads a max-delay path with the range's greatest value, the figure at
-the slowest slew, which is about the charge over the whole swing.
+pin. The charge is drawn from the input source from the start of the ramp
+until v(in) has come within 0.01% of VDD of its end rail, for rise and fall
+separately. A ramp that never gets there is an error. Each side state that
+moves the pin is run at each slew of the starting grid twice, with the output
+at the middle load and at the first load, and the figure is the mean of the two
+charges divided by VDD, averaged over every such state. States in which the pin
+leaves the output still are read at the first load alone, where the load draws
+no charge. rise_capacitance and fall_capacitance hold the figure at the middle
+slew, and the cell's summary (build/cells/<corner>/<cell>.json) holds it at
+every slew with its least and greatest.
 
-The charge that flows after the ramp, while the cell's first stage is still
-switching, is left out. On sg13g2_inv_1 A at slow_1p08V_125C the charge over
-the whole swing gave 3.546 fF (rise) and 3.545 fF (fall), and the charge during
-the ramp gives 2.791 fF and 2.714 fF, against the kit's 2.759 fF and 2.646 fF.
-Both figures come from ``erta characterise --corner slow_1p08V_125C --cells
-sg13g2_inv_1 --workers 2``, run with the code of commit e2f4b78 and of commit
-4a694d1. OpenSTA's switching power, which it takes from pin capacitance, then
-leaves out about 22% of that input's charge.
+The two loads bracket what a receiver does in a path. At the middle load its
+output moves only after the input has ramped, so the charge is about what the
+input draws up to the receiver's threshold, and that sets the driving stage's
+50% delay. At the first load the output swings within the ramp, and the Miller
+charge of the input stage comes too. In a path that charge arrives in the last
+part of the driven net's edge and lengthens its 20% to 80% time, which the next
+stage is looked up with. One capacitance per edge cannot hold both, so we take
+the mean. On sg13g2_inv_1 A at slow_1p08V_125C the library holds 3.172 fF
+(rise) and 3.131 fF (fall) (``make`` with the code of commit e79a96c), where the
+middle load alone gave 2.791 fF and 2.714 fF (``make`` at commit 40c0586) and the
+charge over the whole swing 3.546 fF and 3.545 fF (``erta characterise --corner
+slow_1p08V_125C --cells sg13g2_inv_1 --workers 2`` with the code of commit
+e2f4b78). The kit gives 2.759 fF and 2.646 fF. OpenSTA's switching power, which
+it takes from pin capacitance, then leaves out about 11% of that input's charge.
+
+We write no rise_capacitance_range or fall_capacitance_range, because OpenSTA
+loads a max-delay path with the range's greatest value, the figure at the
+slowest slew, which is about the charge over the whole swing.
 
 The enable bench holds Z by an initial condition at the rail opposite to where
 A sends it, lets TE_B fall, and measures delay and slew as for a combinational

@@ -372,12 +372,12 @@ Own checks of figures that signoff does not re-simulate
      - second route
      - bound
    * - input capacitance of sg13g2_a221oi_1 C1 (rise, fall), the input of the CI cells whose edges differ most
-     - 2.507 fF, 2.258 fF
-     - 2.529 fF, 2.238 fF, with an sg13g2_inv_1 driving the pin (below)
+     - 2.724 fF, 2.526 fF
+     - 2.774 fF, 2.547 fF, with an sg13g2_inv_1 driving the pin (below)
      - 10% on each edge, rise and fall in the same order
    * - input capacitance of sg13g2_inv_1 A (rise, fall)
-     - 2.791 fF, 2.714 fF
-     - 2.811 fF, 2.739 fF, the same way
+     - 3.172 fF, 3.131 fF
+     - 3.235 fF, 3.206 fF, the same way
      - 10% on each edge, rise and fall in the same order
    * - leakage of sg13g2_inv_1 with A low
      - 133.0 pW
@@ -413,31 +413,33 @@ Run: ``python -m erta.checks.power``, ``python -m erta.checks.quiet`` and
 at commit f46348b on the CI sample library written at commit b6c7e95. The two
 disable rows come from ``python -m erta.checks.release`` on the CI sample
 library written by ``make`` with the code of commit 4d7ff5a. The two input
-capacitance rows come from ``python -m erta.checks.pincap`` at commit edd5f4f on the CI sample library written by
-``make WORKERS=2`` at the same commit.
+capacitance rows come from ``python -m erta.checks.pincap`` at commit e79a96c on the CI sample library written by
+``make`` with the code of that commit.
 
 The second route for input capacitance drives the pin as a receiver is driven
 in a path. The kit's own sg13g2_inv_1 drives it through a 0 V source, which
 carries the pin's current, and the inverter's input ramp is searched until the
 pin's own 20% to 80% time is the middle slew (329.4 ps) within 0.2%, in at most
-eight transients for each edge of each bench. That takes an input ramp of about
-4.3 ns. The side inputs and the load are those of every bench our figure
-averages (16 on sg13g2_a221oi_1 C1), and each edge starts from the operating
-point of its start vector. The charge is taken over the straight ramp through the pin's 20%
-and 80% crossings and divided by the volts the pin moves in that window. A
+eight transients for each edge of each bench. That takes an input ramp of 3.1 ns
+to 4.9 ns. The side inputs and the loads are those of every bench our figure
+averages (24 benches in 16 side states on sg13g2_a221oi_1 C1, a state that
+switches the output at both loads), each side state counts once as in the
+library, and each edge starts from the operating point of its start vector.
+The charge is taken over the straight ramp through the pin's 20% and 80%
+crossings and divided by the volts the pin moves in that window. A
 driven pin has not quite left its rail where the window starts, and has not
-reached the other where it ends. It moves about 0.92 V of the 1.08 V there,
+reached the other where it ends. It moves 0.89 V to 0.98 V of the 1.08 V there,
 where our straight ramp covers the whole swing. The same charge divided by VDD
-reads 13% to 14% below our figure (2.169 fF and 1.942 fF on sg13g2_a221oi_1
-C1, 2.399 fF and 2.352 fF on sg13g2_inv_1 A), and the run prints it beside
+reads 10% to 14% below our figure (2.421 fF and 2.187 fF on sg13g2_a221oi_1
+C1, 2.850 fF and 2.831 fF on sg13g2_inv_1 A), and the run prints it beside
 the figure.
 
 sg13g2_a221oi_1 C1 is the input of the CI cells whose rise and fall
-capacitance lie furthest apart (rise 11.05% above fall, then sg13g2_nor2_1 B
-at 8.93%), so a library with its edges swapped misses the bound on both edges
-(+12.0% and -10.7%) as well as the order. On sg13g2_inv_1 A, whose edges lie
-2.8% apart, only the order catches a swap. tests/test_pincap.py checks that
-choice of pin against the built library.
+capacitance lie furthest apart (rise 7.84% above fall, then sg13g2_nand2_1 B
+at 4.96%). A library with its edges swapped lands +9.8% and -6.5% off the
+second route, inside the bound, so on both pins it is the order that catches a
+swap. tests/test_pincap.py checks that choice of pin against the built
+library.
 
 The output energy is compared at the fastest slew and the middle load, where the
 input reaches its rail before the output has moved much, so the parts of the
@@ -634,6 +636,147 @@ receivers and an input slew of 50 ps, reads 214.04 ps against 184.85 ps
 (+15.79%) for the rising input and 226.82 ps against 194.37 ps (+16.69%) for
 the falling one (``--stage`` words at commit 4075024 on the same library). The
 sg13g2_ebufn_2 stage reads +20.4% and +21.5%.
+
+Input capacitance as the mean of two loads
+------------------------------------------
+
+Runs: the CI sample libraries written by ``make`` with the code of commit
+40c0586 (before, the charge at the middle load alone) and with the code of
+commit e79a96c (after, the mean of the charge at the middle and at the first
+load, as the method gives it), both timed by ``python -m erta.paths --corner
+slow_1p08V_125C --chain NAME``, with and without ``--age 10y``, at commit
+e79a96c. The receivers chains run a 50 ps input ramp into sg13g2_nand2_1 (A,
+B=1), sg13g2_inv_1 and sg13g2_buf_8 into 20 fF. Each inner net carries three or
+two sg13g2_inv_1 receivers, which drive one more sg13g2_inv_1 each
+(receivers_3, receivers_2) or have open outputs (receivers_2_open). The short
+chain is sg13g2_nand2_1 (A, B=1, three receivers), sg13g2_inv_1 and
+sg13g2_ebufn_2 into the bus, given by ``--stage`` words. ngspice's figures are
+the same before and after, since the netlists did not change. The bound is 10%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - library
+     - rise input, before
+     - fall input, before
+     - rise input, after
+     - fall input, after
+   * - receivers_3
+     - fresh
+     - -12.50%
+     - -10.89%
+     - -6.65%
+     - -5.97%
+   * - receivers_3
+     - 10y
+     - -12.96%
+     - -11.26%
+     - -7.02%
+     - -6.23%
+   * - receivers_2
+     - fresh
+     - -10.60%
+     - -8.51%
+     - -5.57%
+     - -4.45%
+   * - receivers_2
+     - 10y
+     - -11.01%
+     - -8.84%
+     - -5.93%
+     - -4.73%
+   * - receivers_2_open
+     - fresh
+     - -12.61%
+     - -10.22%
+     - -7.69%
+     - -6.24%
+   * - receivers_2_open
+     - 10y
+     - -12.93%
+     - -10.51%
+     - -7.96%
+     - -6.48%
+   * - CI
+     - fresh
+     - -6.41%
+     - -7.97%
+     - -1.80%
+     - -2.86%
+   * - CI
+     - 10y
+     - -6.58%
+     - -8.26%
+     - -1.87%
+     - -3.06%
+   * - through_z
+     - fresh
+     - +5.00%
+     - +1.60%
+     - +5.80%
+     - +2.74%
+   * - through_z
+     - 10y
+     - +4.74%
+     - +1.53%
+     - +5.51%
+     - +2.68%
+   * - short
+     - fresh
+     - -6.36%
+     - +1.67%
+     - -0.59%
+     - +7.02%
+   * - short
+     - 10y
+     - -6.74%
+     - +1.14%
+     - -0.87%
+     - +6.61%
+
+The stages of receivers_3 on the fresh library, rising input:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - delay, before
+     - delay, after
+     - output slew in OpenSTA, before and after (ps)
+     - output slew in ngspice (ps)
+   * - 1 sg13g2_nand2_1 A (3 receivers)
+     - +5.18%
+     - +14.86%
+     - 120.8, 135.7
+     - 150.8
+   * - 2 sg13g2_inv_1 (3 receivers)
+     - -15.60%
+     - -8.76%
+     - 120.5, 128.0
+     - 183.6
+   * - 3 sg13g2_buf_8 (20 fF)
+     - -22.05%
+     - -19.99%
+     - 31.4, 31.5
+     - 39.4
+
+The first stage now reads slow, because its 50% delay comes before the
+receivers have drawn their Miller charge, and each later stage reads fast by
+less, because the slew it is looked up with is longer. OpenSTA's slews are
+still short of ngspice's, so sg13g2_buf_8 reads -20% at its own 20 fF. The
+same chain with three open receivers a net reads -9.30% and -8.23% fresh and
+-9.56% and -8.45% at 10y (``--stage`` words at commit e79a96c), the closest to
+the bound of these chains. It is not a CI test.
+
+The chain of five kit cells outside the CI sample (sg13g2_and2_1, sg13g2_inv_2,
+sg13g2_or2_1, sg13g2_nand3_1, sg13g2_einvn_2 into a bus, as in the section
+Stage errors before and after the input capacitance change) reads -6.46% on the
+rising input and -2.57% on the falling one, against -12.74% and -10.05% with the
+middle load alone. Its cells were characterised by ``erta characterise --corner
+slow_1p08V_125C --workers 2`` with the code of commit e79a96c into a build of
+their own and timed at that commit. sg13g2_inv_2 drives its net in 62.3 ps
+against 106.0 ps in ngspice (55.7 ps before).
 
 Chains of one's own
 -------------------

@@ -121,7 +121,8 @@ def point(slews, loads):
     The fastest slew, because the input then reaches its rail before the output has moved much, so the
     two devices do not conduct together while the output charges and the energy splits into the parts of
     the figure. At slow slews the output's charging current flows through a device that is also carrying
-    short-circuit current, and the split no longer holds. The middle load, as for the input capacitance.
+    short-circuit current, and the split no longer holds. The middle load, one of the two that input
+    capacitance is read at.
     """
     return 0, len(loads) // 2
 
