@@ -8,6 +8,17 @@ clone used an empty HOME and no cache.
 CI sample at slow_1p08V_125C
 ----------------------------
 
+Run: ``bash .ci/run`` on a clean clone of commit 372d5a0, with an empty HOME, no
+cache and shared/ beside it, on all 8 cores while the last four cells of a full
+run shared the machine, with input capacitance as the mean of two loads. The
+whole CI took 1,400 s: 31 s to install, 839 s to characterise 32,255 points in
+59,983 transients (216 points more than at commit 6a3d2e9, the capacitance rows
+at the first load), and 526 s for the tests and the three sign-offs (the four
+planted faults 140 s). pytest reported 1,760 passed and 3 listed misses, and
+``signoff run`` ended in SIGNOFF PASS on signoff/fresh.toml, signoff/scale.toml
+and signoff/erta.toml (all four planted faults caught). The two-core budget was
+not measured again.
+
 Run: ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 6a3d2e9, with
 an empty HOME, no cache and shared/ beside it, on an otherwise quiet machine,
 with the disable transition of a held copy. The whole CI took 4,411 s, past the
@@ -1364,6 +1375,161 @@ sg13g2_mux4_1 are the same as those of the run of commit 75bb970 it replaced
 The points now include the middle-load row that every side state runs for its
 input capacitance (204 points on sg13g2_mux4_1 at slow_1p08V_125C, 4.9% of its
 points), and no point runs twice in one step of a cold run.
+
+Full run with the input capacitance as the mean of two loads
+------------------------------------------------------------
+
+Run: ``make -j7 full`` on a clone of commit e79a96c. It read 44,828 points from
+a result cache that interrupted runs of ``make full`` and of the other corners'
+``make libs`` had filled with the code of commit 40c0586, whose measurement code
+is the same (the cache key holds it), and simulated 39,623 points in 68,681
+transients. All nine cells were written at all six shipped corners, with the
+enable rise of sg13g2_ebufn_2 left out of every library. The corners check read
+the six libraries as OpenSTA corners with no warning. ``signoff run
+signoff/release.toml`` ended in SIGNOFF PASS: liberty 372 of 372, logic 108 of
+108, reference 12 of 12 (median error against the kit's tables 2.73% to 3.38%,
+bound 25%) and arcs 6,697 of 6,697, the 288 capacitance items among them.
+
+Each chain of the section Input capacitance as the mean of two loads, and the
+full chain of the section Whole timed paths, was timed by ``python -m erta.paths
+--corner CORNER --build BUILD`` at commit e79a96c on the libraries of this run
+(after) and on libraries written from the same cache by ``erta characterise``
+and ``erta merge`` with the code of commit 40c0586 (before), which give the
+through_z and full chains of the full run of that code to the last digit. The
+figures are the rise and the fall input. After:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CI
+     - full
+     - through_z
+     - receivers_3
+     - receivers_2
+     - receivers_2_open
+     - short
+   * - slow_1p08V_125C
+     - -1.88%, -2.98%
+     - -3.79%, -0.04%
+     - +5.71%, +2.65%
+     - -6.73%, -6.08%
+     - -5.67%, -4.59%
+     - -7.80%, -6.37%
+     - -0.61%, +7.01%
+   * - typ_1p20V_25C
+     - -0.79%, -2.18%
+     - -3.20%, +0.84%
+     - +5.98%, +3.33%
+     - -5.15%, -4.86%
+     - -4.25%, -3.57%
+     - -6.53%, -5.43%
+     - +0.72%, +7.13%
+   * - fast_1p32V_m40C
+     - -0.17%, -1.27%
+     - -2.11%, +1.15%
+     - +5.49%, +3.39%
+     - -3.28%, -2.97%
+     - -2.32%, -2.10%
+     - -4.75%, -4.12%
+     - +2.34%, +9.64%
+   * - typ_1p50V_25C
+     - +0.59%, -0.87%
+     - -1.61%, +1.53%
+     - +6.15%, +4.14%
+     - -2.16%, -1.56%
+     - -0.95%, -0.65%
+     - -3.61%, -2.85%
+     - +3.27%, +9.86%
+   * - slow_1p35V_125C
+     - -0.37%, -1.35%
+     - -2.27%, +0.63%
+     - +6.65%, +3.70%
+     - -3.75%, -3.08%
+     - -2.88%, -1.90%
+     - -5.39%, -4.01%
+     - +1.49%, +8.77%
+   * - fast_1p65V_m40C
+     - +1.48%, +0.63%
+     - -0.64%, +2.03%
+     - +6.53%, +4.57%
+     - -0.23%, +0.52%
+     - +0.84%, +1.69%
+     - -1.95%, -0.70%
+     - +4.79%, +11.20%
+
+Before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CI
+     - full
+     - through_z
+     - receivers_3
+     - receivers_2
+     - receivers_2_open
+     - short
+   * - slow_1p08V_125C
+     - -6.48%, -8.07%
+     - -7.95%, -4.31%
+     - +4.91%, +1.50%
+     - -12.60%, -11.01%
+     - -10.72%, -8.65%
+     - -12.73%, -10.36%
+     - -6.39%, +1.67%
+   * - typ_1p20V_25C
+     - -4.43%, -6.28%
+     - -6.56%, -2.51%
+     - +5.20%, +2.22%
+     - -9.80%, -8.75%
+     - -8.26%, -6.78%
+     - -10.44%, -8.58%
+     - -3.77%, +3.08%
+   * - fast_1p32V_m40C
+     - -2.53%, -3.95%
+     - -4.32%, -1.04%
+     - +4.88%, +2.41%
+     - -6.31%, -5.40%
+     - -4.90%, -4.05%
+     - -7.26%, -6.04%
+     - -0.45%, +7.12%
+   * - typ_1p50V_25C
+     - -1.75%, -3.55%
+     - -3.82%, -0.62%
+     - +5.53%, +3.18%
+     - -5.17%, -4.02%
+     - -3.52%, -2.76%
+     - -6.11%, -4.91%
+     - +0.54%, +7.34%
+   * - slow_1p35V_125C
+     - -3.97%, -5.35%
+     - -5.61%, -2.68%
+     - +5.85%, +2.60%
+     - -8.39%, -7.00%
+     - -6.86%, -5.15%
+     - -9.27%, -7.19%
+     - -2.91%, +4.68%
+   * - fast_1p65V_m40C
+     - +0.45%, -0.67%
+     - -1.67%, +1.02%
+     - +6.18%, +3.83%
+     - -1.66%, -0.50%
+     - -0.37%, +0.83%
+     - -3.12%, -1.55%
+     - +3.55%, +10.00%
+
+Every chain holds the 10% bound at every corner after the change but one. The
+short chain misses at fast_1p65V_m40C on its falling input, +11.20% (0.16173 ns
+against 0.14544 ns), where it read +10.00% before (0.15998 ns, inside the bound
+by 0.003 points). Its sg13g2_ebufn_2 stage reads +21.7% there, because OpenSTA
+counts Z's own capacitance twice (DR2 and the pending row
+spec:liberty:three-state-index), and the first stage +10.7%. The input
+capacitance of sg13g2_inv_1 A at that corner moved from 3.865 fF and 3.734 fF to
+3.939 fF and 3.873 fF, because at the middle slew the output already swings
+within the ramp at the middle load. The short chain is a CI test at
+slow_1p08V_125C alone, and CI builds no other corner.
 
 Full run with the disable transition of a held copy
 ---------------------------------------------------
