@@ -19,11 +19,11 @@ def rows():
 def test_figures_in_each_library_unit():
     # Ours are in fF, the kit's in pF
     found = rows()
-    assert found[("sg13g2_nand2_1", "A")].ours["rise"] == pytest.approx(2.6e-15)
-    assert found[("sg13g2_nand2_1", "A")].kit["fall"] == pytest.approx(3.0e-15)
+    assert found[("sg13g2_nand2_1", "A")].ours["rise"] == pytest.approx(2.6e-15, rel=1e-9, abs=0)
+    assert found[("sg13g2_nand2_1", "A")].kit["fall"] == pytest.approx(3.0e-15, rel=1e-9, abs=0)
     assert found[("sg13g2_nand2_1", "A")].ratio("rise") == pytest.approx(1.3)
     assert found[("sg13g2_nand2_1", "A")].ratio("fall") == pytest.approx(0.8)
-    assert found[("sg13g2_nand2_1", "B")].kit_range["rise"] == pytest.approx((2.8e-15, 3.3e-15))
+    assert found[("sg13g2_nand2_1", "B")].kit_range["rise"] == pytest.approx((2.8e-15, 3.3e-15), rel=1e-9, abs=0)
 
 
 def test_inside_the_range_holds_its_ends_and_not_past_them():

@@ -49,9 +49,9 @@ def test_figures_of_a_run():
     assert (timing.slews, timing.loads) == (SLEWS, LOADS)
     assert timing.tables["delay_fall"] == [[point_values(s, c)["delay_fall"] for c in LOADS] for s in SLEWS]
     assert set(timing.tables) == set(MEASURES)
-    assert figures.capacitance["A"] == pytest.approx((2.4e-15 / VDD, 1.2e-15 / VDD))
+    assert figures.capacitance["A"] == pytest.approx((2.4e-15 / VDD, 1.2e-15 / VDD), rel=1e-9, abs=0)
     # B's only benches are its quiet ones, taken at the middle slew and the first load
-    assert figures.capacitance["B"] == pytest.approx((1.2e-15 / VDD, 3.6e-15 / VDD))
+    assert figures.capacitance["B"] == pytest.approx((1.2e-15 / VDD, 3.6e-15 / VDD), rel=1e-9, abs=0)
     assert figures.quiet["B"] == [("!A", {"rise": [3e-15 * (1 + s * 1e10) for s in SLEWS],
                                           "fall": [-1e-15 * (1 + s * 1e10) for s in SLEWS]})]
     assert figures.leakage == [("!A&!B", 1e-10), ("A&!B", 2e-10), ("!A&B", 3e-10), ("A&B", 4e-10)]
@@ -99,11 +99,11 @@ def test_group_writes_its_slowest_member_and_the_default_the_mean_energy_of_the_
     assert [entry.when for entry in timing] == ["(B&!C) | (B&C)", "!B&C", None]
     assert timing[0].sdf_cond == "(B == 1'b1 && C == 1'b0) || (B == 1'b1 && C == 1'b1)"
     point = (SLEWS[1], LOADS[0])
-    assert timing[0].tables["delay_rise"][1][0] == pytest.approx(point_values(*point)["delay_rise"] + 1e-13)
-    assert timing[2].tables["delay_rise"][1][0] == pytest.approx(point_values(*point)["delay_rise"] + 1e-13)
+    assert timing[0].tables["delay_rise"][1][0] == pytest.approx(point_values(*point)["delay_rise"] + 1e-13, rel=1e-9, abs=0)
+    assert timing[2].tables["delay_rise"][1][0] == pytest.approx(point_values(*point)["delay_rise"] + 1e-13, rel=1e-9, abs=0)
     # energy of the default: the mean over the three states, the group's slowest member counted for both
     assert timing[2].tables["energy_rise"][1][0] == pytest.approx(point_values(*point)["energy_rise"]
-                                                                  + (2 * 1e-13 - 5e-12) / 3)
+                                                                  + (2 * 1e-13 - 5e-12) / 3, rel=1e-9, abs=0)
 
 
 # Input capacitance over the slews
@@ -137,13 +137,13 @@ def both_loads(edge, slew):
 def test_capacitance_is_the_mean_of_the_middle_and_first_loads_at_the_middle_slew():
     figures = cell_figures(slew_run(), VDD)
     assert figures.capacitance["A"] == pytest.approx(
-        (both_loads("rise", 1e-10) / VDD, both_loads("fall", 1e-10) / VDD), rel=1e-12)
+        (both_loads("rise", 1e-10) / VDD, both_loads("fall", 1e-10) / VDD), rel=1e-12, abs=0)
     # neither load alone
     for load in SLOW_LOADS[:2]:
         assert abs(figures.capacitance["A"][0] / (ramp_charge("rise", 1e-10, load) / VDD) - 1) > 1e-3
     # quiet benches at the first load
     assert figures.capacitance["B"] == pytest.approx(
-        (3 * ramp_charge("rise", 1e-10, 0.0) / VDD, 3 * ramp_charge("fall", 1e-10, 0.0) / VDD), rel=1e-12)
+        (3 * ramp_charge("rise", 1e-10, 0.0) / VDD, 3 * ramp_charge("fall", 1e-10, 0.0) / VDD), rel=1e-12, abs=0)
 
 
 def test_capacitance_at_every_slew_goes_into_the_summary():
@@ -152,11 +152,11 @@ def test_capacitance_at_every_slew_goes_into_the_summary():
     found = run.summary()["input_capacitance_f"]
     assert set(found) == {"A", "B"}
     rise, fall = found["A"]["rise"], found["A"]["fall"]
-    assert rise["by_slew"] == pytest.approx([both_loads("rise", s) / VDD for s in SLOW_SLEWS], rel=1e-12)
+    assert rise["by_slew"] == pytest.approx([both_loads("rise", s) / VDD for s in SLOW_SLEWS], rel=1e-12, abs=0)
     assert (rise["least_at_slew_s"], rise["greatest_at_slew_s"]) == (1e-11, 1e-9)
     assert (fall["least_at_slew_s"], fall["greatest_at_slew_s"]) == (1e-9, 1e-11)
-    assert fall["least"] == pytest.approx(both_loads("fall", 1e-9) / VDD, rel=1e-12)
-    assert fall["greatest"] == pytest.approx(both_loads("fall", 1e-11) / VDD, rel=1e-12)
+    assert fall["least"] == pytest.approx(both_loads("fall", 1e-9) / VDD, rel=1e-12, abs=0)
+    assert fall["greatest"] == pytest.approx(both_loads("fall", 1e-11) / VDD, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("load", SLOW_LOADS[:2])

@@ -157,14 +157,14 @@ class MillerSpice(FakeSpice):
 def test_input_charge_is_taken_while_the_input_ramps(kind, level, edge):
     job = make_job(step=5e-12, kind=kind, level=level, edge=edge)
     result = arc.run_edge(MillerSpice(), job, 100e-12, 1e-15, level, leakage=NO_LEAKAGE)
-    assert result[f"charge_{'rise' if level == 0 else 'fall'}"] == pytest.approx(1e-15, rel=1e-3)
+    assert result[f"charge_{'rise' if level == 0 else 'fall'}"] == pytest.approx(1e-15, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("level, edge", [(0, "rise"), (1, "fall")])
 def test_three_state_output_capacitance_keeps_the_whole_swing(level, edge):
     job = make_job(kind="capacitance", level=level)
     result = arc.run_edge(MillerSpice(), job, 100e-12, 0.0, level)
-    assert result[f"charge_{edge}"] == pytest.approx(1.5e-15, rel=1e-3)
+    assert result[f"charge_{edge}"] == pytest.approx(1.5e-15, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("kind, level, edge", [("combinational", 0, ""), ("quiet", 1, "fall")])

@@ -65,7 +65,7 @@ def test_unsettled_edge_is_not_finished():
 
 def test_charge_of_constant_current():
     time = np.linspace(0, 1e-9, 11)
-    assert charge(time, np.full(11, 2e-6), 0, 1e-9) == pytest.approx(2e-15)
+    assert charge(time, np.full(11, 2e-6), 0, 1e-9) == pytest.approx(2e-15, rel=1e-9, abs=0)
     with pytest.raises(MeasureError):
         charge(time, np.full(11, 2e-6), 2e-9, 3e-9)
 
@@ -120,14 +120,14 @@ def test_ramp_ends_within_its_share_of_the_end_rail(rising):
 def test_charge_just_inside_the_ramp_counts(rising):
     end = 1.5e-9 - RAMP_END * 1e-9
     time, volts, current = ramp_bench(rising, end - 12e-12)
-    assert ramp_charge(time, current, volts, 1.0, rising, 0.5e-9, 2e-9) == pytest.approx(3e-15, rel=1e-2)
+    assert ramp_charge(time, current, volts, 1.0, rising, 0.5e-9, 2e-9) == pytest.approx(3e-15, rel=1e-2, abs=0)
 
 
 @pytest.mark.parametrize("rising", [True, False])
 def test_charge_just_past_the_ramp_does_not_count(rising):
     end = 1.5e-9 - RAMP_END * 1e-9
     time, volts, current = ramp_bench(rising, end + 1e-12)
-    assert ramp_charge(time, current, volts, 1.0, rising, 0.5e-9, 2e-9) == pytest.approx(2e-15, rel=1e-3)
+    assert ramp_charge(time, current, volts, 1.0, rising, 0.5e-9, 2e-9) == pytest.approx(2e-15, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("rising", [True, False])

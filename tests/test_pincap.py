@@ -207,9 +207,9 @@ def test_route_takes_each_side_state_once():
     # two loads of one side state, then one quiet state: the quiet state weighs as much as the pair
     by_state = [bench(2 * FF, 4 * FF), bench(4 * FF, 2 * FF), bench(6 * FF, 9 * FF)]
     found = pincap.route(by_state, [2, 1])
-    assert found["rise"] == pytest.approx(4.5 * FF, rel=1e-12) and found["fall"] == pytest.approx(6 * FF, rel=1e-12)
-    assert pincap.route(by_state[::-1], [1, 2])["rise"] == pytest.approx(
-        (6 * FF + 3 * FF) / 2, rel=1e-12)
+    assert found["rise"] == pytest.approx(4.5 * FF, rel=1e-12, abs=0)
+    assert found["fall"] == pytest.approx(6 * FF, rel=1e-12, abs=0)
+    assert pincap.route(by_state[::-1], [1, 2])["rise"] == pytest.approx((6 * FF + 3 * FF) / 2, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("shared", [[2], [2, 2], [3, 0], []])
